@@ -1,0 +1,150 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and a second set of cases arrived later from a
+reading of the plan and the specification. Each row gives the failing case, its severity, the fix
+that the design carries (or why there is none yet) and the test or run that covers it. "Not built
+yet" names the step of the order of work in which the part is built; such rows also stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - OpenSTA and ``signoff`` add the internal power of every ``pg_pin``. Full event energies in both
+       the VDD and the VSS group would double every cell's internal power.
+     - high
+     - Each group carries VDD times its supply's charge over two, after leakage and the load's
+       charge, so the groups add up to the event's energy.
+     - ``EnergyInverter.ClosedCycleAddsUp`` (four figures of a rise and fall cycle against VDD Q_VDD
+       less C_L VDD^2), ``EnergyInverter.Output*EnergyMatchesHandCalculation``
+   * - D2
+     - A cache key over the rendered deck alone gives every point of a sweep the same key.
+     - high
+     - The key must hold every alter, alterparam and tran command of the point.
+     - Not built yet (comparison, step 2). There is no cache yet, so no point can share a result.
+   * - D3
+     - Candidate and floor jobs writing Liberty race for the same file under ``make -j``.
+     - high
+     - Simulation jobs write tables only. ``crossrun write`` is the only writer of Liberty and runs
+       after the tables of its cell and corner.
+     - The Makefile's ``lib`` target. Candidates and floors are not built yet (step 2).
+   * - D4
+     - A source-terminal probe of a BSIM-CMG device already carries the gate-coupled current.
+     - high
+     - Short-circuit separation is to use the device's own channel current, with the probe as the
+       second opinion. See also case E5.
+     - Not built yet (short-circuit share, step 3).
+   * - D5
+     - ICGx2 drives GCLK with two fingers on each side behind parasitic resistors, so a finder that
+       looks for the devices on the output net finds one finger or none.
+     - high
+     - The output-stage finder must follow drains through the parasitic network and sum fingers.
+     - Not built yet (step 3).
+   * - D6
+     - Device fits and C_GS reused across candidates that change only the temperature or the card.
+     - medium
+     - Device jobs keyed by model bytes, VDD and temperature.
+     - Not built yet (step 3).
+   * - D7
+     - A TT against SS corner test cannot catch a candidate that silently runs the reference card,
+       because VDD alone moves every entry by about 19 %.
+     - high
+     - The guard uses the candidate that changes only the model file.
+     - Not built yet (comparison, step 2).
+   * - D8
+     - A check at 70 % of a negative constraint moves toward the safe side.
+     - medium
+     - Checks move toward failure. See also case E3.
+     - Not built yet (constraints, step 6).
+   * - D9
+     - Rewriting two cells with floors and constraints in CI takes many CPU hours.
+     - high
+     - The CI sample is DFFHQNx1 at tt only, with budgets counted in runs.
+     - ``make test``, stage ``fixed-sample``; its run count is printed by ``crossrun summary``.
+   * - D10
+     - Playing back two points per power table costs thousands of runs.
+     - medium
+     - Points are drawn per stimulus condition.
+     - Not built yet (off-grid playback, step 4).
+   * - D11
+     - ``make lib`` with constraints and floors takes days on two cores.
+     - high
+     - Batches of one cell and corner, committed as they finish. ``crossrun plan`` is not built yet.
+     - Not built yet (step 2 onwards).
+   * - D12
+     - In a copy of the project, ``cmake --build build`` used the original tree's cache and ran the
+       unpatched code.
+     - high
+     - Each fault configures a fresh CMake tree inside the copy and builds only its test.
+     - ``[[fault]] skip_load_energy`` in ``signoff/asap7.toml``.
+   * - D13
+     - Constraint vectors fill the disk, and a cache under ``build/`` is copied into fault copies.
+     - medium
+     - The cache is to live outside the work tree.
+     - Not built yet (step 2).
+   * - D14
+     - One failed point dropped nothing onto any list, and a killed job left a partial file.
+     - high
+     - A failed point leaves its arc out and lists it with its point and message. ``make
+       pending-check`` fails until ``signoff/pending`` names it. Outputs are renamed into place and
+       the Makefile sets ``.DELETE_ON_ERROR``.
+     - ``ForcedFailure.StuckOutputLeavesArcsOut``, ``PendingCheck.*``
+   * - D15
+     - A model card with ``u0`` renamed ``uo`` ran on default values with a warning only.
+     - high
+     - The log classifier fails the point on an unrecognized parameter other than the four the kit's
+       cards carry, and on a missing include.
+     - ``tests/cases/garbled_7nm_TT_u0.pm`` in ``test_spice_asap7``, ``Classifier.*``
+   * - D16
+     - Leakage read soon after a uic start was two to three times too high.
+     - medium
+     - Leakage is read after a hold of at least 60 ns that must drift less than 1 % per 10 ns. A hold
+       that still drifts is run again twice as long, at most three times.
+     - ``LeakageHold.*`` in ``test_flipflop``
+   * - D17
+     - The step set from the slew alone missed fast outputs, and conditioning at the fine step was
+       slow.
+     - medium
+     - The step follows the faster of the input slew and the output transition. The conditioning
+       shares the run (see the measurement notes for the measured reason), floors are not built yet.
+     - ``crossrun summary`` of the fixed sample. Floors not built yet (step 2).
+   * - E1
+     - The clock-gate search accepts a setup that lets a runt pulse out on GCLK, because a disabled
+       gate has no delay to degrade.
+     - high
+     - Where the right result is no output edge, the output must also stay near its rail for the
+       whole run, in the search and in the direct runs.
+     - Not built yet (ICGx2 enable arcs, step 4, and constraints, step 6).
+   * - E2
+     - A candidate that changes model, corner and options together cannot be blamed on one of them.
+     - high
+     - Intermediate configurations that change one thing at a time, each with floors at its own
+       options.
+     - Not built yet (comparison, step 2).
+   * - E3
+     - A check at the written value and 30 % short of it accepts a 28 % error against a 5 % or 2 ps
+       gate.
+     - high
+     - Move toward failure by the larger of 5 % and 2 ps, and run the gate at fixed unseen points in
+       CI.
+     - Not built yet (constraints, step 6).
+   * - E4
+     - A CLK-to-output criterion makes the latch's setup depend on the bench's pulse width.
+     - medium
+     - For DHLx1, require the stored value after CLK falls and bound the degradation of D to Q.
+     - Not built yet (DHLx1, step 4, constraints, step 6).
+   * - E5
+     - The channel current ``ids`` holds no capacitive current, so subtracting C_GS dV_GS/dt from it
+       reports negative short-circuit energy for a fast input and a large load.
+     - high
+     - To be settled when the short-circuit share is built: the first paper subtracts the gate
+       current from the device's own current, so the test inverter must show which current carries
+       it.
+     - Not built yet (step 3).

@@ -1,0 +1,326 @@
+#include "characterise/bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace crossrun::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+std::vector<std::string> split_lines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  return lines;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+std::string fill(std::string text, const std::map<std::string, std::string>& values) {
+  for (const auto& [key, value] : values) {
+    const std::string mark = "{{" + key + "}}";
+    for (auto at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size())) {
+      text.replace(at, mark.size(), value);
+    }
+  }
+  if (auto at = text.find("{{"); at != std::string::npos) {
+    throw std::runtime_error("deck template leaves " + text.substr(at, text.find("}}", at) - at + 2) + " unfilled");
+  }
+  return text;
+}
+
+// a run asked for "*" keys node voltages by their bare ngspice names
+const std::vector<double>& vector_of(const spice::Run& run, const std::string& name) {
+  auto found = run.vectors.find(name);
+  if (found == run.vectors.end() && name.rfind("v(", 0) == 0) found = run.vectors.find(name.substr(2, name.size() - 3));
+  if (found == run.vectors.end()) throw std::runtime_error("run has no vector " + name);
+  return found->second;
+}
+
+}  // namespace
+
+Levels Sequence::final_levels() const {
+  Levels levels = initial;
+  for (const auto& edge : edges) levels[edge.pin] = edge.edge.rise;
+  return levels;
+}
+
+Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std::string>& inputs,
+             const std::vector<std::string>& outputs, const std::string& run_dir)
+    : setup_(setup), group_(group), inputs_(inputs), outputs_(outputs), vdd_(setup.header.voltage), run_dir_(run_dir) {
+  if (outputs_.size() != 1) throw std::runtime_error("the sequential bench drives exactly one output");
+  fs::create_directories(run_dir);
+  session_ = std::make_unique<spice::Session>(run_dir + "/ngspice.log");
+  session_->load_osdi(setup.config.osdi);
+  const std::string deck = render();
+  std::ofstream(run_dir + "/deck.sp") << deck;
+  session_->load_circuit(split_lines(deck));
+}
+
+Bench::~Bench() = default;
+
+const spice::SessionStats& Bench::stats() const { return session_->stats(); }
+
+std::string Bench::render() const {
+  const auto& config = setup_.config;
+  std::vector<std::string> probed = {"VDD", "VSS"};
+  probed.insert(probed.end(), inputs_.begin(), inputs_.end());
+
+  std::string netlist, instance, sources;
+  for (const auto& line : setup_.cell.lines) netlist += line + "\n";
+  for (const auto& line : netlist::probed_instance(setup_.cell, "xdut", probed)) instance += line + "\n";
+  for (const auto& pin : inputs_) sources += "vin_" + pin + " " + pin + " 0 pwl(0 0 1 0)\n";
+
+  return fill(read_text(setup_.env.source_dir + "/decks/sequential.sp"),
+              {{"group", group_},
+               {"cell", setup_.cell.name},
+               {"config", config.name},
+               {"models", config.models},
+               {"temperature", number(setup_.header.temperature)},
+               {"reltol", number(config.reltol)},
+               {"abstol", number(config.abstol)},
+               {"method", config.method},
+               {"netlist", netlist},
+               {"vdd", number(vdd_)},
+               {"instance", instance},
+               {"sources", sources},
+               {"output", outputs_.front()},
+               {"load", "1e-15"}});
+}
+
+std::vector<std::string> Bench::source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const {
+  std::vector<std::string> commands;
+  for (const auto& pin : inputs_) {
+    auto level = levels.find(pin);
+    if (level == levels.end()) throw std::runtime_error("no level given for input " + pin);
+    std::vector<stimulus::Edge> pin_edges;
+    for (const auto& edge : edges) {
+      if (edge.pin == pin) pin_edges.push_back(edge.edge);
+    }
+    std::string points;
+    if (pin_edges.empty()) {
+      std::string value = number(level->second ? vdd_ : 0.0);
+      points = "0 " + value + " 1 " + value + " ";
+    } else {
+      auto pwl = stimulus::pin_waveform(vdd_, level->second, pin_edges, setup_.header.driver_rise,
+                                        setup_.header.driver_fall, setup_.header.time_unit);
+      for (std::size_t k = 0; k < pwl.time.size(); ++k) points += number(pwl.time[k]) + " " + number(pwl.value[k]) + " ";
+    }
+    commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ " + points + "]");
+  }
+  return commands;
+}
+
+// Before the edge the output must sit within 1 % of its rail, because the load's charge is taken as
+// exactly C_L VDD. At the end 10 % tells the state, and the energy window covers the rest.
+std::optional<std::string> Bench::check_output(const spice::Run& run, const std::string& output, bool high,
+                                               bool at_end) const {
+  const auto& values = vector_of(run, "v(" + output + ")");
+  double value = at_end ? values.back() : values.front();
+  const double margin = at_end ? 0.1 : 0.01;
+  bool ok = high ? value > (1 - margin) * vdd_ : value < margin * vdd_;
+  if (ok) return std::nullopt;
+  return output + (at_end ? " ends at " : " starts at ") + number(value) + " V, expected " + (high ? "high" : "low");
+}
+
+EventResult Bench::event(const EventSpec& spec, double settle) {
+  EventResult result;
+  const auto& header = setup_.header;
+  const auto edge = stimulus::driver_edge(spec.rise ? header.driver_rise : header.driver_fall, spec.slew, header.time_unit);
+  const double start = spec.conditioning.stop;
+  const double kept_from = start - pre_event;
+  const double hint = spec.transition_hint > 0 ? spec.transition_hint : spec.slew;
+  if (settle <= 0) settle = 300e-12 + 2 * spec.slew + 3 * hint;
+  double length = start + edge.duration() + settle;
+  double max_step = std::min(spec.slew, hint) / setup_.config.step_divisor;
+  const std::string output = lower(spec.output);
+  const std::string pin = lower(spec.pin);
+
+  std::vector<std::string> vectors = {"time", "v(" + output + ")", "v(" + pin + ")", "i(vprobe_vdd)", "i(vprobe_vss)"};
+  for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
+  auto edges = spec.conditioning.edges;
+  edges.push_back({spec.pin, {start, spec.rise, spec.slew}});
+
+  // The conditioning shares the run so the event starts from a state the circuit reached itself. The
+  // samples before kept_from are not stored.
+  int lengthening = 0;
+  bool step_checked = false;
+  for (int attempt = 0; attempt < 2 + max_lengthening; ++attempt) {
+    auto commands = source_commands(spec.conditioning.initial, edges);
+    commands.push_back("alter cload = " + number(spec.load));
+    auto run = session_->run(commands,
+                             "tran " + number(max_step) + " " + number(length) + " " + number(kept_from) + " " +
+                                 number(max_step) + " uic",
+                             vectors);
+    if (!run.ok) {
+      result.message = run.message;
+      return result;
+    }
+    const bool high_after = spec.output_edge > 0 || (spec.output_edge == 0 && spec.output_high);
+    if (auto wrong = check_output(run, output, spec.output_high, false)) {
+      result.message = "before the edge " + *wrong;
+      return result;
+    }
+
+    // a slow output under a large load may still be on its way: run longer
+    if (auto wrong = check_output(run, output, high_after, true)) {
+      if (spec.output_edge != 0 && lengthening++ < max_lengthening) {
+        length = start + 2 * (length - start);
+        ++result.reruns;
+        continue;
+      }
+      result.message = *wrong;
+      return result;
+    }
+
+    const auto& time = vector_of(run, "time");
+    const auto& out = vector_of(run, "v(" + output + ")");
+    const auto& in = vector_of(run, "v(" + pin + ")");
+    const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
+    std::vector<double> vss_current = vector_of(run, "i(vprobe_vss)");
+    for (auto& value : vss_current) value = -value;
+
+    // delay and transition
+    double earliest_end = start + edge.duration();
+    if (spec.output_edge != 0) {
+      const int direction = spec.output_edge;
+      double in_level = vdd_ * (spec.rise ? header.input_threshold_rise : header.input_threshold_fall) / 100;
+      double out_level = vdd_ * (direction > 0 ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+      auto in_cross = measure::crossing(time, in, in_level, spec.rise ? 1 : -1, start);
+      auto out_cross = measure::crossing(time, out, out_level, direction, start);
+      double lower_pct = direction > 0 ? header.slew_lower_rise : header.slew_lower_fall;
+      double upper_pct = direction > 0 ? header.slew_upper_rise : header.slew_upper_fall;
+      auto transition = measure::slew(time, out, vdd_, lower_pct, upper_pct, direction, start, header.slew_derate);
+      if (!in_cross || !out_cross || !transition) {
+        result.message = "no output edge of " + spec.output + " after the " + spec.pin + " edge";
+        return result;
+      }
+      result.delay = *out_cross - *in_cross;
+      result.transition = *transition;
+
+      // the step must follow the output edge too when it is the faster one
+      double needed = std::min(spec.slew, *transition) / setup_.config.step_divisor;
+      if (!step_checked && max_step > needed * 1.01) {
+        max_step = needed;
+        step_checked = true;
+        ++result.reruns;
+        continue;
+      }
+      step_checked = true;
+      auto settled = measure::crossing(time, out, vdd_ * (direction > 0 ? upper_pct : lower_pct) / 100, direction, start);
+      if (settled) earliest_end = std::max(earliest_end, *settled);
+    }
+
+    // energy window
+    auto window = measure::event_window(time, {&vdd_current, &vss_current}, start, earliest_end, vdd_, residual_limit);
+    if (!window.complete) {
+      if (lengthening++ < max_lengthening) {
+        length = start + 2 * (length - start);
+        ++result.reruns;
+        continue;
+      }
+      result.message = "energy window still open after " + std::to_string(max_lengthening) +
+                       " lengthenings, residual " + number(window.residual * 1e15) + " fJ";
+      return result;
+    }
+
+    // After a uic start the current before the edge still carries some of the conditioning's own
+    // settling, so the leakage of the window is the settled current that the window extrapolates.
+    double leak_vdd = window.settled.at(0);
+    double leak_vss = window.settled.at(1);
+    double raw_vdd = measure::integrate(time, vdd_current, start, window.end);
+    double raw_vss = measure::integrate(time, vss_current, start, window.end);
+    auto output_edge = spec.output_edge > 0 ? measure::OutputEdge::rise
+                       : spec.output_edge < 0 ? measure::OutputEdge::fall : measure::OutputEdge::none;
+    result.energy = measure::event_energy(raw_vdd, raw_vss, leak_vdd, leak_vss, window.end - start, spec.load, vdd_,
+                                          output_edge);
+    for (const auto& input : inputs_) {
+      const auto& current = vector_of(run, "i(vprobe_" + lower(input) + ")");
+      result.pin_charge[input] = measure::integrate(time, current, start, window.end);
+    }
+    result.raw_vdd = raw_vdd;
+    result.raw_vss = raw_vss;
+    result.leakage_vdd = leak_vdd;
+    result.leakage_vss = leak_vss;
+    result.window = window.end - start;
+    result.run_length = length;
+    result.max_step = max_step;
+    result.ok = true;
+    return result;
+  }
+  result.message = "run did not settle on a step and a window";
+  return result;
+}
+
+// The hold runs at a coarse step. Nodes between two off devices settle through leakage over
+// tens of nanoseconds after the uic start, so a hold that still drifts is run again twice as long.
+LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
+  LeakageResult result;
+  const std::string output = lower(outputs_.front());
+  auto expected = conditioning.expect.find(outputs_.front());
+  if (expected == conditioning.expect.end()) throw std::runtime_error("a leakage hold needs the output level");
+
+  double hold = hold_time;
+  for (int attempt = 0; attempt <= max_lengthening; ++attempt, hold *= 2) {
+    const double stop = conditioning.stop + hold;
+    auto run = session_->run(source_commands(conditioning.initial, conditioning.edges),
+                             "tran 1e-11 " + number(stop) + " " + number(conditioning.stop) + " 5e-10 uic",
+                             {"time", "v(" + output + ")", "i(vprobe_vdd)"});
+    if (!run.ok) {
+      result.message = run.message;
+      return result;
+    }
+    for (bool at_end : {false, true}) {
+      if (auto wrong = check_output(run, output, expected->second, at_end)) {
+        result.message = *wrong;
+        return result;
+      }
+    }
+
+    const auto& time = vector_of(run, "time");
+    const auto& current = vector_of(run, "i(vprobe_vdd)");
+    result.hold = hold;
+    if (hold < 50e-9) {
+      result.power = vdd_ * measure::average(time, current, time.back() - hold / 2, time.back());
+      result.message = "hold shorter than 50 ns, drift not checked";
+      return result;
+    }
+    result.drift = measure::leakage_drift(time, current, drift_limit);
+    result.power = vdd_ * result.drift.late;
+    if (result.drift.settled) {
+      result.ok = true;
+      return result;
+    }
+  }
+  result.message = "leakage still drifting " + number(100 * result.drift.per_10ns) + " % per 10 ns after a " +
+                   number(result.hold * 1e9) + " ns hold";
+  return result;
+}
+
+}  // namespace crossrun::characterise

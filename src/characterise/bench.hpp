@@ -1,0 +1,104 @@
+#pragma once
+#include <map>
+#include <memory>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterise/config.hpp"
+#include "measure/measure.hpp"
+#include "spice/session.hpp"
+#include "stimulus/waveform.hpp"
+
+namespace crossrun::characterise {
+
+using Levels = std::map<std::string, bool>;
+
+struct PinEdge {
+  std::string pin;
+  stimulus::Edge edge;
+};
+
+// A conditioning sequence: every input starts at its level and switches at the listed edges, and
+// the state is stored by `stop`.
+struct Sequence {
+  Levels initial;
+  std::vector<PinEdge> edges;
+  double stop = 0;
+  Levels expect;   // output levels at `stop`
+
+  Levels final_levels() const;
+};
+
+// One measured input edge, starting at the end of its conditioning sequence.
+struct EventSpec {
+  Sequence conditioning;
+  std::string pin;
+  bool rise = true;
+  double slew = 0;             // seconds
+  double load = 0;             // farads on the output
+  std::string output;
+  bool output_high = false;    // output level before the edge
+  int output_edge = 0;         // +1 rises, -1 falls, 0 holds
+  double transition_hint = 0;  // expected output transition, seconds, for the step and the run length
+};
+
+struct EventResult {
+  bool ok = false;
+  std::string message;
+  double delay = 0;
+  double transition = 0;
+  measure::EventEnergy energy;
+  double raw_vdd = 0;        // coulombs over the window before leakage and load are removed
+  double raw_vss = 0;
+  double leakage_vdd = 0;    // amperes
+  double leakage_vss = 0;
+  std::map<std::string, double> pin_charge;   // coulombs into the cell over the window
+  double window = 0;
+  double run_length = 0;
+  double max_step = 0;
+  int reruns = 0;
+};
+
+struct LeakageResult {
+  bool ok = false;
+  std::string message;
+  double power = 0;      // watts from VDD
+  double hold = 0;       // seconds of hold that settled
+  measure::Drift drift;
+};
+
+class Bench {
+ public:
+  Bench(const Setup& setup, const std::string& group, const std::vector<std::string>& inputs,
+        const std::vector<std::string>& outputs, const std::string& run_dir);
+  ~Bench();
+
+  EventResult event(const EventSpec& spec, double settle = 0);
+  LeakageResult hold(const Sequence& conditioning, double hold_time);
+
+  const spice::SessionStats& stats() const;
+  double vdd() const { return vdd_; }
+
+  static constexpr double conditioning_slew = 20e-12;
+  static constexpr double pre_event = 20e-12;
+  static constexpr double residual_limit = 0.005e-15;
+  static constexpr double drift_limit = 0.01;
+  static constexpr int max_lengthening = 3;
+
+ private:
+  std::string render() const;
+  std::vector<std::string> source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const;
+  std::optional<std::string> check_output(const spice::Run& run, const std::string& output, bool high,
+                                          bool at_end) const;
+
+  const Setup& setup_;
+  std::string group_;
+  std::vector<std::string> inputs_;
+  std::vector<std::string> outputs_;
+  double vdd_;
+  std::string run_dir_;
+  std::unique_ptr<spice::Session> session_;
+};
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,68 @@
+#include "characterise/config.hpp"
+
+#include <cstdlib>
+#include <filesystem>
+#include <stdexcept>
+
+namespace crossrun::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string required(const char* name) {
+  const char* value = std::getenv(name);
+  if (!value || !*value) throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+  return value;
+}
+
+}  // namespace
+
+Environment environment() {
+  Environment env;
+  env.pdk_root = required("PDK_ROOT");
+  env.flow_home = required("FLOW_HOME");
+  const char* source = std::getenv("CROSSRUN_SOURCE_DIR");
+  env.source_dir = source && *source ? source : CROSSRUN_SOURCE_DIR;
+  return env;
+}
+
+Config reference_config(const Environment& env, const std::string& kit, const std::string& corner) {
+  if (kit != "asap7") throw std::runtime_error("unknown kit " + kit);
+  if (corner != "tt" && corner != "ss" && corner != "ff") throw std::runtime_error("unknown corner " + corner + " of " + kit);
+  Config config;
+  config.name = corner;
+  config.kit = kit;
+  config.corner = corner;
+  std::string upper = corner == "tt" ? "TT" : corner == "ss" ? "SS" : "FF";
+  config.models = env.pdk_root + "/asap7/models/ngspice/7nm_" + upper + ".pm";
+  config.osdi = env.pdk_root + "/asap7/models/osdi/bsimcmg.osdi";
+  return config;
+}
+
+std::string short_cell_name(const std::string& kit_name) {
+  auto cut = kit_name.find("_ASAP7_");
+  return cut == std::string::npos ? kit_name : kit_name.substr(0, cut);
+}
+
+std::string kit_cell_name(const std::string& kit, const std::string& short_name) {
+  if (kit != "asap7") throw std::runtime_error("unknown kit " + kit);
+  if (short_name.find("_ASAP7_") != std::string::npos) return short_name;
+  return short_name + "_ASAP7_75t_R";
+}
+
+Setup make_setup(const Environment& env, const Config& config, const std::string& cell) {
+  Setup setup;
+  setup.env = env;
+  setup.config = config;
+  for (const auto& path : {config.models, config.osdi}) {
+    if (!fs::exists(path)) throw std::runtime_error("missing file " + path);
+  }
+  setup.header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, config.corner));
+  setup.cell = netlist::prepare_cell(netlist::kit_netlist_path(env.pdk_root, config.kit), kit_cell_name(config.kit, cell));
+  setup.skeleton_path = env.source_dir + "/cells/" + short_cell_name(setup.cell.name) + ".lib";
+  if (!fs::exists(setup.skeleton_path)) throw std::runtime_error("no cell skeleton " + setup.skeleton_path);
+  return setup;
+}
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,46 @@
+#pragma once
+#include <string>
+
+#include "liberty/header.hpp"
+#include "netlist/netlist.hpp"
+
+namespace crossrun::characterise {
+
+struct Environment {
+  std::string pdk_root;
+  std::string flow_home;
+  std::string source_dir;   // the project's root, for decks/ and cells/
+};
+
+Environment environment();
+
+// One simulation configuration: a corner's kit header with a model card and simulator options.
+struct Config {
+  std::string name = "tt";
+  std::string kit = "asap7";
+  std::string corner = "tt";
+  std::string models;
+  std::string osdi;
+  double reltol = 1e-4;
+  double abstol = 1e-11;      // amperes; ngspice's 1 pA stalled leakage holds on nodes between off devices
+  std::string method = "gear";
+  double step_divisor = 20;   // maximum step = fastest edge of the event / step_divisor
+};
+
+Config reference_config(const Environment& env, const std::string& kit, const std::string& corner);
+
+// What every job of one cell at one configuration shares.
+struct Setup {
+  Environment env;
+  Config config;
+  liberty::Header header;
+  netlist::PreparedCell cell;
+  std::string skeleton_path;
+};
+
+Setup make_setup(const Environment& env, const Config& config, const std::string& cell);
+
+std::string short_cell_name(const std::string& kit_name);
+std::string kit_cell_name(const std::string& kit, const std::string& short_name);
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,88 @@
+#include "characterise/tables.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+namespace crossrun::characterise {
+
+using nlohmann::json;
+
+void save_tables(const TableSet& tables, const std::string& path) {
+  json document = {{"cell", tables.cell},   {"corner", tables.corner},           {"config", tables.config},
+                   {"group", tables.group}, {"command", tables.command},         {"runs", tables.runs},
+                   {"time_points", tables.time_points}, {"spice_seconds", tables.spice_seconds},
+                   {"cpu_seconds", tables.cpu_seconds}};
+  document["entries"] = json::array();
+  for (const auto& entry : tables.entries) {
+    document["entries"].push_back({{"kind", entry.kind}, {"pin", entry.pin}, {"related_pin", entry.related_pin},
+                                   {"when", entry.when}, {"related_pg_pin", entry.related_pg_pin},
+                                   {"arc", entry.arc}, {"index_1", entry.index_1}, {"index_2", entry.index_2},
+                                   {"values", entry.values}});
+  }
+  document["failures"] = json::array();
+  for (const auto& failure : tables.failures) {
+    document["failures"].push_back({{"arc", failure.arc}, {"point", failure.point}, {"message", failure.message}});
+  }
+
+  // rename into place so a killed job leaves no partial file
+  const std::string temporary = path + ".partial";
+  {
+    std::ofstream out(temporary);
+    if (!out) throw std::runtime_error("cannot write " + temporary);
+    out << document.dump(1) << "\n";
+    if (!out) throw std::runtime_error("cannot write " + temporary);
+  }
+  if (std::rename(temporary.c_str(), path.c_str()) != 0) throw std::runtime_error("cannot rename " + temporary);
+}
+
+TableSet load_tables(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read tables " + path);
+  json document;
+  try {
+    in >> document;
+  } catch (const json::exception& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
+
+  try {
+    TableSet tables;
+    tables.cell = document.at("cell");
+    tables.corner = document.at("corner");
+    tables.config = document.at("config");
+    tables.group = document.at("group");
+    tables.command = document.at("command");
+    tables.runs = document.at("runs");
+    tables.time_points = document.at("time_points");
+    tables.spice_seconds = document.at("spice_seconds");
+    tables.cpu_seconds = document.at("cpu_seconds");
+    for (const auto& item : document.at("entries")) {
+      Entry entry;
+      entry.kind = item.at("kind");
+      entry.pin = item.at("pin");
+      entry.related_pin = item.at("related_pin");
+      entry.when = item.at("when");
+      entry.related_pg_pin = item.at("related_pg_pin");
+      entry.arc = item.at("arc");
+      entry.index_1 = item.at("index_1").get<std::vector<double>>();
+      entry.index_2 = item.at("index_2").get<std::vector<double>>();
+      entry.values = item.at("values").get<std::vector<double>>();
+      std::size_t expected = std::max<std::size_t>(1, entry.index_1.size()) * std::max<std::size_t>(1, entry.index_2.size());
+      if (entry.values.size() != expected) throw std::runtime_error("entry " + entry.kind + " of " + entry.pin + " has " +
+                                                                    std::to_string(entry.values.size()) + " values, expected " +
+                                                                    std::to_string(expected));
+      tables.entries.push_back(entry);
+    }
+    for (const auto& item : document.at("failures")) {
+      tables.failures.push_back({item.at("arc"), item.at("point"), item.at("message")});
+    }
+    return tables;
+  } catch (const json::exception& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
+}
+
+}  // namespace crossrun::characterise

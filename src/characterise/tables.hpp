@@ -1,0 +1,43 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace crossrun::characterise {
+
+// One measured table or figure, in Liberty units (ps, fF, fJ, pW).
+struct Entry {
+  std::string kind;            // cell_rise, rise_transition, rise_power, capacitance, leakage, ...
+  std::string pin;
+  std::string related_pin;
+  std::string when;
+  std::string related_pg_pin;
+  std::string arc;             // name of the arc this entry belongs to, for exclusion
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<double> values;  // row-major over index_1 then index_2; one value for a figure
+};
+
+struct Failure {
+  std::string arc;
+  std::string point;
+  std::string message;
+};
+
+struct TableSet {
+  std::string cell;
+  std::string corner;
+  std::string config;
+  std::string group;
+  std::string command;
+  long runs = 0;
+  long time_points = 0;
+  double spice_seconds = 0;
+  double cpu_seconds = 0;
+  std::vector<Entry> entries;
+  std::vector<Failure> failures;
+};
+
+void save_tables(const TableSet& tables, const std::string& path);
+TableSet load_tables(const std::string& path);
+
+}  // namespace crossrun::characterise

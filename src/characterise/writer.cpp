@@ -1,0 +1,250 @@
+#include "characterise/writer.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+#include "liberty/table.hpp"
+
+namespace crossrun::characterise {
+
+namespace {
+
+const char* const delay_template = "delay_template_7x7";
+const char* const power_template = "power_template_7x7";
+const char* const passive_template = "passive_power_template_7x1";
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string unquoted(std::string text) {
+  if (text.size() >= 2 && text.front() == '"' && text.back() == '"') text = text.substr(1, text.size() - 2);
+  return text;
+}
+
+liberty::Group table(const std::string& kind, const std::string& template_name, const Entry& entry) {
+  liberty::Table values{entry.index_1, entry.index_2, entry.values};
+  return liberty::table_group(kind, template_name, values);
+}
+
+void erase_groups(liberty::Group& group, const std::string& type) {
+  group.groups.erase(std::remove_if(group.groups.begin(), group.groups.end(),
+                                    [&](const liberty::Group& child) { return child.type == type; }),
+                     group.groups.end());
+}
+
+void erase_attribute(liberty::Group& group, const std::string& name) {
+  group.attributes.erase(std::remove_if(group.attributes.begin(), group.attributes.end(),
+                                        [&](const liberty::Attribute& attribute) { return attribute.name == name; }),
+                         group.attributes.end());
+}
+
+void set_range(liberty::Group& pin, const std::string& name, double low, double high) {
+  erase_attribute(pin, name);
+  pin.add_complex(name, {{number(low), false}, {number(high), false}});
+}
+
+void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, const liberty::Header& header) {
+  const std::string name = pin.names.front();
+
+  // capacitance: the largest over the measured states, with their range
+  double capacitance = 0;
+  for (const std::string direction : {"rise", "fall"}) {
+    std::vector<double> values;
+    for (const auto* entry : entries) {
+      if (entry->kind == direction + "_capacitance" && entry->pin == name) values.push_back(entry->values.front());
+    }
+    if (values.empty()) continue;
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    pin.set(direction + "_capacitance", number(*high));
+    set_range(pin, direction + "_capacitance_range", *low, *high);
+    capacitance = std::max(capacitance, *high);
+  }
+  if (capacitance > 0) pin.set("capacitance", number(capacitance));
+  pin.set("max_transition", number(header.delay_slews.back()));
+
+  // hidden power, one group per state and supply
+  std::vector<std::string> whens;
+  for (const auto* entry : entries) {
+    if (entry->pin == name && entry->related_pin.empty() && entry->kind.find("_power") != std::string::npos &&
+        std::find(whens.begin(), whens.end(), entry->when) == whens.end()) {
+      whens.push_back(entry->when);
+    }
+  }
+  for (const auto& when : whens) {
+    for (const std::string pg_pin : {"VDD", "VSS"}) {
+      liberty::Group power{"internal_power", {}, {}, {}, 0};
+      power.set("when", when, true);
+      power.set("related_pg_pin", pg_pin);
+      for (const std::string kind : {"rise_power", "fall_power"}) {
+        for (const auto* entry : entries) {
+          if (entry->pin == name && entry->when == when && entry->kind == kind && entry->related_pg_pin == pg_pin &&
+              entry->related_pin.empty()) {
+            power.groups.push_back(table(kind, passive_template, *entry));
+          }
+        }
+      }
+      if (!power.groups.empty()) pin.groups.push_back(power);
+    }
+  }
+}
+
+void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, const liberty::Header& header) {
+  const std::string name = pin.names.front();
+  pin.set("max_capacitance", number(header.delay_loads.back()));
+
+  auto find = [&](const std::string& kind, const std::string& related, const std::string& pg_pin) -> const Entry* {
+    for (const auto* entry : entries) {
+      if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->related_pg_pin == pg_pin) return entry;
+    }
+    return nullptr;
+  };
+
+  std::vector<liberty::Group> kept;
+  for (auto& child : pin.groups) {
+    if (child.type == "timing") {
+      const std::string related = unquoted(child.get("related_pin"));
+      for (const std::string kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+        if (const auto* entry = find(kind, related, "")) child.groups.push_back(table(kind, delay_template, *entry));
+      }
+      if (!child.groups.empty()) kept.push_back(child);
+    } else if (child.type == "internal_power") {
+      const std::string related = unquoted(child.get("related_pin"));
+      for (const std::string pg_pin : {"VDD", "VSS"}) {
+        liberty::Group power = child;
+        power.set("related_pg_pin", pg_pin);
+        for (const std::string kind : {"rise_power", "fall_power"}) {
+          if (const auto* entry = find(kind, related, pg_pin)) power.groups.push_back(table(kind, power_template, *entry));
+        }
+        if (!power.groups.empty()) kept.push_back(power);
+      }
+    } else {
+      kept.push_back(child);
+    }
+  }
+  pin.groups = kept;
+}
+
+}  // namespace
+
+CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<TableSet>& sets,
+                     const liberty::Header& header, double area) {
+  CellBuild build;
+  build.cell = skeleton_cell;
+  auto& cell = build.cell;
+  const std::string name = cell.names.front();
+
+  std::set<std::string> excluded_arcs;
+  for (const auto& set : sets) {
+    if (set.cell != name) throw std::runtime_error("tables of " + set.cell + " handed to the writer of " + name);
+    for (const auto& failure : set.failures) {
+      build.excluded.push_back(failure);
+      excluded_arcs.insert(failure.arc);
+    }
+  }
+  std::vector<const Entry*> entries;
+  for (const auto& set : sets) {
+    for (const auto& entry : set.entries) {
+      if (!excluded_arcs.count(entry.arc)) entries.push_back(&entry);
+    }
+  }
+
+  cell.set("area", number(area));
+
+  // leakage per state on VDD, then their mean without a condition
+  std::vector<liberty::Group> leakage;
+  double sum = 0;
+  for (const auto* entry : entries) {
+    if (entry->kind != "leakage") continue;
+    liberty::Group group{"leakage_power", {}, {}, {}, 0};
+    group.set("value", number(entry->values.front()));
+    group.set("when", entry->when, true);
+    group.set("related_pg_pin", entry->related_pg_pin);
+    leakage.push_back(group);
+    sum += entry->values.front();
+  }
+  if (!leakage.empty()) {
+    liberty::Group mean{"leakage_power", {}, {}, {}, 0};
+    mean.set("value", number(sum / leakage.size()));
+    mean.set("related_pg_pin", "VDD");
+    leakage.push_back(mean);
+  }
+  erase_groups(cell, "leakage_power");
+  auto first_pin = std::find_if(cell.groups.begin(), cell.groups.end(), [](const liberty::Group& g) { return g.type == "pin"; });
+  cell.groups.insert(first_pin, leakage.begin(), leakage.end());
+
+  for (auto& child : cell.groups) {
+    if (child.type != "pin") continue;
+    const std::string direction = child.get("direction");
+    if (direction == "input") fill_input(child, entries, header);
+    else if (direction == "output") fill_output(child, entries, header);
+  }
+  return build;
+}
+
+std::string library_text(const liberty::Header& header, const std::string& library_name,
+                         const std::vector<liberty::Group>& cells, const std::string& comment) {
+  liberty::Group library = header.library;
+  library.names = {library_name};
+  for (const char* stale : {"date", "revision", "comment"}) erase_attribute(library, stale);
+  library.set("comment", "crossrun-power", true);
+  erase_groups(library, "cell");
+  library.groups.insert(library.groups.end(), cells.begin(), cells.end());
+  return "/* " + comment + " */\n" + liberty::write(library);
+}
+
+std::string merge_libraries(const std::vector<std::string>& paths, const std::string& library_name,
+                            const std::string& comment) {
+  if (paths.empty()) throw std::runtime_error("nothing to merge");
+  liberty::Group merged;
+  std::set<std::string> names;
+  for (const auto& path : paths) {
+    auto library = liberty::parse_file(path);
+    liberty::Group header = library;
+    erase_groups(header, "cell");
+    if (merged.type.empty()) {
+      merged = header;
+    } else if (auto differences = liberty::compare_headers(merged, header); !differences.empty()) {
+      throw std::runtime_error(path + " has another header: " + differences.front());
+    }
+    for (const auto* cell : library.children("cell")) {
+      if (!names.insert(cell->names.front()).second) throw std::runtime_error("cell " + cell->names.front() + " twice");
+      merged.groups.push_back(*cell);
+    }
+  }
+  merged.names = {library_name};
+  return "/* " + comment + " */\n" + liberty::write(merged);
+}
+
+std::string excluded_text(const std::string& corner, const std::vector<Failure>& excluded) {
+  auto clean = [](std::string text) {
+    std::replace_if(text.begin(), text.end(), [](char c) { return c == '\t' || c == '\n' || c == '\r'; }, ' ');
+    return text;
+  };
+  std::string text;
+  for (const auto& failure : excluded) {
+    text += corner + "/" + failure.arc + "\t" + clean(failure.point) + "\t" + clean(failure.message) + "\n";
+  }
+  return text;
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  const std::string temporary = path + ".partial";
+  std::filesystem::path parent = std::filesystem::path(path).parent_path();
+  if (!parent.empty()) std::filesystem::create_directories(parent);
+  {
+    std::ofstream out(temporary);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + temporary);
+  }
+  std::filesystem::rename(temporary, path);
+}
+
+}  // namespace crossrun::characterise

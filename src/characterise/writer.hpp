@@ -1,0 +1,30 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "characterise/tables.hpp"
+#include "liberty/header.hpp"
+#include "liberty/liberty.hpp"
+
+namespace crossrun::characterise {
+
+struct CellBuild {
+  liberty::Group cell;
+  std::vector<Failure> excluded;
+};
+
+// Fills the skeleton with the measured tables. Arcs with a failed point are left out and listed.
+CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<TableSet>& sets,
+                     const liberty::Header& header, double area);
+
+std::string library_text(const liberty::Header& header, const std::string& library_name,
+                         const std::vector<liberty::Group>& cells, const std::string& comment);
+
+std::string merge_libraries(const std::vector<std::string>& paths, const std::string& library_name,
+                            const std::string& comment);
+
+std::string excluded_text(const std::string& corner, const std::vector<Failure>& excluded);
+
+void write_file(const std::string& path, const std::string& text);
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,57 @@
+#pragma once
+#include <limits>
+#include <optional>
+#include <vector>
+
+namespace crossrun::measure {
+
+using Samples = std::vector<double>;
+
+std::optional<double> crossing(const Samples& time, const Samples& value, double level, int direction,
+                               double after = -std::numeric_limits<double>::infinity());
+double integrate(const Samples& time, const Samples& value, double from, double to);
+double average(const Samples& time, const Samples& value, double from, double to);
+double value_at(const Samples& time, const Samples& value, double at);
+
+// Slew between the lower and upper thresholds (percent of vdd) of the first edge after `after`.
+std::optional<double> slew(const Samples& time, const Samples& value, double vdd, double lower_pct,
+                           double upper_pct, int direction, double after, double derate = 1.0);
+
+struct Window {
+  double start = 0;
+  double end = 0;
+  bool complete = false;
+  double residual = 0;   // joules still to come at `end`, as estimated
+  std::vector<double> settled;   // each supply's settled current after the event, amperes
+};
+
+// The window opens at `start` and closes at the first time after `earliest_end` at which the energy
+// still to come from every supply, estimated from the decay of its current toward the settled value
+// at the end of the run, is below `residual_limit` joules.
+Window event_window(const Samples& time, const std::vector<const Samples*>& supply_currents, double start,
+                    double earliest_end, double vdd, double residual_limit);
+
+enum class OutputEdge { none, rise, fall };
+
+struct EventEnergy {
+  double charge_vdd = 0;   // coulombs from VDD, leakage and load charge removed
+  double charge_vss = 0;   // coulombs into VSS, leakage and load charge removed
+  double energy_vdd = 0;   // joules written for related_pg_pin VDD: vdd * charge_vdd / 2
+  double energy_vss = 0;
+};
+
+// Raw charges are the window integrals of the probe currents, VDD's flowing into the cell and VSS's
+// flowing out of it. Leakage currents are the settled means of each supply (same sense).
+EventEnergy event_energy(double raw_vdd, double raw_vss, double leakage_vdd, double leakage_vss,
+                         double window, double load, double vdd, OutputEdge edge);
+
+struct Drift {
+  double early = 0;          // mean current over the second-to-last 10 ns of the hold
+  double late = 0;           // mean current over the last 10 ns
+  double per_10ns = 0;       // |late - early| / |late|
+  bool settled = false;      // per_10ns below the limit
+};
+
+Drift leakage_drift(const Samples& time, const Samples& current, double limit_per_10ns = 0.01);
+
+}  // namespace crossrun::measure

@@ -1,0 +1,183 @@
+#include "netlist/netlist.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace crossrun::netlist {
+
+namespace {
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::istringstream stream(line);
+  std::vector<std::string> tokens;
+  for (std::string token; stream >> token;) tokens.push_back(token);
+  return tokens;
+}
+
+std::string join(const std::vector<std::string>& tokens) {
+  std::string line;
+  for (const auto& token : tokens) line += (line.empty() ? "" : " ") + token;
+  return line;
+}
+
+struct Logical {
+  std::string text;
+  int line;
+};
+
+struct Definition {
+  std::string name;
+  std::vector<std::string> ports;
+  std::vector<Logical> body;
+  int line = 0;
+};
+
+// Reads the kit netlist into logical lines, with comments removed and continuations joined.
+std::vector<Logical> read_lines(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot open netlist " + path);
+
+  std::vector<Logical> lines;
+  std::string raw;
+  for (int number = 1; std::getline(file, raw); ++number) {
+    // strip $ comments before joining, because a continuation may follow a comment
+    if (auto dollar = raw.find('$'); dollar != std::string::npos) raw.erase(dollar);
+    auto first = raw.find_first_not_of(" \t\r");
+    if (first == std::string::npos || raw[first] == '*') continue;
+    raw.erase(0, first);
+    while (!raw.empty() && std::isspace(static_cast<unsigned char>(raw.back()))) raw.pop_back();
+    if (raw.empty()) continue;
+
+    if (raw[0] == '+') {
+      if (lines.empty()) throw std::runtime_error(path + ":" + std::to_string(number) + ": continuation without a line");
+      lines.back().text += " " + raw.substr(1);
+    } else {
+      lines.push_back({raw, number});
+    }
+  }
+  return lines;
+}
+
+std::map<std::string, Definition> read_definitions(const std::string& path) {
+  std::map<std::string, Definition> definitions;
+  Definition* open = nullptr;
+  for (const auto& line : read_lines(path)) {
+    auto tokens = split(line.text);
+    auto keyword = lower(tokens[0]);
+    if (keyword == ".subckt") {
+      if (open) throw std::runtime_error(path + ":" + std::to_string(open->line) + ": .subckt " + open->name + " has no .ends");
+      if (tokens.size() < 2) throw std::runtime_error(path + ":" + std::to_string(line.line) + ": .subckt without a name");
+      if (definitions.count(lower(tokens[1])))
+        throw std::runtime_error(path + ":" + std::to_string(line.line) + ": .subckt " + tokens[1] + " defined twice");
+      auto& definition = definitions[lower(tokens[1])];
+      definition = {tokens[1], {tokens.begin() + 2, tokens.end()}, {}, line.line};
+      open = &definition;
+    } else if (keyword == ".ends") {
+      if (!open) throw std::runtime_error(path + ":" + std::to_string(line.line) + ": .ends without .subckt");
+      open = nullptr;
+    } else if (open) {
+      open->body.push_back(line);
+    }
+  }
+  if (open) throw std::runtime_error(path + ":" + std::to_string(open->line) + ": .subckt " + open->name + " has no .ends");
+  return definitions;
+}
+
+std::string spice_name(std::string name) {
+  std::replace(name.begin(), name.end(), '%', '_');
+  return name;
+}
+
+}  // namespace
+
+std::string kit_netlist_path(const std::string& pdk_root, const std::string& kit) {
+  if (kit != "asap7") throw std::invalid_argument("no netlist known for kit " + kit);
+  return pdk_root + "/asap7/netlist/asap7sc7p5t_28_R.sp";
+}
+
+PreparedCell prepare_cell(const std::string& kit_netlist, const std::string& cell) {
+  auto definitions = read_definitions(kit_netlist);
+  auto top = definitions.find(lower(cell));
+  if (top == definitions.end()) throw std::runtime_error("cell " + cell + " not found in " + kit_netlist);
+
+  PreparedCell prepared;
+  prepared.name = top->second.name;
+  prepared.ports = top->second.ports;
+
+  // walk the cell and every subcircuit below it, each written once
+  std::vector<const Definition*> pending{&top->second};
+  std::set<std::string> written{lower(cell)};
+  while (!pending.empty()) {
+    const Definition& definition = *pending.back();
+    pending.pop_back();
+    auto where = [&](const Logical& line) { return kit_netlist + ":" + std::to_string(line.line) + ": "; };
+
+    std::vector<std::string> header{".subckt", spice_name(definition.name)};
+    for (const auto& port : definition.ports) header.push_back(spice_name(port));
+    prepared.lines.push_back(join(header));
+
+    for (const auto& line : definition.body) {
+      auto tokens = split(line.text);
+      char kind = std::tolower(static_cast<unsigned char>(tokens[0][0]));
+
+      if (kind == 'm') {
+        if (tokens.size() < 6) throw std::runtime_error(where(line) + "device " + tokens[0] + " has too few fields");
+        // ngspice binds OSDI devices to the N letter, and BSIM-CMG sizes by nfin rather than w
+        tokens[0] = "N" + tokens[0];
+        tokens.erase(std::remove_if(tokens.begin(), tokens.end(),
+                                    [](const std::string& token) { return lower(token).rfind("w=", 0) == 0; }),
+                     tokens.end());
+        ++prepared.devices;
+      } else if (kind == 'x') {
+        auto called = definitions.find(lower(tokens.back()));
+        if (tokens.size() < 2 || called == definitions.end())
+          throw std::runtime_error(where(line) + "subcircuit " + tokens.back() + " called by " + tokens[0] + " not found");
+        if (tokens.size() - 2 != called->second.ports.size())
+          throw std::runtime_error(where(line) + tokens[0] + " connects " + std::to_string(tokens.size() - 2) +
+                                   " nets but " + called->second.name + " has " +
+                                   std::to_string(called->second.ports.size()) + " ports");
+        if (written.insert(called->first).second) pending.push_back(&called->second);
+      }
+
+      for (auto& token : tokens) token = spice_name(token);
+      prepared.lines.push_back(join(tokens));
+    }
+    prepared.lines.push_back(".ends");
+  }
+  return prepared;
+}
+
+std::vector<std::string> probed_instance(const PreparedCell& cell, const std::string& instance,
+                                         const std::vector<std::string>& probed) {
+  if (instance.empty() || std::tolower(static_cast<unsigned char>(instance[0])) != 'x')
+    throw std::invalid_argument("instance " + instance + " must start with x");
+
+  std::vector<std::string> lines;
+  std::set<std::string> seen;
+  for (const auto& port : probed) {
+    if (std::find(cell.ports.begin(), cell.ports.end(), port) == cell.ports.end())
+      throw std::invalid_argument(port + " is not a port of " + cell.name);
+    if (!seen.insert(port).second) throw std::invalid_argument(port + " is probed twice");
+    lines.push_back("vprobe_" + port + " " + port + " " + port + "_dut 0");
+  }
+
+  std::vector<std::string> call{instance};
+  for (const auto& port : cell.ports) call.push_back(seen.count(port) ? port + "_dut" : port);
+  call.push_back(spice_name(cell.name));
+  lines.push_back(join(call));
+  return lines;
+}
+
+std::string probe_current(const std::string& port) { return "i(vprobe_" + port + ")"; }
+
+}  // namespace crossrun::netlist

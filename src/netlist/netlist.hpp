@@ -1,0 +1,23 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace crossrun::netlist {
+
+struct PreparedCell {
+  std::string name;
+  std::vector<std::string> ports;   // the kit's order
+  std::vector<std::string> lines;   // subcircuit definitions rewritten for ngspice
+  std::size_t devices = 0;
+};
+
+std::string kit_netlist_path(const std::string& pdk_root, const std::string& kit);
+PreparedCell prepare_cell(const std::string& kit_netlist, const std::string& cell);
+
+// Each probed port is reached from net PORT through a zero-volt source vprobe_PORT into net PORT_dut,
+// so i(vprobe_PORT) is the current flowing into the cell at that port.
+std::vector<std::string> probed_instance(const PreparedCell& cell, const std::string& instance,
+                                         const std::vector<std::string>& probed);
+std::string probe_current(const std::string& port);
+
+}  // namespace crossrun::netlist

@@ -1,0 +1,61 @@
+#pragma once
+#include <map>
+#include <memory>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace crossrun::spice {
+
+// Reason why an ngspice output line fails the point that is running, or nothing when it is harmless.
+std::optional<std::string> classify(const std::string& line);
+
+// Reason why a vector read back from ngspice cannot be used (empty, NaN or inf), or nothing.
+std::optional<std::string> check_vector(const std::string& name, const std::vector<double>& values);
+
+class SpiceError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+struct Run {
+  bool ok = false;
+  std::string message;
+  std::map<std::string, std::vector<double>> vectors;
+};
+
+struct SessionStats {
+  long runs = 0;
+  long points = 0;            // time points of every transient read back
+  double spice_seconds = 0;   // wall time spent inside ngspice analyses
+};
+
+class Session {
+ public:
+  explicit Session(const std::string& log_path = "");
+  ~Session();
+  Session(const Session&) = delete;
+  Session& operator=(const Session&) = delete;
+
+  void command(const std::string& line);
+  void load_osdi(const std::string& path);
+  void load_circuit(const std::vector<std::string>& deck);
+
+  // setup commands (alter, alterparam, reset, save) go first; analysis runs in ngspice's background thread
+  Run run(const std::vector<std::string>& setup, const std::string& analysis,
+          const std::vector<std::string>& vectors);
+
+  bool exited() const;
+  std::string version();
+  const SessionStats& stats() const;
+  std::vector<std::string> log_tail(std::size_t lines) const;
+
+ private:
+  struct State;
+  std::unique_ptr<State> state_;
+
+  void release();
+};
+
+}  // namespace crossrun::spice

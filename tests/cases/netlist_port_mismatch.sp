@@ -1,0 +1,8 @@
+* the call connects three nets to a two-port subcircuit
+.subckt LEAF vss 1
+c1 1 vss 0.002f
+.ends
+.subckt TOY_CELL VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2
+x_leaf vss A Y LEAF
+.ends

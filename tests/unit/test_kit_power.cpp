@@ -1,0 +1,209 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+
+#include "compare/kit_power.hpp"
+#include "liberty/header.hpp"
+#include "liberty/liberty.hpp"
+
+using namespace crossrun;
+using compare::compare_power_with_kit;
+using compare::KitPowerResult;
+using compare::PowerPoint;
+
+namespace {
+
+liberty::Group case_library(const std::string& name) {
+  return liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/kit_power_" + name + ".lib");
+}
+
+// every list of child groups in the opposite order
+liberty::Group reversed(liberty::Group group) {
+  std::reverse(group.groups.begin(), group.groups.end());
+  for (auto& child : group.groups) child = reversed(child);
+  return group;
+}
+
+bool mentions(const std::vector<std::string>& lines, const std::string& part) {
+  return std::any_of(lines.begin(), lines.end(), [&](const std::string& line) { return line.find(part) != std::string::npos; });
+}
+
+}  // namespace
+
+// median
+
+TEST(KitPower, MedianOfOddCount) {
+  KitPowerResult result = compare_power_with_kit(case_library("odd"), case_library("kit"));
+  ASSERT_EQ(result.points.size(), 5u);
+  EXPECT_NEAR(result.median_error, 0.20, 1e-12);
+
+  KitPowerResult backwards = compare_power_with_kit(reversed(case_library("odd")), case_library("kit"));
+  ASSERT_EQ(backwards.points.size(), 5u);
+  EXPECT_NE(backwards.points.front().table, result.points.front().table);
+  EXPECT_NEAR(backwards.median_error, 0.20, 1e-12);
+}
+
+TEST(KitPower, MedianOfEvenCount) {
+  KitPowerResult result = compare_power_with_kit(case_library("even"), case_library("kit"));
+  ASSERT_EQ(result.points.size(), 6u);
+  EXPECT_NEAR(result.median_error, 0.25, 1e-12);
+
+  KitPowerResult backwards = compare_power_with_kit(reversed(case_library("even")), case_library("kit"));
+  ASSERT_EQ(backwards.points.size(), 6u);
+  EXPECT_NE(backwards.points.front().table, result.points.front().table);
+  EXPECT_NEAR(backwards.median_error, 0.25, 1e-12);
+}
+
+TEST(KitPower, PointValues) {
+  KitPowerResult result = compare_power_with_kit(case_library("odd"), case_library("kit"));
+  const PowerPoint& first = result.points.front();
+  EXPECT_EQ(first.table, "SEQ_A/Q from CLK rise_power");
+  EXPECT_DOUBLE_EQ(first.ours, 3.0);
+  EXPECT_DOUBLE_EQ(first.kit, 2.0);
+  EXPECT_NEAR(first.error, 0.5, 1e-12);
+
+  const PowerPoint& last = result.points.back();
+  EXPECT_EQ(last.table, "SEQ_A/D fall_power");
+  EXPECT_DOUBLE_EQ(last.ours, 2.4);
+  EXPECT_DOUBLE_EQ(last.kit, 2.0);
+  EXPECT_NEAR(last.error, 0.2, 1e-12);
+}
+
+// limit
+
+TEST(KitPower, MedianJustUnderLimitPasses) {
+  KitPowerResult result = compare_power_with_kit(case_library("under"), case_library("kit"));
+  EXPECT_NEAR(result.median_error, 0.399, 1e-9);
+  EXPECT_TRUE(compare::passes(result));
+  EXPECT_FALSE(compare::passes(result, 0.398));
+}
+
+TEST(KitPower, MedianJustPastLimitFails) {
+  KitPowerResult result = compare_power_with_kit(case_library("over"), case_library("kit"));
+  EXPECT_NEAR(result.median_error, 0.401, 1e-9);
+  EXPECT_FALSE(compare::passes(result));
+  EXPECT_TRUE(compare::passes(result, 0.402));
+}
+
+TEST(KitPower, NothingComparedNeverPasses) {
+  KitPowerResult empty;
+  EXPECT_FALSE(compare::passes(empty));
+  KitPowerResult result = compare_power_with_kit(case_library("under"), case_library("kit"));
+  EXPECT_THROW(compare::passes(result, -0.1), std::invalid_argument);
+}
+
+// matching
+
+TEST(KitPower, KitConditionLessSpecific) {
+  for (bool backwards : {false, true}) {
+    liberty::Group kit = backwards ? reversed(case_library("kit")) : case_library("kit");
+    KitPowerResult result = compare_power_with_kit(case_library("when"), kit);
+    ASSERT_EQ(result.points.size(), 6u);
+    for (const auto& point : result.points) EXPECT_EQ(point.error, 0.0) << point.table;
+    ASSERT_EQ(result.unmatched.size(), 1u);
+    EXPECT_NE(result.unmatched[0].find("\"!QN\""), std::string::npos) << result.unmatched[0];
+  }
+}
+
+TEST(KitPower, KitConditionTieThrows) {
+  EXPECT_THROW(compare_power_with_kit(case_library("tie"), case_library("kit")), std::runtime_error);
+  EXPECT_THROW(compare_power_with_kit(case_library("tie"), reversed(case_library("kit"))), std::runtime_error);
+}
+
+TEST(KitPower, ConditionNotSumOfProductsThrows) {
+  EXPECT_THROW(compare_power_with_kit(case_library("bad_when"), case_library("kit")), std::runtime_error);
+}
+
+TEST(KitPower, SumsOverPowerAndGroundPins) {
+  KitPowerResult result = compare_power_with_kit(case_library("split"), case_library("kit"));
+  ASSERT_EQ(result.points.size(), 4u);
+  std::vector<double> expected = {2, 4, 6, 8};
+  for (std::size_t i = 0; i < 4; ++i) {
+    EXPECT_DOUBLE_EQ(result.points[i].ours, expected[i]);
+    EXPECT_DOUBLE_EQ(result.points[i].kit, expected[i]);
+    EXPECT_EQ(result.points[i].error, 0.0);
+  }
+  EXPECT_EQ(result.median_error, 0.0);
+  EXPECT_TRUE(result.unmatched.empty());
+}
+
+TEST(KitPower, ScalarKitTableAndZeroKitValues) {
+  KitPowerResult result = compare_power_with_kit(case_library("scalar"), case_library("kit"));
+  ASSERT_EQ(result.points.size(), 1u);
+  EXPECT_NEAR(result.points[0].error, 0.1, 1e-12);
+  ASSERT_EQ(result.unmatched.size(), 3u);
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D rise_power: kit table is scalar"));
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D fall_power: 1 points left out where the kit is 0"));
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_C: cell is not in the kit"));
+}
+
+// inputs that cannot be compared
+
+TEST(KitPower, GarbledTableThrows) {
+  EXPECT_THROW(compare_power_with_kit(case_library("garbled"), case_library("kit")), std::runtime_error);
+  EXPECT_THROW(compare_power_with_kit(case_library("split"), case_library("garbled")), std::runtime_error);
+}
+
+TEST(KitPower, EmptyComparisonThrows) {
+  EXPECT_THROW(compare_power_with_kit(case_library("empty"), case_library("kit")), std::runtime_error);
+
+  liberty::Group no_cells;
+  no_cells.type = "library";
+  no_cells.names = {"nokit"};
+  EXPECT_THROW(compare_power_with_kit(case_library("odd"), no_cells), std::runtime_error);
+  EXPECT_THROW(compare_power_with_kit(no_cells, case_library("kit")), std::runtime_error);
+}
+
+// report
+
+TEST(KitPower, ReportNamesWorstTables) {
+  KitPowerResult result = compare_power_with_kit(case_library("even"), case_library("kit"));
+  std::string text = compare::report(result, 0.40);
+  EXPECT_NE(text.find("2 tables, 6 points"), std::string::npos) << text;
+  EXPECT_NE(text.find("median error 25.0 %"), std::string::npos) << text;
+  EXPECT_NE(text.find("pass"), std::string::npos) << text;
+  std::size_t fall = text.find("60.0 %  SEQ_A/Q from CLK fall_power");
+  std::size_t rise = text.find("45.0 %  SEQ_A/CLK when \"(D * QN)\" rise_power");
+  ASSERT_NE(fall, std::string::npos) << text;
+  ASSERT_NE(rise, std::string::npos) << text;
+  EXPECT_LT(fall, rise);
+
+  EXPECT_NE(compare::report(result, 0.20).find("FAIL"), std::string::npos);
+}
+
+TEST(KitPower, ReportKeepsFiveWorst) {
+  std::vector<double> errors = {0.3, 0.9, 0.1, 0.5, 0.7, 0.2};
+  for (bool backwards : {false, true}) {
+    KitPowerResult result;
+    for (std::size_t i = 0; i < errors.size(); ++i) {
+      std::size_t k = backwards ? errors.size() - 1 - i : i;
+      result.points.push_back(PowerPoint{"table_" + std::to_string(k), 1 + errors[k], 1, errors[k]});
+    }
+    result.median_error = 0.4;
+    std::string text = compare::report(result, 0.40);
+    std::size_t worst = text.find("90.0 %  table_1");
+    std::size_t next = text.find("70.0 %  table_4");
+    ASSERT_NE(worst, std::string::npos) << text;
+    ASSERT_NE(next, std::string::npos) << text;
+    EXPECT_LT(worst, next);
+    EXPECT_NE(text.find("20.0 %  table_5"), std::string::npos) << text;
+    EXPECT_EQ(text.find("table_2"), std::string::npos) << text;
+  }
+}
+
+// shipped library
+
+TEST(KitPower, KitAgainstItself) {
+  const char* flow_home = std::getenv("FLOW_HOME");
+  ASSERT_NE(flow_home, nullptr);
+  liberty::Group kit = liberty::parse_file(liberty::kit_header_path(flow_home, "asap7", "tt"));
+  KitPowerResult result = compare_power_with_kit(kit, kit);
+  EXPECT_GT(result.points.size(), 1000u);
+  EXPECT_EQ(result.median_error, 0.0);
+  for (const auto& point : result.points) ASSERT_EQ(point.error, 0.0) << point.table;
+  EXPECT_TRUE(compare::passes(result));
+  EXPECT_FALSE(mentions(result.unmatched, "no kit table")) << result.unmatched.front();
+}

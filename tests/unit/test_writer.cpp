@@ -1,0 +1,113 @@
+#include <gtest/gtest.h>
+
+#include "characterise/config.hpp"
+#include "characterise/flipflop.hpp"
+#include "characterise/writer.hpp"
+#include "liberty/header.hpp"
+#include "liberty/liberty.hpp"
+#include "liberty/table.hpp"
+
+using namespace crossrun;
+using namespace crossrun::characterise;
+
+namespace {
+
+liberty::Header tt_header() {
+  auto env = environment();
+  return liberty::read_kit_header(liberty::kit_header_path(env.flow_home, "asap7", "tt"));
+}
+
+liberty::Group skeleton() {
+  auto env = environment();
+  return liberty::parse_file(env.source_dir + "/cells/DFFHQNx1.lib");
+}
+
+Entry entry(const std::string& kind, const std::string& pin, const std::string& related, const std::string& when,
+            const std::string& pg_pin, const std::string& arc, std::vector<double> index_1,
+            std::vector<double> index_2, std::vector<double> values) {
+  return {kind, pin, related, when, pg_pin, arc, index_1, index_2, values};
+}
+
+TableSet tables(bool larger_first) {
+  const std::string cell = "DFFHQNx1_ASAP7_75t_R";
+  TableSet set;
+  set.cell = cell;
+  const std::vector<double> slews = {5, 40}, loads = {0.72, 46.08};
+  set.entries.push_back(entry("cell_rise", "QN", "CLK", "", "", cell + "/CLK->QN/rise", slews, loads, {40, 200, 50, 210}));
+  set.entries.push_back(entry("rise_power", "QN", "CLK", "", "VDD", cell + "/CLK->QN/rise", slews, loads, {0.5, 0.6, 0.55, 0.65}));
+  set.entries.push_back(entry("cell_fall", "QN", "CLK", "", "", cell + "/CLK->QN/fall", slews, loads, {41, 201, 51, 211}));
+  set.entries.push_back(entry("fall_power", "CLK", "", "(D * QN)", "VSS", cell + "/CLK/hidden/(D*QN)/fall", slews, {}, {0.2, 0.3}));
+  const double first = larger_first ? 0.5 : 0.4, second = larger_first ? 0.4 : 0.5;
+  set.entries.push_back(entry("rise_capacitance", "CLK", "", "(D * !QN)", "", cell + "/CLK/hidden/(D*!QN)/rise", {}, {}, {first}));
+  set.entries.push_back(entry("rise_capacitance", "CLK", "", "(!D * QN)", "", cell + "/CLK/hidden/(!D*QN)/rise", {}, {}, {second}));
+  set.entries.push_back(entry("leakage", "", "", "(CLK * D * QN)", "VDD", cell + "/leakage/(CLK*D*QN)", {}, {}, {100}));
+  set.entries.push_back(entry("leakage", "", "", "(CLK * D * !QN)", "VDD", cell + "/leakage/(CLK*D*!QN)", {}, {}, {300}));
+  set.failures.push_back({cell + "/CLK->QN/fall", "slew=5 load=0.72", "did not converge"});
+  return set;
+}
+
+}  // namespace
+
+TEST(Writer, FailedArcIsLeftOutAndListed) {
+  auto build = build_cell(skeleton_cell(skeleton()), {tables(true)}, tt_header(), 0.29);
+  ASSERT_EQ(build.excluded.size(), 1u);
+  const auto* timing = build.cell.child("pin", "QN")->child("timing");
+  ASSERT_NE(timing, nullptr);
+  EXPECT_NE(timing->child("cell_rise"), nullptr);
+  EXPECT_EQ(timing->child("cell_fall"), nullptr);
+  EXPECT_EQ(excluded_text("tt", build.excluded),
+            "tt/DFFHQNx1_ASAP7_75t_R/CLK->QN/fall\tslew=5 load=0.72\tdid not converge\n");
+}
+
+TEST(Writer, CapacitanceIsTheLargestStateInBothOrders) {
+  for (bool larger_first : {true, false}) {
+    auto build = build_cell(skeleton_cell(skeleton()), {tables(larger_first)}, tt_header(), 0.29);
+    const auto* clock = build.cell.child("pin", "CLK");
+    EXPECT_DOUBLE_EQ(clock->number("rise_capacitance"), 0.5);
+    EXPECT_DOUBLE_EQ(clock->number("capacitance"), 0.5);
+    const auto* range = clock->find("rise_capacitance_range");
+    ASSERT_NE(range, nullptr);
+    EXPECT_EQ(range->values.at(0).text, "0.4");
+    EXPECT_EQ(range->values.at(1).text, "0.5");
+  }
+}
+
+TEST(Writer, HiddenGroupHoldsOnlyWhatWasMeasured) {
+  auto build = build_cell(skeleton_cell(skeleton()), {tables(true)}, tt_header(), 0.29);
+  const auto* clock = build.cell.child("pin", "CLK");
+  auto groups = clock->children("internal_power");
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_EQ(groups.front()->get("when"), "(D * QN)");
+  EXPECT_EQ(groups.front()->get("related_pg_pin"), "VSS");
+  EXPECT_EQ(groups.front()->child("rise_power"), nullptr);
+  auto table = liberty::read_table(*groups.front()->child("fall_power"));
+  EXPECT_DOUBLE_EQ(table.lookup(40), 0.3);
+}
+
+TEST(Writer, LeakageStatesAndTheirMean) {
+  auto build = build_cell(skeleton_cell(skeleton()), {tables(true)}, tt_header(), 0.29);
+  auto groups = build.cell.children("leakage_power");
+  ASSERT_EQ(groups.size(), 3u);
+  EXPECT_DOUBLE_EQ(groups.back()->number("value"), 200);
+  EXPECT_EQ(groups.back()->find("when"), nullptr);
+  EXPECT_DOUBLE_EQ(build.cell.number("area"), 0.29);
+}
+
+TEST(Writer, WrittenLibraryReadsBackWithTheKitHeader) {
+  auto header = tt_header();
+  auto build = build_cell(skeleton_cell(skeleton()), {tables(true)}, header, 0.29);
+  auto text = library_text(header, "crossrun_test", {build.cell}, "test library");
+  auto library = liberty::parse(text, "written");
+  liberty::Group without_cells = library;
+  without_cells.groups.erase(std::remove_if(without_cells.groups.begin(), without_cells.groups.end(),
+                                            [](const liberty::Group& g) { return g.type == "cell"; }),
+                             without_cells.groups.end());
+  EXPECT_TRUE(liberty::compare_headers(header.library, without_cells).empty());
+  EXPECT_EQ(library.children("cell").size(), 1u);
+}
+
+TEST(Writer, TablesOfAnotherCellAreRefused) {
+  auto set = tables(true);
+  set.cell = "DFFLQNx1_ASAP7_75t_R";
+  EXPECT_THROW(build_cell(skeleton_cell(skeleton()), {set}, tt_header(), 0.29), std::runtime_error);
+}

@@ -1,0 +1,183 @@
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/config.hpp"
+#include "characterise/flipflop.hpp"
+#include "characterise/pending.hpp"
+#include "characterise/tables.hpp"
+#include "characterise/writer.hpp"
+#include "liberty/lef.hpp"
+#include "liberty/table.hpp"
+
+namespace fs = std::filesystem;
+using namespace crossrun;
+using namespace crossrun::characterise;
+
+namespace {
+
+const char* const usage =
+    "usage:\n"
+    "  crossrun groups --cell CELL\n"
+    "  crossrun simulate --cell CELL --corner CORNER --group GROUP --out TABLES.json [--run-dir DIR]\n"
+    "                    [--slews 5,40] [--loads 0.72]\n"
+    "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
+    "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
+    "  crossrun pending-check --pending signoff/pending EXCLUDED...\n"
+    "  crossrun summary TABLES.json...\n";
+
+struct Arguments {
+  std::string command;
+  std::map<std::string, std::string> options;
+  std::vector<std::string> files;
+  std::string line;
+
+  std::string get(const std::string& name) const {
+    auto found = options.find(name);
+    if (found == options.end()) throw std::runtime_error("missing --" + name);
+    return found->second;
+  }
+  std::string get_or(const std::string& name, const std::string& fallback) const {
+    auto found = options.find(name);
+    return found == options.end() ? fallback : found->second;
+  }
+};
+
+Arguments parse_arguments(int argc, char** argv) {
+  if (argc < 2) throw std::runtime_error(usage);
+  Arguments arguments;
+  arguments.command = argv[1];
+  arguments.line = "crossrun";
+  for (int k = 1; k < argc; ++k) arguments.line += std::string(" ") + argv[k];
+  for (int k = 2; k < argc; ++k) {
+    std::string word = argv[k];
+    if (word.rfind("--", 0) == 0) {
+      if (k + 1 >= argc) throw std::runtime_error("option " + word + " needs a value");
+      arguments.options[word.substr(2)] = argv[++k];
+    } else {
+      arguments.files.push_back(word);
+    }
+  }
+  return arguments;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+int groups(const Arguments& arguments) {
+  auto env = environment();
+  auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + arguments.get("cell") + ".lib");
+  read_flip_flop(skeleton_cell(skeleton));
+  for (const auto& group : flip_flop_groups()) std::cout << group << "\n";
+  return 0;
+}
+
+int simulate(const Arguments& arguments) {
+  auto env = environment();
+  auto config = reference_config(env, "asap7", arguments.get("corner"));
+  auto setup = make_setup(env, config, arguments.get("cell"));
+  Sweep sweep;
+  if (arguments.options.count("slews")) sweep.slews = liberty::parse_numbers(arguments.get("slews"));
+  if (arguments.options.count("loads")) sweep.loads = liberty::parse_numbers(arguments.get("loads"));
+
+  const std::string out = arguments.get("out");
+  const std::string group = arguments.get("group");
+  const std::string run_dir = arguments.get_or("run-dir", "build/run/" + config.name + "/" + arguments.get("cell") + "/" + group);
+  auto tables = simulate_flip_flop(setup, group, run_dir, sweep);
+  tables.command = arguments.line;
+  fs::create_directories(fs::path(out).parent_path());
+  save_tables(tables, out);
+  std::printf("%s %s %s: %ld runs, %ld time points, %.1f s in ngspice, %.1f s CPU, %zu failed points\n",
+              tables.cell.c_str(), tables.config.c_str(), group.c_str(), tables.runs, tables.time_points,
+              tables.spice_seconds, tables.cpu_seconds, tables.failures.size());
+  return 0;
+}
+
+int write(const Arguments& arguments) {
+  auto env = environment();
+  const std::string corner = arguments.get("corner");
+  auto config = reference_config(env, "asap7", corner);
+  auto header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, corner));
+  auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + arguments.get("cell") + ".lib");
+  const auto& cell = skeleton_cell(skeleton);
+
+  std::vector<TableSet> sets;
+  for (const auto& group : flip_flop_groups()) {
+    sets.push_back(load_tables(arguments.get("tables") + "/" + group + ".json"));
+  }
+  const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
+  auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
+
+  const std::string name = "crossrun_asap7_" + corner + "_" + arguments.get("cell");
+  write_file(arguments.get("excluded"), excluded_text(corner, build.excluded));
+  write_file(arguments.get("out"), library_text(header, name, {build.cell}, "Written by crossrun-power: " + arguments.line));
+  std::printf("%s: %zu arcs left out\n", arguments.get("out").c_str(), build.excluded.size());
+  return 0;
+}
+
+int merge(const Arguments& arguments) {
+  const std::string corner = arguments.get("corner");
+  write_file(arguments.get("out"),
+             merge_libraries(arguments.files, "crossrun_asap7_" + corner, "Merged by crossrun-power: " + arguments.line));
+  return 0;
+}
+
+int pending_check(const Arguments& arguments) {
+  std::string excluded;
+  for (const auto& path : arguments.files) excluded += read_text(path);
+  auto problems = pending_problems(read_text(arguments.get("pending")), excluded);
+  for (const auto& problem : problems) std::cerr << "pending-check: " << problem << "\n";
+  if (!problems.empty()) return 1;
+  std::cout << "pending-check: every excluded arc is listed\n";
+  return 0;
+}
+
+int summary(const Arguments& arguments) {
+  if (arguments.files.empty()) throw std::runtime_error("summary needs table files");
+  long runs = 0, points = 0, failures = 0;
+  double spice = 0, cpu = 0;
+  std::printf("%-14s %-10s %6s %10s %9s %9s %7s\n", "group", "cell", "runs", "points", "spice s", "cpu s", "failed");
+  for (const auto& path : arguments.files) {
+    auto tables = load_tables(path);
+    std::printf("%-14s %-10s %6ld %10ld %9.1f %9.1f %7zu\n", tables.group.c_str(), short_cell_name(tables.cell).c_str(),
+                tables.runs, tables.time_points, tables.spice_seconds, tables.cpu_seconds, tables.failures.size());
+    runs += tables.runs;
+    points += tables.time_points;
+    spice += tables.spice_seconds;
+    cpu += tables.cpu_seconds;
+    failures += tables.failures.size();
+  }
+  std::printf("%-25s %6ld %10ld %9.1f %9.1f %7ld\n", "total", runs, points, spice, cpu, failures);
+  std::printf("outside ngspice: %.1f %% of CPU time\n", cpu > 0 ? 100.0 * (cpu - spice) / cpu : 0.0);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    auto arguments = parse_arguments(argc, argv);
+    if (arguments.command == "groups") return groups(arguments);
+    if (arguments.command == "simulate") return simulate(arguments);
+    if (arguments.command == "write") return write(arguments);
+    if (arguments.command == "merge") return merge(arguments);
+    if (arguments.command == "pending-check") return pending_check(arguments);
+    if (arguments.command == "summary") return summary(arguments);
+    std::cerr << usage;
+    return 2;
+  } catch (const std::exception& error) {
+    std::cerr << "crossrun: " << error.what() << "\n";
+    return 1;
+  }
+}
