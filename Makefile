@@ -7,7 +7,7 @@ BUILD     ?= build/cmake
 CROSSRUN  := $(BUILD)/crossrun
 CELLS     ?= DFFHQNx1 DFFLQNx1
 CORNERS   ?= tt
-GROUPS    := clk_q hidden_clock hidden_data leakage
+GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
 SUBMIT    ?=
 JOBS      ?= $(shell nproc)
 
@@ -15,7 +15,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all build tables lib fresh merge pending-check unit-test signoff test bench clean
+.PHONY: all build tables lib fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -65,6 +65,23 @@ pending-check: build
 	$(foreach corner,$(CORNERS),cat /dev/null $(call pick,$(corner),excluded) > build/excluded/$(corner).tsv &&) true
 	$(CROSSRUN) pending-check --pending signoff/pending $(foreach corner,$(CORNERS),build/excluded/$(corner).tsv)
 
+# accuracy gates of the project: off-grid power playback and the kit median of power
+SEED   ?= 1
+POINTS ?= 1
+REPORTS ?= build/reports
+lib_cells = $(basename $(notdir $(call pick,$(1),lib)))
+
+own-checks: build
+	mkdir -p $(REPORTS)
+	$(foreach corner,$(CORNERS),$(foreach cell,$(call lib_cells,$(corner)),\
+	  $(CROSSRUN) playback --corner $(corner) --cell $(cell) --lib build/lib/asap7_$(corner).lib \
+	    --points $(POINTS) --seed $(SEED) --report $(REPORTS)/playback_$(corner)_$(cell).txt &&) \
+	  $(CROSSRUN) kit-median --corner $(corner) --lib build/lib/asap7_$(corner).lib --report $(REPORTS)/kit_power_$(corner).txt &&) true
+
+# the committed reports: two points a condition when a library is written
+reports: merge
+	$(MAKE) --no-print-directory own-checks POINTS=2 REPORTS=reports
+
 unit-test: build
 	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure
 
@@ -81,6 +98,7 @@ test:
 	stage fixed-sample $(MAKE) --no-print-directory fresh; \
 	stage merge $(MAKE) --no-print-directory merge CORNERS=tt; \
 	stage pending-check $(MAKE) --no-print-directory pending-check CORNERS=tt; \
+	stage own-checks $(MAKE) --no-print-directory own-checks CORNERS=tt; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	echo "== signoff/pending"; cat signoff/pending
 

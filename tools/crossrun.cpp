@@ -11,6 +11,8 @@
 #include "characterise/config.hpp"
 #include "characterise/flipflop.hpp"
 #include "characterise/pending.hpp"
+#include "characterise/playback.hpp"
+#include "compare/kit_power.hpp"
 #include "characterise/tables.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/lef.hpp"
@@ -30,7 +32,9 @@ const char* const usage =
     "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
     "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
     "  crossrun pending-check --pending signoff/pending EXCLUDED...\n"
-    "  crossrun summary TABLES.json...\n";
+    "  crossrun summary TABLES.json...\n"
+    "  crossrun playback --corner CORNER --cell CELL --lib LIB --points N --seed S --report FILE\n"
+    "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n";
 
 struct Arguments {
   std::string command;
@@ -163,6 +167,46 @@ int summary(const Arguments& arguments) {
   return 0;
 }
 
+const liberty::Group& library_cell(const liberty::Group& library, const std::string& name) {
+  const auto* cell = library.child("cell", name);
+  if (!cell) throw std::runtime_error("the library has no cell " + name);
+  return *cell;
+}
+
+int playback(const Arguments& arguments) {
+  auto env = environment();
+  auto config = reference_config(env, "asap7", arguments.get("corner"));
+  auto setup = make_setup(env, config, arguments.get("cell"));
+  auto library = liberty::parse_file(arguments.get("lib"));
+  const int points = std::stoi(arguments.get("points"));
+  const unsigned seed = static_cast<unsigned>(std::stoul(arguments.get("seed")));
+  if (points < 1) throw std::runtime_error("--points must be at least 1");
+
+  const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/playback";
+  auto results = playback_flip_flop(setup, library_cell(library, setup.cell.name), run_dir, points, seed);
+  std::string report = "# " + arguments.line + "\n" + playback_report(results);
+  write_file(arguments.get("report"), report);
+  std::cout << report;
+  const double worst = worst_ratio(results);
+  if (!(worst <= 1.0)) {
+    std::cerr << "playback: worst point misses 5 % or 0.05 fJ (ratio " << worst << ")\n";
+    return 1;
+  }
+  return 0;
+}
+
+int kit_median(const Arguments& arguments) {
+  auto env = environment();
+  const std::string corner = arguments.get("corner");
+  auto ours = liberty::parse_file(arguments.get("lib"));
+  auto kit = liberty::parse_file(liberty::kit_header_path(env.flow_home, "asap7", corner));
+  auto result = compare::compare_power_with_kit(ours, kit);
+  std::string report = "# " + arguments.line + "\n" + compare::report(result, 0.40);
+  write_file(arguments.get("report"), report);
+  std::cout << report;
+  return compare::passes(result, 0.40) ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -174,6 +218,8 @@ int main(int argc, char** argv) {
     if (arguments.command == "merge") return merge(arguments);
     if (arguments.command == "pending-check") return pending_check(arguments);
     if (arguments.command == "summary") return summary(arguments);
+    if (arguments.command == "playback") return playback(arguments);
+    if (arguments.command == "kit-median") return kit_median(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

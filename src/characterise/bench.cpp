@@ -158,7 +158,10 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   const double hint = spec.transition_hint > 0 ? spec.transition_hint : spec.slew;
   if (settle <= 0) settle = 300e-12 + 2 * spec.slew + 3 * hint;
   double length = start + edge.duration() + settle;
-  double max_step = std::min(spec.slew, hint) / setup_.config.step_divisor;
+  // the step follows the fastest edge of the run, conditioning included
+  double fastest = spec.slew;
+  for (const auto& edge : spec.conditioning.edges) fastest = std::min(fastest, edge.edge.slew);
+  double max_step = std::min(fastest, hint) / setup_.config.step_divisor;
   const std::string output = lower(spec.output);
   const std::string pin = lower(spec.pin);
 
@@ -225,7 +228,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
       result.transition = *transition;
 
       // the step must follow the output edge too when it is the faster one
-      double needed = std::min(spec.slew, *transition) / setup_.config.step_divisor;
+      double needed = std::min(fastest, *transition) / setup_.config.step_divisor;
       if (!step_checked && max_step > needed * 1.01) {
         max_step = needed;
         step_checked = true;
@@ -278,19 +281,22 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   return result;
 }
 
-// The hold runs at a coarse step. Nodes between two off devices settle through leakage over
-// tens of nanoseconds after the uic start, so a hold that still drifts is run again twice as long.
+// Nodes between two off devices settle through leakage over tens of nanoseconds after the uic
+// start, so a hold that still drifts is run again twice as long.
 LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
   LeakageResult result;
   const std::string output = lower(outputs_.front());
   auto expected = conditioning.expect.find(outputs_.front());
   if (expected == conditioning.expect.end()) throw std::runtime_error("a leakage hold needs the output level");
 
+  // The conditioning shares the run, so the step must still follow its edges. A coarser step let
+  // ngspice's step collapse on the first clock edge ("Timestep too small").
+  double hold_step = conditioning_slew / 8;
   double hold = hold_time;
   for (int attempt = 0; attempt <= max_lengthening; ++attempt, hold *= 2) {
     const double stop = conditioning.stop + hold;
     auto run = session_->run(source_commands(conditioning.initial, conditioning.edges),
-                             "tran 1e-11 " + number(stop) + " " + number(conditioning.stop) + " 5e-10 uic",
+                             "tran 1e-11 " + number(stop) + " " + number(conditioning.stop) + " " + number(hold_step) + " uic",
                              {"time", "v(" + output + ")", "i(vprobe_vdd)"});
     if (!run.ok) {
       result.message = run.message;

@@ -80,7 +80,7 @@ class Bench {
   const spice::SessionStats& stats() const;
   double vdd() const { return vdd_; }
 
-  static constexpr double conditioning_slew = 20e-12;
+  static constexpr double conditioning_slew = 80e-12;
   static constexpr double pre_event = 20e-12;
   static constexpr double residual_limit = 0.005e-15;
   static constexpr double drift_limit = 0.01;

@@ -13,7 +13,7 @@ namespace {
 
 constexpr double leakage_hold = 60e-9;
 constexpr double settle_after_start = 100e-12;
-constexpr double edge_spacing = 100e-12;
+constexpr double edge_spacing = 150e-12;
 constexpr double quiet_before_event = 300e-12;
 
 std::string unquoted(std::string text) {
@@ -52,9 +52,11 @@ struct Context {
   double cap_unit;
 };
 
+}  // namespace
+
 // inputs at their levels with the flop holding `output_level`, from a uic start
 Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level, bool output_level,
-                        double output_settle = 0) {
+                        double output_settle) {
   const double slew = Bench::conditioning_slew;
   Sequence sequence;
   const bool stored_data = flop.inverting ? !output_level : output_level;
@@ -79,17 +81,47 @@ Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level,
   return sequence;
 }
 
+EventSpec output_event(const FlipFlop& flop, int output_edge, double slew, double load, double hint) {
+  const bool high_before = output_edge < 0;
+  const bool data = flop.inverting ? high_before : !high_before;
+  EventSpec spec;
+  spec.conditioning = state_sequence(flop, flop.clock_before_capture(), data, high_before, 3 * hint);
+  spec.pin = flop.clock;
+  spec.rise = flop.rising;
+  spec.slew = slew;
+  spec.load = load;
+  spec.output = flop.output;
+  spec.output_high = high_before;
+  spec.output_edge = output_edge;
+  spec.transition_hint = hint;
+  return spec;
+}
+
+EventSpec hidden_event(const FlipFlop& flop, const std::string& pin, bool rise, bool clock_level, bool data_level,
+                       bool output_level, double slew, double load) {
+  EventSpec spec;
+  spec.conditioning = state_sequence(flop, clock_level, data_level, output_level);
+  spec.pin = pin;
+  spec.rise = rise;
+  spec.slew = slew;
+  spec.load = load;
+  spec.output = flop.output;
+  spec.output_high = output_level;
+  spec.output_edge = 0;
+  return spec;
+}
+
+namespace {
+
 void add_entry(TableSet& tables, const std::string& kind, const std::string& pin, const std::string& related,
                const std::string& when, const std::string& pg_pin, const std::string& arc, std::vector<double> index_1,
                std::vector<double> index_2, std::vector<double> values) {
   tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values)});
 }
 
-void output_arcs(Context& context, const std::vector<double>& slews, const std::vector<double>& loads) {
+void output_arc(Context& context, int output_edge, const std::vector<double>& slews, const std::vector<double>& loads) {
   const auto& flop = context.flop;
-  for (int output_edge : {+1, -1}) {
-    const bool high_before = output_edge < 0;
-    const bool data = flop.inverting ? high_before : !high_before;
+  {
     const std::string edge_name = output_edge > 0 ? "rise" : "fall";
     const std::string arc = flop.cell + "/" + flop.clock + "->" + flop.output + "/" + edge_name;
 
@@ -101,16 +133,7 @@ void output_arcs(Context& context, const std::vector<double>& slews, const std::
       // the output transition grows about with the load
       double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
       for (std::size_t i = 0; i < slews.size(); ++i) {
-        EventSpec spec;
-        spec.conditioning = state_sequence(flop, flop.clock_before_capture(), data, high_before, 3 * hint);
-        spec.pin = flop.clock;
-        spec.rise = flop.rising;
-        spec.slew = slews[i] * context.time_unit;
-        spec.load = loads[j] * context.cap_unit;
-        spec.output = flop.output;
-        spec.output_high = high_before;
-        spec.output_edge = output_edge;
-        spec.transition_hint = hint;
+        auto spec = output_event(flop, output_edge, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
         auto result = context.bench.event(spec);
         if (!result.ok) {
           context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
@@ -126,7 +149,7 @@ void output_arcs(Context& context, const std::vector<double>& slews, const std::
         energy_vss[k] = result.energy.energy_vss / context.cap_unit;
       }
     }
-    if (!complete) continue;
+    if (!complete) return;
 
     auto& tables = context.tables;
     add_entry(tables, "cell_" + edge_name, flop.output, flop.clock, "", "", arc, slews, loads, delay);
@@ -143,21 +166,12 @@ void hidden_edge(Context& context, const std::string& pin, bool rise, const Leve
   const std::string edge_name = rise ? "rise" : "fall";
   const std::string arc = flop.cell + "/" + pin + "/hidden/" + compact(when) + "/" + edge_name;
 
-  const auto conditioning = state_sequence(flop, levels.at(flop.clock), levels.at(flop.data), output_level);
-
   std::vector<double> energy_vdd, energy_vss;
   double capacitance = 0;
   const std::size_t middle = slews.size() / 2;
   for (std::size_t i = 0; i < slews.size(); ++i) {
-    EventSpec spec;
-    spec.conditioning = conditioning;
-    spec.pin = pin;
-    spec.rise = rise;
-    spec.slew = slews[i] * context.time_unit;
-    spec.load = load * context.cap_unit;
-    spec.output = flop.output;
-    spec.output_high = output_level;
-    spec.output_edge = 0;
+    auto spec = hidden_event(flop, pin, rise, levels.at(flop.clock), levels.at(flop.data), output_level,
+                             slews[i] * context.time_unit, load * context.cap_unit);
     auto result = context.bench.event(spec);
     if (!result.ok) {
       context.tables.failures.push_back({arc, format_point(slews[i], load), result.message});
@@ -229,7 +243,7 @@ FlipFlop read_flip_flop(const liberty::Group& cell) {
 }
 
 const std::vector<std::string>& flip_flop_groups() {
-  static const std::vector<std::string> groups = {"clk_q", "hidden_clock", "hidden_data", "leakage"};
+  static const std::vector<std::string> groups = {"clk_q_rise", "clk_q_fall", "hidden_clock", "hidden_data", "leakage"};
   return groups;
 }
 
@@ -255,8 +269,8 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   const auto passive_slews = pick(header.passive_slews, sweep.slews);
   const bool before = flop.clock_before_capture();
 
-  if (group == "clk_q") {
-    output_arcs(context, delay_slews, loads);
+  if (group == "clk_q_rise" || group == "clk_q_fall") {
+    output_arc(context, group == "clk_q_rise" ? +1 : -1, delay_slews, loads);
   } else if (group == "hidden_clock") {
     for (bool data : {false, true}) {
       for (bool output : {false, true}) {

@@ -92,7 +92,10 @@ TEST_F(FlipFlopBench, DoublingTheWindowMovesNoEnergy) {
 // written cell, listed as excluded, and the pending check fails until they have rows.
 TEST(ForcedFailure, StuckOutputLeavesArcsOut) {
   auto setup = cases::case_setup("stuck_dff.sp", "STUCK_DFF", "stuck_dff.lib");
-  auto tables = simulate_flip_flop(setup, "clk_q", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
+  auto tables = simulate_flip_flop(setup, "clk_q_rise", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
+  auto fall = simulate_flip_flop(setup, "clk_q_fall", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
+  tables.failures.insert(tables.failures.end(), fall.failures.begin(), fall.failures.end());
+  tables.entries.insert(tables.entries.end(), fall.entries.begin(), fall.entries.end());
   EXPECT_TRUE(tables.entries.empty());
   std::set<std::string> arcs;
   for (const auto& failure : tables.failures) arcs.insert(failure.arc);
