@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second set of cases arrived later from a
-reading of the plan and the specification. Each row gives the failing case, its severity, the fix
-that the design carries (or why there is none yet) and the test or run that covers it. "Not built
-yet" names the step of the order of work in which the part is built; such rows also stand in
-``signoff/pending``.
+The findings D1 to D17 come from concrete cases worked through the plan before any design work,
+and E1 to E5 from a later reading of the plan and the specification. Each row gives the failing
+case, its severity, the fix that the design carries (or why there is none yet) and the test or run
+that covers it. "Not built yet" names the step of the order of work in which the part is built, and
+such rows also stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,14 +107,17 @@ yet" names the step of the order of work in which the part is built; such rows a
      - medium
      - Leakage is read after a hold of at least 60 ns that must drift less than 1 % per 10 ns. A hold
        that still drifts is run again twice as long, at most three times.
-     - ``LeakageHold.*`` in ``test_flipflop``
+     - ``FlipFlopBench.LeakageAfterSixtyAndOneHundredTwentyNanosecondsAgree``. The plan's own
+       comparison of a 10 ns and a 60 ns hold fails (342 against 186 pW) and is a listed miss.
    * - D17
      - The step set from the slew alone missed fast outputs, and conditioning at the fine step was
        slow.
      - medium
-     - The step follows the faster of the input slew and the output transition. The conditioning
-       shares the run (see the measurement notes for the measured reason), floors are not built yet.
-     - ``crossrun summary`` of the fixed sample. Floors not built yet (step 2).
+     - The step follows the fastest edge of the run: the input slew, the output transition and the
+       conditioning edges. The conditioning shares the run, because the stored start failed (the
+       README gives the measured reason). Floors are not built yet.
+     - ``FlipFlopBench.DoublingTheWindowMovesNoEnergy``, ``crossrun summary`` of the fixed sample.
+       Floors not built yet (step 2).
    * - E1
      - The clock-gate search accepts a setup that lets a runt pulse out on GCLK, because a disabled
        gate has no delay to degrade.

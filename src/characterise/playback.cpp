@@ -137,8 +137,20 @@ std::vector<PlaybackPoint> playback_flip_flop(const Setup& setup, const liberty:
     const auto* vdd_group = power_group(*output, "related_pin", flop.clock, "VDD");
     const auto* vss_group = power_group(*output, "related_pin", flop.clock, "VSS");
     if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
+
+    // the written transitions tell the conditioning how long the load takes to reach the rail
+    std::vector<liberty::Table> transitions;
+    for (const auto* timing : output->children("timing")) {
+      if (unquoted(timing->get_or("related_pin", "")) != flop.clock) continue;
+      for (const char* table : {"rise_transition", "fall_transition"}) {
+        if (const auto* group = timing->child(table)) transitions.push_back(liberty::read_table(*group));
+      }
+    }
     for (auto [slew, load] : draw_points(name, seed, count, header.power_slews, header.power_loads)) {
-      run(output_event(flop, edge, slew * time_unit, load * cap_unit, 0), name, vdd_group, vss_group, kind, slew, load, true);
+      double hint = 0;
+      for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
+      run(output_event(flop, edge, slew * time_unit, load * cap_unit, hint), name, vdd_group, vss_group, kind, slew,
+          load, true);
     }
   }
 
