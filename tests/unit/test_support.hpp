@@ -1,4 +1,6 @@
 #pragma once
+#include <unistd.h>
+
 #include <filesystem>
 #include <string>
 
@@ -20,8 +22,9 @@ inline characterise::Setup case_setup(const std::string& netlist_file, const std
   return setup;
 }
 
+// one folder per process, because ctest runs the cases of one suite side by side
 inline std::string run_folder(const std::string& name) {
-  auto path = std::filesystem::temp_directory_path() / ("crossrun-test-" + name);
+  auto path = std::filesystem::temp_directory_path() / ("crossrun-test-" + name + "-" + std::to_string(::getpid()));
   std::filesystem::remove_all(path);
   return path.string();
 }
