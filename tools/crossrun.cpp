@@ -71,14 +71,6 @@ Arguments parse_arguments(int argc, char** argv) {
   return arguments;
 }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
-
 int groups(const Arguments& arguments) {
   auto env = environment();
   auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + arguments.get("cell") + ".lib");
@@ -139,8 +131,8 @@ int merge(const Arguments& arguments) {
 
 int pending_check(const Arguments& arguments) {
   std::string excluded;
-  for (const auto& path : arguments.files) excluded += read_text(path);
-  auto problems = pending_problems(read_text(arguments.get("pending")), excluded);
+  for (const auto& path : arguments.files) excluded += read_file(path);
+  auto problems = pending_problems(read_file(arguments.get("pending")), excluded);
   for (const auto& problem : problems) std::cerr << "pending-check: " << problem << "\n";
   if (!problems.empty()) return 1;
   std::cout << "pending-check: every excluded arc is listed\n";

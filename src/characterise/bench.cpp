@@ -1,4 +1,5 @@
 #include "characterise/bench.hpp"
+#include "characterise/writer.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -32,14 +33,6 @@ std::vector<std::string> split_lines(const std::string& text) {
   std::istringstream in(text);
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   return lines;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
 }
 
 std::string fill(std::string text, const std::map<std::string, std::string>& values) {
@@ -97,7 +90,7 @@ std::string Bench::render() const {
   for (const auto& line : netlist::probed_instance(setup_.cell, "xdut", probed)) instance += line + "\n";
   for (const auto& pin : inputs_) sources += "vin_" + pin + " " + pin + " 0 pwl(0 0 1 0)\n";
 
-  return fill(read_text(setup_.env.source_dir + "/decks/sequential.sp"),
+  return fill(read_file(setup_.env.source_dir + "/decks/sequential.sp"),
               {{"group", group_},
                {"cell", setup_.cell.name},
                {"config", config.name},

@@ -6,6 +6,7 @@
 #include <fstream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include "liberty/table.hpp"
@@ -233,6 +234,14 @@ std::string excluded_text(const std::string& corner, const std::vector<Failure>&
     text += corner + "/" + failure.arc + "\t" + clean(failure.point) + "\t" + clean(failure.message) + "\n";
   }
   return text;
+}
+
+std::string read_file(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
 }
 
 void write_file(const std::string& path, const std::string& text) {

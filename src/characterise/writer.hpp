@@ -26,5 +26,6 @@ std::string merge_libraries(const std::vector<std::string>& paths, const std::st
 std::string excluded_text(const std::string& corner, const std::vector<Failure>& excluded);
 
 void write_file(const std::string& path, const std::string& text);
+std::string read_file(const std::string& path);
 
 }  // namespace crossrun::characterise

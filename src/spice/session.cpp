@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <chrono>
+#include <ctime>
 #include <cmath>
 #include <condition_variable>
 #include <deque>
@@ -37,6 +38,12 @@ std::string stored_name(const std::string& asked) {
   if (wrapped && name[0] == 'v') return name.substr(2, name.size() - 3);
   if (wrapped && name[0] == 'i') return name.substr(2, name.size() - 3) + "#branch";
   return name;
+}
+
+double process_cpu_seconds() {
+  timespec now{};
+  clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now);
+  return now.tv_sec + 1e-9 * now.tv_nsec;
 }
 
 int send_command(const std::string& line) {
@@ -241,7 +248,8 @@ Run Session::run(const std::vector<std::string>& setup, const std::string& analy
     state_->background_done = false;
   }
   state_->note("> bg_" + analysis);
-  auto start = std::chrono::steady_clock::now();
+  // the caller's thread only waits during the run, so the process's CPU time is ngspice's
+  const double start = process_cpu_seconds();
 
   // ngspice's background thread reads the command after ngSpice_Command returns, so the text must
   // outlive the run
@@ -259,8 +267,7 @@ Run Session::run(const std::vector<std::string>& setup, const std::string& analy
       return state_->exited || (state_->background_done && !state_->exit_pending);
     });
     state_->stats.runs++;
-    state_->stats.spice_seconds +=
-        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    state_->stats.spice_seconds += process_cpu_seconds() - start;
     if (state_->exited) {
       result.message = "ngspice exited during '" + analysis + "'";
       if (state_->failure) result.message += ", " + *state_->failure;

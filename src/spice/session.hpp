@@ -28,7 +28,7 @@ struct Run {
 struct SessionStats {
   long runs = 0;
   long points = 0;            // time points of every transient read back
-  double spice_seconds = 0;   // wall time spent inside ngspice analyses
+  double spice_seconds = 0;   // process CPU time spent inside ngspice analyses
 };
 
 class Session {

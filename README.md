@@ -78,6 +78,30 @@ of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 | ngspice's default `abstol` (1 pA) | `abstol=1e-11` | with 1 pA a 240 ns hold stalled near 225 ns on tiny steps and took over a minute; with 10 pA it took 1.3 s and read the same current within 3 % |
 | conditioning at the fine step is avoided | the step covers the whole run, set from its fastest edge (conditioning edges of 80 ps included) | a coarser step during conditioning made the first clock edge fail with "Timestep too small" |
 
+## Figures
+
+The full DFFHQNx1 characterisation at tt, from `make fresh` on an 8-core machine with one job per
+arc group, as `crossrun summary build/tables/tt/DFFHQNx1/*.json` prints it:
+
+| group | runs | time points | CPU s |
+|---|---|---|---|
+| clk_q_rise | 49 | 54,382 | 71.4 |
+| clk_q_fall | 49 | 50,694 | 67.0 |
+| hidden_clock | 42 | 26,442 | 34.8 |
+| hidden_data | 56 | 35,256 | 46.1 |
+| leakage | 17 | 180,017 | 93.6 |
+| total | 213 | 346,791 | 312.9 |
+
+That is 5.2 CPU-minutes, over the aim of 2, with 0.1 % of the CPU time outside ngspice (the share
+was read as wall time in that run and is taken as process CPU time since). Most of it is the fine
+step over the conditioning that every run carries, and the leakage holds, which run at 10 ps for 60
+to 480 ns. `make bench` runs the same groups one after another and prints the same summary.
+
+Against the kit's own tables at tt, the written power of both cells has a median error of 1.7 %
+over 392 points (`reports/kit_power_tt.txt`, bound 40 %). Off-grid playback at two seeded points a
+condition gives a worst ratio of 0.138 to the bound of 5 % or 0.05 fJ
+(`reports/playback_tt_*.txt`). Both reports name the command that made them in their first line.
+
 ## Packages
 
 Eigen 3, GoogleTest, toml++ and zlib come from Debian as the plan names them. nlohmann-json
