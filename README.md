@@ -80,22 +80,21 @@ of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 
 ## Figures
 
-The full DFFHQNx1 characterisation at tt, from `make fresh` on an 8-core machine with one job per
-arc group, as `crossrun summary build/tables/tt/DFFHQNx1/*.json` prints it:
+The full DFFHQNx1 characterisation at tt, with the five groups run one after another on one core
+of an 8-core machine (what `make bench` does), as `crossrun summary` prints it:
 
 | group | runs | time points | CPU s |
 |---|---|---|---|
-| clk_q_rise | 49 | 54,382 | 71.4 |
-| clk_q_fall | 49 | 50,694 | 67.0 |
-| hidden_clock | 42 | 26,442 | 34.8 |
-| hidden_data | 56 | 35,256 | 46.1 |
-| leakage | 17 | 180,017 | 93.6 |
-| total | 213 | 346,791 | 312.9 |
+| clk_q_rise | 49 | 54,382 | 82.2 |
+| clk_q_fall | 49 | 50,694 | 72.5 |
+| hidden_clock | 42 | 26,442 | 30.7 |
+| hidden_data | 56 | 35,256 | 49.4 |
+| leakage | 17 | 180,017 | 102.7 |
+| total | 213 | 346,791 | 337.5 |
 
-That is 5.2 CPU-minutes, over the aim of 2, with 0.1 % of the CPU time outside ngspice (the share
-was read as wall time in that run and is taken as process CPU time since). Most of it is the fine
-step over the conditioning that every run carries, and the leakage holds, which run at 10 ps for 60
-to 480 ns. `make bench` runs the same groups one after another and prints the same summary.
+That is 5.6 CPU-minutes, well over the aim of 2, with 0.1 % of the CPU time outside ngspice. Most
+of it is the fine step over the conditioning that every run carries, and the leakage holds, which
+run at a 10 ps step for 60 to 480 ns.
 
 Against the kit's own tables at tt, the written power of both cells has a median error of 1.7 %
 over 392 points (`reports/kit_power_tt.txt`, bound 40 %). Off-grid playback at two seeded points a
