@@ -26,7 +26,6 @@ namespace {
 
 const char* const usage =
     "usage:\n"
-    "  crossrun groups --cell CELL\n"
     "  crossrun simulate --cell CELL --corner CORNER --group GROUP --out TABLES.json [--run-dir DIR]\n"
     "                    [--slews 5,40] [--loads 0.72]\n"
     "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
@@ -69,14 +68,6 @@ Arguments parse_arguments(int argc, char** argv) {
     }
   }
   return arguments;
-}
-
-int groups(const Arguments& arguments) {
-  auto env = environment();
-  auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + arguments.get("cell") + ".lib");
-  read_flip_flop(skeleton_cell(skeleton));
-  for (const auto& group : flip_flop_groups()) std::cout << group << "\n";
-  return 0;
 }
 
 int simulate(const Arguments& arguments) {
@@ -204,7 +195,6 @@ int kit_median(const Arguments& arguments) {
 int main(int argc, char** argv) {
   try {
     auto arguments = parse_arguments(argc, argv);
-    if (arguments.command == "groups") return groups(arguments);
     if (arguments.command == "simulate") return simulate(arguments);
     if (arguments.command == "write") return write(arguments);
     if (arguments.command == "merge") return merge(arguments);

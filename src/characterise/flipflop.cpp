@@ -44,7 +44,6 @@ std::vector<double> pick(const std::vector<double>& grid, const std::vector<doub
 }
 
 struct Context {
-  const Setup& setup;
   const FlipFlop& flop;
   Bench& bench;
   TableSet& tables;
@@ -263,7 +262,7 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   tables.group = group;
 
   Bench bench(setup, group, {flop.clock, flop.data}, {flop.output}, run_dir);
-  Context context{setup, flop, bench, tables, header.time_unit, header.capacitance_unit};
+  Context context{flop, bench, tables, header.time_unit, header.capacitance_unit};
   const auto loads = pick(header.delay_loads, sweep.loads);
   const auto delay_slews = pick(header.delay_slews, sweep.slews);
   const auto passive_slews = pick(header.passive_slews, sweep.slews);

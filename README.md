@@ -53,7 +53,9 @@ row `arc:CORNER/ARC` for it.
 ### Energy
 
 Every measured run starts with `uic` and a conditioning sequence that stores the wanted state,
-followed by the measured edge in the same transient. The energy window opens at the measured
+followed by the measured edge in the same transient. Conditioning edges are plain 80 ps ramps, and
+only the measured edge follows the kit's `normalized_driver_waveform`, scaled so that its 10 to 90 %
+time is the table's slew. The energy window opens at the measured
 edge and closes when the charge still to come, estimated from the decay of each supply's current
 toward its settled value, is worth less than 0.005 fJ. The settled value is extrapolated from three
 slices at the end of the run and is also the leakage that is taken out of the window. For supply s
