@@ -6,8 +6,6 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <set>
-#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -48,25 +46,17 @@ std::string fill(std::string text, const std::map<std::string, std::string>& val
   return text;
 }
 
-// a run asked for "*" keys node voltages by their bare ngspice names
 const std::vector<double>& vector_of(const spice::Run& run, const std::string& name) {
   auto found = run.vectors.find(name);
-  if (found == run.vectors.end() && name.rfind("v(", 0) == 0) found = run.vectors.find(name.substr(2, name.size() - 3));
   if (found == run.vectors.end()) throw std::runtime_error("run has no vector " + name);
   return found->second;
 }
 
 }  // namespace
 
-Levels Sequence::final_levels() const {
-  Levels levels = initial;
-  for (const auto& edge : edges) levels[edge.pin] = edge.edge.rise;
-  return levels;
-}
-
 Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std::string>& inputs,
              const std::vector<std::string>& outputs, const std::string& run_dir)
-    : setup_(setup), group_(group), inputs_(inputs), outputs_(outputs), vdd_(setup.header.voltage), run_dir_(run_dir) {
+    : setup_(setup), group_(group), inputs_(inputs), outputs_(outputs), vdd_(setup.header.voltage) {
   if (outputs_.size() != 1) throw std::runtime_error("the sequential bench drives exactly one output");
   fs::create_directories(run_dir);
   session_ = std::make_unique<spice::Session>(run_dir + "/ngspice.log");
@@ -151,6 +141,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   const double hint = spec.transition_hint > 0 ? spec.transition_hint : spec.slew;
   if (settle <= 0) settle = 300e-12 + 2 * spec.slew + 3 * hint;
   double length = start + edge.duration() + settle;
+
   // the step follows the fastest edge of the run, conditioning included
   double fastest = spec.slew;
   for (const auto& edge : spec.conditioning.edges) fastest = std::min(fastest, edge.edge.slew);

@@ -26,8 +26,6 @@ struct Sequence {
   std::vector<PinEdge> edges;
   double stop = 0;
   Levels expect;   // output levels at `stop`
-
-  Levels final_levels() const;
 };
 
 // One measured input edge, starting at the end of its conditioning sequence.
@@ -97,7 +95,6 @@ class Bench {
   std::vector<std::string> inputs_;
   std::vector<std::string> outputs_;
   double vdd_;
-  std::string run_dir_;
   std::unique_ptr<spice::Session> session_;
 };
 

@@ -117,8 +117,9 @@ Window event_window(const Samples& time, const std::vector<const Samples*>& supp
     double m0 = average(time, *current, last - 3 * slice, last - 2 * slice);
     double m1 = average(time, *current, last - 2 * slice, last - slice);
     double m2 = average(time, *current, last - slice, last);
+    // A ratio near 1 puts the asymptote far off on noise, so a slower decay counts as none.
     double d1 = m0 - m1, d2 = m1 - m2;
-    bool decaying = d1 != 0 && d2 / d1 > 0 && std::abs(d2) < std::abs(d1) * (1 - 1e-9);
+    bool decaying = d1 != 0 && d2 / d1 > 0 && d2 / d1 < max_decay_ratio;
     double settled = decaying ? m2 - d2 * d2 / (d1 - d2) : m2;
     settled_values.push_back(settled);
 

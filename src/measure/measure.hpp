@@ -28,6 +28,9 @@ struct Window {
 // The window opens at `start` and closes at the first time after `earliest_end` at which the energy
 // still to come from every supply, estimated from the decay of its current toward the settled value
 // at the end of the run, is below `residual_limit` joules.
+// the largest ratio of successive slice drops that still counts as a geometric decay
+constexpr double max_decay_ratio = 0.9;
+
 Window event_window(const Samples& time, const std::vector<const Samples*>& supply_currents, double start,
                     double earliest_end, double vdd, double residual_limit);
 

@@ -287,3 +287,22 @@ TEST(LeakageDrift, ShortHoldOrZeroCurrentThrows) {
   EXPECT_THROW(drift_of(0, 0), std::invalid_argument);
   EXPECT_THROW(leakage_drift({0, 60 * ns, 70 * ns}, {1e-8, 1e-8}), std::invalid_argument);
 }
+
+// Slices whose drops shrink by a ratio just under the limit are extrapolated; just over, the last
+// slice's mean stands for the settled current.
+TEST(EventWindow, DecayRatioJustInsideAndJustPastTheLimit) {
+  auto time = grid(0, 2 * ns, 1 * ps);
+  const double slice = 0.05 * (2 * ns - event_start);
+  for (double ratio : {max_decay_ratio - 0.01, max_decay_ratio + 0.01}) {
+    const double tau = slice / std::log(1 / ratio);
+    auto current = sampled(time, [&](double t) { return 1e-9 + (t > event_start ? 1e-6 * std::exp(-(t - event_start) / tau) : 0.0); });
+    auto window = event_window(time, {&current}, event_start, 0.55 * ns, vdd, 1e-30);
+    ASSERT_EQ(window.settled.size(), 1u);
+    const double last_mean = average(time, current, 2 * ns - slice, 2 * ns);
+    if (ratio < max_decay_ratio) {
+      EXPECT_NEAR(window.settled.front(), 1e-9, 1e-3 * 1e-9);
+    } else {
+      EXPECT_NEAR(window.settled.front(), last_mean, 1e-6 * last_mean);
+    }
+  }
+}

@@ -309,9 +309,9 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.469975;
-      rise_capacitance_range (0.469872, 0.469975);
-      fall_capacitance : 0.469811;
-      fall_capacitance_range (0.469564, 0.469811);
+      rise_capacitance_range (0.469742, 0.469975);
+      fall_capacitance : 0.469806;
+      fall_capacitance_range (0.469486, 0.469806);
       capacitance : 0.469975;
       max_transition : 320;
       internal_power () {
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.241827, 0.238852, 0.234041, 0.229699, 0.230876, 0.236555, 0.260142" \
+            "0.241748, 0.238704, 0.234032, 0.229321, 0.230876, 0.236535, 0.260142" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.361671, 0.358085, 0.353, 0.349146, 0.349914, 0.360264, 0.385255" \
+            "0.360955, 0.357363, 0.352431, 0.348732, 0.349129, 0.359856, 0.385255" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352123, 0.349146, 0.344239, 0.340191, 0.340992, 0.346749, 0.370112" \
+            "0.352041, 0.348995, 0.344229, 0.339804, 0.340992, 0.346749, 0.370112" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.251434, 0.247796, 0.24278, 0.23856, 0.239597, 0.249518, 0.274187" \
+            "0.250831, 0.247194, 0.242322, 0.238386, 0.239199, 0.249115, 0.274187" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.247488, 0.244756, 0.24057, 0.235069, 0.236348, 0.2407, 0.264876" \
+            "0.247674, 0.244952, 0.24057, 0.235069, 0.236348, 0.2407, 0.264876" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.369309, 0.365878, 0.361015, 0.357245, 0.358265, 0.367668, 0.39246" \
+            "0.369309, 0.365878, 0.361015, 0.357245, 0.358265, 0.367668, 0.39207" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352021, 0.349289, 0.345013, 0.3398, 0.340883, 0.345521, 0.369537" \
+            "0.352215, 0.349495, 0.345013, 0.3398, 0.340883, 0.345521, 0.369537" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264894, 0.261453, 0.256691, 0.252776, 0.254164, 0.263574, 0.288467" \
+            "0.264894, 0.261453, 0.256691, 0.252776, 0.254164, 0.263574, 0.288097" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.492433, 0.488653, 0.48268, 0.476884, 0.479027, 0.488928, 0.517481" \
+            "0.492351, 0.48857, 0.48268, 0.476693, 0.479027, 0.488745, 0.517455" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.392118, 0.388332, 0.382449, 0.376453, 0.379016, 0.389294, 0.418481" \
+            "0.392034, 0.388253, 0.382449, 0.376233, 0.379016, 0.389134, 0.418481" \
           );
         }
       }
@@ -427,8 +427,8 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.545724;
-      rise_capacitance_range (0.439732, 0.545724);
+      rise_capacitance : 0.54246;
+      rise_capacitance_range (0.438846, 0.54246);
       fall_capacitance : 0.546825;
       fall_capacitance_range (0.439358, 0.546825);
       capacitance : 0.546825;
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.133748, 0.132121, 0.130421, 0.129656, 0.129845, 0.142901, 0.169113" \
+            "0.133393, 0.131759, 0.130132, 0.129298, 0.129678, 0.142617, 0.168571" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.251751, 0.249753, 0.247867, 0.245934, 0.250543, 0.256926, 0.295607" \
+            "0.250259, 0.249299, 0.247867, 0.245934, 0.250543, 0.256362, 0.295607" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.266347, 0.264754, 0.26307, 0.262906, 0.262433, 0.276313, 0.303174" \
+            "0.265924, 0.264318, 0.262713, 0.261743, 0.26186, 0.275264, 0.302138" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.11823, 0.116155, 0.114256, 0.112288, 0.116324, 0.122935, 0.160535" \
+            "0.117215, 0.115616, 0.114256, 0.112288, 0.116324, 0.12215, 0.160535" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.137674, 0.13606, 0.134299, 0.133117, 0.133603, 0.146418, 0.171704" \
+            "0.137619, 0.135967, 0.134218, 0.133117, 0.133591, 0.146405, 0.171593" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.231853, 0.229862, 0.227942, 0.226732, 0.229967, 0.239917, 0.274727" \
+            "0.231853, 0.229862, 0.227942, 0.226732, 0.229967, 0.239323, 0.274727" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.270665, 0.269083, 0.267349, 0.265987, 0.266394, 0.279497, 0.305294" \
+            "0.270611, 0.268988, 0.267266, 0.265987, 0.266394, 0.27942, 0.305084" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0986872, 0.0966349, 0.0947155, 0.0933047, 0.0959069, 0.106144, 0.14007" \
+            "0.0986872, 0.0966349, 0.0947155, 0.0933047, 0.0959069, 0.105444, 0.14007" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0404424, -0.0408504, -0.0411927, -0.0414084, -0.0416923, -0.0418755, -0.041911" \
+            "-0.0400532, -0.0404291, -0.0407264, -0.0413623, -0.0417252, -0.0419318, -0.0419785" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0474978, 0.0474996, 0.0474274, 0.0474705, 0.0476835, 0.0478618, 0.0477414" \
+            "0.0473649, 0.0474937, 0.0474136, 0.0474494, 0.0476543, 0.0478209, 0.0477414" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0663775, 0.0661494, 0.0661604, 0.0663103, 0.066173, 0.0662701, 0.0664481" \
+            "0.0664875, 0.0665341, 0.0664556, 0.0661094, 0.0661129, 0.0661902, 0.0663514" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0631934, -0.0642481, -0.0651845, -0.0654509, -0.065623, -0.065908, -0.0659454" \
+            "-0.0631215, -0.0642543, -0.0651967, -0.0654711, -0.0656529, -0.0659444, -0.0659907" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0250057, -0.0247109, -0.0245077, -0.0249035, -0.0254297, -0.0254918, -0.0255532" \
+            "-0.0250057, -0.0247109, -0.0244992, -0.0248915, -0.0254044, -0.0254918, -0.0255309" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0427219, 0.0419504, 0.0418533, 0.0420016, 0.0419971, 0.0419356, 0.0418852" \
+            "0.0424316, 0.0415233, 0.0418488, 0.0419929, 0.041989, 0.0419198, 0.0418656" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0963363, 0.0961942, 0.0968494, 0.0968859, 0.0968222, 0.0972079, 0.0974086" \
+            "0.0963345, 0.096192, 0.0968457, 0.0968798, 0.0968129, 0.0971954, 0.0973934" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0638597, -0.064953, -0.0652848, -0.0656019, -0.0659462, -0.066265, -0.0665098" \
+            "-0.0640779, -0.0650794, -0.065289, -0.0656064, -0.0659557, -0.0662779, -0.066525" \
           );
         }
       }

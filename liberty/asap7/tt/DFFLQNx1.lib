@@ -245,13 +245,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.591296, 0.593768, 0.597613, 0.601763, 0.603926, 0.605681, 0.606997", \
+            "0.591296, 0.593768, 0.597186, 0.600832, 0.603926, 0.605681, 0.606997", \
             "0.588736, 0.590989, 0.594711, 0.598328, 0.601189, 0.60295, 0.604275", \
-            "0.584645, 0.586839, 0.590469, 0.594561, 0.596965, 0.598711, 0.600002", \
-            "0.580192, 0.582435, 0.586289, 0.589612, 0.592362, 0.594231, 0.595434", \
-            "0.579037, 0.581135, 0.584671, 0.589671, 0.593996, 0.595686, 0.596963", \
-            "0.586311, 0.587913, 0.59166, 0.595884, 0.60018, 0.602284, 0.603461", \
-            "0.610339, 0.611412, 0.614385, 0.618545, 0.62358, 0.62554, 0.626631" \
+            "0.584645, 0.586839, 0.590469, 0.593981, 0.596965, 0.598711, 0.600002", \
+            "0.580192, 0.582435, 0.585755, 0.589612, 0.592362, 0.594231, 0.595434", \
+            "0.579037, 0.581135, 0.584671, 0.589671, 0.593786, 0.595686, 0.596963", \
+            "0.586311, 0.587913, 0.591383, 0.595884, 0.60018, 0.602284, 0.603461", \
+            "0.610207, 0.611412, 0.614385, 0.618545, 0.62358, 0.62554, 0.626631" \
           );
         }
         fall_power (power_template_7x7) {
@@ -262,8 +262,8 @@ library (crossrun_asap7_tt_DFFLQNx1) {
             "0.607881, 0.609244, 0.611986, 0.61543, 0.61872, 0.621046, 0.622456", \
             "0.603863, 0.605206, 0.607884, 0.611342, 0.614578, 0.61683, 0.618308", \
             "0.601258, 0.602719, 0.605597, 0.609001, 0.612167, 0.614384, 0.615832", \
-            "0.602713, 0.604129, 0.606783, 0.609993, 0.613231, 0.615587, 0.617736", \
-            "0.612586, 0.614171, 0.616759, 0.620274, 0.623186, 0.625664, 0.626976", \
+            "0.602713, 0.604129, 0.606783, 0.609993, 0.613231, 0.615587, 0.61685", \
+            "0.612586, 0.614171, 0.616759, 0.619901, 0.622942, 0.625278, 0.626976", \
             "0.63837, 0.639916, 0.64242, 0.645642, 0.648834, 0.651236, 0.65278" \
           );
         }
@@ -275,12 +275,12 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.474695, 0.477195, 0.481265, 0.485855, 0.48924, 0.491368, 0.492688", \
+            "0.474695, 0.477195, 0.481106, 0.485757, 0.48924, 0.491368, 0.492688", \
             "0.472131, 0.474432, 0.478459, 0.483064, 0.486488, 0.488637, 0.489961", \
-            "0.468053, 0.470333, 0.474316, 0.478947, 0.48235, 0.484476, 0.485825", \
-            "0.463478, 0.465739, 0.469728, 0.474095, 0.477552, 0.479753, 0.481082", \
-            "0.462257, 0.46437, 0.46801, 0.473035, 0.476913, 0.479267, 0.480646", \
-            "0.4694, 0.471087, 0.474771, 0.480186, 0.484591, 0.487209, 0.488813", \
+            "0.468053, 0.470333, 0.474316, 0.478892, 0.48235, 0.484476, 0.485825", \
+            "0.463478, 0.465739, 0.469517, 0.474095, 0.477552, 0.479753, 0.481082", \
+            "0.462257, 0.46437, 0.46801, 0.473035, 0.476785, 0.479267, 0.480646", \
+            "0.4694, 0.471087, 0.474665, 0.480186, 0.484591, 0.487209, 0.488813", \
             "0.493282, 0.494371, 0.497037, 0.501259, 0.505824, 0.508641, 0.510444" \
           );
         }
@@ -292,8 +292,8 @@ library (crossrun_asap7_tt_DFFLQNx1) {
             "0.485516, 0.486876, 0.489569, 0.492623, 0.494887, 0.496518, 0.49766", \
             "0.481561, 0.482887, 0.485533, 0.488654, 0.490925, 0.492347, 0.49355", \
             "0.478867, 0.480311, 0.483167, 0.486266, 0.488591, 0.489849, 0.490972", \
-            "0.480357, 0.481798, 0.484628, 0.488313, 0.492499, 0.49412, 0.496518", \
-            "0.49018, 0.491885, 0.494578, 0.497692, 0.501056, 0.503273, 0.503444", \
+            "0.480357, 0.481798, 0.484628, 0.488313, 0.492499, 0.49412, 0.494845", \
+            "0.49018, 0.491885, 0.494578, 0.497286, 0.500583, 0.502463, 0.503444", \
             "0.516228, 0.517793, 0.520636, 0.524056, 0.52875, 0.530093, 0.530817" \
           );
         }
@@ -309,7 +309,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.472717;
-      rise_capacitance_range (0.472485, 0.472717);
+      rise_capacitance_range (0.472464, 0.472717);
       fall_capacitance : 0.472214;
       fall_capacitance_range (0.471984, 0.472214);
       capacitance : 0.472717;
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.245828, 0.243459, 0.239806, 0.235184, 0.237683, 0.244623, 0.268274" \
+            "0.245028, 0.242631, 0.238997, 0.234326, 0.236928, 0.244623, 0.267834" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.351779, 0.34923, 0.34531, 0.341564, 0.343248, 0.35081, 0.374821" \
+            "0.351725, 0.349115, 0.34531, 0.341564, 0.342573, 0.35081, 0.374821" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.362354, 0.360009, 0.356203, 0.351825, 0.353733, 0.360795, 0.384083" \
+            "0.361615, 0.359265, 0.355524, 0.351174, 0.353352, 0.360795, 0.383638" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.235235, 0.232652, 0.228784, 0.224882, 0.226496, 0.234673, 0.258244" \
+            "0.235172, 0.232555, 0.228784, 0.224882, 0.225735, 0.234673, 0.258244" \
           );
         }
       }
@@ -378,7 +378,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.358776, 0.35601, 0.351822, 0.348203, 0.348987, 0.357595, 0.381152" \
+            "0.358581, 0.355735, 0.351822, 0.348203, 0.348437, 0.357203, 0.381152" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.236445, 0.233657, 0.229541, 0.225835, 0.226514, 0.235554, 0.25907" \
+            "0.236216, 0.233451, 0.229541, 0.225835, 0.225977, 0.235275, 0.25907" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.391079, 0.388721, 0.385625, 0.381656, 0.384419, 0.389289, 0.414929" \
+            "0.390999, 0.388665, 0.385546, 0.381546, 0.384209, 0.389289, 0.414929" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.51837, 0.51602, 0.512838, 0.509404, 0.511391, 0.517662, 0.543284" \
+            "0.518296, 0.515974, 0.512762, 0.509289, 0.511139, 0.517662, 0.543284" \
           );
         }
       }
@@ -427,8 +427,8 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.539661;
-      rise_capacitance_range (0.434661, 0.539661);
+      rise_capacitance : 0.539488;
+      rise_capacitance_range (0.43209, 0.539488);
       fall_capacitance : 0.543776;
       fall_capacitance_range (0.432569, 0.543776);
       capacitance : 0.543776;
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0383182, -0.0386839, -0.0391272, -0.0387929, -0.039616, -0.0398022, -0.0398675" \
+            "-0.03786, -0.0381955, -0.0385651, -0.0392447, -0.039616, -0.0398022, -0.0398675" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0466612, 0.0457187, 0.0453532, 0.04528, 0.0455267, 0.0456808, 0.0455386" \
+            "0.0458235, 0.0457094, 0.0453427, 0.04528, 0.0455267, 0.0456808, 0.0455386" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0668515, 0.0666024, 0.066515, 0.0671052, 0.0665881, 0.0667062, 0.0668881" \
+            "0.0669234, 0.0669535, 0.0666578, 0.0665033, 0.0665321, 0.0666244, 0.0667937" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0630328, -0.0643542, -0.0654802, -0.0658666, -0.0660289, -0.0663317, -0.0663926" \
+            "-0.0631767, -0.0643594, -0.0654912, -0.0658666, -0.066065, -0.0663697, -0.0663926" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0235508, -0.0239383, -0.0234816, -0.0233059, -0.0238065, -0.0239386, -0.0240162" \
+            "-0.0236402, -0.0241147, -0.0234712, -0.0233059, -0.0238065, -0.0239386, -0.0240162" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.041208, 0.0402606, 0.0400533, 0.0402897, 0.040334, 0.0402796, 0.0402348" \
+            "0.040772, 0.0402606, 0.0400503, 0.0402897, 0.040334, 0.0402796, 0.0402348" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0961554, 0.0962143, 0.0966837, 0.097218, 0.0971609, 0.097541, 0.0977084" \
+            "0.0960714, 0.0960666, 0.09668, 0.097218, 0.0971513, 0.097541, 0.0977084" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0635807, -0.0649559, -0.0653427, -0.0656084, -0.0658823, -0.0662358, -0.0664524" \
+            "-0.0639272, -0.0649559, -0.0653427, -0.0656084, -0.0659345, -0.0662561, -0.0665073" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.132819, 0.131104, 0.129217, 0.128143, 0.128348, 0.141216, 0.167074" \
+            "0.132436, 0.130663, 0.128919, 0.127776, 0.128196, 0.141107, 0.166925" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.25452, 0.252512, 0.250584, 0.248659, 0.253327, 0.259699, 0.298155" \
+            "0.254067, 0.252055, 0.250584, 0.248659, 0.253327, 0.259699, 0.298155" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264659, 0.26297, 0.261103, 0.259885, 0.260421, 0.273738, 0.300089" \
+            "0.264177, 0.262414, 0.26071, 0.259343, 0.259556, 0.273358, 0.299718" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.121769, 0.119688, 0.11774, 0.115714, 0.119744, 0.126435, 0.163928" \
+            "0.12124, 0.119148, 0.11774, 0.115714, 0.119744, 0.126435, 0.163928" \
           );
         }
       }
@@ -535,7 +535,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.136715, 0.134987, 0.133186, 0.131936, 0.132142, 0.144797, 0.169957" \
+            "0.136684, 0.134932, 0.133042, 0.131833, 0.132123, 0.144771, 0.169928" \
           );
         }
         fall_power (passive_power_template_7x1) {
@@ -551,7 +551,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.268998, 0.267287, 0.265541, 0.264147, 0.264281, 0.277174, 0.302713" \
+            "0.268969, 0.267235, 0.265383, 0.264023, 0.264281, 0.277055, 0.302676" \
           );
         }
         fall_power (passive_power_template_7x1) {

@@ -70,9 +70,9 @@ charge through the input probe over the 40 ps edge, divided by VDD; `capacitance
 state and the ranges hold the smallest and largest. Leakage is the VDD current at the end of a hold
 of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 
-### Where this differs from the plan, and why
+### Decisions that changed the first design
 
-| plan | here | measured reason |
+| first design | here | measured reason |
 |---|---|---|
 | `.options klu` | ngspice's default sparse solver | KLU aborted the test inverter's falling output with "Timestep too small" at 44 ps, and ran a DFFHQNx1 CLK to QN point at 320 ps 12 times slower than the default solver |
 | measured runs start from stored node voltages | conditioning and event share one `uic` run | `.ic` cannot reach the OSDI devices' internal nodes, and a DC operating point from nodesets failed gmin and source stepping on DFFHQNx1 with QN low, CLK low and D low, or settled in the other state |
