@@ -77,7 +77,7 @@ of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 | `.options klu` | ngspice's default sparse solver | KLU aborted the test inverter's falling output with "Timestep too small" at 44 ps, and ran a DFFHQNx1 CLK to QN point at 320 ps 12 times slower than the default solver |
 | measured runs start from stored node voltages | conditioning and event share one `uic` run | `.ic` cannot reach the OSDI devices' internal nodes, and a DC operating point from nodesets failed gmin and source stepping on DFFHQNx1 with QN low, CLK low and D low, or settled in the other state |
 | leakage of the window is the mean of the settled current before and after | the settled current after the event, extrapolated | after a `uic` start the current 300 ps after the last conditioning edge was still 23 nA on DFFHQNx1, against about 3 nA settled |
-| ngspice's default `abstol` (1 pA) | `abstol=1e-11` | with 1 pA a 240 ns hold stalled near 225 ns on tiny steps and took over a minute; with 10 pA it took 1.3 s and read the same current within 3 % |
+| ngspice's default `abstol` (1 pA) | `abstol=1e-11` | with 1 pA a 240 ns hold of DFFHQNx1 took 17 s to over 120 s, most of it on tiny steps near 225 ns; with 10 pA it took 1.3 to 1.8 s and read the same current within 3 % |
 | conditioning at the fine step is avoided | the step covers the whole run, set from its fastest edge (conditioning edges of 80 ps included) | a coarser step during conditioning made the first clock edge fail with "Timestep too small" |
 
 ## Figures
