@@ -29,7 +29,7 @@ $(1)/$(2)/$(3)/$(4).json: $$(CROSSRUN) cells/$(3).lib decks/sequential.sp
 	$$(SUBMIT) $$(CROSSRUN) simulate --corner $(2) --cell $(3) --group $(4) --out $$@ \
 	  --run-dir build/run/$(2)/$(3)/$(4)
 endef
-$(foreach corner,tt ss ff,$(foreach cell,$(CELLS) $(SAMPLE_CELL),$(foreach group,$(GROUPS),\
+$(foreach corner,tt ss ff,$(foreach cell,$(sort $(CELLS) $(SAMPLE_CELL)),$(foreach group,$(GROUPS),\
   $(eval $(call table_rule,build/tables,$(corner),$(cell),$(group))))))
 
 table_files = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach group,$(GROUPS),build/tables/$(corner)/$(cell)/$(group).json)))
@@ -52,9 +52,11 @@ fresh: build
 	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
 	$(CROSSRUN) summary $(sample_tables)
 
-# a freshly written cell stands in for its committed file
-pick = $(filter-out $(addprefix liberty/asap7/$(1)/,$(notdir $(wildcard build/fresh/$(1)/*.$(2)))),\
-         $(wildcard liberty/asap7/$(1)/*.$(2))) $(wildcard build/fresh/$(1)/*.$(2))
+# with FRESH=yes (the test run) a freshly written cell stands in for its committed file
+FRESH ?=
+fresh_files = $(if $(filter yes,$(FRESH)),$(wildcard build/fresh/$(1)/*.$(2)))
+pick = $(filter-out $(addprefix liberty/asap7/$(1)/,$(notdir $(call fresh_files,$(1),$(2)))),\
+         $(wildcard liberty/asap7/$(1)/*.$(2))) $(call fresh_files,$(1),$(2))
 
 merge: build
 	$(foreach corner,$(CORNERS),\
@@ -96,9 +98,9 @@ test:
 	stage build $(MAKE) --no-print-directory build; \
 	stage unit-tests $(MAKE) --no-print-directory unit-test; \
 	stage fixed-sample $(MAKE) --no-print-directory fresh; \
-	stage merge $(MAKE) --no-print-directory merge CORNERS=tt; \
-	stage pending-check $(MAKE) --no-print-directory pending-check CORNERS=tt; \
-	stage own-checks $(MAKE) --no-print-directory own-checks CORNERS=tt; \
+	stage merge $(MAKE) --no-print-directory merge CORNERS=tt FRESH=yes; \
+	stage pending-check $(MAKE) --no-print-directory pending-check CORNERS=tt FRESH=yes; \
+	stage own-checks $(MAKE) --no-print-directory own-checks CORNERS=tt FRESH=yes; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	echo "== signoff/pending"; cat signoff/pending
 
