@@ -16,11 +16,6 @@ constexpr double settle_after_start = 100e-12;
 constexpr double edge_spacing = 150e-12;
 constexpr double quiet_before_event = 300e-12;
 
-std::string unquoted(std::string text) {
-  if (text.size() >= 2 && text.front() == '"' && text.back() == '"') text = text.substr(1, text.size() - 2);
-  return text;
-}
-
 // arc names are single words, so that a pending row can name them
 std::string compact(std::string text) {
   text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
@@ -120,42 +115,40 @@ void add_entry(TableSet& tables, const std::string& kind, const std::string& pin
 
 void output_arc(Context& context, int output_edge, const std::vector<double>& slews, const std::vector<double>& loads) {
   const auto& flop = context.flop;
-  {
-    const std::string edge_name = output_edge > 0 ? "rise" : "fall";
-    const std::string arc = flop.cell + "/" + flop.clock + "->" + flop.output + "/" + edge_name;
+  const std::string edge_name = output_edge > 0 ? "rise" : "fall";
+  const std::string arc = flop.cell + "/" + flop.clock + "->" + flop.output + "/" + edge_name;
 
-    const std::size_t count = slews.size() * loads.size();
-    std::vector<double> delay(count), transition(count), energy_vdd(count), energy_vss(count);
-    bool complete = true;
-    double previous_transition = 0;
-    for (std::size_t j = 0; j < loads.size(); ++j) {
-      // the output transition grows about with the load
-      double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
-      for (std::size_t i = 0; i < slews.size(); ++i) {
-        auto spec = output_event(flop, output_edge, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
-        auto result = context.bench.event(spec);
-        if (!result.ok) {
-          context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
-          complete = false;
-          continue;
-        }
-        hint = result.transition;
-        if (i == 0) previous_transition = result.transition;
-        const std::size_t k = i * loads.size() + j;
-        delay[k] = result.delay / context.time_unit;
-        transition[k] = result.transition / context.time_unit;
-        energy_vdd[k] = result.energy.energy_vdd / context.cap_unit;
-        energy_vss[k] = result.energy.energy_vss / context.cap_unit;
+  const std::size_t count = slews.size() * loads.size();
+  std::vector<double> delay(count), transition(count), energy_vdd(count), energy_vss(count);
+  bool complete = true;
+  double previous_transition = 0;
+  for (std::size_t j = 0; j < loads.size(); ++j) {
+    // the output transition grows about with the load
+    double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
+    for (std::size_t i = 0; i < slews.size(); ++i) {
+      auto spec = output_event(flop, output_edge, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
+      auto result = context.bench.event(spec);
+      if (!result.ok) {
+        context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
+        complete = false;
+        continue;
       }
+      hint = result.transition;
+      if (i == 0) previous_transition = result.transition;
+      const std::size_t k = i * loads.size() + j;
+      delay[k] = result.delay / context.time_unit;
+      transition[k] = result.transition / context.time_unit;
+      energy_vdd[k] = result.energy.energy_vdd / context.cap_unit;
+      energy_vss[k] = result.energy.energy_vss / context.cap_unit;
     }
-    if (!complete) return;
-
-    auto& tables = context.tables;
-    add_entry(tables, "cell_" + edge_name, flop.output, flop.clock, "", "", arc, slews, loads, delay);
-    add_entry(tables, edge_name + "_transition", flop.output, flop.clock, "", "", arc, slews, loads, transition);
-    add_entry(tables, edge_name + "_power", flop.output, flop.clock, "", "VDD", arc, slews, loads, energy_vdd);
-    add_entry(tables, edge_name + "_power", flop.output, flop.clock, "", "VSS", arc, slews, loads, energy_vss);
   }
+  if (!complete) return;
+
+  auto& tables = context.tables;
+  add_entry(tables, "cell_" + edge_name, flop.output, flop.clock, "", "", arc, slews, loads, delay);
+  add_entry(tables, edge_name + "_transition", flop.output, flop.clock, "", "", arc, slews, loads, transition);
+  add_entry(tables, edge_name + "_power", flop.output, flop.clock, "", "VDD", arc, slews, loads, energy_vdd);
+  add_entry(tables, edge_name + "_power", flop.output, flop.clock, "", "VSS", arc, slews, loads, energy_vss);
 }
 
 // One input edge with every output holding, swept over the passive slews from one stored state.
@@ -212,8 +205,8 @@ FlipFlop read_flip_flop(const liberty::Group& cell) {
   auto ffs = cell.children("ff");
   if (ffs.size() != 1 || ffs.front()->names.size() != 2) throw std::runtime_error(flop.cell + ": expected one ff group with two state names");
   const auto& ff = *ffs.front();
-  std::string clocked_on = unquoted(ff.get("clocked_on"));
-  std::string next_state = unquoted(ff.get("next_state"));
+  std::string clocked_on = ff.get("clocked_on");
+  std::string next_state = ff.get("next_state");
   flop.rising = clocked_on.front() != '!';
   flop.clock = flop.rising ? clocked_on : clocked_on.substr(1);
   bool data_inverted = next_state.front() == '!';
@@ -225,7 +218,7 @@ FlipFlop read_flip_flop(const liberty::Group& cell) {
     if (direction == "output") {
       if (!flop.output.empty()) throw std::runtime_error(flop.cell + ": more than one output");
       flop.output = pin->names.front();
-      std::string function = unquoted(pin->get("function"));
+      std::string function = pin->get("function");
       if (function == ff.names[0]) flop.inverting = data_inverted;
       else if (function == ff.names[1]) flop.inverting = !data_inverted;
       else throw std::runtime_error(flop.cell + ": output function " + function + " is not a state of the ff group");

@@ -39,11 +39,6 @@ double inside(std::mt19937& random, const std::vector<double>& axis, bool last_i
   return axis[interval] + fraction(random) * (axis[interval + 1] - axis[interval]);
 }
 
-std::string unquoted(std::string text) {
-  if (text.size() >= 2 && text.front() == '"' && text.back() == '"') text = text.substr(1, text.size() - 2);
-  return text;
-}
-
 // "(CLK * !QN)" into its levels
 std::map<std::string, bool> when_levels(const std::string& when) {
   std::map<std::string, bool> levels;
@@ -63,7 +58,7 @@ std::map<std::string, bool> when_levels(const std::string& when) {
 const liberty::Group* power_group(const liberty::Group& pin, const std::string& key, const std::string& value,
                                   const std::string& pg_pin) {
   for (const auto* group : pin.children("internal_power")) {
-    if (unquoted(group->get_or(key, "")) == value && group->get_or("related_pg_pin", "") == pg_pin) return group;
+    if (group->get_or(key, "") == value && group->get_or("related_pg_pin", "") == pg_pin) return group;
   }
   return nullptr;
 }
@@ -141,7 +136,7 @@ std::vector<PlaybackPoint> playback_flip_flop(const Setup& setup, const liberty:
     // the written transitions tell the conditioning how long the load takes to reach the rail
     std::vector<liberty::Table> transitions;
     for (const auto* timing : output->children("timing")) {
-      if (unquoted(timing->get_or("related_pin", "")) != flop.clock) continue;
+      if (timing->get_or("related_pin", "") != flop.clock) continue;
       for (const char* table : {"rise_transition", "fall_transition"}) {
         if (const auto* group = timing->child(table)) transitions.push_back(liberty::read_table(*group));
       }
@@ -160,7 +155,7 @@ std::vector<PlaybackPoint> playback_flip_flop(const Setup& setup, const liberty:
     if (!input) throw std::runtime_error(flop.cell + " has no pin " + pin + " in the written library");
     for (const auto* group : input->children("internal_power")) {
       if (group->get_or("related_pg_pin", "") != "VDD") continue;
-      const std::string when = unquoted(group->get("when"));
+      const std::string when = group->get("when");
       auto levels = when_levels(when);
       for (const std::string kind : {"rise_power", "fall_power"}) {
         if (!group->child(kind)) continue;

@@ -25,11 +25,6 @@ std::string number(double value) {
   return text;
 }
 
-std::string unquoted(std::string text) {
-  if (text.size() >= 2 && text.front() == '"' && text.back() == '"') text = text.substr(1, text.size() - 2);
-  return text;
-}
-
 liberty::Group table(const std::string& kind, const std::string& template_name, const Entry& entry) {
   liberty::Table values{entry.index_1, entry.index_2, entry.values};
   return liberty::table_group(kind, template_name, values);
@@ -111,13 +106,13 @@ void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, 
   std::vector<liberty::Group> kept;
   for (auto& child : pin.groups) {
     if (child.type == "timing") {
-      const std::string related = unquoted(child.get("related_pin"));
+      const std::string related = child.get("related_pin");
       for (const std::string kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
         if (const auto* entry = find(kind, related, "")) child.groups.push_back(table(kind, delay_template, *entry));
       }
       if (!child.groups.empty()) kept.push_back(child);
     } else if (child.type == "internal_power") {
-      const std::string related = unquoted(child.get("related_pin"));
+      const std::string related = child.get("related_pin");
       for (const std::string pg_pin : {"VDD", "VSS"}) {
         liberty::Group power = child;
         power.set("related_pg_pin", pg_pin);
