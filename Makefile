@@ -1,4 +1,4 @@
-# crossrun-power: make lib CELLS="DFFHQNx1 DFFLQNx1" CORNERS=tt, make test
+# crossrun-power: make lib reports CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff", make test
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -6,8 +6,10 @@ SHELL := /bin/bash
 BUILD     ?= build/cmake
 CROSSRUN  := $(BUILD)/crossrun
 CELLS     ?= DFFHQNx1 DFFLQNx1
-CORNERS   ?= tt
+CORNERS   ?= tt ss ff
 GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
+RUN       ?= runs/asap7_tt.toml
+FLOORS    := reltol method step
 SUBMIT    ?=
 JOBS      ?= $(shell nproc)
 
@@ -15,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all build tables lib fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: all build tables compare-tables table-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -23,27 +25,53 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
 	cmake --build $(BUILD) -j $(JOBS)
 
-# simulation jobs: one cell, one corner, one arc group each
-define table_rule
-$(1)/$(2)/$(3)/$(4).json: $$(CROSSRUN) cells/$(3).lib decks/sequential.sp
-	$$(SUBMIT) $$(CROSSRUN) simulate --corner $(2) --cell $(3) --group $(4) --out $$@ \
-	  --run-dir build/run/$(2)/$(3)/$(4)
-endef
-$(foreach corner,tt ss ff,$(foreach cell,$(sort $(CELLS) $(SAMPLE_CELL)),$(foreach group,$(GROUPS),\
-  $(eval $(call table_rule,build/tables,$(corner),$(cell),$(group))))))
+# Simulation jobs: one configuration of the run file, one cell and one arc group each, named
+# build/tables/CONFIG/CELL/GROUP.json. They write tables only. A configuration named after a corner
+# is that corner's reference, and CONFIG.reltol, CONFIG.method and CONFIG.step are its floors.
+job_words = $(subst /, ,$(1))
+build/tables/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(call job_words,$$*)).lib
+	$(SUBMIT) $(CROSSRUN) simulate --run $(RUN) --config $(word 1,$(call job_words,$*)) \
+	  --cell $(word 2,$(call job_words,$*)) --group $(word 3,$(call job_words,$*)) --out $@ --run-dir build/run/$*
 
-table_files = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach group,$(GROUPS),build/tables/$(corner)/$(cell)/$(group).json)))
-sample_tables = $(foreach group,$(GROUPS),build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL)/$(group).json)
+# the same jobs on a fixed sub-grid, for CI's floors and deltas
+SUBGRID_SLEWS := 5,40,320
+SUBGRID_LOADS := 0.72,46.08
+build/subgrid/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(call job_words,$$*)).lib
+	$(SUBMIT) $(CROSSRUN) simulate --run $(RUN) --config $(word 1,$(call job_words,$*)) \
+	  --cell $(word 2,$(call job_words,$*)) --group $(word 3,$(call job_words,$*)) --out $@ --run-dir build/run/subgrid/$* \
+	  --slews $(SUBGRID_SLEWS) --loads $(SUBGRID_LOADS)
+
+jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/$(config)/$(cell)/$(group).json)))
+corner_configs = $(foreach corner,$(CORNERS),$(corner) $(addprefix $(corner).,$(FLOORS)))
+table_files = $(call jobs,$(corner_configs),$(CELLS),build/tables)
+sample_tables = $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/tables)
 
 tables: build
 	$(MAKE) --no-print-directory -j $(JOBS) $(table_files)
 
-# cell jobs: the only writers of Liberty
+# every configuration of the run file: its candidates, their one-change steps and the corners' floors
+CONFIGS ?=
+compare-tables: build
+	$(MAKE) --no-print-directory -j $(JOBS) table-jobs CONFIGS="$$($(CROSSRUN) configs --run $(RUN))"
+table-jobs: $(call jobs,$(CONFIGS),$(CELLS),build/tables)
+
+# cell jobs: the only writers of Liberty, each after its reference and floor jobs
 lib: tables
+	@mkdir -p build/floors
 	@for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  $(CROSSRUN) write --corner $$corner --cell $$cell --tables build/tables/$$corner/$$cell \
 	    --out liberty/asap7/$$corner/$$cell.lib --excluded liberty/asap7/$$corner/$$cell.excluded || exit 1; \
+	  $(CROSSRUN) floors --run $(RUN) --config $$corner --cell $$cell --tables build/tables \
+	    --report build/floors/$$corner-$$cell.txt --sensitive liberty/asap7/$$corner/$$cell.sensitive > /dev/null || exit 1; \
 	done; done
+
+# the delta report of the run file over the cells
+comma := ,
+empty :=
+space := $(empty) $(empty)
+report: compare-tables
+	$(CROSSRUN) report --run $(RUN) --cells $(subst $(space),$(comma),$(strip $(CELLS))) --tables build/tables \
+	  --out reports/$(basename $(notdir $(RUN)))_deltas.txt > /dev/null
 
 fresh: build
 	rm -f $(sample_tables)
@@ -51,6 +79,23 @@ fresh: build
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
 	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
 	$(CROSSRUN) summary $(sample_tables)
+
+# CI's floors and deltas: the sample's floors and one candidate on the fixed sub-grid, then the
+# sample's Liberty written again, which must not have changed
+CI_RUN := runs/asap7_ci.toml
+subgrid_configs := $(SAMPLE_CORNER) $(addprefix $(SAMPLE_CORNER).,$(FLOORS)) ss-models-at-tt
+subgrid: build
+	rm -rf build/subgrid
+	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
+	mkdir -p build/reports
+	$(CROSSRUN) floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid \
+	  --report build/reports/floors_subgrid.txt --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).sensitive
+	$(CROSSRUN) report --run $(CI_RUN) --cells $(SAMPLE_CELL) --tables build/subgrid --out build/reports/deltas_subgrid.txt
+	$(CROSSRUN) summary $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
+	cp build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib build/fresh/before-subgrid.lib
+	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
+	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
+	cmp build/fresh/before-subgrid.lib build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib
 
 # with FRESH=yes (the test run) a freshly written cell stands in for its committed file
 FRESH ?=
@@ -62,10 +107,16 @@ merge: build
 	$(foreach corner,$(CORNERS),\
 	  $(CROSSRUN) merge --corner $(corner) --out build/lib/asap7_$(corner).lib $(call pick,$(corner),lib) &&) true
 
+# In the test run the sample's sub-grid floors stand beside the committed lists, so an arc that
+# they find sensitive needs its row too.
+sensitive_files = $(foreach corner,$(CORNERS),$(wildcard liberty/asap7/$(corner)/*.sensitive)) \
+  $(if $(filter yes,$(FRESH)),$(wildcard build/fresh/*/*.sensitive))
 pending-check: build
 	mkdir -p build/excluded
 	$(foreach corner,$(CORNERS),cat /dev/null $(call pick,$(corner),excluded) > build/excluded/$(corner).tsv &&) true
-	$(CROSSRUN) pending-check --pending signoff/pending $(foreach corner,$(CORNERS),build/excluded/$(corner).tsv)
+	cat /dev/null $(sensitive_files) > build/excluded/sensitive.tsv
+	$(CROSSRUN) pending-check --pending signoff/pending --sensitive build/excluded/sensitive.tsv \
+	  $(foreach corner,$(CORNERS),build/excluded/$(corner).tsv)
 
 # accuracy gates of the project: off-grid power playback and the kit median of power
 SEED   ?= 1
@@ -80,9 +131,11 @@ own-checks: build
 	    --points $(POINTS) --seed $(SEED) --report $(REPORTS)/playback_$(corner)_$(cell).txt &&) \
 	  $(CROSSRUN) kit-median --corner $(corner) --lib build/lib/asap7_$(corner).lib --report $(REPORTS)/kit_power_$(corner).txt &&) true
 
-# the committed reports: two points a condition when a library is written
+# the committed reports: two points a condition when a library is written, and the floors of
+# every written corner and cell
 reports: merge
 	$(MAKE) --no-print-directory own-checks POINTS=2 REPORTS=reports
+	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/floors/$(corner)-$(cell).txt)) > reports/asap7_floors.txt
 
 unit-test: build
 	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure
@@ -98,18 +151,25 @@ test:
 	stage build $(MAKE) --no-print-directory build; \
 	stage unit-tests $(MAKE) --no-print-directory unit-test; \
 	stage fixed-sample $(MAKE) --no-print-directory fresh; \
-	stage merge $(MAKE) --no-print-directory merge CORNERS=tt FRESH=yes; \
-	stage pending-check $(MAKE) --no-print-directory pending-check CORNERS=tt FRESH=yes; \
-	stage own-checks $(MAKE) --no-print-directory own-checks CORNERS=tt FRESH=yes; \
+	stage floors-and-deltas $(MAKE) --no-print-directory subgrid; \
+	stage merge $(MAKE) --no-print-directory merge FRESH=yes; \
+	stage pending-check $(MAKE) --no-print-directory pending-check FRESH=yes; \
+	stage own-checks $(MAKE) --no-print-directory own-checks FRESH=yes; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	echo "== signoff/pending"; cat signoff/pending
 
+# the cost of the sample in one configuration, one group after another on one core, with nothing
+# from the cache
+BENCH_CONFIG ?= tt
 bench: build
-	rm -rf build/bench
+	rm -rf build/bench/$(BENCH_CONFIG)
+	mkdir -p build/bench/$(BENCH_CONFIG)/cache
 	for group in $(GROUPS); do \
-	  $(CROSSRUN) simulate --corner tt --cell DFFHQNx1 --group $$group --out build/bench/$$group.json --run-dir build/bench/run/$$group || exit 1; \
+	  CROSSRUN_CACHE=build/bench/$(BENCH_CONFIG)/cache $(CROSSRUN) simulate --run $(RUN) --config $(BENCH_CONFIG) \
+	    --cell DFFHQNx1 --group $$group --out build/bench/$(BENCH_CONFIG)/$$group.json \
+	    --run-dir build/bench/$(BENCH_CONFIG)/run/$$group || exit 1; \
 	done
-	$(CROSSRUN) summary build/bench/*.json
+	$(CROSSRUN) summary build/bench/$(BENCH_CONFIG)/*.json
 
 clean:
 	rm -rf build

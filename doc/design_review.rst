@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The findings D1 to D17 come from concrete cases worked through the plan before any design work,
-and E1 to E5 from a later reading of the plan and the specification. Each row gives the failing
+E1 to E5 from a later reading of the plan and the specification, and F1 to F5 from a reading of the
+changed plan after the first cells. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none yet) and the test or run
 that covers it. "Not built yet" names the step of the order of work in which the part is built, and
 such rows also stand in ``signoff/pending``.
@@ -27,14 +28,18 @@ such rows also stand in ``signoff/pending``.
    * - D2
      - A cache key over the rendered deck alone gives every point of a sweep the same key.
      - high
-     - The key must hold every alter, alterparam and tran command of the point.
-     - Not built yet (comparison, step 2). There is no cache yet, so no point can share a result.
+     - The key holds every alter, alterparam and tran command of the point, beside the deck and
+       the bytes of every file the deck names.
+     - ``CacheKey.LoadAndModelBytesEnterTheKey``, ``CacheKey.ColdAndWarmSweepsAgree`` (a 2x2 sweep,
+       cold then warm, gives the same tables from one entry per run)
    * - D3
      - Candidate and floor jobs writing Liberty race for the same file under ``make -j``.
      - high
-     - Simulation jobs write tables only. ``crossrun write`` is the only writer of Liberty and runs
-       after the tables of its cell and corner.
-     - The Makefile's ``lib`` target. Candidates and floors are not built yet (step 2).
+     - Simulation jobs write tables only, to ``build/tables/CONFIG/CELL/GROUP.json``. ``crossrun
+       write`` is the only writer of Liberty, runs after the reference and floor jobs of its cell
+       and corner, and refuses tables that another configuration made.
+     - ``make test``, stage ``floors-and-deltas``: the sample's Liberty is written again after the
+       floor and candidate jobs and must be byte for byte the same.
    * - D4
      - A source-terminal probe of a BSIM-CMG device already carries the gate-coupled current.
      - high
@@ -57,7 +62,9 @@ such rows also stand in ``signoff/pending``.
        because VDD alone moves every entry by about 19 %.
      - high
      - The guard uses the candidate that changes only the model file.
-     - Not built yet (comparison, step 2).
+     - ``CandidateModels.ModelFileReachesTheSessionAndMovesEveryKind`` (the key names 7nm_SS.pm by
+       its digest, and delay, energy and leakage move past the measured floor), ``[[fault]]
+       reference_models``
    * - D8
      - A check at 70 % of a negative constraint moves toward the safe side.
      - medium
@@ -76,19 +83,25 @@ such rows also stand in ``signoff/pending``.
    * - D11
      - ``make lib`` with constraints and floors takes days on two cores.
      - high
-     - Batches of one cell and corner, committed as they finish. ``crossrun plan`` is not built yet.
-     - Not built yet (step 2 onwards).
+     - Batches of one cell and corner, committed as they finish, and a cache outside the work tree.
+       ``crossrun plan`` is not built yet.
+     - The cache: ``Cache.*``. ``crossrun plan`` is not built yet and stands in
+       ``signoff/pending``.
    * - D12
      - In a copy of the project, ``cmake --build build`` used the original tree's cache and ran the
        unpatched code.
      - high
      - Each fault configures a fresh CMake tree inside the copy and builds only its test.
-     - ``[[fault]] skip_load_energy`` in ``signoff/asap7.toml``.
+     - ``[[fault]] skip_load_energy`` and ``[[fault]] reference_models`` in
+       ``signoff/asap7.toml``.
    * - D13
      - Constraint vectors fill the disk, and a cache under ``build/`` is copied into fault copies.
      - medium
-     - The cache is to live outside the work tree.
-     - Not built yet (step 2).
+     - The cache lives in ``CROSSRUN_CACHE`` (``$HOME/.cache/crossrun`` by default), is capped by
+       entry count and evicts the least recently used entry. Writes are renamed into place.
+       Constraint runs that keep only their criterion's vectors come with the constraints (step 6).
+     - ``Cache.CapEvictsTheLeastRecentlyUsed``, ``Cache.KilledWriterLeavesNoTornEntry``,
+       ``Cache.FolderFromTheEnvironment``
    * - D14
      - One failed point dropped nothing onto any list, and a killed job left a partial file.
      - high
@@ -115,9 +128,11 @@ such rows also stand in ``signoff/pending``.
      - medium
      - The step follows the fastest edge of the run: the input slew, the output transition and the
        conditioning edges. The conditioning shares the run, because the stored start failed (the
-       README gives the measured reason). Floors are not built yet.
-     - ``FlipFlopBench.DoublingTheWindowMovesNoEnergy``, ``crossrun summary`` of the fixed sample.
-       Floors not built yet (step 2).
+       README gives the measured reason). Floors are run at every written corner, and each
+       candidate is classed against the floors of its own corner as well as the reference's.
+     - ``FlipFlopBench.DoublingTheWindowMovesNoEnergy``, ``reports/asap7_floors.txt`` (the floors of
+       both cells at tt, ss and ff), the sample's floors in stage ``floors-and-deltas``. Measured
+       runs from stored initial conditions are the next repair.
    * - E1
      - The clock-gate search accepts a setup that lets a runt pulse out on GCLK, because a disabled
        gate has no delay to degrade.
@@ -128,9 +143,11 @@ such rows also stand in ``signoff/pending``.
    * - E2
      - A candidate that changes model, corner and options together cannot be blamed on one of them.
      - high
-     - Intermediate configurations that change one thing at a time, each with floors at its own
-       options.
-     - Not built yet (comparison, step 2).
+     - Intermediate configurations that change one thing at a time, in the order model file,
+       temperature, VDD with its kit header, options. Each step is classed by the floors of the
+       corner references on either side of it.
+     - ``RunFile.CornerCandidateSplitsOneChangeAtATime``, ``RunFile.MixedCandidateEndsWithItsOptions``,
+       ``reports/asap7_tt_deltas.txt``
    * - E3
      - A check at the written value and 30 % short of it accepts a 28 % error against a 5 % or 2 ps
        gate.
@@ -151,3 +168,35 @@ such rows also stand in ``signoff/pending``.
        current from the device's own current, so the test inverter must show which current carries
        it.
      - Not built yet (step 3).
+   * - F1
+     - The source probe reads ``ids`` less I_GS within 0.0008 fJ, so a comparison of E_sc with the
+       probe cannot tell a flipped sign of I_GS from correct code.
+     - high
+     - The second opinion is the integral of ``ids``, about 0.002 fJ from correct code and 0.013 fJ
+       from the flip.
+     - Not built yet (short-circuit share, step 4).
+   * - F2
+     - Four or five bisection runs leave a setup 2 to 4.3 ps from its boundary, past the 2 ps gate.
+     - high
+     - Bisection to 0.5 ps from a linear extrapolation of two neighbours, on a fixed sub-grid in CI.
+     - Not built yet (constraints, step 6).
+   * - F3
+     - A rail band over the whole run fails every working hold after a uic start, because QN takes
+       about 290 ps to reach its rail.
+     - medium
+     - The band runs from the first edge of the measured event, and the rail is checked just before it.
+     - Not built yet (constraints, step 6).
+   * - F4
+     - A candidate with SS models at 100 C blames its twelvefold leakage rise on the model file.
+     - medium
+     - Temperature is its own step of the split: model file, temperature, VDD with its header,
+       options.
+     - ``RunFile.CornerCandidateSplitsOneChangeAtATime`` (the ``ss`` candidate splits into
+       ``ss-models-at-tt``, ``ss.temperature`` and ``ss``), ``RunFile.MixedCandidateEndsWithItsOptions``
+   * - F5
+     - A key computed from the configuration returns the unpatched candidate's vectors to a fault
+       copy, so the planted fault survives.
+     - medium
+     - The key is made from the exact text handed to ngspice and the bytes of every file that text
+       names, and every ``[[fault]]`` command starts from an empty cache inside its copy.
+     - ``CacheKey.LoadAndModelBytesEnterTheKey``, the ``command`` of each ``[[fault]]``

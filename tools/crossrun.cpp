@@ -12,7 +12,9 @@
 #include "characterise/flipflop.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
+#include "compare/delta_report.hpp"
 #include "compare/kit_power.hpp"
+#include "compare/runfile.hpp"
 #include "characterise/tables.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/lef.hpp"
@@ -26,11 +28,14 @@ namespace {
 
 const char* const usage =
     "usage:\n"
-    "  crossrun simulate --cell CELL --corner CORNER --group GROUP --out TABLES.json [--run-dir DIR]\n"
-    "                    [--slews 5,40] [--loads 0.72]\n"
+    "  crossrun simulate --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP\n"
+    "                    --out TABLES.json [--run-dir DIR] [--slews 5,40] [--loads 0.72]\n"
+    "  crossrun configs --run RUN.toml\n"
+    "  crossrun floors --run RUN.toml --config NAME --cell CELL --tables DIR --report FILE --sensitive FILE\n"
+    "  crossrun report --run RUN.toml --cells CELL,CELL --tables DIR --out FILE\n"
     "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
     "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
-    "  crossrun pending-check --pending signoff/pending EXCLUDED...\n"
+    "  crossrun pending-check --pending signoff/pending [--sensitive LIST] EXCLUDED...\n"
     "  crossrun summary TABLES.json...\n"
     "  crossrun playback --corner CORNER --cell CELL --lib LIB --points N --seed S --report FILE\n"
     "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n";
@@ -70,10 +75,21 @@ Arguments parse_arguments(int argc, char** argv) {
   return arguments;
 }
 
+// the standard configuration of a corner, or a named one of a run file
+Config chosen_config(const Arguments& arguments, const Environment& env) {
+  if (arguments.options.count("run")) {
+    if (arguments.options.count("corner")) throw std::runtime_error("give --corner or --run with --config, not both");
+    auto run = compare::read_run_file(arguments.get("run"), env);
+    return compare::find_config(run, env, arguments.get("config"));
+  }
+  return reference_config(env, "asap7", arguments.get("corner"));
+}
+
 int simulate(const Arguments& arguments) {
   auto env = environment();
-  auto config = reference_config(env, "asap7", arguments.get("corner"));
+  auto config = chosen_config(arguments, env);
   auto setup = make_setup(env, config, arguments.get("cell"));
+  setup.cache = std::make_shared<cache::Store>(cache::Store::from_environment());
   Sweep sweep;
   if (arguments.options.count("slews")) sweep.slews = liberty::parse_numbers(arguments.get("slews"));
   if (arguments.options.count("loads")) sweep.loads = liberty::parse_numbers(arguments.get("loads"));
@@ -85,9 +101,17 @@ int simulate(const Arguments& arguments) {
   tables.command = arguments.line;
   fs::create_directories(fs::path(out).parent_path());
   save_tables(tables, out);
-  std::printf("%s %s %s: %ld runs, %ld time points, %.1f s in ngspice, %.1f s CPU, %zu failed points\n",
-              tables.cell.c_str(), tables.config.c_str(), group.c_str(), tables.runs, tables.time_points,
-              tables.spice_seconds, tables.cpu_seconds, tables.failures.size());
+  setup.cache->evict();
+  std::printf("%s %s %s: %ld runs, %ld from the cache, %ld time points, %.1f s in ngspice, %.1f s CPU, %zu failed points\n",
+              short_cell_name(tables.cell).c_str(), tables.config.c_str(), group.c_str(), tables.runs, tables.cache_hits,
+              tables.time_points, tables.spice_seconds, tables.cpu_seconds, tables.failures.size());
+  return 0;
+}
+
+int configs(const Arguments& arguments) {
+  auto env = environment();
+  auto run = compare::read_run_file(arguments.get("run"), env);
+  for (const auto& config : compare::all_configs(run, env)) std::cout << config.name << "\n";
   return 0;
 }
 
@@ -99,9 +123,15 @@ int write(const Arguments& arguments) {
   auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + arguments.get("cell") + ".lib");
   const auto& cell = skeleton_cell(skeleton);
 
+  // only the corner's standard configuration makes its Liberty
+  const std::string expected = describe(config, header);
   std::vector<TableSet> sets;
   for (const auto& group : flip_flop_groups()) {
-    sets.push_back(load_tables(arguments.get("tables") + "/" + group + ".json"));
+    const std::string path = arguments.get("tables") + "/" + group + ".json";
+    sets.push_back(load_tables(path));
+    if (sets.back().configuration != expected)
+      throw std::runtime_error(path + " was made by " + sets.back().configuration + ", not by the " + corner +
+                               " reference " + expected);
   }
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
@@ -110,6 +140,36 @@ int write(const Arguments& arguments) {
   write_file(arguments.get("excluded"), excluded_text(corner, build.excluded));
   write_file(arguments.get("out"), library_text(header, name, {build.cell}, "Written by crossrun-power: " + arguments.line));
   std::printf("%s: %zu arcs left out\n", arguments.get("out").c_str(), build.excluded.size());
+  return 0;
+}
+
+// the option floors of a corner reference: a short summary and the list of arcs past the bound
+int floors(const Arguments& arguments) {
+  auto env = environment();
+  auto run = compare::read_run_file(arguments.get("run"), env);
+  auto config = compare::find_config(run, env, arguments.get("config"));
+  if (!compare::is_corner_reference(run, config, env))
+    throw std::runtime_error(config.name + " is not the standard configuration of a corner, so it has no floors");
+  auto set = compare::floors_of(arguments.get("tables"), config, arguments.get("cell"));
+  const std::string summary = compare::floor_summary(set);
+  write_file(arguments.get("report"), "# " + arguments.line + "\n" + summary);
+  write_file(arguments.get("sensitive"), compare::sensitive_list(set, config.corner));
+  std::cout << summary;
+  return 0;
+}
+
+int report(const Arguments& arguments) {
+  auto env = environment();
+  auto run = compare::read_run_file(arguments.get("run"), env);
+  std::vector<std::string> cells;
+  std::stringstream list(arguments.get("cells"));
+  for (std::string cell; std::getline(list, cell, ',');) {
+    if (!cell.empty()) cells.push_back(cell);
+  }
+  if (cells.empty()) throw std::runtime_error("--cells names no cell");
+  const std::string text = compare::delta_report(run, env, cells, arguments.get("tables"), arguments.line);
+  write_file(arguments.get("out"), text);
+  std::cout << text;
   return 0;
 }
 
@@ -123,10 +183,11 @@ int merge(const Arguments& arguments) {
 int pending_check(const Arguments& arguments) {
   std::string excluded;
   for (const auto& path : arguments.files) excluded += read_file(path);
-  auto problems = pending_problems(read_file(arguments.get("pending")), excluded);
+  const std::string sensitive = arguments.options.count("sensitive") ? read_file(arguments.get("sensitive")) : "";
+  auto problems = pending_problems(read_file(arguments.get("pending")), excluded, sensitive);
   for (const auto& problem : problems) std::cerr << "pending-check: " << problem << "\n";
   if (!problems.empty()) return 1;
-  std::cout << "pending-check: every excluded arc is listed\n";
+  std::cout << "pending-check: every excluded and every option-sensitive arc is listed\n";
   return 0;
 }
 
@@ -196,6 +257,9 @@ int main(int argc, char** argv) {
   try {
     auto arguments = parse_arguments(argc, argv);
     if (arguments.command == "simulate") return simulate(arguments);
+    if (arguments.command == "configs") return configs(arguments);
+    if (arguments.command == "floors") return floors(arguments);
+    if (arguments.command == "report") return report(arguments);
     if (arguments.command == "write") return write(arguments);
     if (arguments.command == "merge") return merge(arguments);
     if (arguments.command == "pending-check") return pending_check(arguments);

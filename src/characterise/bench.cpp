@@ -60,6 +60,7 @@ Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std
   if (outputs_.size() != 1) throw std::runtime_error("the sequential bench drives exactly one output");
   fs::create_directories(run_dir);
   session_ = std::make_unique<spice::Session>(run_dir + "/ngspice.log");
+  if (setup.cache) session_->use_cache(setup.cache.get());
   session_->load_osdi(setup.config.osdi);
   const std::string deck = render();
   std::ofstream(run_dir + "/deck.sp") << deck;
@@ -85,7 +86,7 @@ std::string Bench::render() const {
                {"cell", setup_.cell.name},
                {"config", config.name},
                {"models", config.models},
-               {"temperature", number(setup_.header.temperature)},
+               {"temperature", number(setup_.temperature())},
                {"reltol", number(config.reltol)},
                {"abstol", number(config.abstol)},
                {"method", config.method},
@@ -94,7 +95,7 @@ std::string Bench::render() const {
                {"instance", instance},
                {"sources", sources},
                {"output", outputs_.front()},
-               {"load", "1e-15"}});
+               {"load", number(hold_load)}});
 }
 
 std::vector<std::string> Bench::source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const {
@@ -145,7 +146,8 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   // the step follows the fastest edge of the run, conditioning included
   double fastest = spec.slew;
   for (const auto& edge : spec.conditioning.edges) fastest = std::min(fastest, edge.edge.slew);
-  double max_step = std::min(fastest, hint) / setup_.config.step_divisor;
+  const double step_scale = setup_.config.max_step_scale / setup_.config.step_divisor;
+  double max_step = std::min(fastest, hint) * step_scale;
   const std::string output = lower(spec.output);
   const std::string pin = lower(spec.pin);
 
@@ -212,7 +214,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
       result.transition = *transition;
 
       // the step must follow the output edge too when it is the faster one
-      double needed = std::min(fastest, *transition) / setup_.config.step_divisor;
+      double needed = std::min(fastest, *transition) * step_scale;
       if (!step_checked && max_step > needed * 1.01) {
         max_step = needed;
         step_checked = true;
@@ -273,14 +275,19 @@ LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
   auto expected = conditioning.expect.find(outputs_.front());
   if (expected == conditioning.expect.end()) throw std::runtime_error("a leakage hold needs the output level");
 
-  // The conditioning shares the run, so the step must still follow its edges. A coarser step let
-  // ngspice's step collapse on the first clock edge ("Timestep too small").
-  double hold_step = conditioning_slew / 8;
+  // The conditioning shares the run, so the step must still follow its edges. A step coarser than
+  // an eighth of them let ngspice's step collapse on the first clock edge at tt, and an eighth
+  // failed the same way on two states of each flip-flop at ff ("Timestep too small").
+  const double scale = setup_.config.max_step_scale;
+  const double hold_step = conditioning_slew / 16 * scale;
   double hold = hold_time;
   for (int attempt = 0; attempt <= max_lengthening; ++attempt, hold *= 2) {
     const double stop = conditioning.stop + hold;
-    auto run = session_->run(source_commands(conditioning.initial, conditioning.edges),
-                             "tran 1e-11 " + number(stop) + " " + number(conditioning.stop) + " " + number(hold_step) + " uic",
+    auto commands = source_commands(conditioning.initial, conditioning.edges);
+    commands.push_back("alter cload = " + number(hold_load));
+    auto run = session_->run(commands,
+                             "tran " + number(hold_step) + " " + number(stop) + " " + number(conditioning.stop) +
+                                 " " + number(hold_step) + " uic",
                              {"time", "v(" + output + ")", "i(vprobe_vdd)"});
     if (!run.ok) {
       result.message = run.message;

@@ -76,6 +76,7 @@ class Bench {
   LeakageResult hold(const Sequence& conditioning, double hold_time);
 
   const spice::SessionStats& stats() const;
+  spice::Session& session() { return *session_; }
   double vdd() const { return vdd_; }
 
   static constexpr double conditioning_slew = 80e-12;
@@ -83,6 +84,7 @@ class Bench {
   static constexpr double residual_limit = 0.005e-15;
   static constexpr double drift_limit = 0.01;
   static constexpr int max_lengthening = 3;
+  static constexpr double hold_load = 1e-15;   // farads on the output during leakage holds
 
  private:
   std::string render() const;

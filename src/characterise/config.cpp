@@ -1,6 +1,7 @@
 #include "characterise/config.hpp"
 
 #include <cstdlib>
+#include <cstdio>
 #include <filesystem>
 #include <stdexcept>
 
@@ -27,17 +28,36 @@ Environment environment() {
   return env;
 }
 
-Config reference_config(const Environment& env, const std::string& kit, const std::string& corner) {
+bool Config::same_options(const Config& other) const {
+  return reltol == other.reltol && abstol == other.abstol && method == other.method &&
+         step_divisor == other.step_divisor && max_step_scale == other.max_step_scale;
+}
+
+std::string corner_models(const Environment& env, const std::string& kit, const std::string& corner) {
   if (kit != "asap7") throw std::runtime_error("unknown kit " + kit);
   if (corner != "tt" && corner != "ss" && corner != "ff") throw std::runtime_error("unknown corner " + corner + " of " + kit);
+  std::string upper = corner == "tt" ? "TT" : corner == "ss" ? "SS" : "FF";
+  return env.pdk_root + "/asap7/models/ngspice/7nm_" + upper + ".pm";
+}
+
+Config reference_config(const Environment& env, const std::string& kit, const std::string& corner) {
   Config config;
   config.name = corner;
   config.kit = kit;
   config.corner = corner;
-  std::string upper = corner == "tt" ? "TT" : corner == "ss" ? "SS" : "FF";
-  config.models = env.pdk_root + "/asap7/models/ngspice/7nm_" + upper + ".pm";
+  config.models = corner_models(env, kit, corner);
   config.osdi = env.pdk_root + "/asap7/models/osdi/bsimcmg.osdi";
   return config;
+}
+
+std::string describe(const Config& config, const liberty::Header& header) {
+  char options[160];
+  std::snprintf(options, sizeof options, "temperature=%g vdd=%g reltol=%g abstol=%g method=%s max_step=%g/%g",
+                config.temperature.value_or(header.temperature), header.voltage, config.reltol, config.abstol,
+                config.method.c_str(), config.max_step_scale, config.step_divisor);
+  return "kit=" + config.kit + " corner=" + config.corner + " " + options + " models=" +
+         fs::path(config.models).filename().string() + ":" + cache::file_sha256(config.models).substr(0, 16) +
+         " osdi=" + cache::file_sha256(config.osdi).substr(0, 16);
 }
 
 std::string short_cell_name(const std::string& kit_name) {

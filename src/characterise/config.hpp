@@ -1,6 +1,9 @@
 #pragma once
+#include <memory>
+#include <optional>
 #include <string>
 
+#include "cache/cache.hpp"
 #include "liberty/header.hpp"
 #include "netlist/netlist.hpp"
 
@@ -14,20 +17,26 @@ struct Environment {
 
 Environment environment();
 
-// One simulation configuration: a corner's kit header with a model card and simulator options.
+// One simulation configuration: a corner's kit header (VDD, grids, thresholds and its temperature)
+// with a model card and simulator options.
 struct Config {
   std::string name = "tt";
   std::string kit = "asap7";
   std::string corner = "tt";
+  std::optional<double> temperature;   // the corner's nom_temperature when absent
   std::string models;
   std::string osdi;
   double reltol = 1e-4;
   double abstol = 1e-11;      // amperes; ngspice's 1 pA stalled leakage holds on nodes between off devices
   std::string method = "gear";
   double step_divisor = 20;   // maximum step = fastest edge of the event / step_divisor
+  double max_step_scale = 1;  // scales that step and the step of leakage holds
+
+  bool same_options(const Config& other) const;
 };
 
 Config reference_config(const Environment& env, const std::string& kit, const std::string& corner);
+std::string corner_models(const Environment& env, const std::string& kit, const std::string& corner);
 
 // What every job of one cell at one configuration shares.
 struct Setup {
@@ -36,9 +45,15 @@ struct Setup {
   liberty::Header header;
   netlist::PreparedCell cell;
   std::string skeleton_path;
+  std::shared_ptr<cache::Store> cache;   // none: every run goes to ngspice
+
+  double temperature() const { return config.temperature.value_or(header.temperature); }
 };
 
 Setup make_setup(const Environment& env, const Config& config, const std::string& cell);
+
+// one line that tells two configurations apart by what they simulate
+std::string describe(const Config& config, const liberty::Header& header);
 
 std::string short_cell_name(const std::string& kit_name);
 std::string kit_cell_name(const std::string& kit, const std::string& short_name);

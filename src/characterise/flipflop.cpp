@@ -252,6 +252,7 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   tables.cell = flop.cell;
   tables.corner = setup.config.corner;
   tables.config = setup.config.name;
+  tables.configuration = describe(setup.config, header);
   tables.group = group;
 
   Bench bench(setup, group, {flop.clock, flop.data}, {flop.output}, run_dir);
@@ -308,6 +309,7 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   const auto& stats = bench.stats();
   tables.runs = stats.runs;
   tables.time_points = stats.points;
+  tables.cache_hits = stats.cache_hits;
   tables.spice_seconds = stats.spice_seconds;
   tables.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
   return tables;

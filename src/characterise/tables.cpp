@@ -12,6 +12,7 @@ using nlohmann::json;
 
 void save_tables(const TableSet& tables, const std::string& path) {
   json document = {{"cell", tables.cell},   {"corner", tables.corner},           {"config", tables.config},
+                   {"configuration", tables.configuration}, {"cache_hits", tables.cache_hits},
                    {"group", tables.group}, {"command", tables.command},         {"runs", tables.runs},
                    {"time_points", tables.time_points}, {"spice_seconds", tables.spice_seconds},
                    {"cpu_seconds", tables.cpu_seconds}};
@@ -53,6 +54,8 @@ TableSet load_tables(const std::string& path) {
     tables.cell = document.at("cell");
     tables.corner = document.at("corner");
     tables.config = document.at("config");
+    tables.configuration = document.at("configuration");
+    tables.cache_hits = document.at("cache_hits");
     tables.group = document.at("group");
     tables.command = document.at("command");
     tables.runs = document.at("runs");

@@ -27,10 +27,12 @@ struct TableSet {
   std::string cell;
   std::string corner;
   std::string config;
+  std::string configuration;   // describe() of the configuration that made the tables
   std::string group;
   std::string command;
   long runs = 0;
   long time_points = 0;
+  long cache_hits = 0;
   double spice_seconds = 0;
   double cpu_seconds = 0;
   std::vector<Entry> entries;

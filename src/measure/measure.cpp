@@ -123,18 +123,27 @@ Window event_window(const Samples& time, const std::vector<const Samples*>& supp
     double settled = decaying ? m2 - d2 * d2 / (d1 - d2) : m2;
     settled_values.push_back(settled);
 
-    Samples excess(count);
-    for (std::size_t j = 0; j < count; ++j) excess[j] = std::abs((*current)[j] - settled);
+    // The excess is taken over each step's mean current, because trapezoidal integration leaves the
+    // probe current alternating from point to point about its true value, and that ringing carries
+    // no charge.
+    Samples excess(count - 1);
+    for (std::size_t j = 0; j + 1 < count; ++j) excess[j] = std::abs(0.5 * ((*current)[j] + (*current)[j + 1]) - settled);
 
     // Charge after the run follows the same geometric decay. A current that is not decaying gets
     // the pessimistic estimate of its last mean excess for the whole event again.
-    double late = average(time, excess, last - slice, last);
+    double late_charge = 0, late_span = 0;
+    for (std::size_t j = count - 1; j-- > 0 && time[j + 1] > last - slice;) {
+      const double width = time[j + 1] - std::max(time[j], last - slice);
+      late_charge += excess[j] * width;
+      late_span += width;
+    }
+    double late = late_span > 0 ? late_charge / late_span : 0;
     double tail = decaying ? std::abs(m2 - settled) * slice / std::log(d1 / d2) : late * (last - start);
 
     double after = tail;
     remaining[count - 1] += after;
     for (std::size_t j = count - 1; j-- > 0;) {
-      after += 0.5 * (excess[j] + excess[j + 1]) * (time[j + 1] - time[j]);
+      after += excess[j] * (time[j + 1] - time[j]);
       remaining[j] += after;
     }
   }

@@ -77,6 +77,9 @@ struct Session::State {
   bool background_done = true;
   bool circuit_loaded = false;
   SessionStats stats;
+  std::vector<std::string> loaded;   // every command and circuit line sent outside runs
+  cache::Store* cache = nullptr;
+  std::string version;
 
   // start collecting the lines of one command, load or run
   void arm() {
@@ -188,6 +191,11 @@ void Session::release() {
 }
 
 void Session::command(const std::string& line) {
+  state_->loaded.push_back(line);
+  send(line);
+}
+
+void Session::send(const std::string& line) {
   state_->ensure_alive();
   state_->note("> " + line);
   state_->arm();
@@ -224,6 +232,8 @@ void Session::load_circuit(const std::vector<std::string>& deck) {
   }
   lines.push_back(nullptr);
 
+  state_->loaded.push_back("circuit of " + std::to_string(deck.size()) + " lines");
+  state_->loaded.insert(state_->loaded.end(), deck.begin(), deck.end());
   state_->note("> circuit of " + std::to_string(deck.size()) + " lines: " + (deck.empty() ? "" : deck.front()));
   state_->arm();
   int status = ngSpice_Circ(lines.data());
@@ -235,9 +245,50 @@ void Session::load_circuit(const std::vector<std::string>& deck) {
   state_->circuit_loaded = true;
 }
 
+void Session::use_cache(cache::Store* store) { state_->cache = store; }
+
+cache::KeyInputs Session::key_inputs(const std::vector<std::string>& setup, const std::string& analysis,
+                                     const std::vector<std::string>& vectors) {
+  if (state_->version.empty()) state_->version = version();
+  return cache::key_inputs(state_->version, state_->loaded, setup, analysis, vectors);
+}
+
 Run Session::run(const std::vector<std::string>& setup, const std::string& analysis,
                  const std::vector<std::string>& vectors) {
-  for (const std::string& line : setup) command(line);
+  if (!state_->cache) return simulate(setup, analysis, vectors);
+  const std::string key = key_inputs(setup, analysis, vectors).key();
+  if (auto stored = state_->cache->get(key)) {
+    Run result;
+    for (const std::string& name : vectors) {
+      auto found = stored->find(name);
+      if (found == stored->end()) {
+        result.message = "cache entry " + key + " has no vector " + name;
+        return result;
+      }
+      result.vectors[name] = found->second;
+    }
+    result.ok = true;
+    state_->note("> cached " + key + " " + analysis);
+    std::lock_guard<std::mutex> lock(state_->mutex);
+    state_->stats.cache_hits++;
+    return result;
+  }
+
+  Run result = simulate(setup, analysis, vectors);
+  if (result.ok) {
+    std::string log;
+    {
+      std::lock_guard<std::mutex> lock(state_->mutex);
+      for (const std::string& line : state_->captured) log += line + "\n";
+    }
+    state_->cache->put(key, result.vectors, log);
+  }
+  return result;
+}
+
+Run Session::simulate(const std::vector<std::string>& setup, const std::string& analysis,
+                      const std::vector<std::string>& vectors) {
+  for (const std::string& line : setup) send(line);
   state_->ensure_alive();
 
   // analysis in the background thread
@@ -332,7 +383,7 @@ bool Session::exited() const {
 }
 
 std::string Session::version() {
-  command("version -s");
+  send("version -s");
   std::lock_guard<std::mutex> lock(state_->mutex);
   for (const std::string& line : state_->captured) {
     std::size_t at = line.find("ngspice-");

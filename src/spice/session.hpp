@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "cache/cache.hpp"
+
 namespace crossrun::spice {
 
 // Reason why an ngspice output line fails the point that is running, or nothing when it is harmless.
@@ -29,6 +31,7 @@ struct SessionStats {
   long runs = 0;
   long points = 0;            // time points of every transient read back
   double spice_seconds = 0;   // process CPU time spent inside ngspice analyses
+  long cache_hits = 0;        // runs answered by the cache instead of ngspice
 };
 
 class Session {
@@ -46,6 +49,12 @@ class Session {
   Run run(const std::vector<std::string>& setup, const std::string& analysis,
           const std::vector<std::string>& vectors);
 
+  // Runs that succeed are stored, and a run whose key is stored is answered from it. The key covers
+  // everything sent since the session started, so each run must set every source and load it uses.
+  void use_cache(cache::Store* store);
+  cache::KeyInputs key_inputs(const std::vector<std::string>& setup, const std::string& analysis,
+                              const std::vector<std::string>& vectors);
+
   bool exited() const;
   std::string version();
   const SessionStats& stats() const;
@@ -56,6 +65,9 @@ class Session {
   std::unique_ptr<State> state_;
 
   void release();
+  void send(const std::string& line);
+  Run simulate(const std::vector<std::string>& setup, const std::string& analysis,
+               const std::vector<std::string>& vectors);
 };
 
 }  // namespace crossrun::spice

@@ -50,3 +50,42 @@ TEST(PendingCheck, AccuracyGateOnTheListFails) {
   ASSERT_EQ(problems.size(), 1u);
   EXPECT_NE(problems.front().find("accuracy"), std::string::npos);
 }
+
+// option-sensitive arcs
+
+namespace {
+
+const char* const sensitive =
+    "tt/DFFHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*!QN)\tleakage\tmoves +5.1 % by tt.step\n";
+
+}  // namespace
+
+TEST(PendingCheck, SensitiveArcWithItsRowPasses) {
+  auto problems = pending_problems("option:tt/DFFHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*!QN)  moves 5.1 % under half step\n",
+                                   "", sensitive);
+  EXPECT_TRUE(problems.empty());
+}
+
+TEST(PendingCheck, SensitiveArcWithoutRowFails) {
+  auto problems = pending_problems("", "", sensitive);
+  ASSERT_EQ(problems.size(), 1u);
+  EXPECT_NE(problems.front().find("option-sensitive arc"), std::string::npos);
+}
+
+TEST(PendingCheck, OptionRowNamingNoSensitiveArcFails) {
+  auto problems = pending_problems("option:tt/DFFLQNx1_ASAP7_75t_R/leakage/(CLK*D*QN)  moves 4 % under trap\n", "", sensitive);
+  ASSERT_EQ(problems.size(), 2u);
+}
+
+// an excluded arc's row does not stand for its option sensitivity, nor the other way round
+TEST(PendingCheck, RowsDoNotCrossLists) {
+  const std::string arc = "tt/DFFHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*!QN)";
+  auto problems = pending_problems("arc:" + arc + "  left out, the hold did not settle\n", "", sensitive);
+  EXPECT_EQ(problems.size(), 2u);
+}
+
+TEST(PendingCheck, GarbledSensitiveLineFails) {
+  auto problems = pending_problems("", "", "tt/DFFHQNx1_ASAP7_75t_R/leakage moves a lot\n");
+  ASSERT_EQ(problems.size(), 1u);
+  EXPECT_NE(problems.front().find("option-sensitive list line 1"), std::string::npos);
+}

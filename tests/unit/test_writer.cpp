@@ -1,3 +1,5 @@
+#include <algorithm>
+
 #include <gtest/gtest.h>
 
 #include "characterise/config.hpp"
@@ -110,4 +112,29 @@ TEST(Writer, TablesOfAnotherCellAreRefused) {
   auto set = tables(true);
   set.cell = "DFFLQNx1_ASAP7_75t_R";
   EXPECT_THROW(build_cell(skeleton_cell(skeleton()), {set}, tt_header(), 0.29), std::runtime_error);
+}
+
+// Every committed library carries the header of its own corner's kit library, and the check tells
+// the corners apart.
+TEST(Writer, CommittedLibrariesMatchTheirCornersHeader) {
+  auto env = environment();
+  auto cells_removed = [](liberty::Group library) {
+    library.groups.erase(std::remove_if(library.groups.begin(), library.groups.end(),
+                                        [](const liberty::Group& g) { return g.type == "cell"; }),
+                         library.groups.end());
+    return library;
+  };
+  int checked = 0;
+  for (const std::string corner : {"tt", "ss", "ff"}) {
+    auto kit = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, "asap7", corner));
+    const std::string other = corner == "tt" ? "ss" : "tt";
+    auto other_kit = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, "asap7", other));
+    for (const std::string cell : {"DFFHQNx1", "DFFLQNx1"}) {
+      auto written = cells_removed(liberty::parse_file(env.source_dir + "/liberty/asap7/" + corner + "/" + cell + ".lib"));
+      EXPECT_TRUE(liberty::compare_headers(kit.library, written).empty()) << corner << " " << cell;
+      EXPECT_FALSE(liberty::compare_headers(other_kit.library, written).empty()) << corner << " " << cell;
+      ++checked;
+    }
+  }
+  EXPECT_EQ(checked, 6);
 }

@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 191.736;
+      value : 197.015;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 160.512;
+      value : 164.822;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 186.396;
+      value : 179.769;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 196.708;
+      value : 191.039;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 171.817;
+      value : 171.265;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.827;
+      value : 145.728;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 151.662;
+      value : 150.49;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 154.405;
+      value : 154.174;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.633;
+      value : 169.288;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -311,7 +311,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       rise_capacitance : 0.469975;
       rise_capacitance_range (0.469742, 0.469975);
       fall_capacitance : 0.469806;
-      fall_capacitance_range (0.469486, 0.469806);
+      fall_capacitance_range (0.469426, 0.469806);
       capacitance : 0.469975;
       max_transition : 320;
       internal_power () {
@@ -346,7 +346,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.360955, 0.357363, 0.352431, 0.348732, 0.349129, 0.359856, 0.385255" \
+            "0.360955, 0.357363, 0.352431, 0.348473, 0.348928, 0.359856, 0.385255" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.250831, 0.247194, 0.242322, 0.238386, 0.239199, 0.249115, 0.274187" \
+            "0.250831, 0.247194, 0.242322, 0.238161, 0.239033, 0.249115, 0.274187" \
           );
         }
       }
@@ -503,7 +503,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0400532, -0.0404291, -0.0407264, -0.0413623, -0.0417252, -0.0419318, -0.0419785" \
+            "-0.0400532, -0.0404291, -0.0406898, -0.0413623, -0.0417252, -0.0419318, -0.0419785" \
           );
         }
         fall_power (passive_power_template_7x1) {
@@ -519,7 +519,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0664875, 0.0665341, 0.0664556, 0.0661094, 0.0661129, 0.0661902, 0.0663514" \
+            "0.0664875, 0.0665341, 0.066324, 0.0661094, 0.0661129, 0.0661902, 0.0663514" \
           );
         }
         fall_power (passive_power_template_7x1) {

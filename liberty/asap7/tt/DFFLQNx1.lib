@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 182.705;
+      value : 191.18;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 153.411;
+      value : 161.851;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 162.717;
+      value : 167.023;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 160.39;
+      value : 169.202;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 193.034;
+      value : 200.517;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 161.748;
+      value : 169.05;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 181.267;
+      value : 180.662;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 190.915;
+      value : 189.892;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 173.273;
+      value : 178.672;
       related_pg_pin : VDD;
     }
     pin (QN) {

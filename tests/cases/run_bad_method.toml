@@ -1,0 +1,3 @@
+[reference]
+name = "tt"
+method = "euler"

@@ -1,0 +1,6 @@
+[reference]
+name = "tt"
+
+[[candidate]]
+name = "loose"
+reltol = "1e-3"

@@ -1,0 +1,3 @@
+[reference]
+name = "tt"
+reltol = 1e-4 1e-5

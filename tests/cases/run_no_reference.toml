@@ -1,0 +1,3 @@
+[[candidate]]
+name = "ss"
+corner = "ss"

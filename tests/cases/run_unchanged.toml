@@ -1,0 +1,6 @@
+[reference]
+name = "tt"
+
+[[candidate]]
+name = "same"
+corner = "tt"

@@ -4,25 +4,30 @@ crossrun-power characterises the internal and hidden power of ASAP7 sequential c
 libngspice and writes Liberty that OpenSTA and Yosys read. It simulates the kit's own extracted
 netlists (`asap7sc7p5t_28_R.sp`) with BSIM-CMG through `bsimcmg.osdi`, takes every threshold, grid,
 unit and the driver waveform from the header of the kit's SEQ RVT Liberty of the corner, and writes
-one Liberty file per cell and corner. The longer aim is to tell whether a change in those tables
-comes from the device model, the corner or the simulator options. That comparison is not built
-yet, and neither are the cells beyond DFFHQNx1 and DFFLQNx1 (see `signoff/pending`).
+one Liberty file per cell and corner. It also tells whether a change in those tables comes from the
+device model, the corner or the simulator options: a run file names a reference configuration and
+candidates, and the delta report classes every moved table entry against the option-noise floor.
+DFFHQNx1 and DFFLQNx1 are written at tt, ss and ff. The other cells are not built yet (see
+`signoff/pending`).
 
 ## Commands
 
-Main job, from a fresh clone (builds the program, simulates, writes `liberty/asap7/tt/*.lib` and
-the reports):
+Main job, from a fresh clone (builds the program, simulates every configuration of
+`runs/asap7_tt.toml`, writes `liberty/asap7/CORNER/*.lib` and the reports):
 
-    make lib reports CELLS="DFFHQNx1 DFFLQNx1" CORNERS=tt
+    make lib reports report CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff"
 
 Tests, exactly what CI runs (`.ci/run` installs the packages and then calls this):
 
     make test
 
 `make test` builds, runs the unit tests, rewrites the fixed sample (DFFHQNx1 at tt) into
-`build/fresh/`, merges it with the committed DFFLQNx1 into `build/lib/asap7_tt.lib`, runs the pending
-check and the project's own accuracy gates, runs `signoff run signoff/asap7.toml` and prints
-`signoff/pending`. Each stage prints its time, and the sample prints its run count.
+`build/fresh/`, runs the sample's option floors and the `ss-models-at-tt` candidate on a fixed
+sub-grid, merges the sample with the committed cells into `build/lib/asap7_CORNER.lib`, runs the
+pending check and the project's own accuracy gates at every corner, runs `signoff run
+signoff/asap7.toml` and prints `signoff/pending`. Each stage prints its time, and the simulation
+stages print their run counts. `.ci/run` points `CROSSRUN_CACHE` at an empty folder, so CI
+simulates everything afresh.
 
 ## Sign-off
 
@@ -44,9 +49,12 @@ a locked copy and is never edited.
 | tabulate | `src/characterise` | conditioning sequences, sweeps on the kit's grids, tables per arc group in `build/tables/CORNER/CELL/GROUP.json` |
 | write | `src/liberty`, `crossrun write` | fills the cell skeleton in `cells/` with the measured tables under the kit's header; the only writer of Liberty |
 
-A simulation job (`crossrun simulate`) covers one cell, one corner and one arc group
-(`clk_q_rise`, `clk_q_fall`, `hidden_clock`, `hidden_data`, `leakage`), so `make -j` runs the groups
-side by side. A point that fails is never filled. Its arc is left out of the written cell and listed
+A simulation job (`crossrun simulate`) covers one cell, one configuration and one arc group
+(`clk_q_rise`, `clk_q_fall`, `hidden_clock`, `hidden_data`, `leakage`) and writes tables only, to
+`build/tables/CONFIG/CELL/GROUP.json`, so `make -j` runs the groups side by side. The cell job
+(`crossrun write`) is the only writer of Liberty. It runs after the reference and floor jobs of its
+cell and corner, and it refuses tables that any configuration other than the corner's standard one
+made. A point that fails is never filled. Its arc is left out of the written cell and listed
 in `liberty/asap7/CORNER/CELL.excluded`, and `make pending-check` fails until `signoff/pending` has a
 row `arc:CORNER/ARC` for it.
 
@@ -70,6 +78,65 @@ charge through the input probe over the 40 ps edge, divided by VDD; `capacitance
 state and the ranges hold the smallest and largest. Leakage is the VDD current at the end of a hold
 of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 
+## Comparing configurations
+
+A run file (TOML, `runs/asap7_tt.toml`) names one reference and any number of candidates. A
+candidate inherits every field of the reference and changes some of them.
+
+| key | meaning | default |
+|---|---|---|
+| `name` | the configuration's name, letters, digits, `-` and `_` | required |
+| `kit` | reference only | `asap7` |
+| `corner` | VDD, temperature and kit header together (`tt`, `ss`, `ff`) | `tt` |
+| `temperature` | overrides the corner's temperature, in C | the kit header's |
+| `models` | the model card, `$PDK_ROOT` and `$FLOW_HOME` are expanded | the corner's `7nm_*.pm` |
+| `osdi` | reference only, the BSIM-CMG library | the kit's `bsimcmg.osdi` |
+| `reltol` | ngspice's `reltol` | `1e-4` |
+| `method` | `gear` or `trap` | `gear` |
+| `max_step_scale` | multiplies the maximum step (the fastest edge of a run over 20, and the hold step) | `1` |
+
+A missing file, an unknown key, a value of the wrong type or range and a model file that does not
+exist each stop the reader with the file name and line. `crossrun configs --run FILE` lists every
+configuration that the file needs simulated:
+
+- the reference and the candidates;
+- for a candidate that changes more than one of the model file, the temperature, VDD with its
+  kit header and the options, the intermediate configurations that change one at a time in that
+  order (`ss` becomes `ss-models-at-tt`, then `ss.temperature` with SS models at 100 C and tt's VDD,
+  then `ss` itself);
+- for every configuration that is a corner's standard one (reference options, the corner's own card
+  and temperature), its three floor reruns `CONFIG.reltol` (reltol / 10), `CONFIG.method` (the
+  other integration method) and `CONFIG.step` (half the maximum step).
+
+A configuration that simulates the same thing as another is run once, under the first name.
+
+The option floor of a table entry is its largest move over the three reruns. The request bounds
+that move at 3 % of the entry, or 0.03 fJ for energies where that is larger. `crossrun floors`
+writes a short summary and the list of arcs that move more (`liberty/asap7/CORNER/CELL.sensitive`).
+Those arcs stay in the Liberty and stand in `signoff/pending` as `option:CORNER/ARC` rows with their
+move, and `make pending-check` fails until the two lists agree.
+
+`make report` writes `reports/asap7_tt_deltas.txt`. For every candidate, every one-change step and
+every cell it counts the entries that both sides wrote, those above the floor and those above it by
+kind (delay, slew, output power, hidden power, capacitance, leakage), and gives the largest relative
+delta. A delta is above the floor when it exceeds the floor of the corner reference on either side
+(`ss` against `tt` takes the larger of the two floors, `ss-models-at-tt` the tt floor). Entries that
+only one side wrote are counted and named, and an arc that failed on either side is listed as a
+failure and never compared. Each whole candidate then gets a histogram of its relative deltas in
+fixed bins.
+
+### Run cache
+
+Every run that succeeds is stored under `CROSSRUN_CACHE` (default `$HOME/.cache/crossrun`, never in
+the work tree), and a run whose key is stored is answered from it. The key is the SHA-256 of the
+exact text handed to ngspice (every command and deck line since the session started, the point's
+`alter` commands, the `tran` line and the vector names), the ngspice version and the digest of every
+file that text names (the model card and `bsimcmg.osdi`). The value is the vector set, compressed
+with zlib, beside the run's log. Measurement is never cached. Entries are written under a temporary
+name and renamed, and the store keeps at most `CROSSRUN_CACHE_ENTRIES` (200,000) entries, dropping
+the least recently used. Each `[[fault]]` command of the sign-off starts from an empty cache inside
+its copy.
+
 ### Decisions that changed the first design
 
 | first design | here | measured reason |
@@ -79,33 +146,73 @@ of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
 | leakage of the window is the mean of the settled current before and after | the settled current after the event, extrapolated | after a `uic` start the current 300 ps after the last conditioning edge was still 23 nA on DFFHQNx1, against about 3 nA settled |
 | ngspice's default `abstol` (1 pA) | `abstol=1e-11` | with 1 pA a 240 ns hold of DFFHQNx1 took 17 s to over 120 s, most of it on tiny steps near 225 ns; with 10 pA it took 1.3 to 1.8 s and read the same current within 3 % |
 | conditioning at the fine step is avoided | the step covers the whole run, set from its fastest edge (conditioning edges of 80 ps included) | a coarser step during conditioning made the first clock edge fail with "Timestep too small" |
+| leakage holds at a 10 ps step | 5 ps, a sixteenth of the conditioning edges | at ff two states of each flip-flop failed with "Timestep too small" on a conditioning edge at 10 ps and converged at 5 ps; at tt one state moved by 2.7 % between the two |
+| the energy window closes on the magnitude of each sample's excess current | on the magnitude of each step's mean excess | under `method=trap` the supply probe alternates by about 12 nA from point to point long after the edge (DFFHQNx1 CLK to QN at 20 ps and 2.88 fF), which carries no charge but kept every trap window open; with gear the two rules moved six hidden-power entries of DFFHQNx1 at tt by 0.0003 fJ at most and one pin capacitance by 0.013 %, and left DFFLQNx1 unchanged |
 
 ## Figures
 
-The full DFFHQNx1 characterisation at tt, with the five groups run one after another on one core
-of an 8-core machine (what `make bench` does), as `crossrun summary` prints it:
+The full DFFHQNx1 characterisation at tt and its three floor reruns, each with the five groups run
+one after another on one core of an 8-core machine and an empty cache (`make bench
+BENCH_CONFIG=CONFIG`), as `crossrun summary` prints them:
 
-| group | runs | time points | CPU s |
-|---|---|---|---|
-| clk_q_rise | 49 | 54,382 | 82.2 |
-| clk_q_fall | 49 | 50,694 | 72.5 |
-| hidden_clock | 42 | 26,442 | 30.7 |
-| hidden_data | 56 | 35,256 | 49.4 |
-| leakage | 17 | 180,017 | 102.7 |
-| total | 213 | 346,791 | 337.5 |
+| configuration | runs | time points | CPU s | of which leakage |
+|---|---|---|---|---|
+| tt (the reference) | 213 | 526,791 | 499.1 | 229.2 |
+| tt.reltol (reltol 1e-5) | 213 | 526,795 | 502.9 | 225.2 |
+| tt.method (trap) | 214 | 622,834 | 556.9 | 289.1 |
+| tt.step (half the step) | 211 | 946,632 | 890.5 | 375.5 |
 
-That is 5.6 CPU-minutes, well over the aim of 2, with 0.1 % of the CPU time outside ngspice. Most
-of it is the fine step over the conditioning that every run carries, and the leakage holds, which
-run at a 10 ps step for 60 to 480 ns.
+The reference takes 8.3 CPU-minutes, well over the aim of 2, with 0.3 % of the CPU time outside
+ngspice. Most of it is the fine step over the conditioning that every run carries, and the leakage
+holds, which run at a 5 ps step for 60 to 480 ns. A tighter `reltol` costs almost nothing, because
+the maximum step bounds the time step everywhere. Floors cost 3.9 times the reference. The
+dearest single job was DFFLQNx1's `clk_q_rise` at half the step at tt (2,373 CPU-s), whose 5 ps
+edges into 46.08 fF run their whole conditioning at 0.125 ps.
 
-Against the kit's own tables at tt, the written power of both cells has a median error of 1.7 %
-over 392 points (`reports/kit_power_tt.txt`, bound 40 %). Off-grid playback at two seeded points a
-condition gives a worst ratio of 0.138 to the bound of 5 % or 0.05 fJ
-(`reports/playback_tt_*.txt`). Both reports name the command that made them in their first line.
+### Option floors
+
+`reports/asap7_floors.txt` (from `make lib reports`) holds the floors of both cells at tt, ss and ff.
+With the reference options (reltol 1e-4, gear, the fastest edge over 20) every delay, slew, energy
+and pin capacitance entry holds the bound at every corner.
+
+| corner | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % | leakage states with no floor |
+|---|---|---|---|---|
+| tt | 0.26 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 10.5 % | 1 (trap hold kept drifting) |
+| ss | 0.24 ps, 0.40 % | 0.0020 fJ | 0 of 16, at most 0.59 % | 0 |
+| ff | 0.37 ps, 0.40 % | 0.0156 fJ | 10 of 16, up to 22.7 % | 1 (trap hold kept drifting) |
+
+The hidden D fall of DFFLQNx1 at ss with CLK and QN low has no floor either, because its reltol /
+10 and half-step reruns did not converge at a 5 and a 10 ps slew. Every arc past the bound or
+without a floor stands in `signoff/pending` as an `option:` row.
+
+### Deltas
+
+`reports/asap7_tt_deltas.txt` (from `make report`) compares the candidates of `runs/asap7_tt.toml`
+with tt. For DFFHQNx1, with the largest delta of each step:
+
+| candidate or step | entries above the floor | largest delta |
+|---|---|---|
+| `ss-models-at-tt` (model file only) | 609 of 610 | leakage −35 % |
+| `tt-100C` (temperature only) | 608 of 610 | leakage ×28.5 |
+| `tt-reltol-1e-3` (options only) | 25 of 610 | 0.09 % |
+| `ss`, step temperature (`ss.temperature` against `ss-models-at-tt`) | 607 of 610 | leakage ×29 |
+| `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39.5 % |
+| `ff`, step model file (`ff.models`) | 609 of 610 | leakage +47 % |
+
+The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
+tenfold moves 25 entries above their floors, but by 0.09 % at most, because those floors are
+themselves tiny.
+
+Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
+2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
+fJ of 0.138 at tt, 0.038 at ss and 0.284 at ff (`reports/playback_CORNER_CELL.txt`). Every report
+names the command that made it in its first line.
 
 ## Packages
 
-Eigen 3, GoogleTest, toml++ and zlib come from Debian as the plan names them. nlohmann-json
+Eigen 3, GoogleTest, toml++ and zlib come from Debian as the plan names them, and OpenSSL's
+libcrypto (`libssl-dev`) gives SHA-256 for the cache keys. nlohmann-json
 (`nlohmann-json3-dev`), also from Debian, reads and writes the table files. libngspice, OpenSTA,
 Yosys and `signoff` come with the machine.
 
@@ -113,11 +220,12 @@ Yosys and `signoff` come with the machine.
 
 | folder | contents |
 |---|---|
-| `src/` | `spice`, `netlist`, `liberty`, `stimulus`, `measure`, `characterise`, `compare` |
+| `src/` | `spice`, `netlist`, `liberty`, `stimulus`, `measure`, `characterise`, `compare` (run files, floors, deltas, kit median), `cache` |
 | `tools/crossrun.cpp` | the command line |
 | `decks/` | the SPICE deck template |
+| `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_ci.toml` for CI's sub-grid |
 | `cells/` | Liberty skeletons: pins, function, `ff`, arcs, no tables |
-| `liberty/asap7/CORNER/` | the written Liberty and the list of arcs left out, committed |
+| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`), committed |
 | `reports/` | short generated reports, committed |
 | `signoff/` | the signoff configuration, the locked limits, `pending` |
 | `doc/` | `design_review.rst` |
