@@ -1,4 +1,4 @@
-# crossrun-power: make lib reports CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff", make test
+# crossrun-power: make deps lib reports report, make deps test
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -17,9 +17,15 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all build tables compare-tables table-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: all deps build tables compare-tables table-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
+
+# Debian packages of the build; libngspice, OpenSTA, Yosys and signoff come with the machine
+PACKAGES := cmake g++ make libgtest-dev libeigen3-dev libtomlplusplus-dev zlib1g-dev libssl-dev nlohmann-json3-dev
+deps:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(PACKAGES) > /dev/null
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null

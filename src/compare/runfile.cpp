@@ -222,8 +222,6 @@ std::vector<Step> split(const RunFile& run, const Config& candidate) {
   add(next, "temperature");
   next.corner = candidate.corner;
   next.temperature = candidate.temperature;
-  if (!next.temperature && temperature_of(run, candidate) != run.corner_temperature.at(candidate.corner))
-    next.temperature = temperature_of(run, candidate);
   add(next, "corner");
   next.reltol = candidate.reltol;
   next.method = candidate.method;

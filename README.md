@@ -15,11 +15,14 @@ DFFHQNx1 and DFFLQNx1 are written at tt, ss and ff. The other cells are not buil
 Main job, from a fresh clone (builds the program, simulates every configuration of
 `runs/asap7_tt.toml`, writes `liberty/asap7/CORNER/*.lib` and the reports):
 
-    make lib reports report CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff"
+    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff"
 
-Tests, exactly what CI runs (`.ci/run` installs the packages and then calls this):
+Tests, exactly what CI runs (`.ci/run` checks the tools of the machine, points the cache at an
+empty folder and calls this):
 
-    make test
+    make deps test
+
+`make deps` installs the Debian packages of the build with apt-get, as root.
 
 `make test` builds, runs the unit tests, rewrites the fixed sample (DFFHQNx1 at tt) into
 `build/fresh/`, runs the sample's option floors and the `ss-models-at-tt` candidate on a fixed
@@ -202,6 +205,14 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
 tenfold moves 25 entries above their floors, but by 0.09 % at most, because those floors are
 themselves tiny.
+
+### CI
+
+`.ci/run` on a fresh clone of commit ae2e9aa, pinned to two cores with an empty HOME and an empty
+cache, took 32 minutes: build 114 s, unit tests 113 s, the fixed sample 327 s (213 runs), its floors
+and the `ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF
+795 s (295 runs, 1,556 CPU-s, two thirds of it leakage holds), the pending check and merge 4 s, the
+own checks at three corners 99 s and `signoff` 443 s, of which its two faults took 404 s.
 
 Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
 2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
