@@ -39,7 +39,7 @@ const std::vector<std::string>& categories() {
 class Floors {
  public:
   Floors(const RunFile& run, const characterise::Environment& env, const std::string& root, const std::string& cell)
-      : run_(run), root_(root), cell_(cell) {
+      : root_(root), cell_(cell) {
     for (const auto& config : all_configs(run, env)) {
       if (is_corner_reference(run, config, env) && !corner_reference_.count(config.corner)) {
         corner_reference_.emplace(config.corner, config);
@@ -60,7 +60,6 @@ class Floors {
   }
 
  private:
-  const RunFile& run_;
   std::string root_;
   std::string cell_;
   std::map<std::string, Config> corner_reference_;
