@@ -9,7 +9,7 @@ CELLS     ?= DFFHQNx1 DFFLQNx1
 CORNERS   ?= tt ss ff
 GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
 RUN       ?= runs/asap7_tt.toml
-FLOORS    := reltol method step
+FLOORS    := reltol method step hold
 SUBMIT    ?=
 JOBS      ?= $(shell nproc)
 
@@ -48,12 +48,13 @@ build/subgrid/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(
 	  --slews $(SUBGRID_SLEWS) --loads $(SUBGRID_LOADS)
 
 jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/$(config)/$(cell)/$(group).json)))
-corner_configs = $(foreach corner,$(CORNERS),$(corner) $(addprefix $(corner).,$(FLOORS)))
-table_files = $(call jobs,$(corner_configs),$(CELLS),build/tables)
+floor_configs = $(foreach corner,$(CORNERS),$(addprefix $(corner).,$(FLOORS)))
 sample_tables = $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/tables)
 
+# the references first, so that the jobs of CONFIG.hold other than leakage find their runs cached
 tables: build
-	$(MAKE) --no-print-directory -j $(JOBS) $(table_files)
+	$(MAKE) --no-print-directory -j $(JOBS) $(call jobs,$(CORNERS),$(CELLS),build/tables)
+	$(MAKE) --no-print-directory -j $(JOBS) $(call jobs,$(floor_configs),$(CELLS),build/tables)
 
 # every configuration of the run file: its candidates, their one-change steps and the corners' floors
 CONFIGS ?=
@@ -92,6 +93,7 @@ CI_RUN := runs/asap7_ci.toml
 subgrid_configs := $(SAMPLE_CORNER) $(addprefix $(SAMPLE_CORNER).,$(FLOORS)) ss-models-at-tt
 subgrid: build
 	rm -rf build/subgrid
+	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/subgrid)
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
 	mkdir -p build/reports
 	$(CROSSRUN) floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid \

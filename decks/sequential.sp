@@ -1,4 +1,4 @@
-* crossrun {{group}} {{cell}} {{config}}
+* crossrun {{group}} {{cell}}
 .include "{{models}}"
 .temp {{temperature}}
 .options reltol={{reltol}} abstol={{abstol}} method={{method}}
@@ -10,4 +10,7 @@ vvss vss 0 0
 {{instance}}
 {{sources}}
 cload {{output}} 0 {{load}}
+
+* initial conditions of every net the cell drives, set by alterparam before a restart
+{{held}}
 .end

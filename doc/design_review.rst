@@ -63,8 +63,9 @@ such rows also stand in ``signoff/pending``.
      - high
      - The guard uses the candidate that changes only the model file.
      - ``CandidateModels.ModelFileReachesTheSessionAndMovesEveryKind`` (the key names 7nm_SS.pm by
-       its digest, and delay, energy and leakage move past the measured floor), ``[[fault]]
-       reference_models``
+       its digest, and delay, energy and leakage move past the measured floor),
+       ``CandidateModels.SimulatorReadsTheCandidateModelFile`` (BSIM-CMG reports C_GS of 112.3 aF
+       from 7nm_SS.pm against 137.6 aF from 7nm_TT.pm), ``[[fault]] reference_models``
    * - D8
      - A check at 70 % of a negative constraint moves toward the safe side.
      - medium
@@ -118,21 +119,26 @@ such rows also stand in ``signoff/pending``.
    * - D16
      - Leakage read soon after a uic start was two to three times too high.
      - medium
-     - Leakage is read after a hold of at least 60 ns that must drift less than 1 % per 10 ns. A hold
-       that still drifts is run again twice as long, at most three times.
-     - ``FlipFlopBench.LeakageAfterSixtyAndOneHundredTwentyNanosecondsAgree``. The plan's own
-       comparison of a 10 ns and a 60 ns hold fails (342 against 186 pW) and is a listed miss.
+     - Leakage is the mean VDD current over the second half of a 20 us hold, restarted from the
+       conditioned state with the inputs held. The floors rerun it at 40 us (``CONFIG.hold``), and a
+       state that moves past the bound there or under the other reruns stands in
+       ``signoff/pending``.
+     - ``LeakageHold.InverterMatchesItsOperatingPoint`` (the hold against ngspice's ``op`` within
+       1 %), ``CompareDeltas.LeakageBoundJustPastAndInside``, the ``.hold`` floors in
+       ``reports/asap7_floors.txt``. The plan's comparisons of 10 and 60 ns and of 60 and 120 ns
+       holds fail and are listed misses.
    * - D17
      - The step set from the slew alone missed fast outputs, and conditioning at the fine step was
        slow.
      - medium
-     - The step follows the fastest edge of the run: the input slew, the output transition and the
-       conditioning edges. The conditioning shares the run, because the stored start failed (the
-       README gives the measured reason). Floors are run at every written corner, and each
-       candidate is classed against the floors of its own corner as well as the reference's.
-     - ``FlipFlopBench.DoublingTheWindowMovesNoEnergy``, ``reports/asap7_floors.txt`` (the floors of
-       both cells at tt, ss and ff), the sample's floors in stage ``floors-and-deltas``. Measured
-       runs from stored initial conditions are the next repair.
+     - Each state is conditioned once per job at its own 5 ps step, and every measured run restarts
+       from its final net voltages as ``.ic`` with the step of its own event: the input slew, the
+       output transition and never more than that of an 80 ps edge. Floors are run at every written
+       corner, and each candidate is classed against the floors of its own corner as well as the
+       reference's.
+     - ``FlipFlopBench.RestartMatchesTheWholeRun``, ``FlipFlopBench.DoublingTheWindowMovesNoEnergy``,
+       ``reports/asap7_floors.txt`` (the floors of both cells at tt, ss and ff), the sample's floors
+       in stage ``floors-and-deltas``.
    * - E1
      - The clock-gate search accepts a setup that lets a runt pulse out on GCLK, because a disabled
        gate has no delay to degrade.
@@ -192,11 +198,16 @@ such rows also stand in ``signoff/pending``.
      - Temperature is its own step of the split: model file, temperature, VDD with its header,
        options.
      - ``RunFile.CornerCandidateSplitsOneChangeAtATime`` (the ``ss`` candidate splits into
-       ``ss-models-at-tt``, ``ss.temperature`` and ``ss``), ``RunFile.MixedCandidateEndsWithItsOptions``
+       ``ss-models-at-tt``, ``ss.temperature`` and ``ss``), ``RunFile.MixedCandidateEndsWithItsOptions``,
+       ``CandidateModels.MixedCandidateSplitsLeakageBetweenModelsAndTemperature`` (the kit inverter
+       reads 0.68 of its tt leakage with SS models and 17 times it at 100 C)
    * - F5
      - A key computed from the configuration returns the unpatched candidate's vectors to a fault
        copy, so the planted fault survives.
      - medium
      - The key is made from the exact text handed to ngspice and the bytes of every file that text
-       names, and every ``[[fault]]`` command starts from an empty cache inside its copy.
-     - ``CacheKey.LoadAndModelBytesEnterTheKey``, the ``command`` of each ``[[fault]]``
+       names, and every ``[[fault]]`` command starts from an empty cache inside its copy. The deck
+       does not name its configuration, and the initial conditions of a restart enter the key as
+       the ``alterparam`` values the circuit holds.
+     - ``CacheKey.LoadAndModelBytesEnterTheKey``, ``CacheKey.HeldValuesEnterTheKey``,
+       ``CandidateModels.SimulatorReadsTheCandidateModelFile``, the ``command`` of each ``[[fault]]``

@@ -245,7 +245,8 @@ int kit_median(const Arguments& arguments) {
   auto ours = liberty::parse_file(arguments.get("lib"));
   auto kit = liberty::parse_file(liberty::kit_header_path(env.flow_home, "asap7", corner));
   auto result = compare::compare_power_with_kit(ours, kit);
-  std::string report = "# " + arguments.line + "\n" + compare::report(result, 0.40);
+  std::string report = "# " + arguments.line + "\n" + compare::report(result, 0.40) +
+                       compare::leakage_report(compare::leakage_against_kit(ours, kit));
   write_file(arguments.get("report"), report);
   std::cout << report;
   return compare::passes(result, 0.40) ? 0 : 1;

@@ -58,6 +58,8 @@ Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std
              const std::vector<std::string>& outputs, const std::string& run_dir)
     : setup_(setup), group_(group), inputs_(inputs), outputs_(outputs), vdd_(setup.header.voltage) {
   if (outputs_.size() != 1) throw std::runtime_error("the sequential bench drives exactly one output");
+  held_nets_.push_back(lower(outputs_.front()));
+  for (const auto& net : netlist::internal_nets(setup.cell, "xdut")) held_nets_.push_back(net);
   fs::create_directories(run_dir);
   session_ = std::make_unique<spice::Session>(run_dir + "/ngspice.log");
   if (setup.cache) session_->use_cache(setup.cache.get());
@@ -95,7 +97,71 @@ std::string Bench::render() const {
                {"instance", instance},
                {"sources", sources},
                {"output", outputs_.front()},
-               {"load", number(hold_load)}});
+               {"load", number(hold_load)},
+               {"held", held_deck()}});
+}
+
+std::string Bench::held_deck() const {
+  std::string params, conditions = ".ic";
+  for (std::size_t k = 0; k < held_nets_.size(); ++k) {
+    params += ".param held" + std::to_string(k) + "=0\n";
+    conditions += "\n+ v(" + held_nets_[k] + ")={held" + std::to_string(k) + "}";
+  }
+  return params + conditions;
+}
+
+Levels final_levels(const Sequence& sequence) {
+  Levels levels = sequence.initial;
+  auto edges = sequence.edges;
+  std::stable_sort(edges.begin(), edges.end(), [](const PinEdge& a, const PinEdge& b) { return a.edge.start < b.edge.start; });
+  for (const auto& edge : edges) {
+    if (!levels.count(edge.pin)) throw std::runtime_error("edge on " + edge.pin + ", which has no level");
+    levels[edge.pin] = edge.edge.rise;
+  }
+  return levels;
+}
+
+// The conditioning starts from every net at 0 V (uic), with the initial conditions all zero.
+const Conditioned& Bench::condition(const Sequence& sequence) {
+  auto commands = source_commands(sequence.initial, sequence.edges);
+  std::string key = number(sequence.stop);
+  for (const auto& command : commands) key += "\n" + command;
+  if (auto found = conditioned_.find(key); found != conditioned_.end()) return found->second;
+
+  Conditioned& state = conditioned_[key];
+  auto expected = sequence.expect.find(outputs_.front());
+  if (expected == sequence.expect.end()) throw std::runtime_error("a conditioning sequence needs the output level");
+  state.levels = final_levels(sequence);
+
+  clear_held();
+  commands.push_back("alter cload = " + number(hold_load));
+  const double step = conditioning_slew / 16 * setup_.config.max_step_scale;
+  std::vector<std::string> vectors = {"time"};
+  for (const auto& net : held_nets_) vectors.push_back("v(" + net + ")");
+  auto run = session_->run(commands,
+                           "tran " + number(step) + " " + number(sequence.stop) + " " +
+                               number(sequence.stop - 4 * step) + " " + number(step) + " uic",
+                           vectors);
+  if (!run.ok) {
+    state.message = "conditioning: " + run.message;
+    return state;
+  }
+  if (auto wrong = check_output(run, outputs_.front(), expected->second, true, 0.01)) {
+    state.message = "conditioning: " + *wrong;
+    return state;
+  }
+  for (std::size_t k = 0; k < held_nets_.size(); ++k)
+    state.held.emplace_back("held" + std::to_string(k), number(vector_of(run, "v(" + held_nets_[k] + ")").back()));
+  state.ok = true;
+  return state;
+}
+
+void Bench::restart_from(const Conditioned& state) { session_->set_parameters(state.held); }
+
+void Bench::clear_held() {
+  std::vector<std::pair<std::string, std::string>> zero;
+  for (std::size_t k = 0; k < held_nets_.size(); ++k) zero.emplace_back("held" + std::to_string(k), "0");
+  session_->set_parameters(zero);
 }
 
 std::vector<std::string> Bench::source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const {
@@ -124,10 +190,10 @@ std::vector<std::string> Bench::source_commands(const Levels& levels, const std:
 // Before the edge the output must sit within 1 % of its rail, because the load's charge is taken as
 // exactly C_L VDD. At the end 10 % tells the state, and the energy window covers the rest.
 std::optional<std::string> Bench::check_output(const spice::Run& run, const std::string& output, bool high,
-                                               bool at_end) const {
-  const auto& values = vector_of(run, "v(" + output + ")");
+                                               bool at_end, double margin) const {
+  const auto& values = vector_of(run, "v(" + lower(output) + ")");
   double value = at_end ? values.back() : values.front();
-  const double margin = at_end ? 0.1 : 0.01;
+  if (margin <= 0) margin = at_end ? 0.1 : 0.01;
   bool ok = high ? value > (1 - margin) * vdd_ : value < margin * vdd_;
   if (ok) return std::nullopt;
   return output + (at_end ? " ends at " : " starts at ") + number(value) + " V, expected " + (high ? "high" : "low");
@@ -135,50 +201,56 @@ std::optional<std::string> Bench::check_output(const spice::Run& run, const std:
 
 EventResult Bench::event(const EventSpec& spec, double settle) {
   EventResult result;
+  const auto& state = condition(spec.conditioning);
+  if (!state.ok) {
+    result.message = state.message;
+    return result;
+  }
+  auto level = state.levels.find(spec.pin);
+  if (level == state.levels.end() || level->second == spec.rise) {
+    result.message = spec.pin + " is already " + (spec.rise ? "high" : "low") + " when its edge should start";
+    return result;
+  }
+
   const auto& header = setup_.header;
   const auto edge = stimulus::driver_edge(spec.rise ? header.driver_rise : header.driver_fall, spec.slew, header.time_unit);
-  const double start = spec.conditioning.stop;
-  const double kept_from = start - pre_event;
+  const double start = pre_event;
   const double hint = spec.transition_hint > 0 ? spec.transition_hint : spec.slew;
   if (settle <= 0) settle = 300e-12 + 2 * spec.slew + 3 * hint;
   double length = start + edge.duration() + settle;
 
-  // the step follows the fastest edge of the run, conditioning included
-  double fastest = spec.slew;
-  for (const auto& edge : spec.conditioning.edges) fastest = std::min(fastest, edge.edge.slew);
+  // The cell's own nets switch in tens of picoseconds under any input slew, so the step never
+  // exceeds that of a conditioning edge. A 16 ps step under a 320 ps slew moved hidden energy by
+  // 0.02 fJ against 4 ps.
   const double step_scale = setup_.config.max_step_scale / setup_.config.step_divisor;
+  const double fastest = std::min(spec.slew, conditioning_slew);
   double max_step = std::min(fastest, hint) * step_scale;
   const std::string output = lower(spec.output);
   const std::string pin = lower(spec.pin);
 
   std::vector<std::string> vectors = {"time", "v(" + output + ")", "v(" + pin + ")", "i(vprobe_vdd)", "i(vprobe_vss)"};
   for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
-  auto edges = spec.conditioning.edges;
-  edges.push_back({spec.pin, {start, spec.rise, spec.slew}});
+  const std::vector<PinEdge> edges = {{spec.pin, {start, spec.rise, spec.slew}}};
 
-  // The conditioning shares the run so the event starts from a state the circuit reached itself. The
-  // samples before kept_from are not stored.
   int lengthening = 0;
   bool step_checked = false;
   for (int attempt = 0; attempt < 2 + max_lengthening; ++attempt) {
-    auto commands = source_commands(spec.conditioning.initial, edges);
+    restart_from(state);
+    auto commands = source_commands(state.levels, edges);
     commands.push_back("alter cload = " + number(spec.load));
-    auto run = session_->run(commands,
-                             "tran " + number(max_step) + " " + number(length) + " " + number(kept_from) + " " +
-                                 number(max_step) + " uic",
-                             vectors);
+    auto run = session_->run(commands, "tran " + number(max_step) + " " + number(length) + " 0 " + number(max_step), vectors);
     if (!run.ok) {
       result.message = run.message;
       return result;
     }
     const bool high_after = spec.output_edge > 0 || (spec.output_edge == 0 && spec.output_high);
-    if (auto wrong = check_output(run, output, spec.output_high, false)) {
+    if (auto wrong = check_output(run, spec.output, spec.output_high, false)) {
       result.message = "before the edge " + *wrong;
       return result;
     }
 
     // a slow output under a large load may still be on its way: run longer
-    if (auto wrong = check_output(run, output, high_after, true)) {
+    if (auto wrong = check_output(run, spec.output, high_after, true)) {
       if (spec.output_edge != 0 && lengthening++ < max_lengthening) {
         length = start + 2 * (length - start);
         ++result.reruns;
@@ -258,7 +330,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
     result.leakage_vdd = leak_vdd;
     result.leakage_vss = leak_vss;
     result.window = window.end - start;
-    result.run_length = length;
+    result.settle = length - start - edge.duration();
     result.max_step = max_step;
     result.ok = true;
     return result;
@@ -267,56 +339,40 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   return result;
 }
 
-// Nodes between two off devices settle through leakage over tens of nanoseconds after the uic
-// start, so a hold that still drifts is run again twice as long.
+// Leakage is read after a long hold from the conditioned state with the inputs held. Nets between
+// two off devices move for microseconds, and a net left floating in a transparent latch jitters by
+// a few millivolts from step to step, so the mean over the second half is taken rather than a
+// sample.
 LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
   LeakageResult result;
+  result.hold = hold_time;
   const std::string output = lower(outputs_.front());
-  auto expected = conditioning.expect.find(outputs_.front());
-  if (expected == conditioning.expect.end()) throw std::runtime_error("a leakage hold needs the output level");
+  const auto& state = condition(conditioning);
+  if (!state.ok) {
+    result.message = state.message;
+    return result;
+  }
+  const bool high = conditioning.expect.at(outputs_.front());
 
-  // The conditioning shares the run, so the step must still follow its edges. A step coarser than
-  // an eighth of them let ngspice's step collapse on the first clock edge at tt, and an eighth
-  // failed the same way on two states of each flip-flop at ff ("Timestep too small").
-  const double scale = setup_.config.max_step_scale;
-  const double hold_step = conditioning_slew / 16 * scale;
-  double hold = hold_time;
-  for (int attempt = 0; attempt <= max_lengthening; ++attempt, hold *= 2) {
-    const double stop = conditioning.stop + hold;
-    auto commands = source_commands(conditioning.initial, conditioning.edges);
-    commands.push_back("alter cload = " + number(hold_load));
-    auto run = session_->run(commands,
-                             "tran " + number(hold_step) + " " + number(stop) + " " + number(conditioning.stop) +
-                                 " " + number(hold_step) + " uic",
-                             {"time", "v(" + output + ")", "i(vprobe_vdd)"});
-    if (!run.ok) {
-      result.message = run.message;
-      return result;
-    }
-    for (bool at_end : {false, true}) {
-      if (auto wrong = check_output(run, output, expected->second, at_end)) {
-        result.message = *wrong;
-        return result;
-      }
-    }
-
-    const auto& time = vector_of(run, "time");
-    const auto& current = vector_of(run, "i(vprobe_vdd)");
-    result.hold = hold;
-    if (hold < 50e-9) {
-      result.power = vdd_ * measure::average(time, current, time.back() - hold / 2, time.back());
-      result.message = "hold shorter than 50 ns, drift not checked";
-      return result;
-    }
-    result.drift = measure::leakage_drift(time, current, drift_limit);
-    result.power = vdd_ * result.drift.late;
-    if (result.drift.settled) {
-      result.ok = true;
+  restart_from(state);
+  auto commands = source_commands(state.levels, {});
+  commands.push_back("alter cload = " + number(hold_load));
+  const double step = hold_time / hold_steps * setup_.config.max_step_scale;
+  auto run = session_->run(commands, "tran " + number(step) + " " + number(hold_time) + " 0 " + number(step),
+                           {"time", "v(" + output + ")", "i(vprobe_vdd)"});
+  if (!run.ok) {
+    result.message = run.message;
+    return result;
+  }
+  for (bool at_end : {false, true}) {
+    if (auto wrong = check_output(run, outputs_.front(), high, at_end)) {
+      result.message = *wrong;
       return result;
     }
   }
-  result.message = "leakage still drifting " + number(100 * result.drift.per_10ns) + " % per 10 ns after a " +
-                   number(result.hold * 1e9) + " ns hold";
+  result.reading = measure::hold_reading(vector_of(run, "time"), vector_of(run, "i(vprobe_vdd)"));
+  result.power = vdd_ * result.reading.mean;
+  result.ok = true;
   return result;
 }
 

@@ -53,7 +53,7 @@ struct EventResult {
   double leakage_vss = 0;
   std::map<std::string, double> pin_charge;   // coulombs into the cell over the window
   double window = 0;
-  double run_length = 0;
+  double settle = 0;         // seconds the run went on after the input edge ended
   double max_step = 0;
   int reruns = 0;
 };
@@ -61,10 +61,20 @@ struct EventResult {
 struct LeakageResult {
   bool ok = false;
   std::string message;
-  double power = 0;      // watts from VDD
-  double hold = 0;       // seconds of hold that settled
-  measure::Drift drift;
+  double power = 0;      // watts from VDD, the mean over the second half of the hold
+  double hold = 0;       // seconds
+  measure::HoldReading reading;   // amperes
 };
+
+// The state a conditioning sequence leaves, as the value of every net the cell drives.
+struct Conditioned {
+  bool ok = false;
+  std::string message;
+  Levels levels;                                           // the inputs after the last edge
+  std::vector<std::pair<std::string, std::string>> held;   // parameter name, volts
+};
+
+Levels final_levels(const Sequence& sequence);
 
 class Bench {
  public:
@@ -72,6 +82,10 @@ class Bench {
         const std::vector<std::string>& outputs, const std::string& run_dir);
   ~Bench();
 
+  // Each sequence is run once, from a uic start at its own step. Every event and hold that follows
+  // it restarts from its final net voltages as initial conditions, with its own step.
+  const Conditioned& condition(const Sequence& sequence);
+  void clear_held();   // every initial condition back to 0 V, as a uic start has them
   EventResult event(const EventSpec& spec, double settle = 0);
   LeakageResult hold(const Sequence& conditioning, double hold_time);
 
@@ -81,22 +95,26 @@ class Bench {
 
   static constexpr double conditioning_slew = 80e-12;
   static constexpr double pre_event = 20e-12;
+  static constexpr double hold_steps = 500;     // a hold's maximum step is its length over this
   static constexpr double residual_limit = 0.005e-15;
-  static constexpr double drift_limit = 0.01;
   static constexpr int max_lengthening = 3;
   static constexpr double hold_load = 1e-15;   // farads on the output during leakage holds
 
  private:
   std::string render() const;
   std::vector<std::string> source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const;
+  std::string held_deck() const;
+  void restart_from(const Conditioned& state);
   std::optional<std::string> check_output(const spice::Run& run, const std::string& output, bool high,
-                                          bool at_end) const;
+                                          bool at_end, double margin = 0) const;
 
   const Setup& setup_;
   std::string group_;
   std::vector<std::string> inputs_;
   std::vector<std::string> outputs_;
   double vdd_;
+  std::vector<std::string> held_nets_;   // the output and every net inside the cell
+  std::map<std::string, Conditioned> conditioned_;
   std::unique_ptr<spice::Session> session_;
 };
 

@@ -30,7 +30,7 @@ Environment environment() {
 
 bool Config::same_options(const Config& other) const {
   return reltol == other.reltol && abstol == other.abstol && method == other.method &&
-         step_divisor == other.step_divisor && max_step_scale == other.max_step_scale;
+         step_divisor == other.step_divisor && max_step_scale == other.max_step_scale && hold_scale == other.hold_scale;
 }
 
 std::string corner_models(const Environment& env, const std::string& kit, const std::string& corner) {
@@ -51,10 +51,10 @@ Config reference_config(const Environment& env, const std::string& kit, const st
 }
 
 std::string describe(const Config& config, const liberty::Header& header) {
-  char options[160];
-  std::snprintf(options, sizeof options, "temperature=%g vdd=%g reltol=%g abstol=%g method=%s max_step=%g/%g",
+  char options[192];
+  std::snprintf(options, sizeof options, "temperature=%g vdd=%g reltol=%g abstol=%g method=%s max_step=%g/%g hold=%g",
                 config.temperature.value_or(header.temperature), header.voltage, config.reltol, config.abstol,
-                config.method.c_str(), config.max_step_scale, config.step_divisor);
+                config.method.c_str(), config.max_step_scale, config.step_divisor, config.hold_scale);
   return "kit=" + config.kit + " corner=" + config.corner + " " + options + " models=" +
          fs::path(config.models).filename().string() + ":" + cache::file_sha256(config.models).substr(0, 16) +
          " osdi=" + cache::file_sha256(config.osdi).substr(0, 16);

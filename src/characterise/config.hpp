@@ -30,7 +30,8 @@ struct Config {
   double abstol = 1e-11;      // amperes; ngspice's 1 pA stalled leakage holds on nodes between off devices
   std::string method = "gear";
   double step_divisor = 20;   // maximum step = fastest edge of the event / step_divisor
-  double max_step_scale = 1;  // scales that step and the step of leakage holds
+  double max_step_scale = 1;  // scales that step and the step of conditioning runs and leakage holds
+  double hold_scale = 1;      // scales the length of leakage holds
 
   bool same_options(const Config& other) const;
 };

@@ -3,15 +3,17 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <iostream>
 #include <stdexcept>
 
 #include "characterise/bench.hpp"
+#include "characterise/progress.hpp"
 
 namespace crossrun::characterise {
 
 namespace {
 
-constexpr double leakage_hold = 60e-9;
+constexpr double leakage_hold = 20e-6;
 constexpr double settle_after_start = 100e-12;
 constexpr double edge_spacing = 150e-12;
 constexpr double quiet_before_event = 300e-12;
@@ -19,6 +21,12 @@ constexpr double quiet_before_event = 300e-12;
 // arc names are single words, so that a pending row can name them
 std::string compact(std::string text) {
   text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
+  return text;
+}
+
+std::string format_hold(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%g us", seconds * 1e6);
   return text;
 }
 
@@ -42,6 +50,7 @@ struct Context {
   const FlipFlop& flop;
   Bench& bench;
   TableSet& tables;
+  Progress& progress;
   double time_unit;
   double cap_unit;
 };
@@ -49,8 +58,7 @@ struct Context {
 }  // namespace
 
 // inputs at their levels with the flop holding `output_level`, from a uic start
-Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level, bool output_level,
-                        double output_settle) {
+Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level, bool output_level) {
   const double slew = Bench::conditioning_slew;
   Sequence sequence;
   const bool stored_data = flop.inverting ? !output_level : output_level;
@@ -68,9 +76,8 @@ Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level,
     sequence.edges.push_back({flop.data, {time, data_level, slew, false}});
     time += edge_spacing;
   }
-  // The supply currents must have settled before the measured edge, and a large load needs longer
-  // to reach the rail after the capture.
-  sequence.stop = time - edge_spacing + quiet_before_event + output_settle;
+  // the supply currents must have settled before the measured edge
+  sequence.stop = time - edge_spacing + quiet_before_event;
   sequence.expect = {{flop.output, output_level}};
   return sequence;
 }
@@ -79,7 +86,7 @@ EventSpec output_event(const FlipFlop& flop, int output_edge, double slew, doubl
   const bool high_before = output_edge < 0;
   const bool data = flop.inverting ? high_before : !high_before;
   EventSpec spec;
-  spec.conditioning = state_sequence(flop, flop.clock_before_capture(), data, high_before, 3 * hint);
+  spec.conditioning = state_sequence(flop, flop.clock_before_capture(), data, high_before);
   spec.pin = flop.clock;
   spec.rise = flop.rising;
   spec.slew = slew;
@@ -127,7 +134,9 @@ void output_arc(Context& context, int output_edge, const std::vector<double>& sl
     double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
     for (std::size_t i = 0; i < slews.size(); ++i) {
       auto spec = output_event(flop, output_edge, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
+      context.progress.begin(arc + " " + format_point(slews[i], loads[j]));
       auto result = context.bench.event(spec);
+      context.progress.end(result.ok);
       if (!result.ok) {
         context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
         complete = false;
@@ -164,9 +173,13 @@ void hidden_edge(Context& context, const std::string& pin, bool rise, const Leve
   for (std::size_t i = 0; i < slews.size(); ++i) {
     auto spec = hidden_event(flop, pin, rise, levels.at(flop.clock), levels.at(flop.data), output_level,
                              slews[i] * context.time_unit, load * context.cap_unit);
+    context.progress.begin(arc + " " + format_point(slews[i], load));
     auto result = context.bench.event(spec);
+    context.progress.end(result.ok);
     if (!result.ok) {
       context.tables.failures.push_back({arc, format_point(slews[i], load), result.message});
+      // the arc is left out, so its remaining points count as failed
+      for (std::size_t rest = i + 1; rest < slews.size(); ++rest) context.progress.end(false);
       return;
     }
     energy_vdd.push_back(result.energy.energy_vdd / context.cap_unit);
@@ -256,11 +269,21 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   tables.group = group;
 
   Bench bench(setup, group, {flop.clock, flop.data}, {flop.output}, run_dir);
-  Context context{flop, bench, tables, header.time_unit, header.capacitance_unit};
   const auto loads = pick(header.delay_loads, sweep.loads);
   const auto delay_slews = pick(header.delay_slews, sweep.slews);
   const auto passive_slews = pick(header.passive_slews, sweep.slews);
   const bool before = flop.clock_before_capture();
+
+  // points of the job, as the loops below run them
+  std::size_t points = 0;
+  if (group == "clk_q_rise" || group == "clk_q_fall") points = delay_slews.size() * loads.size();
+  else if (group == "hidden_clock") points = 6 * passive_slews.size();
+  else if (group == "hidden_data") points = 8 * passive_slews.size();
+  else if (group == "leakage") points = 8;
+  Progress progress(short_cell_name(flop.cell) + " " + setup.config.name + " " + group, points, std::cerr,
+                    stderr_is_terminal(), stderr_columns());
+  bench.session().on_status([&progress](const std::string& text) { progress.status(text); });
+  Context context{flop, bench, tables, progress, header.time_unit, header.capacitance_unit};
 
   if (group == "clk_q_rise" || group == "clk_q_fall") {
     output_arc(context, group == "clk_q_rise" ? +1 : -1, delay_slews, loads);
@@ -293,9 +316,11 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
         for (bool output : {false, true}) {
           const std::string when = when_string({{flop.clock, clock}, {flop.data, data}, {flop.output, output}});
           const std::string arc = flop.cell + "/leakage/" + compact(when);
-          auto result = bench.hold(state_sequence(flop, clock, data, output), leakage_hold);
+          progress.begin(arc);
+          auto result = bench.hold(state_sequence(flop, clock, data, output), leakage_hold * setup.config.hold_scale);
+          progress.end(result.ok);
           if (!result.ok) {
-            tables.failures.push_back({arc, "hold " + std::to_string(int(result.hold * 1e9 + 0.5)) + " ns", result.message});
+            tables.failures.push_back({arc, "hold " + format_hold(result.hold), result.message});
             continue;
           }
           tables.entries.push_back({"leakage", "", "", when, "VDD", arc, {}, {}, {result.power / header.leakage_unit}});
@@ -305,6 +330,9 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   } else {
     throw std::runtime_error("unknown arc group " + group);
   }
+
+  bench.session().on_status({});
+  progress.finish();
 
   const auto& stats = bench.stats();
   tables.runs = stats.runs;

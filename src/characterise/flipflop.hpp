@@ -36,8 +36,7 @@ const std::vector<std::string>& flip_flop_groups();
 TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep);
 
 // the inputs at their levels with the flop holding `output_level`, from a uic start
-Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level, bool output_level,
-                        double output_settle = 0);
+Sequence state_sequence(const FlipFlop& flop, bool clock_level, bool data_level, bool output_level);
 
 // the capturing clock edge that moves the output; slew, load and hint in seconds and farads
 EventSpec output_event(const FlipFlop& flop, int output_edge, double slew, double load, double hint);

@@ -203,7 +203,7 @@ std::string delta_report(const RunFile& run, const characterise::Environment& en
 
   std::string text = "# " + command + "\n";
   text += "Deltas of " + run.path + " against its reference " + run.reference.name + ". A delta is above the floor\n";
-  text += "when it exceeds the option floor (reltol / 10, the other method, half the step) of either side's\n";
+  text += "when it exceeds the option floor (reltol / 10, the other method, half the step, twice the hold) of either side's\n";
   std::string used;
   for (const auto& name : floor_names) used += (used.empty() ? "" : ", ") + name;
   text += "corner reference. Floors used: " + used + ". Columns from delay to leak count the entries above\n";

@@ -14,7 +14,7 @@ namespace crossrun::compare {
 std::vector<characterise::TableSet> config_tables(const std::string& root, const std::string& config,
                                                   const std::string& cell);
 
-// The floors of a corner reference from its three reruns under ROOT. Fails where a rerun's tables
+// The floors of a corner reference from its four reruns under ROOT. Fails where a rerun's tables
 // are missing, or lack points of an arc that did not fail.
 FloorSet floors_of(const std::string& root, const Config& config, const std::string& cell);
 

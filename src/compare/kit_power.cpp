@@ -341,4 +341,50 @@ std::string report(const KitPowerResult& result, double limit) {
   return text;
 }
 
+std::vector<LeakageRatio> leakage_against_kit(const liberty::Group& ours, const liberty::Group& kit) {
+  auto states = [](const liberty::Group& cell) {
+    std::vector<std::pair<Condition, const liberty::Group*>> found;
+    for (const liberty::Group* leakage : cell.children("leakage_power")) {
+      const std::string when = leakage->get_or("when", "");
+      if (when.empty()) continue;
+      found.emplace_back(condition(when), leakage);
+    }
+    return found;
+  };
+
+  std::vector<LeakageRatio> ratios;
+  for (const liberty::Group* our_cell : ours.children("cell")) {
+    const std::string cell_name = our_cell->names.empty() ? "" : our_cell->names[0];
+    const liberty::Group* kit_cell = kit.child("cell", cell_name);
+    if (!kit_cell) continue;
+    const auto kit_states = states(*kit_cell);
+    for (const auto& [state, leakage] : states(*our_cell)) {
+      const std::string pg_pin = leakage->get_or("related_pg_pin", "");
+      const liberty::Group* match = nullptr;
+      for (const auto& [kit_state, kit_leakage] : kit_states)
+        if (kit_state == state && kit_leakage->get_or("related_pg_pin", "") == pg_pin) match = kit_leakage;
+      if (!match) continue;
+      ratios.push_back({cell_name, leakage->get("when"), pg_pin, leakage->number("value"), match->number("value")});
+    }
+  }
+  return ratios;
+}
+
+std::string leakage_report(const std::vector<LeakageRatio>& ratios) {
+  std::string text = "leakage against the kit in the library's unit, ours, kit and ours / kit (reported, not a gate)\n";
+  char line[256];
+  for (const auto& ratio : ratios) {
+    const std::string when = "\"" + ratio.when + "\"";
+    if (ratio.kit != 0)
+      std::snprintf(line, sizeof line, "  %-24s %-22s %-4s %10.4g %10.4g  %.3f\n", ratio.cell.c_str(), when.c_str(),
+                    ratio.pg_pin.c_str(), ratio.ours, ratio.kit, ratio.ours / ratio.kit);
+    else
+      std::snprintf(line, sizeof line, "  %-24s %-22s %-4s %10.4g %10.4g  -\n", ratio.cell.c_str(), when.c_str(),
+                    ratio.pg_pin.c_str(), ratio.ours, ratio.kit);
+    text += line;
+  }
+  if (ratios.empty()) text += "  no state in common\n";
+  return text;
+}
+
 }  // namespace crossrun::compare

@@ -22,4 +22,14 @@ KitPowerResult compare_power_with_kit(const liberty::Group& ours, const liberty:
 bool passes(const KitPowerResult& result, double limit = 0.40);
 std::string report(const KitPowerResult& result, double limit);
 
+// Leakage of each state that both libraries hold, on the same related_pg_pin, with the ratio of
+// ours to the kit's. States are matched by their when condition, whatever the order of its terms.
+struct LeakageRatio {
+  std::string cell, when, pg_pin;
+  double ours = 0, kit = 0;
+};
+
+std::vector<LeakageRatio> leakage_against_kit(const liberty::Group& ours, const liberty::Group& kit);
+std::string leakage_report(const std::vector<LeakageRatio>& ratios);
+
 }  // namespace crossrun::compare

@@ -189,14 +189,16 @@ bool same_simulation(const RunFile& run, const Config& a, const Config& b) {
 }
 
 std::vector<Config> floor_variants(const Config& config) {
-  Config tight = config, method = config, step = config;
+  Config tight = config, method = config, step = config, hold = config;
   tight.name = config.name + ".reltol";
   tight.reltol = config.reltol / 10;
   method.name = config.name + ".method";
   method.method = config.method == "gear" ? "trap" : "gear";
   step.name = config.name + ".step";
   step.max_step_scale = config.max_step_scale / 2;
-  return {tight, method, step};
+  hold.name = config.name + ".hold";
+  hold.hold_scale = config.hold_scale * 2;
+  return {tight, method, step, hold};
 }
 
 bool is_corner_reference(const RunFile& run, const Config& config, const characterise::Environment& env) {
@@ -226,6 +228,7 @@ std::vector<Step> split(const RunFile& run, const Config& candidate) {
   next.reltol = candidate.reltol;
   next.method = candidate.method;
   next.max_step_scale = candidate.max_step_scale;
+  next.hold_scale = candidate.hold_scale;
   add(next, "options");
 
   if (steps.empty()) throw std::runtime_error("candidate " + candidate.name + " changes nothing");

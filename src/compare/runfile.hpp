@@ -24,7 +24,8 @@ double temperature_of(const RunFile& run, const Config& config);
 // same simulation whatever the name
 bool same_simulation(const RunFile& run, const Config& a, const Config& b);
 
-// the reference rerun with reltol / 10, with the other integration method and with half the step
+// the reference rerun with reltol / 10, with the other integration method, with half the step and
+// with leakage holds twice as long
 std::vector<Config> floor_variants(const Config& config);
 
 // A configuration whose floors are run: the reference options at a corner with its own model card

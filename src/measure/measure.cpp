@@ -179,19 +179,13 @@ EventEnergy event_energy(double raw_vdd, double raw_vss, double leakage_vdd, dou
   return energy;
 }
 
-Drift leakage_drift(const Samples& time, const Samples& current, double limit_per_10ns) {
-  constexpr double ten_ns = 10e-9;
+HoldReading hold_reading(const Samples& time, const Samples& current) {
   check_samples(time, current);
-  double last = time.back();
-  if (last - time.front() < 5 * ten_ns) throw std::invalid_argument("leakage hold shorter than 50 ns");
-
-  Drift drift;
-  drift.early = average(time, current, last - 2 * ten_ns, last - ten_ns);
-  drift.late = average(time, current, last - ten_ns, last);
-  if (drift.late == 0) throw std::invalid_argument("leakage current is zero over the last 10 ns");
-  drift.per_10ns = std::abs(drift.late - drift.early) / std::abs(drift.late);
-  drift.settled = drift.per_10ns < limit_per_10ns;
-  return drift;
+  const double first = time.front(), last = time.back();
+  if (!(last > first)) throw std::invalid_argument("leakage hold of zero length");
+  const double half = first + (last - first) / 2, three_quarters = first + 3 * (last - first) / 4;
+  return {average(time, current, half, last), average(time, current, half, three_quarters),
+          average(time, current, three_quarters, last)};
 }
 
 }  // namespace crossrun::measure

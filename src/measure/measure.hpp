@@ -48,13 +48,13 @@ struct EventEnergy {
 EventEnergy event_energy(double raw_vdd, double raw_vss, double leakage_vdd, double leakage_vss,
                          double window, double load, double vdd, OutputEdge edge);
 
-struct Drift {
-  double early = 0;          // mean current over the second-to-last 10 ns of the hold
-  double late = 0;           // mean current over the last 10 ns
-  double per_10ns = 0;       // |late - early| / |late|
-  bool settled = false;      // per_10ns below the limit
+// A leakage hold read over its second half. The quarters tell whether it still drifts.
+struct HoldReading {
+  double mean = 0;     // over the second half
+  double third = 0;    // over the third quarter
+  double fourth = 0;   // over the last quarter
 };
 
-Drift leakage_drift(const Samples& time, const Samples& current, double limit_per_10ns = 0.01);
+HoldReading hold_reading(const Samples& time, const Samples& current);
 
 }  // namespace crossrun::measure

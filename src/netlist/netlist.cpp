@@ -180,4 +180,47 @@ std::vector<std::string> probed_instance(const PreparedCell& cell, const std::st
 
 std::string probe_current(const std::string& port) { return "i(vprobe_" + port + ")"; }
 
+std::vector<std::string> internal_nets(const PreparedCell& cell, const std::string& instance) {
+  std::map<std::string, std::pair<std::vector<std::string>, std::vector<std::vector<std::string>>>> bodies;
+  std::string open;
+  for (const auto& line : cell.lines) {
+    auto tokens = split(lower(line));
+    if (tokens.empty()) continue;
+    if (tokens[0] == ".subckt") {
+      open = tokens.at(1);
+      bodies[open].first.assign(tokens.begin() + 2, tokens.end());
+    } else if (tokens[0] == ".ends") {
+      open.clear();
+    } else if (!open.empty()) {
+      bodies[open].second.push_back(tokens);
+    }
+  }
+
+  std::vector<std::string> nets;
+  std::set<std::string> seen;
+  // ports map to the caller's nets, so only a definition's own nets are new
+  auto walk = [&](auto&& self, const std::string& definition, const std::string& path) -> void {
+    auto found = bodies.find(definition);
+    if (found == bodies.end()) throw std::runtime_error("subcircuit " + definition + " is not in the prepared cell");
+    const auto& [ports, elements] = found->second;
+    auto add = [&](const std::string& net) {
+      if (net == "0" || std::find(ports.begin(), ports.end(), net) != ports.end()) return;
+      if (seen.insert(path + "." + net).second) nets.push_back(path + "." + net);
+    };
+    for (const auto& tokens : elements) {
+      const char kind = tokens[0][0];
+      std::size_t count = 0;
+      if (kind == 'r' || kind == 'c' || kind == 'l' || kind == 'v' || kind == 'i') count = 2;
+      else if (kind == 'n' || kind == 'm') count = 4;
+      else if (kind == 'x') count = tokens.size() - 2;
+      else throw std::runtime_error("element " + tokens[0] + " of " + definition + " has no known net count");
+      if (tokens.size() < count + 1) throw std::runtime_error("element " + tokens[0] + " of " + definition + " has too few fields");
+      for (std::size_t k = 1; k <= count; ++k) add(tokens[k]);
+      if (kind == 'x') self(self, tokens.back(), path + "." + tokens[0]);
+    }
+  };
+  walk(walk, lower(spice_name(cell.name)), lower(instance));
+  return nets;
+}
+
 }  // namespace crossrun::netlist

@@ -20,4 +20,8 @@ std::vector<std::string> probed_instance(const PreparedCell& cell, const std::st
                                          const std::vector<std::string>& probed);
 std::string probe_current(const std::string& port);
 
+// Every net inside the instance as ngspice names it after flattening (instance.net and
+// instance.sub.net, lower case), without the cell's ports.
+std::vector<std::string> internal_nets(const PreparedCell& cell, const std::string& instance);
+
 }  // namespace crossrun::netlist

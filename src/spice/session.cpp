@@ -78,8 +78,11 @@ struct Session::State {
   bool circuit_loaded = false;
   SessionStats stats;
   std::vector<std::string> loaded;   // every command and circuit line sent outside runs
+  std::map<std::string, std::string> parameters;   // alterparam values the circuit holds or will hold
+  bool parameters_pending = false;
   cache::Store* cache = nullptr;
   std::string version;
+  std::function<void(const std::string&)> status;
 
   // start collecting the lines of one command, load or run
   void arm() {
@@ -117,7 +120,19 @@ struct Session::State {
     return 0;
   }
 
-  static int on_stat(char*, int, void*) { return 0; }
+  // the handler is copied under the locks and called outside them, so it may take locks of its own
+  static int on_stat(char* text, int, void*) {
+    std::function<void(const std::string&)> handler;
+    {
+      std::lock_guard<std::mutex> owner(instance_mutex);
+      State* state = current;
+      if (!state) return 0;
+      std::lock_guard<std::mutex> lock(state->mutex);
+      handler = state->status;
+    }
+    if (handler && text) handler(text);
+    return 0;
+  }
 
   static int on_exit(int, NG_BOOL, NG_BOOL quit, int, void*) {
     std::lock_guard<std::mutex> owner(instance_mutex);
@@ -245,12 +260,28 @@ void Session::load_circuit(const std::vector<std::string>& deck) {
   state_->circuit_loaded = true;
 }
 
+void Session::set_parameters(const std::vector<std::pair<std::string, std::string>>& values) {
+  bool changed = false;
+  for (const auto& [name, value] : values) {
+    auto& held = state_->parameters[lower(name)];
+    if (held != value) {
+      held = value;
+      changed = true;
+    }
+  }
+  state_->parameters_pending = state_->parameters_pending || changed;
+}
+
 void Session::use_cache(cache::Store* store) { state_->cache = store; }
 
 cache::KeyInputs Session::key_inputs(const std::vector<std::string>& setup, const std::string& analysis,
                                      const std::vector<std::string>& vectors) {
   if (state_->version.empty()) state_->version = version();
-  return cache::key_inputs(state_->version, state_->loaded, setup, analysis, vectors);
+  // the circuit a run sees is the deck with the parameters it holds, whatever order they came in
+  std::vector<std::string> sent = state_->loaded;
+  for (const auto& [name, value] : state_->parameters) sent.push_back("alterparam " + name + "=" + value);
+  if (!state_->parameters.empty()) sent.push_back("reset");
+  return cache::key_inputs(state_->version, sent, setup, analysis, vectors);
 }
 
 Run Session::run(const std::vector<std::string>& setup, const std::string& analysis,
@@ -288,6 +319,11 @@ Run Session::run(const std::vector<std::string>& setup, const std::string& analy
 
 Run Session::simulate(const std::vector<std::string>& setup, const std::string& analysis,
                       const std::vector<std::string>& vectors) {
+  if (state_->parameters_pending) {
+    for (const auto& [name, value] : state_->parameters) send("alterparam " + name + "=" + value);
+    send("reset");
+    state_->parameters_pending = false;
+  }
   for (const std::string& line : setup) send(line);
   state_->ensure_alive();
 
@@ -395,6 +431,11 @@ std::string Session::version() {
 }
 
 const SessionStats& Session::stats() const { return state_->stats; }
+
+void Session::on_status(std::function<void(const std::string&)> handler) {
+  std::lock_guard<std::mutex> lock(state_->mutex);
+  state_->status = std::move(handler);
+}
 
 std::vector<std::string> Session::log_tail(std::size_t lines) const {
   std::lock_guard<std::mutex> lock(state_->mutex);

@@ -1,4 +1,5 @@
 #pragma once
+#include <functional>
 #include <map>
 #include <memory>
 #include <optional>
@@ -49,6 +50,10 @@ class Session {
   Run run(const std::vector<std::string>& setup, const std::string& analysis,
           const std::vector<std::string>& vectors);
 
+  // Deck parameters changed with alterparam. The circuit is rebuilt from the deck by reset before
+  // the next run that goes to ngspice, which drops every alter, so each run sets its own again.
+  void set_parameters(const std::vector<std::pair<std::string, std::string>>& values);
+
   // Runs that succeed are stored, and a run whose key is stored is answered from it. The key covers
   // everything sent since the session started, so each run must set every source and load it uses.
   void use_cache(cache::Store* store);
@@ -59,6 +64,11 @@ class Session {
   std::string version();
   const SessionStats& stats() const;
   std::vector<std::string> log_tail(std::size_t lines) const;
+
+  // Hands ngspice's status text ("tran: 34.2%", "--ready--") to the handler. It runs on ngspice's
+  // background thread outside the session's locks and returns into ngspice, so it must not throw,
+  // and it is set or cleared only between runs. An empty handler stops it.
+  void on_status(std::function<void(const std::string&)> handler);
 
  private:
   struct State;

@@ -203,6 +203,26 @@ TEST(CacheKey, LoadAndModelBytesEnterTheKey) {
   fs::remove_all(folder);
 }
 
+// The initial conditions a run restarts from enter its key by their values, whatever the order or
+// history of the alterparam commands that set them.
+TEST(CacheKey, HeldValuesEnterTheKey) {
+  auto setup = cases::case_setup("energy_inverter.sp", "ENERGY_INV");
+  characterise::Bench bench(setup, "key", {"A"}, {"Y"}, cases::run_folder("cache-held"));
+  auto& session = bench.session();
+  auto key = [&] { return session.key_inputs({"alter cload = 7.2e-16"}, "tran 1e-12 1e-10", {"time"}).key(); };
+  const std::string before = key();
+  session.set_parameters({{"held0", "0.7"}, {"other", "1"}});
+  const std::string high = key();
+  EXPECT_NE(high, before);
+  session.set_parameters({{"other", "1"}, {"held0", "0.7"}});
+  EXPECT_EQ(key(), high);
+  session.set_parameters({{"held0", "0"}});
+  const std::string low = key();
+  EXPECT_NE(low, high);
+  session.set_parameters({{"held0", "0.7"}});
+  EXPECT_EQ(key(), high);
+}
+
 // Every point of a 2x2 sweep has its own entries, and a warm sweep gives the same tables from them.
 TEST(CacheKey, ColdAndWarmSweepsAgree) {
   const std::string store_folder = cases::run_folder("cache-sweep");

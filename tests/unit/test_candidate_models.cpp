@@ -1,3 +1,4 @@
+#include <cstdio>
 #include <filesystem>
 #include <string>
 
@@ -8,6 +9,7 @@
 #include "characterise/flipflop.hpp"
 #include "compare/deltas.hpp"
 #include "compare/runfile.hpp"
+#include "spice/session.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -51,6 +53,42 @@ Measured measure_at(const Environment& env, const Config& config) {
   return measured;
 }
 
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+// C_GS of one nmos_rvt (nfin 3, VGS = VDS = 0.7 V) as the OSDI model reports it, so the figure comes
+// from the card that ngspice actually read
+double gate_source_capacitance(const compare::RunFile& run, const Config& config) {
+  spice::Session session;
+  session.load_osdi(config.osdi);
+  session.load_circuit(cases::case_deck(
+      "nmos_cgs.sp", {{"$MODELS", config.models}, {"$TEMP", number(compare::temperature_of(run, config))}}));
+  auto op = session.run({"save @n1[cgs]"}, "op", {"@n1[cgs]"});
+  if (!op.ok) throw std::runtime_error(config.name + ": " + op.message);
+  return op.vectors.at("@n1[cgs]").at(0);
+}
+
+// VDD current of the kit inverter with its input low plus that with its input high
+double inverter_leakage(const compare::RunFile& run, const Config& config) {
+  spice::Session session;
+  session.load_osdi(config.osdi);
+  // the inverter deck is written for 25 C, so its .temp line is replaced
+  session.load_circuit(cases::case_deck("inverter_asap7.sp",
+                                        {{"$MODELS", config.models},
+                                         {"$LOAD", "1f"},
+                                         {".temp 25", ".temp " + number(compare::temperature_of(run, config))}}));
+  double total = 0;
+  for (const char* input : {"0", "0.7"}) {
+    auto op = session.run({std::string("alter vin dc ") + input}, "op", {"i(vdd)"});
+    if (!op.ok) throw std::runtime_error(config.name + " with the input at " + input + " V: " + op.message);
+    total += -op.vectors.at("i(vdd)").at(0);
+  }
+  return total;
+}
+
 }  // namespace
 
 // The candidate that changes only the model file must simulate 7nm_SS.pm, and its delay, energy and
@@ -81,4 +119,44 @@ TEST(CandidateModels, ModelFileReachesTheSessionAndMovesEveryKind) {
   for (const auto& delta : comparison.deltas) {
     EXPECT_TRUE(delta.above) << delta.point << " moved " << delta.delta << " against a floor of " << delta.floor;
   }
+}
+
+// A second opinion on the model file: BSIM-CMG's own C_GS, which 7nm_SS.pm makes about a fifth smaller.
+// At 25 C we read 137.6 aF with 7nm_TT.pm and 112.3 aF with 7nm_SS.pm.
+TEST(CandidateModels, SimulatorReadsTheCandidateModelFile) {
+  auto env = environment();
+  auto run = compare::read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/runs/asap7_tt.toml", env);
+  auto reference = compare::find_config(run, env, "tt");
+  auto candidate = compare::find_config(run, env, "ss-models-at-tt");
+  ASSERT_EQ(compare::temperature_of(run, reference), 25);
+  ASSERT_EQ(compare::temperature_of(run, candidate), 25);
+
+  const double tt = gate_source_capacitance(run, reference);
+  const double ss = gate_source_capacitance(run, candidate);
+  EXPECT_NEAR(tt * 1e18, 137.6, 2.0);
+  EXPECT_NEAR(ss * 1e18, 112.3, 2.0) << "ss-models-at-tt reads " << ss * 1e18 << " aF against " << tt * 1e18
+                                     << " aF in tt";
+}
+
+// With SS models at 100 C, the split must show the model file lowering leakage and the temperature
+// raising it, rather than one step carrying the whole rise. Measured on the kit inverter, the models
+// step reads 0.68 of tt and the temperature step 17 times tt.
+TEST(CandidateModels, MixedCandidateSplitsLeakageBetweenModelsAndTemperature) {
+  auto env = environment();
+  auto run = compare::read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/run_mixed.toml", env);
+  auto steps = compare::split(run, run.candidates.at(0));
+  ASSERT_GE(steps.size(), 2u);
+  ASSERT_EQ(steps[0].change, "models");
+  ASSERT_EQ(steps[1].change, "temperature");
+  ASSERT_EQ(compare::temperature_of(run, steps[1].config), 100);
+
+  const double tt = inverter_leakage(run, run.reference);
+  const double models = inverter_leakage(run, steps[0].config);
+  const double hot = inverter_leakage(run, steps[1].config);
+  EXPECT_GT(models / tt, 0.6);
+  EXPECT_LT(models / tt, 0.95);
+  EXPECT_GT(hot / tt, 6);
+  EXPECT_LT(hot / tt, 25);
+  std::printf("leakage %.4g pA in tt, %.3g of it with SS models, %.3g times it with SS models at 100 C\n", tt * 1e12,
+              models / tt, hot / tt);
 }

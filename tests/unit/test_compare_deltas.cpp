@@ -137,6 +137,13 @@ TEST(CompareDeltas, EnergyBoundJustPastAndInside) {
   EXPECT_FALSE(moves_past(power_00, 0.5, 0.5299));
 }
 
+TEST(CompareDeltas, LeakageBoundJustPastAndInside) {
+  EXPECT_TRUE(moves_past(leak, 200, 206.01));
+  EXPECT_FALSE(moves_past(leak, 200, 205.99));
+  EXPECT_TRUE(moves_past(leak, 200, 193.99));
+  EXPECT_FALSE(moves_past(leak, 200, 194.01));
+}
+
 TEST(CompareDeltas, NonEnergyKindHasNoAbsolutePart) {
   EXPECT_DOUBLE_EQ(option_bound("cell_rise", 0.5), 0.015);
   EXPECT_TRUE(moves_past(delay_00, 0.5, 0.52));

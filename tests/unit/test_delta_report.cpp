@@ -106,6 +106,7 @@ TEST(DeltaReport, ReportClassesAgainstTheFloor) {
   save(root, set("tt.reltol", 1.01, 20, 100));
   save(root, set("tt.method", 1.0, 20.1, 100));
   save(root, set("tt.step", 1.0, 20, 101));
+  save(root, set("tt.hold", 1.0, 20, 100));
   save(root, set("ss-models-at-tt", 1.1, 20.02, 80));
 
   auto env = characterise::environment();

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdio>
 #include <memory>
 #include <set>
 
@@ -9,12 +10,20 @@
 #include "characterise/pending.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/liberty.hpp"
+#include "measure/measure.hpp"
+#include "stimulus/waveform.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
 using namespace crossrun::characterise;
 
 namespace {
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
 
 // DFFHQNx1 holding QN low with CLK low and D high
 Sequence held_state() {
@@ -81,11 +90,65 @@ TEST_F(FlipFlopBench, DoublingTheWindowMovesNoEnergy) {
   spec.output_edge = 1;
   auto normal = bench_->event(spec);
   ASSERT_TRUE(normal.ok) << normal.message;
-  const double settle = normal.run_length - spec.conditioning.stop;
+  const double settle = normal.settle;
   auto doubled = bench_->event(spec, 2 * settle);
   ASSERT_TRUE(doubled.ok) << doubled.message;
   EXPECT_NEAR(doubled.energy.energy_vdd, normal.energy.energy_vdd, 0.005 * std::fabs(normal.energy.energy_vdd));
   EXPECT_NEAR(doubled.energy.energy_vss, normal.energy.energy_vss, 0.005 * std::fabs(normal.energy.energy_vss));
+}
+
+// One CLK to QN point restarted from the conditioned nets against the same point run whole from a
+// uic start, with the conditioning in the run and the edge where the restart puts it.
+TEST_F(FlipFlopBench, RestartMatchesTheWholeRun) {
+  EventSpec spec;
+  spec.conditioning = held_state();
+  spec.conditioning.edges.push_back({"D", {300e-12, false, 20e-12, false}});
+  spec.conditioning.stop = 600e-12;
+  spec.pin = "CLK";
+  spec.rise = true;
+  spec.slew = 20e-12;
+  spec.load = 2.88e-15;
+  spec.output = "QN";
+  spec.output_high = false;
+  spec.output_edge = 1;
+  auto restarted = bench_->event(spec);
+  ASSERT_TRUE(restarted.ok) << restarted.message;
+
+  const auto& header = setup_->header;
+  const double vdd = bench_->vdd();
+  const double edge_at = spec.conditioning.stop + Bench::pre_event;
+  const double length = edge_at + restarted.window + restarted.settle;
+  std::vector<std::string> commands;
+  for (const std::string pin : {"CLK", "D"}) {
+    std::vector<stimulus::Edge> edges;
+    for (const auto& edge : spec.conditioning.edges)
+      if (edge.pin == pin) edges.push_back(edge.edge);
+    if (pin == "CLK") edges.push_back({edge_at, true, spec.slew});
+    auto pwl = stimulus::pin_waveform(vdd, spec.conditioning.initial.at(pin), edges, header.driver_rise,
+                                      header.driver_fall, header.time_unit);
+    std::string points;
+    for (std::size_t k = 0; k < pwl.time.size(); ++k)
+      points += number(pwl.time[k]) + " " + number(pwl.value[k]) + " ";
+    commands.push_back("alter @vin_" + std::string(pin == "CLK" ? "clk" : "d") + "[pwl] = [ " + points + "]");
+  }
+  commands.push_back("alter cload = " + number(spec.load));
+  bench_->clear_held();
+  const std::string step = number(restarted.max_step);
+  auto whole = bench_->session().run(commands, "tran " + step + " " + number(length) + " 0 " + step + " uic",
+                                     {"time", "v(qn)", "v(clk)", "i(vprobe_vdd)", "i(vprobe_vss)"});
+  ASSERT_TRUE(whole.ok) << whole.message;
+
+  const auto& time = whole.vectors.at("time");
+  auto clock_cross = measure::crossing(time, whole.vectors.at("v(clk)"), vdd * header.input_threshold_rise / 100, 1, edge_at);
+  auto output_cross = measure::crossing(time, whole.vectors.at("v(qn)"), vdd * header.output_threshold_rise / 100, 1, edge_at);
+  ASSERT_TRUE(clock_cross && output_cross);
+  EXPECT_NEAR(*output_cross - *clock_cross, restarted.delay, 0.1e-12);
+
+  const double end = edge_at + restarted.window;
+  const double vdd_charge = measure::integrate(time, whole.vectors.at("i(vprobe_vdd)"), edge_at, end);
+  const double vss_charge = -measure::integrate(time, whole.vectors.at("i(vprobe_vss)"), edge_at, end);
+  EXPECT_NEAR(vdd_charge, restarted.raw_vdd, 0.005 * std::fabs(restarted.raw_vdd));
+  EXPECT_NEAR(vss_charge, restarted.raw_vss, 0.005 * std::fabs(restarted.raw_vss));
 }
 
 // A flip-flop whose QN is stuck low fails every CLK to QN point: the arcs are left out of the

@@ -207,3 +207,42 @@ TEST(KitPower, KitAgainstItself) {
   EXPECT_TRUE(compare::passes(result));
   EXPECT_FALSE(mentions(result.unmatched, "no kit table")) << result.unmatched.front();
 }
+
+// leakage against the kit
+
+namespace {
+
+const char* leakage_library(const char* first, const char* second) {
+  static std::string text;
+  text = std::string("library (l) { cell (C) { leakage_power () { value : ") + first +
+         "; when : \"(A * !B)\"; related_pg_pin : VDD; } leakage_power () { value : " + second +
+         "; when : \"(!A * B)\"; related_pg_pin : VDD; } leakage_power () { value : 0; when : \"(!A * B)\"; "
+         "related_pg_pin : VSS; } } }";
+  return text.c_str();
+}
+
+}  // namespace
+
+// states matched by condition whatever the order of their terms; the kit's VSS rows have no partner
+TEST(KitLeakage, RatiosByStateInBothOrders) {
+  auto ours = liberty::parse(leakage_library("200", "150"));
+  auto kit = liberty::parse("library (k) { cell (C) { leakage_power () { value : 300; when : \"(B * !A)\"; "
+                            "related_pg_pin : VDD; } leakage_power () { value : 100; when : \"(!B * A)\"; related_pg_pin : VDD; } "
+                            "leakage_power () { value : 0; when : \"(!A * B)\"; related_pg_pin : VSS; } } }");
+  auto ratios = compare::leakage_against_kit(ours, kit);
+  ASSERT_EQ(ratios.size(), 3u);
+  EXPECT_EQ(ratios[0].when, "(A * !B)");
+  EXPECT_DOUBLE_EQ(ratios[0].ours / ratios[0].kit, 2.0);
+  EXPECT_EQ(ratios[1].when, "(!A * B)");
+  EXPECT_DOUBLE_EQ(ratios[1].ours / ratios[1].kit, 0.5);
+  EXPECT_EQ(ratios[2].pg_pin, "VSS");
+  auto text = compare::leakage_report(ratios);
+  EXPECT_NE(text.find("2.000"), std::string::npos) << text;
+  EXPECT_NE(text.find("0.500"), std::string::npos) << text;
+}
+
+TEST(KitLeakage, GarbledValueThrows) {
+  auto ours = liberty::parse(leakage_library("2x0", "150"));
+  auto kit = liberty::parse(leakage_library("200", "150"));
+  EXPECT_THROW(compare::leakage_against_kit(ours, kit), std::runtime_error);
+}

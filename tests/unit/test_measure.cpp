@@ -247,45 +247,31 @@ TEST(EventEnergy, GarbledInputThrows) {
   EXPECT_THROW(event_energy(1e-15, 1e-15, 0, 0, 1e-9, -1e-15, 0.7, OutputEdge::rise), std::invalid_argument);
 }
 
-// leakage drift
+// leakage hold
 
-namespace {
-
-// late mean is exactly `level`, early mean differs from it by `drift` of it
-Drift drift_of(double level, double drift, double hold = 60 * ns) {
-  auto time = grid(0, hold, 0.1 * ns);
-  double slope = drift * level / (10 * ns);
-  auto current = sampled(time, [&](double t) { return level + slope * (t - (hold - 5 * ns)); });
-  return leakage_drift(time, current);
+// a current rising linearly from 1 to 2 nA over 100 ns: the second half averages 1.75 nA, its
+// quarters 1.625 and 1.875 nA
+TEST(HoldReading, LinearRampByHand) {
+  auto time = grid(0, 100 * ns, 0.1 * ns);
+  auto current = sampled(time, [](double t) { return 1e-9 + 1e-9 * t / (100 * ns); });
+  auto reading = hold_reading(time, current);
+  EXPECT_NEAR(reading.mean, 1.75e-9, 1e-15);
+  EXPECT_NEAR(reading.third, 1.625e-9, 1e-15);
+  EXPECT_NEAR(reading.fourth, 1.875e-9, 1e-15);
 }
 
-}  // namespace
-
-TEST(LeakageDrift, JustUnderAndJustOverOnePercent) {
-  for (double sign : {+1.0, -1.0}) {
-    auto under = drift_of(1e-8, sign * 0.0099);
-    EXPECT_TRUE(under.settled) << sign;
-    EXPECT_NEAR(under.per_10ns, 0.0099, 1e-9);
-    EXPECT_NEAR(under.late, 1e-8, 1e-17);
-    EXPECT_NEAR(under.early, 1e-8 * (1 - sign * 0.0099), 1e-17);
-
-    auto over = drift_of(1e-8, sign * 0.0101);
-    EXPECT_FALSE(over.settled) << sign;
-    EXPECT_NEAR(over.per_10ns, 0.0101, 1e-9);
-  }
+TEST(HoldReading, FallingCurrentKeepsItsOrder) {
+  auto time = grid(0, 100 * ns, 0.1 * ns);
+  auto current = sampled(time, [](double t) { return 2e-9 - 1e-9 * t / (100 * ns); });
+  auto reading = hold_reading(time, current);
+  EXPECT_NEAR(reading.third, 1.375e-9, 1e-15);
+  EXPECT_NEAR(reading.fourth, 1.125e-9, 1e-15);
 }
 
-TEST(LeakageDrift, NegativeCurrentUsesItsMagnitude) {
-  EXPECT_TRUE(drift_of(-1e-8, 0.0099).settled);
-  EXPECT_FALSE(drift_of(-1e-8, -0.0101).settled);
-}
-
-TEST(LeakageDrift, ShortHoldOrZeroCurrentThrows) {
-  EXPECT_THROW(drift_of(1e-8, 0, 40 * ns), std::invalid_argument);
-  EXPECT_THROW(drift_of(1e-8, 0, 49.9 * ns), std::invalid_argument);
-  EXPECT_TRUE(drift_of(1e-8, 0, 50 * ns).settled);
-  EXPECT_THROW(drift_of(0, 0), std::invalid_argument);
-  EXPECT_THROW(leakage_drift({0, 60 * ns, 70 * ns}, {1e-8, 1e-8}), std::invalid_argument);
+TEST(HoldReading, GarbledOrEmptyHoldThrows) {
+  EXPECT_THROW(hold_reading({0, 1 * ns}, {1e-9}), std::invalid_argument);
+  EXPECT_THROW(hold_reading({}, {}), std::invalid_argument);
+  EXPECT_THROW(hold_reading({1 * ns, 1 * ns}, {1e-9, 1e-9}), std::invalid_argument);
 }
 
 // Slices whose drops shrink by a ratio just under the limit are extrapolated; just over, the last

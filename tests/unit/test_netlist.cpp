@@ -199,3 +199,29 @@ TEST(ProbedInstance, UnknownPortThrows) {
   EXPECT_THROW(probed_instance(cell, "xdut", {"VDD", "VDD"}), std::invalid_argument);
   EXPECT_THROW(probed_instance(cell, "dut", {"VDD"}), std::invalid_argument);
 }
+
+// internal nets, for the initial conditions of a restart
+
+TEST(InternalNets, ToyCellHasItsGateNetsOnly) {
+  auto cell = prepare_cell(case_path("netlist_small.sp"), "TOY_CELL");
+  auto nets = internal_nets(cell, "xdut");
+  std::sort(nets.begin(), nets.end());
+  EXPECT_EQ(nets, (std::vector<std::string>{"xdut.n_m0_g", "xdut.n_m1_g"}));
+}
+
+// ngspice listed 396 nets under xdut for this cell, none of them a port
+TEST(InternalNets, FlipFlopNetsAsNgspiceNamesThem) {
+  auto cell = prepare_cell(kit_netlist(), "DFFHQNx1_ASAP7_75t_R");
+  auto nets = internal_nets(cell, "xdut");
+  EXPECT_EQ(nets.size(), 396u);
+  for (const char* net : {"xdut.n_m1_d", "xdut.x_pm_dffhqnx1_asap7_75t_r_4.18", "xdut.n_13_5"})
+    EXPECT_NE(std::find(nets.begin(), nets.end(), net), nets.end()) << net;
+  for (const char* port : {"xdut.qn", "xdut.clk", "xdut.vdd", "xdut.vss", "xdut.d"})
+    EXPECT_EQ(std::find(nets.begin(), nets.end(), port), nets.end()) << port;
+}
+
+TEST(InternalNets, UnknownElementThrows) {
+  auto cell = prepare_cell(case_path("netlist_small.sp"), "TOY_CELL");
+  cell.lines.insert(cell.lines.end() - 1, "q1 a b c npn");
+  EXPECT_THROW(internal_nets(cell, "xdut"), std::runtime_error);
+}

@@ -62,13 +62,17 @@ TEST(RunFile, CandidatesInheritTheReference) {
 TEST(RunFile, FloorsChangeOneOptionEach) {
   auto run = project_run();
   auto variants = floor_variants(run.reference);
-  ASSERT_EQ(variants.size(), 3u);
+  ASSERT_EQ(variants.size(), 4u);
   EXPECT_EQ(variants[0].name, "tt.reltol");
   EXPECT_DOUBLE_EQ(variants[0].reltol, 1e-5);
   EXPECT_EQ(variants[1].name, "tt.method");
   EXPECT_EQ(variants[1].method, "trap");
   EXPECT_EQ(variants[2].name, "tt.step");
   EXPECT_DOUBLE_EQ(variants[2].max_step_scale, 0.5);
+  EXPECT_DOUBLE_EQ(variants[2].hold_scale, 1);
+  EXPECT_EQ(variants[3].name, "tt.hold");
+  EXPECT_DOUBLE_EQ(variants[3].hold_scale, 2);
+  EXPECT_DOUBLE_EQ(variants[3].max_step_scale, 1);
   for (const auto& variant : variants) EXPECT_EQ(variant.models, run.reference.models);
 
   Config trap = run.reference;
@@ -121,8 +125,8 @@ TEST(RunFile, EveryConfigurationOnce) {
   auto all = names(all_configs(run, characterise::environment()));
   const std::vector<std::string> expected = {"tt", "ss-models-at-tt", "tt-100C", "tt-reltol-1e-3", "ss", "ff",
                                              "ss.temperature", "ff.models", "ff.temperature", "tt.reltol",
-                                             "tt.method", "tt.step", "ss.reltol", "ss.method", "ss.step",
-                                             "ff.reltol", "ff.method", "ff.step"};
+                                             "tt.method", "tt.step", "tt.hold", "ss.reltol", "ss.method",
+                                             "ss.step", "ss.hold", "ff.reltol", "ff.method", "ff.step", "ff.hold"};
   EXPECT_EQ(all, expected);
   EXPECT_EQ(find_config(run, characterise::environment(), "ss.step").max_step_scale, 0.5);
   EXPECT_THROW(find_config(run, characterise::environment(), "nokit"), std::runtime_error);

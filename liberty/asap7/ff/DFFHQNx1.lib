@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 140.247;
+      value : 134.142;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.261;
+      value : 142.042;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 119.213;
+      value : 124.772;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 142.558;
+      value : 143.28;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 97.3879;
+      value : 93.1879;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 137.369;
+      value : 129.399;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 96.5936;
+      value : 83.3048;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 131.083;
+      value : 137.15;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 125.964;
+      value : 123.41;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "35.0167, 38.449, 44.0308, 53.296, 69.5085, 100.469, 161.852", \
-            "36.6291, 40.0607, 45.6422, 54.9079, 71.1196, 102.079, 163.461", \
-            "39.5164, 42.9596, 48.5475, 57.8145, 74.0229, 104.979, 166.36", \
-            "43.6987, 47.1444, 52.7581, 62.0839, 78.2836, 109.234, 170.608", \
-            "49.3695, 52.8157, 58.43, 67.759, 84.0971, 115.064, 176.424", \
-            "56.9041, 60.3576, 65.984, 75.3677, 91.9029, 122.852, 184.214", \
-            "66.5289, 69.977, 75.5894, 84.9477, 101.348, 132.285, 193.644" \
+            "35.0122, 38.4451, 44.0277, 53.2934, 69.507, 100.47, 161.856", \
+            "36.6251, 40.0566, 45.6386, 54.9049, 71.1178, 102.079, 163.465", \
+            "39.5124, 42.9557, 48.5442, 57.8118, 74.0214, 104.98, 166.364", \
+            "43.6955, 47.1409, 52.7554, 62.0813, 78.282, 109.234, 170.612", \
+            "49.3665, 52.8127, 58.4277, 67.7577, 84.0984, 115.066, 176.429", \
+            "56.9021, 60.3556, 65.9824, 75.3669, 91.904, 122.854, 184.219", \
+            "66.5283, 69.9762, 75.589, 84.9477, 101.358, 132.287, 193.648" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.8234, 17.676, 26.2838, 42.5487, 75.2718, 142.038, 277.805", \
-            "12.8515, 17.6926, 26.2901, 42.5544, 75.2738, 142.039, 277.805", \
-            "12.8765, 17.7312, 26.3312, 42.573, 75.2842, 142.043, 277.803", \
-            "12.86, 17.7384, 26.3652, 42.6245, 75.3039, 142.049, 277.792", \
-            "12.8806, 17.7481, 26.3661, 42.6432, 75.4069, 142.078, 277.808", \
-            "12.8769, 17.7436, 26.3643, 42.6584, 75.4471, 142.084, 277.797", \
-            "12.8771, 17.7375, 26.3631, 42.6998, 75.4483, 142.132, 277.782" \
+            "12.8216, 17.675, 26.2831, 42.5486, 75.2722, 142.038, 277.805", \
+            "12.8498, 17.6913, 26.2893, 42.5541, 75.2741, 142.038, 277.805", \
+            "12.8749, 17.7302, 26.3305, 42.5727, 75.2844, 142.042, 277.803", \
+            "12.8587, 17.7375, 26.3643, 42.6244, 75.3041, 142.048, 277.792", \
+            "12.8792, 17.7472, 26.3654, 42.6433, 75.4074, 142.077, 277.808", \
+            "12.8756, 17.7428, 26.3639, 42.6585, 75.4473, 142.084, 277.796", \
+            "12.8762, 17.7369, 26.3628, 42.6999, 75.4487, 142.132, 277.782" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.9469, 37.6642, 43.6379, 52.7443, 67.9356, 96.0438, 151.174", \
-            "35.5743, 39.293, 45.2659, 54.3751, 69.5666, 97.674, 152.804", \
-            "38.562, 42.2818, 48.2512, 57.3686, 72.5624, 100.668, 155.798", \
-            "42.9822, 46.6993, 52.6694, 61.8203, 77.022, 105.124, 160.248", \
-            "48.9417, 52.6567, 58.6305, 67.7706, 83.0531, 111.153, 166.266", \
-            "56.9423, 60.6502, 66.6236, 75.7939, 91.1526, 119.327, 174.459", \
-            "67.3804, 71.0767, 77.0366, 86.2014, 101.505, 129.673, 184.805" \
+            "33.9342, 37.6534, 43.6278, 52.7351, 67.9283, 96.04, 151.176", \
+            "35.5633, 39.2822, 45.2555, 54.3655, 69.5588, 97.6698, 152.806", \
+            "38.5531, 42.2732, 48.2434, 57.3612, 72.5564, 100.665, 155.8", \
+            "42.9763, 46.6936, 52.6644, 61.8171, 77.0182, 105.122, 160.25", \
+            "48.9402, 52.6552, 58.6291, 67.7694, 83.0523, 111.153, 166.272", \
+            "56.9457, 60.6532, 66.6263, 75.7958, 91.1537, 119.327, 174.458", \
+            "67.3882, 71.0839, 77.043, 86.2061, 101.508, 129.674, 184.802" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.301, 17.8281, 25.3499, 39.0771, 66.1182, 121.464, 235.068", \
-            "13.3318, 17.8485, 25.3661, 39.0864, 66.1232, 121.466, 235.068", \
-            "13.3609, 17.8976, 25.429, 39.1193, 66.1383, 121.475, 235.068", \
-            "13.3956, 17.9286, 25.4733, 39.2249, 66.1814, 121.495, 235.069", \
-            "13.4124, 17.9597, 25.4751, 39.2254, 66.2931, 121.567, 235.123", \
-            "13.421, 17.9726, 25.4887, 39.2419, 66.3724, 121.592, 235.119", \
-            "13.5668, 18.0749, 25.6172, 39.3041, 66.3977, 121.636, 235.082" \
+            "13.2975, 17.8255, 25.3482, 39.0761, 66.1174, 121.463, 235.068", \
+            "13.3288, 17.8463, 25.3645, 39.0855, 66.1224, 121.466, 235.068", \
+            "13.3587, 17.8953, 25.4277, 39.1188, 66.1375, 121.474, 235.068", \
+            "13.3936, 17.9267, 25.4725, 39.2245, 66.1807, 121.494, 235.069", \
+            "13.4111, 17.9587, 25.4744, 39.2251, 66.2927, 121.566, 235.122", \
+            "13.4211, 17.9897, 25.4886, 39.2417, 66.372, 121.591, 235.119", \
+            "13.5673, 18.0767, 25.6167, 39.304, 66.3975, 121.636, 235.082" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.637893, 0.639168, 0.642232, 0.646502, 0.650945, 0.65418, 0.656617", \
-            "0.632662, 0.633841, 0.636874, 0.641117, 0.645526, 0.64878, 0.651221", \
-            "0.627306, 0.628547, 0.63153, 0.635754, 0.640118, 0.643275, 0.645691", \
-            "0.626309, 0.627744, 0.63155, 0.637596, 0.641964, 0.645236, 0.647648", \
-            "0.635017, 0.636541, 0.639912, 0.644831, 0.64915, 0.652497, 0.655004", \
-            "0.66343, 0.66507, 0.668738, 0.675959, 0.691437, 0.694685, 0.696809", \
-            "0.732282, 0.733704, 0.737372, 0.742987, 0.752836, 0.757301, 0.759114" \
+            "0.637682, 0.638936, 0.64199, 0.64624, 0.650643, 0.653815, 0.656125", \
+            "0.632447, 0.633621, 0.636651, 0.640878, 0.645293, 0.64845, 0.65077", \
+            "0.627089, 0.628338, 0.631321, 0.635535, 0.639869, 0.642983, 0.645264", \
+            "0.626109, 0.627542, 0.631362, 0.637396, 0.641738, 0.644953, 0.647255", \
+            "0.634812, 0.636349, 0.639743, 0.644687, 0.649041, 0.652318, 0.654689", \
+            "0.663233, 0.664917, 0.668605, 0.675885, 0.691449, 0.69466, 0.696715", \
+            "0.73209, 0.733556, 0.737284, 0.743009, 0.753103, 0.757512, 0.759349" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.611767, 0.612718, 0.616401, 0.620846, 0.624569, 0.626868, 0.628137", \
-            "0.607289, 0.608121, 0.611792, 0.616246, 0.619976, 0.622268, 0.623544", \
-            "0.601184, 0.601944, 0.605495, 0.609937, 0.613659, 0.615945, 0.617263", \
-            "0.597907, 0.598615, 0.602272, 0.607115, 0.611, 0.613398, 0.614767", \
-            "0.602926, 0.603364, 0.606567, 0.610892, 0.615304, 0.616671, 0.618031", \
-            "0.626597, 0.626826, 0.630301, 0.636425, 0.646606, 0.653183, 0.654788", \
-            "0.68987, 0.689295, 0.691678, 0.695916, 0.70016, 0.703491, 0.705454" \
+            "0.611459, 0.61245, 0.616148, 0.620611, 0.624353, 0.626694, 0.628035", \
+            "0.607021, 0.607881, 0.611545, 0.616014, 0.619769, 0.622103, 0.623451", \
+            "0.600927, 0.601711, 0.605262, 0.609728, 0.613472, 0.615817, 0.617182", \
+            "0.597671, 0.598395, 0.602082, 0.606969, 0.610836, 0.613266, 0.614679", \
+            "0.602717, 0.603165, 0.606389, 0.610753, 0.615215, 0.616623, 0.618137", \
+            "0.626405, 0.626659, 0.63015, 0.636304, 0.646519, 0.653115, 0.654735", \
+            "0.689708, 0.689143, 0.691538, 0.695806, 0.700083, 0.703436, 0.705425" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.783794, 0.785101, 0.788308, 0.793361, 0.798431, 0.802346, 0.804889", \
-            "0.778536, 0.779744, 0.782928, 0.787971, 0.793029, 0.796929, 0.799505", \
-            "0.773318, 0.774554, 0.777669, 0.782641, 0.787625, 0.791491, 0.794031", \
-            "0.772235, 0.773537, 0.776882, 0.781962, 0.786847, 0.790683, 0.793242", \
-            "0.780942, 0.782384, 0.786011, 0.791589, 0.796974, 0.800411, 0.802971", \
-            "0.809174, 0.810691, 0.814434, 0.820875, 0.832437, 0.836824, 0.839348", \
-            "0.877962, 0.879347, 0.882648, 0.887448, 0.892801, 0.896634, 0.899296" \
+            "0.783586, 0.784863, 0.788058, 0.793087, 0.798113, 0.80192, 0.804366", \
+            "0.778317, 0.779521, 0.782696, 0.787719, 0.792738, 0.79653, 0.79898", \
+            "0.773098, 0.77434, 0.777451, 0.782406, 0.787354, 0.791126, 0.793565", \
+            "0.772026, 0.773328, 0.776683, 0.781777, 0.786626, 0.790391, 0.792831", \
+            "0.78073, 0.782182, 0.78582, 0.791411, 0.796845, 0.800128, 0.802566", \
+            "0.808967, 0.810523, 0.814267, 0.820748, 0.832391, 0.836693, 0.839125", \
+            "0.877762, 0.879163, 0.882515, 0.887359, 0.893013, 0.89667, 0.899302" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.750278, 0.751207, 0.754867, 0.759072, 0.761947, 0.763351, 0.764252", \
-            "0.745782, 0.746597, 0.750237, 0.754436, 0.757296, 0.758674, 0.759629", \
-            "0.739791, 0.740526, 0.744089, 0.748254, 0.751113, 0.752547, 0.753453", \
-            "0.736627, 0.737375, 0.741248, 0.746863, 0.750003, 0.75162, 0.752515", \
-            "0.741711, 0.742148, 0.745008, 0.749269, 0.753393, 0.754623, 0.755487", \
-            "0.765416, 0.765796, 0.768683, 0.775249, 0.784494, 0.788652, 0.789945", \
-            "0.82876, 0.828229, 0.8309, 0.83528, 0.842067, 0.846537, 0.847631" \
+            "0.750008, 0.750993, 0.754628, 0.758908, 0.761799, 0.763253, 0.764239", \
+            "0.745518, 0.746363, 0.750001, 0.75422, 0.757112, 0.758543, 0.759585", \
+            "0.73954, 0.740299, 0.743826, 0.748065, 0.750955, 0.752417, 0.753425", \
+            "0.736399, 0.737167, 0.741073, 0.746737, 0.749915, 0.751576, 0.752537", \
+            "0.741509, 0.741969, 0.744853, 0.749164, 0.753354, 0.754647, 0.755639", \
+            "0.765238, 0.765671, 0.768555, 0.775177, 0.784484, 0.788687, 0.790038", \
+            "0.828614, 0.828096, 0.830809, 0.835221, 0.8421, 0.846639, 0.847825" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.511427;
-      rise_capacitance_range (0.511069, 0.511427);
-      fall_capacitance : 0.511466;
-      fall_capacitance_range (0.510596, 0.511466);
-      capacitance : 0.511466;
+      rise_capacitance : 0.511559;
+      rise_capacitance_range (0.511202, 0.511559);
+      fall_capacitance : 0.51145;
+      fall_capacitance_range (0.510729, 0.51145);
+      capacitance : 0.511559;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.73962, 0.734086, 0.728669, 0.726152, 0.7296, 0.758327, 0.837288" \
+            "0.739441, 0.733841, 0.728519, 0.726121, 0.729563, 0.758397, 0.837095" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.57587, 0.570247, 0.564691, 0.562478, 0.565465, 0.596489, 0.671303" \
+            "0.575732, 0.570084, 0.564571, 0.562431, 0.565592, 0.596596, 0.67118" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.300356, 0.295386, 0.289373, 0.287917, 0.294417, 0.327726, 0.387032" \
+            "0.300348, 0.295377, 0.289362, 0.287877, 0.294488, 0.327705, 0.386998" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.462866, 0.456973, 0.451385, 0.451295, 0.458497, 0.490389, 0.563797" \
+            "0.462794, 0.456957, 0.451372, 0.451309, 0.458485, 0.490749, 0.563682" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.446404, 0.441416, 0.435497, 0.433881, 0.439991, 0.472777, 0.532363" \
+            "0.446398, 0.441409, 0.435489, 0.433876, 0.440192, 0.472747, 0.532342" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.316979, 0.311062, 0.305424, 0.305432, 0.31242, 0.34492, 0.416434" \
+            "0.316916, 0.311094, 0.305454, 0.305428, 0.312463, 0.345247, 0.41636" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306726, 0.30232, 0.296736, 0.29525, 0.300714, 0.335057, 0.390219" \
+            "0.306715, 0.302308, 0.296723, 0.295204, 0.300716, 0.335034, 0.390192" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.47326, 0.467594, 0.46217, 0.461764, 0.4715, 0.501519, 0.573011" \
+            "0.473114, 0.467412, 0.461999, 0.461968, 0.471586, 0.501437, 0.572803" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.445264, 0.440841, 0.43534, 0.433725, 0.438878, 0.472956, 0.528592" \
+            "0.445251, 0.440827, 0.435324, 0.433714, 0.439019, 0.472927, 0.528552" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.334855, 0.329181, 0.323734, 0.323525, 0.332858, 0.364177, 0.43468" \
+            "0.334693, 0.329036, 0.323603, 0.323685, 0.332997, 0.364095, 0.434481" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.631266, 0.624665, 0.618028, 0.616337, 0.625457, 0.658149, 0.744656" \
+            "0.631239, 0.624677, 0.618049, 0.616223, 0.625507, 0.658161, 0.744663" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.498176, 0.491598, 0.48495, 0.483692, 0.492229, 0.526272, 0.613127" \
+            "0.498093, 0.491566, 0.484916, 0.483452, 0.492297, 0.526255, 0.613117" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.60557;
-      rise_capacitance_range (0.497731, 0.60557);
-      fall_capacitance : 0.61024;
-      fall_capacitance_range (0.49802, 0.61024);
-      capacitance : 0.61024;
+      rise_capacitance : 0.60594;
+      rise_capacitance_range (0.498043, 0.60594);
+      fall_capacitance : 0.609679;
+      fall_capacitance_range (0.498357, 0.609679);
+      capacitance : 0.609679;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.169795, 0.167426, 0.165482, 0.167955, 0.177597, 0.208151, 0.295424" \
+            "0.170074, 0.167699, 0.165737, 0.168134, 0.177753, 0.208137, 0.295284" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.329413, 0.327514, 0.325391, 0.326634, 0.346233, 0.382812, 0.477497" \
+            "0.329967, 0.326474, 0.324839, 0.326123, 0.345144, 0.382708, 0.47629" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.348829, 0.346506, 0.344498, 0.346839, 0.357381, 0.387774, 0.47595" \
+            "0.349177, 0.346848, 0.344811, 0.347085, 0.357501, 0.387822, 0.475806" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.149794, 0.147302, 0.144851, 0.146019, 0.164571, 0.201799, 0.296022" \
+            "0.149737, 0.146795, 0.144932, 0.145426, 0.164152, 0.201673, 0.295424" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.174982, 0.172579, 0.170379, 0.173075, 0.182409, 0.212339, 0.299105" \
+            "0.175032, 0.172633, 0.170428, 0.173119, 0.182491, 0.212297, 0.29902" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306049, 0.303221, 0.301355, 0.30343, 0.318481, 0.357433, 0.451905" \
+            "0.306566, 0.303704, 0.30177, 0.303803, 0.31846, 0.357017, 0.451961" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.354538, 0.352184, 0.349809, 0.352462, 0.362756, 0.391872, 0.479371" \
+            "0.354643, 0.352296, 0.349915, 0.352618, 0.362768, 0.391862, 0.479322" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.126292, 0.123397, 0.121312, 0.123067, 0.137458, 0.176672, 0.27097" \
+            "0.126706, 0.123809, 0.121671, 0.123374, 0.137612, 0.176291, 0.27113" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0570213, -0.0573945, -0.0577374, -0.0583676, -0.0587231, -0.0589568, -0.0590134" \
+            "-0.0569822, -0.057356, -0.057701, -0.0583754, -0.0587177, -0.0589559, -0.0590186" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0657129, 0.0655742, 0.0657244, 0.0657836, 0.0664008, 0.0655503, 0.066192" \
+            "0.0657188, 0.0655672, 0.0655394, 0.0657757, 0.0664181, 0.0654456, 0.0661571" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0893577, 0.0895152, 0.0892365, 0.0891397, 0.0891842, 0.0892616, 0.0894429" \
+            "0.0894338, 0.0895905, 0.089309, 0.0892243, 0.0893436, 0.0892756, 0.0894508" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0858852, -0.0873164, -0.0882044, -0.0885483, -0.0887078, -0.0893038, -0.0890801" \
+            "-0.0858856, -0.0872693, -0.0880993, -0.088563, -0.0887807, -0.0893091, -0.089111" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0374291, -0.0370888, -0.0378325, -0.038588, -0.0387874, -0.0383486, -0.0391666" \
+            "-0.037383, -0.03701, -0.0377044, -0.038543, -0.0387737, -0.0383119, -0.0391433" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0592693, 0.0584171, 0.0588309, 0.0589388, 0.058914, 0.0588842, 0.0588189" \
+            "0.0593233, 0.0584656, 0.0588765, 0.0589921, 0.0590668, 0.0588948, 0.0588467" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.127296, 0.127004, 0.127409, 0.126872, 0.127135, 0.128785, 0.12731" \
+            "0.127392, 0.127073, 0.127297, 0.126959, 0.127305, 0.128743, 0.127306" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0869091, -0.0877853, -0.088232, -0.0886559, -0.0890545, -0.0893973, -0.0896659" \
+            "-0.0869002, -0.0877813, -0.0882307, -0.0887029, -0.0890683, -0.0894005, -0.089671" \
           );
         }
       }

@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 92.0449;
+      value : 99.675;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 129.843;
+      value : 134.496;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 84.0234;
+      value : 89.8642;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 126.578;
+      value : 152.72;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 140.673;
+      value : 117.805;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 144.436;
+      value : 123.972;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 116.231;
+      value : 109.076;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 138.585;
+      value : 132.379;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 121.552;
+      value : 119.999;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "34.7289, 38.2262, 43.8798, 53.1869, 69.4101, 100.364, 161.738", \
-            "36.4653, 39.9616, 45.6149, 54.9231, 71.1455, 102.098, 163.472", \
-            "39.893, 43.4007, 49.0595, 58.3706, 74.592, 105.541, 166.913", \
-            "45.682, 49.1825, 54.8544, 64.2179, 80.4363, 111.382, 172.75", \
-            "54.0471, 57.548, 63.2165, 72.5848, 88.9346, 119.869, 181.226", \
-            "65.8043, 69.3037, 74.9683, 84.3371, 100.681, 131.646, 193.016", \
-            "82.2485, 85.7655, 91.4514, 100.848, 117.265, 148.233, 209.601" \
+            "34.7258, 38.2229, 43.877, 53.1843, 69.4081, 100.363, 161.739", \
+            "36.4622, 39.9583, 45.612, 54.9203, 71.1433, 102.097, 163.473", \
+            "39.8907, 43.3982, 49.0572, 58.3684, 74.5902, 105.541, 166.914", \
+            "45.6819, 49.1821, 54.8541, 64.2174, 80.4349, 111.381, 172.75", \
+            "54.0509, 57.5512, 63.2187, 72.5868, 88.9331, 119.869, 181.229", \
+            "65.8125, 69.3112, 74.975, 84.3418, 100.681, 131.646, 193.015", \
+            "82.261, 85.7771, 91.4619, 100.856, 117.267, 148.233, 209.598" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0689, 17.8956, 26.4541, 42.6692, 75.348, 142.075, 277.817", \
-            "13.0904, 17.9138, 26.461, 42.6758, 75.3507, 142.076, 277.817", \
-            "13.1262, 17.9583, 26.5122, 42.6961, 75.3603, 142.081, 277.816", \
-            "13.1523, 17.9886, 26.571, 42.7752, 75.3848, 142.082, 277.805", \
-            "13.2318, 18.0563, 26.622, 42.8757, 75.5418, 142.134, 277.821", \
-            "13.38, 18.2045, 26.7658, 42.9603, 75.5902, 142.202, 277.828", \
-            "13.7531, 18.5331, 27.016, 43.1188, 75.8162, 142.246, 277.855" \
+            "13.0674, 17.8951, 26.4538, 42.6694, 75.3486, 142.074, 277.817", \
+            "13.089, 17.913, 26.4603, 42.6758, 75.3512, 142.075, 277.817", \
+            "13.1251, 17.9576, 26.5119, 42.6962, 75.3606, 142.08, 277.816", \
+            "13.1514, 17.9881, 26.5708, 42.7754, 75.3852, 142.081, 277.805", \
+            "13.2312, 18.056, 26.6215, 42.876, 75.5423, 142.133, 277.821", \
+            "13.3803, 18.2045, 26.7661, 42.9605, 75.5904, 142.201, 277.827", \
+            "13.7533, 18.5334, 27.0162, 43.1188, 75.8165, 142.245, 277.854" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "37.3738, 41.0337, 46.9403, 56.0113, 71.1952, 99.3095, 154.45", \
-            "39.107, 42.7669, 48.6723, 57.745, 72.9287, 101.042, 156.182", \
-            "42.504, 46.1767, 52.0841, 61.1623, 76.3462, 104.457, 159.596", \
-            "48.0584, 51.7292, 57.6445, 66.7648, 81.9523, 110.057, 165.189", \
-            "55.9438, 59.6034, 65.5058, 74.5841, 89.8061, 117.843, 172.957", \
-            "66.8422, 70.4847, 76.3754, 85.4627, 100.647, 128.764, 183.888", \
-            "81.7941, 85.4151, 91.2936, 100.414, 115.809, 144.012, 199.133" \
+            "37.3692, 41.03, 46.9371, 56.0083, 71.1928, 99.3085, 154.451", \
+            "39.1031, 42.763, 48.6688, 57.7418, 72.9262, 101.041, 156.183", \
+            "42.5001, 46.1731, 52.0809, 61.1595, 76.3441, 104.456, 159.597", \
+            "48.054, 51.7252, 57.6411, 66.7634, 81.9499, 110.056, 165.192", \
+            "55.9382, 59.5983, 65.5016, 74.5811, 89.8046, 117.843, 172.96", \
+            "66.8345, 70.4776, 76.3694, 85.4585, 100.645, 128.764, 183.892", \
+            "81.7835, 85.4052, 91.2853, 100.408, 115.806, 144.012, 199.138" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.1247, 17.6618, 25.2133, 38.9745, 66.0498, 121.432, 235.059", \
-            "13.1535, 17.6814, 25.2253, 38.9819, 66.0529, 121.434, 235.059", \
-            "13.1828, 17.7343, 25.2788, 39.0101, 66.0683, 121.44, 235.057", \
-            "13.178, 17.7143, 25.3084, 39.0941, 66.1263, 121.472, 235.059", \
-            "13.1416, 17.6987, 25.3005, 39.0953, 66.1974, 121.567, 235.073", \
-            "13.0862, 17.6615, 25.2592, 39.0919, 66.1791, 121.596, 235.062", \
-            "12.9863, 17.5642, 25.1714, 39.0209, 66.2004, 121.58, 235.105" \
+            "13.1242, 17.6616, 25.2131, 38.9744, 66.0491, 121.432, 235.059", \
+            "13.1531, 17.6811, 25.225, 38.9818, 66.0525, 121.434, 235.059", \
+            "13.1823, 17.7342, 25.2786, 39.0101, 66.0679, 121.44, 235.057", \
+            "13.1776, 17.7136, 25.3085, 39.0939, 66.1259, 121.472, 235.059", \
+            "13.1412, 17.6986, 25.3006, 39.0952, 66.197, 121.567, 235.072", \
+            "13.0888, 17.6613, 25.2597, 39.0918, 66.1787, 121.595, 235.062", \
+            "12.9868, 17.5648, 25.171, 39.0199, 66.1956, 121.579, 235.105" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.758048, 0.760136, 0.764464, 0.769457, 0.773511, 0.77597, 0.777658", \
-            "0.753992, 0.755566, 0.759934, 0.764905, 0.76901, 0.771539, 0.773276", \
-            "0.748472, 0.75043, 0.754487, 0.759215, 0.763361, 0.766046, 0.767674", \
-            "0.746468, 0.748409, 0.752849, 0.758634, 0.762967, 0.765956, 0.767609", \
-            "0.754302, 0.755257, 0.758434, 0.762059, 0.763801, 0.766818, 0.768745", \
-            "0.783024, 0.783534, 0.786513, 0.790712, 0.791756, 0.79391, 0.79618", \
-            "0.854576, 0.854397, 0.856225, 0.861011, 0.866498, 0.870102, 0.87159" \
+            "0.757847, 0.759914, 0.764123, 0.768875, 0.773192, 0.775533, 0.777093", \
+            "0.753771, 0.75556, 0.75981, 0.76476, 0.768842, 0.771129, 0.772734", \
+            "0.748389, 0.750152, 0.754345, 0.759253, 0.763315, 0.765623, 0.767162", \
+            "0.74646, 0.74818, 0.75264, 0.758716, 0.76298, 0.765557, 0.767206", \
+            "0.754174, 0.75525, 0.75825, 0.762097, 0.764088, 0.766899, 0.768573", \
+            "0.783071, 0.783532, 0.786566, 0.790846, 0.791817, 0.794232, 0.79623", \
+            "0.854385, 0.854318, 0.856235, 0.860989, 0.866683, 0.869959, 0.871701" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.785364, 0.785704, 0.788382, 0.792484, 0.796674, 0.799708, 0.801606", \
-            "0.780721, 0.780937, 0.783623, 0.787691, 0.791889, 0.794938, 0.796763", \
-            "0.776412, 0.776691, 0.779384, 0.783461, 0.787505, 0.790514, 0.792441", \
-            "0.777109, 0.777519, 0.780469, 0.784362, 0.78835, 0.791435, 0.793456", \
-            "0.787998, 0.788569, 0.791261, 0.794912, 0.799209, 0.80055, 0.802357", \
-            "0.819614, 0.8201, 0.822463, 0.826136, 0.828165, 0.8297, 0.831592", \
-            "0.891623, 0.892034, 0.89467, 0.898962, 0.9048, 0.908988, 0.910855" \
+            "0.785215, 0.785516, 0.788271, 0.792319, 0.796496, 0.799543, 0.801462", \
+            "0.78054, 0.780794, 0.783522, 0.787537, 0.791776, 0.794833, 0.796693", \
+            "0.776372, 0.776546, 0.779198, 0.783273, 0.78739, 0.79044, 0.792317", \
+            "0.776934, 0.777423, 0.780269, 0.784253, 0.788285, 0.791236, 0.793227", \
+            "0.787861, 0.788236, 0.791071, 0.794837, 0.799089, 0.800577, 0.802545", \
+            "0.819408, 0.81972, 0.822511, 0.825999, 0.827992, 0.829638, 0.831762", \
+            "0.891571, 0.891686, 0.894719, 0.898781, 0.904855, 0.908779, 0.910889" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.604811, 0.606865, 0.611319, 0.617109, 0.621832, 0.624873, 0.626705", \
-            "0.60071, 0.60235, 0.606794, 0.612682, 0.617422, 0.620465, 0.622279", \
-            "0.595158, 0.597165, 0.601443, 0.607192, 0.61196, 0.615018, 0.61684", \
-            "0.593029, 0.59486, 0.599185, 0.604941, 0.609815, 0.612989, 0.6149", \
-            "0.600804, 0.602035, 0.605824, 0.61117, 0.615472, 0.619295, 0.62129", \
-            "0.629505, 0.630203, 0.633239, 0.637884, 0.640051, 0.64299, 0.645338", \
-            "0.700843, 0.700653, 0.702842, 0.70768, 0.715601, 0.719885, 0.722395" \
+            "0.604614, 0.606626, 0.610996, 0.616746, 0.62146, 0.624415, 0.626114", \
+            "0.600457, 0.602274, 0.606661, 0.612418, 0.617095, 0.620038, 0.621748", \
+            "0.594988, 0.596869, 0.601247, 0.606966, 0.611655, 0.614605, 0.616305", \
+            "0.59295, 0.59464, 0.598965, 0.604745, 0.609505, 0.612614, 0.614393", \
+            "0.600636, 0.601936, 0.605587, 0.611057, 0.615282, 0.619094, 0.621065", \
+            "0.629455, 0.630108, 0.633171, 0.637771, 0.63997, 0.642909, 0.645185", \
+            "0.700652, 0.700484, 0.702707, 0.707621, 0.715622, 0.719903, 0.722394" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.624585, 0.624915, 0.627578, 0.631431, 0.634811, 0.636913, 0.638459", \
-            "0.619956, 0.620183, 0.622826, 0.626632, 0.629957, 0.632137, 0.633645", \
-            "0.615577, 0.615901, 0.61861, 0.622457, 0.625617, 0.627751, 0.629302", \
-            "0.61626, 0.616734, 0.619897, 0.624529, 0.627941, 0.630275, 0.6318", \
-            "0.627009, 0.627419, 0.629816, 0.632687, 0.634742, 0.63431, 0.63552", \
-            "0.658815, 0.659227, 0.661828, 0.665717, 0.666896, 0.667329, 0.66888", \
-            "0.731063, 0.731558, 0.733707, 0.737952, 0.742381, 0.744869, 0.745372" \
+            "0.624437, 0.624742, 0.627475, 0.63129, 0.634543, 0.636739, 0.638331", \
+            "0.619788, 0.620025, 0.622746, 0.626499, 0.629889, 0.632077, 0.633577", \
+            "0.615496, 0.61575, 0.618434, 0.622288, 0.625495, 0.627706, 0.629236", \
+            "0.616094, 0.616632, 0.61973, 0.624416, 0.627939, 0.629972, 0.63153", \
+            "0.626907, 0.627124, 0.629646, 0.632657, 0.634504, 0.634475, 0.635818", \
+            "0.658611, 0.658919, 0.661831, 0.665619, 0.666768, 0.667345, 0.669197", \
+            "0.73093, 0.731349, 0.733654, 0.737867, 0.742547, 0.74471, 0.745541" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.514416;
-      rise_capacitance_range (0.514055, 0.514416);
-      fall_capacitance : 0.514003;
-      fall_capacitance_range (0.513855, 0.514003);
-      capacitance : 0.514416;
+      rise_capacitance : 0.514549;
+      rise_capacitance_range (0.514055, 0.514549);
+      fall_capacitance : 0.514132;
+      fall_capacitance_range (0.513991, 0.514132);
+      capacitance : 0.514549;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.552172, 0.547529, 0.54125, 0.53785, 0.54939, 0.574707, 0.644766" \
+            "0.551688, 0.547042, 0.540759, 0.53737, 0.549208, 0.574419, 0.644392" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.68651, 0.681824, 0.675414, 0.671857, 0.682045, 0.707209, 0.778025" \
+            "0.686069, 0.68137, 0.674958, 0.671478, 0.681788, 0.706917, 0.777826" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.309903, 0.305917, 0.300975, 0.301098, 0.308746, 0.342219, 0.398857" \
+            "0.309866, 0.305872, 0.300984, 0.301085, 0.308627, 0.341356, 0.397836" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.446581, 0.442309, 0.437495, 0.437061, 0.446368, 0.472747, 0.545551" \
+            "0.446577, 0.442311, 0.437488, 0.437052, 0.446381, 0.472724, 0.545515" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.463172, 0.45923, 0.454341, 0.454344, 0.461663, 0.493917, 0.551376" \
+            "0.463137, 0.459142, 0.454313, 0.454336, 0.461527, 0.493487, 0.550818" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.293326, 0.289053, 0.284246, 0.28392, 0.292036, 0.318913, 0.391851" \
+            "0.293324, 0.28905, 0.284242, 0.283876, 0.292096, 0.318897, 0.391833" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.321199, 0.317178, 0.31222, 0.311993, 0.318734, 0.352481, 0.407028" \
+            "0.32069, 0.316679, 0.311715, 0.311507, 0.318412, 0.352078, 0.406651" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.454782, 0.450303, 0.445241, 0.444964, 0.454423, 0.48164, 0.553423" \
+            "0.454904, 0.450163, 0.445086, 0.444806, 0.454671, 0.481795, 0.553392" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.482065, 0.478095, 0.473193, 0.472989, 0.479324, 0.51302, 0.568241" \
+            "0.481552, 0.477548, 0.472643, 0.4725, 0.478967, 0.512616, 0.567863" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.294031, 0.289585, 0.28452, 0.284246, 0.293124, 0.321037, 0.392704" \
+            "0.29412, 0.28942, 0.284334, 0.284074, 0.293461, 0.321154, 0.392664" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.496031, 0.492277, 0.488367, 0.487854, 0.500675, 0.524208, 0.585475" \
+            "0.496076, 0.492321, 0.488412, 0.48787, 0.500789, 0.524256, 0.585501" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.663097, 0.659347, 0.655526, 0.655133, 0.666443, 0.691482, 0.752031" \
+            "0.663097, 0.659347, 0.655528, 0.655151, 0.666496, 0.691493, 0.752044" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.602551;
-      rise_capacitance_range (0.491006, 0.602551);
-      fall_capacitance : 0.607243;
-      fall_capacitance_range (0.491268, 0.607243);
-      capacitance : 0.607243;
+      rise_capacitance : 0.602936;
+      rise_capacitance_range (0.491315, 0.602936);
+      fall_capacitance : 0.607487;
+      fall_capacitance_range (0.491596, 0.607487);
+      capacitance : 0.607487;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.054414, -0.0547263, -0.05515, -0.0557968, -0.0561632, -0.0563989, -0.0564261" \
+            "-0.0543771, -0.0546901, -0.0551148, -0.0558042, -0.0561553, -0.056399, -0.0564663" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0639554, 0.0632708, 0.0631187, 0.0631717, 0.0638266, 0.0628804, 0.0636364" \
+            "0.0639722, 0.0632739, 0.0629486, 0.063156, 0.0638325, 0.0627768, 0.0635571" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0898941, 0.0900366, 0.0897024, 0.0896518, 0.0897164, 0.0898045, 0.0899905" \
+            "0.0899688, 0.0901103, 0.0897743, 0.0897358, 0.0898773, 0.089818, 0.0899966" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0860009, -0.0875929, -0.0886889, -0.0890719, -0.0892079, -0.0898654, -0.0896302" \
+            "-0.0859986, -0.0875459, -0.0885834, -0.0890877, -0.0893061, -0.0898727, -0.089665" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0364764, -0.0366464, -0.0360916, -0.0366122, -0.036885, -0.0365835, -0.0372687" \
+            "-0.0364226, -0.0365675, -0.0359688, -0.0365592, -0.0368647, -0.0365451, -0.0372429" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0573793, 0.0565305, 0.0566871, 0.0568952, 0.0569099, 0.0569006, 0.056841" \
+            "0.0574321, 0.0565789, 0.0567309, 0.0569466, 0.0570602, 0.0569072, 0.0568618" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.126415, 0.126033, 0.127627, 0.127301, 0.127558, 0.129107, 0.127737" \
+            "0.126525, 0.126116, 0.127527, 0.127405, 0.127738, 0.129062, 0.12774" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0867984, -0.0880083, -0.0883107, -0.0886672, -0.0890418, -0.0893734, -0.0896447" \
+            "-0.0867906, -0.0880032, -0.08831, -0.0887109, -0.0890554, -0.0893857, -0.0896484" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.16877, 0.166244, 0.16418, 0.16644, 0.175959, 0.206294, 0.293391" \
+            "0.169051, 0.166519, 0.16443, 0.166633, 0.176113, 0.206279, 0.293313" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.333802, 0.330811, 0.328999, 0.329887, 0.349132, 0.386172, 0.48081" \
+            "0.333363, 0.330363, 0.329015, 0.32995, 0.349116, 0.386139, 0.48075" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.346856, 0.344358, 0.342247, 0.344423, 0.354669, 0.385055, 0.472949" \
+            "0.347208, 0.344704, 0.342561, 0.34467, 0.354786, 0.385048, 0.472937" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.154522, 0.151492, 0.149464, 0.150263, 0.168354, 0.206072, 0.300117" \
+            "0.154001, 0.150957, 0.149448, 0.150259, 0.168371, 0.206007, 0.300033" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.173873, 0.171266, 0.169162, 0.171426, 0.180754, 0.210432, 0.297068" \
+            "0.173931, 0.171324, 0.169217, 0.171474, 0.180822, 0.210382, 0.296976" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.309464, 0.306435, 0.304436, 0.306615, 0.321494, 0.36073, 0.455083" \
+            "0.309927, 0.306892, 0.304856, 0.306984, 0.321709, 0.360943, 0.455261" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352587, 0.350003, 0.347829, 0.349926, 0.360045, 0.38906, 0.476437" \
+            "0.352707, 0.350125, 0.347945, 0.350088, 0.36005, 0.389058, 0.476393" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.130555, 0.127486, 0.125311, 0.127169, 0.141418, 0.180883, 0.275107" \
+            "0.130962, 0.127889, 0.125675, 0.127468, 0.141672, 0.181089, 0.275295" \
           );
         }
       }

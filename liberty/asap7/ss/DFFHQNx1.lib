@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2812.55;
+      value : 2806.56;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1890.71;
+      value : 1913.26;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2859.45;
+      value : 2869.34;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2678.27;
+      value : 2678.64;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2989.48;
+      value : 2986.98;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1619.71;
+      value : 1645.81;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2493.64;
+      value : 2489.72;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1802.69;
+      value : 1801.31;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2393.31;
+      value : 2398.95;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "73.7299, 81.8252, 95.0034, 117.025, 156.638, 233.761, 387.307", \
-            "75.6542, 83.755, 96.9343, 118.956, 158.567, 235.688, 389.233", \
-            "79.5507, 87.6485, 100.827, 122.849, 162.458, 239.578, 393.122", \
-            "86.9978, 95.1129, 108.286, 130.31, 169.914, 247.028, 400.57", \
-            "98.9152, 107.051, 120.308, 142.435, 182.01, 259.108, 412.642", \
-            "116.152, 124.293, 137.561, 159.688, 199.268, 276.374, 429.913", \
-            "140.989, 149.135, 162.401, 184.537, 224.115, 301.213, 454.756" \
+            "73.7289, 81.8325, 95.0203, 117.046, 156.668, 233.804, 387.366", \
+            "75.6575, 83.7603, 96.9477, 118.974, 158.595, 235.731, 389.293", \
+            "79.5543, 87.6542, 100.84, 122.869, 162.487, 239.621, 393.182", \
+            "87.0018, 95.1187, 108.3, 130.33, 169.944, 247.072, 400.631", \
+            "98.9195, 107.058, 120.322, 142.455, 182.042, 259.154, 412.705", \
+            "116.157, 124.3, 137.575, 159.708, 199.298, 276.418, 429.974", \
+            "140.993, 149.14, 162.412, 184.554, 224.141, 301.252, 454.811" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.4662, 40.8947, 61.3489, 100.953, 181.516, 346.106, 680.031", \
-            "29.4759, 40.9015, 61.3543, 100.957, 181.518, 346.105, 680.03", \
-            "29.5169, 40.9298, 61.3671, 100.962, 181.52, 346.106, 680.028", \
-            "29.5823, 41.0417, 61.4196, 100.992, 181.528, 346.106, 680.025", \
-            "29.6082, 41.0458, 61.4928, 101.083, 181.58, 346.125, 680.02", \
-            "29.6171, 41.0592, 61.5607, 101.135, 181.614, 346.139, 680.019", \
-            "29.6613, 41.1363, 61.635, 101.182, 181.655, 346.127, 680.013" \
+            "29.4658, 40.9026, 61.3571, 100.963, 181.525, 346.103, 680.031", \
+            "29.4773, 40.9068, 61.3607, 100.965, 181.526, 346.102, 680.03", \
+            "29.5183, 40.9352, 61.3734, 100.97, 181.528, 346.103, 680.027", \
+            "29.5839, 41.047, 61.4254, 101, 181.535, 346.103, 680.025", \
+            "29.6094, 41.0505, 61.4977, 101.091, 181.585, 346.121, 680.02", \
+            "29.6181, 41.063, 61.5651, 101.14, 181.619, 346.136, 680.019", \
+            "29.6621, 41.1401, 61.6394, 101.188, 181.659, 346.125, 680.013" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "75.1381, 84.033, 98.047, 118.385, 151.826, 213.51, 334.532", \
-            "77.0481, 86.0083, 100.025, 120.364, 153.8, 215.476, 336.483", \
-            "80.9792, 89.9407, 103.956, 124.299, 157.735, 219.41, 340.419", \
-            "88.4955, 97.457, 111.464, 131.83, 165.272, 226.946, 347.961", \
-            "100.509, 109.484, 123.518, 143.98, 177.439, 239.116, 360.136", \
-            "117.924, 126.899, 140.952, 161.441, 194.923, 256.621, 377.67", \
-            "143.118, 152.056, 166.076, 186.557, 220.059, 281.795, 402.888" \
+            "75.1332, 84.1064, 98.1414, 118.504, 151.983, 213.724, 334.855", \
+            "77.085, 86.0581, 100.093, 120.458, 153.936, 215.677, 336.808", \
+            "81.0152, 89.9891, 104.022, 124.39, 157.868, 219.608, 340.739", \
+            "88.5289, 97.4996, 111.523, 131.911, 165.392, 227.125, 348.255", \
+            "100.533, 109.517, 123.563, 144.043, 177.533, 239.258, 360.376", \
+            "117.938, 126.919, 140.978, 161.479, 194.98, 256.713, 377.835", \
+            "143.121, 152.061, 166.083, 186.568, 220.077, 281.827, 402.96" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.6524, 42.6992, 58.4606, 86.8182, 142.678, 258.353, 497.159", \
-            "32.6511, 42.715, 58.4737, 86.8273, 142.683, 258.351, 497.158", \
-            "32.7103, 42.7606, 58.5051, 86.843, 142.694, 258.35, 497.155", \
-            "32.8518, 42.9301, 58.6378, 86.922, 142.743, 258.374, 497.148", \
-            "32.882, 42.9305, 58.8165, 87.0907, 142.844, 258.435, 497.158", \
-            "32.9061, 43.0911, 58.8907, 87.2171, 142.951, 258.448, 497.17", \
-            "32.9928, 43.1399, 58.9612, 87.1544, 142.959, 258.456, 497.184" \
+            "32.6504, 42.7164, 58.476, 86.8293, 142.679, 258.353, 497.156", \
+            "32.6618, 42.7267, 58.4845, 86.8353, 142.683, 258.351, 497.155", \
+            "32.7225, 42.7737, 58.5157, 86.8531, 142.696, 258.349, 497.151", \
+            "32.8616, 42.9387, 58.6483, 86.9285, 142.742, 258.374, 497.145", \
+            "32.8903, 42.9426, 58.8252, 87.0953, 142.844, 258.435, 497.154", \
+            "32.9119, 43.1076, 58.9067, 87.2213, 142.951, 258.445, 497.169", \
+            "32.9963, 43.1443, 58.9645, 87.1577, 142.958, 258.454, 497.183" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.397188, 0.398309, 0.399689, 0.401602, 0.40349, 0.405297, 0.406772", \
-            "0.395751, 0.39652, 0.397886, 0.399716, 0.401664, 0.403526, 0.405038", \
-            "0.39286, 0.393616, 0.39495, 0.396835, 0.398726, 0.400536, 0.402", \
-            "0.389773, 0.390541, 0.391878, 0.393763, 0.395566, 0.397262, 0.398705", \
-            "0.389552, 0.390414, 0.392026, 0.394084, 0.395861, 0.397444, 0.398772", \
-            "0.395473, 0.396266, 0.397907, 0.399676, 0.401565, 0.402887, 0.404126", \
-            "0.414133, 0.414855, 0.416052, 0.417172, 0.418638, 0.419897, 0.420853" \
+            "0.397191, 0.398265, 0.399634, 0.401482, 0.403282, 0.404953, 0.406261", \
+            "0.395753, 0.396511, 0.397863, 0.39965, 0.401517, 0.403243, 0.404575", \
+            "0.392876, 0.393633, 0.394967, 0.396819, 0.398643, 0.400329, 0.401629", \
+            "0.389825, 0.390587, 0.39193, 0.393807, 0.395564, 0.397156, 0.398437", \
+            "0.389631, 0.390516, 0.392152, 0.394223, 0.395998, 0.397504, 0.39869", \
+            "0.395602, 0.396437, 0.39813, 0.399961, 0.401888, 0.403175, 0.40431", \
+            "0.414329, 0.415123, 0.416425, 0.417659, 0.419225, 0.420526, 0.421427" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.380843, 0.381629, 0.383156, 0.385104, 0.386785, 0.38773, 0.388352", \
-            "0.379727, 0.380006, 0.38156, 0.383577, 0.385274, 0.386198, 0.386896", \
-            "0.377127, 0.377351, 0.378873, 0.380862, 0.382552, 0.383464, 0.384197", \
-            "0.373456, 0.373653, 0.375129, 0.377059, 0.378731, 0.37966, 0.380432", \
-            "0.371441, 0.371505, 0.372911, 0.374795, 0.376486, 0.377499, 0.378381", \
-            "0.37486, 0.374753, 0.375937, 0.377771, 0.379443, 0.380526, 0.381607", \
-            "0.390098, 0.389685, 0.390502, 0.391779, 0.393495, 0.394766, 0.396156" \
+            "0.380828, 0.381856, 0.383424, 0.385447, 0.387231, 0.388326, 0.389041", \
+            "0.37985, 0.380156, 0.381756, 0.383846, 0.38566, 0.386754, 0.387506", \
+            "0.377247, 0.377498, 0.379064, 0.38113, 0.382928, 0.384011, 0.384763", \
+            "0.373577, 0.373789, 0.375306, 0.377303, 0.379094, 0.380192, 0.380908", \
+            "0.371549, 0.371631, 0.373082, 0.374981, 0.376829, 0.377997, 0.378733", \
+            "0.37495, 0.374864, 0.376091, 0.377979, 0.379752, 0.380972, 0.381789", \
+            "0.390179, 0.389786, 0.390623, 0.39199, 0.393772, 0.395173, 0.396092" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.480925, 0.482116, 0.484049, 0.486782, 0.489361, 0.491392, 0.492934", \
-            "0.479484, 0.480325, 0.482267, 0.484997, 0.487569, 0.489617, 0.491123", \
-            "0.476528, 0.477363, 0.479288, 0.481992, 0.484546, 0.486572, 0.488043", \
-            "0.473486, 0.474249, 0.476118, 0.478785, 0.481301, 0.483289, 0.484746", \
-            "0.473232, 0.474128, 0.476071, 0.47865, 0.481116, 0.483071, 0.484511", \
-            "0.47913, 0.480107, 0.482238, 0.484953, 0.487327, 0.48926, 0.490668", \
-            "0.497617, 0.498381, 0.499866, 0.50187, 0.504082, 0.505969, 0.507362" \
+            "0.480932, 0.482057, 0.483965, 0.486639, 0.489128, 0.491021, 0.492314", \
+            "0.479472, 0.480302, 0.482222, 0.484906, 0.487389, 0.489296, 0.490598", \
+            "0.476536, 0.477361, 0.479256, 0.48194, 0.484416, 0.486312, 0.487605", \
+            "0.47349, 0.474286, 0.476151, 0.478795, 0.481253, 0.483124, 0.484414", \
+            "0.473279, 0.474186, 0.476139, 0.478714, 0.481133, 0.482995, 0.484283", \
+            "0.479211, 0.480212, 0.482371, 0.485106, 0.487473, 0.489338, 0.490611", \
+            "0.497748, 0.498558, 0.500103, 0.502171, 0.504438, 0.506318, 0.507622" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.460322, 0.461067, 0.462554, 0.464101, 0.464796, 0.464917, 0.464642", \
-            "0.459196, 0.459453, 0.460963, 0.462491, 0.462985, 0.463333, 0.462969", \
-            "0.456584, 0.456786, 0.458261, 0.459822, 0.460352, 0.460602, 0.460243", \
-            "0.45293, 0.453075, 0.4545, 0.456031, 0.456701, 0.456849, 0.45641", \
-            "0.451072, 0.451161, 0.452682, 0.454652, 0.455507, 0.455546, 0.455174", \
-            "0.4545, 0.454326, 0.455579, 0.45723, 0.458198, 0.458322, 0.457936", \
-            "0.469863, 0.469443, 0.470443, 0.471391, 0.472348, 0.473029, 0.4725" \
+            "0.460299, 0.461326, 0.46286, 0.464489, 0.465295, 0.46558, 0.466094", \
+            "0.459339, 0.459629, 0.46119, 0.462797, 0.463441, 0.463961, 0.464585", \
+            "0.456728, 0.456964, 0.45849, 0.460115, 0.460786, 0.461232, 0.461821", \
+            "0.453075, 0.453268, 0.454744, 0.456355, 0.457136, 0.457457, 0.457939", \
+            "0.451217, 0.451347, 0.452914, 0.454831, 0.455926, 0.456163, 0.456581", \
+            "0.45464, 0.454512, 0.455818, 0.457552, 0.458652, 0.45897, 0.459248", \
+            "0.470014, 0.469637, 0.470685, 0.471759, 0.472821, 0.47369, 0.47365" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.441911;
-      rise_capacitance_range (0.441669, 0.441911);
-      fall_capacitance : 0.44215;
-      fall_capacitance_range (0.441788, 0.44215);
-      capacitance : 0.44215;
+      rise_capacitance : 0.442015;
+      rise_capacitance_range (0.441899, 0.442015);
+      fall_capacitance : 0.442151;
+      fall_capacitance_range (0.441673, 0.442151);
+      capacitance : 0.442151;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.455823, 0.454184, 0.451689, 0.449005, 0.447505, 0.452871, 0.470013" \
+            "0.455854, 0.454206, 0.451619, 0.44901, 0.447552, 0.452967, 0.470207" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.360759, 0.359034, 0.356403, 0.353622, 0.351682, 0.356665, 0.373049" \
+            "0.360792, 0.359058, 0.356403, 0.353604, 0.351854, 0.356699, 0.373234" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.19228, 0.190677, 0.187883, 0.184256, 0.183456, 0.188736, 0.204502" \
+            "0.19227, 0.190664, 0.187881, 0.184588, 0.183441, 0.188704, 0.204458" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.280365, 0.278494, 0.275632, 0.272628, 0.271834, 0.279325, 0.295563" \
+            "0.280355, 0.278479, 0.275617, 0.272455, 0.27182, 0.279383, 0.295596" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.276091, 0.274484, 0.271648, 0.268001, 0.267262, 0.272323, 0.288009" \
+            "0.276083, 0.274474, 0.271636, 0.268349, 0.267232, 0.272299, 0.287978" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.19675, 0.194838, 0.191981, 0.189051, 0.187607, 0.194784, 0.210698" \
+            "0.19674, 0.194847, 0.191988, 0.188815, 0.187615, 0.194838, 0.21068" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.197889, 0.196349, 0.193618, 0.190135, 0.188767, 0.192982, 0.208385" \
+            "0.197858, 0.196316, 0.193582, 0.190086, 0.188731, 0.192958, 0.208308" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.287272, 0.285522, 0.282825, 0.279735, 0.278998, 0.285166, 0.301134" \
+            "0.287094, 0.28533, 0.282637, 0.279553, 0.278809, 0.284988, 0.301162" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.277418, 0.275885, 0.273122, 0.269621, 0.268392, 0.272725, 0.288206" \
+            "0.277384, 0.275849, 0.273081, 0.26959, 0.26833, 0.272698, 0.288122" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.207958, 0.206181, 0.203529, 0.200529, 0.199742, 0.206016, 0.222129" \
+            "0.207762, 0.205995, 0.20336, 0.200347, 0.199563, 0.205835, 0.222145" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.382948, 0.38103, 0.377779, 0.37378, 0.371671, 0.379414, 0.397064" \
+            "0.382986, 0.381149, 0.377794, 0.373797, 0.371686, 0.379362, 0.397082" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306718, 0.30481, 0.301601, 0.297686, 0.295431, 0.303627, 0.321745" \
+            "0.306733, 0.304898, 0.301582, 0.29765, 0.295438, 0.303535, 0.321734" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.508216;
-      rise_capacitance_range (0.404219, 0.508216);
-      fall_capacitance : 0.512654;
-      fall_capacitance_range (0.406056, 0.512654);
-      capacitance : 0.512654;
+      rise_capacitance : 0.508599;
+      rise_capacitance_range (0.404439, 0.508599);
+      fall_capacitance : 0.512867;
+      fall_capacitance_range (0.406369, 0.512867);
+      capacitance : 0.512867;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.104106, 0.103035, 0.102018, 0.101064, 0.102802, 0.109279, 0.131348" \
+            "0.104434, 0.103102, 0.102081, 0.101115, 0.102798, 0.109142, 0.131369" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.196172, 0.195004, 0.193846, 0.193111, 0.194998, 0.203294, 0.22613" \
+            "0.196156, 0.194948, 0.193813, 0.193069, 0.195156, 0.203267, 0.225983" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.204427, 0.203417, 0.202402, 0.201488, 0.203308, 0.210434, 0.232713" \
+            "0.204928, 0.203551, 0.202531, 0.201605, 0.203264, 0.210218, 0.232917" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0949611, 0.093714, 0.0924851, 0.091618, 0.0930684, 0.101107, 0.123551" \
+            "0.094934, 0.0936705, 0.0924011, 0.0915324, 0.0931091, 0.101057, 0.123424" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.107524, 0.106435, 0.105309, 0.104315, 0.105394, 0.111957, 0.133505" \
+            "0.107351, 0.10652, 0.105347, 0.104336, 0.105525, 0.111907, 0.133428" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.180278, 0.178969, 0.17778, 0.177077, 0.178606, 0.186529, 0.209956" \
+            "0.180334, 0.179079, 0.177863, 0.177233, 0.178665, 0.186589, 0.210027" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.208307, 0.207282, 0.20615, 0.20519, 0.206109, 0.212857, 0.234586" \
+            "0.208082, 0.207406, 0.206232, 0.205289, 0.206297, 0.212805, 0.234567" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0794019, 0.0780549, 0.0767839, 0.0758745, 0.0770528, 0.0847847, 0.10775" \
+            "0.079446, 0.078133, 0.0768294, 0.0759417, 0.0771211, 0.0848042, 0.107841" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.029181, -0.0295753, -0.0299766, -0.0303081, -0.0306989, -0.0308568, -0.0308371" \
+            "-0.0291442, -0.0295606, -0.0298674, -0.0303135, -0.0307078, -0.0308648, -0.0308473" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0358033, 0.0360949, 0.0360653, 0.035963, 0.0362521, 0.0363764, 0.0366008" \
+            "0.0357533, 0.0360097, 0.0358623, 0.0358074, 0.036142, 0.0361414, 0.0363272" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0504013, 0.0502276, 0.0501024, 0.0498523, 0.0498136, 0.0499528, 0.0503621" \
+            "0.0504469, 0.0502585, 0.0502263, 0.0498904, 0.0498962, 0.0499558, 0.0503584" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0467787, -0.0474993, -0.0483275, -0.0486917, -0.0487868, -0.0490061, -0.0489369" \
+            "-0.0468213, -0.0475425, -0.0483688, -0.0488439, -0.0489758, -0.0491849, -0.0491413" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0170961, -0.0174731, -0.0168767, -0.0167998, -0.0172044, -0.0174898, -0.0176604" \
+            "-0.0170917, -0.0174578, -0.016849, -0.0167997, -0.0172159, -0.0174893, -0.017671" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0319465, 0.031322, 0.0311613, 0.0313675, 0.0313821, 0.0313344, 0.0312924" \
+            "0.0319885, 0.031362, 0.0311962, 0.0314073, 0.0314813, 0.0313614, 0.0313173" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0740916, 0.0741115, 0.0744653, 0.0747591, 0.0745175, 0.0748286, 0.0748518" \
+            "0.0741034, 0.0741031, 0.0743505, 0.0747652, 0.0745876, 0.0747802, 0.0748205" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0476215, -0.0485598, -0.048909, -0.0491479, -0.0494567, -0.0497585, -0.049994" \
+            "-0.0476122, -0.0485522, -0.0489061, -0.0491701, -0.0494711, -0.0497621, -0.0499998" \
           );
         }
       }

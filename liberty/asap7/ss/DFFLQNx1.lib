@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2996.52;
+      value : 2990.37;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1628.34;
+      value : 1649.17;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2504.2;
+      value : 2493.13;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1811.33;
+      value : 1813.18;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2814.08;
+      value : 2799.94;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1895.24;
+      value : 1897.31;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2855.75;
+      value : 2862.1;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2672.59;
+      value : 2672.15;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2397.26;
+      value : 2397.17;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "74.7429, 83.067, 96.4549, 118.582, 158.208, 235.302, 388.819", \
-            "76.5794, 84.9042, 98.294, 120.421, 160.046, 237.139, 390.655", \
-            "80.3105, 88.6333, 102.023, 124.151, 163.775, 240.867, 394.382", \
-            "87.822, 96.1694, 109.559, 131.695, 171.314, 248.4, 401.914", \
-            "101.225, 109.558, 122.986, 145.181, 184.783, 261.868, 415.382", \
-            "120.703, 129.044, 142.471, 164.692, 204.313, 281.41, 434.933", \
-            "146.224, 154.593, 168.045, 190.278, 229.925, 307.056, 460.599" \
+            "74.7433, 83.0701, 96.467, 118.598, 158.232, 235.34, 388.876", \
+            "76.58, 84.9058, 98.3024, 120.434, 160.067, 237.175, 390.711", \
+            "80.3108, 88.6345, 102.03, 124.163, 163.795, 240.901, 394.437", \
+            "87.8218, 96.1694, 109.565, 131.704, 171.332, 248.431, 401.965", \
+            "101.222, 109.556, 122.987, 145.183, 184.791, 261.888, 415.417", \
+            "120.697, 129.036, 142.465, 164.683, 204.303, 281.404, 434.936", \
+            "146.215, 154.581, 168.031, 190.257, 229.896, 307.021, 460.562" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "30.3639, 41.6732, 61.9401, 101.344, 181.728, 346.187, 680.047", \
-            "30.3715, 41.6834, 61.9457, 101.348, 181.73, 346.186, 680.046", \
-            "30.4244, 41.717, 61.9655, 101.357, 181.732, 346.186, 680.044", \
-            "30.5377, 41.8161, 62.0633, 101.392, 181.753, 346.193, 680.043", \
-            "30.5774, 41.8666, 62.2493, 101.557, 181.811, 346.208, 680.032", \
-            "30.9047, 42.1626, 62.4045, 101.606, 181.855, 346.236, 680.041", \
-            "31.5753, 42.737, 62.8095, 101.893, 181.964, 346.294, 680.066" \
+            "30.3633, 41.6817, 61.9488, 101.354, 181.736, 346.183, 680.047", \
+            "30.3734, 41.6892, 61.9523, 101.356, 181.737, 346.182, 680.046", \
+            "30.4262, 41.7227, 61.9718, 101.365, 181.739, 346.183, 680.043", \
+            "30.5396, 41.8212, 62.0694, 101.399, 181.759, 346.189, 680.042", \
+            "30.5787, 41.933, 62.2549, 101.563, 181.816, 346.204, 680.031", \
+            "30.9061, 42.1645, 62.4096, 101.612, 181.86, 346.231, 680.04", \
+            "31.5763, 42.7403, 62.8119, 101.896, 181.969, 346.289, 680.066" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "87.5463, 96.3311, 110.192, 130.471, 163.92, 225.649, 346.737", \
-            "89.3619, 98.165, 112.027, 132.306, 165.753, 227.48, 348.557", \
-            "93.0867, 101.889, 115.747, 136.03, 169.475, 231.201, 352.279", \
-            "100.587, 109.415, 123.259, 143.558, 177.003, 238.721, 359.803", \
-            "113.741, 122.548, 136.369, 156.661, 190.108, 251.812, 372.885", \
-            "132.185, 141.01, 154.909, 175.359, 208.808, 270.513, 391.594", \
-            "155.75, 164.552, 178.417, 198.823, 232.266, 293.968, 415.047" \
+            "87.5449, 96.352, 110.219, 130.504, 163.964, 225.711, 346.852", \
+            "89.3721, 98.1793, 112.047, 132.333, 165.792, 227.539, 348.679", \
+            "93.0971, 101.904, 115.767, 136.057, 169.514, 231.259, 352.4", \
+            "100.597, 109.429, 123.279, 143.583, 177.041, 238.779, 359.919", \
+            "113.752, 122.563, 136.39, 156.688, 190.148, 251.872, 373", \
+            "132.198, 141.028, 154.933, 175.391, 208.853, 270.58, 391.711", \
+            "155.765, 164.572, 178.445, 198.86, 232.32, 294.049, 415.176" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.1212, 42.2267, 58.0843, 86.5444, 142.508, 258.283, 497.14", \
-            "32.1266, 42.237, 58.0921, 86.5498, 142.511, 258.281, 497.14", \
-            "32.1634, 42.26, 58.114, 86.5616, 142.518, 258.277, 497.136", \
-            "32.2444, 42.4037, 58.2073, 86.6171, 142.56, 258.297, 497.127", \
-            "32.2582, 42.4397, 58.2699, 86.7692, 142.664, 258.36, 497.132", \
-            "32.1811, 42.3299, 58.3208, 86.7219, 142.656, 258.351, 497.13", \
-            "32.0206, 42.2816, 58.2616, 86.8048, 142.686, 258.322, 497.136" \
+            "32.1207, 42.2305, 58.087, 86.5461, 142.504, 258.28, 497.137", \
+            "32.1291, 42.2393, 58.0942, 86.5512, 142.507, 258.278, 497.136", \
+            "32.1664, 42.2629, 58.1161, 86.5627, 142.515, 258.274, 497.132", \
+            "32.2461, 42.4053, 58.2096, 86.6182, 142.557, 258.295, 497.123", \
+            "32.2609, 42.4418, 58.2737, 86.7728, 142.663, 258.356, 497.127", \
+            "32.1825, 42.3305, 58.322, 86.7239, 142.656, 258.348, 497.128", \
+            "32.0227, 42.2829, 58.262, 86.8055, 142.683, 258.32, 497.134" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.463877, 0.465599, 0.467914, 0.469967, 0.471704, 0.472944, 0.473984", \
-            "0.462746, 0.463982, 0.46632, 0.46835, 0.470104, 0.471425, 0.472493", \
-            "0.460574, 0.461932, 0.46404, 0.466208, 0.467912, 0.469199, 0.470229", \
-            "0.457627, 0.458915, 0.460974, 0.463447, 0.464777, 0.466028, 0.46701", \
-            "0.456322, 0.45729, 0.459342, 0.461068, 0.46305, 0.464118, 0.465111", \
-            "0.460651, 0.46144, 0.463208, 0.465275, 0.467259, 0.468403, 0.469213", \
-            "0.477299, 0.477826, 0.479344, 0.481128, 0.482604, 0.484031, 0.484797" \
+            "0.463885, 0.465528, 0.46768, 0.469904, 0.471423, 0.472534, 0.473375", \
+            "0.462687, 0.463981, 0.466124, 0.468307, 0.469879, 0.47105, 0.471918", \
+            "0.460561, 0.461853, 0.46401, 0.466191, 0.46773, 0.46887, 0.469708", \
+            "0.457565, 0.458835, 0.460972, 0.463258, 0.464664, 0.465785, 0.46659", \
+            "0.456286, 0.457412, 0.459218, 0.46144, 0.462916, 0.464029, 0.464865", \
+            "0.460759, 0.46152, 0.463408, 0.465758, 0.467529, 0.468656, 0.469374", \
+            "0.477634, 0.478173, 0.479702, 0.481738, 0.483508, 0.484607, 0.485318" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.479954, 0.480457, 0.48149, 0.483454, 0.48553, 0.486962, 0.488023", \
-            "0.478817, 0.478674, 0.479753, 0.481791, 0.483886, 0.485318, 0.486446", \
-            "0.476612, 0.476452, 0.477527, 0.479467, 0.481569, 0.482965, 0.484194", \
-            "0.474198, 0.473988, 0.475001, 0.476882, 0.478995, 0.480371, 0.481494", \
-            "0.474512, 0.474226, 0.475049, 0.476358, 0.478386, 0.479708, 0.481183", \
-            "0.480744, 0.480564, 0.48156, 0.483288, 0.485101, 0.486623, 0.488074", \
-            "0.498471, 0.498307, 0.499323, 0.501267, 0.502974, 0.504451, 0.505818" \
+            "0.479949, 0.480547, 0.48164, 0.483564, 0.485705, 0.487219, 0.488318", \
+            "0.478872, 0.478775, 0.479822, 0.481878, 0.484086, 0.485604, 0.486704", \
+            "0.47667, 0.476522, 0.477594, 0.479661, 0.481779, 0.483283, 0.484365", \
+            "0.474258, 0.474127, 0.475105, 0.477037, 0.479164, 0.480687, 0.481712", \
+            "0.474542, 0.474318, 0.475168, 0.476559, 0.478639, 0.480132, 0.481095", \
+            "0.48086, 0.480676, 0.481701, 0.483488, 0.485453, 0.486926, 0.487914", \
+            "0.498739, 0.49856, 0.499629, 0.501433, 0.503299, 0.504754, 0.505886" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.374725, 0.376505, 0.379286, 0.382361, 0.384665, 0.386142, 0.387141", \
-            "0.373561, 0.374914, 0.377714, 0.380795, 0.383103, 0.384609, 0.385625", \
-            "0.371405, 0.372825, 0.375516, 0.378585, 0.380902, 0.382389, 0.383412", \
-            "0.368427, 0.36986, 0.372483, 0.375572, 0.377841, 0.379304, 0.38033", \
-            "0.366924, 0.36801, 0.370211, 0.372722, 0.375099, 0.376583, 0.377632", \
-            "0.371246, 0.372225, 0.37453, 0.377592, 0.380044, 0.381726, 0.38278", \
-            "0.387885, 0.388415, 0.390178, 0.392888, 0.39531, 0.397138, 0.398333" \
+            "0.374744, 0.376422, 0.379109, 0.382168, 0.384363, 0.385695, 0.386525", \
+            "0.373509, 0.374872, 0.37758, 0.380657, 0.382842, 0.384192, 0.38503", \
+            "0.371373, 0.372726, 0.375415, 0.378475, 0.38066, 0.382002, 0.382832", \
+            "0.36836, 0.369739, 0.372394, 0.375452, 0.377637, 0.378976, 0.379801", \
+            "0.366903, 0.368031, 0.370149, 0.372708, 0.374986, 0.376388, 0.377247", \
+            "0.371299, 0.372254, 0.374625, 0.377717, 0.380167, 0.381778, 0.382726", \
+            "0.388063, 0.388626, 0.390376, 0.393165, 0.395608, 0.397413, 0.398511" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.386462, 0.386947, 0.387951, 0.389484, 0.390556, 0.391207, 0.391396", \
-            "0.385328, 0.385164, 0.386171, 0.387751, 0.388612, 0.389503, 0.389587", \
-            "0.383152, 0.382971, 0.384007, 0.385466, 0.386381, 0.387191, 0.387348", \
-            "0.380771, 0.380567, 0.381532, 0.38301, 0.384089, 0.384714, 0.384711", \
-            "0.381032, 0.380714, 0.381491, 0.382473, 0.383649, 0.383936, 0.384264", \
-            "0.387319, 0.387093, 0.388123, 0.38971, 0.390688, 0.391488, 0.39145", \
-            "0.40511, 0.40495, 0.405808, 0.407522, 0.408336, 0.409234, 0.408631" \
+            "0.386456, 0.387052, 0.388093, 0.389589, 0.390711, 0.391484, 0.392408", \
+            "0.385399, 0.385256, 0.386293, 0.387808, 0.388844, 0.389837, 0.390802", \
+            "0.383224, 0.383065, 0.384094, 0.38573, 0.386672, 0.387564, 0.388498", \
+            "0.380859, 0.380717, 0.38167, 0.383173, 0.384262, 0.385091, 0.385883", \
+            "0.381097, 0.380845, 0.381646, 0.382685, 0.383968, 0.384509, 0.385208", \
+            "0.38745, 0.387289, 0.388305, 0.389961, 0.391287, 0.391902, 0.392307", \
+            "0.405438, 0.405232, 0.406125, 0.407783, 0.408804, 0.409585, 0.409852" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.444737;
-      rise_capacitance_range (0.444631, 0.444737);
-      fall_capacitance : 0.44476;
-      fall_capacitance_range (0.444406, 0.44476);
-      capacitance : 0.44476;
+      rise_capacitance : 0.444754;
+      rise_capacitance_range (0.444671, 0.444754);
+      fall_capacitance : 0.444868;
+      fall_capacitance_range (0.444382, 0.444868);
+      capacitance : 0.444868;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.346218, 0.34509, 0.342965, 0.339903, 0.338226, 0.3428, 0.362303" \
+            "0.346218, 0.345092, 0.342961, 0.33989, 0.33822, 0.342774, 0.362285" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.42326, 0.422065, 0.4198, 0.416454, 0.414701, 0.419091, 0.438071" \
+            "0.423277, 0.422079, 0.419819, 0.416483, 0.414735, 0.419098, 0.438081" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.19304, 0.191721, 0.189609, 0.186887, 0.186844, 0.192753, 0.209563" \
+            "0.193014, 0.191685, 0.189606, 0.186801, 0.187186, 0.192721, 0.209501" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.27518, 0.273767, 0.271634, 0.269114, 0.267726, 0.273511, 0.290199" \
+            "0.275184, 0.273777, 0.271744, 0.268875, 0.267721, 0.273588, 0.290168" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.282206, 0.28092, 0.27879, 0.275991, 0.275636, 0.281311, 0.297747" \
+            "0.282179, 0.280859, 0.278766, 0.275912, 0.275974, 0.281283, 0.297738" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.186057, 0.184639, 0.182469, 0.180004, 0.178238, 0.184262, 0.200692" \
+            "0.186053, 0.184617, 0.182589, 0.179752, 0.178251, 0.184319, 0.200683" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.199901, 0.198638, 0.196631, 0.194034, 0.192849, 0.198297, 0.214472" \
+            "0.199627, 0.198374, 0.196365, 0.193766, 0.192597, 0.198019, 0.214195" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.281116, 0.279633, 0.277454, 0.27469, 0.27356, 0.279365, 0.295439" \
+            "0.281094, 0.279664, 0.2774, 0.274664, 0.273524, 0.279559, 0.295555" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.293539, 0.292321, 0.290318, 0.287698, 0.286722, 0.292351, 0.308678" \
+            "0.29326, 0.292026, 0.290024, 0.287421, 0.28645, 0.292067, 0.308395" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.18766, 0.186173, 0.184019, 0.181325, 0.180001, 0.185879, 0.202149" \
+            "0.187636, 0.186188, 0.183963, 0.18127, 0.179984, 0.186121, 0.202195" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306264, 0.304906, 0.302865, 0.300883, 0.300422, 0.306251, 0.32276" \
+            "0.306302, 0.304944, 0.302903, 0.300912, 0.30047, 0.306294, 0.322803" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.403583, 0.402243, 0.400214, 0.398203, 0.397815, 0.404301, 0.420838" \
+            "0.403588, 0.402248, 0.400218, 0.398223, 0.397811, 0.404313, 0.420849" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.505422;
-      rise_capacitance_range (0.397481, 0.505422);
-      fall_capacitance : 0.509732;
-      fall_capacitance_range (0.399269, 0.509732);
-      capacitance : 0.509732;
+      rise_capacitance : 0.505809;
+      rise_capacitance_range (0.3977, 0.505809);
+      fall_capacitance : 0.50999;
+      fall_capacitance_range (0.39958, 0.50999);
+      capacitance : 0.50999;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0273644, -0.0278087, -0.0281437, -0.0285935, -0.0289658, -0.0291179, -0.0290851" \
+            "-0.0273504, -0.0277954, -0.0281313, -0.0286188, -0.0290023, -0.0291115, -0.0291415" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.034209, 0.0348185, 0.0346277, 0.0343579, 0.0346427, 0.0347287, 0.0349638" \
+            "0.0344389, 0.0347179, 0.0343855, 0.0341344, 0.0344659, 0.034443, 0.0346664" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0507906, 0.0505406, 0.0504716, 0.0501337, 0.0501394, 0.0503009, 0.0507044" \
+            "0.0508218, 0.050571, 0.0505006, 0.0501714, 0.0502242, 0.0503035, 0.0507333" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0466951, -0.0473884, -0.0483247, -0.0488196, -0.0489469, -0.04917, -0.0491102" \
+            "-0.0466776, -0.0474657, -0.0484219, -0.0490484, -0.0492217, -0.0494402, -0.0494055" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0161517, -0.0164188, -0.0165497, -0.0157501, -0.01588, -0.0161799, -0.0163535" \
+            "-0.0161463, -0.0163476, -0.0166606, -0.0157483, -0.0158884, -0.016203, -0.0163597" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0306322, 0.029952, 0.0296928, 0.029965, 0.0300289, 0.0300016, 0.0299683" \
+            "0.0306749, 0.0299948, 0.0297295, 0.030005, 0.0301262, 0.0300464, 0.0299937" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.074051, 0.0741286, 0.0741498, 0.0748424, 0.0748537, 0.0751367, 0.0751621" \
+            "0.0740661, 0.0741819, 0.0739056, 0.0748473, 0.074933, 0.0750889, 0.0751218" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0474278, -0.0485037, -0.0489273, -0.0491544, -0.049441, -0.0497397, -0.0499796" \
+            "-0.0474196, -0.0484951, -0.0489236, -0.0491743, -0.0494588, -0.0497478, -0.049986" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.10333, 0.102233, 0.100984, 0.100198, 0.101619, 0.1079, 0.129981" \
+            "0.1034, 0.102223, 0.101046, 0.100249, 0.101615, 0.107868, 0.129864" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.198544, 0.197283, 0.196086, 0.195399, 0.197287, 0.205532, 0.228421" \
+            "0.198526, 0.197257, 0.196079, 0.19537, 0.197191, 0.205467, 0.228358" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.203031, 0.201998, 0.200722, 0.20004, 0.201539, 0.208312, 0.230731" \
+            "0.203169, 0.202044, 0.200852, 0.20016, 0.201492, 0.208342, 0.230663" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0979558, 0.0966224, 0.0953364, 0.0944657, 0.0958579, 0.103862, 0.126478" \
+            "0.0979166, 0.0965859, 0.0952932, 0.0944037, 0.0958256, 0.103776, 0.126363" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.106708, 0.105551, 0.104335, 0.103274, 0.104201, 0.110648, 0.132116" \
+            "0.10675, 0.105593, 0.104375, 0.103295, 0.10423, 0.110637, 0.132054" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.182551, 0.181252, 0.180006, 0.179233, 0.180833, 0.188754, 0.212194" \
+            "0.182661, 0.181356, 0.180114, 0.179347, 0.180904, 0.188818, 0.212211" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.206927, 0.20583, 0.204599, 0.203592, 0.204343, 0.210957, 0.232636" \
+            "0.207016, 0.205919, 0.204686, 0.203689, 0.204385, 0.210988, 0.232619" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0822908, 0.0809217, 0.0795808, 0.0786111, 0.0798141, 0.0875456, 0.110596" \
+            "0.0823537, 0.0809825, 0.0796439, 0.0786831, 0.0798786, 0.0875614, 0.110572" \
           );
         }
       }

@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 197.015;
+      value : 190.103;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 164.822;
+      value : 164.227;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 179.769;
+      value : 183.25;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 191.039;
+      value : 195.754;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 171.265;
+      value : 170.627;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 145.728;
+      value : 146.405;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 150.49;
+      value : 144.125;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 154.174;
+      value : 160.064;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.288;
+      value : 169.319;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.2758, 54.3437, 62.5706, 76.2311, 100.51, 147.452, 240.794", \
-            "51.081, 56.1495, 64.3765, 78.0371, 102.316, 149.256, 242.597", \
-            "54.6652, 59.7347, 67.9603, 81.623, 105.899, 152.836, 246.177", \
-            "60.6554, 65.7423, 74.0062, 87.6854, 111.951, 158.881, 252.218", \
-            "69.2649, 74.3547, 82.634, 96.4561, 120.795, 167.705, 261.032", \
-            "81.3329, 86.4273, 94.7068, 108.478, 132.839, 179.752, 273.084", \
-            "97.8627, 102.963, 111.247, 125.08, 149.468, 196.38, 289.707" \
+            "49.2739, 54.344, 62.5735, 76.2354, 100.517, 147.463, 240.812", \
+            "51.0803, 56.1492, 64.3783, 78.0406, 102.322, 149.267, 242.615", \
+            "54.6647, 59.7347, 67.9624, 81.6268, 105.906, 152.848, 246.195", \
+            "60.655, 65.7426, 74.0089, 87.6891, 111.958, 158.893, 252.236", \
+            "69.2647, 74.3551, 82.6367, 96.4617, 120.806, 167.721, 261.051", \
+            "81.3329, 86.4278, 94.7096, 108.482, 132.847, 179.764, 273.102", \
+            "97.8629, 102.963, 111.249, 125.083, 149.474, 196.389, 289.721" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.4372, 25.523, 38.1103, 62.1987, 110.977, 210.621, 413.038", \
-            "18.4492, 25.5321, 38.1157, 62.2015, 110.979, 210.622, 413.037", \
-            "18.4867, 25.5737, 38.1452, 62.2095, 110.984, 210.624, 413.036", \
-            "18.5225, 25.6302, 38.2422, 62.2784, 111.011, 210.635, 413.031", \
-            "18.5107, 25.6154, 38.2401, 62.383, 111.07, 210.668, 413.015", \
-            "18.5285, 25.6248, 38.2678, 62.361, 111.105, 210.651, 413.016", \
-            "18.5518, 25.6578, 38.2742, 62.4098, 111.186, 210.697, 413.011" \
+            "18.4365, 25.5243, 38.1118, 62.2009, 110.98, 210.62, 413.038", \
+            "18.4488, 25.5327, 38.1167, 62.2033, 110.981, 210.62, 413.037", \
+            "18.4864, 25.5744, 38.1462, 62.2113, 110.986, 210.622, 413.036", \
+            "18.5222, 25.6309, 38.2433, 62.2802, 111.012, 210.633, 413.031", \
+            "18.5105, 25.6161, 38.2412, 62.3849, 111.071, 210.667, 413.015", \
+            "18.5282, 25.6255, 38.2737, 62.363, 111.106, 210.65, 413.016", \
+            "18.5516, 25.6585, 38.2747, 62.4111, 111.187, 210.695, 413.011" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.5467, 54.0619, 62.7802, 75.7486, 97.3371, 137.407, 216.181", \
-            "50.3669, 55.8905, 64.6087, 77.5787, 99.1659, 139.234, 218.008", \
-            "53.9967, 59.5223, 68.2389, 81.2162, 102.807, 142.872, 221.646", \
-            "60.131, 65.6624, 74.3868, 87.3991, 108.995, 149.058, 227.834", \
-            "69.0054, 74.5357, 83.2583, 96.3127, 117.991, 158.043, 236.804", \
-            "81.4403, 86.9529, 95.6617, 108.681, 130.344, 170.425, 249.204", \
-            "98.7224, 104.22, 112.924, 125.984, 147.685, 187.768, 266.558" \
+            "48.5353, 54.0603, 62.782, 75.7545, 97.3501, 137.432, 216.228", \
+            "50.3609, 55.886, 64.607, 77.581, 99.1756, 139.257, 218.053", \
+            "53.992, 59.5191, 68.2385, 81.2191, 102.816, 142.893, 221.689", \
+            "60.1272, 65.6603, 74.3881, 87.4028, 109.005, 149.078, 227.87", \
+            "69.003, 74.5345, 83.2592, 96.3166, 118, 158.058, 236.833", \
+            "81.4397, 86.9527, 95.6623, 108.683, 130.347, 170.43, 249.216", \
+            "98.7236, 104.22, 112.924, 125.983, 147.682, 187.763, 266.551" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6283, 26.0431, 36.3848, 55.1875, 92.321, 168.853, 326.344", \
-            "19.6454, 26.0591, 36.3974, 55.1937, 92.3246, 168.854, 326.343", \
-            "19.7128, 26.1136, 36.4461, 55.2252, 92.3425, 168.857, 326.342", \
-            "19.7578, 26.18, 36.5901, 55.3165, 92.3883, 168.882, 326.346", \
-            "19.8093, 26.2499, 36.616, 55.4113, 92.5723, 168.958, 326.344", \
-            "19.8328, 26.2727, 36.628, 55.409, 92.6034, 168.983, 326.374", \
-            "19.9086, 26.3279, 36.6882, 55.4809, 92.5788, 169.004, 326.377" \
+            "19.6252, 26.0435, 36.3854, 55.1883, 92.3202, 168.852, 326.344", \
+            "19.6442, 26.0588, 36.3974, 55.1941, 92.3239, 168.853, 326.343", \
+            "19.7117, 26.1136, 36.4463, 55.2257, 92.3417, 168.857, 326.341", \
+            "19.7568, 26.1802, 36.5904, 55.3171, 92.3877, 168.881, 326.346", \
+            "19.8087, 26.2499, 36.6164, 55.4125, 92.5726, 168.957, 326.343", \
+            "19.8325, 26.2729, 36.6282, 55.4092, 92.6027, 168.982, 326.374", \
+            "19.9087, 26.3282, 36.6884, 55.481, 92.578, 169.004, 326.376" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.501684, 0.503484, 0.506123, 0.50929, 0.5124, 0.514842, 0.51676", \
-            "0.498562, 0.500217, 0.502859, 0.506006, 0.509069, 0.51156, 0.513484", \
-            "0.493854, 0.495578, 0.498188, 0.501269, 0.504374, 0.506784, 0.50868", \
-            "0.49022, 0.49189, 0.494359, 0.49748, 0.500406, 0.502759, 0.504549", \
-            "0.490703, 0.492507, 0.495611, 0.500582, 0.504711, 0.507085, 0.508888", \
-            "0.499453, 0.50123, 0.503817, 0.506769, 0.510261, 0.512488, 0.513993", \
-            "0.524781, 0.526488, 0.529258, 0.531936, 0.533933, 0.536007, 0.537333" \
+            "0.501647, 0.503415, 0.506037, 0.509197, 0.512227, 0.514572, 0.516342", \
+            "0.498517, 0.500169, 0.502801, 0.505925, 0.508937, 0.511333, 0.513122", \
+            "0.49382, 0.495543, 0.49815, 0.501217, 0.50428, 0.506605, 0.508365", \
+            "0.490195, 0.491872, 0.494354, 0.497287, 0.500353, 0.502635, 0.504299", \
+            "0.490691, 0.492514, 0.495638, 0.500641, 0.504785, 0.507103, 0.508764", \
+            "0.499426, 0.50127, 0.503904, 0.506913, 0.510228, 0.512652, 0.514068", \
+            "0.524817, 0.526574, 0.529421, 0.532206, 0.534305, 0.536427, 0.537744" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.479531, 0.481666, 0.485176, 0.488784, 0.491637, 0.493316, 0.494253", \
-            "0.476942, 0.478888, 0.482383, 0.486025, 0.488883, 0.49056, 0.491499", \
-            "0.472432, 0.474402, 0.477882, 0.481501, 0.484366, 0.486033, 0.486985", \
-            "0.466864, 0.468507, 0.471368, 0.47472, 0.477591, 0.479316, 0.48029", \
-            "0.465046, 0.466794, 0.470223, 0.474275, 0.477909, 0.479696, 0.480719", \
-            "0.47031, 0.471736, 0.474805, 0.478315, 0.481486, 0.483458, 0.484669", \
-            "0.49109, 0.492253, 0.495306, 0.499584, 0.504264, 0.506459, 0.507887" \
+            "0.479439, 0.481629, 0.485154, 0.488785, 0.491677, 0.493411, 0.494437", \
+            "0.476883, 0.478837, 0.482362, 0.486007, 0.488906, 0.490646, 0.491675", \
+            "0.472381, 0.474358, 0.477861, 0.481491, 0.484393, 0.486117, 0.487146", \
+            "0.46681, 0.468468, 0.471302, 0.474715, 0.47764, 0.479411, 0.48047", \
+            "0.465, 0.466761, 0.470209, 0.474291, 0.477963, 0.479793, 0.480881", \
+            "0.470267, 0.471732, 0.474823, 0.478332, 0.481522, 0.483556, 0.484788", \
+            "0.491063, 0.492229, 0.495299, 0.499645, 0.504316, 0.50655, 0.507975" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.611873, 0.613723, 0.6167, 0.620734, 0.624495, 0.627338, 0.629291", \
-            "0.608744, 0.610446, 0.61343, 0.617462, 0.621215, 0.624053, 0.626034", \
-            "0.60397, 0.605705, 0.608644, 0.612629, 0.616361, 0.619182, 0.621127", \
-            "0.600464, 0.60219, 0.604991, 0.608902, 0.612543, 0.615343, 0.617269", \
-            "0.600943, 0.602812, 0.606164, 0.611437, 0.615653, 0.618432, 0.620335", \
-            "0.609606, 0.611394, 0.614348, 0.618501, 0.622629, 0.625378, 0.627295", \
-            "0.634763, 0.636548, 0.639473, 0.6433, 0.647118, 0.649816, 0.65177" \
+            "0.61184, 0.613644, 0.616602, 0.620605, 0.624302, 0.627043, 0.628847", \
+            "0.608694, 0.610389, 0.61336, 0.617363, 0.621058, 0.623795, 0.625603", \
+            "0.603928, 0.60566, 0.60859, 0.612552, 0.616234, 0.618961, 0.620763", \
+            "0.600428, 0.602158, 0.604963, 0.608851, 0.612472, 0.615188, 0.616978", \
+            "0.600917, 0.602795, 0.606158, 0.611447, 0.615628, 0.618332, 0.620108", \
+            "0.609559, 0.611399, 0.614382, 0.618566, 0.622689, 0.625403, 0.627217", \
+            "0.634772, 0.636588, 0.639561, 0.643432, 0.647323, 0.650029, 0.651925" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.58404, 0.586145, 0.589622, 0.592868, 0.594867, 0.595658, 0.596295", \
-            "0.581444, 0.583378, 0.586833, 0.59008, 0.591984, 0.59286, 0.593524", \
-            "0.576924, 0.578773, 0.582236, 0.58545, 0.587408, 0.588198, 0.588851", \
-            "0.571518, 0.573177, 0.576107, 0.579191, 0.581326, 0.582112, 0.582789", \
-            "0.569696, 0.571429, 0.574862, 0.57891, 0.582263, 0.583212, 0.583771", \
-            "0.575041, 0.576506, 0.579413, 0.582113, 0.583702, 0.585259, 0.585614", \
-            "0.595878, 0.596976, 0.600012, 0.603702, 0.607344, 0.608519, 0.609071" \
+            "0.583941, 0.586126, 0.589622, 0.592895, 0.594897, 0.595795, 0.596581", \
+            "0.581394, 0.58334, 0.58683, 0.590088, 0.592038, 0.592988, 0.593831", \
+            "0.576883, 0.578746, 0.582207, 0.585468, 0.58747, 0.588333, 0.589147", \
+            "0.5715, 0.573169, 0.576067, 0.579251, 0.58138, 0.582272, 0.583056", \
+            "0.569668, 0.571421, 0.574886, 0.578976, 0.582388, 0.5834, 0.584078", \
+            "0.575026, 0.576531, 0.579478, 0.582201, 0.583702, 0.585489, 0.585966", \
+            "0.59587, 0.597001, 0.600074, 0.603858, 0.607531, 0.608785, 0.609521" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.469975;
-      rise_capacitance_range (0.469742, 0.469975);
-      fall_capacitance : 0.469806;
-      fall_capacitance_range (0.469426, 0.469806);
-      capacitance : 0.469975;
+      rise_capacitance : 0.47009;
+      rise_capacitance_range (0.469857, 0.47009);
+      fall_capacitance : 0.469924;
+      fall_capacitance_range (0.469426, 0.469924);
+      capacitance : 0.47009;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.581472, 0.578071, 0.57323, 0.569561, 0.566737, 0.576502, 0.60233" \
+            "0.581464, 0.578021, 0.573306, 0.569566, 0.566805, 0.576393, 0.602077" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.457096, 0.453588, 0.448839, 0.444686, 0.441972, 0.451408, 0.476032" \
+            "0.457111, 0.453583, 0.448874, 0.444643, 0.442114, 0.451387, 0.475862" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.241748, 0.238704, 0.234032, 0.229321, 0.230876, 0.236535, 0.260142" \
+            "0.24174, 0.238695, 0.23402, 0.229293, 0.230873, 0.236525, 0.260108" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.360955, 0.357363, 0.352431, 0.348473, 0.348928, 0.359856, 0.385255" \
+            "0.360949, 0.35735, 0.352419, 0.348466, 0.349406, 0.359773, 0.385226" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352041, 0.348995, 0.344229, 0.339804, 0.340992, 0.346749, 0.370112" \
+            "0.352035, 0.348987, 0.344221, 0.339807, 0.340976, 0.346732, 0.370088" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.250831, 0.247194, 0.242322, 0.238161, 0.239033, 0.249115, 0.274187" \
+            "0.250826, 0.247215, 0.24234, 0.238154, 0.239231, 0.249071, 0.274177" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.247674, 0.244952, 0.24057, 0.235069, 0.236348, 0.2407, 0.264876" \
+            "0.247659, 0.244934, 0.240552, 0.235036, 0.236345, 0.24067, 0.264838" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.369309, 0.365878, 0.361015, 0.357245, 0.358265, 0.367668, 0.39207" \
+            "0.369226, 0.365786, 0.360941, 0.357277, 0.358175, 0.367703, 0.392267" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352215, 0.349495, 0.345013, 0.3398, 0.340883, 0.345521, 0.369537" \
+            "0.352198, 0.349476, 0.344991, 0.339791, 0.340846, 0.345485, 0.369488" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264894, 0.261453, 0.256691, 0.252776, 0.254164, 0.263574, 0.288097" \
+            "0.264824, 0.261392, 0.256644, 0.252787, 0.254119, 0.26361, 0.288276" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.492351, 0.48857, 0.48268, 0.476693, 0.479027, 0.488745, 0.517455" \
+            "0.492363, 0.488581, 0.48268, 0.476884, 0.479032, 0.48892, 0.51746" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.392034, 0.388253, 0.382449, 0.376233, 0.379016, 0.389134, 0.418481" \
+            "0.392018, 0.388239, 0.382433, 0.376409, 0.379042, 0.389282, 0.418467" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.54246;
-      rise_capacitance_range (0.438846, 0.54246);
-      fall_capacitance : 0.546825;
-      fall_capacitance_range (0.439358, 0.546825);
-      capacitance : 0.546825;
+      rise_capacitance : 0.542611;
+      rise_capacitance_range (0.439086, 0.542611);
+      fall_capacitance : 0.546949;
+      fall_capacitance_range (0.439635, 0.546949);
+      capacitance : 0.546949;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.133393, 0.131759, 0.130132, 0.129298, 0.129678, 0.142617, 0.168571" \
+            "0.133503, 0.131867, 0.130231, 0.129148, 0.129772, 0.142767, 0.16845" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.250259, 0.249299, 0.247867, 0.245934, 0.250543, 0.256362, 0.295607" \
+            "0.251634, 0.249242, 0.247897, 0.245821, 0.250545, 0.256666, 0.295575" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.265924, 0.264318, 0.262713, 0.261743, 0.26186, 0.275264, 0.302138" \
+            "0.266099, 0.26449, 0.262878, 0.261551, 0.26224, 0.275976, 0.302057" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.117215, 0.115616, 0.114256, 0.112288, 0.116324, 0.12215, 0.160535" \
+            "0.118127, 0.11558, 0.11424, 0.112183, 0.116291, 0.122769, 0.160466" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.137619, 0.135967, 0.134218, 0.133117, 0.133591, 0.146405, 0.171593" \
+            "0.137663, 0.135859, 0.134264, 0.133005, 0.133605, 0.146391, 0.171535" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.231853, 0.229862, 0.227942, 0.226732, 0.229967, 0.239323, 0.274727" \
+            "0.232013, 0.230064, 0.228083, 0.226877, 0.230098, 0.239878, 0.274675" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.270611, 0.268988, 0.267266, 0.265987, 0.266394, 0.27942, 0.305084" \
+            "0.270693, 0.268861, 0.26735, 0.265881, 0.266406, 0.279455, 0.30507" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0986872, 0.0966349, 0.0947155, 0.0933047, 0.0959069, 0.105444, 0.14007" \
+            "0.0988252, 0.0967789, 0.0948171, 0.0934138, 0.0959827, 0.105986, 0.140116" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0400532, -0.0404291, -0.0406898, -0.0413623, -0.0417252, -0.0419318, -0.0419785" \
+            "-0.0400327, -0.040409, -0.0406709, -0.0413728, -0.0417314, -0.0419378, -0.0419911" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0473649, 0.0474937, 0.0474136, 0.0474494, 0.0476543, 0.0478209, 0.0477414" \
+            "0.047358, 0.0474781, 0.0472743, 0.0474284, 0.0477301, 0.0477254, 0.0476579" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0664875, 0.0665341, 0.066324, 0.0661094, 0.0661129, 0.0661902, 0.0663514" \
+            "0.0665281, 0.066574, 0.0663622, 0.0661574, 0.0662196, 0.0661923, 0.066347" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0631215, -0.0642543, -0.0651967, -0.0654711, -0.0656529, -0.0659444, -0.0659907" \
+            "-0.0631258, -0.0642238, -0.0651201, -0.0654908, -0.0656894, -0.0659642, -0.0660341" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0250057, -0.0247109, -0.0244992, -0.0248915, -0.0254044, -0.0254918, -0.0255309" \
+            "-0.0249886, -0.0246747, -0.024427, -0.0248745, -0.0254047, -0.0254746, -0.0255258" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0424316, 0.0415233, 0.0418488, 0.0419929, 0.041989, 0.0419198, 0.0418656" \
+            "0.0423702, 0.0415542, 0.0418766, 0.0420281, 0.0421006, 0.0419445, 0.0418791" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0963345, 0.096192, 0.0968457, 0.0968798, 0.0968129, 0.0971954, 0.0973934" \
+            "0.0963725, 0.096207, 0.0967285, 0.0969166, 0.096928, 0.0971488, 0.0973708" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0640779, -0.0650794, -0.065289, -0.0656064, -0.0659557, -0.0662779, -0.066525" \
+            "-0.0641367, -0.0650757, -0.0652881, -0.0656392, -0.0659715, -0.0662814, -0.0665305" \
           );
         }
       }

@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 191.18;
+      value : 176.628;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 161.851;
+      value : 158.726;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 167.023;
+      value : 150.088;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.202;
+      value : 172.557;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 200.517;
+      value : 179.577;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.05;
+      value : 152.978;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 180.662;
+      value : 174.463;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 189.892;
+      value : 186.57;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 178.672;
+      value : 168.948;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,52 +189,52 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.1036, 54.2834, 62.6216, 76.3403, 100.629, 147.555, 240.881", \
-            "50.973, 56.152, 64.4905, 78.2099, 102.498, 149.423, 242.749", \
-            "54.7666, 59.9457, 68.2838, 82.006, 106.292, 153.216, 246.54", \
-            "61.9576, 67.1462, 75.5149, 89.2479, 113.529, 160.445, 253.768", \
-            "73.3985, 78.5831, 86.9398, 100.747, 125.057, 171.959, 265.273", \
-            "89.4698, 94.6591, 103.027, 116.868, 141.228, 188.152, 281.482", \
-            "111.483, 116.69, 125.07, 138.921, 163.296, 210.221, 303.567" \
+            "49.1021, 54.2822, 62.6226, 76.3422, 100.633, 147.563, 240.896", \
+            "50.9715, 56.1506, 64.4907, 78.2111, 102.501, 149.431, 242.763", \
+            "54.7653, 59.9444, 68.2841, 82.007, 106.295, 153.222, 246.554", \
+            "61.9566, 67.1451, 75.5153, 89.2482, 113.53, 160.449, 253.778", \
+            "73.398, 78.582, 86.9393, 100.746, 125.057, 171.958, 265.277", \
+            "89.4699, 94.6582, 103.025, 116.864, 141.221, 188.144, 281.472", \
+            "111.484, 116.69, 125.067, 138.914, 163.284, 210.203, 303.543" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.859, 25.8864, 38.3828, 62.3804, 111.083, 210.666, 413.049", \
-            "18.8748, 25.9001, 38.3908, 62.3841, 111.084, 210.667, 413.049", \
-            "18.9325, 25.9577, 38.4164, 62.4012, 111.09, 210.668, 413.048", \
-            "18.9399, 25.9903, 38.5576, 62.4635, 111.119, 210.677, 413.044", \
-            "19.0461, 26.0859, 38.5742, 62.5766, 111.188, 210.716, 413.029", \
-            "19.2611, 26.2465, 38.708, 62.6635, 111.269, 210.748, 413.057", \
-            "19.7033, 26.6203, 38.9886, 62.8728, 111.342, 210.767, 413.066" \
+            "18.8582, 25.8878, 38.3845, 62.3826, 111.085, 210.665, 413.049", \
+            "18.8743, 25.9008, 38.3919, 62.386, 111.086, 210.665, 413.048", \
+            "18.9322, 25.9584, 38.4175, 62.403, 111.091, 210.667, 413.048", \
+            "18.9397, 25.9908, 38.5587, 62.4653, 111.121, 210.676, 413.043", \
+            "19.046, 26.0867, 38.5755, 62.5787, 111.189, 210.714, 413.028", \
+            "19.261, 26.2472, 38.7091, 62.6648, 111.27, 210.746, 413.057", \
+            "19.7033, 26.621, 38.9896, 62.8734, 111.343, 210.765, 413.065" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.9106, 60.3322, 68.9481, 81.8685, 103.45, 143.533, 222.329", \
-            "56.7697, 62.1937, 70.8086, 83.7302, 105.311, 145.393, 224.188", \
-            "60.5614, 65.986, 74.5959, 87.523, 109.104, 149.183, 227.979", \
-            "67.6781, 73.1205, 81.758, 94.7142, 116.295, 156.368, 235.161", \
-            "78.6061, 84.0374, 92.6548, 105.63, 127.324, 167.382, 246.158", \
-            "93.6767, 99.1067, 107.738, 120.769, 142.481, 182.55, 261.333", \
-            "113.775, 119.182, 127.796, 140.836, 162.586, 202.654, 281.44" \
+            "54.9075, 60.3321, 68.9494, 81.8707, 103.454, 143.54, 222.343", \
+            "56.7682, 62.1927, 70.8088, 83.7313, 105.314, 145.4, 224.203", \
+            "60.5602, 65.9853, 74.5964, 87.5244, 109.108, 149.191, 227.993", \
+            "67.6769, 73.1201, 81.7591, 94.7158, 116.298, 156.375, 235.175", \
+            "78.6047, 84.0371, 92.6561, 105.633, 127.332, 167.393, 246.178", \
+            "93.6748, 99.106, 107.74, 120.773, 142.489, 182.563, 261.354", \
+            "113.772, 119.181, 127.797, 140.841, 162.596, 202.672, 281.468" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.3322, 25.7715, 36.169, 55.0302, 92.2214, 168.811, 326.334", \
-            "19.3469, 25.7853, 36.1789, 55.0348, 92.2252, 168.811, 326.332", \
-            "19.4235, 25.8432, 36.203, 55.0525, 92.2404, 168.817, 326.33", \
-            "19.4274, 25.8525, 36.2799, 55.1361, 92.2888, 168.84, 326.33", \
-            "19.3918, 25.8613, 36.313, 55.217, 92.4719, 168.937, 326.341", \
-            "19.3253, 25.8195, 36.2456, 55.1775, 92.382, 168.905, 326.345", \
-            "19.2327, 25.7111, 36.192, 55.1332, 92.3801, 168.928, 326.341" \
+            "19.3316, 25.772, 36.1693, 55.0305, 92.22, 168.81, 326.333", \
+            "19.347, 25.7856, 36.1791, 55.035, 92.224, 168.811, 326.332", \
+            "19.4235, 25.8435, 36.2032, 55.0526, 92.2393, 168.816, 326.33", \
+            "19.4274, 25.8527, 36.2801, 55.1363, 92.2877, 168.839, 326.33", \
+            "19.3919, 25.8616, 36.3132, 55.2173, 92.4709, 168.936, 326.34", \
+            "19.3253, 25.8198, 36.2457, 55.1778, 92.3809, 168.904, 326.345", \
+            "19.2328, 25.7116, 36.1922, 55.1331, 92.3783, 168.927, 326.341" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.591296, 0.593768, 0.597186, 0.600832, 0.603926, 0.605681, 0.606997", \
-            "0.588736, 0.590989, 0.594711, 0.598328, 0.601189, 0.60295, 0.604275", \
-            "0.584645, 0.586839, 0.590469, 0.593981, 0.596965, 0.598711, 0.600002", \
-            "0.580192, 0.582435, 0.585755, 0.589612, 0.592362, 0.594231, 0.595434", \
-            "0.579037, 0.581135, 0.584671, 0.589671, 0.593786, 0.595686, 0.596963", \
-            "0.586311, 0.587913, 0.591383, 0.595884, 0.60018, 0.602284, 0.603461", \
-            "0.610207, 0.611412, 0.614385, 0.618545, 0.62358, 0.62554, 0.626631" \
+            "0.591266, 0.593648, 0.597304, 0.601038, 0.603728, 0.60535, 0.606503", \
+            "0.588725, 0.59093, 0.594611, 0.598271, 0.60095, 0.602635, 0.603806", \
+            "0.584589, 0.586853, 0.590412, 0.594148, 0.596814, 0.598444, 0.599621", \
+            "0.580171, 0.582397, 0.585947, 0.589584, 0.592414, 0.593978, 0.595111", \
+            "0.579081, 0.581131, 0.584815, 0.58974, 0.593773, 0.595622, 0.596777", \
+            "0.586317, 0.587992, 0.591622, 0.596227, 0.600163, 0.602499, 0.60361", \
+            "0.610246, 0.611508, 0.614522, 0.618924, 0.623758, 0.625824, 0.627151" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.610656, 0.612227, 0.614974, 0.618392, 0.621712, 0.623962, 0.625402", \
-            "0.607881, 0.609244, 0.611986, 0.61543, 0.61872, 0.621046, 0.622456", \
-            "0.603863, 0.605206, 0.607884, 0.611342, 0.614578, 0.61683, 0.618308", \
-            "0.601258, 0.602719, 0.605597, 0.609001, 0.612167, 0.614384, 0.615832", \
-            "0.602713, 0.604129, 0.606783, 0.609993, 0.613231, 0.615587, 0.61685", \
-            "0.612586, 0.614171, 0.616759, 0.619901, 0.622942, 0.625278, 0.626976", \
-            "0.63837, 0.639916, 0.64242, 0.645642, 0.648834, 0.651236, 0.65278" \
+            "0.610602, 0.612205, 0.614916, 0.618362, 0.621649, 0.624018, 0.625433", \
+            "0.607841, 0.609262, 0.611923, 0.615387, 0.618732, 0.620966, 0.622487", \
+            "0.603796, 0.605122, 0.607899, 0.611293, 0.614576, 0.61687, 0.618324", \
+            "0.601269, 0.602853, 0.605585, 0.608951, 0.612143, 0.614428, 0.61601", \
+            "0.60269, 0.604184, 0.60684, 0.610106, 0.613149, 0.615581, 0.617129", \
+            "0.612625, 0.614056, 0.616736, 0.619914, 0.623094, 0.625487, 0.627082", \
+            "0.6381, 0.6397, 0.642491, 0.645666, 0.648916, 0.651284, 0.652771" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.474695, 0.477195, 0.481106, 0.485757, 0.48924, 0.491368, 0.492688", \
-            "0.472131, 0.474432, 0.478459, 0.483064, 0.486488, 0.488637, 0.489961", \
-            "0.468053, 0.470333, 0.474316, 0.478892, 0.48235, 0.484476, 0.485825", \
-            "0.463478, 0.465739, 0.469517, 0.474095, 0.477552, 0.479753, 0.481082", \
-            "0.462257, 0.46437, 0.46801, 0.473035, 0.476785, 0.479267, 0.480646", \
-            "0.4694, 0.471087, 0.474665, 0.480186, 0.484591, 0.487209, 0.488813", \
-            "0.493282, 0.494371, 0.497037, 0.501259, 0.505824, 0.508641, 0.510444" \
+            "0.474666, 0.477085, 0.48107, 0.485644, 0.488996, 0.491019, 0.492207", \
+            "0.472089, 0.474357, 0.478362, 0.482925, 0.486283, 0.488301, 0.489498", \
+            "0.467994, 0.470316, 0.47423, 0.478798, 0.482155, 0.484175, 0.485365", \
+            "0.463428, 0.465693, 0.469545, 0.473991, 0.477397, 0.479462, 0.48066", \
+            "0.462269, 0.464315, 0.468051, 0.472986, 0.476838, 0.479109, 0.480383", \
+            "0.469378, 0.471131, 0.474733, 0.480265, 0.48463, 0.487234, 0.488741", \
+            "0.493294, 0.494414, 0.497118, 0.501447, 0.506012, 0.508832, 0.510623" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.488301, 0.489857, 0.492538, 0.495612, 0.498047, 0.499439, 0.500612", \
-            "0.485516, 0.486876, 0.489569, 0.492623, 0.494887, 0.496518, 0.49766", \
-            "0.481561, 0.482887, 0.485533, 0.488654, 0.490925, 0.492347, 0.49355", \
-            "0.478867, 0.480311, 0.483167, 0.486266, 0.488591, 0.489849, 0.490972", \
-            "0.480357, 0.481798, 0.484628, 0.488313, 0.492499, 0.49412, 0.494845", \
-            "0.49018, 0.491885, 0.494578, 0.497286, 0.500583, 0.502463, 0.503444", \
-            "0.516228, 0.517793, 0.520636, 0.524056, 0.52875, 0.530093, 0.530817" \
+            "0.488242, 0.489845, 0.492534, 0.49558, 0.497982, 0.499544, 0.500718", \
+            "0.485493, 0.486879, 0.489542, 0.492586, 0.495021, 0.496405, 0.497773", \
+            "0.481495, 0.482844, 0.485564, 0.488597, 0.490935, 0.492433, 0.493685", \
+            "0.478862, 0.480397, 0.483166, 0.486174, 0.488501, 0.489899, 0.491261", \
+            "0.480329, 0.481851, 0.48468, 0.488457, 0.492403, 0.494099, 0.495316", \
+            "0.490225, 0.491849, 0.494621, 0.497357, 0.500887, 0.5028, 0.503825", \
+            "0.516096, 0.517676, 0.520714, 0.524148, 0.528929, 0.530249, 0.531107" \
           );
         }
       }
@@ -308,11 +308,11 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.472717;
-      rise_capacitance_range (0.472464, 0.472717);
-      fall_capacitance : 0.472214;
-      fall_capacitance_range (0.471984, 0.472214);
-      capacitance : 0.472717;
+      rise_capacitance : 0.472834;
+      rise_capacitance_range (0.472464, 0.472834);
+      fall_capacitance : 0.472333;
+      fall_capacitance_range (0.472103, 0.472333);
+      capacitance : 0.472834;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.437536, 0.435064, 0.430708, 0.423373, 0.427395, 0.430636, 0.459176" \
+            "0.437475, 0.434999, 0.430651, 0.423312, 0.427448, 0.430646, 0.459195" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.539023, 0.536505, 0.531936, 0.524903, 0.527733, 0.531435, 0.559305" \
+            "0.538984, 0.536467, 0.531891, 0.524889, 0.527711, 0.531395, 0.559284" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.245028, 0.242631, 0.238997, 0.234326, 0.236928, 0.244623, 0.267834" \
+            "0.245023, 0.242635, 0.238923, 0.234317, 0.236687, 0.244247, 0.268236" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.351725, 0.349115, 0.34531, 0.341564, 0.342573, 0.35081, 0.374821" \
+            "0.351776, 0.349003, 0.345299, 0.341563, 0.342569, 0.350788, 0.37479" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.361615, 0.359265, 0.355524, 0.351174, 0.353352, 0.360795, 0.383638" \
+            "0.361611, 0.359237, 0.355423, 0.351166, 0.353072, 0.36044, 0.383998" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.235172, 0.232555, 0.228784, 0.224882, 0.225735, 0.234673, 0.258244" \
+            "0.235227, 0.232454, 0.228769, 0.224849, 0.225761, 0.234666, 0.258228" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.253815, 0.251454, 0.247922, 0.242936, 0.244916, 0.251714, 0.275447" \
+            "0.253722, 0.25137, 0.247838, 0.242854, 0.244897, 0.251662, 0.275366" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.358581, 0.355735, 0.351822, 0.348203, 0.348437, 0.357203, 0.381152" \
+            "0.358349, 0.355916, 0.351806, 0.348193, 0.348616, 0.357325, 0.381027" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.37627, 0.373956, 0.370346, 0.365683, 0.36736, 0.374607, 0.398401" \
+            "0.376176, 0.373838, 0.370232, 0.365599, 0.36731, 0.374555, 0.398318" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.236216, 0.233451, 0.229541, 0.225835, 0.225977, 0.235275, 0.25907" \
+            "0.236042, 0.233574, 0.229524, 0.225784, 0.226135, 0.235348, 0.258943" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.390999, 0.388665, 0.385546, 0.381546, 0.384209, 0.389289, 0.414929" \
+            "0.391035, 0.388659, 0.385578, 0.381566, 0.384255, 0.389319, 0.414956" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.518296, 0.515974, 0.512762, 0.509289, 0.511139, 0.517662, 0.543284" \
+            "0.518293, 0.51593, 0.512767, 0.509311, 0.511138, 0.517673, 0.543293" \
           );
         }
       }
@@ -427,11 +427,11 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      rise_capacitance : 0.539488;
-      rise_capacitance_range (0.43209, 0.539488);
-      fall_capacitance : 0.543776;
-      fall_capacitance_range (0.432569, 0.543776);
-      capacitance : 0.543776;
+      rise_capacitance : 0.539831;
+      rise_capacitance_range (0.43233, 0.539831);
+      fall_capacitance : 0.544033;
+      fall_capacitance_range (0.432843, 0.544033);
+      capacitance : 0.544033;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.03786, -0.0381955, -0.0385651, -0.0392447, -0.039616, -0.0398022, -0.0398675" \
+            "-0.0378095, -0.0382434, -0.0385463, -0.0392541, -0.0396195, -0.0398288, -0.0398818" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0458235, 0.0457094, 0.0453427, 0.04528, 0.0455267, 0.0456808, 0.0455386" \
+            "0.045829, 0.0457041, 0.0452177, 0.0452481, 0.045578, 0.0455607, 0.045443" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0669234, 0.0669535, 0.0666578, 0.0665033, 0.0665321, 0.0666244, 0.0667937" \
+            "0.0669852, 0.0669356, 0.0666972, 0.0665525, 0.0666412, 0.0666265, 0.0667887" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0631767, -0.0643594, -0.0654912, -0.0658666, -0.066065, -0.0663697, -0.0663926" \
+            "-0.063178, -0.0643296, -0.0654155, -0.0659057, -0.0661075, -0.0663941, -0.06648" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0236402, -0.0241147, -0.0234712, -0.0233059, -0.0238065, -0.0239386, -0.0240162" \
+            "-0.0235727, -0.0240769, -0.0234178, -0.0232892, -0.0238032, -0.0239209, -0.0240144" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.040772, 0.0402606, 0.0400503, 0.0402897, 0.040334, 0.0402796, 0.0402348" \
+            "0.0408055, 0.0400231, 0.04008, 0.0403254, 0.0404437, 0.0402958, 0.0402493" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0960714, 0.0960666, 0.09668, 0.097218, 0.0971513, 0.097541, 0.0977084" \
+            "0.0961588, 0.0960894, 0.0965631, 0.0972604, 0.0972706, 0.0974883, 0.0976761" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0639272, -0.0649559, -0.0653427, -0.0656084, -0.0659345, -0.0662561, -0.0665073" \
+            "-0.0639133, -0.0650615, -0.0653414, -0.0656404, -0.0659504, -0.0662595, -0.0665126" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.132436, 0.130663, 0.128919, 0.127776, 0.128196, 0.141107, 0.166925" \
+            "0.132546, 0.13077, 0.129016, 0.127851, 0.128184, 0.141065, 0.166806" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.254067, 0.252055, 0.250584, 0.248659, 0.253327, 0.259699, 0.298155" \
+            "0.254082, 0.252048, 0.250581, 0.248673, 0.253257, 0.259671, 0.29815" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264177, 0.262414, 0.26071, 0.259343, 0.259556, 0.273358, 0.299718" \
+            "0.264353, 0.262587, 0.260875, 0.259482, 0.259723, 0.273379, 0.29964" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.12124, 0.119148, 0.11774, 0.115714, 0.119744, 0.126435, 0.163928" \
+            "0.121241, 0.119139, 0.117722, 0.115666, 0.11969, 0.126355, 0.163858" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.136684, 0.134932, 0.133042, 0.131833, 0.132123, 0.144771, 0.169928" \
+            "0.136726, 0.134928, 0.133083, 0.131849, 0.132139, 0.144758, 0.169867" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.234638, 0.2326, 0.230614, 0.229388, 0.232718, 0.242457, 0.277229" \
+            "0.23485, 0.232803, 0.230819, 0.229536, 0.232751, 0.242506, 0.277226" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.268969, 0.267235, 0.265383, 0.264023, 0.264281, 0.277055, 0.302676" \
+            "0.269057, 0.267268, 0.265471, 0.264122, 0.264297, 0.277084, 0.302655" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.10224, 0.100117, 0.0981236, 0.0966317, 0.0992758, 0.109289, 0.143397" \
+            "0.102399, 0.100277, 0.0982756, 0.096739, 0.0993157, 0.109278, 0.143379" \
           );
         }
       }

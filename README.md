@@ -46,10 +46,10 @@ a locked copy and is never edited.
 | stage | where | what it does |
 |---|---|---|
 | prepare | `src/netlist` | pulls the cell and its `PM_` parasitic subcircuits out of the kit's `.sp`, prefixes devices with `N` for OSDI, drops `w=` and `$` comments, replaces `%`, and puts zero-volt probes on VDD, VSS and every input |
-| render | `decks/sequential.sp` | the deck template gets the netlist, the model card, `.temp` and the options |
+| render | `decks/sequential.sp` | the deck template gets the netlist, the model card, `.temp`, the options and a `.param` and `.ic` entry for every net the cell drives |
 | simulate | `src/spice` | one libngspice session per job, one thread, `bg_` runs with the four callbacks; a log classifier fails the point on convergence errors, unknown model parameters and missing inputs |
-| measure | `src/measure` | crossings, 10 to 90 % slews, supply charges over an energy window, leakage drift |
-| tabulate | `src/characterise` | conditioning sequences, sweeps on the kit's grids, tables per arc group in `build/tables/CORNER/CELL/GROUP.json` |
+| measure | `src/measure` | crossings, 10 to 90 % slews, supply charges over an energy window, the mean current of a leakage hold |
+| tabulate | `src/characterise` | conditioning runs and restarts from them, sweeps on the kit's grids, a progress line per job, tables per arc group in `build/tables/CONFIG/CELL/GROUP.json` |
 | write | `src/liberty`, `crossrun write` | fills the cell skeleton in `cells/` with the measured tables under the kit's header; the only writer of Liberty |
 
 A simulation job (`crossrun simulate`) covers one cell, one configuration and one arc group
@@ -63,23 +63,37 @@ row `arc:CORNER/ARC` for it.
 
 ### Energy
 
-Every measured run starts with `uic` and a conditioning sequence that stores the wanted state,
-followed by the measured edge in the same transient. Conditioning edges are plain 80 ps ramps, and
-only the measured edge follows the kit's `normalized_driver_waveform`, scaled so that its 10 to 90 %
-time is the table's slew. The energy window opens at the measured
-edge and closes when the charge still to come, estimated from the decay of each supply's current
-toward its settled value, is worth less than 0.005 fJ. The settled value is extrapolated from three
-slices at the end of the run and is also the leakage that is taken out of the window. For supply s
-the charge is Q_s, the load's C_L VDD comes out of Q_VDD for a rising output and out of Q_VSS for a
-falling one, and the table of `related_pg_pin` s holds VDD Q_s / 2. OpenSTA and `signoff` add the
-groups of both supplies, so their sum is the event's internal energy.
+Each state is stored once per job by a conditioning run: a `uic` start from 0 V with every input at
+its level, plain 80 ps ramps that store the state, and 300 ps of quiet, at a 5 ps maximum step. Its
+final voltages on the output and on every net inside the cell (396 for DFFHQNx1) become the
+deck's `.ic` values, set with `alterparam` and `reset`, so the model card is read once per session.
+Every measured run restarts from them without `uic`. ngspice then solves the operating point with
+those nets held, which makes the OSDI devices' internal nodes consistent, and releases them at the
+start of the transient. The measured edge comes 20 ps into the run and follows the kit's
+`normalized_driver_waveform`, scaled so that its 10 to 90 % time is the table's slew. The maximum
+step is the smallest of the slew, the output transition and the 80 ps conditioning edge, over 20.
+
+The energy window opens at the measured edge and closes when the charge still to come, estimated
+from the decay of each supply's current toward its settled value, is worth less than 0.005 fJ. The
+settled value is extrapolated from three slices at the end of the run and is also the leakage that
+is taken out of the window. For supply s the charge is Q_s, the load's C_L VDD comes out of Q_VDD
+for a rising output and out of Q_VSS for a falling one, and the table of `related_pg_pin` s holds
+VDD Q_s / 2. OpenSTA and `signoff` add the groups of both supplies, so their sum is the event's
+internal energy.
 
 Hidden power is an input edge while the output holds, written on the input pin with a `when` on
 the other input and the output. A group holds only the edges that were measured (for DFFHQNx1 the
 rising CLK edge exists only where it stores what the flop already holds). Pin capacitance is the
 charge through the input probe over the 40 ps edge, divided by VDD; `capacitance` is the largest
-state and the ranges hold the smallest and largest. Leakage is the VDD current at the end of a hold
-of at least 60 ns that drifts less than 1 % per 10 ns, written for VDD only.
+state and the ranges hold the smallest and largest.
+
+Leakage is the mean VDD current over the second half of a 20 us hold, restarted from the
+conditioned state with the inputs held at their levels and a maximum step of 40 ns. It is written
+for VDD only. Some nets between two off devices settle over microseconds, and in the states where
+the master latch is transparent one such net wanders by a few millivolts from step to step, which
+shows up as displacement current of about 10 pA on the supply. The mean over microseconds carries
+none of that current. The floors rerun every hold at 40 us (`CONFIG.hold`), so a state that still
+drifts shows up there.
 
 ## Comparing configurations
 
@@ -96,7 +110,7 @@ candidate inherits every field of the reference and changes some of them.
 | `osdi` | reference only, the BSIM-CMG library | the kit's `bsimcmg.osdi` |
 | `reltol` | ngspice's `reltol` | `1e-4` |
 | `method` | `gear` or `trap` | `gear` |
-| `max_step_scale` | multiplies the maximum step (the fastest edge of a run over 20, and the hold step) | `1` |
+| `max_step_scale` | multiplies the maximum step of every run (measured, conditioning and hold) | `1` |
 
 A missing file, an unknown key, a value of the wrong type or range and a model file that does not
 exist each stop the reader with the file name and line. `crossrun configs --run FILE` lists every
@@ -108,12 +122,14 @@ configuration that the file needs simulated:
   order (`ss` becomes `ss-models-at-tt`, then `ss.temperature` with SS models at 100 C and tt's VDD,
   then `ss` itself);
 - for every configuration that is a corner's standard one (reference options, the corner's own card
-  and temperature), its three floor reruns `CONFIG.reltol` (reltol / 10), `CONFIG.method` (the
-  other integration method) and `CONFIG.step` (half the maximum step).
+  and temperature), its four floor reruns `CONFIG.reltol` (reltol / 10), `CONFIG.method` (the
+  other integration method), `CONFIG.step` (half the maximum step) and `CONFIG.hold` (leakage
+  holds twice as long). The deck does not name its configuration, so the jobs of `CONFIG.hold`
+  other than leakage simulate exactly what the reference does and come from the cache.
 
 A configuration that simulates the same thing as another is run once, under the first name.
 
-The option floor of a table entry is its largest move over the three reruns. The request bounds
+The option floor of a table entry is its largest move over the four reruns. The request bounds
 that move at 3 % of the entry, or 0.03 fJ for energies where that is larger. `crossrun floors`
 writes a short summary and the list of arcs that move more (`liberty/asap7/CORNER/CELL.sensitive`).
 Those arcs stay in the Liberty and stand in `signoff/pending` as `option:CORNER/ARC` rows with their
@@ -145,48 +161,60 @@ its copy.
 | first design | here | measured reason |
 |---|---|---|
 | `.options klu` | ngspice's default sparse solver | KLU aborted the test inverter's falling output with "Timestep too small" at 44 ps, and ran a DFFHQNx1 CLK to QN point at 320 ps 12 times slower than the default solver |
-| measured runs start from stored node voltages | conditioning and event share one `uic` run | `.ic` cannot reach the OSDI devices' internal nodes, and a DC operating point from nodesets failed gmin and source stepping on DFFHQNx1 with QN low, CLK low and D low, or settled in the other state |
+| measured runs start from stored node voltages | as planned, from `.ic` on the output and every net inside the cell, without `uic`; the values are deck parameters changed with `alterparam` and `reset` | with the nets held, ngspice's operating point makes the OSDI internal nodes consistent, and a CLK to QN point matched the same point run whole from a `uic` start (`FlipFlopBench.RestartMatchesTheWholeRun`); 397 `alterparam` commands and a `reset` cost about 0.03 s (ten of them took 0.32 s in the ngspice binary). `snsave` and `snload` fixed the step and stop time of the snapshot, and a DC operating point from nodesets failed gmin and source stepping or settled in the other state |
 | leakage of the window is the mean of the settled current before and after | the settled current after the event, extrapolated | after a `uic` start the current 300 ps after the last conditioning edge was still 23 nA on DFFHQNx1, against about 3 nA settled |
 | ngspice's default `abstol` (1 pA) | `abstol=1e-11` | with 1 pA a 240 ns hold of DFFHQNx1 took 17 s to over 120 s, most of it on tiny steps near 225 ns; with 10 pA it took 1.3 to 1.8 s and read the same current within 3 % |
-| conditioning at the fine step is avoided | the step covers the whole run, set from its fastest edge (conditioning edges of 80 ps included) | a coarser step during conditioning made the first clock edge fail with "Timestep too small" |
-| leakage holds at a 10 ps step | 5 ps, a sixteenth of the conditioning edges | at ff two states of each flip-flop failed with "Timestep too small" on a conditioning edge at 10 ps and converged at 5 ps; at tt one state moved by 2.7 % between the two |
+| the step of a measured run follows its input slew and output transition | also never above that of an 80 ps edge (4 ps) | the cell's internal nets switch fast under any input slew; a 16 ps step under a 320 ps slew moved hidden-power entries of DFFHQNx1 by up to 0.02 fJ against 4 ps |
+| conditioning at a 10 ps step | 5 ps, a sixteenth of its 80 ps edges | at ff two states of each flip-flop failed with "Timestep too small" on a conditioning edge at 10 ps and converged at 5 ps |
+| leakage after a 60 ns hold that drifts less than 1 % per 10 ns | the mean over the second half of a 20 us hold restarted from the conditioned state, at a 40 ns maximum step | the 60 ns reading moved by up to 22.7 % under the other method or half the step, because some internal nets take microseconds to settle; with the ngspice binary on the prepared deck, a DC operating point from the end of a 1 us hold flipped QN in two states of DFFHQNx1 and failed in a third, and `abstol` of 1e-13 or 1e-14 for the hold stopped it with "Timestep too small" |
 | the energy window closes on the magnitude of each sample's excess current | on the magnitude of each step's mean excess | under `method=trap` the supply probe alternates by about 12 nA from point to point long after the edge (DFFHQNx1 CLK to QN at 20 ps and 2.88 fF), which carries no charge but kept every trap window open; with gear the two rules moved six hidden-power entries of DFFHQNx1 at tt by 0.0003 fJ at most and one pin capacitance by 0.013 %, and left DFFLQNx1 unchanged |
 
 ## Figures
 
-The full DFFHQNx1 characterisation at tt and its three floor reruns, each with the five groups run
-one after another on one core of an 8-core machine and an empty cache (`make bench
-BENCH_CONFIG=CONFIG`), as `crossrun summary` prints them:
+The full DFFHQNx1 characterisation at tt and its four floor reruns, each with the five groups run
+one after another on one core of an 8-core machine (the five configurations side by side on five
+cores) and an empty cache (`make bench BENCH_CONFIG=CONFIG`), as `crossrun summary` prints them:
 
 | configuration | runs | time points | CPU s | of which leakage |
 |---|---|---|---|---|
-| tt (the reference) | 213 | 526,791 | 499.1 | 229.2 |
-| tt.reltol (reltol 1e-5) | 213 | 526,795 | 502.9 | 225.2 |
-| tt.method (trap) | 214 | 622,834 | 556.9 | 289.1 |
-| tt.step (half the step) | 211 | 946,632 | 890.5 | 375.5 |
+| tt (the reference) | 228 | 172,395 | 135.0 | 9.2 |
+| tt.reltol (reltol 1e-5) | 228 | 180,429 | 264.1 | 129.9 |
+| tt.method (trap) | 228 | 172,739 | 131.9 | 6.3 |
+| tt.step (half the step) | 228 | 332,299 | 229.3 | 10.6 |
+| tt.hold (40 us holds) | 228 | 172,547 | 145.7 | 15.7 |
 
-The reference takes 8.3 CPU-minutes, well over the aim of 2, with 0.3 % of the CPU time outside
-ngspice. Most of it is the fine step over the conditioning that every run carries, and the leakage
-holds, which run at a 5 ps step for 60 to 480 ns. A tighter `reltol` costs almost nothing, because
-the maximum step bounds the time step everywhere. Floors cost 3.9 times the reference. The
-dearest single job was DFFLQNx1's `clk_q_rise` at half the step at tt (2,373 CPU-s), whose 5 ps
-edges into 46.08 fF run their whole conditioning at 0.125 ps.
+The reference takes 2.25 CPU-minutes against 8.3 with the single-run method, which carried the
+whole conditioning at the fine step in every run and held leakage at a 5 ps step. The aim of 2
+CPU-minutes is not reached and stands in `signoff/pending`. The two CLK to QN groups take 85 of
+the 135 s, most of it on 5 ps slews, whose step of 0.25 ps covers the whole run. A lower limit of
+1 ps on the step halved their cost on a sub-grid but moved the transition at 5 ps and 0.72 fF by
+0.46 %, more than its floor, so it was not taken. Under reltol 1e-5 the holds of the states with a
+wandering net take three times the points, which makes leakage the dearest group of that rerun.
+In the whole `make compare-tables` of both cells over the 21 configurations, no job took more
+than 453 CPU-s for a cell and configuration (ff.reltol of DFFHQNx1).
 
 ### Option floors
 
 `reports/asap7_floors.txt` (from `make lib reports`) holds the floors of both cells at tt, ss and ff.
-With the reference options (reltol 1e-4, gear, the fastest edge over 20) every delay, slew, energy
-and pin capacitance entry holds the bound at every corner.
+With the reference options (reltol 1e-4, gear, the step rule above, 20 us holds) every delay, slew,
+energy and pin capacitance entry holds the bound at every corner, and so does every leakage state
+at ss.
 
 | corner | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % | leakage states with no floor |
 |---|---|---|---|---|
-| tt | 0.26 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 10.5 % | 1 (trap hold kept drifting) |
+| tt | 0.26 ps, 0.42 % | 0.0048 fJ | 8 of 16, up to 8.6 % | 0 |
 | ss | 0.24 ps, 0.40 % | 0.0020 fJ | 0 of 16, at most 0.59 % | 0 |
-| ff | 0.37 ps, 0.40 % | 0.0156 fJ | 10 of 16, up to 22.7 % | 1 (trap hold kept drifting) |
+| ff | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 10 % | 0 |
 
-The hidden D fall of DFFLQNx1 at ss with CLK and QN low has no floor either, because its reltol /
-10 and half-step reruns did not converge at a 5 and a 10 ps slew. Every arc past the bound or
-without a floor stands in `signoff/pending` as an `option:` row.
+The leakage states past the bound move with the step, the method or the length of the hold. In
+the two states of DFFHQNx1 we traced (CLK low with D low, and CLK low with D high and QN low) a net
+between two off devices is set by currents well below `abstol`, so its path through the hold
+depends on how ngspice steps. A DC operating point from the end of the hold is no way out, because
+it flipped QN in three of the eight states of DFFHQNx1 at tt (ngspice binary on the prepared deck,
+outside the project's runs). Every
+arc past the bound stands in `signoff/pending` as an `option:` row with its move. Against the
+kit's leakage the written states read 0.66 to 0.79 of it at tt, 0.70 to 0.81 at ss and 0.72 to
+0.90 at ff (`reports/kit_power_CORNER.txt`, reported and not a gate).
 
 ### Deltas
 
@@ -195,16 +223,15 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 
 | candidate or step | entries above the floor | largest delta |
 |---|---|---|
-| `ss-models-at-tt` (model file only) | 609 of 610 | leakage −35 % |
-| `tt-100C` (temperature only) | 608 of 610 | leakage ×28.5 |
-| `tt-reltol-1e-3` (options only) | 25 of 610 | 0.09 % |
+| `ss-models-at-tt` (model file only) | 610 of 610 | leakage −33 % |
+| `tt-100C` (temperature only) | 609 of 610 | leakage ×28.6 |
+| `tt-reltol-1e-3` (options only) | 22 of 610 | 0.61 % |
 | `ss`, step temperature (`ss.temperature` against `ss-models-at-tt`) | 607 of 610 | leakage ×29 |
-| `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39.5 % |
-| `ff`, step model file (`ff.models`) | 609 of 610 | leakage +47 % |
+| `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39 % |
+| `ff`, step model file (`ff.models`) | 610 of 610 | leakage +50 % |
 
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
-tenfold moves 25 entries above their floors, but by 0.09 % at most, because those floors are
-themselves tiny.
+tenfold moves 22 entries above their floors, by 0.61 % at most. No arc failed in any configuration.
 
 ### CI
 
