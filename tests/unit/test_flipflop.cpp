@@ -35,6 +35,22 @@ Sequence held_state() {
   return sequence;
 }
 
+// the state above with D fallen, then a 20 ps CLK rise that stores the low D and raises QN
+EventSpec rising_capture(double load) {
+  EventSpec spec;
+  spec.conditioning = held_state();
+  spec.conditioning.edges.push_back({"D", {300e-12, false, 20e-12, false}});
+  spec.conditioning.stop = 600e-12;
+  spec.pin = "CLK";
+  spec.rise = true;
+  spec.slew = 20e-12;
+  spec.load = load;
+  spec.output = "QN";
+  spec.output_high = false;
+  spec.output_edge = 1;
+  return spec;
+}
+
 class FlipFlopBench : public ::testing::Test {
  protected:
   static void SetUpTestSuite() {
@@ -76,18 +92,7 @@ TEST_F(FlipFlopBench, LeakageAfterSixtyAndOneHundredTwentyNanosecondsAgree) {
 
 // Doubling the run behind a CLK to QN edge moves no energy by more than 0.5 %.
 TEST_F(FlipFlopBench, DoublingTheWindowMovesNoEnergy) {
-  EventSpec spec;
-  spec.conditioning = held_state();
-  spec.conditioning.initial["D"] = true;
-  spec.conditioning.edges.push_back({"D", {300e-12, false, 20e-12, false}});
-  spec.conditioning.stop = 600e-12;
-  spec.pin = "CLK";
-  spec.rise = true;
-  spec.slew = 20e-12;
-  spec.load = 5.76e-15;
-  spec.output = "QN";
-  spec.output_high = false;
-  spec.output_edge = 1;
+  const auto spec = rising_capture(5.76e-15);
   auto normal = bench_->event(spec);
   ASSERT_TRUE(normal.ok) << normal.message;
   const double settle = normal.settle;
@@ -100,17 +105,7 @@ TEST_F(FlipFlopBench, DoublingTheWindowMovesNoEnergy) {
 // One CLK to QN point restarted from the conditioned nets against the same point run whole from a
 // uic start, with the conditioning in the run and the edge where the restart puts it.
 TEST_F(FlipFlopBench, RestartMatchesTheWholeRun) {
-  EventSpec spec;
-  spec.conditioning = held_state();
-  spec.conditioning.edges.push_back({"D", {300e-12, false, 20e-12, false}});
-  spec.conditioning.stop = 600e-12;
-  spec.pin = "CLK";
-  spec.rise = true;
-  spec.slew = 20e-12;
-  spec.load = 2.88e-15;
-  spec.output = "QN";
-  spec.output_high = false;
-  spec.output_edge = 1;
+  const auto spec = rising_capture(2.88e-15);
   auto restarted = bench_->event(spec);
   ASSERT_TRUE(restarted.ok) << restarted.message;
 
