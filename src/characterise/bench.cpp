@@ -311,8 +311,8 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
       return result;
     }
 
-    // After a uic start the current before the edge still carries some of the conditioning's own
-    // settling, so the leakage of the window is the settled current that the window extrapolates.
+    // The restart carries on the conditioning's own settling, so the current before the edge is not
+    // yet the leakage. The leakage of the window is the settled current that the window extrapolates.
     double leak_vdd = window.settled.at(0);
     double leak_vss = window.settled.at(1);
     double raw_vdd = measure::integrate(time, vdd_current, start, window.end);
