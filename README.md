@@ -148,9 +148,11 @@ fixed bins.
 
 Every run that succeeds is stored under `CROSSRUN_CACHE` (default `$HOME/.cache/crossrun`, never in
 the work tree), and a run whose key is stored is answered from it. The key is the SHA-256 of the
-exact text handed to ngspice (every command and deck line since the session started, the point's
-`alter` commands, the `tran` line and the vector names), the ngspice version and the digest of every
-file that text names (the model card and `bsimcmg.osdi`). The value is the vector set, compressed
+exact text handed to ngspice (every command and deck line since the session started, the
+`alterparam` value of every initial condition the circuit holds, the point's `alter` commands, the
+`tran` line and the vector names), the ngspice version and the digest of every file that text names
+(the model card and `bsimcmg.osdi`). The deck does not name its configuration, so two
+configurations that simulate the same runs share their entries. The value is the vector set, compressed
 with zlib, beside the run's log. Measurement is never cached. Entries are written under a temporary
 name and renamed, and the store keeps at most `CROSSRUN_CACHE_ENTRIES` (200,000) entries, dropping
 the least recently used. Each `[[fault]]` command of the sign-off starts from an empty cache inside
@@ -235,16 +237,17 @@ tenfold moves 22 entries above their floors, by 0.61 % at most. No arc failed in
 
 ### CI
 
-`.ci/run` on a fresh clone of commit ae2e9aa, pinned to two cores with an empty HOME and an empty
-cache, took 32 minutes: build 114 s, unit tests 113 s, the fixed sample 327 s (213 runs), its floors
-and the `ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF
-795 s (295 runs, 1,556 CPU-s, two thirds of it leakage holds), the pending check and merge 4 s, the
-own checks at three corners 99 s and `signoff` 443 s, of which its two faults took 404 s.
+`.ci/run` on a fresh clone of commit b3251e2, pinned to two cores with an empty HOME and an empty
+cache, took 14 minutes: build 143 s, unit tests 18 s, the fixed sample 83 s (228 runs, 159 CPU-s),
+its floors and the `ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72
+and 46.08 fF 225 s (362 runs, 434 CPU-s), merge and the pending check 3 s, the own checks at three
+corners 55 s and `signoff` 302 s, of which its two faults took 278 s. That leaves about 46 of the
+60 minutes for the four cells still to come.
 
 Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
-2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+2.3 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
-fJ of 0.138 at tt, 0.038 at ss and 0.284 at ff (`reports/playback_CORNER_CELL.txt`). Every report
+fJ of 0.137 at tt, 0.038 at ss and 0.282 at ff (`reports/playback_CORNER_CELL.txt`). Every report
 names the command that made it in its first line.
 
 ## Packages
