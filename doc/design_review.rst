@@ -51,7 +51,10 @@ such rows also stand in ``signoff/pending``.
        looks for the devices on the output net finds one finger or none.
      - high
      - The output-stage finder must follow drains through the parasitic network and sum fingers.
-     - Not built yet (step 3).
+     - ``OutputStage.ClockGateHasFourFingers`` (two nmos and two pmos fingers of 3 fins on GCLK),
+       ``OutputStage.FlipFlopOutputIsOnePair``, ``OutputStage.FingersInEitherOrderWithUnequalFins``,
+       ``OutputStage.UndrivenOutputFailsNamingIt``. The share that sums them is not built yet
+       (step 4).
    * - D6
      - Device fits and C_GS reused across candidates that change only the temperature or the card.
      - medium

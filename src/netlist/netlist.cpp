@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -180,8 +181,13 @@ std::vector<std::string> probed_instance(const PreparedCell& cell, const std::st
 
 std::string probe_current(const std::string& port) { return "i(vprobe_" + port + ")"; }
 
-std::vector<std::string> internal_nets(const PreparedCell& cell, const std::string& instance) {
-  std::map<std::string, std::pair<std::vector<std::string>, std::vector<std::vector<std::string>>>> bodies;
+namespace {
+
+// definition name -> its ports and its element lines, lower case
+using Bodies = std::map<std::string, std::pair<std::vector<std::string>, std::vector<std::vector<std::string>>>>;
+
+Bodies read_bodies(const PreparedCell& cell) {
+  Bodies bodies;
   std::string open;
   for (const auto& line : cell.lines) {
     auto tokens = split(lower(line));
@@ -195,6 +201,24 @@ std::vector<std::string> internal_nets(const PreparedCell& cell, const std::stri
       bodies[open].second.push_back(tokens);
     }
   }
+  return bodies;
+}
+
+std::size_t net_count(const std::vector<std::string>& tokens, const std::string& definition) {
+  const char kind = tokens[0][0];
+  std::size_t count = 0;
+  if (kind == 'r' || kind == 'c' || kind == 'l' || kind == 'v' || kind == 'i') count = 2;
+  else if (kind == 'n' || kind == 'm') count = 4;
+  else if (kind == 'x') count = tokens.size() - 2;
+  else throw std::runtime_error("element " + tokens[0] + " of " + definition + " has no known net count");
+  if (tokens.size() < count + 1) throw std::runtime_error("element " + tokens[0] + " of " + definition + " has too few fields");
+  return count;
+}
+
+}  // namespace
+
+std::vector<std::string> internal_nets(const PreparedCell& cell, const std::string& instance) {
+  const Bodies bodies = read_bodies(cell);
 
   std::vector<std::string> nets;
   std::set<std::string> seen;
@@ -208,19 +232,92 @@ std::vector<std::string> internal_nets(const PreparedCell& cell, const std::stri
       if (seen.insert(path + "." + net).second) nets.push_back(path + "." + net);
     };
     for (const auto& tokens : elements) {
-      const char kind = tokens[0][0];
-      std::size_t count = 0;
-      if (kind == 'r' || kind == 'c' || kind == 'l' || kind == 'v' || kind == 'i') count = 2;
-      else if (kind == 'n' || kind == 'm') count = 4;
-      else if (kind == 'x') count = tokens.size() - 2;
-      else throw std::runtime_error("element " + tokens[0] + " of " + definition + " has no known net count");
-      if (tokens.size() < count + 1) throw std::runtime_error("element " + tokens[0] + " of " + definition + " has too few fields");
+      const std::size_t count = net_count(tokens, definition);
       for (std::size_t k = 1; k <= count; ++k) add(tokens[k]);
-      if (kind == 'x') self(self, tokens.back(), path + "." + tokens[0]);
+      if (tokens[0][0] == 'x') self(self, tokens.back(), path + "." + tokens[0]);
     }
   };
   walk(walk, lower(spice_name(cell.name)), lower(instance));
   return nets;
+}
+
+std::vector<OutputFinger> output_stage(const PreparedCell& cell, const std::string& instance, const std::string& output) {
+  const Bodies bodies = read_bodies(cell);
+  const std::string top = lower(spice_name(cell.name));
+  const std::string port = lower(output);
+  const std::string prefix = lower(instance);
+  const auto& top_ports = bodies.at(top).first;
+  if (std::find(top_ports.begin(), top_ports.end(), port) == top_ports.end())
+    throw std::runtime_error(output + " is not a port of " + cell.name);
+
+  // flattened nets joined by resistors
+  std::map<std::string, std::string> parent;
+  std::function<std::string(const std::string&)> root = [&](const std::string& net) {
+    auto found = parent.find(net);
+    if (found == parent.end() || found->second == net) return net;
+    return found->second = root(found->second);
+  };
+  struct Device {
+    std::string name, model, drain, gate, source;
+    double fins = 0;
+  };
+  std::vector<Device> devices;
+
+  // nets are named in the top cell's own scope; a port of a called definition maps to the caller's net
+  auto walk = [&](auto&& self, const std::string& definition, const std::string& path,
+                  const std::map<std::string, std::string>& outer) -> void {
+    const auto& [ports, elements] = bodies.at(definition);
+    auto net = [&](const std::string& local) -> std::string {
+      if (local == "0") return "0";
+      auto mapped = outer.find(local);
+      if (mapped != outer.end()) return mapped->second;
+      return path.empty() ? local : path + "." + local;
+    };
+    for (const auto& tokens : elements) {
+      const std::size_t count = net_count(tokens, definition);
+      const char kind = tokens[0][0];
+      if (kind == 'r') {
+        parent.emplace(net(tokens[1]), net(tokens[1]));
+        parent.emplace(net(tokens[2]), net(tokens[2]));
+        parent[root(net(tokens[1]))] = root(net(tokens[2]));
+      } else if (kind == 'n' || kind == 'm') {
+        Device device{(path.empty() ? "" : path + ".") + tokens[0], tokens.size() > 5 ? tokens[5] : "",
+                      net(tokens[1]), net(tokens[2]), net(tokens[3])};
+        for (std::size_t k = 6; k < tokens.size(); ++k)
+          if (tokens[k].rfind("nfin=", 0) == 0) device.fins = std::stod(tokens[k].substr(5));
+        devices.push_back(device);
+      } else if (kind == 'x') {
+        const auto& called = bodies.find(tokens.back());
+        if (called == bodies.end()) throw std::runtime_error("subcircuit " + tokens.back() + " is not in the prepared cell");
+        std::map<std::string, std::string> inner;
+        for (std::size_t k = 0; k < called->second.first.size() && k < count; ++k) inner[called->second.first[k]] = net(tokens[k + 1]);
+        self(self, tokens.back(), (path.empty() ? "" : path + ".") + tokens[0], inner);
+      }
+    }
+  };
+  walk(walk, top, "", {});
+
+  const std::string reached = root(port);
+  auto flat = [&](const std::string& net) {
+    return std::find(top_ports.begin(), top_ports.end(), net) != top_ports.end() ? net : prefix + "." + net;
+  };
+  std::vector<OutputFinger> fingers;
+  for (const auto& device : devices) {
+    const bool drain = root(device.drain) == reached, source = root(device.source) == reached;
+    if (!drain && !source) continue;
+    if (drain && source) throw std::runtime_error("device " + device.name + " has both ends on " + output);
+    OutputFinger finger;
+    finger.device = "n." + prefix + "." + device.name;
+    if (device.model.rfind("pmos", 0) == 0) finger.pmos = true;
+    else if (device.model.rfind("nmos", 0) != 0) throw std::runtime_error("device " + device.name + " has model " + device.model + ", neither nmos nor pmos");
+    if (!(device.fins > 0)) throw std::runtime_error("device " + device.name + " has no nfin");
+    finger.gate = flat(device.gate);
+    finger.source = flat(drain ? device.source : device.drain);
+    finger.fins = device.fins;
+    fingers.push_back(finger);
+  }
+  if (fingers.empty()) throw std::runtime_error("output " + output + " of " + cell.name + " reaches no device drain");
+  return fingers;
 }
 
 }  // namespace crossrun::netlist

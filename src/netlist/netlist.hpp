@@ -24,4 +24,17 @@ std::string probe_current(const std::string& port);
 // instance.sub.net, lower case), without the cell's ports.
 std::vector<std::string> internal_nets(const PreparedCell& cell, const std::string& instance);
 
+// A transistor of the output stage: its drain or source reaches the output port through resistors
+// of the parasitic network. That terminal is taken as the drain, the other as the source. Nets are
+// named as in internal_nets, or as the port itself.
+struct OutputFinger {
+  std::string device;   // as ngspice names it after flattening, e.g. n.xdut.nm11
+  bool pmos = false;
+  std::string gate;
+  std::string source;
+  double fins = 0;
+};
+
+std::vector<OutputFinger> output_stage(const PreparedCell& cell, const std::string& instance, const std::string& output);
+
 }  // namespace crossrun::netlist

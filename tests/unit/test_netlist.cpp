@@ -225,3 +225,57 @@ TEST(InternalNets, UnknownElementThrows) {
   cell.lines.insert(cell.lines.end() - 1, "q1 a b c npn");
   EXPECT_THROW(internal_nets(cell, "xdut"), std::runtime_error);
 }
+
+// output stage
+
+namespace {
+
+std::string describe(const OutputFinger& finger) {
+  return finger.device + (finger.pmos ? " p " : " n ") + finger.gate + " " + finger.source + " " +
+         std::to_string(static_cast<int>(finger.fins));
+}
+
+std::vector<std::string> described(const std::vector<OutputFinger>& fingers) {
+  std::vector<std::string> lines;
+  for (const auto& finger : fingers) lines.push_back(describe(finger));
+  std::sort(lines.begin(), lines.end());
+  return lines;
+}
+
+}  // namespace
+
+TEST(OutputStage, FingersInEitherOrderWithUnequalFins) {
+  const std::vector<std::string> expected = {"n.xdut.nm0 n a vss 2", "n.xdut.nm1 p a vdd 3"};
+  for (const char* name : {"FINGERS_AB", "FINGERS_BA"}) {
+    auto cell = prepare_cell(case_path("output_stage.sp"), name);
+    EXPECT_EQ(described(output_stage(cell, "xdut", "Y")), expected) << name;
+  }
+}
+
+TEST(OutputStage, FlipFlopOutputIsOnePair) {
+  auto cell = prepare_cell(kit_netlist(), "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(described(output_stage(cell, "xdut", "QN")),
+            (std::vector<std::string>{"n.xdut.nm11 n xdut.n_m11_g vss 3", "n.xdut.nm23 p xdut.n_m23_g vdd 3"}));
+}
+
+// the clock gate drives GCLK with two fingers of each type, all of which count
+TEST(OutputStage, ClockGateHasFourFingers) {
+  auto cell = prepare_cell(kit_netlist(), "ICGx2_ASAP7_75t_R");
+  auto fingers = output_stage(cell, "xdut", "GCLK");
+  ASSERT_EQ(fingers.size(), 4u);
+  double nmos = 0, pmos = 0;
+  for (const auto& finger : fingers) (finger.pmos ? pmos : nmos) += finger.fins;
+  EXPECT_DOUBLE_EQ(nmos, 6);
+  EXPECT_DOUBLE_EQ(pmos, 6);
+}
+
+TEST(OutputStage, UndrivenOutputFailsNamingIt) {
+  auto cell = prepare_cell(case_path("output_stage.sp"), "UNDRIVEN");
+  try {
+    output_stage(cell, "xdut", "Y");
+    FAIL() << "no throw";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("output Y"), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(output_stage(cell, "xdut", "Q"), std::runtime_error);
+}
