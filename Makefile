@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all deps build tables compare-tables table-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: all deps build tables compare-tables table-jobs devices device-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -62,6 +62,17 @@ compare-tables: build
 	$(MAKE) --no-print-directory -j $(JOBS) table-jobs CONFIGS="$$($(CROSSRUN) configs --run $(RUN))"
 table-jobs: $(call jobs,$(CONFIGS),$(CELLS),build/tables)
 
+# nth-power fits of each cell's output-stage devices, one configuration and cell a job
+build/devices/%.json: $(CROSSRUN) $(RUN) decks/device.sp cells/$$(notdir $$*).lib
+	$(SUBMIT) $(CROSSRUN) devices --run $(RUN) --config $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --out $@ \
+	  --report build/devices/$*.txt --run-dir build/run/devices/$* > /dev/null
+device_files = $(foreach config,$(1),$(foreach cell,$(CELLS),build/devices/$(config)/$(cell).json))
+devices: build
+	$(MAKE) --no-print-directory -j $(JOBS) device-jobs CONFIGS="$$($(CROSSRUN) configs --run $(RUN))"
+	cat $(foreach config,$(shell $(CROSSRUN) configs --run $(RUN) 2> /dev/null),$(foreach cell,$(CELLS),build/devices/$(config)/$(cell).txt)) \
+	  > reports/asap7_devices.txt
+device-jobs: $(call device_files,$(CONFIGS))
+
 # cell jobs: the only writers of Liberty, each after its reference and floor jobs
 lib: tables
 	@mkdir -p build/floors
@@ -86,6 +97,8 @@ fresh: build
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
 	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
 	$(CROSSRUN) summary $(sample_tables)
+	$(MAKE) --no-print-directory build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).json
+	cat build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).txt
 
 # CI's floors and deltas: the sample's floors and one candidate on the fixed sub-grid, then the
 # sample's Liberty written again, which must not have changed
@@ -141,7 +154,7 @@ own-checks: build
 
 # the committed reports: two points a condition when a library is written, and the floors of
 # every written corner and cell
-reports: merge
+reports: merge devices
 	$(MAKE) --no-print-directory own-checks POINTS=2 REPORTS=reports
 	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/floors/$(corner)-$(cell).txt)) > reports/asap7_floors.txt
 

@@ -59,7 +59,9 @@ such rows also stand in ``signoff/pending``.
      - Device fits and C_GS reused across candidates that change only the temperature or the card.
      - medium
      - Device jobs keyed by model bytes, VDD and temperature.
-     - Not built yet (step 3).
+     - ``DeviceFit.HotCandidateGetsItsOwnThresholds`` (at 100 C the nmos and pmos thresholds of the
+       tt card fall by 37 and 55 mV), ``reports/asap7_devices.txt`` with one fit per configuration.
+       The windows that use them are not built yet (step 4).
    * - D7
      - A TT against SS corner test cannot catch a candidate that silently runs the reference card,
        because VDD alone moves every entry by about 19 %.

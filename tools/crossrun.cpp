@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -9,6 +10,7 @@
 #include <vector>
 
 #include "characterise/config.hpp"
+#include "characterise/devices.hpp"
 #include "characterise/flipflop.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
@@ -38,7 +40,9 @@ const char* const usage =
     "  crossrun pending-check --pending signoff/pending [--sensitive LIST] EXCLUDED...\n"
     "  crossrun summary TABLES.json...\n"
     "  crossrun playback --corner CORNER --cell CELL --lib LIB --points N --seed S --report FILE\n"
-    "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n";
+    "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n"
+    "  crossrun devices --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --out DEVICES.json [--report FILE]\n"
+    "                   [--run-dir DIR]\n";
 
 struct Arguments {
   std::string command;
@@ -252,6 +256,41 @@ int kit_median(const Arguments& arguments) {
   return compare::passes(result, 0.40) ? 0 : 1;
 }
 
+// the nth-power fit of the output-stage devices of one cell in one configuration
+int devices(const Arguments& arguments) {
+  auto env = environment();
+  auto config = chosen_config(arguments, env);
+  auto setup = make_setup(env, config, arguments.get("cell"));
+  setup.cache = std::make_shared<cache::Store>(cache::Store::from_environment());
+  const auto flop = read_flip_flop(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const auto fingers = netlist::output_stage(setup.cell, "xdut", flop.output);
+  const std::string run_dir = arguments.get_or("run-dir", "build/run/devices/" + config.name + "/" + arguments.get("cell"));
+  auto set = fit_devices(setup, fingers, run_dir);
+  save_devices(set, arguments.get("out"));
+  setup.cache->evict();
+
+  char line[512];
+  std::snprintf(line, sizeof line, "%s %s: %zu output-stage fingers, %g V, %g C\n", arguments.get("cell").c_str(),
+                config.name.c_str(), fingers.size(), set.vdd, set.temperature);
+  std::string text = line;
+  for (const auto& device : set.devices) {
+    double worst = 0;
+    for (const auto& point : device.playback)
+      worst = std::max(worst, std::fabs(point.modelled - point.simulated) / device.largest_current);
+    const auto& model = device.fit.model;
+    std::snprintf(line, sizeof line,
+                  "  %s nfin=%g: V_T %.4f V, n %.3f, B %.4g, K %.4f, m %.3f, lambda %.4f; residuals rms %.2f %%, largest "
+                  "%.2f %% of %.4g A over %d points; %zu unseen biases within %.2f %%\n",
+                  device.pmos ? "pmos" : "nmos", device.fins, model.vt, model.n, model.b, model.k, model.m, model.lambda,
+                  100 * device.fit.rms / device.largest_current, 100 * device.fit.largest / device.largest_current,
+                  device.largest_current, device.fit.points, device.playback.size(), 100 * worst);
+    text += line;
+  }
+  if (arguments.options.count("report")) write_file(arguments.get("report"), "# " + arguments.line + "\n" + text);
+  std::cout << text;
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -267,6 +306,7 @@ int main(int argc, char** argv) {
     if (arguments.command == "summary") return summary(arguments);
     if (arguments.command == "playback") return playback(arguments);
     if (arguments.command == "kit-median") return kit_median(arguments);
+    if (arguments.command == "devices") return devices(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -95,6 +95,23 @@ shows up as displacement current of about 10 pA on the supply. The mean over mic
 none of that current. The floors rerun every hold at 40 us (`CONFIG.hold`), so a state that still
 drifts shows up there.
 
+### Output stage and device fits
+
+The output-stage finder (`src/netlist`) follows the output port through the resistors of the
+parasitic network and returns every transistor whose drain or source it reaches, with its gate net,
+its other terminal and its fins. DFFHQNx1 and DFFLQNx1 drive QN with one nmos and one pmos of 3 fins,
+and ICGx2 drives GCLK with two fingers of each type.
+
+`make devices` fits Sakurai and Newton's nth-power law to DC sweeps of those devices for every
+configuration of the run file and every cell (`build/devices/CONFIG/CELL.json`). Each sweep steps
+V_GS and V_DS by about 25 mV from 0 to VDD, the fit uses the points above 1 % of the largest
+current with Eigen's Levenberg-Marquardt, and six biases halfway between sweep points are
+simulated again and compared with the law. `reports/asap7_devices.txt` lists the parameters, the
+residuals and that playback. At tt the thresholds are 0.310 V (nmos) and 0.285 V (pmos), the
+residuals have an rms of 1.0 and 1.3 % of the largest current, and the unseen biases lie within
+0.9 and 2.3 % of it. The figures are reported and never gate anything. The short-circuit share
+that will use them is not built yet.
+
 ## Comparing configurations
 
 A run file (TOML, `runs/asap7_tt.toml`) names one reference and any number of candidates. A
@@ -261,9 +278,9 @@ Yosys and `signoff` come with the machine.
 
 | folder | contents |
 |---|---|
-| `src/` | `spice`, `netlist`, `liberty`, `stimulus`, `measure`, `characterise`, `compare` (run files, floors, deltas, kit median), `cache` |
+| `src/` | `spice`, `netlist` (preparation, internal nets, output stage), `liberty`, `stimulus`, `measure` (including the nth-power fit), `characterise` (bench, jobs, device fits), `compare` (run files, floors, deltas, kit median), `cache` |
 | `tools/crossrun.cpp` | the command line |
-| `decks/` | the SPICE deck template |
+| `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_ci.toml` for CI's sub-grid |
 | `cells/` | Liberty skeletons: pins, function, `ff`, arcs, no tables |
 | `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`), committed |
