@@ -175,17 +175,20 @@ such rows also stand in ``signoff/pending``.
      - The channel current ``ids`` holds no capacitive current, so subtracting C_GS dV_GS/dt from it
        reports negative short-circuit energy for a fast input and a large load.
      - high
-     - To be settled when the short-circuit share is built: the first paper subtracts the gate
-       current from the device's own current, so the test inverter must show which current carries
-       it.
-     - Not built yet (step 3).
+     - E_sc is VDD times the integral of the source probe plus I_GS, and ``ids`` alone is the second
+       opinion. ``ids`` never has I_GS taken off. On the test inverter the probe reads the channel
+       current less I_GS, so the probe is the current that carries the gate-capacitance term.
+     - ``ShortCircuitInverter.FastEdgeIntoLargeLoadIsNotNegative`` (5 ps into 46.08 fF: E_sc
+       -0.00007 fJ, ``ids`` 0.00004 fJ, the probe alone -0.0051 fJ). The share per output arc is not
+       built yet (step 4).
    * - F1
      - The source probe reads ``ids`` less I_GS within 0.0008 fJ, so a comparison of E_sc with the
        probe cannot tell a flipped sign of I_GS from correct code.
      - high
-     - The second opinion is the integral of ``ids``, about 0.002 fJ from correct code and 0.013 fJ
-       from the flip.
-     - Not built yet (short-circuit share, step 4).
+     - The second opinion is the integral of ``ids``. On the project's test inverter (20 ps into
+       2.88 fF at tt) the two differ by 0.0027 fJ, so the bound is 0.004 fJ, and a flipped I_GS misses
+       it by 0.0127 fJ.
+     - ``ShortCircuitInverter.ProbeAndChannelAgree``, ``[[fault]] gate_current_sign``
    * - F2
      - Four or five bisection runs leave a setup 2 to 4.3 ps from its boundary, past the 2 ps gate.
      - high
