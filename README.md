@@ -109,8 +109,19 @@ current with Eigen's Levenberg-Marquardt, and six biases halfway between sweep p
 simulated again and compared with the law. `reports/asap7_devices.txt` lists the parameters, the
 residuals and that playback. At tt the thresholds are 0.310 V (nmos) and 0.285 V (pmos), the
 residuals have an rms of 1.0 and 1.3 % of the largest current, and the unseen biases lie within
-0.9 and 2.3 % of it. The figures are reported and never gate anything. The short-circuit share
-that will use them is not built yet.
+0.9 and 2.3 % of it. The figures are reported and never gate anything.
+
+The short-circuit energy of a finger (`src/measure/short_circuit.*`) is taken over the window in
+which its gate runs from the nmos threshold to VDD less the pmos threshold, in the direction of the
+edge, on the device that turns off. Currents count in the channel's direction. A zero-volt probe in
+series with the source then reads the channel current less I_GS, the current of the
+gate-to-source capacitance (`cgs` times dV_GS/dt, saved through OSDI), so E_sc is VDD times the
+integral of the probe plus I_GS, and VDD times the integral of `ids` alone is the second opinion.
+On the test inverter (`tests/cases/sc_inverter.sp`, 20 ps into 2.88 fF at tt) the two differ by
+0.0027 fJ, the bound is 0.004 fJ, and a flipped sign of I_GS moves E_sc by 0.0100 fJ. For a 5 ps
+edge into 46.08 fF the pmos carries next to no channel current in its window, and E_sc reads
+-0.00007 fJ where the probe alone reads -0.0051 fJ. Netlist preparation does not place the probes
+in the characterised cells yet, so no output arc has its share yet.
 
 ## Comparing configurations
 
