@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all deps build tables compare-tables table-jobs devices device-jobs lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: all deps build tables compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -73,6 +73,13 @@ devices: build
 	  > reports/asap7_devices.txt
 device-jobs: $(call device_files,$(CONFIGS))
 
+# the short-circuit share of every output arc of the written corners
+comma_list = $(subst $(space),$(comma),$(strip $(1)))
+sc-report: tables
+	$(MAKE) --no-print-directory -j $(JOBS) $(call device_files,$(CORNERS))
+	$(CROSSRUN) sc-report --tables build/tables --devices build/devices --cells $(call comma_list,$(CELLS)) \
+	  --configs $(call comma_list,$(CORNERS)) --out reports/asap7_sc_share.txt > /dev/null
+
 # cell jobs: the only writers of Liberty, each after its reference and floor jobs
 lib: tables
 	@mkdir -p build/floors
@@ -99,6 +106,9 @@ fresh: build
 	$(CROSSRUN) summary $(sample_tables)
 	$(MAKE) --no-print-directory build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).json
 	cat build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).txt
+	mkdir -p build/reports
+	$(CROSSRUN) sc-report --tables build/tables --devices build/devices --cells $(SAMPLE_CELL) --configs $(SAMPLE_CORNER) \
+	  --out build/reports/sc_share_sample.txt
 
 # CI's floors and deltas: the sample's floors and one candidate on the fixed sub-grid, then the
 # sample's Liberty written again, which must not have changed
@@ -154,7 +164,7 @@ own-checks: build
 
 # the committed reports: two points a condition when a library is written, and the floors of
 # every written corner and cell
-reports: merge devices
+reports: merge devices sc-report
 	$(MAKE) --no-print-directory own-checks POINTS=2 REPORTS=reports
 	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/floors/$(corner)-$(cell).txt)) > reports/asap7_floors.txt
 

@@ -45,7 +45,8 @@ such rows also stand in ``signoff/pending``.
      - high
      - Short-circuit separation is to use the device's own channel current, with the probe as the
        second opinion. See also case E5.
-     - Not built yet (short-circuit share, step 3).
+     - Superseded by E5 and F1: E_sc is the probe plus I_GS, and ``ids`` alone is the second
+       opinion. ``ShortCircuitInverter.ProbeAndChannelAgree``.
    * - D5
      - ICGx2 drives GCLK with two fingers on each side behind parasitic resistors, so a finder that
        looks for the devices on the output net finds one finger or none.
@@ -53,8 +54,8 @@ such rows also stand in ``signoff/pending``.
      - The output-stage finder must follow drains through the parasitic network and sum fingers.
      - ``OutputStage.ClockGateHasFourFingers`` (two nmos and two pmos fingers of 3 fins on GCLK),
        ``OutputStage.FlipFlopOutputIsOnePair``, ``OutputStage.FingersInEitherOrderWithUnequalFins``,
-       ``OutputStage.UndrivenOutputFailsNamingIt``. The share that sums them is not built yet
-       (step 4).
+       ``OutputStage.UndrivenOutputFailsNamingIt``, ``SourceProbes.*``; every finger that turns off
+       is summed into the share of ``reports/asap7_sc_share.txt``.
    * - D6
      - Device fits and C_GS reused across candidates that change only the temperature or the card.
      - medium
@@ -85,7 +86,8 @@ such rows also stand in ``signoff/pending``.
      - Playing back two points per power table costs thousands of runs.
      - medium
      - Points are drawn per stimulus condition.
-     - Not built yet (off-grid playback, step 4).
+     - ``PlaybackDraw.*``, ``PlaybackWorst.*``, stage ``own-checks`` (one point a condition) and
+       ``reports/playback_CORNER_CELL.txt`` (two points a condition).
    * - D11
      - ``make lib`` with constraints and floors takes days on two cores.
      - high
@@ -179,8 +181,7 @@ such rows also stand in ``signoff/pending``.
        opinion. ``ids`` never has I_GS taken off. On the test inverter the probe reads the channel
        current less I_GS, so the probe is the current that carries the gate-capacitance term.
      - ``ShortCircuitInverter.FastEdgeIntoLargeLoadIsNotNegative`` (5 ps into 46.08 fF: E_sc
-       -0.00007 fJ, ``ids`` 0.00004 fJ, the probe alone -0.0051 fJ). The share per output arc is not
-       built yet (step 4).
+       -0.00007 fJ, ``ids`` 0.00004 fJ, the probe alone -0.0051 fJ), ``reports/asap7_sc_share.txt``.
    * - F1
      - The source probe reads ``ids`` less I_GS within 0.0008 fJ, so a comparison of E_sc with the
        probe cannot tell a flipped sign of I_GS from correct code.

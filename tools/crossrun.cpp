@@ -16,6 +16,7 @@
 #include "characterise/playback.hpp"
 #include "compare/delta_report.hpp"
 #include "compare/kit_power.hpp"
+#include "compare/sc_report.hpp"
 #include "compare/runfile.hpp"
 #include "characterise/tables.hpp"
 #include "characterise/writer.hpp"
@@ -42,7 +43,8 @@ const char* const usage =
     "  crossrun playback --corner CORNER --cell CELL --lib LIB --points N --seed S --report FILE\n"
     "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n"
     "  crossrun devices --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --out DEVICES.json [--report FILE]\n"
-    "                   [--run-dir DIR]\n";
+    "                   [--run-dir DIR]\n"
+    "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE\n";
 
 struct Arguments {
   std::string command;
@@ -162,15 +164,21 @@ int floors(const Arguments& arguments) {
   return 0;
 }
 
+// a comma-separated list, which must name something
+std::vector<std::string> split_list(const std::string& text) {
+  std::vector<std::string> items;
+  std::stringstream list(text);
+  for (std::string item; std::getline(list, item, ',');) {
+    if (!item.empty()) items.push_back(item);
+  }
+  if (items.empty()) throw std::runtime_error("empty list '" + text + "'");
+  return items;
+}
+
 int report(const Arguments& arguments) {
   auto env = environment();
   auto run = compare::read_run_file(arguments.get("run"), env);
-  std::vector<std::string> cells;
-  std::stringstream list(arguments.get("cells"));
-  for (std::string cell; std::getline(list, cell, ',');) {
-    if (!cell.empty()) cells.push_back(cell);
-  }
-  if (cells.empty()) throw std::runtime_error("--cells names no cell");
+  const auto cells = split_list(arguments.get("cells"));
   const std::string text = compare::delta_report(run, env, cells, arguments.get("tables"), arguments.line);
   write_file(arguments.get("out"), text);
   std::cout << text;
@@ -291,6 +299,23 @@ int devices(const Arguments& arguments) {
   return 0;
 }
 
+// the short-circuit share of every output arc of the given cells and configurations
+int sc_report(const Arguments& arguments) {
+  std::vector<compare::ShareSummary> summaries;
+  for (const auto& cell : split_list(arguments.get("cells")))
+    for (const auto& config : split_list(arguments.get("configs")))
+      for (const std::string group : {"clk_q_rise", "clk_q_fall"}) {
+        auto tables = load_tables(arguments.get("tables") + "/" + config + "/" + cell + "/" + group + ".json");
+        auto devices = load_devices(arguments.get("devices") + "/" + config + "/" + cell + ".json");
+        auto found = compare::summarize_shares(tables, devices);
+        summaries.insert(summaries.end(), found.begin(), found.end());
+      }
+  const std::string text = compare::share_report(summaries, arguments.line);
+  write_file(arguments.get("out"), text);
+  std::cout << text;
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -307,6 +332,7 @@ int main(int argc, char** argv) {
     if (arguments.command == "playback") return playback(arguments);
     if (arguments.command == "kit-median") return kit_median(arguments);
     if (arguments.command == "devices") return devices(arguments);
+    if (arguments.command == "sc-report") return sc_report(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

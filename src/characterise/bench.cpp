@@ -12,6 +12,7 @@
 namespace crossrun::characterise {
 
 namespace fs = std::filesystem;
+using measure::Samples;
 
 namespace {
 
@@ -158,6 +159,15 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
 
 void Bench::restart_from(const Conditioned& state) { session_->set_parameters(state.held); }
 
+void Bench::save_fingers(const std::vector<netlist::OutputFinger>& fingers, double nmos_threshold, double pmos_threshold) {
+  if (!fingers_.empty()) throw std::logic_error("fingers are saved once a bench");
+  save_fingers_ = "save all";
+  for (const auto& finger : fingers) save_fingers_ += " @" + finger.device + "[ids] @" + finger.device + "[cgs]";
+  fingers_ = fingers;
+  nmos_threshold_ = nmos_threshold;
+  pmos_threshold_ = pmos_threshold;
+}
+
 void Bench::clear_held() {
   std::vector<std::pair<std::string, std::string>> zero;
   for (std::size_t k = 0; k < held_nets_.size(); ++k) zero.emplace_back("held" + std::to_string(k), "0");
@@ -230,6 +240,17 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
 
   std::vector<std::string> vectors = {"time", "v(" + output + ")", "v(" + pin + ")", "i(vprobe_vdd)", "i(vprobe_vss)"};
   for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
+
+  // a falling output turns the pmos fingers off, a rising one the nmos fingers
+  std::vector<const netlist::OutputFinger*> turning_off;
+  if (spec.output_edge != 0)
+    for (const auto& finger : fingers_)
+      if (finger.pmos == (spec.output_edge < 0)) turning_off.push_back(&finger);
+  for (const auto* finger : turning_off) {
+    for (const auto& name : {netlist::source_probe_current(*finger, "xdut"), "@" + finger->device + "[ids]",
+                             "@" + finger->device + "[cgs]", "v(" + finger->gate + ")", "v(" + finger->source + ")"})
+      if (std::find(vectors.begin(), vectors.end(), name) == vectors.end()) vectors.push_back(name);
+  }
   const std::vector<PinEdge> edges = {{spec.pin, {start, spec.rise, spec.slew}}};
 
   int lengthening = 0;
@@ -238,6 +259,8 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
     restart_from(state);
     auto commands = source_commands(state.levels, edges);
     commands.push_back("alter cload = " + number(spec.load));
+    // a reset drops the save list, so every run that reads the fingers asks for them again
+    if (!turning_off.empty()) commands.push_back(save_fingers_);
     auto run = session_->run(commands, "tran " + number(max_step) + " " + number(length) + " 0 " + number(max_step), vectors);
     if (!run.ok) {
       result.message = run.message;
@@ -331,6 +354,40 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
     result.leakage_vss = leak_vss;
     result.window = window.end - start;
     result.settle = length - start - edge.duration();
+
+    // short-circuit energy of the fingers that turn off, over each one's own gate window
+    if (!turning_off.empty()) {
+      measure::ShortCircuitEnergy total;
+      const bool gate_rises = spec.output_edge < 0;
+      for (std::size_t k = 0; k < turning_off.size(); ++k) {
+        const auto& finger = *turning_off[k];
+        const auto& gate = vector_of(run, "v(" + finger.gate + ")");
+        Samples channel = vector_of(run, "@" + finger.device + "[ids]");
+        if (finger.pmos)
+          for (auto& value : channel) value = -value;
+        auto gate_window = measure::gate_window(time, gate, nmos_threshold_, pmos_threshold_, vdd_, gate_rises, start);
+        if (!gate_window) {
+          result.message = "the gate of " + finger.device + " does not pass both thresholds";
+          return result;
+        }
+        measure::FingerWaveforms waveforms{finger.pmos, &vector_of(run, netlist::source_probe_current(finger, "xdut")), &channel,
+                                           &vector_of(run, "@" + finger.device + "[cgs]"), &gate,
+                                           &vector_of(run, "v(" + finger.source + ")")};
+        auto energy = measure::short_circuit_energy(time, waveforms, *gate_window, vdd_);
+        total.energy += energy.energy;
+        total.channel_energy += energy.channel_energy;
+        total.probe_energy += energy.probe_energy;
+        if (k == 0) {
+          auto gate_slew = measure::slew(time, gate, vdd_, 10, 90, gate_rises ? 1 : -1, start, 1);
+          if (!gate_slew) {
+            result.message = "no full edge on the gate of " + finger.device;
+            return result;
+          }
+          result.gate_transition = *gate_slew;
+        }
+      }
+      result.short_circuit = total;
+    }
     result.max_step = max_step;
     result.ok = true;
     return result;

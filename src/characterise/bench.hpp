@@ -7,6 +7,8 @@
 
 #include "characterise/config.hpp"
 #include "measure/measure.hpp"
+#include "measure/short_circuit.hpp"
+#include "netlist/netlist.hpp"
 #include "spice/session.hpp"
 #include "stimulus/waveform.hpp"
 
@@ -52,6 +54,8 @@ struct EventResult {
   double leakage_vdd = 0;    // amperes
   double leakage_vss = 0;
   std::map<std::string, double> pin_charge;   // coulombs into the cell over the window
+  std::optional<measure::ShortCircuitEnergy> short_circuit;   // output edges, once fingers are saved
+  double gate_transition = 0;   // seconds, 10 to 90 % on the first finger that turns off
   double window = 0;
   double settle = 0;         // seconds the run went on after the input edge ended
   double max_step = 0;
@@ -86,6 +90,10 @@ class Bench {
   // it restarts from its final net voltages as initial conditions, with its own step.
   const Conditioned& condition(const Sequence& sequence);
   void clear_held();   // every initial condition back to 0 V, as a uic start has them
+
+  // Output edges then also read the short-circuit energy of the fingers that turn off, with the
+  // windows set by these thresholds (volts, magnitudes).
+  void save_fingers(const std::vector<netlist::OutputFinger>& fingers, double nmos_threshold, double pmos_threshold);
   EventResult event(const EventSpec& spec, double settle = 0);
   LeakageResult hold(const Sequence& conditioning, double hold_time);
 
@@ -115,6 +123,9 @@ class Bench {
   double vdd_;
   std::vector<std::string> held_nets_;   // the output and every net inside the cell
   std::map<std::string, Conditioned> conditioned_;
+  std::vector<netlist::OutputFinger> fingers_;
+  std::string save_fingers_;
+  double nmos_threshold_ = 0, pmos_threshold_ = 0;
   std::unique_ptr<spice::Session> session_;
 };
 

@@ -1,5 +1,7 @@
 #include "characterise/config.hpp"
 
+#include "liberty/liberty.hpp"
+
 #include <cstdlib>
 #include <cstdio>
 #include <filesystem>
@@ -82,6 +84,16 @@ Setup make_setup(const Environment& env, const Config& config, const std::string
   setup.cell = netlist::prepare_cell(netlist::kit_netlist_path(env.pdk_root, config.kit), kit_cell_name(config.kit, cell));
   setup.skeleton_path = env.source_dir + "/cells/" + short_cell_name(setup.cell.name) + ".lib";
   if (!fs::exists(setup.skeleton_path)) throw std::runtime_error("no cell skeleton " + setup.skeleton_path);
+
+  // the output-stage fingers of the skeleton's output, each with its source probe
+  std::vector<std::string> outputs;
+  auto skeleton = liberty::parse_file(setup.skeleton_path);
+  for (const auto* library_cell : skeleton.children("cell"))
+    for (const auto* pin : library_cell->children("pin"))
+      if (pin->get_or("direction", "") == "output" && !pin->names.empty()) outputs.push_back(pin->names.front());
+  if (outputs.size() != 1) throw std::runtime_error(setup.skeleton_path + " must have exactly one output pin");
+  setup.fingers = netlist::output_stage(setup.cell, "xdut", outputs.front());
+  setup.cell = netlist::with_source_probes(setup.cell, setup.fingers, "xdut");
   return setup;
 }
 

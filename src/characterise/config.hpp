@@ -2,6 +2,7 @@
 #include <memory>
 #include <optional>
 #include <string>
+#include <vector>
 
 #include "cache/cache.hpp"
 #include "liberty/header.hpp"
@@ -44,7 +45,8 @@ struct Setup {
   Environment env;
   Config config;
   liberty::Header header;
-  netlist::PreparedCell cell;
+  netlist::PreparedCell cell;                 // with a source probe on every output-stage finger
+  std::vector<netlist::OutputFinger> fingers;
   std::string skeleton_path;
   std::shared_ptr<cache::Store> cache;   // none: every run goes to ngspice
 

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <tuple>
 #include <stdexcept>
 
 #include <nlohmann/json.hpp>
@@ -148,8 +149,24 @@ DeviceSet fit_devices(const Setup& setup, const std::vector<netlist::OutputFinge
       device.playback.push_back({vgs, vds, std::fabs(point.vectors.at("i(" + names.drain + ")").front()),
                                  measure::nth_power_current(device.fit.model, vgs, vds)});
     }
+    for (const auto& [gate_fraction, drain_fraction, cgs] :
+         {std::tuple{0.75, 0.05, &device.cgs_linear}, std::tuple{0.5, 1.0, &device.cgs_saturation}}) {
+      auto commands = rest;
+      const double vgs = gate_fraction * vdd, vds = drain_fraction * vdd;
+      commands.push_back("alter " + names.gate + " dc = " + number(pmos ? vdd - vgs : vgs));
+      commands.push_back("alter " + names.drain + " dc = " + number(pmos ? vdd - vds : vds));
+      commands.push_back("save all @n" + std::to_string(k) + "[cgs]");
+      auto point = session.run(commands, "op", {"@n" + std::to_string(k) + "[cgs]"});
+      if (!point.ok) throw std::runtime_error("device cgs failed: " + point.message);
+      *cgs = point.vectors.at("@n" + std::to_string(k) + "[cgs]").front();
+    }
     set.devices.push_back(device);
   }
+  const auto& stats = session.stats();
+  set.runs = stats.runs;
+  set.cache_hits = stats.cache_hits;
+  set.time_points = stats.points;
+  set.spice_seconds = stats.spice_seconds;
   return set;
 }
 
@@ -173,6 +190,8 @@ void save_devices(const DeviceSet& set, const std::string& path) {
                        {"largest_residual", device.fit.largest},
                        {"largest_current", device.largest_current},
                        {"status", device.fit.status},
+                       {"cgs_linear", device.cgs_linear},
+                       {"cgs_saturation", device.cgs_saturation},
                        {"playback", playback}});
   }
   json document = {{"cell", set.cell},   {"config", set.config},           {"configuration", set.configuration},
@@ -203,6 +222,8 @@ DeviceSet load_devices(const std::string& path) {
       device.fit.largest = entry.at("largest_residual");
       device.fit.status = entry.at("status");
       device.largest_current = entry.at("largest_current");
+      device.cgs_linear = entry.at("cgs_linear");
+      device.cgs_saturation = entry.at("cgs_saturation");
       for (const auto& point : entry.at("playback"))
         device.playback.push_back({point.at("vgs"), point.at("vds"), point.at("simulated"), point.at("modelled")});
       set.devices.push_back(device);
@@ -213,10 +234,12 @@ DeviceSet load_devices(const std::string& path) {
   }
 }
 
-double threshold(const DeviceSet& set, bool pmos) {
+const DeviceFit& device_of(const DeviceSet& set, bool pmos) {
   for (const auto& device : set.devices)
-    if (device.pmos == pmos) return device.fit.model.vt;
+    if (device.pmos == pmos) return device;
   throw std::runtime_error("no " + std::string(pmos ? "pmos" : "nmos") + " fit for " + set.cell + " in " + set.config);
 }
+
+double threshold(const DeviceSet& set, bool pmos) { return device_of(set, pmos).fit.model.vt; }
 
 }  // namespace crossrun::characterise

@@ -20,12 +20,17 @@ struct DeviceFit {
   measure::NthPowerFit fit;
   double largest_current = 0;
   std::vector<DevicePlayback> playback;
+  // BSIM-CMG's cgs in the linear region (|V_GS| = 0.75 VDD, |V_DS| = 0.05 VDD) and in saturation
+  // (|V_GS| = 0.5 VDD, |V_DS| = VDD), farads, for the first paper's closed form
+  double cgs_linear = 0, cgs_saturation = 0;
 };
 
 struct DeviceSet {
   std::string cell, config, configuration;
   double vdd = 0, temperature = 0;
   std::vector<DeviceFit> devices;   // one per type and fin count of the output stage
+  long runs = 0, cache_hits = 0, time_points = 0;
+  double spice_seconds = 0;
 };
 
 // DC sweeps of the output-stage devices of the cell at about 25 mV in V_GS and V_DS, fitted with the
@@ -37,5 +42,6 @@ DeviceSet load_devices(const std::string& path);
 
 // the fitted threshold of the given type, which opens and closes the short-circuit windows
 double threshold(const DeviceSet& set, bool pmos);
+const DeviceFit& device_of(const DeviceSet& set, bool pmos);
 
 }  // namespace crossrun::characterise

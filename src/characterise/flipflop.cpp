@@ -4,9 +4,11 @@
 #include <cmath>
 #include <ctime>
 #include <iostream>
+#include <optional>
 #include <stdexcept>
 
 #include "characterise/bench.hpp"
+#include "characterise/devices.hpp"
 #include "characterise/progress.hpp"
 
 namespace crossrun::characterise {
@@ -149,6 +151,12 @@ void output_arc(Context& context, int output_edge, const std::vector<double>& sl
       transition[k] = result.transition / context.time_unit;
       energy_vdd[k] = result.energy.energy_vdd / context.cap_unit;
       energy_vss[k] = result.energy.energy_vss / context.cap_unit;
+      if (result.short_circuit) {
+        const auto& sc = *result.short_circuit;
+        context.tables.short_circuit.push_back({arc, slews[i], loads[j], sc.energy / context.cap_unit,
+                                                sc.channel_energy / context.cap_unit, sc.probe_energy / context.cap_unit,
+                                                energy_vdd[k] + energy_vss[k], result.gate_transition / context.time_unit});
+      }
     }
   }
   if (!complete) return;
@@ -268,7 +276,13 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   tables.configuration = describe(setup.config, header);
   tables.group = group;
 
+  // the thresholds of the short-circuit windows, from this configuration's own device fit
+  const bool output_group = group == "clk_q_rise" || group == "clk_q_fall";
+  std::optional<DeviceSet> devices;
+  if (output_group && !setup.fingers.empty()) devices = fit_devices(setup, setup.fingers, run_dir + "/devices");
+
   Bench bench(setup, group, {flop.clock, flop.data}, {flop.output}, run_dir);
+  if (devices) bench.save_fingers(setup.fingers, threshold(*devices, false), threshold(*devices, true));
   const auto loads = pick(header.delay_loads, sweep.loads);
   const auto delay_slews = pick(header.delay_slews, sweep.slews);
   const auto passive_slews = pick(header.passive_slews, sweep.slews);
@@ -339,6 +353,12 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
   tables.time_points = stats.points;
   tables.cache_hits = stats.cache_hits;
   tables.spice_seconds = stats.spice_seconds;
+  if (devices) {
+    tables.runs += devices->runs;
+    tables.time_points += devices->time_points;
+    tables.cache_hits += devices->cache_hits;
+    tables.spice_seconds += devices->spice_seconds;
+  }
   tables.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
   return tables;
 }

@@ -27,6 +27,12 @@ void save_tables(const TableSet& tables, const std::string& path) {
   for (const auto& failure : tables.failures) {
     document["failures"].push_back({{"arc", failure.arc}, {"point", failure.point}, {"message", failure.message}});
   }
+  document["short_circuit"] = json::array();
+  for (const auto& point : tables.short_circuit) {
+    document["short_circuit"].push_back({{"arc", point.arc}, {"slew", point.slew}, {"load", point.load},
+                                         {"energy", point.energy}, {"channel", point.channel}, {"probe", point.probe},
+                                         {"internal", point.internal}, {"gate_transition", point.gate_transition}});
+  }
 
   // rename into place so a killed job leaves no partial file
   const std::string temporary = path + ".partial";
@@ -81,6 +87,11 @@ TableSet load_tables(const std::string& path) {
     }
     for (const auto& item : document.at("failures")) {
       tables.failures.push_back({item.at("arc"), item.at("point"), item.at("message")});
+    }
+    for (const auto& item : document.at("short_circuit")) {
+      tables.short_circuit.push_back({item.at("arc"), item.at("slew"), item.at("load"), item.at("energy"),
+                                      item.at("channel"), item.at("probe"), item.at("internal"),
+                                      item.at("gate_transition")});
     }
     return tables;
   } catch (const json::exception& error) {

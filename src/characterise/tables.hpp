@@ -23,6 +23,16 @@ struct Failure {
   std::string message;
 };
 
+// The short-circuit energy of one output-arc point, summed over the fingers that turn off, in fJ
+// and ps, beside the point's internal energy (both supplies) for its share.
+struct ShortCircuitPoint {
+  std::string arc;
+  double slew = 0, load = 0;
+  double energy = 0, channel = 0, probe = 0;
+  double internal = 0;
+  double gate_transition = 0;   // 10 to 90 % of the first finger's gate
+};
+
 struct TableSet {
   std::string cell;
   std::string corner;
@@ -37,6 +47,7 @@ struct TableSet {
   double cpu_seconds = 0;
   std::vector<Entry> entries;
   std::vector<Failure> failures;
+  std::vector<ShortCircuitPoint> short_circuit;
 };
 
 void save_tables(const TableSet& tables, const std::string& path);

@@ -183,6 +183,57 @@ std::string probe_current(const std::string& port) { return "i(vprobe_" + port +
 
 namespace {
 
+// the device's name inside the cell, from its flattened name n.INSTANCE.NAME
+std::string local_device(const OutputFinger& finger, const std::string& instance) {
+  const std::string prefix = "n." + lower(instance) + ".";
+  if (finger.device.rfind(prefix, 0) != 0 || finger.device.find('.', prefix.size()) != std::string::npos)
+    throw std::runtime_error("finger " + finger.device + " does not sit in the cell's own subcircuit");
+  return finger.device.substr(prefix.size());
+}
+
+}  // namespace
+
+std::string source_probe_current(const OutputFinger& finger, const std::string& instance) {
+  return "i(v." + lower(instance) + ".vsc_" + local_device(finger, instance) + ")";
+}
+
+PreparedCell with_source_probes(const PreparedCell& cell, std::vector<OutputFinger>& fingers, const std::string& instance) {
+  PreparedCell probed = cell;
+  if (probed.lines.empty() || lower(split(probed.lines.front()).at(0)) != ".subckt")
+    throw std::runtime_error("prepared cell " + cell.name + " does not start with its subcircuit");
+  const auto ends = std::find_if(probed.lines.begin(), probed.lines.end(),
+                                 [](const std::string& line) { return lower(line).rfind(".ends", 0) == 0; });
+  if (ends == probed.lines.end()) throw std::runtime_error("prepared cell " + cell.name + " has no .ends");
+  const std::string prefix = lower(instance) + ".";
+
+  std::vector<std::string> probes;
+  for (auto& finger : fingers) {
+    const std::string device = local_device(finger, instance);
+    auto line = std::find_if(probed.lines.begin(), ends, [&](const std::string& text) {
+      auto tokens = split(text);
+      return !tokens.empty() && lower(tokens[0]) == device;
+    });
+    if (line == ends) throw std::runtime_error("device " + device + " not found in " + cell.name);
+    auto tokens = split(*line);
+    // the finger's source is drain or source of the line, named as the port or inside the instance
+    const std::string source = finger.source.rfind(prefix, 0) == 0 ? finger.source.substr(prefix.size()) : finger.source;
+    std::size_t terminal = 0;
+    for (std::size_t k : {std::size_t{1}, std::size_t{3}})
+      if (lower(tokens.at(k)) == source) terminal = k;
+    if (terminal == 0) throw std::runtime_error("device " + device + " has no terminal on " + finger.source);
+    const std::string net = "sc_" + device;
+    const std::string rail = tokens[terminal];
+    tokens[terminal] = net;
+    *line = join(tokens);
+    probes.push_back(finger.pmos ? "vsc_" + device + " " + rail + " " + net + " 0" : "vsc_" + device + " " + net + " " + rail + " 0");
+    finger.source = prefix + net;
+  }
+  probed.lines.insert(ends, probes.begin(), probes.end());
+  return probed;
+}
+
+namespace {
+
 // definition name -> its ports and its element lines, lower case
 using Bodies = std::map<std::string, std::pair<std::vector<std::string>, std::vector<std::vector<std::string>>>>;
 

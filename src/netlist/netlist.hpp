@@ -37,4 +37,13 @@ struct OutputFinger {
 
 std::vector<OutputFinger> output_stage(const PreparedCell& cell, const std::string& instance, const std::string& output);
 
+// A zero-volt source in series with the source of every finger, named vsc_DEVICE and oriented in
+// the channel's direction (from VDD into a pmos, out of an nmos toward VSS). Each finger's source
+// net becomes the probe's net inside the device, sc_DEVICE. Fingers must sit in the cell's own
+// subcircuit.
+PreparedCell with_source_probes(const PreparedCell& cell, std::vector<OutputFinger>& fingers, const std::string& instance);
+
+// ngspice's name of a finger's probe current, e.g. i(v.xdut.vsc_nm11)
+std::string source_probe_current(const OutputFinger& finger, const std::string& instance);
+
 }  // namespace crossrun::netlist

@@ -279,3 +279,29 @@ TEST(OutputStage, UndrivenOutputFailsNamingIt) {
   }
   EXPECT_THROW(output_stage(cell, "xdut", "Q"), std::runtime_error);
 }
+
+// source probes
+
+TEST(SourceProbes, EachFingerGetsItsProbeInTheChannelDirection) {
+  auto cell = prepare_cell(case_path("output_stage.sp"), "FINGERS_BA");
+  auto fingers = output_stage(cell, "xdut", "Y");
+  auto probed = with_source_probes(cell, fingers, "xdut");
+  std::vector<std::string> lines;
+  for (const auto& line : probed.lines) lines.push_back(lower(line));
+  auto has = [&](const std::string& text) { return std::find(lines.begin(), lines.end(), text) != lines.end(); };
+  EXPECT_TRUE(has("vsc_nm0 sc_nm0 vss 0"));
+  EXPECT_TRUE(has("vsc_nm1 vdd sc_nm1 0"));
+  EXPECT_TRUE(has("nm0 n_m0_d a sc_nm0 vss nmos_rvt l=2e-08 nfin=2"));
+  EXPECT_TRUE(has("nm1 sc_nm1 a n_m1_d vdd pmos_rvt l=2e-08 nfin=3"));
+  for (const auto& finger : fingers) EXPECT_EQ(finger.source.rfind("xdut.sc_", 0), 0u) << finger.source;
+  EXPECT_EQ(source_probe_current(fingers.front(), "xdut").rfind("i(v.xdut.vsc_nm", 0), 0u);
+  // the finder still finds both fingers through the probed netlist
+  EXPECT_EQ(output_stage(probed, "xdut", "Y").size(), 2u);
+}
+
+TEST(SourceProbes, FingerOutsideTheCellFails) {
+  auto cell = prepare_cell(case_path("output_stage.sp"), "FINGERS_AB");
+  auto fingers = output_stage(cell, "xdut", "Y");
+  fingers.front().device = "n.xdut.x_inner.nm0";
+  EXPECT_THROW(with_source_probes(cell, fingers, "xdut"), std::runtime_error);
+}

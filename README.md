@@ -120,8 +120,21 @@ integral of the probe plus I_GS, and VDD times the integral of `ids` alone is th
 On the test inverter (`tests/cases/sc_inverter.sp`, 20 ps into 2.88 fF at tt) the two differ by
 0.0027 fJ, the bound is 0.004 fJ, and a flipped sign of I_GS moves E_sc by 0.0100 fJ. For a 5 ps
 edge into 46.08 fF the pmos carries next to no channel current in its window, and E_sc reads
--0.00007 fJ where the probe alone reads -0.0051 fJ. Netlist preparation does not place the probes
-in the characterised cells yet, so no output arc has its share yet.
+-0.00007 fJ where the probe alone reads -0.0051 fJ.
+
+In the characterised cells, `make_setup` finds the output stage and places a probe `vsc_DEVICE`
+in series with the source of every finger, in the channel's direction. The CLK to QN jobs fit the
+configuration's devices first, save `ids` and `cgs` of every finger, and record for each point the
+summed E_sc of the fingers that turn off, their channel energy, the probe alone, the point's
+internal energy (both supplies) and the 10 to 90 % time of the first finger's gate. `make
+sc-report` writes `reports/asap7_sc_share.txt` with the share E_sc over the internal energy of
+every output arc, its least, median and largest value over the grid, the largest gap between E_sc
+and the channel energy, and the R^2 and slope of E_sc = a + b tau over the slew axis at each load.
+Beside it stands equation 17 of the first paper (section IV) for the device that turns off, with
+theta = 0.65 and K_ap = 1, driven by the configuration's device fit, the cgs of that device in the
+linear and saturation regions (read by the device job) and the gate's measured 10 to 90 % time
+taken as 80 % of the ramp. The report also gives the K_ap that would make it equal the probe's own
+reading, the channel current less I_GS, which is what the paper's equation 12 models.
 
 ## Comparing configurations
 
