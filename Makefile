@@ -78,7 +78,7 @@ comma_list = $(subst $(space),$(comma),$(strip $(1)))
 sc-report: tables
 	$(MAKE) --no-print-directory -j $(JOBS) $(call device_files,$(CORNERS))
 	$(CROSSRUN) sc-report --tables build/tables --devices build/devices --cells $(call comma_list,$(CELLS)) \
-	  --configs $(call comma_list,$(CORNERS)) --out reports/asap7_sc_share.txt > /dev/null
+	  --configs $(call comma_list,$(CORNERS)) --out reports/asap7_sc_share.txt --target sc-report > /dev/null
 
 # cell jobs: the only writers of Liberty, each after its reference and floor jobs
 lib: tables

@@ -44,7 +44,7 @@ const char* const usage =
     "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n"
     "  crossrun devices --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --out DEVICES.json [--report FILE]\n"
     "                   [--run-dir DIR]\n"
-    "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE\n";
+    "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n";
 
 struct Arguments {
   std::string command;
@@ -310,7 +310,9 @@ int sc_report(const Arguments& arguments) {
         auto found = compare::summarize_shares(tables, devices);
         summaries.insert(summaries.end(), found.begin(), found.end());
       }
-  const std::string text = compare::share_report(summaries, arguments.line);
+  const std::string made_by = arguments.options.count("target") ? "make " + arguments.get("target") + ": " + arguments.line
+                                                                 : arguments.line;
+  const std::string text = compare::share_report(summaries, made_by);
   write_file(arguments.get("out"), text);
   std::cout << text;
   return 0;

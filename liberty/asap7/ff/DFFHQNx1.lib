@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 134.142;
+      value : 134.827;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 142.042;
+      value : 141.497;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 124.772;
+      value : 126.984;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.28;
+      value : 143.235;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 93.1879;
+      value : 93.1192;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 129.399;
+      value : 129.355;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 83.3048;
+      value : 83.125;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 137.15;
+      value : 137.201;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 123.41;
+      value : 123.668;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,37 +189,37 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "35.0122, 38.4451, 44.0277, 53.2934, 69.507, 100.47, 161.856", \
-            "36.6251, 40.0566, 45.6386, 54.9049, 71.1178, 102.079, 163.465", \
-            "39.5124, 42.9557, 48.5442, 57.8118, 74.0214, 104.98, 166.364", \
-            "43.6955, 47.1409, 52.7554, 62.0813, 78.282, 109.234, 170.612", \
-            "49.3665, 52.8127, 58.4277, 67.7577, 84.0984, 115.066, 176.429", \
-            "56.9021, 60.3556, 65.9824, 75.3669, 91.904, 122.854, 184.219", \
-            "66.5283, 69.9762, 75.589, 84.9477, 101.358, 132.287, 193.648" \
+            "35.0122, 38.4451, 44.0277, 53.2934, 69.5075, 100.47, 161.856", \
+            "36.6251, 40.0566, 45.6386, 54.9049, 71.1179, 102.08, 163.466", \
+            "39.5124, 42.9557, 48.5442, 57.8118, 74.0214, 104.981, 166.364", \
+            "43.6955, 47.1409, 52.7554, 62.0813, 78.2821, 109.234, 170.612", \
+            "49.3665, 52.8127, 58.4276, 67.7577, 84.0984, 115.067, 176.429", \
+            "56.9021, 60.3555, 65.9824, 75.3669, 91.9042, 122.854, 184.219", \
+            "66.5283, 69.9762, 75.5889, 84.9477, 101.363, 132.287, 193.648" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.8216, 17.675, 26.2831, 42.5486, 75.2722, 142.038, 277.805", \
-            "12.8498, 17.6913, 26.2893, 42.5541, 75.2741, 142.038, 277.805", \
-            "12.8749, 17.7302, 26.3305, 42.5727, 75.2844, 142.042, 277.803", \
-            "12.8587, 17.7375, 26.3643, 42.6244, 75.3041, 142.048, 277.792", \
-            "12.8792, 17.7472, 26.3654, 42.6433, 75.4074, 142.077, 277.808", \
-            "12.8756, 17.7428, 26.3639, 42.6585, 75.4473, 142.084, 277.796", \
-            "12.8762, 17.7369, 26.3628, 42.6999, 75.4487, 142.132, 277.782" \
+            "12.8216, 17.675, 26.2831, 42.5486, 75.2727, 142.038, 277.805", \
+            "12.8498, 17.6913, 26.2893, 42.5541, 75.2742, 142.039, 277.805", \
+            "12.8749, 17.7302, 26.3305, 42.5727, 75.2844, 142.043, 277.803", \
+            "12.8588, 17.7375, 26.3643, 42.6244, 75.3041, 142.048, 277.792", \
+            "12.8792, 17.7472, 26.3653, 42.6434, 75.4075, 142.077, 277.808", \
+            "12.8756, 17.7428, 26.3639, 42.6585, 75.4474, 142.084, 277.796", \
+            "12.8762, 17.7369, 26.3628, 42.6999, 75.4489, 142.132, 277.782" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.9342, 37.6534, 43.6278, 52.7351, 67.9283, 96.04, 151.176", \
-            "35.5633, 39.2822, 45.2555, 54.3655, 69.5588, 97.6698, 152.806", \
-            "38.5531, 42.2732, 48.2434, 57.3612, 72.5564, 100.665, 155.8", \
+            "33.9342, 37.6534, 43.6278, 52.7354, 67.9287, 96.0404, 151.177", \
+            "35.5633, 39.2822, 45.2555, 54.3655, 69.5591, 97.6702, 152.806", \
+            "38.5531, 42.2732, 48.2434, 57.3612, 72.5564, 100.666, 155.8", \
             "42.9763, 46.6936, 52.6644, 61.8171, 77.0182, 105.122, 160.25", \
-            "48.9402, 52.6552, 58.6291, 67.7694, 83.0523, 111.153, 166.272", \
+            "48.9402, 52.6552, 58.6291, 67.7694, 83.0526, 111.153, 166.272", \
             "56.9457, 60.6532, 66.6263, 75.7958, 91.1537, 119.327, 174.458", \
             "67.3882, 71.0839, 77.043, 86.2061, 101.508, 129.674, 184.802" \
           );
@@ -228,13 +228,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2975, 17.8255, 25.3482, 39.0761, 66.1174, 121.463, 235.068", \
-            "13.3288, 17.8463, 25.3645, 39.0855, 66.1224, 121.466, 235.068", \
-            "13.3587, 17.8953, 25.4277, 39.1188, 66.1375, 121.474, 235.068", \
-            "13.3936, 17.9267, 25.4725, 39.2245, 66.1807, 121.494, 235.069", \
-            "13.4111, 17.9587, 25.4744, 39.2251, 66.2927, 121.566, 235.122", \
+            "13.2975, 17.8255, 25.3482, 39.0765, 66.1178, 121.464, 235.069", \
+            "13.3288, 17.8463, 25.3645, 39.0855, 66.1227, 121.466, 235.069", \
+            "13.3587, 17.8953, 25.4277, 39.1188, 66.1375, 121.475, 235.069", \
+            "13.3936, 17.9267, 25.4725, 39.2245, 66.1807, 121.494, 235.07", \
+            "13.4111, 17.9587, 25.4744, 39.2251, 66.293, 121.566, 235.122", \
             "13.4211, 17.9897, 25.4886, 39.2417, 66.372, 121.591, 235.119", \
-            "13.5673, 18.0767, 25.6167, 39.304, 66.3975, 121.636, 235.082" \
+            "13.5673, 18.0767, 25.6167, 39.3039, 66.3975, 121.636, 235.082" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.637682, 0.638936, 0.64199, 0.64624, 0.650643, 0.653815, 0.656125", \
-            "0.632447, 0.633621, 0.636651, 0.640878, 0.645293, 0.64845, 0.65077", \
-            "0.627089, 0.628338, 0.631321, 0.635535, 0.639869, 0.642983, 0.645264", \
-            "0.626109, 0.627542, 0.631362, 0.637396, 0.641738, 0.644953, 0.647255", \
-            "0.634812, 0.636349, 0.639743, 0.644687, 0.649041, 0.652318, 0.654689", \
-            "0.663233, 0.664917, 0.668605, 0.675885, 0.691449, 0.69466, 0.696715", \
-            "0.73209, 0.733556, 0.737284, 0.743009, 0.753103, 0.757512, 0.759349" \
+            "0.637684, 0.638938, 0.64199, 0.64624, 0.650648, 0.653821, 0.656129", \
+            "0.632448, 0.633623, 0.63665, 0.640877, 0.645293, 0.648456, 0.650773", \
+            "0.627092, 0.628391, 0.631322, 0.635536, 0.63987, 0.642988, 0.645268", \
+            "0.626109, 0.627544, 0.631364, 0.637396, 0.641743, 0.644954, 0.647258", \
+            "0.634815, 0.636348, 0.639742, 0.644687, 0.649038, 0.652323, 0.654693", \
+            "0.663232, 0.664899, 0.668604, 0.675885, 0.691444, 0.694665, 0.696716", \
+            "0.732093, 0.733559, 0.737286, 0.743008, 0.753167, 0.757366, 0.759363" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.611459, 0.61245, 0.616148, 0.620611, 0.624353, 0.626694, 0.628035", \
-            "0.607021, 0.607881, 0.611545, 0.616014, 0.619769, 0.622103, 0.623451", \
-            "0.600927, 0.601711, 0.605262, 0.609728, 0.613472, 0.615817, 0.617182", \
-            "0.597671, 0.598395, 0.602082, 0.606969, 0.610836, 0.613266, 0.614679", \
-            "0.602717, 0.603165, 0.606389, 0.610753, 0.615215, 0.616623, 0.618137", \
-            "0.626405, 0.626659, 0.63015, 0.636304, 0.646519, 0.653115, 0.654735", \
-            "0.689708, 0.689143, 0.691538, 0.695806, 0.700083, 0.703436, 0.705425" \
+            "0.611473, 0.612463, 0.61615, 0.620629, 0.624366, 0.626712, 0.628061", \
+            "0.607025, 0.607865, 0.611544, 0.616013, 0.619769, 0.622107, 0.623461", \
+            "0.600927, 0.601712, 0.605295, 0.609727, 0.613474, 0.615826, 0.617186", \
+            "0.597673, 0.598396, 0.602082, 0.606968, 0.610835, 0.613264, 0.61468", \
+            "0.602719, 0.603169, 0.60639, 0.610752, 0.61522, 0.616626, 0.618143", \
+            "0.626406, 0.626634, 0.630153, 0.636304, 0.646518, 0.653116, 0.654734", \
+            "0.689711, 0.689144, 0.69154, 0.695806, 0.700082, 0.70343, 0.705419" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ff_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.783586, 0.784863, 0.788058, 0.793087, 0.798113, 0.80192, 0.804366", \
-            "0.778317, 0.779521, 0.782696, 0.787719, 0.792738, 0.79653, 0.79898", \
-            "0.773098, 0.77434, 0.777451, 0.782406, 0.787354, 0.791126, 0.793565", \
-            "0.772026, 0.773328, 0.776683, 0.781777, 0.786626, 0.790391, 0.792831", \
-            "0.78073, 0.782182, 0.78582, 0.791411, 0.796845, 0.800128, 0.802566", \
-            "0.808967, 0.810523, 0.814267, 0.820748, 0.832391, 0.836693, 0.839125", \
-            "0.877762, 0.879163, 0.882515, 0.887359, 0.893013, 0.89667, 0.899302" \
+            "0.783588, 0.784865, 0.788058, 0.793087, 0.798119, 0.801925, 0.80437", \
+            "0.77832, 0.779521, 0.782696, 0.78772, 0.79274, 0.796536, 0.798983", \
+            "0.773101, 0.774387, 0.777451, 0.782406, 0.787355, 0.791131, 0.793568", \
+            "0.772028, 0.773328, 0.776682, 0.781778, 0.786627, 0.790391, 0.792834", \
+            "0.780732, 0.782182, 0.78582, 0.791412, 0.796846, 0.800132, 0.802568", \
+            "0.808967, 0.810498, 0.814267, 0.820748, 0.832391, 0.836694, 0.83913", \
+            "0.877765, 0.879164, 0.882514, 0.887359, 0.893094, 0.896665, 0.899301" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.750008, 0.750993, 0.754628, 0.758908, 0.761799, 0.763253, 0.764239", \
-            "0.745518, 0.746363, 0.750001, 0.75422, 0.757112, 0.758543, 0.759585", \
-            "0.73954, 0.740299, 0.743826, 0.748065, 0.750955, 0.752417, 0.753425", \
-            "0.736399, 0.737167, 0.741073, 0.746737, 0.749915, 0.751576, 0.752537", \
-            "0.741509, 0.741969, 0.744853, 0.749164, 0.753354, 0.754647, 0.755639", \
-            "0.765238, 0.765671, 0.768555, 0.775177, 0.784484, 0.788687, 0.790038", \
-            "0.828614, 0.828096, 0.830809, 0.835221, 0.8421, 0.846639, 0.847825" \
+            "0.749979, 0.750962, 0.75463, 0.75888, 0.761757, 0.763229, 0.764219", \
+            "0.745519, 0.746347, 0.750001, 0.754221, 0.757115, 0.758547, 0.759593", \
+            "0.739542, 0.740301, 0.743859, 0.748066, 0.750955, 0.752421, 0.75343", \
+            "0.7364, 0.737169, 0.741073, 0.746737, 0.749916, 0.751576, 0.752535", \
+            "0.741511, 0.741967, 0.744853, 0.749163, 0.753356, 0.754649, 0.755641", \
+            "0.765238, 0.76565, 0.768555, 0.775178, 0.784483, 0.788686, 0.790037", \
+            "0.828615, 0.828098, 0.830809, 0.835221, 0.8421, 0.84664, 0.84774" \
           );
         }
       }
@@ -310,8 +310,8 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.511559;
       rise_capacitance_range (0.511202, 0.511559);
-      fall_capacitance : 0.51145;
-      fall_capacitance_range (0.510729, 0.51145);
+      fall_capacitance : 0.51147;
+      fall_capacitance_range (0.510729, 0.51147);
       capacitance : 0.511559;
       max_transition : 320;
       internal_power () {
@@ -320,7 +320,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.739441, 0.733841, 0.728519, 0.726121, 0.729563, 0.758397, 0.837095" \
+            "0.739456, 0.733852, 0.728526, 0.726147, 0.729515, 0.758466, 0.837058" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.575732, 0.570084, 0.564571, 0.562431, 0.565592, 0.596596, 0.67118" \
+            "0.575746, 0.570087, 0.564561, 0.56246, 0.56556, 0.596588, 0.671187" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.300348, 0.295377, 0.289362, 0.287877, 0.294488, 0.327705, 0.386998" \
+            "0.300348, 0.295377, 0.289362, 0.287869, 0.294498, 0.327704, 0.386997" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.462794, 0.456957, 0.451372, 0.451309, 0.458485, 0.490749, 0.563682" \
+            "0.462794, 0.456957, 0.451373, 0.4513, 0.458365, 0.490265, 0.562645" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.446398, 0.441409, 0.435489, 0.433876, 0.440192, 0.472747, 0.532342" \
+            "0.446398, 0.441409, 0.435489, 0.433876, 0.440192, 0.472762, 0.532341" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.316916, 0.311094, 0.305454, 0.305428, 0.312463, 0.345247, 0.41636" \
+            "0.316916, 0.311094, 0.305455, 0.305315, 0.312305, 0.344857, 0.415712" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306715, 0.302308, 0.296723, 0.295204, 0.300716, 0.335034, 0.390192" \
+            "0.306715, 0.302308, 0.296723, 0.295204, 0.300715, 0.335033, 0.390189" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.473114, 0.467412, 0.461999, 0.461968, 0.471586, 0.501437, 0.572803" \
+            "0.47312, 0.467398, 0.461984, 0.46194, 0.471639, 0.501437, 0.572803" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.445251, 0.440827, 0.435324, 0.433714, 0.439019, 0.472927, 0.528552" \
+            "0.445251, 0.440827, 0.435324, 0.433715, 0.439019, 0.472927, 0.528552" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.334693, 0.329036, 0.323603, 0.323685, 0.332997, 0.364095, 0.434481" \
+            "0.334698, 0.329029, 0.323588, 0.32367, 0.333044, 0.364094, 0.434481" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.631239, 0.624677, 0.618049, 0.616223, 0.625507, 0.658161, 0.744663" \
+            "0.631239, 0.624677, 0.618049, 0.616223, 0.625509, 0.65816, 0.744663" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.498093, 0.491566, 0.484916, 0.483452, 0.492297, 0.526255, 0.613117" \
+            "0.498093, 0.491565, 0.484916, 0.483452, 0.492296, 0.52626, 0.613045" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.60594;
       rise_capacitance_range (0.498043, 0.60594);
-      fall_capacitance : 0.609679;
-      fall_capacitance_range (0.498357, 0.609679);
-      capacitance : 0.609679;
+      fall_capacitance : 0.610455;
+      fall_capacitance_range (0.498357, 0.610455);
+      capacitance : 0.610455;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.170074, 0.167699, 0.165737, 0.168134, 0.177753, 0.208137, 0.295284" \
+            "0.170074, 0.167699, 0.165737, 0.168134, 0.177753, 0.208137, 0.295279" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.329967, 0.326474, 0.324839, 0.326123, 0.345144, 0.382708, 0.47629" \
+            "0.329988, 0.327513, 0.324839, 0.32668, 0.345172, 0.382817, 0.477611" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.349177, 0.346848, 0.344811, 0.347085, 0.357501, 0.387822, 0.475806" \
+            "0.349177, 0.346848, 0.344811, 0.347085, 0.357501, 0.387825, 0.475753" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.149737, 0.146795, 0.144932, 0.145426, 0.164152, 0.201673, 0.295424" \
+            "0.149744, 0.147274, 0.14493, 0.146008, 0.164184, 0.201697, 0.295992" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.175032, 0.172633, 0.170428, 0.173119, 0.182491, 0.212297, 0.29902" \
+            "0.175013, 0.172446, 0.170661, 0.173119, 0.182487, 0.212286, 0.299014" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306566, 0.303704, 0.30177, 0.303803, 0.31846, 0.357017, 0.451961" \
+            "0.30655, 0.30365, 0.301713, 0.302856, 0.317737, 0.356987, 0.450876" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.354643, 0.352296, 0.349915, 0.352618, 0.362768, 0.391862, 0.479322" \
+            "0.354616, 0.352041, 0.350242, 0.352616, 0.362765, 0.39187, 0.479322" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.126706, 0.123809, 0.121671, 0.123374, 0.137612, 0.176291, 0.27113" \
+            "0.126736, 0.123788, 0.121654, 0.12296, 0.137342, 0.17628, 0.270589" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0569822, -0.057356, -0.057701, -0.0583754, -0.0587177, -0.0589559, -0.0590186" \
+            "-0.0569822, -0.057356, -0.057701, -0.0583754, -0.0587176, -0.0589558, -0.0590185" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0657188, 0.0655672, 0.0655394, 0.0657757, 0.0664181, 0.0654456, 0.0661571" \
+            "0.0657188, 0.0655672, 0.0655394, 0.0657756, 0.0664181, 0.0654456, 0.0661559" \
           );
         }
       }
@@ -525,7 +525,7 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0858856, -0.0872693, -0.0880993, -0.088563, -0.0887807, -0.0893091, -0.089111" \
+            "-0.0858855, -0.0872693, -0.0880993, -0.088563, -0.0887807, -0.0893091, -0.0891111" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ff_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.037383, -0.03701, -0.0377044, -0.038543, -0.0387737, -0.0383119, -0.0391433" \
+            "-0.037383, -0.03701, -0.0377044, -0.0385431, -0.0387736, -0.0383121, -0.0391432" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0593233, 0.0584656, 0.0588765, 0.0589921, 0.0590668, 0.0588948, 0.0588467" \
+            "0.0593233, 0.0584656, 0.0588765, 0.0589921, 0.0590669, 0.0588949, 0.0588346" \
           );
         }
       }

@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 99.675;
+      value : 108.875;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 134.496;
+      value : 143.764;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 89.8642;
+      value : 98.7728;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 152.72;
+      value : 152.696;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 117.805;
+      value : 117.563;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 123.972;
+      value : 125.481;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 109.076;
+      value : 108.787;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 132.379;
+      value : 132.372;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 119.999;
+      value : 123.539;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,12 +189,12 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "34.7258, 38.2229, 43.877, 53.1843, 69.4081, 100.363, 161.739", \
-            "36.4622, 39.9583, 45.612, 54.9203, 71.1433, 102.097, 163.473", \
-            "39.8907, 43.3982, 49.0572, 58.3684, 74.5902, 105.541, 166.914", \
-            "45.6819, 49.1821, 54.8541, 64.2174, 80.4349, 111.381, 172.75", \
-            "54.0509, 57.5512, 63.2187, 72.5868, 88.9331, 119.869, 181.229", \
-            "65.8125, 69.3112, 74.975, 84.3418, 100.681, 131.646, 193.015", \
+            "34.7258, 38.2229, 43.877, 53.1845, 69.4086, 100.364, 161.739", \
+            "36.4622, 39.9583, 45.612, 54.9203, 71.1437, 102.098, 163.473", \
+            "39.8906, 43.3981, 49.0572, 58.3684, 74.5902, 105.542, 166.915", \
+            "45.6819, 49.1821, 54.854, 64.2174, 80.4349, 111.381, 172.751", \
+            "54.0509, 57.5512, 63.2187, 72.5868, 88.9332, 119.87, 181.229", \
+            "65.8125, 69.3112, 74.975, 84.3418, 100.682, 131.647, 193.015", \
             "82.261, 85.7771, 91.4619, 100.856, 117.267, 148.233, 209.598" \
           );
         }
@@ -202,23 +202,23 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.0674, 17.8951, 26.4538, 42.6694, 75.3486, 142.074, 277.817", \
-            "13.089, 17.913, 26.4603, 42.6758, 75.3512, 142.075, 277.817", \
-            "13.1251, 17.9576, 26.5119, 42.6962, 75.3606, 142.08, 277.816", \
-            "13.1514, 17.9881, 26.5708, 42.7754, 75.3852, 142.081, 277.805", \
-            "13.2312, 18.056, 26.6215, 42.876, 75.5423, 142.133, 277.821", \
-            "13.3803, 18.2045, 26.7661, 42.9605, 75.5904, 142.201, 277.827", \
-            "13.7533, 18.5334, 27.0162, 43.1188, 75.8165, 142.245, 277.854" \
+            "13.0674, 17.8951, 26.4538, 42.6696, 75.3491, 142.075, 277.817", \
+            "13.089, 17.913, 26.4603, 42.6758, 75.3515, 142.076, 277.817", \
+            "13.1251, 17.9576, 26.5119, 42.6962, 75.3606, 142.081, 277.816", \
+            "13.1514, 17.9881, 26.5708, 42.7754, 75.3852, 142.081, 277.806", \
+            "13.2312, 18.056, 26.6215, 42.8761, 75.5424, 142.133, 277.821", \
+            "13.3803, 18.2045, 26.7661, 42.9605, 75.5905, 142.201, 277.827", \
+            "13.7533, 18.5334, 27.0162, 43.1188, 75.8168, 142.245, 277.854" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "37.3692, 41.03, 46.9371, 56.0083, 71.1928, 99.3085, 154.451", \
-            "39.1031, 42.763, 48.6688, 57.7418, 72.9262, 101.041, 156.183", \
-            "42.5001, 46.1731, 52.0809, 61.1595, 76.3441, 104.456, 159.597", \
-            "48.054, 51.7252, 57.6411, 66.7634, 81.9499, 110.056, 165.192", \
+            "37.3692, 41.03, 46.9371, 56.0086, 71.1933, 99.3088, 154.451", \
+            "39.1031, 42.763, 48.6688, 57.7418, 72.9264, 101.041, 156.183", \
+            "42.5001, 46.1731, 52.0809, 61.1595, 76.3441, 104.457, 159.597", \
+            "48.054, 51.7252, 57.6411, 66.7633, 81.9498, 110.056, 165.193", \
             "55.9382, 59.5983, 65.5016, 74.5811, 89.8046, 117.843, 172.96", \
             "66.8345, 70.4776, 76.3694, 85.4585, 100.645, 128.764, 183.892", \
             "81.7835, 85.4052, 91.2853, 100.408, 115.806, 144.012, 199.138" \
@@ -228,13 +228,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.1242, 17.6616, 25.2131, 38.9744, 66.0491, 121.432, 235.059", \
-            "13.1531, 17.6811, 25.225, 38.9818, 66.0525, 121.434, 235.059", \
-            "13.1823, 17.7342, 25.2786, 39.0101, 66.0679, 121.44, 235.057", \
-            "13.1776, 17.7136, 25.3085, 39.0939, 66.1259, 121.472, 235.059", \
-            "13.1412, 17.6986, 25.3006, 39.0952, 66.197, 121.567, 235.072", \
+            "13.1242, 17.6616, 25.2131, 38.9747, 66.0496, 121.432, 235.06", \
+            "13.1531, 17.6811, 25.225, 38.9818, 66.0527, 121.435, 235.059", \
+            "13.1823, 17.7342, 25.2786, 39.0101, 66.0679, 121.44, 235.058", \
+            "13.1776, 17.7136, 25.3084, 39.0939, 66.1259, 121.472, 235.06", \
+            "13.1412, 17.6985, 25.3006, 39.0952, 66.197, 121.567, 235.072", \
             "13.0888, 17.6613, 25.2597, 39.0918, 66.1787, 121.595, 235.062", \
-            "12.9868, 17.5648, 25.171, 39.0199, 66.1956, 121.579, 235.105" \
+            "12.9868, 17.5648, 25.171, 39.0198, 66.1961, 121.579, 235.105" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.757847, 0.759914, 0.764123, 0.768875, 0.773192, 0.775533, 0.777093", \
-            "0.753771, 0.75556, 0.75981, 0.76476, 0.768842, 0.771129, 0.772734", \
-            "0.748389, 0.750152, 0.754345, 0.759253, 0.763315, 0.765623, 0.767162", \
-            "0.74646, 0.74818, 0.75264, 0.758716, 0.76298, 0.765557, 0.767206", \
-            "0.754174, 0.75525, 0.75825, 0.762097, 0.764088, 0.766899, 0.768573", \
-            "0.783071, 0.783532, 0.786566, 0.790846, 0.791817, 0.794232, 0.79623", \
-            "0.854385, 0.854318, 0.856235, 0.860989, 0.866683, 0.869959, 0.871701" \
+            "0.757848, 0.759916, 0.764143, 0.768879, 0.773201, 0.77554, 0.777096", \
+            "0.753773, 0.75556, 0.759808, 0.764762, 0.768842, 0.771135, 0.772737", \
+            "0.748386, 0.750149, 0.754348, 0.759356, 0.763318, 0.765629, 0.767166", \
+            "0.74646, 0.748179, 0.752642, 0.758699, 0.763133, 0.765558, 0.767205", \
+            "0.754177, 0.755246, 0.758251, 0.76211, 0.763833, 0.766726, 0.768576", \
+            "0.783071, 0.783586, 0.786559, 0.790869, 0.791818, 0.794235, 0.796232", \
+            "0.854314, 0.854289, 0.856234, 0.861039, 0.866914, 0.869959, 0.871708" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.785215, 0.785516, 0.788271, 0.792319, 0.796496, 0.799543, 0.801462", \
-            "0.78054, 0.780794, 0.783522, 0.787537, 0.791776, 0.794833, 0.796693", \
-            "0.776372, 0.776546, 0.779198, 0.783273, 0.78739, 0.79044, 0.792317", \
-            "0.776934, 0.777423, 0.780269, 0.784253, 0.788285, 0.791236, 0.793227", \
-            "0.787861, 0.788236, 0.791071, 0.794837, 0.799089, 0.800577, 0.802545", \
-            "0.819408, 0.81972, 0.822511, 0.825999, 0.827992, 0.829638, 0.831762", \
-            "0.891571, 0.891686, 0.894719, 0.898781, 0.904855, 0.908779, 0.910889" \
+            "0.785189, 0.785531, 0.788252, 0.79233, 0.796515, 0.799538, 0.801484", \
+            "0.780541, 0.780821, 0.783506, 0.787542, 0.79158, 0.794795, 0.796697", \
+            "0.776319, 0.776542, 0.779245, 0.783277, 0.787413, 0.790433, 0.79235", \
+            "0.776914, 0.777451, 0.780274, 0.784252, 0.788294, 0.791327, 0.793244", \
+            "0.787832, 0.788284, 0.791106, 0.794834, 0.799091, 0.800526, 0.802547", \
+            "0.819476, 0.819807, 0.822593, 0.826229, 0.828058, 0.82968, 0.831555", \
+            "0.891479, 0.891833, 0.894653, 0.898783, 0.904877, 0.908921, 0.91104" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ff_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.604614, 0.606626, 0.610996, 0.616746, 0.62146, 0.624415, 0.626114", \
-            "0.600457, 0.602274, 0.606661, 0.612418, 0.617095, 0.620038, 0.621748", \
-            "0.594988, 0.596869, 0.601247, 0.606966, 0.611655, 0.614605, 0.616305", \
-            "0.59295, 0.59464, 0.598965, 0.604745, 0.609505, 0.612614, 0.614393", \
-            "0.600636, 0.601936, 0.605587, 0.611057, 0.615282, 0.619094, 0.621065", \
-            "0.629455, 0.630108, 0.633171, 0.637771, 0.63997, 0.642909, 0.645185", \
-            "0.700652, 0.700484, 0.702707, 0.707621, 0.715622, 0.719903, 0.722394" \
+            "0.604615, 0.606628, 0.611009, 0.61675, 0.621467, 0.624422, 0.626118", \
+            "0.600459, 0.602276, 0.606661, 0.612416, 0.617096, 0.620044, 0.62175", \
+            "0.594993, 0.596871, 0.601249, 0.606984, 0.611654, 0.614613, 0.616308", \
+            "0.592953, 0.594639, 0.598961, 0.604743, 0.609513, 0.612611, 0.614396", \
+            "0.600642, 0.601935, 0.605582, 0.611053, 0.615258, 0.619091, 0.621065", \
+            "0.629454, 0.630146, 0.633175, 0.637774, 0.639978, 0.642907, 0.645186", \
+            "0.700642, 0.700483, 0.702706, 0.70762, 0.715645, 0.719903, 0.722396" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.624437, 0.624742, 0.627475, 0.63129, 0.634543, 0.636739, 0.638331", \
-            "0.619788, 0.620025, 0.622746, 0.626499, 0.629889, 0.632077, 0.633577", \
-            "0.615496, 0.61575, 0.618434, 0.622288, 0.625495, 0.627706, 0.629236", \
-            "0.616094, 0.616632, 0.61973, 0.624416, 0.627939, 0.629972, 0.63153", \
-            "0.626907, 0.627124, 0.629646, 0.632657, 0.634504, 0.634475, 0.635818", \
-            "0.658611, 0.658919, 0.661831, 0.665619, 0.666768, 0.667345, 0.669197", \
-            "0.73093, 0.731349, 0.733654, 0.737867, 0.742547, 0.74471, 0.745541" \
+            "0.62442, 0.624758, 0.627459, 0.631307, 0.634561, 0.636717, 0.638354", \
+            "0.619794, 0.620045, 0.622728, 0.6265, 0.629511, 0.631997, 0.633585", \
+            "0.615466, 0.615755, 0.618468, 0.622281, 0.625565, 0.627706, 0.62924", \
+            "0.616083, 0.616661, 0.619732, 0.624416, 0.627926, 0.630175, 0.63159", \
+            "0.626886, 0.627169, 0.629675, 0.632658, 0.634502, 0.634476, 0.635818", \
+            "0.658667, 0.658976, 0.661895, 0.665839, 0.666868, 0.667499, 0.668965", \
+            "0.730878, 0.731388, 0.733601, 0.737866, 0.742617, 0.744933, 0.745918" \
           );
         }
       }
@@ -310,8 +310,8 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.514549;
       rise_capacitance_range (0.514055, 0.514549);
-      fall_capacitance : 0.514132;
-      fall_capacitance_range (0.513991, 0.514132);
+      fall_capacitance : 0.514143;
+      fall_capacitance_range (0.513991, 0.514143);
       capacitance : 0.514549;
       max_transition : 320;
       internal_power () {
@@ -320,7 +320,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.551688, 0.547042, 0.540759, 0.53737, 0.549208, 0.574419, 0.644392" \
+            "0.551686, 0.547053, 0.540771, 0.537387, 0.549179, 0.574426, 0.644395" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.686069, 0.68137, 0.674958, 0.671478, 0.681788, 0.706917, 0.777826" \
+            "0.686065, 0.681373, 0.674967, 0.671463, 0.681818, 0.706938, 0.777836" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.309866, 0.305872, 0.300984, 0.301085, 0.308627, 0.341356, 0.397836" \
+            "0.309867, 0.305872, 0.300984, 0.301085, 0.308884, 0.341375, 0.397859" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.446577, 0.442311, 0.437488, 0.437052, 0.446381, 0.472724, 0.545515" \
+            "0.446581, 0.442304, 0.43749, 0.437054, 0.446381, 0.472724, 0.54552" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.463137, 0.459142, 0.454313, 0.454336, 0.461527, 0.493487, 0.550818" \
+            "0.463137, 0.459142, 0.454313, 0.454336, 0.461809, 0.493504, 0.550843" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.293324, 0.28905, 0.284242, 0.283876, 0.292096, 0.318897, 0.391833" \
+            "0.293324, 0.28905, 0.284242, 0.283874, 0.292096, 0.318884, 0.391826" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.32069, 0.316679, 0.311715, 0.311507, 0.318412, 0.352078, 0.406651" \
+            "0.320685, 0.316679, 0.311715, 0.31151, 0.318437, 0.352091, 0.406652" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.454904, 0.450163, 0.445086, 0.444806, 0.454671, 0.481795, 0.553392" \
+            "0.454929, 0.450294, 0.445086, 0.445058, 0.454704, 0.48163, 0.553409" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.481552, 0.477548, 0.472643, 0.4725, 0.478967, 0.512616, 0.567863" \
+            "0.481548, 0.477548, 0.472644, 0.472501, 0.478993, 0.512632, 0.567863" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.29412, 0.28942, 0.284334, 0.284074, 0.293461, 0.321154, 0.392664" \
+            "0.294142, 0.289575, 0.284333, 0.284285, 0.293453, 0.321011, 0.39266" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.496076, 0.492321, 0.488412, 0.48787, 0.500789, 0.524256, 0.585501" \
+            "0.496076, 0.492321, 0.488413, 0.48787, 0.500789, 0.524239, 0.585504" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.663097, 0.659347, 0.655528, 0.655151, 0.666496, 0.691493, 0.752044" \
+            "0.663097, 0.659347, 0.655528, 0.65515, 0.666496, 0.691493, 0.752043" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.602936;
       rise_capacitance_range (0.491315, 0.602936);
-      fall_capacitance : 0.607487;
-      fall_capacitance_range (0.491596, 0.607487);
-      capacitance : 0.607487;
+      fall_capacitance : 0.607466;
+      fall_capacitance_range (0.491596, 0.607466);
+      capacitance : 0.607466;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0543771, -0.0546901, -0.0551148, -0.0558042, -0.0561553, -0.056399, -0.0564663" \
+            "-0.0543771, -0.05469, -0.0551471, -0.0558043, -0.0561325, -0.0563841, -0.0564653" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0639722, 0.0632739, 0.0629486, 0.063156, 0.0638325, 0.0627768, 0.0635571" \
+            "0.0643323, 0.0632739, 0.0629485, 0.0631559, 0.063852, 0.0627871, 0.0635262" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0899688, 0.0901103, 0.0897743, 0.0897358, 0.0898773, 0.089818, 0.0899966" \
+            "0.0899688, 0.0901103, 0.089963, 0.0897358, 0.0898773, 0.089818, 0.0899966" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0859986, -0.0875459, -0.0885834, -0.0890877, -0.0893061, -0.0898727, -0.089665" \
+            "-0.0859282, -0.0875459, -0.0885769, -0.0890877, -0.0893062, -0.0898728, -0.0896651" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0364226, -0.0365675, -0.0359688, -0.0365592, -0.0368647, -0.0365451, -0.0372429" \
+            "-0.0364228, -0.0365674, -0.0359688, -0.0365617, -0.0368643, -0.0365444, -0.0372421" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0574321, 0.0565789, 0.0567309, 0.0569466, 0.0570602, 0.0569072, 0.0568618" \
+            "0.0574332, 0.056579, 0.0567309, 0.0569466, 0.0570658, 0.0569073, 0.0568608" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.126525, 0.126116, 0.127527, 0.127405, 0.127738, 0.129062, 0.12774" \
+            "0.126525, 0.126115, 0.127528, 0.127405, 0.127738, 0.129062, 0.12774" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0867906, -0.0880032, -0.08831, -0.0887109, -0.0890554, -0.0893857, -0.0896484" \
+            "-0.0867906, -0.0880032, -0.08831, -0.0887135, -0.0890555, -0.0893775, -0.0896588" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.169051, 0.166519, 0.16443, 0.166633, 0.176113, 0.206279, 0.293313" \
+            "0.169051, 0.166519, 0.16443, 0.166632, 0.176113, 0.206279, 0.293429" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.333363, 0.330363, 0.329015, 0.32995, 0.349116, 0.386139, 0.48075" \
+            "0.333368, 0.330363, 0.329006, 0.329934, 0.349109, 0.386156, 0.480741" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.347208, 0.344704, 0.342561, 0.34467, 0.354786, 0.385048, 0.472937" \
+            "0.347208, 0.344704, 0.342561, 0.34467, 0.354786, 0.385047, 0.473249" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.154001, 0.150957, 0.149448, 0.150259, 0.168371, 0.206007, 0.300033" \
+            "0.154003, 0.150957, 0.149443, 0.15025, 0.168376, 0.206015, 0.300027" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.173931, 0.171324, 0.169217, 0.171474, 0.180822, 0.210382, 0.296976" \
+            "0.173933, 0.171324, 0.169217, 0.171474, 0.180822, 0.210382, 0.296976" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.309927, 0.306892, 0.304856, 0.306984, 0.321709, 0.360943, 0.455261" \
+            "0.309922, 0.306878, 0.304859, 0.30698, 0.32171, 0.360923, 0.455311" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ff_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352707, 0.350125, 0.347945, 0.350088, 0.36005, 0.389058, 0.476393" \
+            "0.352709, 0.350125, 0.347945, 0.350088, 0.36005, 0.389059, 0.476393" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.130962, 0.127889, 0.125675, 0.127468, 0.141672, 0.181089, 0.275295" \
+            "0.130961, 0.127882, 0.125674, 0.127472, 0.141672, 0.181054, 0.275273" \
           );
         }
       }

@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2806.56;
+      value : 2814.64;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1913.26;
+      value : 1912.81;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2869.34;
+      value : 2867.98;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2678.64;
+      value : 2678.73;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2986.98;
+      value : 2986.71;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1645.81;
+      value : 1645.79;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2489.72;
+      value : 2489.69;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1801.31;
+      value : 1801.43;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2398.95;
+      value : 2399.72;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,25 +189,25 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "73.7289, 81.8325, 95.0203, 117.046, 156.668, 233.804, 387.366", \
-            "75.6575, 83.7603, 96.9477, 118.974, 158.595, 235.731, 389.293", \
-            "79.5543, 87.6542, 100.84, 122.869, 162.487, 239.621, 393.182", \
-            "87.0018, 95.1187, 108.3, 130.33, 169.944, 247.072, 400.631", \
-            "98.9195, 107.058, 120.322, 142.455, 182.042, 259.154, 412.705", \
-            "116.157, 124.3, 137.575, 159.708, 199.298, 276.418, 429.974", \
-            "140.993, 149.14, 162.412, 184.554, 224.141, 301.252, 454.811" \
+            "73.7289, 81.8325, 95.0203, 117.047, 156.668, 233.804, 387.366", \
+            "75.6575, 83.7603, 96.9477, 118.975, 158.595, 235.731, 389.293", \
+            "79.5543, 87.6542, 100.84, 122.869, 162.488, 239.621, 393.182", \
+            "87.0018, 95.1187, 108.3, 130.33, 169.944, 247.073, 400.632", \
+            "98.9195, 107.058, 120.322, 142.455, 182.042, 259.155, 412.705", \
+            "116.157, 124.3, 137.575, 159.708, 199.298, 276.42, 429.974", \
+            "140.993, 149.14, 162.413, 184.554, 224.141, 301.252, 454.811" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.4658, 40.9026, 61.3571, 100.963, 181.525, 346.103, 680.031", \
-            "29.4773, 40.9068, 61.3607, 100.965, 181.526, 346.102, 680.03", \
-            "29.5183, 40.9352, 61.3734, 100.97, 181.528, 346.103, 680.027", \
-            "29.5839, 41.047, 61.4254, 101, 181.535, 346.103, 680.025", \
-            "29.6094, 41.0505, 61.4977, 101.091, 181.585, 346.121, 680.02", \
-            "29.6181, 41.063, 61.5651, 101.14, 181.619, 346.136, 680.019", \
+            "29.4658, 40.9026, 61.3572, 100.964, 181.525, 346.103, 680.031", \
+            "29.4773, 40.9068, 61.3607, 100.966, 181.526, 346.102, 680.03", \
+            "29.5183, 40.9352, 61.3734, 100.97, 181.529, 346.103, 680.027", \
+            "29.5839, 41.047, 61.4254, 101, 181.535, 346.104, 680.025", \
+            "29.6094, 41.0505, 61.4977, 101.091, 181.585, 346.122, 680.02", \
+            "29.6181, 41.063, 61.5652, 101.14, 181.619, 346.137, 680.019", \
             "29.6621, 41.1401, 61.6394, 101.188, 181.659, 346.125, 680.013" \
           );
         }
@@ -215,12 +215,12 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "75.1332, 84.1064, 98.1414, 118.504, 151.983, 213.724, 334.855", \
-            "77.085, 86.0581, 100.093, 120.458, 153.936, 215.677, 336.808", \
-            "81.0152, 89.9891, 104.022, 124.39, 157.868, 219.608, 340.739", \
-            "88.5289, 97.4996, 111.523, 131.911, 165.392, 227.125, 348.255", \
-            "100.533, 109.517, 123.563, 144.043, 177.533, 239.258, 360.376", \
-            "117.938, 126.919, 140.978, 161.479, 194.98, 256.713, 377.835", \
+            "75.1332, 84.1064, 98.1426, 118.507, 151.986, 213.727, 334.858", \
+            "77.085, 86.0581, 100.094, 120.459, 153.938, 215.678, 336.809", \
+            "81.0152, 89.9891, 104.022, 124.391, 157.871, 219.61, 340.74", \
+            "88.5289, 97.4996, 111.523, 131.911, 165.393, 227.128, 348.256", \
+            "100.533, 109.517, 123.563, 144.043, 177.533, 239.26, 360.377", \
+            "117.938, 126.919, 140.978, 161.479, 194.98, 256.715, 377.835", \
             "143.121, 152.061, 166.083, 186.568, 220.077, 281.827, 402.96" \
           );
         }
@@ -228,13 +228,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.6504, 42.7164, 58.476, 86.8293, 142.679, 258.353, 497.156", \
-            "32.6618, 42.7267, 58.4845, 86.8353, 142.683, 258.351, 497.155", \
-            "32.7225, 42.7737, 58.5157, 86.8531, 142.696, 258.349, 497.151", \
-            "32.8616, 42.9387, 58.6483, 86.9285, 142.742, 258.374, 497.145", \
-            "32.8903, 42.9426, 58.8252, 87.0953, 142.844, 258.435, 497.154", \
-            "32.9119, 43.1076, 58.9067, 87.2213, 142.951, 258.445, 497.169", \
-            "32.9963, 43.1443, 58.9645, 87.1577, 142.958, 258.454, 497.183" \
+            "32.6504, 42.7172, 58.4786, 86.8335, 142.684, 258.354, 497.156", \
+            "32.6618, 42.7267, 58.4851, 86.8368, 142.686, 258.352, 497.155", \
+            "32.7225, 42.7737, 58.5157, 86.8544, 142.7, 258.356, 497.152", \
+            "32.8616, 42.9387, 58.6483, 86.9285, 142.745, 258.377, 497.146", \
+            "32.8903, 42.9426, 58.8252, 87.0953, 142.844, 258.437, 497.154", \
+            "32.9119, 43.1077, 58.9067, 87.2213, 142.951, 258.448, 497.169", \
+            "32.9963, 43.1443, 58.9645, 87.1577, 142.959, 258.454, 497.183" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.397191, 0.398265, 0.399634, 0.401482, 0.403282, 0.404953, 0.406261", \
-            "0.395753, 0.396511, 0.397863, 0.39965, 0.401517, 0.403243, 0.404575", \
-            "0.392876, 0.393633, 0.394967, 0.396819, 0.398643, 0.400329, 0.401629", \
-            "0.389825, 0.390587, 0.39193, 0.393807, 0.395564, 0.397156, 0.398437", \
-            "0.389631, 0.390516, 0.392152, 0.394223, 0.395998, 0.397504, 0.39869", \
-            "0.395602, 0.396437, 0.39813, 0.399961, 0.401888, 0.403175, 0.40431", \
-            "0.414329, 0.415123, 0.416425, 0.417659, 0.419225, 0.420526, 0.421427" \
+            "0.397193, 0.398265, 0.399634, 0.401485, 0.403283, 0.404953, 0.406261", \
+            "0.395751, 0.396513, 0.397862, 0.399652, 0.401517, 0.403243, 0.404575", \
+            "0.392875, 0.393633, 0.394966, 0.396819, 0.398645, 0.40033, 0.401628", \
+            "0.389824, 0.390587, 0.391928, 0.393808, 0.395564, 0.397157, 0.398437", \
+            "0.389631, 0.390513, 0.39215, 0.394225, 0.395997, 0.397505, 0.39869", \
+            "0.395602, 0.39644, 0.398132, 0.399961, 0.401891, 0.403177, 0.40431", \
+            "0.41433, 0.415124, 0.416422, 0.417658, 0.419229, 0.420526, 0.421427" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.380828, 0.381856, 0.383424, 0.385447, 0.387231, 0.388326, 0.389041", \
-            "0.37985, 0.380156, 0.381756, 0.383846, 0.38566, 0.386754, 0.387506", \
-            "0.377247, 0.377498, 0.379064, 0.38113, 0.382928, 0.384011, 0.384763", \
-            "0.373577, 0.373789, 0.375306, 0.377303, 0.379094, 0.380192, 0.380908", \
-            "0.371549, 0.371631, 0.373082, 0.374981, 0.376829, 0.377997, 0.378733", \
-            "0.37495, 0.374864, 0.376091, 0.377979, 0.379752, 0.380972, 0.381789", \
-            "0.390179, 0.389786, 0.390623, 0.39199, 0.393772, 0.395173, 0.396092" \
+            "0.380833, 0.381863, 0.383434, 0.385456, 0.387247, 0.388337, 0.389051", \
+            "0.379852, 0.380158, 0.381758, 0.383848, 0.385669, 0.386754, 0.387506", \
+            "0.377252, 0.377526, 0.379064, 0.381133, 0.382935, 0.384024, 0.384761", \
+            "0.373576, 0.373789, 0.375303, 0.377304, 0.379098, 0.380199, 0.380911", \
+            "0.371552, 0.371675, 0.373028, 0.374981, 0.376828, 0.378002, 0.378731", \
+            "0.37495, 0.374862, 0.376092, 0.377982, 0.37976, 0.380981, 0.381784", \
+            "0.390191, 0.3898, 0.390625, 0.391985, 0.393774, 0.39516, 0.396088" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ss_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.480932, 0.482057, 0.483965, 0.486639, 0.489128, 0.491021, 0.492314", \
-            "0.479472, 0.480302, 0.482222, 0.484906, 0.487389, 0.489296, 0.490598", \
-            "0.476536, 0.477361, 0.479256, 0.48194, 0.484416, 0.486312, 0.487605", \
-            "0.47349, 0.474286, 0.476151, 0.478795, 0.481253, 0.483124, 0.484414", \
-            "0.473279, 0.474186, 0.476139, 0.478714, 0.481133, 0.482995, 0.484283", \
-            "0.479211, 0.480212, 0.482371, 0.485106, 0.487473, 0.489338, 0.490611", \
-            "0.497748, 0.498558, 0.500103, 0.502171, 0.504438, 0.506318, 0.507622" \
+            "0.480934, 0.482058, 0.483965, 0.486643, 0.489129, 0.491021, 0.492315", \
+            "0.479472, 0.480303, 0.482222, 0.484908, 0.48739, 0.489296, 0.490598", \
+            "0.476536, 0.477361, 0.479256, 0.481939, 0.484419, 0.486313, 0.487605", \
+            "0.47349, 0.474286, 0.476151, 0.478796, 0.481253, 0.483125, 0.484414", \
+            "0.473278, 0.474186, 0.476139, 0.478714, 0.481133, 0.482996, 0.484283", \
+            "0.479211, 0.480212, 0.482373, 0.485106, 0.487471, 0.48934, 0.490611", \
+            "0.497746, 0.498558, 0.500104, 0.502172, 0.504436, 0.506318, 0.507621" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.460299, 0.461326, 0.46286, 0.464489, 0.465295, 0.46558, 0.466094", \
-            "0.459339, 0.459629, 0.46119, 0.462797, 0.463441, 0.463961, 0.464585", \
-            "0.456728, 0.456964, 0.45849, 0.460115, 0.460786, 0.461232, 0.461821", \
-            "0.453075, 0.453268, 0.454744, 0.456355, 0.457136, 0.457457, 0.457939", \
-            "0.451217, 0.451347, 0.452914, 0.454831, 0.455926, 0.456163, 0.456581", \
-            "0.45464, 0.454512, 0.455818, 0.457552, 0.458652, 0.45897, 0.459248", \
-            "0.470014, 0.469637, 0.470685, 0.471759, 0.472821, 0.47369, 0.47365" \
+            "0.460304, 0.461332, 0.46287, 0.464494, 0.46531, 0.465589, 0.466103", \
+            "0.459341, 0.45963, 0.461192, 0.462802, 0.463448, 0.463963, 0.464579", \
+            "0.456731, 0.456992, 0.45849, 0.460118, 0.460795, 0.461244, 0.461825", \
+            "0.453075, 0.453267, 0.454744, 0.456355, 0.457139, 0.457462, 0.457939", \
+            "0.451217, 0.451388, 0.452859, 0.45483, 0.455925, 0.456165, 0.456581", \
+            "0.45464, 0.454512, 0.455819, 0.457552, 0.458652, 0.458973, 0.459248", \
+            "0.470025, 0.469649, 0.470685, 0.471759, 0.472823, 0.473693, 0.47365" \
           );
         }
       }
@@ -309,7 +309,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.442015;
-      rise_capacitance_range (0.441899, 0.442015);
+      rise_capacitance_range (0.441774, 0.442015);
       fall_capacitance : 0.442151;
       fall_capacitance_range (0.441673, 0.442151);
       capacitance : 0.442151;
@@ -320,7 +320,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.455854, 0.454206, 0.451619, 0.44901, 0.447552, 0.452967, 0.470207" \
+            "0.455849, 0.454192, 0.451617, 0.449059, 0.447543, 0.452881, 0.468565" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.360792, 0.359058, 0.356403, 0.353604, 0.351854, 0.356699, 0.373234" \
+            "0.36079, 0.359054, 0.356379, 0.353669, 0.351807, 0.35669, 0.37251" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.19227, 0.190664, 0.187881, 0.184588, 0.183441, 0.188704, 0.204458" \
+            "0.19227, 0.190664, 0.187867, 0.184228, 0.183428, 0.188687, 0.204457" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.280355, 0.278479, 0.275617, 0.272455, 0.27182, 0.279383, 0.295596" \
+            "0.280355, 0.278479, 0.275617, 0.272454, 0.27182, 0.279164, 0.295421" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.276083, 0.274474, 0.271636, 0.268349, 0.267232, 0.272299, 0.287978" \
+            "0.276083, 0.274474, 0.271636, 0.267999, 0.267232, 0.2723, 0.287978" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.19674, 0.194847, 0.191988, 0.188815, 0.187615, 0.194838, 0.21068" \
+            "0.19674, 0.194847, 0.191988, 0.188815, 0.187615, 0.194689, 0.210603" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.197858, 0.196316, 0.193582, 0.190086, 0.188731, 0.192958, 0.208308" \
+            "0.197859, 0.196316, 0.193582, 0.190087, 0.18873, 0.192958, 0.208308" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.287094, 0.28533, 0.282637, 0.279553, 0.278809, 0.284988, 0.301162" \
+            "0.287107, 0.285328, 0.282634, 0.27958, 0.278771, 0.284922, 0.30094" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.277384, 0.275849, 0.273081, 0.26959, 0.26833, 0.272698, 0.288122" \
+            "0.277385, 0.275849, 0.273081, 0.26959, 0.26833, 0.272698, 0.288122" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.207762, 0.205995, 0.20336, 0.200347, 0.199563, 0.205835, 0.222145" \
+            "0.207777, 0.205995, 0.203362, 0.200376, 0.199538, 0.205788, 0.221939" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.382986, 0.381149, 0.377794, 0.373797, 0.371686, 0.379362, 0.397082" \
+            "0.382986, 0.38115, 0.377887, 0.373797, 0.371686, 0.379361, 0.397008" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306733, 0.304898, 0.301582, 0.29765, 0.295438, 0.303535, 0.321734" \
+            "0.306734, 0.3049, 0.301676, 0.297646, 0.295435, 0.30353, 0.321687" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.508599;
       rise_capacitance_range (0.404439, 0.508599);
-      fall_capacitance : 0.512867;
-      fall_capacitance_range (0.406369, 0.512867);
-      capacitance : 0.512867;
+      fall_capacitance : 0.512896;
+      fall_capacitance_range (0.406369, 0.512896);
+      capacitance : 0.512896;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.104434, 0.103102, 0.102081, 0.101115, 0.102798, 0.109142, 0.131369" \
+            "0.104434, 0.103102, 0.10208, 0.101469, 0.102667, 0.109232, 0.131224" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.196156, 0.194948, 0.193813, 0.193069, 0.195156, 0.203267, 0.225983" \
+            "0.19617, 0.194934, 0.19379, 0.193076, 0.195115, 0.203227, 0.22588" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.204928, 0.203551, 0.202531, 0.201605, 0.203264, 0.210218, 0.232917" \
+            "0.204925, 0.203551, 0.202531, 0.202103, 0.20298, 0.210444, 0.2326" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.094934, 0.0936705, 0.0924011, 0.0915324, 0.0931091, 0.101057, 0.123424" \
+            "0.0949392, 0.0936636, 0.0924053, 0.0915486, 0.0931097, 0.101018, 0.123376" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.107351, 0.10652, 0.105347, 0.104336, 0.105525, 0.111907, 0.133428" \
+            "0.107351, 0.106521, 0.105347, 0.104336, 0.105511, 0.111892, 0.133428" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.180334, 0.179079, 0.177863, 0.177233, 0.178665, 0.186589, 0.210027" \
+            "0.180336, 0.179084, 0.177839, 0.177191, 0.178609, 0.186647, 0.209943" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.208082, 0.207406, 0.206232, 0.205289, 0.206297, 0.212805, 0.234567" \
+            "0.208082, 0.207406, 0.206233, 0.205286, 0.206304, 0.212807, 0.234572" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.079446, 0.078133, 0.0768294, 0.0759417, 0.0771211, 0.0848042, 0.107841" \
+            "0.0794385, 0.0781389, 0.0768338, 0.0759217, 0.0770915, 0.0848543, 0.107741" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0291442, -0.0295606, -0.0298674, -0.0303135, -0.0307078, -0.0308648, -0.0308473" \
+            "-0.0291442, -0.0295605, -0.0298674, -0.0303135, -0.0307078, -0.0308648, -0.0306658" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0357533, 0.0360097, 0.0358623, 0.0358074, 0.036142, 0.0361414, 0.0363272" \
+            "0.0357533, 0.0360129, 0.0358623, 0.0358074, 0.0361668, 0.0361081, 0.0363664" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0504469, 0.0502585, 0.0502263, 0.0498904, 0.0498962, 0.0499558, 0.0503584" \
+            "0.0504469, 0.0502585, 0.0502263, 0.0498904, 0.0498962, 0.0499559, 0.0506417" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0468213, -0.0475425, -0.0483688, -0.0488439, -0.0489758, -0.0491849, -0.0491413" \
+            "-0.0468213, -0.0475425, -0.048369, -0.0488441, -0.0489749, -0.0491854, -0.0491412" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0170917, -0.0174578, -0.016849, -0.0167997, -0.0172159, -0.0174893, -0.017671" \
+            "-0.0170917, -0.0174578, -0.0168489, -0.0167998, -0.0172193, -0.0174879, -0.0176668" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0319885, 0.031362, 0.0311962, 0.0314073, 0.0314813, 0.0313614, 0.0313173" \
+            "0.0319885, 0.0313621, 0.0311962, 0.0314073, 0.0314813, 0.0313615, 0.0313174" \
           );
         }
       }
@@ -551,7 +551,7 @@ library (crossrun_asap7_ss_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0741034, 0.0741031, 0.0743505, 0.0747652, 0.0745876, 0.0747802, 0.0748205" \
+            "0.0741034, 0.0741031, 0.0743505, 0.0747652, 0.0745876, 0.0747801, 0.0748069" \
           );
         }
         fall_power (passive_power_template_7x1) {

@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2990.37;
+      value : 2998.56;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1649.17;
+      value : 1657.43;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2493.13;
+      value : 2501;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1813.18;
+      value : 1813.47;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2799.94;
+      value : 2799.62;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1897.31;
+      value : 1898.63;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2862.1;
+      value : 2862.21;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2672.15;
+      value : 2672;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2397.17;
+      value : 2400.36;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,11 +189,11 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "74.7433, 83.0701, 96.467, 118.598, 158.232, 235.34, 388.876", \
-            "76.58, 84.9058, 98.3024, 120.434, 160.067, 237.175, 390.711", \
-            "80.3108, 88.6345, 102.03, 124.163, 163.795, 240.901, 394.437", \
-            "87.8218, 96.1694, 109.565, 131.704, 171.332, 248.431, 401.965", \
-            "101.222, 109.556, 122.987, 145.183, 184.791, 261.888, 415.417", \
+            "74.7437, 83.0701, 96.467, 118.599, 158.233, 235.34, 388.876", \
+            "76.58, 84.9058, 98.3024, 120.435, 160.068, 237.175, 390.711", \
+            "80.3108, 88.6345, 102.03, 124.163, 163.796, 240.902, 394.437", \
+            "87.8218, 96.1694, 109.565, 131.704, 171.332, 248.432, 401.965", \
+            "101.222, 109.556, 122.987, 145.183, 184.791, 261.889, 415.417", \
             "120.697, 129.036, 142.465, 164.683, 204.303, 281.404, 434.936", \
             "146.215, 154.581, 168.031, 190.257, 229.896, 307.021, 460.562" \
           );
@@ -202,39 +202,39 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "30.3633, 41.6817, 61.9488, 101.354, 181.736, 346.183, 680.047", \
-            "30.3734, 41.6892, 61.9523, 101.356, 181.737, 346.182, 680.046", \
-            "30.4262, 41.7227, 61.9718, 101.365, 181.739, 346.183, 680.043", \
-            "30.5396, 41.8212, 62.0694, 101.399, 181.759, 346.189, 680.042", \
-            "30.5787, 41.933, 62.2549, 101.563, 181.816, 346.204, 680.031", \
-            "30.9061, 42.1645, 62.4096, 101.612, 181.86, 346.231, 680.04", \
-            "31.5763, 42.7403, 62.8119, 101.896, 181.969, 346.289, 680.066" \
+            "30.3638, 41.6817, 61.9488, 101.355, 181.736, 346.183, 680.047", \
+            "30.3734, 41.6892, 61.9523, 101.357, 181.737, 346.182, 680.046", \
+            "30.4262, 41.7227, 61.9718, 101.365, 181.74, 346.183, 680.043", \
+            "30.5396, 41.8212, 62.0694, 101.399, 181.759, 346.19, 680.042", \
+            "30.5787, 41.933, 62.2549, 101.563, 181.816, 346.205, 680.031", \
+            "30.9061, 42.1645, 62.4096, 101.612, 181.86, 346.232, 680.04", \
+            "31.5763, 42.7403, 62.812, 101.896, 181.969, 346.289, 680.066" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "87.5449, 96.352, 110.219, 130.504, 163.964, 225.711, 346.852", \
-            "89.3721, 98.1793, 112.047, 132.333, 165.792, 227.539, 348.679", \
-            "93.0971, 101.904, 115.767, 136.057, 169.514, 231.259, 352.4", \
-            "100.597, 109.429, 123.279, 143.583, 177.041, 238.779, 359.919", \
-            "113.752, 122.563, 136.39, 156.688, 190.148, 251.872, 373", \
-            "132.198, 141.028, 154.933, 175.391, 208.853, 270.58, 391.711", \
-            "155.765, 164.572, 178.445, 198.86, 232.32, 294.049, 415.176" \
+            "87.5449, 96.352, 110.221, 130.507, 163.966, 225.713, 346.854", \
+            "89.3721, 98.1793, 112.047, 132.334, 165.793, 227.54, 348.68", \
+            "93.0971, 101.904, 115.767, 136.058, 169.517, 231.261, 352.402", \
+            "100.597, 109.429, 123.279, 143.583, 177.042, 238.782, 359.92", \
+            "113.752, 122.563, 136.39, 156.688, 190.148, 251.875, 373", \
+            "132.198, 141.028, 154.933, 175.391, 208.853, 270.582, 391.711", \
+            "155.765, 164.572, 178.445, 198.86, 232.321, 294.049, 415.176" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "32.1207, 42.2305, 58.087, 86.5461, 142.504, 258.28, 497.137", \
-            "32.1291, 42.2393, 58.0942, 86.5512, 142.507, 258.278, 497.136", \
-            "32.1664, 42.2629, 58.1161, 86.5627, 142.515, 258.274, 497.132", \
-            "32.2461, 42.4053, 58.2096, 86.6182, 142.557, 258.295, 497.123", \
-            "32.2609, 42.4418, 58.2737, 86.7728, 142.663, 258.356, 497.127", \
-            "32.1825, 42.3305, 58.322, 86.7239, 142.656, 258.348, 497.128", \
-            "32.0227, 42.2829, 58.262, 86.8055, 142.683, 258.32, 497.134" \
+            "32.1207, 42.2316, 58.0897, 86.5497, 142.507, 258.281, 497.137", \
+            "32.1291, 42.2393, 58.0947, 86.5526, 142.51, 258.279, 497.136", \
+            "32.1664, 42.2629, 58.1161, 86.5637, 142.519, 258.283, 497.133", \
+            "32.2461, 42.4053, 58.2096, 86.6182, 142.558, 258.299, 497.122", \
+            "32.2609, 42.4418, 58.2737, 86.7728, 142.663, 258.359, 497.127", \
+            "32.1825, 42.3305, 58.322, 86.7239, 142.656, 258.35, 497.127", \
+            "32.0227, 42.2829, 58.262, 86.8058, 142.683, 258.32, 497.134" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.463885, 0.465528, 0.46768, 0.469904, 0.471423, 0.472534, 0.473375", \
-            "0.462687, 0.463981, 0.466124, 0.468307, 0.469879, 0.47105, 0.471918", \
-            "0.460561, 0.461853, 0.46401, 0.466191, 0.46773, 0.46887, 0.469708", \
-            "0.457565, 0.458835, 0.460972, 0.463258, 0.464664, 0.465785, 0.46659", \
-            "0.456286, 0.457412, 0.459218, 0.46144, 0.462916, 0.464029, 0.464865", \
-            "0.460759, 0.46152, 0.463408, 0.465758, 0.467529, 0.468656, 0.469374", \
-            "0.477634, 0.478173, 0.479702, 0.481738, 0.483508, 0.484607, 0.485318" \
+            "0.463891, 0.46553, 0.46768, 0.469929, 0.471424, 0.472535, 0.473376", \
+            "0.462687, 0.463984, 0.466124, 0.46831, 0.46988, 0.47105, 0.471918", \
+            "0.460562, 0.461854, 0.464005, 0.466183, 0.467731, 0.468871, 0.469709", \
+            "0.457562, 0.458839, 0.460973, 0.463276, 0.464665, 0.465787, 0.46659", \
+            "0.456282, 0.457408, 0.459217, 0.461449, 0.462917, 0.46403, 0.464865", \
+            "0.460749, 0.461517, 0.463406, 0.465746, 0.467522, 0.468657, 0.469374", \
+            "0.477573, 0.478174, 0.479698, 0.481744, 0.483017, 0.484609, 0.485318" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.479949, 0.480547, 0.48164, 0.483564, 0.485705, 0.487219, 0.488318", \
-            "0.478872, 0.478775, 0.479822, 0.481878, 0.484086, 0.485604, 0.486704", \
-            "0.47667, 0.476522, 0.477594, 0.479661, 0.481779, 0.483283, 0.484365", \
-            "0.474258, 0.474127, 0.475105, 0.477037, 0.479164, 0.480687, 0.481712", \
-            "0.474542, 0.474318, 0.475168, 0.476559, 0.478639, 0.480132, 0.481095", \
-            "0.48086, 0.480676, 0.481701, 0.483488, 0.485453, 0.486926, 0.487914", \
-            "0.498739, 0.49856, 0.499629, 0.501433, 0.503299, 0.504754, 0.505886" \
+            "0.479954, 0.480571, 0.481643, 0.483593, 0.485731, 0.487238, 0.488308", \
+            "0.478876, 0.478777, 0.479826, 0.481891, 0.484088, 0.485583, 0.486678", \
+            "0.47668, 0.476527, 0.477621, 0.479662, 0.48178, 0.483302, 0.484356", \
+            "0.474268, 0.474073, 0.475123, 0.477027, 0.479161, 0.480673, 0.481699", \
+            "0.474585, 0.474311, 0.47516, 0.476547, 0.478639, 0.480142, 0.481154", \
+            "0.480855, 0.48069, 0.481643, 0.483465, 0.485401, 0.486938, 0.488", \
+            "0.498753, 0.498452, 0.499503, 0.501355, 0.503259, 0.504814, 0.505972" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_ss_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.374744, 0.376422, 0.379109, 0.382168, 0.384363, 0.385695, 0.386525", \
-            "0.373509, 0.374872, 0.37758, 0.380657, 0.382842, 0.384192, 0.38503", \
-            "0.371373, 0.372726, 0.375415, 0.378475, 0.38066, 0.382002, 0.382832", \
-            "0.36836, 0.369739, 0.372394, 0.375452, 0.377637, 0.378976, 0.379801", \
-            "0.366903, 0.368031, 0.370149, 0.372708, 0.374986, 0.376388, 0.377247", \
-            "0.371299, 0.372254, 0.374625, 0.377717, 0.380167, 0.381778, 0.382726", \
-            "0.388063, 0.388626, 0.390376, 0.393165, 0.395608, 0.397413, 0.398511" \
+            "0.374748, 0.376423, 0.37911, 0.382174, 0.384364, 0.385696, 0.386526", \
+            "0.37351, 0.374872, 0.377581, 0.38066, 0.382843, 0.384192, 0.38503", \
+            "0.371372, 0.372726, 0.375416, 0.378474, 0.380661, 0.382003, 0.382833", \
+            "0.36836, 0.36974, 0.372396, 0.375443, 0.377636, 0.378977, 0.3798", \
+            "0.366904, 0.368031, 0.370154, 0.372704, 0.374985, 0.376389, 0.377246", \
+            "0.3713, 0.372254, 0.374626, 0.377711, 0.380165, 0.381779, 0.382725", \
+            "0.388021, 0.388626, 0.390382, 0.393159, 0.395592, 0.397416, 0.398511" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.386456, 0.387052, 0.388093, 0.389589, 0.390711, 0.391484, 0.392408", \
-            "0.385399, 0.385256, 0.386293, 0.387808, 0.388844, 0.389837, 0.390802", \
-            "0.383224, 0.383065, 0.384094, 0.38573, 0.386672, 0.387564, 0.388498", \
-            "0.380859, 0.380717, 0.38167, 0.383173, 0.384262, 0.385091, 0.385883", \
-            "0.381097, 0.380845, 0.381646, 0.382685, 0.383968, 0.384509, 0.385208", \
-            "0.38745, 0.387289, 0.388305, 0.389961, 0.391287, 0.391902, 0.392307", \
-            "0.405438, 0.405232, 0.406125, 0.407783, 0.408804, 0.409585, 0.409852" \
+            "0.38646, 0.387076, 0.388099, 0.389623, 0.390745, 0.3915, 0.392401", \
+            "0.385403, 0.385258, 0.386288, 0.387846, 0.388827, 0.389807, 0.390787", \
+            "0.383226, 0.383065, 0.384123, 0.38573, 0.386633, 0.38758, 0.388487", \
+            "0.380856, 0.380666, 0.381671, 0.383174, 0.384263, 0.385035, 0.385884", \
+            "0.38113, 0.380832, 0.381653, 0.382695, 0.383946, 0.384511, 0.385208", \
+            "0.38745, 0.387276, 0.388268, 0.389969, 0.391193, 0.391903, 0.392371", \
+            "0.405424, 0.405174, 0.406033, 0.407733, 0.408737, 0.409749, 0.409967" \
           );
         }
       }
@@ -310,9 +310,9 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.444754;
       rise_capacitance_range (0.444671, 0.444754);
-      fall_capacitance : 0.444868;
-      fall_capacitance_range (0.444382, 0.444868);
-      capacitance : 0.444868;
+      fall_capacitance : 0.444866;
+      fall_capacitance_range (0.444514, 0.444866);
+      capacitance : 0.444866;
       max_transition : 320;
       internal_power () {
         when : "(!D * !QN)";
@@ -320,7 +320,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.346218, 0.345092, 0.342961, 0.33989, 0.33822, 0.342774, 0.362285" \
+            "0.34622, 0.34509, 0.342963, 0.339893, 0.338251, 0.342791, 0.36231" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.423277, 0.422079, 0.419819, 0.416483, 0.414735, 0.419098, 0.438081" \
+            "0.423279, 0.422082, 0.419815, 0.416481, 0.41471, 0.419074, 0.438071" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.193014, 0.191685, 0.189606, 0.186801, 0.187186, 0.192721, 0.209501" \
+            "0.193014, 0.191685, 0.189606, 0.186801, 0.187209, 0.19272, 0.209521" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.275184, 0.273777, 0.271744, 0.268875, 0.267721, 0.273588, 0.290168" \
+            "0.275251, 0.273777, 0.271622, 0.269115, 0.267722, 0.273575, 0.290169" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.282179, 0.280859, 0.278766, 0.275912, 0.275974, 0.281283, 0.297738" \
+            "0.282179, 0.280859, 0.278766, 0.275912, 0.275986, 0.281283, 0.297746" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.186053, 0.184617, 0.182589, 0.179752, 0.178251, 0.184319, 0.200683" \
+            "0.186128, 0.184617, 0.182463, 0.179979, 0.178247, 0.184316, 0.20068" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.199627, 0.198374, 0.196365, 0.193766, 0.192597, 0.198019, 0.214195" \
+            "0.199628, 0.198374, 0.196365, 0.193765, 0.192599, 0.198018, 0.214177" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.281094, 0.279664, 0.2774, 0.274664, 0.273524, 0.279559, 0.295555" \
+            "0.281093, 0.279661, 0.277425, 0.274625, 0.273521, 0.279497, 0.295569" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.29326, 0.292026, 0.290024, 0.287421, 0.28645, 0.292067, 0.308395" \
+            "0.29326, 0.292027, 0.290024, 0.287421, 0.286451, 0.292067, 0.308377" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.187636, 0.186188, 0.183963, 0.18127, 0.179984, 0.186121, 0.202195" \
+            "0.187636, 0.186189, 0.183985, 0.181236, 0.179987, 0.186084, 0.202212" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.306302, 0.304944, 0.302903, 0.300912, 0.30047, 0.306294, 0.322803" \
+            "0.306302, 0.304944, 0.302903, 0.300912, 0.300469, 0.306296, 0.322802" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.403588, 0.402248, 0.400218, 0.398223, 0.397811, 0.404313, 0.420849" \
+            "0.403588, 0.402248, 0.400218, 0.398223, 0.397811, 0.404313, 0.42085" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.505809;
       rise_capacitance_range (0.3977, 0.505809);
-      fall_capacitance : 0.50999;
-      fall_capacitance_range (0.39958, 0.50999);
-      capacitance : 0.50999;
+      fall_capacitance : 0.510019;
+      fall_capacitance_range (0.39958, 0.510019);
+      capacitance : 0.510019;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0273504, -0.0277954, -0.0281313, -0.0286188, -0.0290023, -0.0291115, -0.0291415" \
+            "-0.0273505, -0.0277954, -0.0281313, -0.0286189, -0.0290021, -0.0291095, -0.0291387" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0344389, 0.0347179, 0.0343855, 0.0341344, 0.0344659, 0.034443, 0.0346664" \
+            "0.0344389, 0.0347148, 0.0343929, 0.0341343, 0.0344469, 0.0344314, 0.0346474" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0508218, 0.050571, 0.0505006, 0.0501714, 0.0502242, 0.0503035, 0.0507333" \
+            "0.0508218, 0.050571, 0.0505006, 0.0501714, 0.0502242, 0.0503036, 0.0507268" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0466776, -0.0474657, -0.0484219, -0.0490484, -0.0492217, -0.0494402, -0.0494055" \
+            "-0.0466776, -0.0474656, -0.0484226, -0.049052, -0.0492257, -0.0494579, -0.0494046" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0161463, -0.0163476, -0.0166606, -0.0157483, -0.0158884, -0.016203, -0.0163597" \
+            "-0.0161455, -0.0164027, -0.0165333, -0.0157327, -0.0158694, -0.0161767, -0.0163601" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0306749, 0.0299948, 0.0297295, 0.030005, 0.0301262, 0.0300464, 0.0299937" \
+            "0.0306749, 0.0299948, 0.0297294, 0.030005, 0.0301351, 0.0300403, 0.0299939" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0740661, 0.0741819, 0.0739056, 0.0748473, 0.074933, 0.0750889, 0.0751218" \
+            "0.0740661, 0.074126, 0.0741476, 0.0748474, 0.0749261, 0.0750978, 0.0751218" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0474196, -0.0484951, -0.0489236, -0.0491743, -0.0494588, -0.0497478, -0.049986" \
+            "-0.0474196, -0.0484951, -0.0489236, -0.0491746, -0.0494588, -0.0497478, -0.0499862" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.1034, 0.102223, 0.101046, 0.100249, 0.101615, 0.107868, 0.129864" \
+            "0.1034, 0.102223, 0.101046, 0.100249, 0.101615, 0.107864, 0.129864" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.198526, 0.197257, 0.196079, 0.19537, 0.197191, 0.205467, 0.228358" \
+            "0.198528, 0.197255, 0.196064, 0.19539, 0.197179, 0.205445, 0.228343" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.203169, 0.202044, 0.200852, 0.20016, 0.201492, 0.208342, 0.230663" \
+            "0.203169, 0.202044, 0.200852, 0.20016, 0.201492, 0.208306, 0.230663" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0979166, 0.0965859, 0.0952932, 0.0944037, 0.0958256, 0.103776, 0.126363" \
+            "0.09792, 0.0965877, 0.09529, 0.0944108, 0.0958305, 0.103769, 0.126391" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.10675, 0.105593, 0.104375, 0.103295, 0.10423, 0.110637, 0.132054" \
+            "0.10675, 0.105593, 0.104375, 0.103295, 0.10423, 0.110579, 0.132051" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.182661, 0.181356, 0.180114, 0.179347, 0.180904, 0.188818, 0.212211" \
+            "0.182659, 0.181359, 0.180106, 0.179348, 0.180865, 0.18881, 0.212245" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_ss_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.207016, 0.205919, 0.204686, 0.203689, 0.204385, 0.210988, 0.232619" \
+            "0.207016, 0.205919, 0.204686, 0.203689, 0.204385, 0.210908, 0.232619" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0823537, 0.0809825, 0.0796439, 0.0786831, 0.0798786, 0.0875614, 0.110572" \
+            "0.082356, 0.0809812, 0.0796356, 0.0786809, 0.0798684, 0.0875949, 0.110585" \
           );
         }
       }

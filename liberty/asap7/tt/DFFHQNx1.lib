@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 190.103;
+      value : 190.991;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 164.227;
+      value : 164.558;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 183.25;
+      value : 183.052;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 195.754;
+      value : 195.042;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 170.627;
+      value : 171.032;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 146.405;
+      value : 146.311;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 144.125;
+      value : 144.641;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 160.064;
+      value : 159.792;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.319;
+      value : 169.427;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,13 +189,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.2739, 54.344, 62.5735, 76.2354, 100.517, 147.463, 240.812", \
-            "51.0803, 56.1492, 64.3783, 78.0406, 102.322, 149.267, 242.615", \
+            "49.2739, 54.344, 62.5735, 76.2354, 100.518, 147.463, 240.812", \
+            "51.0803, 56.1492, 64.3783, 78.0406, 102.323, 149.267, 242.615", \
             "54.6647, 59.7347, 67.9624, 81.6268, 105.906, 152.848, 246.195", \
-            "60.655, 65.7426, 74.0089, 87.6891, 111.958, 158.893, 252.236", \
-            "69.2647, 74.3551, 82.6367, 96.4617, 120.806, 167.721, 261.051", \
+            "60.655, 65.7426, 74.0089, 87.6891, 111.958, 158.894, 252.237", \
+            "69.2647, 74.3551, 82.6367, 96.4617, 120.806, 167.721, 261.052", \
             "81.3329, 86.4278, 94.7096, 108.482, 132.847, 179.764, 273.102", \
-            "97.8629, 102.963, 111.249, 125.083, 149.474, 196.389, 289.721" \
+            "97.8629, 102.963, 111.249, 125.083, 149.475, 196.39, 289.722" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -203,11 +203,11 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "18.4365, 25.5243, 38.1118, 62.2009, 110.98, 210.62, 413.038", \
-            "18.4488, 25.5327, 38.1167, 62.2033, 110.981, 210.62, 413.037", \
-            "18.4864, 25.5744, 38.1462, 62.2113, 110.986, 210.622, 413.036", \
-            "18.5222, 25.6309, 38.2433, 62.2802, 111.012, 210.633, 413.031", \
+            "18.4488, 25.5327, 38.1167, 62.2033, 110.982, 210.62, 413.037", \
+            "18.4864, 25.5744, 38.1462, 62.2113, 110.986, 210.623, 413.036", \
+            "18.5222, 25.6309, 38.2433, 62.2802, 111.012, 210.634, 413.031", \
             "18.5105, 25.6161, 38.2412, 62.3849, 111.071, 210.667, 413.015", \
-            "18.5282, 25.6255, 38.2737, 62.363, 111.106, 210.65, 413.016", \
+            "18.5282, 25.6255, 38.2735, 62.363, 111.106, 210.65, 413.016", \
             "18.5516, 25.6585, 38.2747, 62.4111, 111.187, 210.695, 413.011" \
           );
         }
@@ -215,10 +215,10 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.5353, 54.0603, 62.782, 75.7545, 97.3501, 137.432, 216.228", \
-            "50.3609, 55.886, 64.607, 77.581, 99.1756, 139.257, 218.053", \
-            "53.992, 59.5191, 68.2385, 81.2191, 102.816, 142.893, 221.689", \
-            "60.1272, 65.6603, 74.3881, 87.4028, 109.005, 149.078, 227.87", \
+            "48.5353, 54.0603, 62.7822, 75.7551, 97.3511, 137.433, 216.229", \
+            "50.3609, 55.886, 64.607, 77.5813, 99.1777, 139.259, 218.054", \
+            "53.992, 59.5191, 68.2385, 81.2191, 102.816, 142.896, 221.69", \
+            "60.1272, 65.6603, 74.3881, 87.4028, 109.005, 149.081, 227.871", \
             "69.003, 74.5345, 83.2592, 96.3166, 118, 158.058, 236.833", \
             "81.4397, 86.9527, 95.6623, 108.683, 130.347, 170.43, 249.216", \
             "98.7236, 104.22, 112.924, 125.983, 147.682, 187.763, 266.551" \
@@ -228,13 +228,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6252, 26.0435, 36.3854, 55.1883, 92.3202, 168.852, 326.344", \
-            "19.6442, 26.0588, 36.3974, 55.1941, 92.3239, 168.853, 326.343", \
-            "19.7117, 26.1136, 36.4463, 55.2257, 92.3417, 168.857, 326.341", \
-            "19.7568, 26.1802, 36.5904, 55.3171, 92.3877, 168.881, 326.346", \
-            "19.8087, 26.2499, 36.6164, 55.4125, 92.5726, 168.957, 326.343", \
-            "19.8325, 26.2729, 36.6282, 55.4092, 92.6027, 168.982, 326.374", \
-            "19.9087, 26.3282, 36.6884, 55.481, 92.578, 169.004, 326.376" \
+            "19.6252, 26.0435, 36.3858, 55.1891, 92.3218, 168.854, 326.344", \
+            "19.6442, 26.0588, 36.3974, 55.1945, 92.3263, 168.855, 326.343", \
+            "19.7117, 26.1136, 36.4463, 55.2257, 92.3417, 168.86, 326.343", \
+            "19.7568, 26.1802, 36.5904, 55.3171, 92.3877, 168.885, 326.346", \
+            "19.8087, 26.2499, 36.6164, 55.4125, 92.5726, 168.957, 326.344", \
+            "19.8325, 26.2729, 36.6282, 55.4093, 92.6029, 168.982, 326.374", \
+            "19.9087, 26.3282, 36.6884, 55.481, 92.5781, 169.004, 326.376" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.501647, 0.503415, 0.506037, 0.509197, 0.512227, 0.514572, 0.516342", \
-            "0.498517, 0.500169, 0.502801, 0.505925, 0.508937, 0.511333, 0.513122", \
-            "0.49382, 0.495543, 0.49815, 0.501217, 0.50428, 0.506605, 0.508365", \
-            "0.490195, 0.491872, 0.494354, 0.497287, 0.500353, 0.502635, 0.504299", \
-            "0.490691, 0.492514, 0.495638, 0.500641, 0.504785, 0.507103, 0.508764", \
-            "0.499426, 0.50127, 0.503904, 0.506913, 0.510228, 0.512652, 0.514068", \
-            "0.524817, 0.526574, 0.529421, 0.532206, 0.534305, 0.536427, 0.537744" \
+            "0.501649, 0.503416, 0.506038, 0.509174, 0.512231, 0.514573, 0.516344", \
+            "0.498517, 0.500168, 0.502802, 0.505925, 0.50894, 0.511334, 0.513122", \
+            "0.49382, 0.495544, 0.49815, 0.501214, 0.504282, 0.506608, 0.508366", \
+            "0.490194, 0.491875, 0.494353, 0.497456, 0.500356, 0.502639, 0.5043", \
+            "0.490692, 0.492512, 0.495641, 0.500403, 0.504782, 0.507103, 0.508764", \
+            "0.499462, 0.501266, 0.504003, 0.506909, 0.510429, 0.512651, 0.514069", \
+            "0.524813, 0.526574, 0.529417, 0.53221, 0.534479, 0.536438, 0.537746" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.479439, 0.481629, 0.485154, 0.488785, 0.491677, 0.493411, 0.494437", \
-            "0.476883, 0.478837, 0.482362, 0.486007, 0.488906, 0.490646, 0.491675", \
-            "0.472381, 0.474358, 0.477861, 0.481491, 0.484393, 0.486117, 0.487146", \
-            "0.46681, 0.468468, 0.471302, 0.474715, 0.47764, 0.479411, 0.48047", \
-            "0.465, 0.466761, 0.470209, 0.474291, 0.477963, 0.479793, 0.480881", \
-            "0.470267, 0.471732, 0.474823, 0.478332, 0.481522, 0.483556, 0.484788", \
-            "0.491063, 0.492229, 0.495299, 0.499645, 0.504316, 0.50655, 0.507975" \
+            "0.479439, 0.481632, 0.485157, 0.488797, 0.491685, 0.493423, 0.494446", \
+            "0.476884, 0.47884, 0.482362, 0.486009, 0.488922, 0.490655, 0.491682", \
+            "0.472381, 0.47436, 0.477861, 0.481492, 0.484393, 0.48613, 0.487157", \
+            "0.466809, 0.468465, 0.471304, 0.474714, 0.47764, 0.479428, 0.480471", \
+            "0.465002, 0.466759, 0.470209, 0.474289, 0.477965, 0.479787, 0.480877", \
+            "0.470269, 0.471728, 0.474821, 0.478336, 0.481525, 0.483555, 0.484787", \
+            "0.491065, 0.492233, 0.495299, 0.499637, 0.504312, 0.506557, 0.507964" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_tt_DFFHQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.61184, 0.613644, 0.616602, 0.620605, 0.624302, 0.627043, 0.628847", \
-            "0.608694, 0.610389, 0.61336, 0.617363, 0.621058, 0.623795, 0.625603", \
-            "0.603928, 0.60566, 0.60859, 0.612552, 0.616234, 0.618961, 0.620763", \
-            "0.600428, 0.602158, 0.604963, 0.608851, 0.612472, 0.615188, 0.616978", \
-            "0.600917, 0.602795, 0.606158, 0.611447, 0.615628, 0.618332, 0.620108", \
-            "0.609559, 0.611399, 0.614382, 0.618566, 0.622689, 0.625403, 0.627217", \
-            "0.634772, 0.636588, 0.639561, 0.643432, 0.647323, 0.650029, 0.651925" \
+            "0.611841, 0.613645, 0.616602, 0.620602, 0.624306, 0.627044, 0.628848", \
+            "0.608695, 0.61039, 0.61336, 0.617362, 0.621061, 0.623796, 0.625604", \
+            "0.603928, 0.60566, 0.60859, 0.612552, 0.616235, 0.618964, 0.620765", \
+            "0.600429, 0.602158, 0.604963, 0.608874, 0.612474, 0.615191, 0.61698", \
+            "0.600917, 0.602794, 0.606159, 0.611415, 0.61563, 0.618333, 0.620108", \
+            "0.609593, 0.611399, 0.614436, 0.618566, 0.622701, 0.625403, 0.627217", \
+            "0.634773, 0.636589, 0.639561, 0.643431, 0.647335, 0.650031, 0.651925" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.583941, 0.586126, 0.589622, 0.592895, 0.594897, 0.595795, 0.596581", \
-            "0.581394, 0.58334, 0.58683, 0.590088, 0.592038, 0.592988, 0.593831", \
-            "0.576883, 0.578746, 0.582207, 0.585468, 0.58747, 0.588333, 0.589147", \
-            "0.5715, 0.573169, 0.576067, 0.579251, 0.58138, 0.582272, 0.583056", \
-            "0.569668, 0.571421, 0.574886, 0.578976, 0.582388, 0.5834, 0.584078", \
-            "0.575026, 0.576531, 0.579478, 0.582201, 0.583702, 0.585489, 0.585966", \
-            "0.59587, 0.597001, 0.600074, 0.603858, 0.607531, 0.608785, 0.609521" \
+            "0.583943, 0.586128, 0.589626, 0.592913, 0.594906, 0.595807, 0.596592", \
+            "0.581396, 0.583341, 0.58683, 0.590091, 0.592081, 0.592999, 0.593838", \
+            "0.576884, 0.578746, 0.582208, 0.585468, 0.587471, 0.588345, 0.589156", \
+            "0.571501, 0.573175, 0.576067, 0.579251, 0.58138, 0.582278, 0.583057", \
+            "0.56967, 0.571421, 0.574886, 0.578976, 0.582389, 0.5834, 0.584078", \
+            "0.575026, 0.576532, 0.579479, 0.582203, 0.583705, 0.58549, 0.585966", \
+            "0.59587, 0.597, 0.600074, 0.603859, 0.607531, 0.608786, 0.609445" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.581464, 0.578021, 0.573306, 0.569566, 0.566805, 0.576393, 0.602077" \
+            "0.581483, 0.578061, 0.573286, 0.56954, 0.566708, 0.576437, 0.602022" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.457111, 0.453583, 0.448874, 0.444643, 0.442114, 0.451387, 0.475862" \
+            "0.457115, 0.453608, 0.448888, 0.444632, 0.442039, 0.451436, 0.47593" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.24174, 0.238695, 0.23402, 0.229293, 0.230873, 0.236525, 0.260108" \
+            "0.24174, 0.238695, 0.23402, 0.229283, 0.230873, 0.236511, 0.260105" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.360949, 0.35735, 0.352419, 0.348466, 0.349406, 0.359773, 0.385226" \
+            "0.360949, 0.35735, 0.352419, 0.348466, 0.34912, 0.360076, 0.385323" \
           );
         }
       }
@@ -362,7 +362,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.250826, 0.247215, 0.24234, 0.238154, 0.239231, 0.249071, 0.274177" \
+            "0.250826, 0.247215, 0.24234, 0.238154, 0.23926, 0.249396, 0.274215" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.247659, 0.244934, 0.240552, 0.235036, 0.236345, 0.24067, 0.264838" \
+            "0.247658, 0.244934, 0.240552, 0.235037, 0.236345, 0.240669, 0.264837" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.369226, 0.365786, 0.360941, 0.357277, 0.358175, 0.367703, 0.392267" \
+            "0.369209, 0.365793, 0.360921, 0.356912, 0.358213, 0.367583, 0.392052" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.352198, 0.349476, 0.344991, 0.339791, 0.340846, 0.345485, 0.369488" \
+            "0.352197, 0.349476, 0.344991, 0.33979, 0.340846, 0.34554, 0.369487" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264824, 0.261392, 0.256644, 0.252787, 0.254119, 0.26361, 0.288276" \
+            "0.264815, 0.261407, 0.25663, 0.252492, 0.254142, 0.263517, 0.288086" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.492363, 0.488581, 0.48268, 0.476884, 0.479032, 0.48892, 0.51746" \
+            "0.492249, 0.488588, 0.48268, 0.476705, 0.479036, 0.488752, 0.51746" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.392018, 0.388239, 0.382433, 0.376409, 0.379042, 0.389282, 0.418467" \
+            "0.391824, 0.388232, 0.382434, 0.376186, 0.379047, 0.389124, 0.418402" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.542611;
       rise_capacitance_range (0.439086, 0.542611);
-      fall_capacitance : 0.546949;
-      fall_capacitance_range (0.439635, 0.546949);
-      capacitance : 0.546949;
+      fall_capacitance : 0.546149;
+      fall_capacitance_range (0.439635, 0.546149);
+      capacitance : 0.546149;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.133503, 0.131867, 0.130231, 0.129148, 0.129772, 0.142767, 0.16845" \
+            "0.133715, 0.132063, 0.130231, 0.129381, 0.129659, 0.142707, 0.168561" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.251634, 0.249242, 0.247897, 0.245821, 0.250545, 0.256666, 0.295575" \
+            "0.25166, 0.249252, 0.247861, 0.245388, 0.250468, 0.256213, 0.295442" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.266099, 0.26449, 0.262878, 0.261551, 0.26224, 0.275976, 0.302057" \
+            "0.266377, 0.264751, 0.262878, 0.261879, 0.261878, 0.275782, 0.302339" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.118127, 0.11558, 0.11424, 0.112183, 0.116291, 0.122769, 0.160466" \
+            "0.118136, 0.115583, 0.114224, 0.111612, 0.116246, 0.122052, 0.160396" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.137663, 0.135859, 0.134264, 0.133005, 0.133605, 0.146391, 0.171535" \
+            "0.137663, 0.13586, 0.134263, 0.133004, 0.133605, 0.146391, 0.171534" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.232013, 0.230064, 0.228083, 0.226877, 0.230098, 0.239878, 0.274675" \
+            "0.231966, 0.23007, 0.22809, 0.226929, 0.229935, 0.239233, 0.273608" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.270693, 0.268861, 0.26735, 0.265881, 0.266406, 0.279455, 0.30507" \
+            "0.270693, 0.268861, 0.267349, 0.265881, 0.266406, 0.279388, 0.305072" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0988252, 0.0967789, 0.0948171, 0.0934138, 0.0959827, 0.105986, 0.140116" \
+            "0.0987977, 0.0967727, 0.094809, 0.0934301, 0.0959189, 0.105398, 0.139601" \
           );
         }
       }
@@ -509,7 +509,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.047358, 0.0474781, 0.0472743, 0.0474284, 0.0477301, 0.0477254, 0.0476579" \
+            "0.047358, 0.0474781, 0.0472743, 0.0474284, 0.0477301, 0.0477254, 0.0476153" \
           );
         }
       }
@@ -525,7 +525,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0631258, -0.0642238, -0.0651201, -0.0654908, -0.0656894, -0.0659642, -0.0660341" \
+            "-0.0631258, -0.0642239, -0.0651201, -0.0654908, -0.0656895, -0.0659642, -0.0660341" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0249886, -0.0246747, -0.024427, -0.0248745, -0.0254047, -0.0254746, -0.0255258" \
+            "-0.0249887, -0.024675, -0.024427, -0.0248746, -0.0254048, -0.0254746, -0.0255258" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0423702, 0.0415542, 0.0418766, 0.0420281, 0.0421006, 0.0419445, 0.0418791" \
+            "0.0423702, 0.0415542, 0.0418766, 0.042028, 0.0421005, 0.0419352, 0.0418917" \
           );
         }
       }
@@ -551,7 +551,7 @@ library (crossrun_asap7_tt_DFFHQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0963725, 0.096207, 0.0967285, 0.0969166, 0.096928, 0.0971488, 0.0973708" \
+            "0.0963725, 0.0962071, 0.0967285, 0.0969165, 0.0969279, 0.0971487, 0.0973707" \
           );
         }
         fall_power (passive_power_template_7x1) {

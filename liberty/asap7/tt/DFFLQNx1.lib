@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 176.628;
+      value : 183.453;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 158.726;
+      value : 158.968;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 150.088;
+      value : 157.106;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 172.557;
+      value : 172.244;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 179.577;
+      value : 180.813;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 152.978;
+      value : 154.175;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 174.463;
+      value : 174.506;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 186.57;
+      value : 186.461;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 168.948;
+      value : 170.966;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -189,25 +189,25 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.1021, 54.2822, 62.6226, 76.3422, 100.633, 147.563, 240.896", \
-            "50.9715, 56.1506, 64.4907, 78.2111, 102.501, 149.431, 242.763", \
-            "54.7653, 59.9444, 68.2841, 82.007, 106.295, 153.222, 246.554", \
-            "61.9566, 67.1451, 75.5153, 89.2482, 113.53, 160.449, 253.778", \
-            "73.398, 78.582, 86.9393, 100.746, 125.057, 171.958, 265.277", \
-            "89.4699, 94.6582, 103.025, 116.864, 141.221, 188.144, 281.472", \
-            "111.484, 116.69, 125.067, 138.914, 163.284, 210.203, 303.543" \
+            "49.1021, 54.2822, 62.6226, 76.3426, 100.634, 147.563, 240.896", \
+            "50.9715, 56.1506, 64.4907, 78.2113, 102.502, 149.431, 242.763", \
+            "54.7653, 59.9444, 68.2841, 82.007, 106.296, 153.223, 246.554", \
+            "61.9566, 67.1451, 75.5152, 89.2481, 113.53, 160.45, 253.779", \
+            "73.398, 78.5821, 86.9392, 100.746, 125.058, 171.958, 265.277", \
+            "89.47, 94.6582, 103.025, 116.864, 141.222, 188.144, 281.473", \
+            "111.484, 116.69, 125.067, 138.914, 163.284, 210.203, 303.544" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.8582, 25.8878, 38.3845, 62.3826, 111.085, 210.665, 413.049", \
-            "18.8743, 25.9008, 38.3919, 62.386, 111.086, 210.665, 413.048", \
-            "18.9322, 25.9584, 38.4175, 62.403, 111.091, 210.667, 413.048", \
-            "18.9397, 25.9908, 38.5587, 62.4653, 111.121, 210.676, 413.043", \
-            "19.046, 26.0867, 38.5755, 62.5787, 111.189, 210.714, 413.028", \
-            "19.261, 26.2472, 38.7091, 62.6648, 111.27, 210.746, 413.057", \
+            "18.8582, 25.8878, 38.3845, 62.3831, 111.086, 210.665, 413.049", \
+            "18.8743, 25.9008, 38.3919, 62.3861, 111.087, 210.665, 413.048", \
+            "18.9322, 25.9584, 38.4175, 62.403, 111.092, 210.667, 413.048", \
+            "18.9397, 25.9908, 38.5587, 62.4653, 111.121, 210.677, 413.043", \
+            "19.046, 26.0867, 38.5755, 62.5787, 111.189, 210.714, 413.029", \
+            "19.261, 26.2472, 38.7093, 62.6649, 111.27, 210.746, 413.057", \
             "19.7033, 26.621, 38.9896, 62.8734, 111.343, 210.765, 413.065" \
           );
         }
@@ -215,12 +215,12 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.9075, 60.3321, 68.9494, 81.8707, 103.454, 143.54, 222.343", \
-            "56.7682, 62.1927, 70.8088, 83.7313, 105.314, 145.4, 224.203", \
-            "60.5602, 65.9853, 74.5964, 87.5244, 109.108, 149.191, 227.993", \
-            "67.6769, 73.1201, 81.7591, 94.7158, 116.298, 156.375, 235.175", \
+            "54.9075, 60.3321, 68.9496, 81.8711, 103.455, 143.541, 222.344", \
+            "56.7682, 62.1927, 70.8088, 83.7316, 105.316, 145.401, 224.204", \
+            "60.5602, 65.9853, 74.5964, 87.5244, 109.108, 149.192, 227.994", \
+            "67.6769, 73.1201, 81.7591, 94.7158, 116.298, 156.378, 235.176", \
             "78.6047, 84.0371, 92.6561, 105.633, 127.332, 167.393, 246.178", \
-            "93.6748, 99.106, 107.74, 120.773, 142.489, 182.563, 261.354", \
+            "93.6748, 99.106, 107.74, 120.773, 142.489, 182.563, 261.355", \
             "113.772, 119.181, 127.797, 140.841, 162.596, 202.672, 281.468" \
           );
         }
@@ -228,13 +228,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.3316, 25.772, 36.1693, 55.0305, 92.22, 168.81, 326.333", \
-            "19.347, 25.7856, 36.1791, 55.035, 92.224, 168.811, 326.332", \
-            "19.4235, 25.8435, 36.2032, 55.0526, 92.2393, 168.816, 326.33", \
-            "19.4274, 25.8527, 36.2801, 55.1363, 92.2877, 168.839, 326.33", \
-            "19.3919, 25.8616, 36.3132, 55.2173, 92.4709, 168.936, 326.34", \
-            "19.3253, 25.8198, 36.2457, 55.1778, 92.3809, 168.904, 326.345", \
-            "19.2328, 25.7116, 36.1922, 55.1331, 92.3783, 168.927, 326.341" \
+            "19.3316, 25.772, 36.1697, 55.031, 92.2217, 168.811, 326.333", \
+            "19.347, 25.7856, 36.1791, 55.0353, 92.2256, 168.813, 326.332", \
+            "19.4235, 25.8435, 36.2032, 55.0526, 92.2393, 168.818, 326.332", \
+            "19.4274, 25.8527, 36.2801, 55.1363, 92.2877, 168.842, 326.33", \
+            "19.3919, 25.8616, 36.3132, 55.2173, 92.4709, 168.936, 326.341", \
+            "19.3253, 25.8199, 36.2457, 55.1778, 92.381, 168.904, 326.345", \
+            "19.2328, 25.7116, 36.1922, 55.1331, 92.3785, 168.927, 326.341" \
           );
         }
       }
@@ -245,26 +245,26 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.591266, 0.593648, 0.597304, 0.601038, 0.603728, 0.60535, 0.606503", \
-            "0.588725, 0.59093, 0.594611, 0.598271, 0.60095, 0.602635, 0.603806", \
-            "0.584589, 0.586853, 0.590412, 0.594148, 0.596814, 0.598444, 0.599621", \
-            "0.580171, 0.582397, 0.585947, 0.589584, 0.592414, 0.593978, 0.595111", \
-            "0.579081, 0.581131, 0.584815, 0.58974, 0.593773, 0.595622, 0.596777", \
-            "0.586317, 0.587992, 0.591622, 0.596227, 0.600163, 0.602499, 0.60361", \
-            "0.610246, 0.611508, 0.614522, 0.618924, 0.623758, 0.625824, 0.627151" \
+            "0.591268, 0.593651, 0.597305, 0.601021, 0.603734, 0.605351, 0.606503", \
+            "0.588726, 0.590962, 0.594611, 0.598269, 0.600953, 0.602635, 0.603818", \
+            "0.584586, 0.586853, 0.590494, 0.594148, 0.596816, 0.598485, 0.59962", \
+            "0.580223, 0.582477, 0.585947, 0.589586, 0.592416, 0.594051, 0.595111", \
+            "0.579084, 0.581137, 0.584683, 0.589735, 0.593778, 0.595621, 0.596776", \
+            "0.586364, 0.58794, 0.591628, 0.595949, 0.600373, 0.602491, 0.60361", \
+            "0.610303, 0.611511, 0.614531, 0.618688, 0.623774, 0.625841, 0.627156" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.610602, 0.612205, 0.614916, 0.618362, 0.621649, 0.624018, 0.625433", \
-            "0.607841, 0.609262, 0.611923, 0.615387, 0.618732, 0.620966, 0.622487", \
-            "0.603796, 0.605122, 0.607899, 0.611293, 0.614576, 0.61687, 0.618324", \
-            "0.601269, 0.602853, 0.605585, 0.608951, 0.612143, 0.614428, 0.61601", \
-            "0.60269, 0.604184, 0.60684, 0.610106, 0.613149, 0.615581, 0.617129", \
-            "0.612625, 0.614056, 0.616736, 0.619914, 0.623094, 0.625487, 0.627082", \
-            "0.6381, 0.6397, 0.642491, 0.645666, 0.648916, 0.651284, 0.652771" \
+            "0.610618, 0.612195, 0.61491, 0.618369, 0.621657, 0.624064, 0.625441", \
+            "0.607842, 0.609244, 0.611938, 0.615403, 0.61873, 0.620992, 0.622492", \
+            "0.603833, 0.605123, 0.607906, 0.611297, 0.6146, 0.616906, 0.618355", \
+            "0.601263, 0.602805, 0.605591, 0.608939, 0.612175, 0.614446, 0.615926", \
+            "0.602683, 0.604224, 0.60683, 0.610075, 0.613314, 0.615591, 0.617074", \
+            "0.612554, 0.614032, 0.616741, 0.62019, 0.623132, 0.625569, 0.627133", \
+            "0.638101, 0.639801, 0.642574, 0.645798, 0.648983, 0.651274, 0.652769" \
           );
         }
       }
@@ -275,26 +275,26 @@ library (crossrun_asap7_tt_DFFLQNx1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.474666, 0.477085, 0.48107, 0.485644, 0.488996, 0.491019, 0.492207", \
-            "0.472089, 0.474357, 0.478362, 0.482925, 0.486283, 0.488301, 0.489498", \
-            "0.467994, 0.470316, 0.47423, 0.478798, 0.482155, 0.484175, 0.485365", \
-            "0.463428, 0.465693, 0.469545, 0.473991, 0.477397, 0.479462, 0.48066", \
-            "0.462269, 0.464315, 0.468051, 0.472986, 0.476838, 0.479109, 0.480383", \
-            "0.469378, 0.471131, 0.474733, 0.480265, 0.48463, 0.487234, 0.488741", \
-            "0.493294, 0.494414, 0.497118, 0.501447, 0.506012, 0.508832, 0.510623" \
+            "0.474669, 0.477084, 0.48107, 0.485641, 0.489004, 0.491019, 0.49221", \
+            "0.472088, 0.474385, 0.478363, 0.482927, 0.486288, 0.488304, 0.4895", \
+            "0.467995, 0.470317, 0.474267, 0.478797, 0.482149, 0.484177, 0.485367", \
+            "0.463475, 0.465756, 0.469545, 0.473993, 0.477404, 0.479473, 0.480662", \
+            "0.462269, 0.464314, 0.467988, 0.47299, 0.476843, 0.479101, 0.480381", \
+            "0.469408, 0.471084, 0.474728, 0.480235, 0.484641, 0.487226, 0.488744", \
+            "0.493297, 0.494402, 0.497118, 0.501375, 0.506007, 0.508834, 0.510624" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.488242, 0.489845, 0.492534, 0.49558, 0.497982, 0.499544, 0.500718", \
-            "0.485493, 0.486879, 0.489542, 0.492586, 0.495021, 0.496405, 0.497773", \
-            "0.481495, 0.482844, 0.485564, 0.488597, 0.490935, 0.492433, 0.493685", \
-            "0.478862, 0.480397, 0.483166, 0.486174, 0.488501, 0.489899, 0.491261", \
-            "0.480329, 0.481851, 0.48468, 0.488457, 0.492403, 0.494099, 0.495316", \
-            "0.490225, 0.491849, 0.494621, 0.497357, 0.500887, 0.5028, 0.503825", \
-            "0.516096, 0.517676, 0.520714, 0.524148, 0.528929, 0.530249, 0.531107" \
+            "0.488257, 0.489836, 0.492528, 0.495586, 0.497993, 0.499621, 0.500724", \
+            "0.485495, 0.486861, 0.489564, 0.492618, 0.49499, 0.496439, 0.49778", \
+            "0.481534, 0.482845, 0.485565, 0.488597, 0.491003, 0.492485, 0.493717", \
+            "0.478867, 0.480364, 0.483166, 0.486175, 0.488613, 0.48999, 0.491167", \
+            "0.480337, 0.48188, 0.484684, 0.488456, 0.492615, 0.4941, 0.495218", \
+            "0.490168, 0.491833, 0.494612, 0.497669, 0.500887, 0.503071, 0.503824", \
+            "0.516095, 0.517748, 0.52078, 0.524252, 0.529134, 0.530258, 0.53111" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.437475, 0.434999, 0.430651, 0.423312, 0.427448, 0.430646, 0.459195" \
+            "0.437475, 0.434994, 0.43065, 0.423298, 0.427427, 0.430653, 0.459163" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.538984, 0.536467, 0.531891, 0.524889, 0.527711, 0.531395, 0.559284" \
+            "0.538983, 0.536461, 0.531893, 0.52488, 0.527734, 0.531446, 0.559302" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.245023, 0.242635, 0.238923, 0.234317, 0.236687, 0.244247, 0.268236" \
+            "0.245023, 0.242635, 0.238923, 0.234317, 0.236938, 0.244635, 0.268229" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.351776, 0.349003, 0.345299, 0.341563, 0.342569, 0.350788, 0.37479" \
+            "0.35172, 0.349003, 0.345299, 0.341558, 0.342564, 0.350788, 0.374794" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.361611, 0.359237, 0.355423, 0.351166, 0.353072, 0.36044, 0.383998" \
+            "0.361611, 0.359237, 0.355423, 0.351167, 0.353336, 0.360786, 0.383988" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.235227, 0.232454, 0.228769, 0.224849, 0.225761, 0.234666, 0.258228" \
+            "0.23517, 0.232454, 0.228777, 0.224849, 0.225761, 0.234665, 0.258227" \
           );
         }
       }
@@ -372,13 +372,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.253722, 0.25137, 0.247838, 0.242854, 0.244897, 0.251662, 0.275366" \
+            "0.253722, 0.25137, 0.247822, 0.242857, 0.244897, 0.251663, 0.275367" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.358349, 0.355916, 0.351806, 0.348193, 0.348616, 0.357325, 0.381027" \
+            "0.358349, 0.355917, 0.351805, 0.34819, 0.348793, 0.357321, 0.381115" \
           );
         }
       }
@@ -388,13 +388,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.376176, 0.373838, 0.370232, 0.365599, 0.36731, 0.374555, 0.398318" \
+            "0.376176, 0.373838, 0.370217, 0.3656, 0.367311, 0.374554, 0.398318" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.236042, 0.233574, 0.229524, 0.225784, 0.226135, 0.235348, 0.258943" \
+            "0.236042, 0.233573, 0.229525, 0.225784, 0.22636, 0.235349, 0.259014" \
           );
         }
       }
@@ -404,7 +404,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.391035, 0.388659, 0.385578, 0.381566, 0.384255, 0.389319, 0.414956" \
+            "0.391035, 0.388642, 0.385578, 0.381566, 0.384255, 0.389301, 0.414958" \
           );
         }
       }
@@ -414,7 +414,7 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.518293, 0.51593, 0.512767, 0.509311, 0.511138, 0.517673, 0.543293" \
+            "0.518293, 0.515974, 0.512767, 0.509311, 0.511137, 0.517673, 0.543294" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       input_voltage : default_VDD_VSS_input;
       rise_capacitance : 0.539831;
       rise_capacitance_range (0.43233, 0.539831);
-      fall_capacitance : 0.544033;
-      fall_capacitance_range (0.432843, 0.544033);
-      capacitance : 0.544033;
+      fall_capacitance : 0.544009;
+      fall_capacitance_range (0.432843, 0.544009);
+      capacitance : 0.544009;
       max_transition : 320;
       internal_power () {
         when : "(!CLK * !QN)";
@@ -439,13 +439,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0378095, -0.0382434, -0.0385463, -0.0392541, -0.0396195, -0.0398288, -0.0398818" \
+            "-0.0378095, -0.0382431, -0.0385463, -0.0392542, -0.0396194, -0.0397982, -0.039847" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.045829, 0.0457041, 0.0452177, 0.0452481, 0.045578, 0.0455607, 0.045443" \
+            "0.0457047, 0.0457041, 0.0452176, 0.045248, 0.0455946, 0.0455797, 0.0454429" \
           );
         }
       }
@@ -455,13 +455,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0669852, 0.0669356, 0.0666972, 0.0665525, 0.0666412, 0.0666265, 0.0667887" \
+            "0.0669852, 0.0669356, 0.0666972, 0.0665525, 0.0666412, 0.0666265, 0.0667886" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.063178, -0.0643296, -0.0654155, -0.0659057, -0.0661075, -0.0663941, -0.06648" \
+            "-0.0631051, -0.0643296, -0.0654155, -0.0658933, -0.0661075, -0.0663942, -0.06644" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0235727, -0.0240769, -0.0234178, -0.0232892, -0.0238032, -0.0239209, -0.0240144" \
+            "-0.0235727, -0.0240769, -0.0234181, -0.0232885, -0.0238033, -0.0239212, -0.024013" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0408055, 0.0400231, 0.04008, 0.0403254, 0.0404437, 0.0402958, 0.0402493" \
+            "0.0408055, 0.0400331, 0.0400803, 0.0403256, 0.0404436, 0.0402956, 0.0402579" \
           );
         }
       }
@@ -487,13 +487,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.0961588, 0.0960894, 0.0965631, 0.0972604, 0.0972706, 0.0974883, 0.0976761" \
+            "0.0961588, 0.0960894, 0.0965635, 0.0972602, 0.0972706, 0.0974946, 0.0976762" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.0639133, -0.0650615, -0.0653414, -0.0656404, -0.0659504, -0.0662595, -0.0665126" \
+            "-0.0639133, -0.0651239, -0.0653414, -0.0656405, -0.0659456, -0.0662595, -0.0665126" \
           );
         }
       }
@@ -503,13 +503,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.132546, 0.13077, 0.129016, 0.127851, 0.128184, 0.141065, 0.166806" \
+            "0.132546, 0.13077, 0.129016, 0.127851, 0.128184, 0.141065, 0.166925" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.254082, 0.252048, 0.250581, 0.248673, 0.253257, 0.259671, 0.29815" \
+            "0.254524, 0.252056, 0.250578, 0.24865, 0.25323, 0.259647, 0.298122" \
           );
         }
       }
@@ -519,13 +519,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.264353, 0.262587, 0.260875, 0.259482, 0.259723, 0.273379, 0.29964" \
+            "0.264353, 0.262586, 0.260875, 0.259482, 0.259723, 0.27338, 0.299956" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.121241, 0.119139, 0.117722, 0.115666, 0.11969, 0.126355, 0.163858" \
+            "0.12175, 0.119143, 0.117724, 0.115662, 0.119708, 0.126357, 0.163869" \
           );
         }
       }
@@ -535,13 +535,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.136726, 0.134928, 0.133083, 0.131849, 0.132139, 0.144758, 0.169867" \
+            "0.136726, 0.134928, 0.133083, 0.131849, 0.132139, 0.144758, 0.169888" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.23485, 0.232803, 0.230819, 0.229536, 0.232751, 0.242506, 0.277226" \
+            "0.234847, 0.232797, 0.2308, 0.229528, 0.232726, 0.242513, 0.277228" \
           );
         }
       }
@@ -551,13 +551,13 @@ library (crossrun_asap7_tt_DFFLQNx1) {
         rise_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.269057, 0.267268, 0.265471, 0.264122, 0.264297, 0.277084, 0.302655" \
+            "0.269057, 0.267268, 0.265471, 0.264122, 0.264298, 0.277084, 0.302656" \
           );
         }
         fall_power (passive_power_template_7x1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.102399, 0.100277, 0.0982756, 0.096739, 0.0993157, 0.109278, 0.143379" \
+            "0.102403, 0.100281, 0.0982745, 0.0967461, 0.0993013, 0.109295, 0.143377" \
           );
         }
       }

@@ -216,7 +216,8 @@ its copy.
 
 The full DFFHQNx1 characterisation at tt and its four floor reruns, each with the five groups run
 one after another on one core of an 8-core machine (the five configurations side by side on five
-cores) and an empty cache (`make bench BENCH_CONFIG=CONFIG`), as `crossrun summary` prints them:
+cores) and an empty cache (`make bench BENCH_CONFIG=CONFIG` at commit b3251e2, before the source
+probes), as `crossrun summary` prints them:
 
 | configuration | runs | time points | CPU s | of which leakage |
 |---|---|---|---|---|
@@ -226,7 +227,9 @@ cores) and an empty cache (`make bench BENCH_CONFIG=CONFIG`), as `crossrun summa
 | tt.step (half the step) | 228 | 332,299 | 229.3 | 10.6 |
 | tt.hold (40 us holds) | 228 | 172,547 | 145.7 | 15.7 |
 
-The reference takes 2.25 CPU-minutes against 8.3 with the single-run method, which carried the
+With the source probes, the device fit and the finger waveforms of the CLK to QN runs, `make bench
+BENCH_CONFIG=tt` alone on one core took 137.2 CPU-s (246 runs, 18 of them device sweeps and
+playback). The reference takes 2.25 CPU-minutes against 8.3 with the single-run method, which carried the
 whole conditioning at the fine step in every run and held leakage at a 5 ps step. The aim of 2
 CPU-minutes is not reached and stands in `signoff/pending`. The two CLK to QN groups take 85 of
 the 135 s, most of it on 5 ps slews, whose step of 0.25 ps covers the whole run. A lower limit of
@@ -245,9 +248,9 @@ at ss.
 
 | corner | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % | leakage states with no floor |
 |---|---|---|---|---|
-| tt | 0.26 ps, 0.42 % | 0.0048 fJ | 8 of 16, up to 8.6 % | 0 |
-| ss | 0.24 ps, 0.40 % | 0.0020 fJ | 0 of 16, at most 0.59 % | 0 |
-| ff | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 10 % | 0 |
+| tt | 0.27 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 7.7 % | 0 |
+| ss | 0.24 ps, 0.40 % | 0.0023 fJ | 0 of 16, at most 0.62 % | 0 |
+| ff | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 11.6 % | 0 |
 
 The leakage states past the bound move with the step, the method or the length of the hold. In
 the two states of DFFHQNx1 we traced (CLK low with D low, and CLK low with D high and QN low) a net
@@ -256,8 +259,8 @@ depends on how ngspice steps. A DC operating point from the end of the hold is n
 it flipped QN in three of the eight states of DFFHQNx1 at tt (ngspice binary on the prepared deck,
 outside the project's runs). Every
 arc past the bound stands in `signoff/pending` as an `option:` row with its move. Against the
-kit's leakage the written states read 0.66 to 0.79 of it at tt, 0.70 to 0.81 at ss and 0.72 to
-0.90 at ff (`reports/kit_power_CORNER.txt`, reported and not a gate).
+kit's leakage the written states read 0.67 to 0.82 of it at tt, 0.70 to 0.81 at ss and 0.72 to
+0.92 at ff (`reports/kit_power_CORNER.txt`, reported and not a gate).
 
 ### Deltas
 
@@ -268,13 +271,27 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 |---|---|---|
 | `ss-models-at-tt` (model file only) | 610 of 610 | leakage −33 % |
 | `tt-100C` (temperature only) | 609 of 610 | leakage ×28.6 |
-| `tt-reltol-1e-3` (options only) | 22 of 610 | 0.61 % |
+| `tt-reltol-1e-3` (options only) | 17 of 610 | 0.67 % |
 | `ss`, step temperature (`ss.temperature` against `ss-models-at-tt`) | 607 of 610 | leakage ×29 |
 | `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39 % |
 | `ff`, step model file (`ff.models`) | 610 of 610 | leakage +50 % |
 
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
-tenfold moves 22 entries above their floors, by 0.61 % at most. No arc failed in any configuration.
+tenfold moves 17 entries above their floors, by 0.67 % at most. No arc failed in any configuration.
+
+### Short-circuit share
+
+`reports/asap7_sc_share.txt` (from `make sc-report`, part of `make reports`) covers both cells at tt,
+ss and ff. The output stage's short-circuit energy is a small part of the internal energy: the
+share lies between -0.70 % and +0.41 % over every grid, and most points read slightly negative,
+because E_sc from the probe with I_GS added back stays below the channel current's own energy by up
+to 0.013 fJ on these cells (0.0027 fJ on the test inverter, whose bound is 0.004 fJ). That gap is
+larger than the shares themselves and stands in `signoff/pending`. The linear fit over the slew axis
+has R^2 from 0.002 to 0.998, so the second paper's claim that short-circuit energy grows in
+proportion to the input transition time does not describe these output stages, whose gate is driven
+by an internal node and whose E_sc is near zero. Equation 17 of the first paper gives 0.0025 to
+0.023 fJ, and the K_ap that would match the probe's own reading lies between -2.29 and -0.23,
+negative because that reading is.
 
 ### CI
 
@@ -286,9 +303,9 @@ corners 55 s and `signoff` 302 s, of which its two faults took 278 s. That leave
 60 minutes for the four cells still to come.
 
 Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
-2.3 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
-fJ of 0.137 at tt, 0.038 at ss and 0.282 at ff (`reports/playback_CORNER_CELL.txt`). Every report
+fJ of 0.137 at tt, 0.038 at ss and 0.284 at ff (`reports/playback_CORNER_CELL.txt`). Every report
 names the command that made it in its first line.
 
 ## Packages
