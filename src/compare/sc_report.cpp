@@ -43,7 +43,7 @@ std::vector<ShareSummary> summarize_shares(const characterise::TableSet& tables,
       throw std::runtime_error(arc + ": not a rise or fall arc");
     const auto& off = characterise::device_of(devices, pmos_off);
     const double other_threshold = characterise::threshold(devices, !pmos_off);
-    std::vector<double> closed, kaps;
+    std::vector<double> closed, kaps, supply;
 
     std::vector<double> shares;
     std::set<double> slews;
@@ -58,10 +58,13 @@ std::vector<ShareSummary> summarize_shares(const characterise::TableSet& tables,
       const double form = measure::closed_form_energy(off.fit.model, other_threshold, devices.vdd, tau, off.cgs_linear,
                                                       off.cgs_saturation).energy * 1e15;
       closed.push_back(form);
+      supply.push_back(point->probe);
       kaps.push_back(point->probe / form);
     }
     summary.closed_least = *std::min_element(closed.begin(), closed.end());
     summary.closed_largest = *std::max_element(closed.begin(), closed.end());
+    summary.supply_least = *std::min_element(supply.begin(), supply.end());
+    summary.supply_largest = *std::max_element(supply.begin(), supply.end());
     summary.kap_least = *std::min_element(kaps.begin(), kaps.end());
     summary.kap_largest = *std::max_element(kaps.begin(), kaps.end());
     summary.least = *std::min_element(shares.begin(), shares.end());
@@ -98,20 +101,24 @@ std::string share_report(const std::vector<ShareSummary>& summaries, const std::
   std::string text = "# " + command + "\n";
   text += "Short-circuit share E_sc / internal energy of each output arc over its grid, the largest gap between\n"
           "E_sc and the channel current's own energy, R^2 and slope of E_sc = a + b tau over the slew axis at\n"
-          "each load, and the first paper's equation 17 (theta 0.65, K_ap 1) with the K_ap that would make it\n"
-          "equal the probe's own reading. Reported, not a gate.\n\n";
-  char line[400];
-  std::snprintf(line, sizeof line, "%-9s %-6s %-13s %6s %8s %8s %8s %8s %13s %19s %17s %15s\n", "cell", "config", "arc",
-                "points", "least", "median", "largest", "gap fJ", "R^2", "b fJ/ps", "eq. 17 fJ", "K_ap");
+          "each load, the first paper's equation 17 (theta 0.65, K_ap 1), the paper's supply-side energy (the\n"
+          "probe's own reading, the channel current less I_GS, which its equation 12 models) and the K_ap that\n"
+          "would make the two equal. Reported, not a gate.\n\n";
+  char line[480];
+  std::snprintf(line, sizeof line, "%-9s %-6s %-13s %6s %8s %8s %8s %8s %13s %19s %17s %19s %15s\n", "cell", "config",
+                "arc", "points", "least", "median", "largest", "gap fJ", "R^2", "b fJ/ps", "eq. 17 fJ", "supply-side fJ",
+                "K_ap");
   text += line;
   for (const auto& summary : summaries) {
     std::string arc = summary.arc.substr(summary.arc.find('/') + 1);
     std::snprintf(line, sizeof line,
-                  "%-9s %-6s %-13s %6d %7.3f%% %7.3f%% %7.3f%% %8.5f %6.3f..%-6.3f %+9.2e..%+9.2e %7.4f..%-7.4f %+6.2f..%+6.2f\n",
+                  "%-9s %-6s %-13s %6d %7.3f%% %7.3f%% %7.3f%% %8.5f %6.3f..%-6.3f %+9.2e..%+9.2e %7.4f..%-7.4f "
+                  "%+8.4f..%+8.4f %+6.2f..%+6.2f\n",
                   summary.cell.substr(0, summary.cell.find("_ASAP7")).c_str(), summary.config.c_str(), arc.c_str(),
                   summary.points, 100 * summary.least, 100 * summary.median, 100 * summary.largest, summary.disagreement,
                   summary.r2_least, summary.r2_largest, summary.slope_least, summary.slope_largest, summary.closed_least,
-                  summary.closed_largest, summary.kap_least, summary.kap_largest);
+                  summary.closed_largest, summary.supply_least, summary.supply_largest, summary.kap_least,
+                  summary.kap_largest);
     text += line;
   }
   return text;

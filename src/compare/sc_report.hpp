@@ -19,6 +19,7 @@ struct ShareSummary {
   // the first paper's equation 17 with K_ap = 1, and the K_ap that would make it equal the
   // probe's own reading (the channel current less I_GS, the paper's supply-side energy)
   double closed_least = 0, closed_largest = 0;   // fJ
+  double supply_least = 0, supply_largest = 0;   // fJ, the probe's own reading
   double kap_least = 0, kap_largest = 0;
 };
 

@@ -57,6 +57,8 @@ TEST(ShareReport, ClosedFormAndKapOfAFallingOutput) {
   EXPECT_NEAR(summary.closed_least, 0.011755, 0.000002);
   EXPECT_NEAR(summary.closed_largest, 0.011755, 0.000002);
   EXPECT_NEAR(summary.kap_least, -0.005 / 0.011755, 0.0001);
+  EXPECT_NEAR(summary.supply_least, -0.005, 1e-12);
+  EXPECT_NEAR(summary.supply_largest, -0.005, 1e-12);
 }
 
 TEST(ShareReport, SharesAndSlewFitByHand) {

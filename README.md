@@ -290,8 +290,8 @@ larger than the shares themselves and stands in `signoff/pending`. The linear fi
 has R^2 from 0.002 to 0.998, so the second paper's claim that short-circuit energy grows in
 proportion to the input transition time does not describe these output stages, whose gate is driven
 by an internal node and whose E_sc is near zero. Equation 17 of the first paper gives 0.0025 to
-0.023 fJ, and the K_ap that would match the probe's own reading lies between -2.29 and -0.23,
-negative because that reading is.
+0.023 fJ, the paper's supply-side energy (the probe's own reading) -0.0138 to -0.0023 fJ, and the
+K_ap that would make them equal lies between -2.29 and -0.23, negative because that reading is.
 
 ### CI
 
