@@ -228,8 +228,9 @@ probes), as `crossrun summary` prints them:
 | tt.hold (40 us holds) | 228 | 172,547 | 145.7 | 15.7 |
 
 With the source probes, the device fit and the finger waveforms of the CLK to QN runs, `make bench
-BENCH_CONFIG=tt` alone on one core took 137.2 CPU-s (246 runs, 18 of them device sweeps and
-playback). The reference takes 2.25 CPU-minutes against 8.3 with the single-run method, which carried the
+BENCH_CONFIG=tt` alone on an otherwise idle machine took 131.6 CPU-s (246 runs, 18 of them device
+sweeps, playback and cgs points), and the same work took 109.3 CPU-s as CI's fixed sample on its two
+cores. The reference takes 2.25 CPU-minutes against 8.3 with the single-run method, which carried the
 whole conditioning at the fine step in every run and held leakage at a 5 ps step. The aim of 2
 CPU-minutes is not reached and stands in `signoff/pending`. The two CLK to QN groups take 85 of
 the 135 s, most of it on 5 ps slews, whose step of 0.25 ps covers the whole run. A lower limit of
@@ -295,12 +296,13 @@ K_ap that would make them equal lies between -2.29 and -0.23, negative because t
 
 ### CI
 
-`.ci/run` on a fresh clone of commit b3251e2, pinned to two cores with an empty HOME and an empty
-cache, took 14 minutes: build 143 s, unit tests 18 s, the fixed sample 83 s (228 runs, 159 CPU-s),
-its floors and the `ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72
-and 46.08 fF 225 s (362 runs, 434 CPU-s), merge and the pending check 3 s, the own checks at three
-corners 55 s and `signoff` 302 s, of which its two faults took 278 s. That leaves about 46 of the
-60 minutes for the four cells still to come.
+`.ci/run` on a fresh clone of commit bed977a (the share report with the supply-side energy), pinned
+to two cores with an empty HOME and an empty cache, took 17 minutes: build 176 s, unit tests 16 s,
+the fixed sample 58 s (246 runs, 109 CPU-s, with its device fit and its share report in
+`build/reports/sc_share_sample.txt`), its floors and the `ss-models-at-tt` candidate on the sub-grid
+of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 280 s (399 runs, 545 CPU-s), merge and the pending
+check 3 s, the own checks at three corners 52 s and `signoff` 433 s, of which its three faults took
+409 s. That leaves about 43 of the 60 minutes for the four cells still to come.
 
 Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
 2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
