@@ -16,34 +16,8 @@ using measure::Samples;
 
 namespace {
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-std::vector<std::string> split_lines(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream in(text);
-  for (std::string line; std::getline(in, line);) lines.push_back(line);
-  return lines;
-}
-
-std::string fill(std::string text, const std::map<std::string, std::string>& values) {
-  for (const auto& [key, value] : values) {
-    const std::string mark = "{{" + key + "}}";
-    for (auto at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size())) {
-      text.replace(at, mark.size(), value);
-    }
-  }
-  if (auto at = text.find("{{"); at != std::string::npos) {
-    throw std::runtime_error("deck template leaves " + text.substr(at, text.find("}}", at) - at + 2) + " unfilled");
-  }
   return text;
 }
 
@@ -67,7 +41,7 @@ Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std
   session_->load_osdi(setup.config.osdi);
   const std::string deck = render();
   std::ofstream(run_dir + "/deck.sp") << deck;
-  session_->load_circuit(split_lines(deck));
+  session_->load_circuit(deck_lines(deck));
 }
 
 Bench::~Bench() = default;
@@ -84,21 +58,21 @@ std::string Bench::render() const {
   for (const auto& line : netlist::probed_instance(setup_.cell, "xdut", probed)) instance += line + "\n";
   for (const auto& pin : inputs_) sources += "vin_" + pin + " " + pin + " 0 pwl(0 0 1 0)\n";
 
-  return fill(read_file(setup_.env.source_dir + "/decks/sequential.sp"),
+  return fill_deck(read_file(setup_.env.source_dir + "/decks/sequential.sp"),
               {{"group", group_},
                {"cell", setup_.cell.name},
                {"config", config.name},
                {"models", config.models},
-               {"temperature", number(setup_.temperature())},
-               {"reltol", number(config.reltol)},
-               {"abstol", number(config.abstol)},
+               {"temperature", deck_number(setup_.temperature())},
+               {"reltol", deck_number(config.reltol)},
+               {"abstol", deck_number(config.abstol)},
                {"method", config.method},
                {"netlist", netlist},
-               {"vdd", number(vdd_)},
+               {"vdd", deck_number(vdd_)},
                {"instance", instance},
                {"sources", sources},
                {"output", outputs_.front()},
-               {"load", number(hold_load)},
+               {"load", deck_number(hold_load)},
                {"held", held_deck()}});
 }
 
@@ -125,7 +99,7 @@ Levels final_levels(const Sequence& sequence) {
 // The conditioning starts from every net at 0 V (uic), with the initial conditions all zero.
 const Conditioned& Bench::condition(const Sequence& sequence) {
   auto commands = source_commands(sequence.initial, sequence.edges);
-  std::string key = number(sequence.stop);
+  std::string key = deck_number(sequence.stop);
   for (const auto& command : commands) key += "\n" + command;
   if (auto found = conditioned_.find(key); found != conditioned_.end()) return found->second;
 
@@ -135,13 +109,13 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
   state.levels = final_levels(sequence);
 
   clear_held();
-  commands.push_back("alter cload = " + number(hold_load));
+  commands.push_back("alter cload = " + deck_number(hold_load));
   const double step = conditioning_slew / 16 * setup_.config.max_step_scale;
   std::vector<std::string> vectors = {"time"};
   for (const auto& net : held_nets_) vectors.push_back("v(" + net + ")");
   auto run = session_->run(commands,
-                           "tran " + number(step) + " " + number(sequence.stop) + " " +
-                               number(sequence.stop - 4 * step) + " " + number(step) + " uic",
+                           "tran " + deck_number(step) + " " + deck_number(sequence.stop) + " " +
+                               deck_number(sequence.stop - 4 * step) + " " + deck_number(step) + " uic",
                            vectors);
   if (!run.ok) {
     state.message = "conditioning: " + run.message;
@@ -152,7 +126,7 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
     return state;
   }
   for (std::size_t k = 0; k < held_nets_.size(); ++k)
-    state.held.emplace_back("held" + std::to_string(k), number(vector_of(run, "v(" + held_nets_[k] + ")").back()));
+    state.held.emplace_back("held" + std::to_string(k), deck_number(vector_of(run, "v(" + held_nets_[k] + ")").back()));
   state.ok = true;
   return state;
 }
@@ -185,12 +159,12 @@ std::vector<std::string> Bench::source_commands(const Levels& levels, const std:
     }
     std::string points;
     if (pin_edges.empty()) {
-      std::string value = number(level->second ? vdd_ : 0.0);
+      std::string value = deck_number(level->second ? vdd_ : 0.0);
       points = "0 " + value + " 1 " + value + " ";
     } else {
       auto pwl = stimulus::pin_waveform(vdd_, level->second, pin_edges, setup_.header.driver_rise,
                                         setup_.header.driver_fall, setup_.header.time_unit);
-      for (std::size_t k = 0; k < pwl.time.size(); ++k) points += number(pwl.time[k]) + " " + number(pwl.value[k]) + " ";
+      for (std::size_t k = 0; k < pwl.time.size(); ++k) points += deck_number(pwl.time[k]) + " " + deck_number(pwl.value[k]) + " ";
     }
     commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ " + points + "]");
   }
@@ -206,7 +180,7 @@ std::optional<std::string> Bench::check_output(const spice::Run& run, const std:
   if (margin <= 0) margin = at_end ? 0.1 : 0.01;
   bool ok = high ? value > (1 - margin) * vdd_ : value < margin * vdd_;
   if (ok) return std::nullopt;
-  return output + (at_end ? " ends at " : " starts at ") + number(value) + " V, expected " + (high ? "high" : "low");
+  return output + (at_end ? " ends at " : " starts at ") + deck_number(value) + " V, expected " + (high ? "high" : "low");
 }
 
 EventResult Bench::event(const EventSpec& spec, double settle) {
@@ -258,10 +232,10 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   for (int attempt = 0; attempt < 2 + max_lengthening; ++attempt) {
     restart_from(state);
     auto commands = source_commands(state.levels, edges);
-    commands.push_back("alter cload = " + number(spec.load));
+    commands.push_back("alter cload = " + deck_number(spec.load));
     // a reset drops the save list, so every run that reads the fingers asks for them again
     if (!turning_off.empty()) commands.push_back(save_fingers_);
-    auto run = session_->run(commands, "tran " + number(max_step) + " " + number(length) + " 0 " + number(max_step), vectors);
+    auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(length) + " 0 " + deck_number(max_step), vectors);
     if (!run.ok) {
       result.message = run.message;
       return result;
@@ -330,7 +304,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
         continue;
       }
       result.message = "energy window still open after " + std::to_string(max_lengthening) +
-                       " lengthenings, residual " + number(window.residual * 1e15) + " fJ";
+                       " lengthenings, residual " + deck_number(window.residual * 1e15) + " fJ";
       return result;
     }
 
@@ -413,9 +387,9 @@ LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
 
   restart_from(state);
   auto commands = source_commands(state.levels, {});
-  commands.push_back("alter cload = " + number(hold_load));
+  commands.push_back("alter cload = " + deck_number(hold_load));
   const double step = hold_time / hold_steps * setup_.config.max_step_scale;
-  auto run = session_->run(commands, "tran " + number(step) + " " + number(hold_time) + " 0 " + number(step),
+  auto run = session_->run(commands, "tran " + deck_number(step) + " " + deck_number(hold_time) + " 0 " + deck_number(step),
                            {"time", "v(" + output + ")", "i(vprobe_vdd)"});
   if (!run.ok) {
     result.message = run.message;

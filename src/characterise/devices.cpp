@@ -27,12 +27,6 @@ constexpr double nominal_step = 0.025;   // volts; the sweep takes the nearest s
 const std::vector<std::pair<double, double>> playback_fractions = {
     {0.55, 0.05}, {0.6, 0.5}, {0.7, 0.2}, {0.8, 0.9}, {0.9, 0.35}, {1.0, 0.65}};
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
 // one bias halfway between two sweep points
 double between(double fraction, double vdd, double step) {
   const double below = std::floor(fraction * vdd / step);
@@ -72,33 +66,26 @@ DeviceSet fit_devices(const Setup& setup, const std::vector<netlist::OutputFinge
   for (std::size_t k = 0; k < kinds.size(); ++k) {
     const auto [pmos, fins] = kinds[k];
     const auto names = terminals(k);
-    const std::string rail = pmos ? number(vdd) : "0";
+    const std::string rail = pmos ? deck_number(vdd) : "0";
     devices += names.source + " s" + std::to_string(k) + " 0 " + rail + "\n";
     devices += names.drain + " d" + std::to_string(k) + " 0 " + rail + "\n";
     devices += names.gate + " g" + std::to_string(k) + " 0 " + rail + "\n";
     devices += "n" + std::to_string(k) + " d" + std::to_string(k) + " g" + std::to_string(k) + " s" + std::to_string(k) + " s" +
-               std::to_string(k) + (pmos ? " pmos_rvt" : " nmos_rvt") + " l=2e-08 nfin=" + number(fins) + "\n";
+               std::to_string(k) + (pmos ? " pmos_rvt" : " nmos_rvt") + " l=2e-08 nfin=" + deck_number(fins) + "\n";
   }
-  std::string deck = read_file(setup.env.source_dir + "/decks/device.sp");
-  for (const auto& [mark, value] : std::map<std::string, std::string>{{"{{models}}", setup.config.models},
-                                                                     {"{{temperature}}", number(setup.temperature())},
-                                                                     {"{{reltol}}", number(setup.config.reltol)},
-                                                                     {"{{abstol}}", number(setup.config.abstol)},
-                                                                     {"{{devices}}", devices}})
-    deck.replace(deck.find(mark), mark.size(), value);
+  const std::string deck = fill_deck(read_file(setup.env.source_dir + "/decks/device.sp"),
+                                     {{"models", setup.config.models},
+                                      {"temperature", deck_number(setup.temperature())},
+                                      {"reltol", deck_number(setup.config.reltol)},
+                                      {"abstol", deck_number(setup.config.abstol)},
+                                      {"devices", devices}});
 
   fs::create_directories(run_dir);
   std::ofstream(run_dir + "/deck.sp") << deck;
   spice::Session session(run_dir + "/ngspice.log");
   if (setup.cache) session.use_cache(setup.cache.get());
   session.load_osdi(setup.config.osdi);
-  std::vector<std::string> lines;
-  for (std::size_t start = 0, end; start < deck.size(); start = end + 1) {
-    end = deck.find('\n', start);
-    if (end == std::string::npos) end = deck.size();
-    lines.push_back(deck.substr(start, end - start));
-  }
-  session.load_circuit(lines);
+  session.load_circuit(deck_lines(deck));
 
   const int steps = static_cast<int>(std::lround(vdd / nominal_step));
   const double sweep_step = vdd / steps;
@@ -109,16 +96,16 @@ DeviceSet fit_devices(const Setup& setup, const std::vector<netlist::OutputFinge
     std::vector<std::string> rest;
     for (std::size_t other = 0; other < kinds.size(); ++other) {
       const auto others = terminals(other);
-      const std::string rail = kinds[other].first ? number(vdd) : "0";
+      const std::string rail = kinds[other].first ? deck_number(vdd) : "0";
       rest.push_back("alter " + others.drain + " dc = " + rail);
       rest.push_back("alter " + others.gate + " dc = " + rail);
     }
 
     // Inner sweep on the drain, outer on the gate, from the source's rail outward. The stop lies half
     // a step past the far rail, because ngspice drops a last point that rounding puts past the stop.
-    const std::string from = pmos ? number(vdd) : "0";
-    const std::string to = number(pmos ? -sweep_step / 2 : vdd + sweep_step / 2);
-    const std::string step = number(pmos ? -sweep_step : sweep_step);
+    const std::string from = pmos ? deck_number(vdd) : "0";
+    const std::string to = deck_number(pmos ? -sweep_step / 2 : vdd + sweep_step / 2);
+    const std::string step = deck_number(pmos ? -sweep_step : sweep_step);
     auto run = session.run(rest,
                            "dc " + names.drain + " " + from + " " + to + " " + step + " " + names.gate + " " + from + " " + to +
                                " " + step,
@@ -142,8 +129,8 @@ DeviceSet fit_devices(const Setup& setup, const std::vector<netlist::OutputFinge
     for (const auto& [gate_fraction, drain_fraction] : playback_fractions) {
       const double vgs = between(gate_fraction, vdd, sweep_step), vds = between(drain_fraction, vdd, sweep_step);
       auto commands = rest;
-      commands.push_back("alter " + names.gate + " dc = " + number(pmos ? vdd - vgs : vgs));
-      commands.push_back("alter " + names.drain + " dc = " + number(pmos ? vdd - vds : vds));
+      commands.push_back("alter " + names.gate + " dc = " + deck_number(pmos ? vdd - vgs : vgs));
+      commands.push_back("alter " + names.drain + " dc = " + deck_number(pmos ? vdd - vds : vds));
       auto point = session.run(commands, "op", {"i(" + names.drain + ")"});
       if (!point.ok) throw std::runtime_error("device playback failed: " + point.message);
       device.playback.push_back({vgs, vds, std::fabs(point.vectors.at("i(" + names.drain + ")").front()),
@@ -153,8 +140,8 @@ DeviceSet fit_devices(const Setup& setup, const std::vector<netlist::OutputFinge
          {std::tuple{0.75, 0.05, &device.cgs_linear}, std::tuple{0.5, 1.0, &device.cgs_saturation}}) {
       auto commands = rest;
       const double vgs = gate_fraction * vdd, vds = drain_fraction * vdd;
-      commands.push_back("alter " + names.gate + " dc = " + number(pmos ? vdd - vgs : vgs));
-      commands.push_back("alter " + names.drain + " dc = " + number(pmos ? vdd - vds : vds));
+      commands.push_back("alter " + names.gate + " dc = " + deck_number(pmos ? vdd - vgs : vgs));
+      commands.push_back("alter " + names.drain + " dc = " + deck_number(pmos ? vdd - vds : vds));
       commands.push_back("save all @n" + std::to_string(k) + "[cgs]");
       auto point = session.run(commands, "op", {"@n" + std::to_string(k) + "[cgs]"});
       if (!point.ok) throw std::runtime_error("device cgs failed: " + point.message);

@@ -290,7 +290,7 @@ TableSet simulate_flip_flop(const Setup& setup, const std::string& group, const 
 
   // points of the job, as the loops below run them
   std::size_t points = 0;
-  if (group == "clk_q_rise" || group == "clk_q_fall") points = delay_slews.size() * loads.size();
+  if (output_group) points = delay_slews.size() * loads.size();
   else if (group == "hidden_clock") points = 6 * passive_slews.size();
   else if (group == "hidden_data") points = 8 * passive_slews.size();
   else if (group == "leakage") points = 8;

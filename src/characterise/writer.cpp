@@ -239,6 +239,32 @@ std::string read_file(const std::string& path) {
   return buffer.str();
 }
 
+std::string deck_number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string fill_deck(std::string text, const std::map<std::string, std::string>& values) {
+  for (const auto& [key, value] : values) {
+    const std::string mark = "{{" + key + "}}";
+    for (auto at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size())) {
+      text.replace(at, mark.size(), value);
+    }
+  }
+  if (auto at = text.find("{{"); at != std::string::npos) {
+    throw std::runtime_error("deck template leaves " + text.substr(at, text.find("}}", at) - at + 2) + " unfilled");
+  }
+  return text;
+}
+
+std::vector<std::string> deck_lines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  return lines;
+}
+
 void write_file(const std::string& path, const std::string& text) {
   const std::string temporary = path + ".partial";
   std::filesystem::path parent = std::filesystem::path(path).parent_path();

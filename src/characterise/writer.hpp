@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,5 +28,11 @@ std::string excluded_text(const std::string& corner, const std::vector<Failure>&
 
 void write_file(const std::string& path, const std::string& text);
 std::string read_file(const std::string& path);
+
+// SPICE decks: numbers to nine digits, {{key}} marks of a template filled (a mark left over
+// throws), and the deck split into the lines that Session::load_circuit takes
+std::string deck_number(double value);
+std::string fill_deck(std::string text, const std::map<std::string, std::string>& values);
+std::vector<std::string> deck_lines(const std::string& text);
 
 }  // namespace crossrun::characterise

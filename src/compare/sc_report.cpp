@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "measure/closed_form.hpp"
 #include "measure/line_fit.hpp"
@@ -18,6 +19,11 @@ double median(std::vector<double> values) {
   std::sort(values.begin(), values.end());
   const std::size_t middle = values.size() / 2;
   return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+std::pair<double, double> range(const std::vector<double>& values) {
+  auto [least, largest] = std::minmax_element(values.begin(), values.end());
+  return {*least, *largest};
 }
 
 }  // namespace
@@ -61,14 +67,10 @@ std::vector<ShareSummary> summarize_shares(const characterise::TableSet& tables,
       supply.push_back(point->probe);
       kaps.push_back(point->probe / form);
     }
-    summary.closed_least = *std::min_element(closed.begin(), closed.end());
-    summary.closed_largest = *std::max_element(closed.begin(), closed.end());
-    summary.supply_least = *std::min_element(supply.begin(), supply.end());
-    summary.supply_largest = *std::max_element(supply.begin(), supply.end());
-    summary.kap_least = *std::min_element(kaps.begin(), kaps.end());
-    summary.kap_largest = *std::max_element(kaps.begin(), kaps.end());
-    summary.least = *std::min_element(shares.begin(), shares.end());
-    summary.largest = *std::max_element(shares.begin(), shares.end());
+    std::tie(summary.closed_least, summary.closed_largest) = range(closed);
+    std::tie(summary.supply_least, summary.supply_largest) = range(supply);
+    std::tie(summary.kap_least, summary.kap_largest) = range(kaps);
+    std::tie(summary.least, summary.largest) = range(shares);
     summary.median = median(shares);
 
     bool first = true;
