@@ -11,7 +11,7 @@
 
 #include "characterise/config.hpp"
 #include "characterise/devices.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
 #include "compare/delta_report.hpp"
@@ -34,6 +34,7 @@ const char* const usage =
     "  crossrun simulate --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP\n"
     "                    --out TABLES.json [--run-dir DIR] [--slews 5,40] [--loads 0.72]\n"
     "  crossrun configs --run RUN.toml\n"
+    "  crossrun arcs --cell CELL\n"
     "  crossrun floors --run RUN.toml --config NAME --cell CELL --tables DIR --report FILE --sensitive FILE\n"
     "  crossrun report --run RUN.toml --cells CELL,CELL --tables DIR --out FILE\n"
     "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
@@ -103,7 +104,7 @@ int simulate(const Arguments& arguments) {
   const std::string out = arguments.get("out");
   const std::string group = arguments.get("group");
   const std::string run_dir = arguments.get_or("run-dir", "build/run/" + config.name + "/" + arguments.get("cell") + "/" + group);
-  auto tables = simulate_flip_flop(setup, group, run_dir, sweep);
+  auto tables = simulate_cell(setup, group, run_dir, sweep);
   tables.command = arguments.line;
   fs::create_directories(fs::path(out).parent_path());
   save_tables(tables, out);
@@ -111,6 +112,22 @@ int simulate(const Arguments& arguments) {
   std::printf("%s %s %s: %ld runs, %ld from the cache, %ld time points, %.1f s in ngspice, %.1f s CPU, %zu failed points\n",
               short_cell_name(tables.cell).c_str(), tables.config.c_str(), group.c_str(), tables.runs, tables.cache_hits,
               tables.time_points, tables.spice_seconds, tables.cpu_seconds, tables.failures.size());
+  return 0;
+}
+
+// the stimuli that the cell's skeleton gives, job by job, without simulating
+int arcs(const Arguments& arguments) {
+  auto env = environment();
+  const std::string path = env.source_dir + "/cells/" + arguments.get("cell") + ".lib";
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(path)));
+  std::map<std::string, int> counts;
+  for (const auto& stimulus : derive_stimuli(cell)) {
+    std::string line = stimulus.group + "  " + stimulus.arc;
+    if (stimulus.side_states.size() > 1) line += "  (" + std::to_string(stimulus.side_states.size()) + " side states)";
+    std::cout << line << "\n";
+    ++counts[stimulus.group];
+  }
+  for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";
   return 0;
 }
 
@@ -132,7 +149,7 @@ int write(const Arguments& arguments) {
   // only the corner's standard configuration makes its Liberty
   const std::string expected = describe(config, header);
   std::vector<TableSet> sets;
-  for (const auto& group : flip_flop_groups()) {
+  for (const auto& group : cell_groups()) {
     const std::string path = arguments.get("tables") + "/" + group + ".json";
     sets.push_back(load_tables(path));
     if (sets.back().configuration != expected)
@@ -239,7 +256,7 @@ int playback(const Arguments& arguments) {
   if (points < 1) throw std::runtime_error("--points must be at least 1");
 
   const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/playback";
-  auto results = playback_flip_flop(setup, library_cell(library, setup.cell.name), run_dir, points, seed);
+  auto results = playback_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed);
   std::string report = "# " + arguments.line + "\n" + playback_report(results);
   write_file(arguments.get("report"), report);
   std::cout << report;
@@ -270,8 +287,8 @@ int devices(const Arguments& arguments) {
   auto config = chosen_config(arguments, env);
   auto setup = make_setup(env, config, arguments.get("cell"));
   setup.cache = std::make_shared<cache::Store>(cache::Store::from_environment());
-  const auto flop = read_flip_flop(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
-  const auto fingers = netlist::output_stage(setup.cell, "xdut", flop.output);
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const auto fingers = netlist::output_stage(setup.cell, "xdut", cell.output);
   const std::string run_dir = arguments.get_or("run-dir", "build/run/devices/" + config.name + "/" + arguments.get("cell"));
   auto set = fit_devices(setup, fingers, run_dir);
   save_devices(set, arguments.get("out"));
@@ -325,6 +342,7 @@ int main(int argc, char** argv) {
     auto arguments = parse_arguments(argc, argv);
     if (arguments.command == "simulate") return simulate(arguments);
     if (arguments.command == "configs") return configs(arguments);
+    if (arguments.command == "arcs") return arcs(arguments);
     if (arguments.command == "floors") return floors(arguments);
     if (arguments.command == "report") return report(arguments);
     if (arguments.command == "write") return write(arguments);

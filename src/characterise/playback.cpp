@@ -7,11 +7,13 @@
 #include <limits>
 #include <map>
 #include <random>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
 #include "characterise/bench.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/cell.hpp"
+#include "characterise/simulate.hpp"
 #include "liberty/table.hpp"
 
 namespace crossrun::characterise {
@@ -39,28 +41,20 @@ double inside(std::mt19937& random, const std::vector<double>& axis, bool last_i
   return axis[interval] + fraction(random) * (axis[interval + 1] - axis[interval]);
 }
 
-// "(CLK * !QN)" into its levels
-std::map<std::string, bool> when_levels(const std::string& when) {
-  std::map<std::string, bool> levels;
-  std::string text;
-  for (char c : when) {
-    if (c != '(' && c != ')' && c != ' ') text += c;
-  }
-  std::stringstream parts(text);
-  for (std::string literal; std::getline(parts, literal, '*');) {
-    if (literal.empty()) throw std::runtime_error("garbled when " + when);
-    const bool negated = literal.front() == '!';
-    levels[negated ? literal.substr(1) : literal] = !negated;
-  }
-  return levels;
-}
-
-const liberty::Group* power_group(const liberty::Group& pin, const std::string& key, const std::string& value,
+// the output's power group of one arc, by related pin and when
+const liberty::Group* power_group(const liberty::Group& pin, const std::string& related, const std::string& when,
                                   const std::string& pg_pin) {
   for (const auto* group : pin.children("internal_power")) {
-    if (group->get_or(key, "") == value && group->get_or("related_pg_pin", "") == pg_pin) return group;
+    if (group->get_or("related_pin", "") == related && group->get_or("when", "") == when &&
+        group->get_or("related_pg_pin", "") == pg_pin)
+      return group;
   }
   return nullptr;
+}
+
+// an input's hidden power group of one state
+const liberty::Group* hidden_group(const liberty::Group& pin, const std::string& when, const std::string& pg_pin) {
+  return power_group(pin, "", when, pg_pin);
 }
 
 void compare(std::vector<PlaybackPoint>& points, const std::string& name, const liberty::Group* group,
@@ -98,14 +92,14 @@ std::vector<std::pair<double, double>> draw_points(const std::string& condition,
   return points;
 }
 
-std::vector<PlaybackPoint> playback_flip_flop(const Setup& setup, const liberty::Group& written_cell,
-                                              const std::string& run_dir, int count, unsigned seed) {
+std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Group& written_cell,
+                                         const std::string& run_dir, int count, unsigned seed) {
   auto skeleton = liberty::parse_file(setup.skeleton_path);
-  const FlipFlop flop = read_flip_flop(skeleton_cell(skeleton));
+  const SequentialCell cell = read_cell(skeleton_cell(skeleton));
   const auto& header = setup.header;
   const double time_unit = header.time_unit, cap_unit = header.capacitance_unit;
   std::vector<PlaybackPoint> points;
-  Bench bench(setup, "playback", {flop.clock, flop.data}, {flop.output}, run_dir);
+  Bench bench(setup, "playback", cell.inputs, {cell.output}, run_dir);
 
   auto run = [&](const EventSpec& spec, const std::string& name, const liberty::Group* vdd_group,
                  const liberty::Group* vss_group, const std::string& kind, double slew, double load, bool two_axis) {
@@ -123,56 +117,71 @@ std::vector<PlaybackPoint> playback_flip_flop(const Setup& setup, const liberty:
     compare(points, name + "/VSS", vss_group, kind, slew, load, result.energy.energy_vss / cap_unit, two_axis);
   };
 
-  // output arcs
-  const auto* output = written_cell.child("pin", flop.output);
-  if (!output) throw std::runtime_error(flop.cell + " has no pin " + flop.output + " in the written library");
-  for (int edge : {+1, -1}) {
-    const std::string kind = edge > 0 ? "rise_power" : "fall_power";
-    const std::string name = flop.cell + "/" + flop.clock + "->" + flop.output + "/" + kind;
-    const auto* vdd_group = power_group(*output, "related_pin", flop.clock, "VDD");
-    const auto* vss_group = power_group(*output, "related_pin", flop.clock, "VSS");
-    if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
+  // every written power table must have its stimulus
+  std::set<const liberty::Group*> played;
+  for (const auto& stimulus : derive_stimuli(cell)) {
+    if (stimulus.kind == ArcKind::leakage) continue;
+    const std::string kind = (stimulus.kind == ArcKind::output ? stimulus.output_edge > 0 : stimulus.rise) ? "rise_power"
+                                                                                                           : "fall_power";
+    if (stimulus.kind == ArcKind::output) {
+      const auto* output = written_cell.child("pin", cell.output);
+      if (!output) throw std::runtime_error(cell.name + " has no pin " + cell.output + " in the written library");
+      const auto* vdd_group = power_group(*output, stimulus.related_pin, stimulus.when, "VDD");
+      const auto* vss_group = power_group(*output, stimulus.related_pin, stimulus.when, "VSS");
+      if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
+      played.insert(vdd_group->child(kind));
+      const std::string name = cell.name + "/" + stimulus.related_pin + "->" + cell.output + "/" +
+                               (stimulus.when.empty() ? "" : stimulus.when + "/") + kind;
 
-    // the written transitions tell the conditioning how long the load takes to reach the rail
-    std::vector<liberty::Table> transitions;
-    for (const auto* timing : output->children("timing")) {
-      if (timing->get_or("related_pin", "") != flop.clock) continue;
-      for (const char* table : {"rise_transition", "fall_transition"}) {
-        if (const auto* group = timing->child(table)) transitions.push_back(liberty::read_table(*group));
-      }
-    }
-    for (auto [slew, load] : draw_points(name, seed, count, header.power_slews, header.power_loads)) {
-      double hint = 0;
-      for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
-      run(output_event(flop, edge, slew * time_unit, load * cap_unit, hint), name, vdd_group, vss_group, kind, slew,
-          load, true);
-    }
-  }
-
-  // hidden power of every written state
-  for (const auto& pin : {flop.clock, flop.data}) {
-    const auto* input = written_cell.child("pin", pin);
-    if (!input) throw std::runtime_error(flop.cell + " has no pin " + pin + " in the written library");
-    for (const auto* group : input->children("internal_power")) {
-      if (group->get_or("related_pg_pin", "") != "VDD") continue;
-      const std::string when = group->get("when");
-      auto levels = when_levels(when);
-      for (const std::string kind : {"rise_power", "fall_power"}) {
-        if (!group->child(kind)) continue;
-        const bool rise = kind == "rise_power";
-        const bool clock_level = pin == flop.clock ? !rise : levels.at(flop.clock);
-        const bool data_level = pin == flop.data ? !rise : levels.at(flop.data);
-        const bool output_level = levels.at(flop.output);
-        const std::string name = flop.cell + "/" + pin + "/" + when + "/" + kind;
-        const auto* vss_group = power_group(*input, "when", when, "VSS");
-        for (auto [slew, load] : draw_points(name, seed, count, header.passive_slews, {})) {
-          run(hidden_event(flop, pin, rise, clock_level, data_level, output_level, slew * time_unit,
-                           header.power_loads.front() * cap_unit),
-              name, group, vss_group, kind, slew, 0, false);
+      // the written transitions tell the run how long the load takes to reach the rail
+      std::vector<liberty::Table> transitions;
+      for (const auto* timing : output->children("timing")) {
+        if (timing->get_or("related_pin", "") != stimulus.related_pin || timing->get_or("when", "") != stimulus.when) continue;
+        for (const char* table : {"rise_transition", "fall_transition"}) {
+          if (const auto* group = timing->child(table)) transitions.push_back(liberty::read_table(*group));
         }
       }
+      const auto drawn = draw_points(name, seed, count, header.power_slews, header.power_loads);
+      // a free side state is taken as the characterisation took it, the slowest at the grid's middle
+      auto choice = slowest_side_state(bench, cell, stimulus, header.delay_slews[header.delay_slews.size() / 2] * time_unit,
+                                       header.delay_loads[header.delay_loads.size() / 2] * cap_unit);
+      if (!choice.message.empty()) {
+        PlaybackPoint failed;
+        failed.table = name;
+        failed.message = choice.message;
+        points.push_back(failed);
+        continue;
+      }
+      for (auto [slew, load] : drawn) {
+        double hint = 0;
+        for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
+        run(stimulus_event(cell, stimulus, choice.state, slew * time_unit, load * cap_unit, hint), name, vdd_group,
+            vss_group, kind, slew, load, true);
+      }
+    } else {
+      const auto* input = written_cell.child("pin", stimulus.pin);
+      if (!input) throw std::runtime_error(cell.name + " has no pin " + stimulus.pin + " in the written library");
+      const auto* vdd_group = hidden_group(*input, stimulus.when, "VDD");
+      const auto* vss_group = hidden_group(*input, stimulus.when, "VSS");
+      if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
+      played.insert(vdd_group->child(kind));
+      const std::string name = cell.name + "/" + stimulus.pin + "/" + stimulus.when + "/" + kind;
+      for (auto [slew, load] : draw_points(name, seed, count, header.passive_slews, {})) {
+        run(stimulus_event(cell, stimulus, stimulus.state, slew * time_unit, header.power_loads.front() * cap_unit), name,
+            vdd_group, vss_group, kind, slew, 0, false);
+      }
     }
   }
+
+  for (const auto* pin : written_cell.children("pin"))
+    for (const auto* group : pin->children("internal_power")) {
+      if (group->get_or("related_pg_pin", "") != "VDD") continue;
+      for (const char* kind : {"rise_power", "fall_power"})
+        if (const auto* table = group->child(kind); table && !played.count(table))
+          throw std::runtime_error(cell.name + "/" + pin->names.front() + " " + kind + " from \"" +
+                                   group->get_or("related_pin", "") + "\" when \"" + group->get_or("when", "") +
+                                   "\" is written but no stimulus of the cell makes it");
+    }
   return points;
 }
 

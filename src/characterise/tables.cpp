@@ -34,6 +34,8 @@ void save_tables(const TableSet& tables, const std::string& path) {
                                          {"internal", point.internal}, {"gate_transition", point.gate_transition}});
   }
 
+  document["notes"] = tables.notes;
+
   // rename into place so a killed job leaves no partial file
   const std::string temporary = path + ".partial";
   {
@@ -93,6 +95,8 @@ TableSet load_tables(const std::string& path) {
                                       item.at("channel"), item.at("probe"), item.at("internal"),
                                       item.at("gate_transition")});
     }
+    // files written before notes were kept have none
+    if (document.contains("notes")) tables.notes = document.at("notes").get<std::vector<std::string>>();
     return tables;
   } catch (const json::exception& error) {
     throw std::runtime_error(path + ": " + error.what());

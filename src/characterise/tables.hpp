@@ -48,6 +48,7 @@ struct TableSet {
   std::vector<Entry> entries;
   std::vector<Failure> failures;
   std::vector<ShortCircuitPoint> short_circuit;
+  std::vector<std::string> notes;   // e.g. the side state an output arc was measured in
 };
 
 void save_tables(const TableSet& tables, const std::string& path);

@@ -96,9 +96,13 @@ void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, 
   const std::string name = pin.names.front();
   pin.set("max_capacitance", number(header.delay_loads.back()));
 
-  auto find = [&](const std::string& kind, const std::string& related, const std::string& pg_pin) -> const Entry* {
+  // an arc is its related pin and its when
+  auto find = [&](const std::string& kind, const std::string& related, const std::string& when,
+                  const std::string& pg_pin) -> const Entry* {
     for (const auto* entry : entries) {
-      if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->related_pg_pin == pg_pin) return entry;
+      if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->when == when &&
+          entry->related_pg_pin == pg_pin)
+        return entry;
     }
     return nullptr;
   };
@@ -107,17 +111,19 @@ void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, 
   for (auto& child : pin.groups) {
     if (child.type == "timing") {
       const std::string related = child.get("related_pin");
+      const std::string when = child.get_or("when", "");
       for (const std::string kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
-        if (const auto* entry = find(kind, related, "")) child.groups.push_back(table(kind, delay_template, *entry));
+        if (const auto* entry = find(kind, related, when, "")) child.groups.push_back(table(kind, delay_template, *entry));
       }
       if (!child.groups.empty()) kept.push_back(child);
     } else if (child.type == "internal_power") {
       const std::string related = child.get("related_pin");
+      const std::string when = child.get_or("when", "");
       for (const std::string pg_pin : {"VDD", "VSS"}) {
         liberty::Group power = child;
         power.set("related_pg_pin", pg_pin);
         for (const std::string kind : {"rise_power", "fall_power"}) {
-          if (const auto* entry = find(kind, related, pg_pin)) power.groups.push_back(table(kind, power_template, *entry));
+          if (const auto* entry = find(kind, related, when, pg_pin)) power.groups.push_back(table(kind, power_template, *entry));
         }
         if (!power.groups.empty()) kept.push_back(power);
       }

@@ -8,7 +8,7 @@
 #include <stdexcept>
 
 #include "characterise/config.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 
 namespace crossrun::compare {
 
@@ -100,7 +100,7 @@ std::string header_row() {
 std::vector<characterise::TableSet> config_tables(const std::string& root, const std::string& config,
                                                   const std::string& cell) {
   std::vector<characterise::TableSet> sets;
-  for (const auto& group : characterise::flip_flop_groups()) {
+  for (const auto& group : characterise::cell_groups()) {
     sets.push_back(characterise::load_tables(root + "/" + config + "/" + cell + "/" + group + ".json"));
     if (sets.back().config != config)
       throw std::runtime_error(root + "/" + config + "/" + cell + "/" + group + ".json holds tables of " + sets.back().config);

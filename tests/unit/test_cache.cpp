@@ -14,7 +14,7 @@
 
 #include "cache/cache.hpp"
 #include "characterise/bench.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -231,9 +231,9 @@ TEST(CacheKey, ColdAndWarmSweepsAgree) {
   setup.cache = std::make_shared<cache::Store>(store_folder, 1000);
   characterise::Sweep sweep{{5, 10}, {0.72, 1.44}};
 
-  auto cold = characterise::simulate_flip_flop(setup, "clk_q_rise", cases::run_folder("cache-sweep-cold"), sweep);
+  auto cold = characterise::simulate_cell(setup, "clk_q_rise", cases::run_folder("cache-sweep-cold"), sweep);
   const std::size_t stored = vec_files(store_folder);
-  auto warm = characterise::simulate_flip_flop(setup, "clk_q_rise", cases::run_folder("cache-sweep-warm"), sweep);
+  auto warm = characterise::simulate_cell(setup, "clk_q_rise", cases::run_folder("cache-sweep-warm"), sweep);
 
   ASSERT_TRUE(cold.failures.empty());
   EXPECT_EQ(cold.cache_hits, 0);

@@ -6,7 +6,7 @@
 
 #include "cache/cache.hpp"
 #include "characterise/bench.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "compare/deltas.hpp"
 #include "compare/runfile.hpp"
 #include "spice/session.hpp"
@@ -25,17 +25,23 @@ struct Measured {
 // DFFHQNx1 at one CLK to QN point (20 ps, 2.88 fF) and one held state, in one configuration
 Measured measure_at(const Environment& env, const Config& config) {
   auto setup = make_setup(env, config, "DFFHQNx1");
-  const auto flop = read_flip_flop(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
   const std::string folder = cases::run_folder("candidate-models-" + config.name);
-  Bench bench(setup, "models", {flop.clock, flop.data}, {flop.output}, folder);
+  Bench bench(setup, "models", cell.inputs, {cell.output}, folder);
 
   Measured measured;
   auto& tables = measured.tables;
-  tables.cell = flop.cell;
+  tables.cell = cell.name;
   tables.config = config.name;
-  auto event = bench.event(output_event(flop, +1, 20e-12, 2.88e-15, 0));
-  auto hold = bench.hold(state_sequence(flop, false, true, false), 60e-9);
-  const std::string arc = flop.cell + "/CLK->QN/rise";
+  const Stimulus* rise = nullptr;
+  const auto stimuli = derive_stimuli(cell);
+  for (const auto& stimulus : stimuli)
+    if (stimulus.kind == ArcKind::output && stimulus.output_edge > 0) rise = &stimulus;
+  EXPECT_NE(rise, nullptr);
+  if (!rise) return measured;
+  auto event = bench.event(stimulus_event(cell, *rise, rise->state, 20e-12, 2.88e-15));
+  auto hold = bench.hold(state_sequence(cell, {{"CLK", false}, {"D", true}, {"QN", false}}), 60e-9);
+  const std::string arc = cell.name + "/CLK->QN/rise";
   if (event.ok) {
     tables.entries.push_back({"cell_rise", "QN", "CLK", "", "", arc, {20}, {2.88}, {event.delay * 1e12}});
     tables.entries.push_back({"rise_power", "QN", "CLK", "", "VDD", arc, {20}, {2.88}, {event.energy.energy_vdd * 1e15}});
@@ -44,9 +50,9 @@ Measured measure_at(const Environment& env, const Config& config) {
     tables.failures.push_back({arc, "slew=20 load=2.88", event.message});
   }
   if (hold.ok) {
-    tables.entries.push_back({"leakage", "", "", "(!CLK*D*!QN)", "VDD", flop.cell + "/leakage", {}, {}, {hold.power * 1e12}});
+    tables.entries.push_back({"leakage", "", "", "(!CLK*D*!QN)", "VDD", cell.name + "/leakage", {}, {}, {hold.power * 1e12}});
   } else {
-    tables.failures.push_back({flop.cell + "/leakage", "hold", hold.message});
+    tables.failures.push_back({cell.name + "/leakage", "hold", hold.message});
   }
   measured.key = bench.session().key_inputs({}, "tran 1e-12 1e-9", {"time"});
   std::filesystem::remove_all(folder);

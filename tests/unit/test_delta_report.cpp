@@ -3,7 +3,7 @@
 
 #include <gtest/gtest.h>
 
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "characterise/tables.hpp"
 #include "compare/delta_report.hpp"
 #include "test_support.hpp"
@@ -31,7 +31,7 @@ TableSet set(const std::string& config, double energy, double delay, double leak
 
 // the tables of one configuration as the jobs leave them, with the other groups empty
 void save(const std::string& root, const TableSet& tables) {
-  for (const auto& group : characterise::flip_flop_groups()) {
+  for (const auto& group : characterise::cell_groups()) {
     TableSet part = group == "clk_q_rise" ? tables : TableSet{};
     part.cell = cell;
     part.config = tables.config;

@@ -6,7 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "characterise/bench.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/liberty.hpp"
@@ -150,8 +150,8 @@ TEST_F(FlipFlopBench, RestartMatchesTheWholeRun) {
 // written cell, listed as excluded, and the pending check fails until they have rows.
 TEST(ForcedFailure, StuckOutputLeavesArcsOut) {
   auto setup = cases::case_setup("stuck_dff.sp", "STUCK_DFF", "stuck_dff.lib");
-  auto tables = simulate_flip_flop(setup, "clk_q_rise", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
-  auto fall = simulate_flip_flop(setup, "clk_q_fall", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
+  auto tables = simulate_cell(setup, "clk_q_rise", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
+  auto fall = simulate_cell(setup, "clk_q_fall", cases::run_folder("forced-failure"), Sweep{{20}, {0.72}});
   tables.failures.insert(tables.failures.end(), fall.failures.begin(), fall.failures.end());
   tables.entries.insert(tables.entries.end(), fall.entries.begin(), fall.entries.end());
   EXPECT_TRUE(tables.entries.empty());

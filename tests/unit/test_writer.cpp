@@ -3,7 +3,7 @@
 #include <gtest/gtest.h>
 
 #include "characterise/config.hpp"
-#include "characterise/flipflop.hpp"
+#include "characterise/simulate.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/header.hpp"
 #include "liberty/liberty.hpp"

@@ -1,0 +1,324 @@
+#include "characterise/cell.hpp"
+
+#include <algorithm>
+#include <set>
+#include <stdexcept>
+
+namespace crossrun::characterise {
+
+namespace {
+
+constexpr double settle_after_start = 100e-12;
+constexpr double edge_spacing = 150e-12;
+constexpr double quiet_before_event = 300e-12;
+
+// arc names are single words, so that a pending row can name them
+std::string compact(std::string text) {
+  text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
+  return text;
+}
+
+liberty::Function function_of(const std::string& cell, const std::string& where, const std::string& text) {
+  try {
+    return liberty::Function::parse(text);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(cell + ": " + where + ": " + error.what());
+  }
+}
+
+// every assignment of the names, the first name most significant, from all low to all high
+std::vector<Levels> assignments(const std::vector<std::string>& names) {
+  std::vector<Levels> all;
+  const std::size_t count = std::size_t(1) << names.size();
+  for (std::size_t code = 0; code < count; ++code) {
+    Levels levels;
+    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (code >> (names.size() - 1 - k)) & 1;
+    all.push_back(levels);
+  }
+  return all;
+}
+
+std::vector<std::pair<std::string, bool>> ordered(const Levels& levels, const std::vector<std::string>& names) {
+  std::vector<std::pair<std::string, bool>> pairs;
+  for (const auto& name : names) pairs.emplace_back(name, levels.at(name));
+  return pairs;
+}
+
+}  // namespace
+
+const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library) {
+  auto cells = skeleton_library.children("cell");
+  if (cells.size() != 1) throw std::runtime_error("a cell skeleton must hold exactly one cell");
+  return *cells.front();
+}
+
+std::string when_string(const std::vector<std::pair<std::string, bool>>& levels) {
+  std::string text = "(";
+  for (std::size_t k = 0; k < levels.size(); ++k) {
+    if (k) text += " * ";
+    text += (levels[k].second ? "" : "!") + levels[k].first;
+  }
+  return text + ")";
+}
+
+SequentialCell read_cell(const liberty::Group& group) {
+  SequentialCell cell;
+  if (group.names.empty()) throw std::runtime_error("cell group without a name");
+  cell.name = group.names.front();
+  const std::string& name = cell.name;
+
+  if (!group.children("statetable").empty())
+    throw std::runtime_error(name + ": a statetable cell is not built yet; only ff and latch groups are read");
+  auto ffs = group.children("ff");
+  auto latches = group.children("latch");
+  if (ffs.size() + latches.size() != 1) throw std::runtime_error(name + ": expected one ff or latch group");
+  const liberty::Group& storage = ffs.empty() ? *latches.front() : *ffs.front();
+  cell.storage = ffs.empty() ? Storage::latch : Storage::flip_flop;
+  const std::string kind = storage.type;
+  if (storage.names.size() != 2) throw std::runtime_error(name + ": the " + kind + " group needs two state names");
+  cell.state = storage.names[0];
+  cell.state_inverse = storage.names[1];
+
+  const std::string trigger_key = cell.storage == Storage::latch ? "enable" : "clocked_on";
+  const std::string next_key = cell.storage == Storage::latch ? "data_in" : "next_state";
+  for (const auto& key : {trigger_key, next_key})
+    if (!storage.find(key)) throw std::runtime_error(name + ": the " + kind + " group has no " + key);
+  for (const char* key : {"clear", "preset", "clear_preset_var1", "clear_preset_var2", "enable_also", "clocked_on_also"})
+    if (storage.find(key)) throw std::runtime_error(name + ": " + kind + " attribute " + key + " is not built yet");
+  cell.trigger = function_of(name, trigger_key, storage.get(trigger_key));
+  cell.next = function_of(name, next_key, storage.get(next_key));
+
+  for (const auto* pin : group.children("pin")) {
+    if (pin->names.empty()) throw std::runtime_error(name + ": pin group without a name");
+    const std::string direction = pin->get_or("direction", "");
+    const std::string pin_name = pin->names.front();
+    if (direction == "input") {
+      cell.inputs.push_back(pin_name);
+    } else if (direction == "output") {
+      if (!cell.output.empty()) throw std::runtime_error(name + ": more than one output");
+      cell.output = pin_name;
+      const std::string function = pin->get_or("function", "");
+      if (function == cell.state) cell.output_inverted = false;
+      else if (function == cell.state_inverse) cell.output_inverted = true;
+      else throw std::runtime_error(name + ": output function \"" + function + "\" is not a state of the " + kind + " group");
+    } else {
+      throw std::runtime_error(name + ": pin " + pin_name + " has direction \"" + direction + "\"");
+    }
+  }
+  if (cell.output.empty()) throw std::runtime_error(name + ": no output pin");
+  if (cell.inputs.empty()) throw std::runtime_error(name + ": no input pin");
+  auto is_input = [&](const std::string& pin) {
+    return std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end();
+  };
+
+  auto trigger_names = cell.trigger.names();
+  if (trigger_names.size() != 1 || !is_input(*trigger_names.begin()))
+    throw std::runtime_error(name + ": " + trigger_key + " must name one input pin, not \"" + cell.trigger.text() + "\"");
+  cell.clock = *trigger_names.begin();
+  const bool high = cell.trigger.evaluate({{cell.clock, true}});
+  if (high == cell.trigger.evaluate({{cell.clock, false}}))
+    throw std::runtime_error(name + ": " + trigger_key + " \"" + cell.trigger.text() + "\" does not follow " + cell.clock);
+  cell.clock_active = high;
+  for (const auto& used : cell.next.names())
+    if (!is_input(used) || used == cell.clock)
+      throw std::runtime_error(name + ": " + next_key + " names " + used + ", which is not a data input");
+
+  // the output's arcs; every power arc needs its timing arc
+  const auto* output = group.child("pin", cell.output);
+  for (const auto* timing : output->children("timing")) {
+    TimingArc arc;
+    arc.related_pin = timing->get_or("related_pin", "");
+    arc.timing_type = timing->get_or("timing_type", "combinational");
+    arc.when = timing->get_or("when", "");
+    if (!is_input(arc.related_pin))
+      throw std::runtime_error(name + ": timing arc of " + cell.output + " from \"" + arc.related_pin + "\", which is not an input");
+    if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge" && arc.timing_type != "combinational")
+      throw std::runtime_error(name + ": timing_type " + arc.timing_type + " is not built yet");
+    if (!arc.when.empty()) {
+      for (const auto& used : function_of(name, "when of the arc from " + arc.related_pin, arc.when).names())
+        if (!is_input(used) && used != cell.output)
+          throw std::runtime_error(name + ": the when \"" + arc.when + "\" of the arc from " + arc.related_pin +
+                                   " names " + used + ", which is not a pin of the cell");
+    }
+    for (const auto& other : cell.timing)
+      if (other.related_pin == arc.related_pin && other.when == arc.when)
+        throw std::runtime_error(name + ": two timing arcs from " + arc.related_pin + " with the same when");
+    cell.timing.push_back(arc);
+  }
+  for (const auto* power : output->children("internal_power")) {
+    const std::string related = power->get_or("related_pin", "");
+    const std::string when = power->get_or("when", "");
+    bool found = false;
+    for (const auto& arc : cell.timing) found = found || (arc.related_pin == related && arc.when == when);
+    if (!found)
+      throw std::runtime_error(name + ": internal_power of " + cell.output + " from \"" + related + "\" when \"" + when +
+                               "\" has no timing arc");
+  }
+  return cell;
+}
+
+bool SequentialCell::holdable(const Levels& levels) const {
+  if (storage == Storage::latch && trigger.evaluate(levels)) return next.evaluate(levels) == stored(levels);
+  return true;
+}
+
+bool SequentialCell::output_after(const Levels& levels, const std::string& pin) const {
+  Levels after = levels;
+  after.at(pin) = !levels.at(pin);
+  bool value = stored(levels);
+  if (storage == Storage::flip_flop) {
+    if (!trigger.evaluate(levels) && trigger.evaluate(after)) value = next.evaluate(levels);
+  } else if (trigger.evaluate(after)) {
+    value = next.evaluate(after);
+  }
+  return output_inverted ? !value : value;
+}
+
+const std::vector<std::string>& cell_groups() {
+  static const std::vector<std::string> groups = {"clk_q_rise", "clk_q_fall", "hidden_clock", "hidden_data", "leakage"};
+  return groups;
+}
+
+std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
+  std::vector<Stimulus> stimuli;
+  std::vector<std::string> all = cell.inputs;
+  all.push_back(cell.output);
+  const auto states = assignments(all);
+
+  for (const auto& timing : cell.timing) {
+    auto when = timing.when.empty() ? liberty::Function() : liberty::Function::parse(timing.when);
+    for (int edge : {+1, -1}) {
+      Stimulus stimulus;
+      stimulus.kind = ArcKind::output;
+      stimulus.group = edge > 0 ? "clk_q_rise" : "clk_q_fall";
+      stimulus.pin = timing.related_pin;
+      stimulus.output_edge = edge;
+      stimulus.related_pin = timing.related_pin;
+      stimulus.when = timing.when;
+      stimulus.arc = cell.name + "/" + timing.related_pin + "->" + cell.output + "/" +
+                     (timing.when.empty() ? "" : compact(timing.when) + "/") + (edge > 0 ? "rise" : "fall");
+      for (const auto& state : states) {
+        const bool pin_low = !state.at(timing.related_pin);
+        if (timing.timing_type == "rising_edge" && !pin_low) continue;
+        if (timing.timing_type == "falling_edge" && pin_low) continue;
+        if (state.at(cell.output) != (edge < 0) || !cell.holdable(state)) continue;
+        if (!when.empty() && !when.evaluate(state)) continue;
+        if (cell.output_after(state, timing.related_pin) == state.at(cell.output)) continue;
+        stimulus.side_states.push_back(state);
+      }
+      if (stimulus.side_states.empty())
+        throw std::runtime_error(stimulus.arc + ": no state lets an edge on " + timing.related_pin + " move " + cell.output);
+      // an arc whose related pin moves both ways must take one direction for both output edges' sense
+      stimulus.state = stimulus.side_states.front();
+      stimulus.rise = !stimulus.state.at(timing.related_pin);
+      for (const auto& side : stimulus.side_states)
+        if (side.at(timing.related_pin) != stimulus.state.at(timing.related_pin))
+          throw std::runtime_error(stimulus.arc + ": both edges of " + timing.related_pin + " move " + cell.output +
+                                   " this way, so the arc is not unate");
+      stimuli.push_back(stimulus);
+    }
+  }
+
+  for (const auto& pin : cell.inputs) {
+    std::vector<std::string> others;
+    for (const auto& name : all)
+      if (name != pin) others.push_back(name);
+    for (const auto& side : assignments(others)) {
+      const std::string when = when_string(ordered(side, others));
+      for (bool from : {false, true}) {
+        Levels state = side;
+        state[pin] = from;
+        if (!cell.holdable(state) || cell.output_after(state, pin) != state.at(cell.output)) continue;
+        Stimulus stimulus;
+        stimulus.kind = ArcKind::hidden;
+        stimulus.group = pin == cell.clock ? "hidden_clock" : "hidden_data";
+        stimulus.pin = pin;
+        stimulus.rise = !from;
+        stimulus.state = state;
+        stimulus.when = when;
+        stimulus.arc = cell.name + "/" + pin + "/hidden/" + compact(when) + "/" + (from ? "fall" : "rise");
+        stimuli.push_back(stimulus);
+      }
+    }
+  }
+
+  for (const auto& state : states) {
+    if (!cell.holdable(state)) continue;
+    Stimulus stimulus;
+    stimulus.kind = ArcKind::leakage;
+    stimulus.group = "leakage";
+    stimulus.state = state;
+    stimulus.when = when_string(ordered(state, all));
+    stimulus.arc = cell.name + "/leakage/" + compact(stimulus.when);
+    stimuli.push_back(stimulus);
+  }
+  return stimuli;
+}
+
+// The storing edge first: the clock starts closed with the data inputs at the assignment nearest the
+// wanted levels that stores the wanted value, opens, closes again if the state wants it closed, and
+// then each data input that differs moves, one after another.
+Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
+  if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + when_string(ordered(state, cell.inputs)) +
+                                                      " with " + cell.output + (state.at(cell.output) ? " high" : " low") +
+                                                      " cannot be held");
+  const bool wanted = cell.stored(state);
+  std::vector<std::string> data;
+  for (const auto& pin : cell.inputs)
+    if (pin != cell.clock) data.push_back(pin);
+
+  const Levels* best = nullptr;
+  int best_distance = 0;
+  const auto candidates = assignments(data);
+  for (const auto& candidate : candidates) {
+    Levels levels = candidate;
+    levels[cell.clock] = cell.clock_active;
+    if (cell.next.evaluate(levels) != wanted) continue;
+    int distance = 0;
+    for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
+    if (!best || distance < best_distance) {
+      best = &candidate;
+      best_distance = distance;
+    }
+  }
+  if (!best) throw std::runtime_error(cell.name + ": no data input stores " + (wanted ? "1" : "0"));
+
+  const double slew = Bench::conditioning_slew;
+  Sequence sequence;
+  sequence.initial = *best;
+  sequence.initial[cell.clock] = !cell.clock_active;
+  double time = settle_after_start;
+  sequence.edges.push_back({cell.clock, {time, cell.clock_active, slew, false}});
+  time += edge_spacing;
+  if (state.at(cell.clock) != cell.clock_active) {
+    sequence.edges.push_back({cell.clock, {time, !cell.clock_active, slew, false}});
+    time += edge_spacing;
+  }
+  for (const auto& pin : data) {
+    if (best->at(pin) == state.at(pin)) continue;
+    sequence.edges.push_back({pin, {time, state.at(pin), slew, false}});
+    time += edge_spacing;
+  }
+  // the supply currents must have settled before the measured edge
+  sequence.stop = time - edge_spacing + quiet_before_event;
+  sequence.expect = {{cell.output, state.at(cell.output)}};
+  return sequence;
+}
+
+EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,
+                         double load, double hint) {
+  if (stimulus.kind == ArcKind::leakage) throw std::logic_error("a leakage state has no edge");
+  EventSpec spec;
+  spec.conditioning = state_sequence(cell, state);
+  spec.pin = stimulus.pin;
+  spec.rise = !state.at(stimulus.pin);
+  spec.slew = slew;
+  spec.load = load;
+  spec.output = cell.output;
+  spec.output_high = state.at(cell.output);
+  spec.output_edge = stimulus.output_edge;
+  spec.transition_hint = hint;
+  return spec;
+}
+
+}  // namespace crossrun::characterise

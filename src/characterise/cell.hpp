@@ -1,0 +1,81 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "characterise/bench.hpp"
+#include "liberty/function.hpp"
+#include "liberty/liberty.hpp"
+
+namespace crossrun::characterise {
+
+// A sequential cell as its skeleton in cells/ describes it: one storage group (ff or latch), its
+// input pins in the skeleton's order, one output, and the output's timing and power arcs.
+enum class Storage { flip_flop, latch };
+
+// a timing group of the output
+struct TimingArc {
+  std::string related_pin;
+  std::string timing_type;   // rising_edge, falling_edge or combinational
+  std::string when;          // empty: always
+};
+
+struct SequentialCell {
+  std::string name;
+  Storage storage = Storage::flip_flop;
+  std::vector<std::string> inputs;   // in the skeleton's order
+  std::string output;
+  std::string clock;                 // the one pin of clocked_on or enable
+  bool clock_active = true;          // the level at which clocked_on is true or the latch is open
+  std::string state, state_inverse;  // the storage group's two names
+  liberty::Function trigger;         // clocked_on or enable
+  liberty::Function next;            // next_state or data_in
+  bool output_inverted = false;      // the output is the storage group's second name
+  std::vector<TimingArc> timing;
+
+  // levels hold every input and the output
+  bool holdable(const Levels& levels) const;
+  // the output after `pin` toggles from the levels
+  bool output_after(const Levels& levels, const std::string& pin) const;
+  bool stored(const Levels& levels) const { return output_inverted ? !levels.at(output) : levels.at(output); }
+};
+
+const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library);
+SequentialCell read_cell(const liberty::Group& skeleton_cell);
+
+// The jobs of a cell: output edges by their direction, hidden power on the clock and on the other
+// inputs, and leakage.
+const std::vector<std::string>& cell_groups();
+
+enum class ArcKind { output, hidden, leakage };
+
+// One stimulus condition: a state of every input and the output, and an edge on one input (none for
+// leakage).
+struct Stimulus {
+  ArcKind kind = ArcKind::output;
+  std::string arc;           // the arc's name, as tables, exclusions and pending rows give it
+  std::string group;         // the job that measures it
+  std::string pin;           // the input that switches
+  bool rise = true;
+  int output_edge = 0;       // +1 rises, -1 falls, 0 holds
+  Levels state;              // every input and the output before the edge
+  std::string related_pin;   // output arcs: the timing group's related pin
+  std::string when;          // output arcs: the timing group's when; hidden and leakage: the state
+  std::vector<Levels> side_states;   // output arcs: every state the when allows for this edge
+};
+
+// Every stimulus of the cell, in a fixed order: output arcs as the skeleton lists them, rise then
+// fall; hidden power pin by pin over the states of the other inputs and the output; leakage over
+// every state the cell can hold.
+std::vector<Stimulus> derive_stimuli(const SequentialCell& cell);
+
+// the inputs at their levels with the cell holding its output, from a uic start
+Sequence state_sequence(const SequentialCell& cell, const Levels& state);
+
+// the stimulus's edge from `state` (one of its side states); slew, load and hint in seconds and farads
+EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,
+                         double load, double hint = 0);
+
+// when strings in the kit's style, e.g. "(CLK * !D * QN)"
+std::string when_string(const std::vector<std::pair<std::string, bool>>& levels);
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,31 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "characterise/bench.hpp"
+#include "characterise/cell.hpp"
+#include "characterise/config.hpp"
+#include "characterise/tables.hpp"
+
+namespace crossrun::characterise {
+
+// A subset of the kit's grid, in Liberty units; empty means the whole axis.
+struct Sweep {
+  std::vector<double> slews;
+  std::vector<double> loads;
+};
+
+// One job: every stimulus of one group of the cell that the setup's skeleton describes.
+TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep);
+
+// An output arc whose when leaves side states free is measured in the slowest of them: each is run
+// at the grid's middle point and the largest delay is taken. One state needs no run.
+struct SideChoice {
+  Levels state;
+  std::vector<double> delays;   // seconds, one per side state; empty when there was one state
+  std::string message;          // why no state could be chosen
+};
+SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew,
+                              double load);
+
+}  // namespace crossrun::characterise
