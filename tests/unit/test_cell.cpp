@@ -1,0 +1,462 @@
+#include <cmath>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "characterise/cell.hpp"
+#include "liberty/liberty.hpp"
+
+using namespace crossrun;
+using namespace crossrun::characterise;
+
+namespace {
+
+SequentialCell read_skeleton(const std::string& path) {
+  return read_cell(skeleton_cell(liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/" + path)));
+}
+
+SequentialCell kit_cell(const std::string& name) { return read_skeleton("cells/" + name + ".lib"); }
+
+// the message of the error that reading a garbled skeleton gives
+std::string skeleton_error(const std::string& name) {
+  try {
+    read_skeleton("tests/cases/" + name);
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << name << " was read without an error";
+  return "";
+}
+
+bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
+
+using Listing = std::vector<std::pair<std::string, std::string>>;
+
+Listing listing(const std::vector<Stimulus>& stimuli) {
+  Listing pairs;
+  for (const auto& stimulus : stimuli) pairs.emplace_back(stimulus.group, stimulus.arc);
+  return pairs;
+}
+
+const Stimulus& find_arc(const std::vector<Stimulus>& stimuli, const std::string& arc) {
+  for (const auto& stimulus : stimuli)
+    if (stimulus.arc == arc) return stimulus;
+  throw std::runtime_error("no stimulus " + arc);
+}
+
+// edges as "CLK rise 100" with the time in picoseconds
+std::vector<std::string> edge_list(const Sequence& sequence) {
+  std::vector<std::string> edges;
+  for (const auto& edge : sequence.edges)
+    edges.push_back(edge.pin + (edge.edge.rise ? " rise " : " fall ") + std::to_string(std::lround(edge.edge.start * 1e12)));
+  return edges;
+}
+
+}  // namespace
+
+// skeleton reader
+
+TEST(CellSkeleton, LatchReads) {
+  const auto cell = kit_cell("DHLx1");
+  EXPECT_EQ(cell.name, "DHLx1_ASAP7_75t_R");
+  EXPECT_EQ(cell.storage, Storage::latch);
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "D"}));
+  EXPECT_EQ(cell.output, "Q");
+  EXPECT_EQ(cell.clock, "CLK");
+  EXPECT_TRUE(cell.clock_active);
+  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.state, "IQ");
+
+  ASSERT_EQ(cell.timing.size(), 2u);
+  EXPECT_EQ(cell.timing[0].related_pin, "CLK");
+  EXPECT_EQ(cell.timing[0].timing_type, "rising_edge");
+  EXPECT_EQ(cell.timing[0].when, "");
+  EXPECT_EQ(cell.timing[1].related_pin, "D");
+  EXPECT_EQ(cell.timing[1].timing_type, "combinational");
+  EXPECT_EQ(cell.timing[1].when, "");
+}
+
+TEST(CellSkeleton, ScanFlipFlopReads) {
+  const auto cell = kit_cell("SDFHx1");
+  EXPECT_EQ(cell.storage, Storage::flip_flop);
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "D", "SE", "SI"}));
+  EXPECT_EQ(cell.output, "QN");
+  EXPECT_EQ(cell.clock, "CLK");
+  EXPECT_TRUE(cell.clock_active);
+  EXPECT_FALSE(cell.output_inverted);
+
+  ASSERT_EQ(cell.timing.size(), 2u);
+  EXPECT_EQ(cell.timing[0].related_pin, "CLK");
+  EXPECT_EQ(cell.timing[0].timing_type, "rising_edge");
+  EXPECT_EQ(cell.timing[0].when, "!SE");
+  EXPECT_EQ(cell.timing[1].related_pin, "CLK");
+  EXPECT_EQ(cell.timing[1].timing_type, "rising_edge");
+  EXPECT_EQ(cell.timing[1].when, "SE");
+}
+
+TEST(CellSkeleton, FallingEdgeClockIsActiveLow) {
+  const auto cell = kit_cell("DFFLQNx1");
+  EXPECT_EQ(cell.clock, "CLK");
+  EXPECT_FALSE(cell.clock_active);
+  ASSERT_EQ(cell.timing.size(), 1u);
+  EXPECT_EQ(cell.timing[0].timing_type, "falling_edge");
+}
+
+// garbled skeletons
+
+TEST(CellSkeleton, LatchWithoutEnableThrows) {
+  const auto message = skeleton_error("skeleton_latch_no_enable.lib");
+  EXPECT_TRUE(mentions(message, "enable")) << message;
+}
+
+TEST(CellSkeleton, WhenNamingUnknownPinThrows) {
+  const auto message = skeleton_error("skeleton_when_unknown_pin.lib");
+  EXPECT_TRUE(mentions(message, "RESET")) << message;
+}
+
+TEST(CellSkeleton, PowerWithoutTimingArcThrows) {
+  const auto message = skeleton_error("skeleton_power_without_timing.lib");
+  EXPECT_TRUE(mentions(message, "internal_power")) << message;
+  EXPECT_TRUE(mentions(message, "timing arc")) << message;
+}
+
+TEST(CellSkeleton, OutputFunctionNotStateThrows) {
+  const auto message = skeleton_error("skeleton_output_not_state.lib");
+  EXPECT_TRUE(mentions(message, "\"D\"")) << message;
+  EXPECT_TRUE(mentions(message, "not a state")) << message;
+}
+
+// derived arcs
+
+// The latch holds while CLK is low and D then moves nothing. With CLK high, D and Q must agree.
+TEST(CellStimuli, LatchArcList) {
+  const Listing expected = {
+      {"clk_q_rise", "DHLx1_ASAP7_75t_R/CLK->Q/rise"},
+      {"clk_q_fall", "DHLx1_ASAP7_75t_R/CLK->Q/fall"},
+      {"clk_q_rise", "DHLx1_ASAP7_75t_R/D->Q/rise"},
+      {"clk_q_fall", "DHLx1_ASAP7_75t_R/D->Q/fall"},
+
+      {"hidden_clock", "DHLx1_ASAP7_75t_R/CLK/hidden/(!D*!Q)/rise"},
+      {"hidden_clock", "DHLx1_ASAP7_75t_R/CLK/hidden/(!D*!Q)/fall"},
+      {"hidden_clock", "DHLx1_ASAP7_75t_R/CLK/hidden/(D*Q)/rise"},
+      {"hidden_clock", "DHLx1_ASAP7_75t_R/CLK/hidden/(D*Q)/fall"},
+
+      {"hidden_data", "DHLx1_ASAP7_75t_R/D/hidden/(!CLK*!Q)/rise"},
+      {"hidden_data", "DHLx1_ASAP7_75t_R/D/hidden/(!CLK*!Q)/fall"},
+      {"hidden_data", "DHLx1_ASAP7_75t_R/D/hidden/(!CLK*Q)/rise"},
+      {"hidden_data", "DHLx1_ASAP7_75t_R/D/hidden/(!CLK*Q)/fall"},
+
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(!CLK*!D*!Q)"},
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(!CLK*!D*Q)"},
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(!CLK*D*!Q)"},
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(!CLK*D*Q)"},
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(CLK*!D*!Q)"},
+      {"leakage", "DHLx1_ASAP7_75t_R/leakage/(CLK*D*Q)"},
+  };
+  EXPECT_EQ(listing(derive_stimuli(kit_cell("DHLx1"))), expected);
+}
+
+TEST(CellStimuli, LatchOutputArcStates) {
+  const auto stimuli = derive_stimuli(kit_cell("DHLx1"));
+  const std::vector<std::pair<std::string, Levels>> expected = {
+      {"DHLx1_ASAP7_75t_R/CLK->Q/rise", {{"CLK", false}, {"D", true}, {"Q", false}}},
+      {"DHLx1_ASAP7_75t_R/CLK->Q/fall", {{"CLK", false}, {"D", false}, {"Q", true}}},
+      {"DHLx1_ASAP7_75t_R/D->Q/rise", {{"CLK", true}, {"D", false}, {"Q", false}}},
+      {"DHLx1_ASAP7_75t_R/D->Q/fall", {{"CLK", true}, {"D", true}, {"Q", true}}},
+  };
+  for (const auto& [arc, state] : expected) {
+    const auto& stimulus = find_arc(stimuli, arc);
+    EXPECT_EQ(stimulus.state, state) << arc;
+    EXPECT_EQ(stimulus.side_states, std::vector<Levels>{state}) << arc;
+  }
+  EXPECT_TRUE(find_arc(stimuli, "DHLx1_ASAP7_75t_R/D->Q/rise").rise);
+  EXPECT_FALSE(find_arc(stimuli, "DHLx1_ASAP7_75t_R/D->Q/fall").rise);
+  EXPECT_EQ(find_arc(stimuli, "DHLx1_ASAP7_75t_R/CLK->Q/fall").output_edge, -1);
+}
+
+// QN takes !(SE ? SI : D) at the CLK rise. The CLK rise is then hidden in 8 of the 16 states and the
+// CLK fall in all 16, while D, SE and SI move nothing on their own.
+TEST(CellStimuli, ScanFlipFlopArcList) {
+  const Listing expected = {
+      {"clk_q_rise", "SDFHx1_ASAP7_75t_R/CLK->QN/!SE/rise"},
+      {"clk_q_fall", "SDFHx1_ASAP7_75t_R/CLK->QN/!SE/fall"},
+      {"clk_q_rise", "SDFHx1_ASAP7_75t_R/CLK->QN/SE/rise"},
+      {"clk_q_fall", "SDFHx1_ASAP7_75t_R/CLK->QN/SE/fall"},
+
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*!SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*!SI*QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*!SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*SI*QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*!SE*SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*!SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*!SI*QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*!SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*SI*!QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(!D*SE*SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*!SI*!QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*!SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*!SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*SI*!QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*!SE*SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*!SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*!SI*QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*!SI*QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*SI*!QN)/rise"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*SI*!QN)/fall"},
+      {"hidden_clock", "SDFHx1_ASAP7_75t_R/CLK/hidden/(D*SE*SI*QN)/fall"},
+
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*!SE*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(!CLK*SE*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*!SE*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/D/hidden/(CLK*SE*SI*QN)/fall"},
+
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*!D*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(!CLK*D*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*!D*SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*!SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*!SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*!SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*!SI*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*SI*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*SI*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*SI*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SE/hidden/(CLK*D*SI*QN)/fall"},
+
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*!SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*!SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*!SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*!SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*!D*SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*!SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*!SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*!SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*!SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(!CLK*D*SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*!SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*!SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*!SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*!SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*!D*SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*!SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*!SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*!SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*!SE*QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*SE*!QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*SE*!QN)/fall"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*SE*QN)/rise"},
+      {"hidden_data", "SDFHx1_ASAP7_75t_R/SI/hidden/(CLK*D*SE*QN)/fall"},
+
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*!SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*!SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*!SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*!SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*!D*SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*!SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*!SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*!SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*!SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(!CLK*D*SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*!SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*!SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*!SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*!SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*!D*SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*!SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*!SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*!SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*!SE*SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*SE*!SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*SE*!SI*QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*SE*SI*!QN)"},
+      {"leakage", "SDFHx1_ASAP7_75t_R/leakage/(CLK*D*SE*SI*QN)"},
+  };
+  EXPECT_EQ(listing(derive_stimuli(kit_cell("SDFHx1"))), expected);
+}
+
+// With SE low only D matters at the CLK rise, and with SE high only SI. The unused data input gives
+// each output arc two side states.
+TEST(CellStimuli, ScanFlipFlopOutputArcStates) {
+  const auto stimuli = derive_stimuli(kit_cell("SDFHx1"));
+  auto state = [](bool d, bool se, bool si, bool qn) {
+    return Levels{{"CLK", false}, {"D", d}, {"SE", se}, {"SI", si}, {"QN", qn}};
+  };
+  const std::vector<std::pair<std::string, std::vector<Levels>>> expected = {
+      {"SDFHx1_ASAP7_75t_R/CLK->QN/!SE/rise", {state(false, false, false, false), state(false, false, true, false)}},
+      {"SDFHx1_ASAP7_75t_R/CLK->QN/!SE/fall", {state(true, false, false, true), state(true, false, true, true)}},
+      {"SDFHx1_ASAP7_75t_R/CLK->QN/SE/rise", {state(false, true, false, false), state(true, true, false, false)}},
+      {"SDFHx1_ASAP7_75t_R/CLK->QN/SE/fall", {state(false, true, true, true), state(true, true, true, true)}},
+  };
+  for (const auto& [arc, sides] : expected) {
+    const auto& stimulus = find_arc(stimuli, arc);
+    EXPECT_EQ(stimulus.side_states, sides) << arc;
+    EXPECT_EQ(stimulus.state, sides.front()) << arc;
+    EXPECT_EQ(stimulus.pin, "CLK") << arc;
+    EXPECT_TRUE(stimulus.rise) << arc;
+  }
+}
+
+// conditioning sequences
+
+TEST(CellSequence, FlipFlopStoresThenReturnsClockLow) {
+  const auto sequence = state_sequence(kit_cell("DFFHQNx1"), {{"CLK", false}, {"D", true}, {"QN", false}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100", "CLK fall 250"}));
+  EXPECT_NEAR(sequence.stop, 550e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"QN", false}}));
+}
+
+// D stores the high Q first and then falls behind the closed latch.
+TEST(CellSequence, OpaqueLatchMovesDataAfterClosing) {
+  const auto sequence = state_sequence(kit_cell("DHLx1"), {{"CLK", false}, {"D", false}, {"Q", true}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100", "CLK fall 250", "D fall 400"}));
+  EXPECT_NEAR(sequence.stop, 700e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"Q", true}}));
+}
+
+TEST(CellSequence, TransparentLatchKeepsClockHigh) {
+  const auto sequence = state_sequence(kit_cell("DHLx1"), {{"CLK", true}, {"D", true}, {"Q", true}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100"}));
+  EXPECT_NEAR(sequence.stop, 400e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"Q", true}}));
+}
+
+// QN high needs the mux low. From D, SE, SI = 1, 0, 1 the nearest assignment that stores it is D low,
+// one move away. The others are two or three moves away.
+TEST(CellSequence, ScanFlipFlopStartsFromNearestData) {
+  const auto sequence =
+      state_sequence(kit_cell("SDFHx1"), {{"CLK", false}, {"D", true}, {"SE", false}, {"SI", true}, {"QN", true}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", false}, {"SE", false}, {"SI", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100", "CLK fall 250", "D rise 400"}));
+  EXPECT_NEAR(sequence.stop, 700e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"QN", true}}));
+}
+
+TEST(CellSequence, ScanFlipFlopDataAlreadyStoring) {
+  const auto sequence =
+      state_sequence(kit_cell("SDFHx1"), {{"CLK", true}, {"D", false}, {"SE", true}, {"SI", true}, {"QN", false}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", false}, {"SE", true}, {"SI", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100"}));
+  EXPECT_NEAR(sequence.stop, 400e-12, 1e-15);
+}
+
+TEST(CellSequence, UnholdableStateThrows) {
+  EXPECT_THROW(state_sequence(kit_cell("DHLx1"), {{"CLK", true}, {"D", true}, {"Q", false}}), std::runtime_error);
+}
+
+// holding and switching
+
+TEST(CellBehaviour, LatchHoldsOnlyWhenClosedOrAgreeing) {
+  const auto cell = kit_cell("DHLx1");
+  EXPECT_TRUE(cell.holdable({{"CLK", false}, {"D", true}, {"Q", false}}));
+  EXPECT_FALSE(cell.holdable({{"CLK", true}, {"D", true}, {"Q", false}}));
+  EXPECT_TRUE(cell.holdable({{"CLK", true}, {"D", true}, {"Q", true}}));
+  EXPECT_FALSE(cell.holdable({{"CLK", true}, {"D", false}, {"Q", true}}));
+}
+
+TEST(CellBehaviour, LatchOutputAfterEdges) {
+  const auto cell = kit_cell("DHLx1");
+  const Levels closed = {{"CLK", false}, {"D", true}, {"Q", false}};
+  EXPECT_TRUE(cell.output_after(closed, "CLK"));
+  EXPECT_FALSE(cell.output_after(closed, "D"));
+
+  const Levels open = {{"CLK", true}, {"D", true}, {"Q", true}};
+  EXPECT_FALSE(cell.output_after(open, "D"));
+  EXPECT_TRUE(cell.output_after(open, "CLK"));
+}
+
+TEST(CellBehaviour, FlipFlopHoldsAnyState) {
+  const auto cell = kit_cell("SDFHx1");
+  EXPECT_TRUE(cell.holdable({{"CLK", true}, {"D", false}, {"SE", false}, {"SI", false}, {"QN", false}}));
+  EXPECT_TRUE(cell.holdable({{"CLK", false}, {"D", true}, {"SE", true}, {"SI", false}, {"QN", false}}));
+}
+
+TEST(CellBehaviour, ScanFlipFlopOutputAfterEdges) {
+  const auto cell = kit_cell("SDFHx1");
+  const Levels functional = {{"CLK", false}, {"D", false}, {"SE", false}, {"SI", true}, {"QN", false}};
+  EXPECT_TRUE(cell.output_after(functional, "CLK"));
+  EXPECT_FALSE(cell.output_after(functional, "D"));
+
+  Levels scan = functional;
+  scan["SE"] = true;
+  EXPECT_FALSE(cell.output_after(scan, "CLK"));
+
+  Levels clock_high = functional;
+  clock_high["CLK"] = true;
+  EXPECT_FALSE(cell.output_after(clock_high, "CLK"));
+  EXPECT_TRUE(cell.output_after({{"CLK", true}, {"D", false}, {"SE", false}, {"SI", false}, {"QN", true}}, "CLK"));
+}
