@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 BUILD     ?= build/cmake
 CROSSRUN  := $(BUILD)/crossrun
-CELLS     ?= DFFHQNx1 DFFLQNx1
+CELLS     ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1
 CORNERS   ?= tt ss ff
 GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
 RUN       ?= runs/asap7_tt.toml
@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: all deps build tables compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: FORCE all deps build tables compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -155,12 +155,20 @@ POINTS ?= 1
 REPORTS ?= build/reports
 lib_cells = $(basename $(notdir $(call pick,$(1),lib)))
 
+# one job a corner and cell, so that they share the cores
+playback_reports = $(foreach corner,$(CORNERS),$(foreach cell,$(call lib_cells,$(corner)),$(REPORTS)/playback_$(corner)_$(cell).txt))
 own-checks: build
 	mkdir -p $(REPORTS)
-	$(foreach corner,$(CORNERS),$(foreach cell,$(call lib_cells,$(corner)),\
-	  $(CROSSRUN) playback --corner $(corner) --cell $(cell) --lib build/lib/asap7_$(corner).lib \
-	    --points $(POINTS) --seed $(SEED) --report $(REPORTS)/playback_$(corner)_$(cell).txt &&) \
-	  $(CROSSRUN) kit-median --corner $(corner) --lib build/lib/asap7_$(corner).lib --report $(REPORTS)/kit_power_$(corner).txt &&) true
+	$(MAKE) --no-print-directory -j $(JOBS) $(playback_reports) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
+
+corner_of = $(word 1,$(subst _, ,$(1)))
+$(REPORTS)/playback_%.txt: FORCE
+	$(CROSSRUN) playback --corner $(call corner_of,$*) --cell $(word 2,$(subst _, ,$*)) \
+	  --lib build/lib/asap7_$(call corner_of,$*).lib --points $(POINTS) --seed $(SEED) --report $@ > /dev/null
+$(REPORTS)/kit_power_%.txt: FORCE
+	$(CROSSRUN) kit-median --corner $* --lib build/lib/asap7_$*.lib --report $@ > /dev/null
+
+FORCE:
 
 # the committed reports: two points a condition when a library is written, and the floors of
 # every written corner and cell

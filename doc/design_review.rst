@@ -172,7 +172,10 @@ such rows also stand in ``signoff/pending``.
      - A CLK-to-output criterion makes the latch's setup depend on the bench's pulse width.
      - medium
      - For DHLx1, require the stored value after CLK falls and bound the degradation of D to Q.
-     - Not built yet (DHLx1, step 4, constraints, step 6).
+     - DHLx1's arcs, hidden power and leakage are built on the same bench as the flip-flops
+       (``CellStimuli.LatchArcList``, ``LatchRampEnergy.*``). Its setup and hold to the
+       closing edge, the stored-value check and the bound on D to Q are not built yet
+       (constraints, step 6).
    * - E5
      - The channel current ``ids`` holds no capacitive current, so subtracting C_GS dV_GS/dt from it
        reports negative short-circuit energy for a fast input and a large load.

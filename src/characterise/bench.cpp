@@ -110,13 +110,20 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
 
   clear_held();
   commands.push_back("alter cload = " + deck_number(hold_load));
-  const double step = conditioning_slew / 16 * setup_.config.max_step_scale;
   std::vector<std::string> vectors = {"time"};
   for (const auto& net : held_nets_) vectors.push_back("v(" + net + ")");
-  auto run = session_->run(commands,
-                           "tran " + deck_number(step) + " " + deck_number(sequence.stop) + " " +
-                               deck_number(sequence.stop - 4 * step) + " " + deck_number(step) + " uic",
-                           vectors);
+
+  // At ff one state of SDFHx1 stopped with "Timestep too small" at the end of a data edge under the
+  // 5 ps step and ran at 2.5 ps, so a run that does not converge is tried again at half the step.
+  double step = conditioning_slew / 16 * setup_.config.max_step_scale;
+  spice::Run run;
+  for (int attempt = 0; attempt <= max_conditioning_halvings; ++attempt, step /= 2) {
+    run = session_->run(commands,
+                        "tran " + deck_number(step) + " " + deck_number(sequence.stop) + " " +
+                            deck_number(sequence.stop - 4 * step) + " " + deck_number(step) + " uic",
+                        vectors);
+    if (run.ok || run.message.find("did not converge") == std::string::npos) break;
+  }
   if (!run.ok) {
     state.message = "conditioning: " + run.message;
     return state;

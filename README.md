@@ -7,15 +7,15 @@ unit and the driver waveform from the header of the kit's SEQ RVT Liberty of the
 one Liberty file per cell and corner. It also tells whether a change in those tables comes from the
 device model, the corner or the simulator options: a run file names a reference configuration and
 candidates, and the delta report classes every moved table entry against the option-noise floor.
-DFFHQNx1 and DFFLQNx1 are written at tt, ss and ff. The other cells are not built yet (see
-`signoff/pending`).
+DFFHQNx1, DFFLQNx1, DHLx1 and SDFHx1 are written at tt, ss and ff. ICGx2 and DFFASRHQNx1 are not
+built yet (see `signoff/pending`).
 
 ## Commands
 
 Main job, from a fresh clone (builds the program, simulates every configuration of
 `runs/asap7_tt.toml`, writes `liberty/asap7/CORNER/*.lib` and the reports):
 
-    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1" CORNERS="tt ss ff"
+    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1" CORNERS="tt ss ff"
 
 Tests, exactly what CI runs (`.ci/run` checks the tools of the machine, points the cache at an
 empty folder and calls this):
@@ -61,10 +61,47 @@ made. A point that fails is never filled. Its arc is left out of the written cel
 in `liberty/asap7/CORNER/CELL.excluded`, and `make pending-check` fails until `signoff/pending` has a
 row `arc:CORNER/ARC` for it.
 
+### Cells and their stimuli
+
+Every cell is described by its skeleton, `cells/CELL.lib`: the pins, the output's function, the
+`ff` or `latch` group, and the output's `timing` and `internal_power` groups without tables. One
+bench serves every cell. It reads the skeleton and derives every stimulus from the cell's function,
+and `crossrun arcs --cell CELL` prints them without simulating.
+
+| stimulus | states | job |
+|---|---|---|
+| output arc | for each `timing` group of the output and each output edge, the states that its `when` allows in which an edge on the related pin moves the output that way | `clk_q_rise`, `clk_q_fall` |
+| hidden power | for each input, every state the cell can hold in which the input's edge leaves the output where it is; the `when` names every other input and the output | `hidden_clock` (the clock pin), `hidden_data` (every other input) |
+| leakage | every state the cell can hold | `leakage` |
+
+The job names come from the first cells and cover every output arc, so a latch's D to Q arcs run in
+`clk_q_rise` and `clk_q_fall` too. A latch cannot hold a state with its enable open and its output
+unlike its data (DHLx1 with CLK high and D unlike Q), so such states are neither run nor written.
+Every state of SDFHx1 can be held.
+
+Where a `when` leaves other inputs free, as SI is for SDFHx1's CLK to QN arc with SE low, every
+free state (a side state) is run at the grid's middle point (40 ps, 5.76 fF) and the slowest is
+measured over the whole grid. The job's table file notes the choice and the delays it compared.
+SDFHx1 has two timing and power arcs from CLK, one with `when : "!SE"` (D selected) and one with
+`when : "SE"` (SI selected).
+
+A state is stored by a sequence that starts with the clock closed and the data inputs at the
+assignment nearest the wanted levels that stores the wanted value. The clock opens, closes again
+when the state wants it closed, and then each data input that differs moves, one after another.
+
+| cell | storage | output arcs | hidden power stimuli | leakage states |
+|---|---|---|---|---|
+| DFFHQNx1, DFFLQNx1 | `ff` | CLK to QN | CLK 6, D 8 | 8 |
+| DHLx1 | `latch`, open while CLK is high | CLK to Q (`rising_edge`), D to Q (`combinational`) | CLK 4, D 4 (CLK low) | 6 |
+| SDFHx1 | `ff`, QN = !(SE ? SI : D) | CLK to QN with SE low and with SE high | CLK 24, D 32, SE 32, SI 32 | 32 |
+
 ### Energy
 
 Each state is stored once per job by a conditioning run: a `uic` start from 0 V with every input at
-its level, plain 80 ps ramps that store the state, and 300 ps of quiet, at a 5 ps maximum step. Its
+its level, plain 80 ps ramps that store the state, and 300 ps of quiet, at a 5 ps maximum step.
+A conditioning run that does not converge is run again at half the step, twice at most, because one
+state of SDFHx1 at ff stopped with "Timestep too small" at the end of a data edge at 5 ps and held
+at 2.5 ps (`ConditioningRetry.*`). Its
 final voltages on the output and on every net inside the cell (396 for DFFHQNx1) become the
 deck's `.ic` values, set with `alterparam` and `reset`, so the model card is read once per session.
 Every measured run restarts from them without `uic`. ngspice then solves the operating point with
@@ -82,7 +119,7 @@ VDD Q_s / 2. OpenSTA and `signoff` add the groups of both supplies, so their sum
 internal energy.
 
 Hidden power is an input edge while the output holds, written on the input pin with a `when` on
-the other input and the output. A group holds only the edges that were measured (for DFFHQNx1 the
+the other inputs and the output. A group holds only the edges that were measured (for DFFHQNx1 the
 rising CLK edge exists only where it stores what the flop already holds). Pin capacitance is the
 charge through the input probe over the 40 ps edge, divided by VDD; `capacitance` is the largest
 state and the ranges hold the smallest and largest.
@@ -325,7 +362,7 @@ Yosys and `signoff` come with the machine.
 | `tools/crossrun.cpp` | the command line |
 | `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_ci.toml` for CI's sub-grid |
-| `cells/` | Liberty skeletons: pins, function, `ff`, arcs, no tables |
+| `cells/` | Liberty skeletons: pins, function, `ff` or `latch`, arcs, no tables |
 | `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`), committed |
 | `reports/` | short generated reports, committed |
 | `signoff/` | the signoff configuration, the locked limits, `pending` |
