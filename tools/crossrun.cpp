@@ -1,4 +1,5 @@
 #include <cmath>
+#include <ctime>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -256,10 +257,15 @@ int playback(const Arguments& arguments) {
   if (points < 1) throw std::runtime_error("--points must be at least 1");
 
   const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/playback";
-  auto results = playback_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed);
+  const std::clock_t started = std::clock();
+  long runs = 0;
+  auto results = playback_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed, &runs);
   std::string report = "# " + arguments.line + "\n" + playback_report(results);
   write_file(arguments.get("report"), report);
   std::cout << report;
+  // the count goes to stderr, which make shows while the report goes to a file
+  std::fprintf(stderr, "playback %s %s: %zu points, %ld runs, %.1f s CPU\n", config.name.c_str(),
+               arguments.get("cell").c_str(), results.size(), runs, double(std::clock() - started) / CLOCKS_PER_SEC);
   const double worst = worst_ratio(results);
   if (!(worst <= 1.0)) {
     std::cerr << "playback: worst point misses 5 % or 0.05 fJ (ratio " << worst << ")\n";

@@ -93,7 +93,7 @@ std::vector<std::pair<double, double>> draw_points(const std::string& condition,
 }
 
 std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Group& written_cell,
-                                         const std::string& run_dir, int count, unsigned seed) {
+                                         const std::string& run_dir, int count, unsigned seed, long* runs) {
   auto skeleton = liberty::parse_file(setup.skeleton_path);
   const SequentialCell cell = read_cell(skeleton_cell(skeleton));
   const auto& header = setup.header;
@@ -182,6 +182,7 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
                                    group->get_or("related_pin", "") + "\" when \"" + group->get_or("when", "") +
                                    "\" is written but no stimulus of the cell makes it");
     }
+  if (runs) *runs = bench.stats().runs;
   return points;
 }
 

@@ -28,7 +28,8 @@ std::vector<std::pair<double, double>> draw_points(const std::string& condition,
 // one run a drawn point of every written power table, from the stimulus that the cell's skeleton
 // gives it; a written table with no stimulus throws
 std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Group& written_cell,
-                                         const std::string& run_dir, int points, unsigned seed);
+                                         const std::string& run_dir, int points, unsigned seed,
+                                         long* runs = nullptr);
 
 // worst |written - direct| / bound over every point; a failed run counts as a miss
 double worst_ratio(const std::vector<PlaybackPoint>& points);
