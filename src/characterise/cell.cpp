@@ -83,10 +83,22 @@ SequentialCell read_cell(const liberty::Group& group) {
   const std::string next_key = cell.storage == Storage::latch ? "data_in" : "next_state";
   for (const auto& key : {trigger_key, next_key})
     if (!storage.find(key)) throw std::runtime_error(name + ": the " + kind + " group has no " + key);
-  for (const char* key : {"clear", "preset", "clear_preset_var1", "clear_preset_var2", "enable_also", "clocked_on_also"})
+  for (const char* key : {"enable_also", "clocked_on_also"})
     if (storage.find(key)) throw std::runtime_error(name + ": " + kind + " attribute " + key + " is not built yet");
   cell.trigger = function_of(name, trigger_key, storage.get(trigger_key));
   cell.next = function_of(name, next_key, storage.get(next_key));
+
+  // clear and preset; both asserted sets the two names to clear_preset_var1 and var2
+  if (storage.find("clear")) cell.clear = function_of(name, "clear", storage.get("clear"));
+  if (storage.find("preset")) cell.preset = function_of(name, "preset", storage.get("preset"));
+  if (!cell.clear.empty() && !cell.preset.empty()) {
+    for (const char* key : {"clear_preset_var1", "clear_preset_var2"}) {
+      const std::string value = storage.get_or(key, "");
+      if (value != "L" && value != "H")
+        throw std::runtime_error(name + ": " + key + " must be L or H, not \"" + value + "\"");
+      (std::string(key) == "clear_preset_var1" ? cell.clear_preset_var1 : cell.clear_preset_var2) = value.front();
+    }
+  }
 
   for (const auto* pin : group.children("pin")) {
     if (pin->names.empty()) throw std::runtime_error(name + ": pin group without a name");
@@ -122,6 +134,10 @@ SequentialCell read_cell(const liberty::Group& group) {
   for (const auto& used : cell.next.names())
     if (!is_input(used) || used == cell.clock)
       throw std::runtime_error(name + ": " + next_key + " names " + used + ", which is not a data input");
+  for (const auto* control : {&cell.clear, &cell.preset})
+    for (const auto& used : control->names())
+      if (!is_input(used) || used == cell.clock)
+        throw std::runtime_error(name + ": \"" + control->text() + "\" names " + used + ", which is not a data input");
 
   // the output's arcs; every power arc needs its timing arc
   const auto* output = group.child("pin", cell.output);
@@ -132,8 +148,14 @@ SequentialCell read_cell(const liberty::Group& group) {
     arc.when = timing->get_or("when", "");
     if (!is_input(arc.related_pin))
       throw std::runtime_error(name + ": timing arc of " + cell.output + " from \"" + arc.related_pin + "\", which is not an input");
-    if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge" && arc.timing_type != "combinational")
+    if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge" && arc.timing_type != "combinational" &&
+        arc.timing_type != "preset" && arc.timing_type != "clear")
       throw std::runtime_error(name + ": timing_type " + arc.timing_type + " is not built yet");
+    const auto& control = arc.timing_type == "preset" ? cell.preset : cell.clear;
+    if ((arc.timing_type == "preset" || arc.timing_type == "clear") &&
+        (control.empty() || !control.names().count(arc.related_pin)))
+      throw std::runtime_error(name + ": the " + arc.timing_type + " arc from " + arc.related_pin + " needs a " +
+                               arc.timing_type + " of the ff that names it");
     if (!arc.when.empty()) {
       for (const auto& used : function_of(name, "when of the arc from " + arc.related_pin, arc.when).names())
         if (!is_input(used) && used != cell.output)
@@ -157,14 +179,26 @@ SequentialCell read_cell(const liberty::Group& group) {
   return cell;
 }
 
+std::optional<bool> SequentialCell::forced_output(const Levels& levels) const {
+  const bool cleared = !clear.empty() && clear.evaluate(levels);
+  const bool preset_on = !preset.empty() && preset.evaluate(levels);
+  if (cleared && preset_on) return (output_inverted ? clear_preset_var2 : clear_preset_var1) == 'H';
+  if (cleared) return output_inverted;
+  if (preset_on) return !output_inverted;
+  return std::nullopt;
+}
+
 bool SequentialCell::holdable(const Levels& levels) const {
+  if (auto forced = forced_output(levels)) return *forced == levels.at(output);
   if (storage == Storage::latch && trigger.evaluate(levels)) return next.evaluate(levels) == stored(levels);
   return true;
 }
 
+// A released clear or preset leaves the value it set until the clock stores another.
 bool SequentialCell::output_after(const Levels& levels, const std::string& pin) const {
   Levels after = levels;
   after.at(pin) = !levels.at(pin);
+  if (auto forced = forced_output(after)) return *forced;
   bool value = stored(levels);
   if (storage == Storage::flip_flop) {
     if (!trigger.evaluate(levels) && trigger.evaluate(after)) value = next.evaluate(levels);
@@ -197,6 +231,9 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
       stimulus.when = timing.when;
       stimulus.arc = cell.name + "/" + timing.related_pin + "->" + cell.output + "/" +
                      (timing.when.empty() ? "" : compact(timing.when) + "/") + (edge > 0 ? "rise" : "fall");
+      // a preset or clear arc is the edge that asserts it, and moves the output one way only
+      const bool control_arc = timing.timing_type == "preset" || timing.timing_type == "clear";
+      const auto& control = timing.timing_type == "preset" ? cell.preset : cell.clear;
       for (const auto& state : states) {
         const bool pin_low = !state.at(timing.related_pin);
         if (timing.timing_type == "rising_edge" && !pin_low) continue;
@@ -204,8 +241,14 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
         if (state.at(cell.output) != (edge < 0) || !cell.holdable(state)) continue;
         if (!when.empty() && !when.evaluate(state)) continue;
         if (cell.output_after(state, timing.related_pin) == state.at(cell.output)) continue;
+        if (control_arc) {
+          Levels after = state;
+          after.at(timing.related_pin) = pin_low;
+          if (control.evaluate(state) || !control.evaluate(after)) continue;
+        }
         stimulus.side_states.push_back(state);
       }
+      if (stimulus.side_states.empty() && control_arc) continue;
       if (stimulus.side_states.empty())
         throw std::runtime_error(stimulus.arc + ": no state lets an edge on " + timing.related_pin + " move " + cell.output);
       // an arc whose related pin moves both ways must take one direction for both output edges' sense
@@ -217,6 +260,9 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
                                    " this way, so the arc is not unate");
       stimuli.push_back(stimulus);
     }
+    if (stimuli.empty() || stimuli.back().related_pin != timing.related_pin || stimuli.back().when != timing.when)
+      throw std::runtime_error(cell.name + ": no state lets the " + timing.timing_type + " arc from " + timing.related_pin +
+                               (timing.when.empty() ? "" : " when " + timing.when) + " move " + cell.output);
   }
 
   for (const auto& pin : cell.inputs) {
@@ -255,14 +301,37 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
   return stimuli;
 }
 
+namespace {
+
+// The output at the end of a conditioning sequence that starts from the data inputs at `start`,
+// opens the clock, closes it again when the state wants it closed, and moves each data input that
+// differs from the state, one after another.
+bool sequence_output(const SequentialCell& cell, const Levels& start, const Levels& state,
+                     const std::vector<std::string>& data) {
+  Levels levels = start;
+  levels[cell.clock] = cell.clock_active;
+  const bool stored = cell.next.evaluate(levels);
+  levels[cell.output] = cell.forced_output(levels).value_or(cell.output_inverted ? !stored : stored);
+  auto move = [&](const std::string& pin) {
+    levels[cell.output] = cell.output_after(levels, pin);
+    levels[pin] = !levels[pin];
+  };
+  if (state.at(cell.clock) != cell.clock_active) move(cell.clock);
+  for (const auto& pin : data)
+    if (levels.at(pin) != state.at(pin)) move(pin);
+  return levels.at(cell.output);
+}
+
+}  // namespace
+
 // The storing edge first: the clock starts closed with the data inputs at the assignment nearest the
-// wanted levels that stores the wanted value, opens, closes again if the state wants it closed, and
+// wanted levels that leaves the wanted output, opens, closes again if the state wants it closed, and
 // then each data input that differs moves, one after another.
 Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
   if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + when_string(ordered(state, cell.inputs)) +
                                                       " with " + cell.output + (state.at(cell.output) ? " high" : " low") +
                                                       " cannot be held");
-  const bool wanted = cell.stored(state);
+  const bool wanted = state.at(cell.output);
   std::vector<std::string> data;
   for (const auto& pin : cell.inputs)
     if (pin != cell.clock) data.push_back(pin);
@@ -271,9 +340,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
   int best_distance = 0;
   const auto candidates = assignments(data);
   for (const auto& candidate : candidates) {
-    Levels levels = candidate;
-    levels[cell.clock] = cell.clock_active;
-    if (cell.next.evaluate(levels) != wanted) continue;
+    if (sequence_output(cell, candidate, state, data) != wanted) continue;
     int distance = 0;
     for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
     if (!best || distance < best_distance) {
@@ -281,7 +348,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
       best_distance = distance;
     }
   }
-  if (!best) throw std::runtime_error(cell.name + ": no data input stores " + (wanted ? "1" : "0"));
+  if (!best) throw std::runtime_error(cell.name + ": no data input leaves " + cell.output + (wanted ? " high" : " low"));
 
   const double slew = Bench::conditioning_slew;
   Sequence sequence;
@@ -301,7 +368,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
   }
   // the supply currents must have settled before the measured edge
   sequence.stop = time - edge_spacing + quiet_before_event;
-  sequence.expect = {{cell.output, state.at(cell.output)}};
+  sequence.expect = {{cell.output, wanted}};
   return sequence;
 }
 

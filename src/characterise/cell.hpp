@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -15,7 +16,7 @@ enum class Storage { flip_flop, latch };
 // a timing group of the output
 struct TimingArc {
   std::string related_pin;
-  std::string timing_type;   // rising_edge, falling_edge or combinational
+  std::string timing_type;   // rising_edge, falling_edge, combinational, preset or clear
   std::string when;          // empty: always
 };
 
@@ -30,12 +31,16 @@ struct SequentialCell {
   liberty::Function trigger;         // clocked_on or enable
   liberty::Function next;            // next_state or data_in
   bool output_inverted = false;      // the output is the storage group's second name
+  liberty::Function clear, preset;   // empty when the ff has none
+  char clear_preset_var1 = 0, clear_preset_var2 = 0;   // L or H: the two names while both are asserted
   std::vector<TimingArc> timing;
 
   // levels hold every input and the output
   bool holdable(const Levels& levels) const;
   // the output after `pin` toggles from the levels
   bool output_after(const Levels& levels, const std::string& pin) const;
+  // the output that an asserted clear or preset sets, if any
+  std::optional<bool> forced_output(const Levels& levels) const;
   bool stored(const Levels& levels) const { return output_inverted ? !levels.at(output) : levels.at(output); }
 };
 

@@ -1,0 +1,141 @@
+/* Cell skeleton: pins, function and arcs with no tables. crossrun fills the tables. */
+library (crossrun_skeleton) {
+  cell (DFFASRHQNx1_ASAP7_75t_R) {
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      power_down_function : "(!VDD) + (VSS)";
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      output_voltage : default_VDD_VSS_output;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+      }
+      timing () {
+        related_pin : "RESETN";
+        when : "(CLK * SETN)";
+        sdf_cond : "(CLK & SETN)";
+        timing_sense : negative_unate;
+        timing_type : preset;
+      }
+      timing () {
+        related_pin : "RESETN";
+        when : "(!CLK * SETN)";
+        sdf_cond : "(~CLK & SETN)";
+        timing_sense : negative_unate;
+        timing_type : preset;
+      }
+      timing () {
+        related_pin : "SETN";
+        when : "(CLK * RESETN)";
+        sdf_cond : "(CLK & RESETN)";
+        timing_sense : positive_unate;
+        timing_type : clear;
+      }
+      timing () {
+        related_pin : "SETN";
+        when : "(CLK * !RESETN)";
+        sdf_cond : "(CLK & ~RESETN)";
+        timing_sense : positive_unate;
+        timing_type : clear;
+      }
+      timing () {
+        related_pin : "SETN";
+        when : "(!CLK * RESETN)";
+        sdf_cond : "(~CLK & RESETN)";
+        timing_sense : positive_unate;
+        timing_type : clear;
+      }
+      timing () {
+        related_pin : "SETN";
+        when : "(!CLK * !RESETN)";
+        sdf_cond : "(~CLK & ~RESETN)";
+        timing_sense : positive_unate;
+        timing_type : clear;
+      }
+      internal_power () {
+        related_pin : "CLK";
+      }
+      internal_power () {
+        related_pin : "RESETN";
+        when : "(CLK * SETN)";
+      }
+      internal_power () {
+        related_pin : "RESETN";
+        when : "(!CLK * SETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(CLK * RESETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(CLK * !RESETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(!CLK * RESETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(!CLK * !RESETN)";
+      }
+    }
+    pin (CLK) {
+      driver_waveform_fall : "PreDriver20.5:fall";
+      driver_waveform_rise : "PreDriver20.5:rise";
+      clock : true;
+      direction : input;
+      input_signal_level : VDD;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      input_voltage : default_VDD_VSS_input;
+    }
+    pin (D) {
+      driver_waveform_fall : "PreDriver20.5:fall";
+      driver_waveform_rise : "PreDriver20.5:rise";
+      direction : input;
+      input_signal_level : VDD;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      input_voltage : default_VDD_VSS_input;
+    }
+    pin (RESETN) {
+      driver_waveform_fall : "PreDriver20.5:fall";
+      driver_waveform_rise : "PreDriver20.5:rise";
+      direction : input;
+      input_signal_level : VDD;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      input_voltage : default_VDD_VSS_input;
+    }
+    pin (SETN) {
+      driver_waveform_fall : "PreDriver20.5:fall";
+      driver_waveform_rise : "PreDriver20.5:rise";
+      direction : input;
+      input_signal_level : VDD;
+      related_ground_pin : VSS;
+      related_power_pin : VDD;
+      input_voltage : default_VDD_VSS_input;
+    }
+    ff (IQN,IQNN) {
+      clear : "!SETN";
+      clear_preset_var1 : L;
+      clear_preset_var2 : L;
+      clocked_on : "CLK";
+      next_state : "!D";
+      power_down_function : "(!VDD) + (VSS)";
+      preset : "!RESETN";
+    }
+  }
+}
