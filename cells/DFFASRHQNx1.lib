@@ -131,7 +131,7 @@ library (crossrun_skeleton) {
     ff (IQN,IQNN) {
       clear : "!SETN";
       clear_preset_var1 : L;
-      clear_preset_var2 : L;
+      clear_preset_var2 : H;
       clocked_on : "CLK";
       next_state : "!D";
       power_down_function : "(!VDD) + (VSS)";

@@ -100,6 +100,7 @@ Levels final_levels(const Sequence& sequence) {
 const Conditioned& Bench::condition(const Sequence& sequence) {
   auto commands = source_commands(sequence.initial, sequence.edges);
   std::string key = deck_number(sequence.stop);
+  for (const auto& [pin, level] : sequence.expect) key += " " + pin + "=" + (level ? "1" : "0");
   for (const auto& command : commands) key += "\n" + command;
   if (auto found = conditioned_.find(key); found != conditioned_.end()) return found->second;
 
