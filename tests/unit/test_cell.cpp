@@ -1,4 +1,6 @@
+#include <cctype>
 #include <cmath>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -459,4 +461,316 @@ TEST(CellBehaviour, ScanFlipFlopOutputAfterEdges) {
   clock_high["CLK"] = true;
   EXPECT_FALSE(cell.output_after(clock_high, "CLK"));
   EXPECT_TRUE(cell.output_after({{"CLK", true}, {"D", false}, {"SE", false}, {"SI", false}, {"QN", true}}, "CLK"));
+}
+
+// flip-flop with asynchronous reset and set
+
+namespace {
+
+Levels flop_levels(bool clk, bool d, bool resetn, bool setn, bool qn) {
+  return {{"CLK", clk}, {"D", d}, {"RESETN", resetn}, {"SETN", setn}, {"QN", qn}};
+}
+
+// whole words only, because SET is also part of RESETN and SETN
+bool mentions_word(const std::string& message, const std::string& word) {
+  auto part_of_name = [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; };
+  for (auto at = message.find(word); at != std::string::npos; at = message.find(word, at + 1)) {
+    const bool open_before = at == 0 || !part_of_name(message[at - 1]);
+    const bool open_after = at + word.size() == message.size() || !part_of_name(message[at + word.size()]);
+    if (open_before && open_after) return true;
+  }
+  return false;
+}
+
+}  // namespace
+
+TEST(CellSkeleton, AsyncFlipFlopReads) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  EXPECT_EQ(cell.name, "DFFASRHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(cell.storage, Storage::flip_flop);
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "D", "RESETN", "SETN"}));
+  EXPECT_EQ(cell.output, "QN");
+  EXPECT_EQ(cell.clock, "CLK");
+  EXPECT_TRUE(cell.clock_active);
+  EXPECT_EQ(cell.state, "IQN");
+  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.clear.text(), "!SETN");
+  EXPECT_EQ(cell.preset.text(), "!RESETN");
+  EXPECT_EQ(cell.clear_preset_var1, 'L');
+  EXPECT_EQ(cell.clear_preset_var2, 'L');
+
+  const std::vector<std::pair<std::string, std::string>> arcs = {
+      {"CLK", ""},
+      {"RESETN", "(CLK * SETN)"},
+      {"RESETN", "(!CLK * SETN)"},
+      {"SETN", "(CLK * RESETN)"},
+      {"SETN", "(CLK * !RESETN)"},
+      {"SETN", "(!CLK * RESETN)"},
+      {"SETN", "(!CLK * !RESETN)"},
+  };
+  ASSERT_EQ(cell.timing.size(), arcs.size());
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    EXPECT_EQ(cell.timing[k].related_pin, arcs[k].first) << k;
+    EXPECT_EQ(cell.timing[k].when, arcs[k].second) << k;
+  }
+  EXPECT_EQ(cell.timing[0].timing_type, "rising_edge");
+  for (std::size_t k = 1; k < 3; ++k) EXPECT_EQ(cell.timing[k].timing_type, "preset") << k;
+  for (std::size_t k = 3; k < arcs.size(); ++k) EXPECT_EQ(cell.timing[k].timing_type, "clear") << k;
+}
+
+TEST(CellSkeleton, PresetWhenNamingUnknownPinThrows) {
+  const auto message = skeleton_error("skeleton_preset_when_unknown_pin.lib");
+  EXPECT_TRUE(mentions_word(message, "SET")) << message;
+  EXPECT_TRUE(mentions(message, "arc from RESETN")) << message;
+}
+
+TEST(CellSkeleton, PresetArcFromClearPinThrows) {
+  const auto message = skeleton_error("skeleton_preset_arc_wrong_pin.lib");
+  EXPECT_TRUE(mentions(message, "preset arc from SETN")) << message;
+}
+
+TEST(CellSkeleton, ClearPresetVarMissingThrows) {
+  const auto message = skeleton_error("skeleton_clear_preset_var_missing.lib");
+  EXPECT_TRUE(mentions(message, "clear_preset_var1")) << message;
+}
+
+TEST(CellSkeleton, ClearPresetVarUnknownLevelThrows) {
+  const auto message = skeleton_error("skeleton_clear_preset_var_unknown.lib");
+  EXPECT_TRUE(mentions(message, "clear_preset_var1")) << message;
+  EXPECT_TRUE(mentions(message, "\"X\"")) << message;
+}
+
+// RESETN falling raises QN only with SETN high, since with SETN low QN is already held low and
+// stays low with both asserted. SETN falling lowers QN with RESETN at either level, from the preset
+// high when RESETN is low. D is free in every case.
+TEST(CellStimuli, AsyncFlipFlopControlArcStates) {
+  const auto stimuli = derive_stimuli(kit_cell("DFFASRHQNx1"));
+  const std::vector<std::pair<std::string, std::vector<Levels>>> expected = {
+      {"DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(CLK*SETN)/rise",
+       {flop_levels(true, false, true, true, false), flop_levels(true, true, true, true, false)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/rise",
+       {flop_levels(false, false, true, true, false), flop_levels(false, true, true, true, false)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*RESETN)/fall",
+       {flop_levels(true, false, true, true, true), flop_levels(true, true, true, true, true)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*!RESETN)/fall",
+       {flop_levels(true, false, false, true, true), flop_levels(true, true, false, true, true)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/fall",
+       {flop_levels(false, false, true, true, true), flop_levels(false, true, true, true, true)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/fall",
+       {flop_levels(false, false, false, true, true), flop_levels(false, true, false, true, true)}},
+  };
+  for (const auto& [arc, sides] : expected) {
+    const auto& stimulus = find_arc(stimuli, arc);
+    EXPECT_EQ(stimulus.side_states, sides) << arc;
+    EXPECT_EQ(stimulus.state, sides.front()) << arc;
+    EXPECT_FALSE(stimulus.rise) << arc;
+    EXPECT_EQ(stimulus.pin, stimulus.related_pin) << arc;
+    EXPECT_EQ(stimulus.output_edge, stimulus.pin == "RESETN" ? +1 : -1) << arc;
+  }
+
+  // the control arcs move QN one way only
+  for (const auto& arc : {"DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(CLK*SETN)/fall",
+                          "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/fall",
+                          "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*RESETN)/rise",
+                          "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/rise"})
+    EXPECT_THROW(find_arc(stimuli, arc), std::runtime_error) << arc;
+}
+
+// With both controls released the flop behaves as DFFHQNx1. Otherwise QN is forced and every edge on
+// CLK and D is hidden, as is an edge on RESETN or SETN that leaves the forced level alone. SETN never
+// moves without moving QN while RESETN is low.
+TEST(CellStimuli, AsyncFlipFlopArcList) {
+  const Listing expected = {
+      {"clk_q_rise", "DFFASRHQNx1_ASAP7_75t_R/CLK->QN/rise"},
+      {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/CLK->QN/fall"},
+      {"clk_q_rise", "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(CLK*SETN)/rise"},
+      {"clk_q_rise", "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/rise"},
+      {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*RESETN)/fall"},
+      {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*!RESETN)/fall"},
+      {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/fall"},
+      {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/fall"},
+
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*!SETN*!QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*!SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*SETN*QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*SETN*QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*RESETN*!SETN*!QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*RESETN*!SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*RESETN*SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*RESETN*SETN*QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*RESETN*SETN*QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*!RESETN*!SETN*!QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*!RESETN*!SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*!RESETN*SETN*QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*!RESETN*SETN*QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*RESETN*!SETN*!QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*RESETN*!SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*RESETN*SETN*!QN)/rise"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*RESETN*SETN*!QN)/fall"},
+      {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(D*RESETN*SETN*QN)/fall"},
+
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*!RESETN*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*!RESETN*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*!RESETN*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*!RESETN*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(!CLK*RESETN*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*!RESETN*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*!RESETN*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*!RESETN*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*!RESETN*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*SETN*QN)/fall"},
+
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*!D*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*!D*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*!D*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*!D*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*D*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*D*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*D*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(!CLK*D*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*!D*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*!D*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*!D*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*!D*SETN*QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*D*!SETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*D*!SETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*D*SETN*QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/RESETN/hidden/(CLK*D*SETN*QN)/fall"},
+
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(!CLK*!D*RESETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(!CLK*!D*RESETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(!CLK*D*RESETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(!CLK*D*RESETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(CLK*!D*RESETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(CLK*!D*RESETN*!QN)/fall"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(CLK*D*RESETN*!QN)/rise"},
+      {"hidden_data", "DFFASRHQNx1_ASAP7_75t_R/SETN/hidden/(CLK*D*RESETN*!QN)/fall"},
+
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*!RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*!RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*RESETN*SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*!D*RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*D*!RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*D*!RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*D*RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*D*RESETN*SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(!CLK*D*RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*!D*!RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*!D*!RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*!D*RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*!D*RESETN*SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*!D*RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*D*!RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*D*!RESETN*SETN*QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*D*RESETN*!SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*D*RESETN*SETN*!QN)"},
+      {"leakage", "DFFASRHQNx1_ASAP7_75t_R/leakage/(CLK*D*RESETN*SETN*QN)"},
+  };
+  EXPECT_EQ(listing(derive_stimuli(kit_cell("DFFASRHQNx1"))), expected);
+}
+
+// A held state has QN at the forced level whenever a control is asserted, low with both. That
+// leaves 8 states with both released and 4 for each of the other three control levels.
+TEST(CellStimuli, AsyncFlipFlopLeakageHoldsEveryHeldState) {
+  std::vector<Levels> held;
+  for (int code = 0; code < 32; ++code) {
+    const auto levels = flop_levels(code & 16, code & 8, code & 4, code & 2, code & 1);
+    const bool resetn = levels.at("RESETN"), setn = levels.at("SETN"), qn = levels.at("QN");
+    if ((resetn && setn) || qn == (!resetn && setn)) held.push_back(levels);
+  }
+  ASSERT_EQ(held.size(), 20u);
+
+  std::vector<Levels> leakage;
+  for (const auto& stimulus : derive_stimuli(kit_cell("DFFASRHQNx1")))
+    if (stimulus.kind == ArcKind::leakage) leakage.push_back(stimulus.state);
+  EXPECT_EQ(leakage, held);
+}
+
+TEST(CellBehaviour, AsyncFlipFlopForcedOutput) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  for (bool clk : {false, true}) {
+    for (bool d : {false, true}) {
+      for (bool qn : {false, true}) {
+        EXPECT_EQ(cell.forced_output(flop_levels(clk, d, false, true, qn)), std::optional<bool>(true));
+        EXPECT_EQ(cell.forced_output(flop_levels(clk, d, true, false, qn)), std::optional<bool>(false));
+        EXPECT_EQ(cell.forced_output(flop_levels(clk, d, false, false, qn)), std::optional<bool>(false));
+        EXPECT_FALSE(cell.forced_output(flop_levels(clk, d, true, true, qn)).has_value());
+      }
+    }
+  }
+}
+
+TEST(CellBehaviour, AsyncFlipFlopHoldsForcedLevelOnly) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  EXPECT_FALSE(cell.holdable(flop_levels(false, false, false, true, false)));
+  EXPECT_TRUE(cell.holdable(flop_levels(false, false, false, false, false)));
+  EXPECT_TRUE(cell.holdable(flop_levels(false, false, false, true, true)));
+  EXPECT_FALSE(cell.holdable(flop_levels(false, false, false, false, true)));
+  EXPECT_FALSE(cell.holdable(flop_levels(true, true, true, false, true)));
+  EXPECT_TRUE(cell.holdable(flop_levels(true, true, true, false, false)));
+  EXPECT_TRUE(cell.holdable(flop_levels(true, false, true, true, false)));
+  EXPECT_TRUE(cell.holdable(flop_levels(true, false, true, true, true)));
+}
+
+// Releasing SETN of the two leaves the preset, so QN rises. Releasing RESETN leaves the clear. The
+// last control released leaves QN where it was, and a clock edge under a control changes nothing.
+// Asserting a control moves QN to its level.
+TEST(CellBehaviour, AsyncFlipFlopReleasesOneControl) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  const Levels both = flop_levels(false, true, false, false, false);
+  EXPECT_TRUE(cell.output_after(both, "SETN"));
+  EXPECT_FALSE(cell.output_after(both, "RESETN"));
+
+  EXPECT_FALSE(cell.output_after(flop_levels(false, true, true, false, false), "SETN"));
+  EXPECT_TRUE(cell.output_after(flop_levels(false, false, false, true, true), "RESETN"));
+
+  EXPECT_TRUE(cell.output_after(flop_levels(false, true, false, true, true), "CLK"));
+  EXPECT_FALSE(cell.output_after(flop_levels(false, false, true, false, false), "CLK"));
+
+  EXPECT_TRUE(cell.output_after(flop_levels(false, false, true, true, false), "RESETN"));
+  EXPECT_FALSE(cell.output_after(flop_levels(false, false, true, true, true), "SETN"));
+  EXPECT_FALSE(cell.output_after(flop_levels(false, false, false, true, true), "SETN"));
+}
+
+// Both controls force QN low from the start, so the data inputs already sit at their levels and only
+// the clock moves.
+TEST(CellSequence, BothControlsAsserted) {
+  const auto sequence = state_sequence(kit_cell("DFFASRHQNx1"), flop_levels(false, true, false, false, false));
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", true}, {"RESETN", false}, {"SETN", false}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100", "CLK fall 250"}));
+  EXPECT_NEAR(sequence.stop, 550e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"QN", false}}));
+}
+
+TEST(CellSequence, ResetAssertedClockHigh) {
+  const auto sequence = state_sequence(kit_cell("DFFASRHQNx1"), flop_levels(true, true, false, true, true));
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", true}, {"RESETN", false}, {"SETN", true}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100"}));
+  EXPECT_NEAR(sequence.stop, 400e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"QN", true}}));
+}
+
+// The preset arc's state with D low needs QN low. A clear with SETN low is one move away and comes
+// before D high in the search order, so the flop is cleared first and SETN released last.
+TEST(CellSequence, PresetArcStateClearsFirst) {
+  const auto sequence = state_sequence(kit_cell("DFFASRHQNx1"), flop_levels(false, false, true, true, false));
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", false}, {"D", false}, {"RESETN", true}, {"SETN", false}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK rise 100", "CLK fall 250", "SETN rise 400"}));
+  EXPECT_NEAR(sequence.stop, 700e-12, 1e-15);
+  EXPECT_EQ(sequence.expect, (Levels{{"QN", false}}));
+}
+
+TEST(CellSequence, ResetLowWithQnLowThrows) {
+  EXPECT_THROW(state_sequence(kit_cell("DFFASRHQNx1"), flop_levels(false, false, false, true, false)), std::runtime_error);
 }
