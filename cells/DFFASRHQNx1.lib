@@ -63,6 +63,20 @@ library (crossrun_skeleton) {
         timing_sense : positive_unate;
         timing_type : clear;
       }
+      timing () {
+        related_pin : "SETN";
+        when : "(CLK * !RESETN)";
+        sdf_cond : "(CLK & ~RESETN)";
+        timing_sense : positive_unate;
+        timing_type : preset;
+      }
+      timing () {
+        related_pin : "SETN";
+        when : "(!CLK * !RESETN)";
+        sdf_cond : "(~CLK & ~RESETN)";
+        timing_sense : positive_unate;
+        timing_type : preset;
+      }
       internal_power () {
         related_pin : "CLK";
       }

@@ -151,11 +151,10 @@ SequentialCell read_cell(const liberty::Group& group) {
     if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge" && arc.timing_type != "combinational" &&
         arc.timing_type != "preset" && arc.timing_type != "clear")
       throw std::runtime_error(name + ": timing_type " + arc.timing_type + " is not built yet");
-    const auto& control = arc.timing_type == "preset" ? cell.preset : cell.clear;
-    if ((arc.timing_type == "preset" || arc.timing_type == "clear") &&
-        (control.empty() || !control.names().count(arc.related_pin)))
-      throw std::runtime_error(name + ": the " + arc.timing_type + " arc from " + arc.related_pin + " needs a " +
-                               arc.timing_type + " of the ff that names it");
+    if ((arc.timing_type == "preset" || arc.timing_type == "clear") && !cell.clear.names().count(arc.related_pin) &&
+        !cell.preset.names().count(arc.related_pin))
+      throw std::runtime_error(name + ": the " + arc.timing_type + " arc from " + arc.related_pin +
+                               " needs a clear or preset of the ff that names it");
     if (!arc.when.empty()) {
       for (const auto& used : function_of(name, "when of the arc from " + arc.related_pin, arc.when).names())
         if (!is_input(used) && used != cell.output)
@@ -163,8 +162,8 @@ SequentialCell read_cell(const liberty::Group& group) {
                                    " names " + used + ", which is not a pin of the cell");
     }
     for (const auto& other : cell.timing)
-      if (other.related_pin == arc.related_pin && other.when == arc.when)
-        throw std::runtime_error(name + ": two timing arcs from " + arc.related_pin + " with the same when");
+      if (other.related_pin == arc.related_pin && other.when == arc.when && other.timing_type == arc.timing_type)
+        throw std::runtime_error(name + ": two " + arc.timing_type + " arcs from " + arc.related_pin + " with the same when");
     cell.timing.push_back(arc);
   }
   for (const auto* power : output->children("internal_power")) {
@@ -228,12 +227,16 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
       stimulus.pin = timing.related_pin;
       stimulus.output_edge = edge;
       stimulus.related_pin = timing.related_pin;
+      stimulus.timing_type = timing.timing_type;
       stimulus.when = timing.when;
       stimulus.arc = cell.name + "/" + timing.related_pin + "->" + cell.output + "/" +
                      (timing.when.empty() ? "" : compact(timing.when) + "/") + (edge > 0 ? "rise" : "fall");
-      // a preset or clear arc is the edge that asserts it, and moves the output one way only
+      // A preset or clear arc is an edge after which a control holds the output at the preset or the
+      // clear level: asserting one control, or releasing one of two (SETN rising with RESETN low).
       const bool control_arc = timing.timing_type == "preset" || timing.timing_type == "clear";
-      const auto& control = timing.timing_type == "preset" ? cell.preset : cell.clear;
+      const bool preset_level = !cell.output_inverted;
+      const bool control_level = timing.timing_type == "preset" ? preset_level : !preset_level;
+      if (control_arc && (edge > 0) != control_level) continue;
       for (const auto& state : states) {
         const bool pin_low = !state.at(timing.related_pin);
         if (timing.timing_type == "rising_edge" && !pin_low) continue;
@@ -244,11 +247,10 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
         if (control_arc) {
           Levels after = state;
           after.at(timing.related_pin) = pin_low;
-          if (control.evaluate(state) || !control.evaluate(after)) continue;
+          if (!cell.forced_output(after)) continue;
         }
         stimulus.side_states.push_back(state);
       }
-      if (stimulus.side_states.empty() && control_arc) continue;
       if (stimulus.side_states.empty())
         throw std::runtime_error(stimulus.arc + ": no state lets an edge on " + timing.related_pin + " move " + cell.output);
       // an arc whose related pin moves both ways must take one direction for both output edges' sense
@@ -260,9 +262,6 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
                                    " this way, so the arc is not unate");
       stimuli.push_back(stimulus);
     }
-    if (stimuli.empty() || stimuli.back().related_pin != timing.related_pin || stimuli.back().when != timing.when)
-      throw std::runtime_error(cell.name + ": no state lets the " + timing.timing_type + " arc from " + timing.related_pin +
-                               (timing.when.empty() ? "" : " when " + timing.when) + " move " + cell.output);
   }
 
   for (const auto& pin : cell.inputs) {

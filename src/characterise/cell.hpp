@@ -64,6 +64,7 @@ struct Stimulus {
   int output_edge = 0;       // +1 rises, -1 falls, 0 holds
   Levels state;              // every input and the output before the edge
   std::string related_pin;   // output arcs: the timing group's related pin
+  std::string timing_type;   // output arcs: the timing group's timing_type
   std::string when;          // output arcs: the timing group's when; hidden and leakage: the state
   std::vector<Levels> side_states;   // output arcs: every state the when allows for this edge
 };

@@ -123,6 +123,9 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
   const std::string& related = stimulus.related_pin;
   add_entry(tables, "cell_" + edge_name, cell.output, related, stimulus.when, "", arc, slews, loads, delay);
   add_entry(tables, edge_name + "_transition", cell.output, related, stimulus.when, "", arc, slews, loads, transition);
+  // a preset and a clear arc from one pin can share a when, so their timing tables carry the type
+  if (stimulus.timing_type == "preset" || stimulus.timing_type == "clear")
+    for (auto entry = tables.entries.end() - 2; entry != tables.entries.end(); ++entry) entry->timing_type = stimulus.timing_type;
   add_entry(tables, edge_name + "_power", cell.output, related, stimulus.when, "VDD", arc, slews, loads, energy_vdd);
   add_entry(tables, edge_name + "_power", cell.output, related, stimulus.when, "VSS", arc, slews, loads, energy_vss);
 }

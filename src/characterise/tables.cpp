@@ -22,6 +22,7 @@ void save_tables(const TableSet& tables, const std::string& path) {
                                    {"when", entry.when}, {"related_pg_pin", entry.related_pg_pin},
                                    {"arc", entry.arc}, {"index_1", entry.index_1}, {"index_2", entry.index_2},
                                    {"values", entry.values}});
+    if (!entry.timing_type.empty()) document["entries"].back()["timing_type"] = entry.timing_type;
   }
   document["failures"] = json::array();
   for (const auto& failure : tables.failures) {
@@ -81,6 +82,7 @@ TableSet load_tables(const std::string& path) {
       entry.index_1 = item.at("index_1").get<std::vector<double>>();
       entry.index_2 = item.at("index_2").get<std::vector<double>>();
       entry.values = item.at("values").get<std::vector<double>>();
+      if (item.contains("timing_type")) entry.timing_type = item.at("timing_type");
       std::size_t expected = std::max<std::size_t>(1, entry.index_1.size()) * std::max<std::size_t>(1, entry.index_2.size());
       if (entry.values.size() != expected) throw std::runtime_error("entry " + entry.kind + " of " + entry.pin + " has " +
                                                                     std::to_string(entry.values.size()) + " values, expected " +

@@ -15,6 +15,7 @@ struct Entry {
   std::vector<double> index_1;
   std::vector<double> index_2;
   std::vector<double> values;  // row-major over index_1 then index_2; one value for a figure
+  std::string timing_type;     // delay and slew tables of a preset or clear arc, which can share a when
 };
 
 struct Failure {

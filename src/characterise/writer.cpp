@@ -98,10 +98,10 @@ void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, 
 
   // an arc is its related pin and its when
   auto find = [&](const std::string& kind, const std::string& related, const std::string& when,
-                  const std::string& pg_pin) -> const Entry* {
+                  const std::string& pg_pin, const std::string& timing_type = "") -> const Entry* {
     for (const auto* entry : entries) {
       if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->when == when &&
-          entry->related_pg_pin == pg_pin)
+          entry->related_pg_pin == pg_pin && (entry->timing_type.empty() || entry->timing_type == timing_type))
         return entry;
     }
     return nullptr;
@@ -112,8 +112,10 @@ void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, 
     if (child.type == "timing") {
       const std::string related = child.get("related_pin");
       const std::string when = child.get_or("when", "");
+      const std::string timing_type = child.get_or("timing_type", "");
       for (const std::string kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
-        if (const auto* entry = find(kind, related, when, "")) child.groups.push_back(table(kind, delay_template, *entry));
+        if (const auto* entry = find(kind, related, when, "", timing_type))
+          child.groups.push_back(table(kind, delay_template, *entry));
       }
       if (!child.groups.empty()) kept.push_back(child);
     } else if (child.type == "internal_power") {

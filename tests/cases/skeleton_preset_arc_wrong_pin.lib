@@ -1,4 +1,4 @@
-/* a preset arc from SETN, which the ff's preset does not name */
+/* a preset arc from D, which neither the ff's clear nor its preset names */
 library (skeleton_case) {
   cell (ASRx1) {
     pin (QN) {
@@ -14,7 +14,7 @@ library (skeleton_case) {
         timing_type : preset;
       }
       timing () {
-        related_pin : "SETN";
+        related_pin : "D";
         when : "(CLK * !RESETN)";
         timing_type : preset;
       }

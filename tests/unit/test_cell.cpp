@@ -497,7 +497,7 @@ TEST(CellSkeleton, AsyncFlipFlopReads) {
   EXPECT_EQ(cell.clear.text(), "!SETN");
   EXPECT_EQ(cell.preset.text(), "!RESETN");
   EXPECT_EQ(cell.clear_preset_var1, 'L');
-  EXPECT_EQ(cell.clear_preset_var2, 'L');
+  EXPECT_EQ(cell.clear_preset_var2, 'H');
 
   const std::vector<std::pair<std::string, std::string>> arcs = {
       {"CLK", ""},
@@ -507,6 +507,8 @@ TEST(CellSkeleton, AsyncFlipFlopReads) {
       {"SETN", "(CLK * !RESETN)"},
       {"SETN", "(!CLK * RESETN)"},
       {"SETN", "(!CLK * !RESETN)"},
+      {"SETN", "(CLK * !RESETN)"},
+      {"SETN", "(!CLK * !RESETN)"},
   };
   ASSERT_EQ(cell.timing.size(), arcs.size());
   for (std::size_t k = 0; k < arcs.size(); ++k) {
@@ -515,7 +517,8 @@ TEST(CellSkeleton, AsyncFlipFlopReads) {
   }
   EXPECT_EQ(cell.timing[0].timing_type, "rising_edge");
   for (std::size_t k = 1; k < 3; ++k) EXPECT_EQ(cell.timing[k].timing_type, "preset") << k;
-  for (std::size_t k = 3; k < arcs.size(); ++k) EXPECT_EQ(cell.timing[k].timing_type, "clear") << k;
+  for (std::size_t k = 3; k < 7; ++k) EXPECT_EQ(cell.timing[k].timing_type, "clear") << k;
+  for (std::size_t k = 7; k < arcs.size(); ++k) EXPECT_EQ(cell.timing[k].timing_type, "preset") << k;
 }
 
 TEST(CellSkeleton, PresetWhenNamingUnknownPinThrows) {
@@ -524,9 +527,9 @@ TEST(CellSkeleton, PresetWhenNamingUnknownPinThrows) {
   EXPECT_TRUE(mentions(message, "arc from RESETN")) << message;
 }
 
-TEST(CellSkeleton, PresetArcFromClearPinThrows) {
+TEST(CellSkeleton, PresetArcFromDataPinThrows) {
   const auto message = skeleton_error("skeleton_preset_arc_wrong_pin.lib");
-  EXPECT_TRUE(mentions(message, "preset arc from SETN")) << message;
+  EXPECT_TRUE(mentions(message, "preset arc from D")) << message;
 }
 
 TEST(CellSkeleton, ClearPresetVarMissingThrows) {
@@ -542,7 +545,8 @@ TEST(CellSkeleton, ClearPresetVarUnknownLevelThrows) {
 
 // RESETN falling raises QN only with SETN high, since with SETN low QN is already held low and
 // stays low with both asserted. SETN falling lowers QN with RESETN at either level, from the preset
-// high when RESETN is low. D is free in every case.
+// high when RESETN is low. SETN rising with RESETN low releases the clear and leaves the preset, so
+// QN rises on a preset arc from SETN. D is free in every case.
 TEST(CellStimuli, AsyncFlipFlopControlArcStates) {
   const auto stimuli = derive_stimuli(kit_cell("DFFASRHQNx1"));
   const std::vector<std::pair<std::string, std::vector<Levels>>> expected = {
@@ -558,21 +562,26 @@ TEST(CellStimuli, AsyncFlipFlopControlArcStates) {
        {flop_levels(false, false, true, true, true), flop_levels(false, true, true, true, true)}},
       {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/fall",
        {flop_levels(false, false, false, true, true), flop_levels(false, true, false, true, true)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*!RESETN)/rise",
+       {flop_levels(true, false, false, false, false), flop_levels(true, true, false, false, false)}},
+      {"DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/rise",
+       {flop_levels(false, false, false, false, false), flop_levels(false, true, false, false, false)}},
   };
   for (const auto& [arc, sides] : expected) {
     const auto& stimulus = find_arc(stimuli, arc);
     EXPECT_EQ(stimulus.side_states, sides) << arc;
     EXPECT_EQ(stimulus.state, sides.front()) << arc;
-    EXPECT_FALSE(stimulus.rise) << arc;
+    const bool release = stimulus.output_edge > 0 && stimulus.pin == "SETN";
+    EXPECT_EQ(stimulus.rise, release) << arc;
     EXPECT_EQ(stimulus.pin, stimulus.related_pin) << arc;
-    EXPECT_EQ(stimulus.output_edge, stimulus.pin == "RESETN" ? +1 : -1) << arc;
+    EXPECT_EQ(stimulus.output_edge, stimulus.pin == "RESETN" || release ? +1 : -1) << arc;
   }
 
   // the control arcs move QN one way only
   for (const auto& arc : {"DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(CLK*SETN)/fall",
                           "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/fall",
                           "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*RESETN)/rise",
-                          "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/rise"})
+                          "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/rise"})
     EXPECT_THROW(find_arc(stimuli, arc), std::runtime_error) << arc;
 }
 
@@ -589,6 +598,8 @@ TEST(CellStimuli, AsyncFlipFlopArcList) {
       {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*!RESETN)/fall"},
       {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/fall"},
       {"clk_q_fall", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/fall"},
+      {"clk_q_rise", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(CLK*!RESETN)/rise"},
+      {"clk_q_rise", "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*!RESETN)/rise"},
 
       {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*!SETN*!QN)/rise"},
       {"hidden_clock", "DFFASRHQNx1_ASAP7_75t_R/CLK/hidden/(!D*!RESETN*!SETN*!QN)/fall"},
