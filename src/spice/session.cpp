@@ -75,6 +75,8 @@ struct Session::State {
   bool exit_pending = false;
   bool exited = false;
   bool background_done = true;
+  long run_points = 0;       // accepted time points of the run in progress
+  bool over_limit = false;
   bool circuit_loaded = false;
   SessionStats stats;
   std::vector<std::string> loaded;   // every command and circuit line sent outside runs
@@ -90,6 +92,8 @@ struct Session::State {
     captured.clear();
     failure.reset();
     exit_pending = false;
+    run_points = 0;
+    over_limit = false;
   }
 
   // commands go to the log beside ngspice's own lines
@@ -133,6 +137,22 @@ struct Session::State {
     if (handler && text) handler(text);
     return 0;
   }
+
+  // every accepted time point; a run past the limit wakes the caller, which halts it
+  static int on_data(pvecvaluesall, int, int, void*) {
+    std::lock_guard<std::mutex> owner(instance_mutex);
+    State* state = current;
+    if (!state) return 0;
+    std::lock_guard<std::mutex> lock(state->mutex);
+    if (++state->run_points > Session::max_run_points && !state->over_limit) {
+      state->over_limit = true;
+      state->changed.notify_all();
+    }
+    return 0;
+  }
+
+  // ngspice sends data points only once it has sent their vectors' names
+  static int on_init_data(pvecinfoall, int, void*) { return 0; }
 
   static int on_exit(int, NG_BOOL, NG_BOOL quit, int, void*) {
     std::lock_guard<std::mutex> owner(instance_mutex);
@@ -178,7 +198,7 @@ Session::Session(const std::string& log_path) : state_(std::make_unique<State>()
   }
 
   try {
-    if (first && ngSpice_Init(State::on_char, State::on_stat, State::on_exit, nullptr, nullptr,
+    if (first && ngSpice_Init(State::on_char, State::on_stat, State::on_exit, State::on_data, State::on_init_data,
                               State::on_background, nullptr) != 0)
       throw SpiceError("ngSpice_Init failed");
     command("set num_threads=1");
@@ -350,8 +370,16 @@ Run Session::simulate(const std::vector<std::string>& setup, const std::string& 
     if (status != 0) state_->background_done = true;
     // a quit in the background thread reports its exit only after the thread has ended
     state_->changed.wait(lock, [this] {
-      return state_->exited || (state_->background_done && !state_->exit_pending);
+      return state_->exited || state_->over_limit || (state_->background_done && !state_->exit_pending);
     });
+    if (state_->over_limit && !state_->exited && !state_->background_done) {
+      lock.unlock();
+      ngSpice_Command(const_cast<char*>("bg_halt"));
+      lock.lock();
+      state_->changed.wait(lock, [this] { return state_->exited || state_->background_done; });
+      if (!state_->failure)
+        state_->failure = "stopped after " + std::to_string(max_run_points) + " time points";
+    }
     state_->stats.runs++;
     state_->stats.spice_seconds += process_cpu_seconds() - start;
     if (state_->exited) {

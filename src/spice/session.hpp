@@ -37,6 +37,11 @@ struct SessionStats {
 
 class Session {
  public:
+  // A run that takes more accepted time points than this is halted and fails. One SDFHx1 hidden
+  // run at half the step crept on steps of under a femtosecond for over an hour, while the longest
+  // runs of the tables take a few thousand points.
+  static constexpr long max_run_points = 200000;
+
   explicit Session(const std::string& log_path = "");
   ~Session();
   Session(const Session&) = delete;
