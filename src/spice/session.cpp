@@ -76,7 +76,10 @@ struct Session::State {
   bool exited = false;
   bool background_done = true;
   long run_points = 0;       // accepted time points of the run in progress
+  long tiny_steps = 0;       // of them, the latest in a row shorter than tiny_step
+  double last_time = 0;
   bool over_limit = false;
+  std::string limit_reason;
   bool circuit_loaded = false;
   SessionStats stats;
   std::vector<std::string> loaded;   // every command and circuit line sent outside runs
@@ -93,7 +96,10 @@ struct Session::State {
     failure.reset();
     exit_pending = false;
     run_points = 0;
+    tiny_steps = 0;
+    last_time = 0;
     over_limit = false;
+    limit_reason.clear();
   }
 
   // commands go to the log beside ngspice's own lines
@@ -139,15 +145,27 @@ struct Session::State {
   }
 
   // every accepted time point; a run past the limit wakes the caller, which halts it
-  static int on_data(pvecvaluesall, int, int, void*) {
+  static int on_data(pvecvaluesall values, int, int, void*) {
+    double time = -1;
+    for (int k = 0; values && k < values->veccount; ++k)
+      if (values->vecsa[k]->is_scale) time = values->vecsa[k]->creal;
     std::lock_guard<std::mutex> owner(instance_mutex);
     State* state = current;
     if (!state) return 0;
     std::lock_guard<std::mutex> lock(state->mutex);
-    if (++state->run_points > Session::max_run_points && !state->over_limit) {
-      state->over_limit = true;
-      state->changed.notify_all();
-    }
+    ++state->run_points;
+    state->tiny_steps = state->run_points > 1 && time - state->last_time < Session::tiny_step ? state->tiny_steps + 1 : 0;
+    state->last_time = time;
+    if (state->over_limit) return 0;
+    if (state->run_points > Session::max_run_points)
+      state->limit_reason = "stopped after " + std::to_string(Session::max_run_points) + " time points";
+    else if (state->tiny_steps > Session::max_tiny_steps)
+      state->limit_reason = "stopped after " + std::to_string(Session::max_tiny_steps) + " time points in a row of under " +
+                            std::to_string(Session::tiny_step * 1e15) + " fs";
+    else
+      return 0;
+    state->over_limit = true;
+    state->changed.notify_all();
     return 0;
   }
 
@@ -377,8 +395,7 @@ Run Session::simulate(const std::vector<std::string>& setup, const std::string& 
       ngSpice_Command(const_cast<char*>("bg_halt"));
       lock.lock();
       state_->changed.wait(lock, [this] { return state_->exited || state_->background_done; });
-      if (!state_->failure)
-        state_->failure = "stopped after " + std::to_string(max_run_points) + " time points";
+      if (!state_->failure) state_->failure = state_->limit_reason;
     }
     state_->stats.runs++;
     state_->stats.spice_seconds += process_cpu_seconds() - start;

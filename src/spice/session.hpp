@@ -37,10 +37,12 @@ struct SessionStats {
 
 class Session {
  public:
-  // A run that takes more accepted time points than this is halted and fails. One SDFHx1 hidden
-  // run at half the step crept on steps of under a femtosecond for over an hour, while the longest
-  // runs of the tables take a few thousand points.
+  // A run is halted and fails past this many accepted time points, or past this many in a row
+  // shorter than tiny_step. One SDFHx1 hidden run at half the step crept at about 1e-17 s a point
+  // for over an hour, while the longest runs of the tables take about 20000 points.
   static constexpr long max_run_points = 200000;
+  static constexpr long max_tiny_steps = 20000;
+  static constexpr double tiny_step = 1e-16;
 
   explicit Session(const std::string& log_path = "");
   ~Session();

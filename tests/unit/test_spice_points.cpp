@@ -36,3 +36,21 @@ TEST(RunPointLimit, HaltsJustPastTheLimit) {
   auto again = session.run({}, transient(1000), {"time", "v(out)"});
   EXPECT_TRUE(again.ok) << again.message;
 }
+
+// Steps shorter than tiny_step are allowed up to max_tiny_steps in a row.
+TEST(RunPointLimit, HaltsAfterTooManyTinyStepsInARow) {
+  spice::Session session;
+  session.load_circuit(ladder);
+  auto tiny = [](long points) {
+    char text[96];
+    std::snprintf(text, sizeof text, "tran 0.05f %gf 0 0.05f", 0.05 * double(points));
+    return std::string(text);
+  };
+
+  auto under = session.run({}, tiny(spice::Session::max_tiny_steps - 1000), {"time"});
+  EXPECT_TRUE(under.ok) << under.message;
+
+  auto over = session.run({}, tiny(spice::Session::max_tiny_steps + 1000), {"time"});
+  EXPECT_FALSE(over.ok);
+  EXPECT_NE(over.message.find("in a row"), std::string::npos) << over.message;
+}
