@@ -117,7 +117,7 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
   // 5 ps step and ran at 2.5 ps, so a run that does not converge is tried again at half the step.
   double step = conditioning_slew / 16 * setup_.config.max_step_scale;
   spice::Run run;
-  for (int attempt = 0; attempt <= max_conditioning_halvings; ++attempt, step /= 2) {
+  for (int attempt = 0; attempt <= max_step_halvings; ++attempt, step /= 2) {
     run = session_->run(commands,
                         "tran " + deck_number(step) + " " + deck_number(sequence.stop) + " " +
                             deck_number(sequence.stop - 4 * step) + " " + deck_number(step) + " uic",
@@ -235,14 +235,21 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   const std::vector<PinEdge> edges = {{spec.pin, {start, spec.rise, spec.slew}}};
 
   int lengthening = 0;
+  int halvings = 0;
   bool step_checked = false;
-  for (int attempt = 0; attempt < 2 + max_lengthening; ++attempt) {
+  for (int attempt = 0; attempt < 2 + max_lengthening + max_step_halvings; ++attempt) {
     restart_from(state);
     auto commands = source_commands(state.levels, edges);
     commands.push_back("alter cload = " + deck_number(spec.load));
     // a reset drops the save list, so every run that reads the fingers asks for them again
     if (!turning_off.empty()) commands.push_back(save_fingers_);
     auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(length) + " 0 " + deck_number(max_step), vectors);
+    // as for conditioning, a run that does not converge is tried again at half the step
+    if (!run.ok && run.message.find("did not converge") != std::string::npos && halvings++ < max_step_halvings) {
+      max_step /= 2;
+      ++result.reruns;
+      continue;
+    }
     if (!run.ok) {
       result.message = run.message;
       return result;

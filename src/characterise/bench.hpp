@@ -107,7 +107,7 @@ class Bench {
   static constexpr double residual_limit = 0.005e-15;
   static constexpr int max_lengthening = 3;
   static constexpr double hold_load = 1e-15;   // farads on the output during leakage holds
-  static constexpr int max_conditioning_halvings = 2;
+  static constexpr int max_step_halvings = 2;
 
  private:
   std::string render() const;

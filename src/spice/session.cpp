@@ -161,7 +161,7 @@ struct Session::State {
       state->limit_reason = "stopped after " + std::to_string(Session::max_run_points) + " time points";
     else if (state->tiny_steps > Session::max_tiny_steps)
       state->limit_reason = "stopped after " + std::to_string(Session::max_tiny_steps) + " time points in a row of under " +
-                            std::to_string(Session::tiny_step * 1e15) + " fs";
+                            std::to_string(static_cast<int>(Session::tiny_step * 1e15 + 0.5)) + " fs";
     else
       return 0;
     state->over_limit = true;

@@ -38,11 +38,12 @@ struct SessionStats {
 class Session {
  public:
   // A run is halted and fails past this many accepted time points, or past this many in a row
-  // shorter than tiny_step. One SDFHx1 hidden run at half the step crept at about 1e-17 s a point
-  // for over an hour, while the longest runs of the tables take about 20000 points.
+  // shorter than tiny_step. One SDFHx1 hidden run at half the step crept forward by 4e-14 s in 30 s
+  // for over an hour. The longest runs of the tables take about 20000 points, and a step shorter
+  // than 1 fs comes only for a few points after a breakpoint.
   static constexpr long max_run_points = 200000;
-  static constexpr long max_tiny_steps = 20000;
-  static constexpr double tiny_step = 1e-16;
+  static constexpr long max_tiny_steps = 2000;
+  static constexpr double tiny_step = 1e-15;
 
   explicit Session(const std::string& log_path = "");
   ~Session();

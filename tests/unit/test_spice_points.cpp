@@ -43,7 +43,7 @@ TEST(RunPointLimit, HaltsAfterTooManyTinyStepsInARow) {
   session.load_circuit(ladder);
   auto tiny = [](long points) {
     char text[96];
-    std::snprintf(text, sizeof text, "tran 0.05f %gf 0 0.05f", 0.05 * double(points));
+    std::snprintf(text, sizeof text, "tran 0.5f %gf 0 0.5f", 0.5 * double(points));
     return std::string(text);
   };
 

@@ -277,18 +277,49 @@ wandering net take three times the points, which makes leakage the dearest group
 In the whole `make compare-tables` of both cells over the 21 configurations, no job took more
 than 453 CPU-s for a cell and configuration (ff.reltol of DFFHQNx1).
 
+The latch and the scan flip-flop, at each corner's reference, as the table files of `make tables`
+record them (jobs side by side on six cores of the 8-core machine, commit c6b22de):
+
+| cell | corner | runs | CPU s |
+|---|---|---|---|
+| DHLx1 | tt | 276 | 140 |
+| DHLx1 | ss | 276 | 142 |
+| DHLx1 | ff | 276 | 109 |
+| SDFHx1 | tt | 1,172 | 1,561 |
+| SDFHx1 | ss | 1,172 | 940 |
+| SDFHx1 | ff | 737, and 478 from the cache | 724 |
+
+At ff, 478 runs of SDFHx1 were answered by the cache of a first attempt that was interrupted, so its
+CPU time lacks theirs. SDFHx1 costs eight times DHLx1 because of its 120 hidden-power
+stimuli at seven slews each, and at tt its 32 leakage holds take 397 CPU-s. Its floor reruns took
+up to 3,241 CPU-s (tt.reltol). Rerun on the new bench with an empty cache, all 30 jobs of DFFHQNx1
+and DFFLQNx1 at tt, ss and ff (1,425 runs, 992 CPU-s) wrote Liberty identical line for line to the
+files committed before, apart from the comment that names the command.
+
 ### Option floors
 
-`reports/asap7_floors.txt` (from `make lib reports`) holds the floors of both cells at tt, ss and ff.
-With the reference options (reltol 1e-4, gear, the step rule above, 20 us holds) every delay, slew,
-energy and pin capacitance entry holds the bound at every corner, and so does every leakage state
-at ss.
+`reports/asap7_floors.txt` (from `make lib reports`) holds the floors of every cell at tt, ss and
+ff. With the reference options (reltol 1e-4, gear, the step rule above, 20 us holds) every delay,
+slew, energy and pin capacitance entry holds the bound at every corner, and so does every leakage
+state at ss. One hidden-power arc of SDFHx1 has no floor at tt, because its half-step rerun failed.
 
-| corner | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % | leakage states with no floor |
+| corner | cells | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % |
 |---|---|---|---|---|
-| tt | 0.27 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 7.7 % | 0 |
-| ss | 0.24 ps, 0.40 % | 0.0023 fJ | 0 of 16, at most 0.62 % | 0 |
-| ff | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 11.6 % | 0 |
+| tt | DFFHQNx1, DFFLQNx1 | 0.27 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 7.7 % |
+| tt | DHLx1 | 0.28 ps, 0.42 % | 0.0082 fJ | 5 of 6, up to 8.8 % |
+| tt | SDFHx1 | 0.27 ps, 0.42 % | 0.0039 fJ | 20 of 32, up to 12.0 % |
+| ss | DFFHQNx1, DFFLQNx1 | 0.24 ps, 0.40 % | 0.0023 fJ | 0 of 16, at most 0.62 % |
+| ss | DHLx1 | 0.25 ps, 0.41 % | 0.0044 fJ | 0 of 6, at most 0.90 % |
+| ss | SDFHx1 | 0.22 ps, 0.41 % | 0.0042 fJ | 0 of 32, at most 1.07 % |
+| ff | DFFHQNx1, DFFLQNx1 | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 11.6 % |
+| ff | DHLx1 | 0.36 ps, 0.42 % | 0.0152 fJ | 5 of 6, up to 21.4 % |
+| ff | SDFHx1 | 0.38 ps, 0.42 % | 0.0174 fJ | 28 of 32, up to 24.1 % |
+
+The hidden-power arc without a floor is SDFHx1's SI falling with CLK low, D high, SE low and QN
+high. In tt.step its 5 ps point crept on steps shorter than 1 fs, 4e-14 s of simulated time in 30 s,
+for over an hour. A run is now stopped after 200,000 time points, or after 2,000 in a row shorter
+than 1 fs (`RunPointLimit.*`), so that point failed and the arc stands in `signoff/pending`. The
+reference and the other three reruns of that arc ran normally.
 
 The leakage states past the bound move with the step, the method or the length of the hold. In
 the two states of DFFHQNx1 we traced (CLK low with D low, and CLK low with D high and QN low) a net
@@ -315,21 +346,27 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 | `ff`, step model file (`ff.models`) | 610 of 610 | leakage +50 % |
 
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
-tenfold moves 17 entries above their floors, by 0.67 % at most. No arc failed in any configuration.
+tenfold moves 17 entries above their floors, by 0.67 % at most. The latch and the scan flip-flop
+tell the same story: the model file moves 910 of DHLx1's 910 entries and 2,557 of SDFHx1's 2,616,
+and `tt-reltol-1e-3` moves 29 and 89. Their largest relative deltas fall on hidden-power entries
+that lie near zero, such as the VSS share of SE falling on SDFHx1 (0.00008 fJ at 160 ps), so the
+report's absolute columns tell more there. No arc failed in any configuration's reference.
 
 ### Short-circuit share
 
-`reports/asap7_sc_share.txt` (from `make sc-report`, part of `make reports`) covers both cells at tt,
-ss and ff. The output stage's short-circuit energy is a small part of the internal energy: the
-share lies between -0.70 % and +0.41 % over every grid, and most points read slightly negative,
-because E_sc from the probe with I_GS added back stays below the channel current's own energy by up
-to 0.013 fJ on these cells (0.0027 fJ on the test inverter, whose bound is 0.004 fJ). That gap is
-larger than the shares themselves and stands in `signoff/pending`. The linear fit over the slew axis
-has R^2 from 0.002 to 0.998, so the second paper's claim that short-circuit energy grows in
-proportion to the input transition time does not describe these output stages, whose gate is driven
-by an internal node and whose E_sc is near zero. Equation 17 of the first paper gives 0.0025 to
-0.023 fJ, the paper's supply-side energy (the probe's own reading) -0.0138 to -0.0023 fJ, and the
-K_ap that would make them equal lies between -2.29 and -0.23, negative because that reading is.
+`reports/asap7_sc_share.txt` (from `make sc-report`, part of `make reports`) covers the four
+written cells at tt, ss and ff. The output stage's short-circuit energy is a small part of the
+internal energy: the share lies between -1.5 % and +1.2 % over every grid, and most points read
+slightly negative, because E_sc from the probe with I_GS added back stays below the channel
+current's own energy by up to 0.018 fJ on these cells (0.0027 fJ on the test inverter, whose bound
+is 0.004 fJ). That gap is larger than the shares themselves and stands in `signoff/pending`. The
+linear fit over the slew axis has R^2 from 0.002 to 1.000, so the second paper's claim that
+short-circuit energy grows in proportion to the input transition time does not describe these
+output stages, whose gate is driven by an internal node and whose E_sc is near zero. Equation 17 of
+the first paper gives -0.0007 to 0.027 fJ and the paper's supply-side energy (the probe's own
+reading) -0.0163 to +0.0047 fJ. The K_ap that would make them equal lies between -2.29 and
+-0.21 on the flip-flops' arcs. On the latch it lies between -5.27 and +0.08 for a rising Q, and
+between -2475 and +148 for a falling Q, where equation 17 passes through zero.
 
 ### CI
 
@@ -341,11 +378,14 @@ of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 280 s (399 runs, 545 CPU-s), merg
 check 3 s, the own checks at three corners 52 s and `signoff` 433 s, of which its three faults took
 409 s. That leaves about 43 of the 60 minutes for the four cells still to come.
 
-Against the kit's own tables, the written power of both cells has a median error of 1.7 % at tt,
-2.4 % at ss and 2.2 % at ff over 392 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+Against the kit's own tables, the written power of the four cells has a median error of 2.8 % at
+tt, 3.0 % at ss and 3.3 % at ff over 1,680 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
-fJ of 0.137 at tt, 0.038 at ss and 0.284 at ff (`reports/playback_CORNER_CELL.txt`). Every report
-names the command that made it in its first line.
+fJ of 0.137 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
+SDFHx1 at each corner). A measured run that does not converge is run again at half the step, twice
+at most, as conditioning is, because one drawn point of SDFHx1 at ff stopped with "Timestep too
+small" at its own step (`StepRetry.*`). Every report names the command that made it in its first
+line.
 
 ## Packages
 
