@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 BUILD     ?= build/cmake
 CROSSRUN  := $(BUILD)/crossrun
-CELLS     ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1
+CELLS     ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1
 CORNERS   ?= tt ss ff
 GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
 RUN       ?= runs/asap7_tt.toml

@@ -50,7 +50,7 @@ struct Context {
 void add_entry(TableSet& tables, const std::string& kind, const std::string& pin, const std::string& related,
                const std::string& when, const std::string& pg_pin, const std::string& arc, std::vector<double> index_1,
                std::vector<double> index_2, std::vector<double> values) {
-  tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values)});
+  tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values), ""});
 }
 
 std::string state_text(const SequentialCell& cell, const Levels& state) {
@@ -242,7 +242,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
         tables.failures.push_back({stimulus.arc, "hold " + format_hold(result.hold), result.message});
         continue;
       }
-      tables.entries.push_back({"leakage", "", "", stimulus.when, "VDD", stimulus.arc, {}, {}, {result.power / header.leakage_unit}});
+      tables.entries.push_back({"leakage", "", "", stimulus.when, "VDD", stimulus.arc, {}, {}, {result.power / header.leakage_unit}, ""});
     }
   }
 

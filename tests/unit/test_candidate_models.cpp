@@ -43,14 +43,14 @@ Measured measure_at(const Environment& env, const Config& config) {
   auto hold = bench.hold(state_sequence(cell, {{"CLK", false}, {"D", true}, {"QN", false}}), 60e-9);
   const std::string arc = cell.name + "/CLK->QN/rise";
   if (event.ok) {
-    tables.entries.push_back({"cell_rise", "QN", "CLK", "", "", arc, {20}, {2.88}, {event.delay * 1e12}});
-    tables.entries.push_back({"rise_power", "QN", "CLK", "", "VDD", arc, {20}, {2.88}, {event.energy.energy_vdd * 1e15}});
-    tables.entries.push_back({"rise_power", "QN", "CLK", "", "VSS", arc, {20}, {2.88}, {event.energy.energy_vss * 1e15}});
+    tables.entries.push_back({"cell_rise", "QN", "CLK", "", "", arc, {20}, {2.88}, {event.delay * 1e12}, ""});
+    tables.entries.push_back({"rise_power", "QN", "CLK", "", "VDD", arc, {20}, {2.88}, {event.energy.energy_vdd * 1e15}, ""});
+    tables.entries.push_back({"rise_power", "QN", "CLK", "", "VSS", arc, {20}, {2.88}, {event.energy.energy_vss * 1e15}, ""});
   } else {
     tables.failures.push_back({arc, "slew=20 load=2.88", event.message});
   }
   if (hold.ok) {
-    tables.entries.push_back({"leakage", "", "", "(!CLK*D*!QN)", "VDD", cell.name + "/leakage", {}, {}, {hold.power * 1e12}});
+    tables.entries.push_back({"leakage", "", "", "(!CLK*D*!QN)", "VDD", cell.name + "/leakage", {}, {}, {hold.power * 1e12}, ""});
   } else {
     tables.failures.push_back({cell.name + "/leakage", "hold", hold.message});
   }

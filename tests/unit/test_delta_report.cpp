@@ -23,9 +23,9 @@ TableSet set(const std::string& config, double energy, double delay, double leak
   TableSet tables;
   tables.cell = cell;
   tables.config = config;
-  tables.entries.push_back({"rise_power", "QN", "CLK", "", "VDD", rise, {5}, {0.72, 46.08}, {energy, 2 * energy}});
-  tables.entries.push_back({"cell_rise", "QN", "CLK", "", "", rise, {5}, {0.72, 46.08}, {delay, 4 * delay}});
-  tables.entries.push_back({"leakage", "", "", "(CLK * D * QN)", "VDD", leak, {}, {}, {leakage}});
+  tables.entries.push_back({"rise_power", "QN", "CLK", "", "VDD", rise, {5}, {0.72, 46.08}, {energy, 2 * energy}, ""});
+  tables.entries.push_back({"cell_rise", "QN", "CLK", "", "", rise, {5}, {0.72, 46.08}, {delay, 4 * delay}, ""});
+  tables.entries.push_back({"leakage", "", "", "(CLK * D * QN)", "VDD", leak, {}, {}, {leakage}, ""});
   return tables;
 }
 

@@ -7,7 +7,7 @@ unit and the driver waveform from the header of the kit's SEQ RVT Liberty of the
 one Liberty file per cell and corner. It also tells whether a change in those tables comes from the
 device model, the corner or the simulator options: a run file names a reference configuration and
 candidates, and the delta report classes every moved table entry against the option-noise floor.
-DFFHQNx1, DFFLQNx1, DHLx1 and SDFHx1 are written at tt, ss and ff. ICGx2 and DFFASRHQNx1 are not
+DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1 and DFFASRHQNx1 are written at tt, ss and ff. ICGx2 is not
 built yet (see `signoff/pending`).
 
 ## Commands
@@ -15,7 +15,7 @@ built yet (see `signoff/pending`).
 Main job, from a fresh clone (builds the program, simulates every configuration of
 `runs/asap7_tt.toml`, writes `liberty/asap7/CORNER/*.lib` and the reports):
 
-    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1" CORNERS="tt ss ff"
+    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1" CORNERS="tt ss ff"
 
 Tests, exactly what CI runs (`.ci/run` checks the tools of the machine, points the cache at an
 empty folder and calls this):
@@ -85,15 +85,35 @@ measured over the whole grid. The job's table file notes the choice and the dela
 SDFHx1 has two timing and power arcs from CLK, one with `when : "!SE"` (D selected) and one with
 `when : "SE"` (SI selected).
 
+A `preset` or `clear` arc is an edge of its related pin after which a control holds the output at
+the preset or the clear level. On DFFASRHQNx1 that is RESETN falling (QN rises), SETN falling (QN
+falls, with RESETN at either level, because both controls asserted leave QN low), and SETN rising
+while RESETN is low (the clear is released and the preset raises QN). The `when` of each arc names
+CLK and the other control, because both move the delay: at 40 ps and 5.76 fF, RESETN to QN takes
+86.9 ps with CLK low and 100.1 ps with CLK high, and SETN to QN falling takes 63 to 77 ps over the
+four states. D moves none of them by more than 0.5 ps, so it is a side state. The kit's own library
+splits the arcs with CLK low by D as well, so four of our conditional power tables have no kit table
+to be compared with. A preset and a clear arc from SETN can share a `when`, so their delay and slew
+tables carry the timing type.
+
+What DFFASRHQNx1 does with both controls asserted was found by simulating the kit's netlist
+(`ClearPreset.*`, tt). QN is low in every clock and data state, and the gate of the output stage,
+the flop's other state, is high, so `clear_preset_var1` is L and `clear_preset_var2` is H. The kit's
+library writes L for both, which the output stage's gate contradicts. Released together by the same
+80 ps ramp, the controls leave QN low. Released one at a time, the control still asserted sets QN.
+
 A state is stored by a sequence that starts with the clock closed and the data inputs at the
-assignment nearest the wanted levels that stores the wanted value. The clock opens, closes again
+assignment nearest the wanted levels that leaves the wanted output. The clock opens, closes again
 when the state wants it closed, and then each data input that differs moves, one after another.
+The choice is checked against the cell's function edge by edge, with RESETN and SETN counted as
+data inputs, so a state with a control asserted is reached without a race between the controls.
 
 | cell | storage | output arcs | hidden power stimuli | leakage states |
 |---|---|---|---|---|
 | DFFHQNx1, DFFLQNx1 | `ff` | CLK to QN | CLK 6, D 8 | 8 |
 | DHLx1 | `latch`, open while CLK is high | CLK to Q (`rising_edge`), D to Q (`combinational`) | CLK 4, D 4 (CLK low) | 6 |
 | SDFHx1 | `ff`, QN = !(SE ? SI : D) | CLK to QN with SE low and with SE high | CLK 24, D 32, SE 32, SI 32 | 32 |
+| DFFASRHQNx1 | `ff` with `clear` (SETN low) and `preset` (RESETN low) | CLK to QN, RESETN to QN (2 `preset` arcs), SETN to QN (4 `clear` and 2 `preset` arcs) | CLK 18, D 20, RESETN 16, SETN 8 | 20 |
 
 ### Energy
 
@@ -277,8 +297,9 @@ wandering net take three times the points, which makes leakage the dearest group
 In the whole `make compare-tables` of both cells over the 21 configurations, no job took more
 than 453 CPU-s for a cell and configuration (ff.reltol of DFFHQNx1).
 
-The latch and the scan flip-flop, at each corner's reference, as the table files of `make tables`
-record them (jobs side by side on six cores of the 8-core machine, commit c6b22de):
+The latch, the scan flip-flop and the set and reset flip-flop, at each corner's reference, as the
+table files of `make tables` record them (jobs side by side on six to eight cores of the 8-core
+machine):
 
 | cell | corner | runs | CPU s |
 |---|---|---|---|
@@ -288,6 +309,9 @@ record them (jobs side by side on six cores of the 8-core machine, commit c6b22d
 | SDFHx1 | tt | 1,172 | 1,561 |
 | SDFHx1 | ss | 1,172 | 940 |
 | SDFHx1 | ff | 737, and 478 from the cache | 724 |
+| DFFASRHQNx1 | tt | 1,034 | 1,039 |
+| DFFASRHQNx1 | ss | 1,034 | 955 |
+| DFFASRHQNx1 | ff | 1,042 | 892 |
 
 At ff, 478 runs of SDFHx1 were answered by the cache of a first attempt that was interrupted, so its
 CPU time lacks theirs. SDFHx1 costs eight times DHLx1 because of its 120 hidden-power
@@ -314,6 +338,9 @@ state at ss. One hidden-power arc of SDFHx1 has no floor at tt, because its half
 | ff | DFFHQNx1, DFFLQNx1 | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 11.6 % |
 | ff | DHLx1 | 0.36 ps, 0.42 % | 0.0152 fJ | 5 of 6, up to 21.4 % |
 | ff | SDFHx1 | 0.38 ps, 0.42 % | 0.0174 fJ | 28 of 32, up to 24.1 % |
+| tt | DFFASRHQNx1 | 0.32 ps, 0.41 % | 0.0068 fJ | 10 of 20, up to 10.9 % |
+| ss | DFFASRHQNx1 | 0.27 ps, 0.41 % | 0.0029 fJ | 0 of 20, at most 0.71 % |
+| ff | DFFASRHQNx1 | 0.37 ps, 0.50 % | 0.0127 fJ | 10 of 20, up to 20.2 % |
 
 The hidden-power arc without a floor is SDFHx1's SI falling with CLK low, D high, SE low and QN
 high. In tt.step its 5 ps point crept on steps shorter than 1 fs, 4e-14 s of simulated time in 30 s,
@@ -346,27 +373,29 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 | `ff`, step model file (`ff.models`) | 610 of 610 | leakage +50 % |
 
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
-tenfold moves 17 entries above their floors, by 0.67 % at most. The latch and the scan flip-flop
-tell the same story: the model file moves 910 of DHLx1's 910 entries and 2,557 of SDFHx1's 2,616,
-and `tt-reltol-1e-3` moves 29 and 89. Their largest relative deltas fall on hidden-power entries
+tenfold moves 17 entries above their floors, by 0.67 % at most. The latch, the scan flip-flop
+and the set and reset flip-flop tell the same story: the model file moves 910 of DHLx1's 910
+entries, 2,557 of SDFHx1's 2,616 and 2,907 of DFFASRHQNx1's 2,910, and `tt-reltol-1e-3` moves 29,
+89 and 112. Their largest relative deltas fall on hidden-power entries
 that lie near zero, such as the VSS share of SE falling on SDFHx1 (0.00008 fJ at 160 ps), so the
 report's absolute columns tell more there. No arc failed in any configuration's reference.
 
 ### Short-circuit share
 
-`reports/asap7_sc_share.txt` (from `make sc-report`, part of `make reports`) covers the four
+`reports/asap7_sc_share.txt` (from `make sc-report`, part of `make reports`) covers the five
 written cells at tt, ss and ff. The output stage's short-circuit energy is a small part of the
-internal energy: the share lies between -1.5 % and +1.2 % over every grid, and most points read
+internal energy: the share lies between -1.5 % and +3.2 % over every grid, and most points read
 slightly negative, because E_sc from the probe with I_GS added back stays below the channel
 current's own energy by up to 0.018 fJ on these cells (0.0027 fJ on the test inverter, whose bound
 is 0.004 fJ). That gap is larger than the shares themselves and stands in `signoff/pending`. The
 linear fit over the slew axis has R^2 from 0.002 to 1.000, so the second paper's claim that
 short-circuit energy grows in proportion to the input transition time does not describe these
 output stages, whose gate is driven by an internal node and whose E_sc is near zero. Equation 17 of
-the first paper gives -0.0007 to 0.027 fJ and the paper's supply-side energy (the probe's own
-reading) -0.0163 to +0.0047 fJ. The K_ap that would make them equal lies between -2.29 and
--0.21 on the flip-flops' arcs. On the latch it lies between -5.27 and +0.08 for a rising Q, and
-between -2475 and +148 for a falling Q, where equation 17 passes through zero.
+the first paper gives -0.0007 to 0.040 fJ and the paper's supply-side energy (the probe's own
+reading) -0.0163 to +0.0293 fJ. The K_ap that would make them equal lies between -2.29 and
+-0.21 on the arcs from CLK of the flip-flops without controls. On the latch it lies between -5.27
+and +0.08 for a rising Q, and between -2475 and +148 for a falling Q, and on DFFASRHQNx1 between
+-305 and +178, because there equation 17 passes through zero or the probe's reading turns positive.
 
 ### CI
 
@@ -378,11 +407,12 @@ of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 280 s (399 runs, 545 CPU-s), merg
 check 3 s, the own checks at three corners 52 s and `signoff` 433 s, of which its three faults took
 409 s. That leaves about 43 of the 60 minutes for the four cells still to come.
 
-Against the kit's own tables, the written power of the four cells has a median error of 2.8 % at
-tt, 3.0 % at ss and 3.3 % at ff over 1,680 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+Against the kit's own tables, the written power of the five cells has a median error of 2.8 % at
+tt, 3.2 % at ss and 3.4 % at ff over 2,408 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+Four conditional tables of DFFASRHQNx1 have no kit table with a matching `when` and are listed there.
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
-fJ of 0.137 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
-SDFHx1 at each corner). A measured run that does not converge is run again at half the step, twice
+fJ of 0.150 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
+SDFHx1 and 288 of DFFASRHQNx1 at each corner). A measured run that does not converge is run again at half the step, twice
 at most, as conditioning is, because one drawn point of SDFHx1 at ff stopped with "Timestep too
 small" at its own step (`StepRetry.*`). Every report names the command that made it in its first
 line.
