@@ -399,13 +399,14 @@ and +0.08 for a rising Q, and between -2475 and +148 for a falling Q, and on DFF
 
 ### CI
 
-`.ci/run` on a fresh clone of commit bed977a (the share report with the supply-side energy), pinned
-to two cores with an empty HOME and an empty cache, took 17 minutes: build 176 s, unit tests 16 s,
-the fixed sample 58 s (246 runs, 109 CPU-s, with its device fit and its share report in
-`build/reports/sc_share_sample.txt`), its floors and the `ss-models-at-tt` candidate on the sub-grid
-of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 280 s (399 runs, 545 CPU-s), merge and the pending
-check 3 s, the own checks at three corners 52 s and `signoff` 433 s, of which its three faults took
-409 s. That leaves about 43 of the 60 minutes for the four cells still to come.
+`.ci/run` on a fresh clone of commit f801e3b (DHLx1 and SDFHx1 written, four cells), pinned to two
+cores with an empty HOME and an empty cache, took about 28 minutes: build 198 s, unit tests 24 s,
+the fixed sample 62 s (247 runs, 118 CPU-s), its floors and the `ss-models-at-tt` candidate on the
+sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 338 s (401 runs, 652 CPU-s), merge and the
+pending check 3 s, the own checks at three corners 282 s (one playback point a condition, 706 runs
+and 420 CPU-s, most of it SDFHx1) and `signoff` 734 s, of which its four faults took 624 s. The
+set and reset flip-flop adds about 90 playback runs a corner, and ICGx2 will add its own, which
+leaves about half of the 60 minutes.
 
 Against the kit's own tables, the written power of the five cells has a median error of 2.8 % at
 tt, 3.2 % at ss and 3.4 % at ff over 2,408 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
