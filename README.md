@@ -404,9 +404,9 @@ cores with an empty HOME and an empty cache, took about 28 minutes: build 198 s,
 the fixed sample 62 s (247 runs, 118 CPU-s), its floors and the `ss-models-at-tt` candidate on the
 sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 338 s (401 runs, 652 CPU-s), merge and the
 pending check 3 s, the own checks at three corners 282 s (one playback point a condition, 706 runs
-and 420 CPU-s, most of it SDFHx1) and `signoff` 734 s, of which its four faults took 624 s. The
-set and reset flip-flop adds about 90 playback runs a corner, and ICGx2 will add its own, which
-leaves about half of the 60 minutes.
+and 420 CPU-s, most of it SDFHx1) and `signoff` 734 s, of which its four faults took 624 s. With
+DFFASRHQNx1 written too (commit 367b8c9), the own checks ran 109 to 119 more playback runs a corner, 52 to
+76 CPU-s each, and ICGx2 will add its own, which leaves about half of the 60 minutes.
 
 Against the kit's own tables, the written power of the five cells has a median error of 2.8 % at
 tt, 3.2 % at ss and 3.4 % at ff over 2,408 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
