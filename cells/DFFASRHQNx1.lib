@@ -86,7 +86,11 @@ library (crossrun_skeleton) {
       }
       internal_power () {
         related_pin : "RESETN";
-        when : "(!CLK * SETN)";
+        when : "(!CLK * D * SETN)";
+      }
+      internal_power () {
+        related_pin : "RESETN";
+        when : "(!CLK * !D * SETN)";
       }
       internal_power () {
         related_pin : "SETN";
@@ -98,11 +102,19 @@ library (crossrun_skeleton) {
       }
       internal_power () {
         related_pin : "SETN";
-        when : "(!CLK * RESETN)";
+        when : "(!CLK * D * RESETN)";
       }
       internal_power () {
         related_pin : "SETN";
-        when : "(!CLK * !RESETN)";
+        when : "(!CLK * !D * RESETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(!CLK * D * !RESETN)";
+      }
+      internal_power () {
+        related_pin : "SETN";
+        when : "(!CLK * !D * !RESETN)";
       }
     }
     pin (CLK) {

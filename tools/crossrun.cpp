@@ -126,6 +126,9 @@ int arcs(const Arguments& arguments) {
     std::string line = stimulus.group + "  " + stimulus.arc;
     if (stimulus.side_states.size() > 1) line += "  (" + std::to_string(stimulus.side_states.size()) + " side states)";
     std::cout << line << "\n";
+    for (const auto& power : stimulus.power)
+      if (power.arc != stimulus.arc || power.states.size() > 1)
+        std::cout << "    power  " << power.arc << "  (" << power.states.size() << (power.states.size() > 1 ? " states)" : " state)") << "\n";
     ++counts[stimulus.group];
   }
   for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";

@@ -388,7 +388,10 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
 // Leakage is read after a long hold from the conditioned state with the inputs held. Nets between
 // two off devices move for microseconds, and a net left floating in a transparent latch jitters by
 // a few millivolts from step to step, so the mean over the second half is taken rather than a
-// sample.
+// sample. Both supplies and every input probe are read in the same run, and the current out through
+// VSS less the current into the inputs is the reading. An on pmos that holds a net at VDD carries
+// tens of pA of solver residual through the VDD probe under the floor reruns, while the VSS side
+// moved by 0.26 % at most in the states measured.
 LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
   LeakageResult result;
   result.hold = hold_time;
@@ -404,8 +407,10 @@ LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
   auto commands = source_commands(state.levels, {});
   commands.push_back("alter cload = " + deck_number(hold_load));
   const double step = hold_time / hold_steps * setup_.config.max_step_scale;
+  std::vector<std::string> vectors = {"time", "v(" + output + ")", "i(vprobe_vdd)", "i(vprobe_vss)"};
+  for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
   auto run = session_->run(commands, "tran " + deck_number(step) + " " + deck_number(hold_time) + " 0 " + deck_number(step),
-                           {"time", "v(" + output + ")", "i(vprobe_vdd)"});
+                           vectors);
   if (!run.ok) {
     result.message = run.message;
     return result;
@@ -416,10 +421,24 @@ LeakageResult Bench::hold(const Sequence& conditioning, double hold_time) {
       return result;
     }
   }
-  result.reading = measure::hold_reading(vector_of(run, "time"), vector_of(run, "i(vprobe_vdd)"));
+  try {
+    result.supplies = read_hold(run, inputs_);
+  } catch (const std::exception& error) {
+    result.message = std::string("leakage hold: ") + error.what();
+    return result;
+  }
+  result.reading = result.supplies.vss;
   result.power = vdd_ * result.reading.mean;
   result.ok = true;
   return result;
+}
+
+measure::SupplyReadings read_hold(const spice::Run& run, const std::vector<std::string>& inputs) {
+  Samples vss_out = vector_of(run, "i(vprobe_vss)");
+  for (auto& value : vss_out) value = -value;
+  std::vector<const Samples*> input_currents;
+  for (const auto& input : inputs) input_currents.push_back(&vector_of(run, "i(vprobe_" + lower(input) + ")"));
+  return measure::supply_readings(vector_of(run, "time"), vector_of(run, "i(vprobe_vdd)"), vss_out, input_currents);
 }
 
 }  // namespace crossrun::characterise

@@ -65,10 +65,14 @@ struct EventResult {
 struct LeakageResult {
   bool ok = false;
   std::string message;
-  double power = 0;      // watts from VDD, the mean over the second half of the hold
+  double power = 0;      // watts, VDD times the written reading
   double hold = 0;       // seconds
-  measure::HoldReading reading;   // amperes
+  measure::HoldReading reading;       // amperes, the VSS side less the inputs
+  measure::SupplyReadings supplies;   // amperes, both sides
 };
+
+// both sides of a hold run's static current; a missing or garbled probe vector throws
+measure::SupplyReadings read_hold(const spice::Run& run, const std::vector<std::string>& inputs);
 
 // The state a conditioning sequence leaves, as the value of every net the cell drives.
 struct Conditioned {

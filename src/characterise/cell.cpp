@@ -166,14 +166,38 @@ SequentialCell read_cell(const liberty::Group& group) {
         throw std::runtime_error(name + ": two " + arc.timing_type + " arcs from " + arc.related_pin + " with the same when");
     cell.timing.push_back(arc);
   }
+  // every power group lies inside one of its pin's timing arcs, and may narrow its when
+  std::vector<std::string> pins = cell.inputs;
+  pins.push_back(cell.output);
+  const auto every_state = assignments(pins);
   for (const auto* power : output->children("internal_power")) {
-    const std::string related = power->get_or("related_pin", "");
-    const std::string when = power->get_or("when", "");
+    PowerArc arc{power->get_or("related_pin", ""), power->get_or("when", "")};
+    const auto when = arc.when.empty() ? liberty::Function()
+                                       : function_of(name, "when of the power arc from " + arc.related_pin, arc.when);
+    for (const auto& used : when.names())
+      if (!is_input(used) && used != cell.output)
+        throw std::runtime_error(name + ": the when \"" + arc.when + "\" of the power arc from " + arc.related_pin +
+                                 " names " + used + ", which is not a pin of the cell");
     bool found = false;
-    for (const auto& arc : cell.timing) found = found || (arc.related_pin == related && arc.when == when);
+    for (const auto& timing : cell.timing) {
+      if (timing.related_pin != arc.related_pin) continue;
+      if (timing.when.empty()) {
+        found = true;
+        continue;
+      }
+      const auto timing_when = liberty::Function::parse(timing.when);
+      bool inside = true;
+      for (const auto& state : every_state)
+        inside = inside && (!(when.empty() || when.evaluate(state)) || timing_when.evaluate(state));
+      found = found || inside;
+    }
     if (!found)
-      throw std::runtime_error(name + ": internal_power of " + cell.output + " from \"" + related + "\" when \"" + when +
-                               "\" has no timing arc");
+      throw std::runtime_error(name + ": internal_power of " + cell.output + " from \"" + arc.related_pin + "\" when \"" +
+                               arc.when + "\" has no timing arc");
+    for (const auto& other : cell.power)
+      if (other.related_pin == arc.related_pin && other.when == arc.when)
+        throw std::runtime_error(name + ": two internal_power groups from " + arc.related_pin + " when \"" + arc.when + "\"");
+    cell.power.push_back(arc);
   }
   return cell;
 }
@@ -253,6 +277,28 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
       }
       if (stimulus.side_states.empty())
         throw std::runtime_error(stimulus.arc + ": no state lets an edge on " + timing.related_pin + " move " + cell.output);
+      // where the pin has power groups, each side state belongs to exactly one
+      for (const auto& power : cell.power) {
+        if (power.related_pin != timing.related_pin) continue;
+        PowerSplit split;
+        split.when = power.when;
+        split.arc = power.when == timing.when ? stimulus.arc
+                                              : cell.name + "/" + timing.related_pin + "->" + cell.output + "/" +
+                                                    (power.when.empty() ? "" : compact(power.when) + "/") +
+                                                    (edge > 0 ? "rise" : "fall");
+        const auto power_when = power.when.empty() ? liberty::Function() : liberty::Function::parse(power.when);
+        for (const auto& side : stimulus.side_states)
+          if (power_when.empty() || power_when.evaluate(side)) split.states.push_back(side);
+        if (!split.states.empty()) stimulus.power.push_back(split);
+      }
+      for (const auto& side : stimulus.side_states) {
+        int groups = 0;
+        for (const auto& split : stimulus.power)
+          groups += std::count(split.states.begin(), split.states.end(), side) > 0;
+        if (groups > 1 || (groups == 0 && !stimulus.power.empty()))
+          throw std::runtime_error(stimulus.arc + ": the state " + when_string(ordered(side, all)) + " lies in " +
+                                   (groups ? "two power groups" : "none of its pin's power groups"));
+      }
       // an arc whose related pin moves both ways must take one direction for both output edges' sense
       stimulus.state = stimulus.side_states.front();
       stimulus.rise = !stimulus.state.at(timing.related_pin);
@@ -298,6 +344,13 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
     stimuli.push_back(stimulus);
   }
   return stimuli;
+}
+
+const Levels& power_state(const PowerSplit& power, const Levels& timing_state) {
+  if (power.states.empty()) throw std::logic_error(power.arc + ": a power group without states");
+  for (const auto& state : power.states)
+    if (state == timing_state) return state;
+  return power.states.front();
 }
 
 namespace {

@@ -20,6 +20,12 @@ struct TimingArc {
   std::string when;          // empty: always
 };
 
+// an internal_power group of the output; its when may narrow its timing arc's by a side input
+struct PowerArc {
+  std::string related_pin;
+  std::string when;   // empty: always
+};
+
 struct SequentialCell {
   std::string name;
   Storage storage = Storage::flip_flop;
@@ -34,6 +40,7 @@ struct SequentialCell {
   liberty::Function clear, preset;   // empty when the ff has none
   char clear_preset_var1 = 0, clear_preset_var2 = 0;   // L or H: the two names while both are asserted
   std::vector<TimingArc> timing;
+  std::vector<PowerArc> power;
 
   // levels hold every input and the output
   bool holdable(const Levels& levels) const;
@@ -53,6 +60,13 @@ const std::vector<std::string>& cell_groups();
 
 enum class ArcKind { output, hidden, leakage };
 
+// The states of an output arc that one of the output's power groups covers.
+struct PowerSplit {
+  std::string when;            // the power group's when
+  std::string arc;             // the stimulus's arc where the whens agree, otherwise named after this when
+  std::vector<Levels> states;  // the side states of the arc that the when allows
+};
+
 // One stimulus condition: a state of every input and the output, and an edge on one input (none for
 // leakage).
 struct Stimulus {
@@ -67,7 +81,12 @@ struct Stimulus {
   std::string timing_type;   // output arcs: the timing group's timing_type
   std::string when;          // output arcs: the timing group's when; hidden and leakage: the state
   std::vector<Levels> side_states;   // output arcs: every state the when allows for this edge
+  std::vector<PowerSplit> power;     // output arcs: the power groups over the side states
 };
+
+// The state a power group is measured in: the timing arc's own state where the group covers it,
+// so that one run serves both, and otherwise the group's first state.
+const Levels& power_state(const PowerSplit& power, const Levels& timing_state);
 
 // Every stimulus of the cell, in a fixed order: output arcs as the skeleton lists them, rise then
 // fall; hidden power pin by pin over the states of the other inputs and the output; leakage over

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <limits>
 #include <map>
+#include <optional>
 #include <random>
 #include <set>
 #include <sstream>
@@ -126,12 +127,6 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
     if (stimulus.kind == ArcKind::output) {
       const auto* output = written_cell.child("pin", cell.output);
       if (!output) throw std::runtime_error(cell.name + " has no pin " + cell.output + " in the written library");
-      const auto* vdd_group = power_group(*output, stimulus.related_pin, stimulus.when, "VDD");
-      const auto* vss_group = power_group(*output, stimulus.related_pin, stimulus.when, "VSS");
-      if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
-      played.insert(vdd_group->child(kind));
-      const std::string name = cell.name + "/" + stimulus.related_pin + "->" + cell.output + "/" +
-                               (stimulus.when.empty() ? "" : stimulus.when + "/") + kind;
 
       // the written transitions tell the run how long the load takes to reach the rail
       std::vector<liberty::Table> transitions;
@@ -141,22 +136,34 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
           if (const auto* group = timing->child(table)) transitions.push_back(liberty::read_table(*group));
         }
       }
-      const auto drawn = draw_points(name, seed, count, header.power_slews, header.power_loads);
-      // a free side state is taken as the characterisation took it, the slowest at the grid's middle
-      auto choice = slowest_side_state(bench, cell, stimulus, header.delay_slews[header.delay_slews.size() / 2] * time_unit,
-                                       header.delay_loads[header.delay_loads.size() / 2] * cap_unit);
-      if (!choice.message.empty()) {
-        PlaybackPoint failed;
-        failed.table = name;
-        failed.message = choice.message;
-        points.push_back(failed);
-        continue;
-      }
-      for (auto [slew, load] : drawn) {
-        double hint = 0;
-        for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
-        run(stimulus_event(cell, stimulus, choice.state, slew * time_unit, load * cap_unit, hint), name, vdd_group,
-            vss_group, kind, slew, load, true);
+
+      std::optional<SideChoice> choice;
+      for (const auto& power : stimulus.power) {
+        const auto* vdd_group = power_group(*output, stimulus.related_pin, power.when, "VDD");
+        const auto* vss_group = power_group(*output, stimulus.related_pin, power.when, "VSS");
+        if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
+        played.insert(vdd_group->child(kind));
+        const std::string name = cell.name + "/" + stimulus.related_pin + "->" + cell.output + "/" +
+                                 (power.when.empty() ? "" : power.when + "/") + kind;
+
+        // a free side state is taken as the characterisation took it, the slowest at the grid's middle
+        if (!choice)
+          choice = slowest_side_state(bench, cell, stimulus, header.delay_slews[header.delay_slews.size() / 2] * time_unit,
+                                      header.delay_loads[header.delay_loads.size() / 2] * cap_unit);
+        if (!choice->message.empty()) {
+          PlaybackPoint failed;
+          failed.table = name;
+          failed.message = choice->message;
+          points.push_back(failed);
+          continue;
+        }
+        const Levels& state = power_state(power, choice->state);
+        for (auto [slew, load] : draw_points(name, seed, count, header.power_slews, header.power_loads)) {
+          double hint = 0;
+          for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
+          run(stimulus_event(cell, stimulus, state, slew * time_unit, load * cap_unit, hint), name, vdd_group, vss_group,
+              kind, slew, load, true);
+        }
       }
     } else {
       const auto* input = written_cell.child("pin", stimulus.pin);

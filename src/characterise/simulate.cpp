@@ -9,6 +9,7 @@
 
 #include "characterise/devices.hpp"
 #include "characterise/progress.hpp"
+#include "compare/deltas.hpp"
 
 namespace crossrun::characterise {
 
@@ -60,6 +61,92 @@ std::string state_text(const SequentialCell& cell, const Levels& state) {
   return when_string(levels);
 }
 
+struct GridResult {
+  bool complete = true;
+  std::vector<double> delay, transition, energy_vdd, energy_vss;
+};
+
+// one state of an output arc over the whole grid
+GridResult output_grid(Context& context, const Stimulus& stimulus, const Levels& state, const std::string& arc,
+                       const std::vector<double>& slews, const std::vector<double>& loads, bool short_circuit) {
+  const std::size_t count = slews.size() * loads.size();
+  GridResult grid;
+  grid.delay.resize(count);
+  grid.transition.resize(count);
+  grid.energy_vdd.resize(count);
+  grid.energy_vss.resize(count);
+  double previous_transition = 0;
+  for (std::size_t j = 0; j < loads.size(); ++j) {
+    // the output transition grows about with the load
+    double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
+    for (std::size_t i = 0; i < slews.size(); ++i) {
+      auto spec = stimulus_event(context.cell, stimulus, state, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
+      context.progress.begin(arc + " " + format_point(slews[i], loads[j]));
+      auto result = context.bench.event(spec);
+      context.progress.end(result.ok);
+      if (!result.ok) {
+        context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
+        grid.complete = false;
+        continue;
+      }
+      hint = result.transition;
+      if (i == 0) previous_transition = result.transition;
+      const std::size_t k = i * loads.size() + j;
+      grid.delay[k] = result.delay / context.time_unit;
+      grid.transition[k] = result.transition / context.time_unit;
+      grid.energy_vdd[k] = result.energy.energy_vdd / context.cap_unit;
+      grid.energy_vss[k] = result.energy.energy_vss / context.cap_unit;
+      if (short_circuit && result.short_circuit) {
+        const auto& sc = *result.short_circuit;
+        context.tables.short_circuit.push_back({arc, slews[i], loads[j], sc.energy / context.cap_unit,
+                                                sc.channel_energy / context.cap_unit, sc.probe_energy / context.cap_unit,
+                                                grid.energy_vdd[k] + grid.energy_vss[k],
+                                                result.gate_transition / context.time_unit});
+      }
+    }
+  }
+  return grid;
+}
+
+// A side input that a power group's when leaves out must move no entry of the group past the option
+// bound between its levels. Every state of the group is run at the middle slew into the largest load.
+void check_side_states(Context& context, const Stimulus& stimulus, const PowerSplit& power, const Levels& written,
+                       double slew, double load) {
+  SideCheck check;
+  check.arc = power.arc;
+  check.slew = slew;
+  check.load = load;
+  std::size_t written_index = 0;
+  for (const auto& state : power.states) {
+    if (state == written) written_index = check.states.size();
+    auto result = context.bench.event(stimulus_event(context.cell, stimulus, state, slew * context.time_unit, load * context.cap_unit));
+    if (!result.ok) {
+      context.tables.failures.push_back({power.arc, "side state " + state_text(context.cell, state) + " " + format_point(slew, load),
+                                         result.message});
+      return;
+    }
+    check.states.push_back(state_text(context.cell, state));
+    check.vdd.push_back(result.energy.energy_vdd / context.cap_unit);
+    check.vss.push_back(result.energy.energy_vss / context.cap_unit);
+  }
+  // the supply whose spread comes nearest its bound, or passes it furthest
+  for (const auto* values : {&check.vdd, &check.vss}) {
+    auto [low, high] = std::minmax_element(values->begin(), values->end());
+    const double bound = compare::option_bound("rise_power", (*values)[written_index]);
+    if (check.bound == 0 || (*high - *low) / bound > check.move / check.bound) {
+      check.move = *high - *low;
+      check.bound = bound;
+    }
+  }
+  context.tables.side_checks.push_back(check);
+  if (check.move > check.bound) {
+    char message[160];
+    std::snprintf(message, sizeof message, "side states move the energy by %.4g fJ, past the option bound of %.4g fJ; the group needs them in its when",
+                  check.move, check.bound);
+    context.tables.failures.push_back({power.arc, format_point(slew, load), message});
+  }
+}
+
 void output_arc(Context& context, const Stimulus& stimulus, const std::vector<double>& slews,
                 const std::vector<double>& loads) {
   const auto& cell = context.cell;
@@ -72,7 +159,10 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
     auto choice = slowest_side_state(context.bench, cell, stimulus, slew * context.time_unit, load * context.cap_unit);
     if (!choice.message.empty()) {
       context.tables.failures.push_back({arc, format_point(slew, load), choice.message});
-      for (std::size_t k = 0; k < slews.size() * loads.size(); ++k) context.progress.end(false);
+      for (const auto& power : stimulus.power)
+        if (power.arc != arc) context.tables.failures.push_back({power.arc, format_point(slew, load), choice.message});
+      for (std::size_t k = 0; k < slews.size() * loads.size() * std::max<std::size_t>(1, stimulus.power.size()); ++k)
+        context.progress.end(false);
       return;
     }
     state = choice.state;
@@ -85,49 +175,35 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
     context.tables.notes.push_back(note + " at " + format_point(slew, load));
   }
 
-  const std::size_t count = slews.size() * loads.size();
-  std::vector<double> delay(count), transition(count), energy_vdd(count), energy_vss(count);
-  bool complete = true;
-  double previous_transition = 0;
-  for (std::size_t j = 0; j < loads.size(); ++j) {
-    // the output transition grows about with the load
-    double hint = j > 0 && previous_transition > 0 ? previous_transition * loads[j] / loads[j - 1] : 0;
-    for (std::size_t i = 0; i < slews.size(); ++i) {
-      auto spec = stimulus_event(cell, stimulus, state, slews[i] * context.time_unit, loads[j] * context.cap_unit, hint);
-      context.progress.begin(arc + " " + format_point(slews[i], loads[j]));
-      auto result = context.bench.event(spec);
-      context.progress.end(result.ok);
-      if (!result.ok) {
-        context.tables.failures.push_back({arc, format_point(slews[i], loads[j]), result.message});
-        complete = false;
-        continue;
-      }
-      hint = result.transition;
-      if (i == 0) previous_transition = result.transition;
-      const std::size_t k = i * loads.size() + j;
-      delay[k] = result.delay / context.time_unit;
-      transition[k] = result.transition / context.time_unit;
-      energy_vdd[k] = result.energy.energy_vdd / context.cap_unit;
-      energy_vss[k] = result.energy.energy_vss / context.cap_unit;
-      if (result.short_circuit) {
-        const auto& sc = *result.short_circuit;
-        context.tables.short_circuit.push_back({arc, slews[i], loads[j], sc.energy / context.cap_unit,
-                                                sc.channel_energy / context.cap_unit, sc.probe_energy / context.cap_unit,
-                                                energy_vdd[k] + energy_vss[k], result.gate_transition / context.time_unit});
-      }
-    }
-  }
-  if (!complete) return;
-
+  auto timing = output_grid(context, stimulus, state, arc, slews, loads, true);
   auto& tables = context.tables;
   const std::string& related = stimulus.related_pin;
-  add_entry(tables, "cell_" + edge_name, cell.output, related, stimulus.when, "", arc, slews, loads, delay);
-  add_entry(tables, edge_name + "_transition", cell.output, related, stimulus.when, "", arc, slews, loads, transition);
-  // a preset and a clear arc from one pin can share a when, so their timing tables carry the type
-  if (stimulus.timing_type == "preset" || stimulus.timing_type == "clear")
-    for (auto entry = tables.entries.end() - 2; entry != tables.entries.end(); ++entry) entry->timing_type = stimulus.timing_type;
-  add_entry(tables, edge_name + "_power", cell.output, related, stimulus.when, "VDD", arc, slews, loads, energy_vdd);
-  add_entry(tables, edge_name + "_power", cell.output, related, stimulus.when, "VSS", arc, slews, loads, energy_vss);
+  if (timing.complete) {
+    add_entry(tables, "cell_" + edge_name, cell.output, related, stimulus.when, "", arc, slews, loads, timing.delay);
+    add_entry(tables, edge_name + "_transition", cell.output, related, stimulus.when, "", arc, slews, loads, timing.transition);
+    // a preset and a clear arc from one pin can share a when, so their timing tables carry the type
+    if (stimulus.timing_type == "preset" || stimulus.timing_type == "clear")
+      for (auto entry = tables.entries.end() - 2; entry != tables.entries.end(); ++entry) entry->timing_type = stimulus.timing_type;
+  }
+
+  // each power group from the timing runs where it covers their state, otherwise from runs of its own
+  for (const auto& power : stimulus.power) {
+    const Levels& measured = power_state(power, state);
+    GridResult own;
+    const GridResult* grid = &timing;
+    if (measured != state) {
+      context.tables.notes.push_back(power.arc + ": power measured in " + state_text(cell, measured));
+      own = output_grid(context, stimulus, measured, power.arc, slews, loads, false);
+      grid = &own;
+    } else if (!timing.complete && power.arc != arc) {
+      tables.failures.push_back({power.arc, "grid", "the runs of its timing arc " + arc + " failed"});
+    }
+    if (power.states.size() > 1)
+      check_side_states(context, stimulus, power, measured, slews[slews.size() / 2], loads.back());
+    if (!grid->complete) continue;
+    add_entry(tables, edge_name + "_power", cell.output, related, power.when, "VDD", power.arc, slews, loads, grid->energy_vdd);
+    add_entry(tables, edge_name + "_power", cell.output, related, power.when, "VSS", power.arc, slews, loads, grid->energy_vss);
+  }
 }
 
 // One input edge with the output holding, swept over the passive slews from one stored state.
@@ -220,7 +296,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   // points of the job: a grid an output arc, the passive slews a hidden one, one hold a state
   std::size_t points = 0;
   for (const auto& stimulus : stimuli) {
-    if (stimulus.kind == ArcKind::output) points += delay_slews.size() * loads.size();
+    if (stimulus.kind == ArcKind::output) points += delay_slews.size() * loads.size() * std::max<std::size_t>(1, stimulus.power.size());
     else if (stimulus.kind == ArcKind::hidden) points += passive_slews.size();
     else points += 1;
   }
@@ -243,6 +319,9 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
         continue;
       }
       tables.entries.push_back({"leakage", "", "", stimulus.when, "VDD", stimulus.arc, {}, {}, {result.power / header.leakage_unit}, ""});
+      const double unit = header.leakage_unit / bench.vdd();
+      tables.leakage_sides.push_back({stimulus.arc, result.supplies.vdd.mean / unit, result.supplies.vss.mean / unit,
+                                      result.supplies.inputs / unit});
     }
   }
 

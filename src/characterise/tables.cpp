@@ -36,6 +36,16 @@ void save_tables(const TableSet& tables, const std::string& path) {
   }
 
   document["notes"] = tables.notes;
+  document["side_checks"] = json::array();
+  for (const auto& check : tables.side_checks) {
+    document["side_checks"].push_back({{"arc", check.arc}, {"slew", check.slew}, {"load", check.load},
+                                       {"states", check.states}, {"vdd", check.vdd}, {"vss", check.vss},
+                                       {"move", check.move}, {"bound", check.bound}});
+  }
+  document["leakage_sides"] = json::array();
+  for (const auto& sides : tables.leakage_sides) {
+    document["leakage_sides"].push_back({{"arc", sides.arc}, {"vdd", sides.vdd}, {"vss", sides.vss}, {"inputs", sides.inputs}});
+  }
 
   // rename into place so a killed job leaves no partial file
   const std::string temporary = path + ".partial";
@@ -99,6 +109,20 @@ TableSet load_tables(const std::string& path) {
     }
     // files written before notes were kept have none
     if (document.contains("notes")) tables.notes = document.at("notes").get<std::vector<std::string>>();
+    if (document.contains("side_checks")) {
+      for (const auto& item : document.at("side_checks")) {
+        SideCheck check{item.at("arc"), item.at("slew"), item.at("load"), item.at("states").get<std::vector<std::string>>(),
+                        item.at("vdd").get<std::vector<double>>(), item.at("vss").get<std::vector<double>>(),
+                        item.at("move"), item.at("bound")};
+        if (check.vdd.size() != check.states.size() || check.vss.size() != check.states.size())
+          throw std::runtime_error("side check of " + check.arc + " has energies for another number of states");
+        tables.side_checks.push_back(check);
+      }
+    }
+    if (document.contains("leakage_sides")) {
+      for (const auto& item : document.at("leakage_sides"))
+        tables.leakage_sides.push_back({item.at("arc"), item.at("vdd"), item.at("vss"), item.at("inputs")});
+    }
     return tables;
   } catch (const json::exception& error) {
     throw std::runtime_error(path + ": " + error.what());

@@ -34,6 +34,25 @@ struct ShortCircuitPoint {
   double gate_transition = 0;   // 10 to 90 % of the first finger's gate
 };
 
+// A power group's states run at one point, to show that the side inputs its when leaves out move
+// none of its energies past the option bound. Energies in fJ, one per state.
+struct SideCheck {
+  std::string arc;
+  double slew = 0, load = 0;
+  std::vector<std::string> states;
+  std::vector<double> vdd, vss;
+  double move = 0;    // the larger spread of the two supplies
+  double bound = 0;   // the option bound of that supply's written entry
+};
+
+// Both sides of one leakage state's static current, as power at VDD in the library's unit.
+struct LeakageSides {
+  std::string arc;
+  double vdd = 0;      // the VDD probe
+  double vss = 0;      // the VSS probe less the inputs, the written reading
+  double inputs = 0;   // the input probes
+};
+
 struct TableSet {
   std::string cell;
   std::string corner;
@@ -50,6 +69,8 @@ struct TableSet {
   std::vector<Failure> failures;
   std::vector<ShortCircuitPoint> short_circuit;
   std::vector<std::string> notes;   // e.g. the side state an output arc was measured in
+  std::vector<SideCheck> side_checks;
+  std::vector<LeakageSides> leakage_sides;
 };
 
 void save_tables(const TableSet& tables, const std::string& path);

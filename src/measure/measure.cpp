@@ -188,4 +188,31 @@ HoldReading hold_reading(const Samples& time, const Samples& current) {
           average(time, current, three_quarters, last)};
 }
 
+SupplyReadings supply_readings(const Samples& time, const Samples& vdd_in, const Samples& vss_out,
+                               const std::vector<const Samples*>& inputs_in) {
+  std::vector<const Samples*> currents = {&vdd_in, &vss_out};
+  currents.insert(currents.end(), inputs_in.begin(), inputs_in.end());
+  for (const auto* current : currents) {
+    if (!current) throw std::invalid_argument("missing input probe current");
+    check_samples(time, *current);
+    for (double value : *current)
+      if (!std::isfinite(value)) throw std::invalid_argument("probe current that is not a number");
+  }
+
+  Samples static_current = vss_out;
+  for (const auto* input : inputs_in)
+    for (std::size_t k = 0; k < static_current.size(); ++k) static_current[k] -= (*input)[k];
+
+  SupplyReadings readings;
+  readings.vdd = hold_reading(time, vdd_in);
+  readings.vss = hold_reading(time, static_current);
+  readings.inputs = hold_reading(time, vss_out).mean - readings.vss.mean;
+  return readings;
+}
+
+double SupplyReadings::gap() const {
+  if (vss.mean == 0) throw std::domain_error("no static current on the VSS side");
+  return (vdd.mean - vss.mean) / vss.mean;
+}
+
 }  // namespace crossrun::measure

@@ -57,4 +57,16 @@ struct HoldReading {
 
 HoldReading hold_reading(const Samples& time, const Samples& current);
 
+// Both sides of a hold's static current, each read as hold_reading reads one probe. Over the cell
+// the current out through VSS less the current into the inputs equals the current in through VDD.
+struct SupplyReadings {
+  HoldReading vdd;      // into the cell through VDD
+  HoldReading vss;      // out of the cell through VSS, less the current into the inputs
+  double inputs = 0;    // mean current into the inputs over the second half
+  double gap() const;   // (vdd - vss) / vss of the means
+};
+
+SupplyReadings supply_readings(const Samples& time, const Samples& vdd_in, const Samples& vss_out,
+                               const std::vector<const Samples*>& inputs_in);
+
 }  // namespace crossrun::measure
