@@ -129,15 +129,7 @@ void check_side_states(Context& context, const Stimulus& stimulus, const PowerSp
     check.vdd.push_back(result.energy.energy_vdd / context.cap_unit);
     check.vss.push_back(result.energy.energy_vss / context.cap_unit);
   }
-  // the supply whose spread comes nearest its bound, or passes it furthest
-  for (const auto* values : {&check.vdd, &check.vss}) {
-    auto [low, high] = std::minmax_element(values->begin(), values->end());
-    const double bound = compare::option_bound("rise_power", (*values)[written_index]);
-    if (check.bound == 0 || (*high - *low) / bound > check.move / check.bound) {
-      check.move = *high - *low;
-      check.bound = bound;
-    }
-  }
+  judge_side_check(check, written_index);
   context.tables.side_checks.push_back(check);
   if (check.move > check.bound) {
     char message[160];
@@ -237,6 +229,25 @@ void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<do
 }
 
 }  // namespace
+
+// the supply whose spread comes nearest its bound, or passes it furthest
+void judge_side_check(SideCheck& check, std::size_t written) {
+  if (check.states.size() < 2 || check.vdd.size() != check.states.size() || check.vss.size() != check.states.size())
+    throw std::invalid_argument("a side check of " + check.arc + " needs an energy per supply for two states or more");
+  if (written >= check.states.size()) throw std::out_of_range("side check of " + check.arc + ": no written state");
+  check.move = 0;
+  check.bound = 0;
+  for (const auto* values : {&check.vdd, &check.vss}) {
+    for (double value : *values)
+      if (!std::isfinite(value)) throw std::invalid_argument("side check of " + check.arc + ": an energy that is not a number");
+    auto [low, high] = std::minmax_element(values->begin(), values->end());
+    const double bound = compare::option_bound("rise_power", (*values)[written]);
+    if (check.bound == 0 || (*high - *low) / bound > check.move / check.bound) {
+      check.move = *high - *low;
+      check.bound = bound;
+    }
+  }
+}
 
 SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew,
                               double load) {

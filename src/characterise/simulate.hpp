@@ -25,6 +25,10 @@ struct SideChoice {
   std::vector<double> delays;   // seconds, one per side state; empty when there was one state
   std::string message;          // why no state could be chosen
 };
+// Sets the check's move and bound from its energies: the supply whose spread between the states
+// comes nearest the option bound of its written entry, the energy of state `written`.
+void judge_side_check(SideCheck& check, std::size_t written);
+
 SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew,
                               double load);
 
