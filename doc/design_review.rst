@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The findings D1 to D17 come from concrete cases worked through the plan before any design work,
-E1 to E5 from a later reading of the plan and the specification, and F1 to F5 from a reading of the
-changed plan after the first cells. Each row gives the failing
+E1 to E5 from a later reading of the plan and the specification, F1 to F5 from a reading of the
+changed plan after the first cells, and G1 to G5 from a reading of the plan after the five cells. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none yet) and the test or run
 that covers it. "Not built yet" names the step of the order of work in which the part is built, and
 such rows also stand in ``signoff/pending``.
@@ -126,8 +126,8 @@ such rows also stand in ``signoff/pending``.
    * - D16
      - Leakage read soon after a uic start was two to three times too high.
      - medium
-     - Leakage is the mean VDD current over the second half of a 20 us hold, restarted from the
-       conditioned state with the inputs held. The floors rerun it at 40 us (``CONFIG.hold``), and a
+     - Leakage is the mean static current over the second half of a 20 us hold, restarted from the
+       conditioned state with the inputs held (read on the VSS side since G2). The floors rerun it at 40 us (``CONFIG.hold``), and a
        state that moves past the bound there or under the other reruns stands in
        ``signoff/pending``.
      - ``LeakageHold.InverterMatchesItsOperatingPoint`` (the hold against ngspice's ``op`` within
@@ -223,3 +223,48 @@ such rows also stand in ``signoff/pending``.
        the ``alterparam`` values the circuit holds.
      - ``CacheKey.LoadAndModelBytesEnterTheKey``, ``CacheKey.HeldValuesEnterTheKey``,
        ``CandidateModels.SimulatorReadsTheCandidateModelFile``, the ``command`` of each ``[[fault]]``
+   * - G1
+     - Yosys cannot read ICGx2's ``statetable``, and a bounded ``sat -ignore_unknown_cells`` proves a
+       register with ENA tied high equal to the RTL, because ``sat`` ignores clock pins.
+     - high
+     - ICGx2 is instantiated in the RTL, and the mapped netlist is proven with ``equiv_make``,
+       ``equiv_simple -seq N`` and ``equiv_status -assert``. The netlist with ENA tied high is the
+       proof's own failing case.
+     - Not built yet (the clock-gated register, step 11); ``crossrun:register`` in
+       ``signoff/pending``.
+   * - G2
+     - DFFHQNx1 at ff, CLK low, D low, QN high reads 184.7 pA on VDD and 178.2 pA on VSS less the
+       inputs. The VDD probe moves past 3 % under the floors while the VSS side moves 0.07 %, so a
+       rule that lists a state by the gap between the sides lists a stable reading, and a flipped
+       input sign moves the reading by only 2 %.
+     - medium
+     - Every hold reads both supplies and every input probe in the same run. The VSS side less the
+       inputs is written and judged by its own floor reruns. The gap is reported per state and
+       never gates, and the sign of the input probes has a test of its own.
+     - ``SupplyReadings.*``, ``LeakageSign.*`` (a known resistor from the input to VSS moves the
+       raw VSS side by VDD/R and leaves the reading alone), the fault ``input_probe_sign``,
+       ``reports/asap7_leakage_sides.txt`` (both sides and their floors at every corner)
+   * - G3
+     - The kit's DFFHQNx1 setup bends 0.58 ps above its chord between grid points, so a gate that
+       must pass at the interpolated value fails inside 2 ps, and a floor rerun's 0.5 ps bracket
+       moves the written value by up to its width.
+     - medium
+     - The boundary is estimated inside the last bracket from the criterion's measure, floor reruns
+       start from the reference's bracket, and the unseen-point gate is two-sided with the
+       specification's bound.
+     - Not built yet (constraints, step 7); ``crossrun:R13`` in ``signoff/pending``.
+   * - G4
+     - SDFHx1's constraints at one corner take about 96 minutes on 2 cores for the reference alone,
+       past a 240-minute session once floors are added.
+     - high
+     - A batch is one cell, one corner and one arc group, a finished group is kept in the
+       repository, and ``crossrun plan`` prints a batch's runs and CPU time before it starts.
+     - Not built yet (constraints, step 7); ``crossrun:plan`` in ``signoff/pending``.
+   * - G5
+     - CI took about 47 minutes on 2 cores, of which the five fault builds took 985 s, each
+       compiling the core library from nothing.
+     - high
+     - Every fault build uses ccache in a folder that ``.ci/run`` makes, so a fault's fresh tree
+       recompiles what its patch touches and the patched file still recompiles (D12 holds).
+     - The ``command`` of each ``[[fault]]`` in ``signoff/asap7.toml``, the stage times in the
+       README

@@ -18,6 +18,7 @@
 #include "compare/delta_report.hpp"
 #include "compare/kit_power.hpp"
 #include "compare/sc_report.hpp"
+#include "compare/supply_report.hpp"
 #include "compare/runfile.hpp"
 #include "characterise/tables.hpp"
 #include "characterise/writer.hpp"
@@ -46,7 +47,9 @@ const char* const usage =
     "  crossrun kit-median --corner CORNER --lib LIB --report FILE\n"
     "  crossrun devices --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --out DEVICES.json [--report FILE]\n"
     "                   [--run-dir DIR]\n"
-    "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n";
+    "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun leakage-report --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n";
 
 struct Arguments {
   std::string command;
@@ -344,6 +347,42 @@ int sc_report(const Arguments& arguments) {
   return 0;
 }
 
+std::string made_by(const Arguments& arguments) {
+  return arguments.options.count("target") ? "make " + arguments.get("target") + ": " + arguments.line : arguments.line;
+}
+
+// both sides of every leakage state of the corners' references, with their floors
+int leakage_report(const Arguments& arguments) {
+  std::vector<compare::LeakageState> states;
+  const std::string folder = arguments.get("tables");
+  for (const auto& corner : split_list(arguments.get("corners")))
+    for (const auto& cell : split_list(arguments.get("cells"))) {
+      auto reference = load_tables(folder + "/" + corner + "/" + cell + "/leakage.json");
+      std::vector<TableSet> floors;
+      for (const std::string floor : {"reltol", "method", "step", "hold"})
+        floors.push_back(load_tables(folder + "/" + corner + "." + floor + "/" + cell + "/leakage.json"));
+      auto found = compare::leakage_states(reference, floors);
+      states.insert(states.end(), found.begin(), found.end());
+    }
+  const std::string text = compare::leakage_sides_report(states, made_by(arguments));
+  write_file(arguments.get("out"), text);
+  std::cout << text;
+  return 0;
+}
+
+// the side checks of the output arcs of the given cells and configurations
+int side_report(const Arguments& arguments) {
+  std::vector<TableSet> sets;
+  for (const auto& config : split_list(arguments.get("configs")))
+    for (const auto& cell : split_list(arguments.get("cells")))
+      for (const std::string group : {"clk_q_rise", "clk_q_fall"})
+        sets.push_back(load_tables(arguments.get("tables") + "/" + config + "/" + cell + "/" + group + ".json"));
+  const std::string text = compare::side_input_report(sets, made_by(arguments));
+  write_file(arguments.get("out"), text);
+  std::cout << text;
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -362,6 +401,8 @@ int main(int argc, char** argv) {
     if (arguments.command == "kit-median") return kit_median(arguments);
     if (arguments.command == "devices") return devices(arguments);
     if (arguments.command == "sc-report") return sc_report(arguments);
+    if (arguments.command == "leakage-report") return leakage_report(arguments);
+    if (arguments.command == "side-report") return side_report(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {
