@@ -785,3 +785,152 @@ TEST(CellSequence, PresetArcStateClearsFirst) {
 TEST(CellSequence, ResetLowWithQnLowThrows) {
   EXPECT_THROW(state_sequence(kit_cell("DFFASRHQNx1"), flop_levels(false, false, false, true, false)), std::runtime_error);
 }
+
+// power groups narrower than their timing arc
+
+namespace {
+
+struct SplitRow {
+  std::string when;
+  std::string arc;
+  std::vector<Levels> states;
+};
+
+// the message of the error that reading a skeleton and deriving its stimuli gives
+std::string stimuli_error(const std::string& name) {
+  try {
+    derive_stimuli(read_skeleton("tests/cases/" + name));
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << name << " gave its stimuli without an error";
+  return "";
+}
+
+}  // namespace
+
+TEST(CellSkeleton, AsyncFlipFlopPowerGroups) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  const std::vector<std::pair<std::string, std::string>> groups = {
+      {"CLK", ""},
+      {"RESETN", "(CLK * SETN)"},
+      {"RESETN", "(!CLK * D * SETN)"},
+      {"RESETN", "(!CLK * !D * SETN)"},
+      {"SETN", "(CLK * RESETN)"},
+      {"SETN", "(CLK * !RESETN)"},
+      {"SETN", "(!CLK * D * RESETN)"},
+      {"SETN", "(!CLK * !D * RESETN)"},
+      {"SETN", "(!CLK * D * !RESETN)"},
+      {"SETN", "(!CLK * !D * !RESETN)"},
+  };
+  ASSERT_EQ(cell.power.size(), groups.size());
+  for (std::size_t k = 0; k < groups.size(); ++k) {
+    EXPECT_EQ(cell.power[k].related_pin, groups[k].first) << k;
+    EXPECT_EQ(cell.power[k].when, groups[k].second) << k;
+  }
+}
+
+// With CLK high one power group covers both D levels of its arc. With CLK low the arc has a group
+// for each D level, named after its own when, and the D-high group comes first as in the skeleton.
+TEST(CellStimuli, AsyncFlipFlopPowerSplits) {
+  const auto stimuli = derive_stimuli(kit_cell("DFFASRHQNx1"));
+  const std::string cell = "DFFASRHQNx1_ASAP7_75t_R/";
+  const std::vector<std::pair<std::string, std::vector<SplitRow>>> expected = {
+      {"CLK->QN/rise", {{"", "CLK->QN/rise", {flop_levels(false, false, true, true, false)}}}},
+      {"CLK->QN/fall", {{"", "CLK->QN/fall", {flop_levels(false, true, true, true, true)}}}},
+      {"RESETN->QN/(CLK*SETN)/rise",
+       {{"(CLK * SETN)", "RESETN->QN/(CLK*SETN)/rise",
+         {flop_levels(true, false, true, true, false), flop_levels(true, true, true, true, false)}}}},
+      {"RESETN->QN/(!CLK*SETN)/rise",
+       {{"(!CLK * D * SETN)", "RESETN->QN/(!CLK*D*SETN)/rise", {flop_levels(false, true, true, true, false)}},
+        {"(!CLK * !D * SETN)", "RESETN->QN/(!CLK*!D*SETN)/rise", {flop_levels(false, false, true, true, false)}}}},
+      {"SETN->QN/(CLK*RESETN)/fall",
+       {{"(CLK * RESETN)", "SETN->QN/(CLK*RESETN)/fall",
+         {flop_levels(true, false, true, true, true), flop_levels(true, true, true, true, true)}}}},
+      {"SETN->QN/(CLK*!RESETN)/fall",
+       {{"(CLK * !RESETN)", "SETN->QN/(CLK*!RESETN)/fall",
+         {flop_levels(true, false, false, true, true), flop_levels(true, true, false, true, true)}}}},
+      {"SETN->QN/(!CLK*RESETN)/fall",
+       {{"(!CLK * D * RESETN)", "SETN->QN/(!CLK*D*RESETN)/fall", {flop_levels(false, true, true, true, true)}},
+        {"(!CLK * !D * RESETN)", "SETN->QN/(!CLK*!D*RESETN)/fall", {flop_levels(false, false, true, true, true)}}}},
+      {"SETN->QN/(!CLK*!RESETN)/fall",
+       {{"(!CLK * D * !RESETN)", "SETN->QN/(!CLK*D*!RESETN)/fall", {flop_levels(false, true, false, true, true)}},
+        {"(!CLK * !D * !RESETN)", "SETN->QN/(!CLK*!D*!RESETN)/fall", {flop_levels(false, false, false, true, true)}}}},
+      {"SETN->QN/(CLK*!RESETN)/rise",
+       {{"(CLK * !RESETN)", "SETN->QN/(CLK*!RESETN)/rise",
+         {flop_levels(true, false, false, false, false), flop_levels(true, true, false, false, false)}}}},
+      {"SETN->QN/(!CLK*!RESETN)/rise",
+       {{"(!CLK * D * !RESETN)", "SETN->QN/(!CLK*D*!RESETN)/rise", {flop_levels(false, true, false, false, false)}},
+        {"(!CLK * !D * !RESETN)", "SETN->QN/(!CLK*!D*!RESETN)/rise", {flop_levels(false, false, false, false, false)}}}},
+  };
+
+  std::size_t outputs = 0;
+  for (const auto& stimulus : stimuli) outputs += stimulus.kind == ArcKind::output;
+  EXPECT_EQ(outputs, expected.size());
+
+  for (const auto& [arc, rows] : expected) {
+    const auto& stimulus = find_arc(stimuli, cell + arc);
+    ASSERT_EQ(stimulus.power.size(), rows.size()) << arc;
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+      const auto& split = stimulus.power[k];
+      EXPECT_EQ(split.when, rows[k].when) << arc << " " << k;
+      EXPECT_EQ(split.arc, cell + rows[k].arc) << arc << " " << k;
+      EXPECT_EQ(split.states, rows[k].states) << arc << " " << k;
+    }
+  }
+}
+
+// A group that covers the timing state shares its runs. Otherwise it is measured in its own state.
+TEST(CellStimuli, PowerStateFollowsTimingState) {
+  const auto stimuli = derive_stimuli(kit_cell("DFFASRHQNx1"));
+  const auto& preset = find_arc(stimuli, "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/rise");
+  ASSERT_EQ(preset.power.size(), 2u);
+  const Levels data_low = flop_levels(false, false, true, true, false);
+  const Levels data_high = flop_levels(false, true, true, true, false);
+  EXPECT_EQ(preset.state, data_low);
+  EXPECT_EQ(power_state(preset.power[0], preset.state), data_high);
+  EXPECT_EQ(power_state(preset.power[1], preset.state), data_low);
+  EXPECT_EQ(power_state(preset.power[0], data_high), data_high);
+  EXPECT_EQ(power_state(preset.power[1], data_high), data_low);
+
+  const auto& clocked = find_arc(stimuli, "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(CLK*SETN)/rise");
+  ASSERT_EQ(clocked.power.size(), 1u);
+  const Levels clock_high_data_high = flop_levels(true, true, true, true, false);
+  EXPECT_EQ(power_state(clocked.power[0], clock_high_data_high), clock_high_data_high);
+  EXPECT_EQ(power_state(clocked.power[0], clocked.state), flop_levels(true, false, true, true, false));
+
+  PowerSplit empty;
+  empty.arc = "empty";
+  EXPECT_THROW(power_state(empty, data_low), std::logic_error);
+}
+
+// garbled power groups
+
+TEST(CellSkeleton, PowerWhenOutsideTimingArcsThrows) {
+  const auto message = skeleton_error("skeleton_power_outside_timing.lib");
+  EXPECT_TRUE(mentions(message, "internal_power")) << message;
+  EXPECT_TRUE(mentions(message, "\"RESETN\"")) << message;
+  EXPECT_TRUE(mentions(message, "\"(CLK * D)\"")) << message;
+  EXPECT_TRUE(mentions(message, "has no timing arc")) << message;
+}
+
+TEST(CellSkeleton, PowerWhenNamingUnknownPinThrows) {
+  const auto message = skeleton_error("skeleton_power_when_unknown_pin.lib");
+  EXPECT_TRUE(mentions(message, "power arc from RESETN")) << message;
+  EXPECT_TRUE(mentions(message, "names DATA")) << message;
+  EXPECT_TRUE(mentions(message, "not a pin of the cell")) << message;
+}
+
+TEST(CellStimuli, OverlappingPowerGroupsThrow) {
+  const auto message = stimuli_error("skeleton_power_overlap.lib");
+  EXPECT_TRUE(mentions(message, "ASRx1/RESETN->QN/(!CLK*SETN)/rise")) << message;
+  EXPECT_TRUE(mentions(message, "(!CLK * D * RESETN * SETN * !QN)")) << message;
+  EXPECT_TRUE(mentions(message, "lies in two power groups")) << message;
+}
+
+TEST(CellStimuli, UncoveredSideStateThrows) {
+  const auto message = stimuli_error("skeleton_power_gap.lib");
+  EXPECT_TRUE(mentions(message, "ASRx1/RESETN->QN/(!CLK*SETN)/rise")) << message;
+  EXPECT_TRUE(mentions(message, "(!CLK * !D * RESETN * SETN * !QN)")) << message;
+  EXPECT_TRUE(mentions(message, "lies in none of its pin's power groups")) << message;
+}

@@ -32,8 +32,15 @@ constexpr double load = 5.76e-15;
 // (VSS) away, and the two supplies swapped sit 0.13 fJ away.
 constexpr double tolerance = 0.01e-15;
 
+// At this point the D-low and D-high figures lie 0.0177 fJ (VDD) and 0.0105 fJ (VSS) apart on the
+// bench and 0.0193 and 0.0115 fJ apart on the deck, and the D-high bench reads 0.0034 and 0.0023 fJ
+// under its deck. The split is held to 0.0045 fJ, under half the smallest gap, so the wrong D level
+// misses by 0.009 fJ or more.
+constexpr double split_tolerance = 0.0045e-15;
+
 const std::string preset_arc = "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/rise";
 const std::string clear_arc = "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/fall";
+const std::string data_high_when = "(!CLK * D * SETN)";
 
 std::string number(double value) {
   char text[32];
@@ -51,6 +58,12 @@ const Stimulus& find_stimulus(const std::vector<Stimulus>& stimuli, const std::s
   for (const auto& stimulus : stimuli)
     if (stimulus.arc == arc) return stimulus;
   throw std::runtime_error("no stimulus " + arc);
+}
+
+const PowerSplit& find_split(const Stimulus& stimulus, const std::string& when) {
+  for (const auto& split : stimulus.power)
+    if (split.when == when) return split;
+  throw std::runtime_error(stimulus.arc + " has no power group when " + when);
 }
 
 // The flop stores QN low from D high at a CLK pulse with SETN high throughout, so the hand deck
@@ -86,7 +99,7 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool data_high) {
   deck.insert(marker, kit.lines.begin(), kit.lines.end());
 
   // run
-  spice::Session session(cases::run_folder("preset-ramp") + ".log");
+  spice::Session session(cases::run_folder(data_high ? "preset-ramp-high" : "preset-ramp") + ".log");
   session.load_osdi(setup.config.osdi);
   session.load_circuit(deck);
   auto run = session.run({}, "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + " uic",
@@ -131,26 +144,33 @@ class PresetRampEnergy : public ::testing::Test {
     const auto& preset = find_stimulus(stimuli, preset_arc);
     const auto& clear = find_stimulus(stimuli, clear_arc);
     state_ = preset.state;
+    const auto& data_high = find_split(preset, data_high_when);
+    data_high_arc_ = data_high.arc;
+    data_high_state_ = power_state(data_high, preset.state);
 
     auto bench = std::make_unique<Bench>(*setup_, "test", cell.inputs, std::vector<std::string>{cell.output},
                                          cases::run_folder("preset-energy"));
     preset_ = bench->event(stimulus_event(cell, preset, preset.state, slew, load));
     clear_ = bench->event(stimulus_event(cell, clear, clear.state, slew, load));
+    preset_high_ = bench->event(stimulus_event(cell, preset, data_high_state_, slew, load));
     bench.reset();
     ramp_ = ramp_energy(*setup_, state_.at("D"));
+    ramp_high_ = ramp_energy(*setup_, data_high_state_.at("D"));
   }
   static void TearDownTestSuite() { setup_.reset(); }
 
   static std::unique_ptr<characterise::Setup> setup_;
-  static Levels state_;
-  static EventResult preset_, clear_;
-  static measure::EventEnergy ramp_;
+  static Levels state_, data_high_state_;
+  static std::string data_high_arc_;
+  static EventResult preset_, clear_, preset_high_;
+  static measure::EventEnergy ramp_, ramp_high_;
 };
 
 std::unique_ptr<characterise::Setup> PresetRampEnergy::setup_;
-Levels PresetRampEnergy::state_;
-EventResult PresetRampEnergy::preset_, PresetRampEnergy::clear_;
-measure::EventEnergy PresetRampEnergy::ramp_;
+Levels PresetRampEnergy::state_, PresetRampEnergy::data_high_state_;
+std::string PresetRampEnergy::data_high_arc_;
+EventResult PresetRampEnergy::preset_, PresetRampEnergy::clear_, PresetRampEnergy::preset_high_;
+measure::EventEnergy PresetRampEnergy::ramp_, PresetRampEnergy::ramp_high_;
 
 }  // namespace
 
@@ -177,4 +197,25 @@ TEST_F(PresetRampEnergy, ResetFallMatchesPlainRamp) {
   EXPECT_GT(std::fabs(clear_.energy.energy_vss - ramp_.energy_vss), tolerance);
   EXPECT_GT(std::fabs(preset_.energy.energy_vss - ramp_.energy_vdd), tolerance);
   EXPECT_GT(std::fabs(preset_.energy.energy_vdd - ramp_.energy_vss), tolerance);
+}
+
+TEST_F(PresetRampEnergy, DataHighPowerGroupMatchesPlainRamp) {
+  ASSERT_TRUE(preset_.ok) << preset_.message;
+  ASSERT_TRUE(preset_high_.ok) << preset_high_.message;
+  EXPECT_EQ(data_high_arc_, "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*D*SETN)/rise");
+  EXPECT_EQ(data_high_state_, (Levels{{"CLK", false}, {"D", true}, {"RESETN", true}, {"SETN", true}, {"QN", false}}));
+  std::printf("RESETN fall, D high: bench VDD %.5f VSS %.5f fJ, plain ramp VDD %.5f VSS %.5f fJ\n",
+              preset_high_.energy.energy_vdd * 1e15, preset_high_.energy.energy_vss * 1e15,
+              ramp_high_.energy_vdd * 1e15, ramp_high_.energy_vss * 1e15);
+
+  EXPECT_NEAR(preset_high_.energy.energy_vdd, ramp_high_.energy_vdd, split_tolerance);
+  EXPECT_NEAR(preset_high_.energy.energy_vss, ramp_high_.energy_vss, split_tolerance);
+  EXPECT_NEAR(preset_.energy.energy_vdd, ramp_.energy_vdd, split_tolerance);
+  EXPECT_NEAR(preset_.energy.energy_vss, ramp_.energy_vss, split_tolerance);
+
+  // swapped whens miss
+  EXPECT_GT(std::fabs(preset_.energy.energy_vdd - ramp_high_.energy_vdd), split_tolerance);
+  EXPECT_GT(std::fabs(preset_.energy.energy_vss - ramp_high_.energy_vss), split_tolerance);
+  EXPECT_GT(std::fabs(preset_high_.energy.energy_vdd - ramp_.energy_vdd), split_tolerance);
+  EXPECT_GT(std::fabs(preset_high_.energy.energy_vss - ramp_.energy_vss), split_tolerance);
 }
