@@ -260,7 +260,9 @@ void compare_figure(const std::string& name, const Figure& ours, const Figure& k
         ++zeros;
         continue;
       }
-      result.points.push_back(PowerPoint{name, our_value, kit_value, std::fabs(our_value - kit_value) / std::fabs(kit_value)});
+      PowerPoint point{name, our_value, kit_value, std::fabs(our_value - kit_value) / std::fabs(kit_value), x1, {}};
+      if (two_axes) point.load = x2;
+      result.points.push_back(point);
     }
   }
   if (zeros) result.unmatched.push_back(name + ": " + std::to_string(zeros) + " points left out where the kit is 0");
@@ -271,6 +273,8 @@ double median(std::vector<double> values) {
   std::size_t n = values.size();
   return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
 }
+
+constexpr std::size_t worst_listed = 10;
 
 std::string percent(double fraction) {
   char buffer[32];
@@ -323,21 +327,36 @@ bool passes(const KitPowerResult& result, double limit) {
 }
 
 std::string report(const KitPowerResult& result, double limit) {
-  std::map<std::string, double> worst;
+  // worst point of each table, the first in grid order on a tie
+  std::map<std::string, const PowerPoint*> worst;
   for (const auto& point : result.points) {
-    auto [entry, added] = worst.emplace(point.table, point.error);
-    if (!added) entry->second = std::max(entry->second, point.error);
+    auto [entry, added] = worst.emplace(point.table, &point);
+    if (!added && point.error > entry->second->error) entry->second = &point;
   }
-  std::vector<std::pair<std::string, double>> ranked(worst.begin(), worst.end());
-  std::stable_sort(ranked.begin(), ranked.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+
+  // by error, ties by name, whatever the order of the file
+  std::vector<const PowerPoint*> ranked;
+  for (const auto& entry : worst) ranked.push_back(entry.second);
+  std::stable_sort(ranked.begin(), ranked.end(), [](const PowerPoint* a, const PowerPoint* b) { return a->error > b->error; });
+  if (ranked.size() > worst_listed) ranked.resize(worst_listed);
 
   std::string text = "kit power: " + std::to_string(worst.size()) + " tables, " + std::to_string(result.points.size()) +
                      " points, " + std::to_string(result.unmatched.size()) + " unmatched\n";
   text += "median error " + percent(result.median_error) + ", limit " + percent(limit) + ": " +
           (passes(result, limit) ? "pass" : "FAIL") + "\n";
-  if (!ranked.empty()) text += "worst tables (largest point error)\n";
-  for (std::size_t i = 0; i < ranked.size() && i < 5; ++i)
-    text += "  " + percent(ranked[i].second) + "  " + ranked[i].first + "\n";
+  if (ranked.empty()) return text;
+
+  text += "worst tables at their largest point error, slew, load, kit and ours in the library's units\n";
+  char line[128];
+  std::snprintf(line, sizeof line, "  %9s %8s %8s %11s %11s  %s\n", "error", "slew", "load", "kit", "ours", "table");
+  text += line;
+  for (const PowerPoint* point : ranked) {
+    char load[32] = "-";
+    if (point->load) std::snprintf(load, sizeof load, "%.4g", *point->load);
+    std::snprintf(line, sizeof line, "  %9s %8.4g %8s %11.4g %11.4g  ", percent(point->error).c_str(), point->slew, load,
+                  point->kit, point->ours);
+    text += line + point->table + "\n";
+  }
   return text;
 }
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -159,39 +160,137 @@ TEST(KitPower, EmptyComparisonThrows) {
 
 // report
 
+namespace {
+
+struct ReportRow {
+  std::string error, slew, load, kit, ours, table;
+};
+
+// the rows under the worst-table heading, in the order printed
+std::vector<ReportRow> worst_rows(const std::string& text) {
+  std::vector<ReportRow> rows;
+  std::istringstream lines(text);
+  std::string line;
+  bool listed = false;
+  while (std::getline(lines, line)) {
+    if (line.rfind("worst tables", 0) == 0) {
+      listed = true;
+      std::getline(lines, line);
+      continue;
+    }
+    if (!listed || line.rfind("  ", 0) != 0) continue;
+    std::istringstream fields(line);
+    ReportRow row;
+    std::string percent_sign;
+    fields >> row.error >> percent_sign >> row.slew >> row.load >> row.kit >> row.ours;
+    std::getline(fields >> std::ws, row.table);
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+}  // namespace
+
 TEST(KitPower, ReportNamesWorstTables) {
   KitPowerResult result = compare_power_with_kit(case_library("even"), case_library("kit"));
   std::string text = compare::report(result, 0.40);
   EXPECT_NE(text.find("2 tables, 6 points"), std::string::npos) << text;
   EXPECT_NE(text.find("median error 25.0 %"), std::string::npos) << text;
   EXPECT_NE(text.find("pass"), std::string::npos) << text;
-  std::size_t fall = text.find("60.0 %  SEQ_A/Q from CLK fall_power");
-  std::size_t rise = text.find("45.0 %  SEQ_A/CLK when \"(D * QN)\" rise_power");
-  ASSERT_NE(fall, std::string::npos) << text;
-  ASSERT_NE(rise, std::string::npos) << text;
-  EXPECT_LT(fall, rise);
+  const auto rows = worst_rows(text);
+  ASSERT_EQ(rows.size(), 2u) << text;
+  EXPECT_EQ(rows[0].table, "SEQ_A/Q from CLK fall_power");
+  EXPECT_EQ(rows[0].error, "60.0");
+  EXPECT_EQ(rows[1].table, "SEQ_A/CLK when \"(D * QN)\" rise_power");
+  EXPECT_EQ(rows[1].error, "45.0");
 
   EXPECT_NE(compare::report(result, 0.20).find("FAIL"), std::string::npos);
 }
 
-TEST(KitPower, ReportKeepsFiveWorst) {
-  std::vector<double> errors = {0.3, 0.9, 0.1, 0.5, 0.7, 0.2};
+// twelve tables of three points each, listed forwards and backwards
+TEST(KitPower, ReportKeepsTenWorstInOrder) {
+  const std::vector<double> errors = {0.30, 0.90, 0.10, 0.50, 0.70, 0.20, 0.85, 0.05, 0.60, 0.40, 0.15, 0.95};
+  const std::vector<std::size_t> expected = {11, 1, 6, 4, 8, 3, 9, 0, 5, 10};
   for (bool backwards : {false, true}) {
     KitPowerResult result;
     for (std::size_t i = 0; i < errors.size(); ++i) {
-      std::size_t k = backwards ? errors.size() - 1 - i : i;
-      result.points.push_back(PowerPoint{"table_" + std::to_string(k), 1 + errors[k], 1, errors[k]});
+      const std::size_t k = backwards ? errors.size() - 1 - i : i;
+      const std::string name = "table_" + std::to_string(k);
+      result.points.push_back(PowerPoint{name, 1 + errors[k] / 4, 1, errors[k] / 4, 5, {}});
+      result.points.push_back(PowerPoint{name, 1 + errors[k], 1, errors[k], 40, {}});
+      result.points.push_back(PowerPoint{name, 1 + errors[k] / 2, 1, errors[k] / 2, 320, {}});
     }
     result.median_error = 0.4;
-    std::string text = compare::report(result, 0.40);
-    std::size_t worst = text.find("90.0 %  table_1");
-    std::size_t next = text.find("70.0 %  table_4");
-    ASSERT_NE(worst, std::string::npos) << text;
-    ASSERT_NE(next, std::string::npos) << text;
-    EXPECT_LT(worst, next);
-    EXPECT_NE(text.find("20.0 %  table_5"), std::string::npos) << text;
-    EXPECT_EQ(text.find("table_2"), std::string::npos) << text;
+    const std::string text = compare::report(result, 0.40);
+    EXPECT_NE(text.find("12 tables, 36 points"), std::string::npos) << text;
+
+    const auto rows = worst_rows(text);
+    ASSERT_EQ(rows.size(), expected.size()) << text;
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+      EXPECT_EQ(rows[i].table, "table_" + std::to_string(expected[i])) << text;
+      EXPECT_EQ(rows[i].slew, "40") << text;
+      EXPECT_EQ(rows[i].load, "-") << text;
+    }
+    EXPECT_EQ(text.find("table_2\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("table_7\n"), std::string::npos) << text;
   }
+}
+
+// Q rise is worst at slew 20 and load 2, where the kit's 8 is over three times our 2.4, and Q fall
+// at the same point, where our 12 is three times the kit's 4
+TEST(KitPower, WorstPointAndItsValues) {
+  for (bool backwards : {false, true}) {
+    liberty::Group ours = backwards ? reversed(case_library("worst")) : case_library("worst");
+    KitPowerResult result = compare_power_with_kit(ours, case_library("kit"));
+    ASSERT_EQ(result.points.size(), 10u);
+    const std::string text = compare::report(result, 0.40);
+    EXPECT_NE(text.find("3 tables, 10 points"), std::string::npos) << text;
+
+    const auto rows = worst_rows(text);
+    ASSERT_EQ(rows.size(), 3u) << text;
+    EXPECT_EQ(rows[0].table, "SEQ_A/Q from CLK fall_power");
+    EXPECT_EQ(rows[0].error, "200.0");
+    EXPECT_EQ(rows[0].slew, "20");
+    EXPECT_EQ(rows[0].load, "2");
+    EXPECT_EQ(rows[0].kit, "4");
+    EXPECT_EQ(rows[0].ours, "12");
+
+    EXPECT_EQ(rows[1].table, "SEQ_A/Q from CLK rise_power");
+    EXPECT_EQ(rows[1].error, "70.0");
+    EXPECT_EQ(rows[1].slew, "20");
+    EXPECT_EQ(rows[1].load, "2");
+    EXPECT_EQ(rows[1].kit, "8");
+    EXPECT_EQ(rows[1].ours, "2.4");
+
+    EXPECT_EQ(rows[2].table, "SEQ_A/CLK when \"(D * QN)\" rise_power");
+    EXPECT_EQ(rows[2].error, "25.0");
+    EXPECT_EQ(rows[2].slew, "20");
+    EXPECT_EQ(rows[2].load, "-");
+    EXPECT_EQ(rows[2].kit, "4");
+    EXPECT_EQ(rows[2].ours, "5");
+  }
+}
+
+TEST(KitPower, PointsCarryTheirIndex) {
+  KitPowerResult result = compare_power_with_kit(case_library("worst"), case_library("kit"));
+  ASSERT_EQ(result.points.size(), 10u);
+  const PowerPoint& corner = result.points[3];
+  EXPECT_EQ(corner.table, "SEQ_A/Q from CLK rise_power");
+  EXPECT_DOUBLE_EQ(corner.slew, 20);
+  ASSERT_TRUE(corner.load.has_value());
+  EXPECT_DOUBLE_EQ(*corner.load, 2);
+  EXPECT_DOUBLE_EQ(corner.ours, 2.4);
+  EXPECT_DOUBLE_EQ(corner.kit, 8);
+
+  const PowerPoint& passive = result.points.back();
+  EXPECT_EQ(passive.table, "SEQ_A/CLK when \"(D * QN)\" rise_power");
+  EXPECT_DOUBLE_EQ(passive.slew, 20);
+  EXPECT_FALSE(passive.load.has_value());
+}
+
+TEST(KitPower, GarbledOrMissingLibraryStillThrows) {
+  EXPECT_THROW(compare_power_with_kit(case_library("worst"), case_library("garbled")), std::runtime_error);
+  EXPECT_THROW(case_library("missing"), std::runtime_error);
 }
 
 // shipped library

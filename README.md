@@ -144,6 +144,12 @@ rising CLK edge exists only where it stores what the flop already holds). Pin ca
 charge through the input probe over the 40 ps edge, divided by VDD; `capacitance` is the largest
 state and the ranges hold the smallest and largest.
 
+Every hidden-power point is measured after the standard conditioning of its state, and another
+route into the same state moves the figure a little. On SDFHx1 with CLK low, D low, SI high and QN
+low, SE falling at 40 ps and 0.72 fF costs 0.639 fJ with SE high since the start and 0.599 fJ when
+SE falls and rises again before the edge, 0.039 fJ (6.2 %) apart and inside the playback bound of
+0.05 fJ. SE rising in that state moves by 0.0003 fJ (`HiddenHistory.*`, tt).
+
 Leakage is the mean VDD current over the second half of a 20 us hold, restarted from the
 conditioned state with the inputs held at their levels and a maximum step of 40 ns. It is written
 for VDD only. Some nets between two off devices settle over microseconds, and in the states where
@@ -411,6 +417,10 @@ DFFASRHQNx1 written too (commit 367b8c9), the own checks ran 109 to 119 more pla
 Against the kit's own tables, the written power of the five cells has a median error of 2.8 % at
 tt, 3.2 % at ss and 3.4 % at ff over 2,408 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
 Four conditional tables of DFFASRHQNx1 have no kit table with a matching `when` and are listed there.
+The report also lists the ten tables with the largest point error, each with the slew (and load) of
+that point and the kit's value and ours there. At every corner the five worst are D or SI
+`fall_power` tables of SDFHx1 with CLK high, where the kit's figure lies within 0.03 fJ of zero and
+has the other sign from ours in 13 of the 15, while ours reaches 0.16 fJ.
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
 fJ of 0.150 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
 SDFHx1 and 288 of DFFASRHQNx1 at each corner). A measured run that does not converge is run again at half the step, twice
