@@ -74,6 +74,20 @@ and `crossrun arcs --cell CELL` prints them without simulating.
 | hidden power | for each input, every state the cell can hold in which the input's edge leaves the output where it is; the `when` names every other input and the output | `hidden_clock` (the clock pin), `hidden_data` (every other input) |
 | leakage | every state the cell can hold | `leakage` |
 
+A power group of the output may carry a narrower `when` than its timing group, naming a side
+input that moves the energy but not the delay. DFFASRHQNx1's preset and clear power groups with CLK
+low carry D, as the kit's do, while their timing groups keep one `when` and the slowest side state.
+Where the pin has power groups, every side state of a timing arc must lie in exactly one of them.
+A power group whose state is the timing arc's own takes its energies from the timing runs, and any
+other runs the grid again in its state for power only.
+
+A side input that a power group's `when` leaves out must move no entry of the group past the
+option bound (3 % or 0.03 fJ) between its levels. Every such group is run in each of its states at
+the middle slew into the largest load, and a group whose states differ by more is left out of the
+Liberty and listed, so it must be split in its skeleton. `reports/asap7_side_inputs.txt` lists these
+checks. On DFFASRHQNx1 with CLK low, D moves the SETN preset energy by 0.09 fJ (0.157 against 0.251
+fJ on VDD at 40 ps and 46.08 fF, tt), which is why those groups are split.
+
 The job names come from the first cells and cover every output arc, so a latch's D to Q arcs run in
 `clk_q_rise` and `clk_q_fall` too. A latch cannot hold a state with its enable open and its output
 unlike its data (DHLx1 with CLK high and D unlike Q), so such states are neither run nor written.
@@ -91,9 +105,9 @@ falls, with RESETN at either level, because both controls asserted leave QN low)
 while RESETN is low (the clear is released and the preset raises QN). The `when` of each arc names
 CLK and the other control, because both move the delay: at 40 ps and 5.76 fF, RESETN to QN takes
 86.9 ps with CLK low and 100.1 ps with CLK high, and SETN to QN falling takes 63 to 77 ps over the
-four states. D moves none of them by more than 0.5 ps, so it is a side state. The kit's own library
-splits the arcs with CLK low by D as well, so four of our conditional power tables have no kit table
-to be compared with. A preset and a clear arc from SETN can share a `when`, so their delay and slew
+four states. D moves none of them by more than 0.5 ps, so it is a side state of the timing groups.
+It does move the energy with CLK low, so the power groups of those arcs carry D, as the kit's
+library splits them. A preset and a clear arc from SETN can share a `when`, so their delay and slew
 tables carry the timing type.
 
 What DFFASRHQNx1 does with both controls asserted was found by simulating the kit's netlist
@@ -150,13 +164,31 @@ low, SE falling at 40 ps and 0.72 fF costs 0.639 fJ with SE high since the start
 SE falls and rises again before the edge, 0.039 fJ (6.2 %) apart and inside the playback bound of
 0.05 fJ. SE rising in that state moves by 0.0003 fJ (`HiddenHistory.*`, tt).
 
-Leakage is the mean VDD current over the second half of a 20 us hold, restarted from the
-conditioned state with the inputs held at their levels and a maximum step of 40 ns. It is written
-for VDD only. Some nets between two off devices settle over microseconds, and in the states where
-the master latch is transparent one such net wanders by a few millivolts from step to step, which
-shows up as displacement current of about 10 pA on the supply. The mean over microseconds carries
-none of that current. The floors rerun every hold at 40 us (`CONFIG.hold`), so a state that still
-drifts shows up there.
+Leakage is read from a 20 us hold, restarted from the conditioned state with the inputs held at
+their levels and a maximum step of 40 ns. The same run saves both supply probes and every input
+probe, and each is averaged over the second half of the hold. At DC the current out through VSS,
+less the current that the inputs drive into the cell, must equal the current in through VDD, so
+both sides measure the cell's static current. We write the VSS side. The VDD side carries a solver
+residual of tens of pA in an on pmos that holds a net at VDD. In DFFHQNx1 at ff with CLK low and D
+high, that device alone carried 53.6, 40.8, 61.2 and 48.7 pA under the reference, trap, half the
+step and the double hold, while the net it feeds lost 9.3 pA. The VDD probe moved by up to 7.7 %
+under those reruns and the VSS side by 0.04 %. `reports/asap7_leakage_sides.txt` gives both sides of
+every state at every corner with their floors, and the gap between them as a figure that never
+gates. Leakage power is VDD times the reading, written for `related_pg_pin` VDD because OpenSTA
+reads leakage of primary power pins only.
+
+Some nets between two off devices settle over microseconds, and in the states where the master
+latch is transparent one such net wanders by a few millivolts from step to step, which shows up as
+displacement current of about 10 pA on the supply. The mean over microseconds carries none of that
+current. The floors rerun every hold at 40 us (`CONFIG.hold`), so a state that still drifts shows
+up there.
+
+The sign of the input probes cannot be judged from the floors or from the gap, because a flipped
+sign moves DFFHQNx1's reading by about 2 %. `LeakyInputInverter.*` holds an inverter with a 1 GOhm
+resistor from its input to VSS (and one to VDD). With the input high the resistor draws 700 pA
+through the input probe and out through VSS, and the reading must stay where the plain inverter's
+is, while the raw VSS side rises by exactly that current. The fault `input_probe_sign` flips the
+sign and moves the reading to 1,436 pA.
 
 ### Output stage and device fits
 
