@@ -22,7 +22,7 @@ std::map<std::string, const characterise::LeakageSides*> by_arc(const characteri
   if (tables.group != "leakage") throw std::runtime_error(tables.cell + " " + tables.config + ": " + tables.group + " is not a leakage job");
   std::map<std::string, const characterise::LeakageSides*> sides;
   for (const auto& entry : tables.leakage_sides) {
-    if (!(entry.vss != 0) || !std::isfinite(entry.vdd) || !std::isfinite(entry.vss) || !std::isfinite(entry.inputs))
+    if (!(entry.vss != 0) || !(entry.vdd != 0) || !std::isfinite(entry.vdd) || !std::isfinite(entry.vss) || !std::isfinite(entry.inputs))
       throw std::runtime_error(tables.cell + " " + tables.config + ": " + entry.arc + " has no usable reading");
     if (!sides.emplace(entry.arc, &entry).second)
       throw std::runtime_error(tables.cell + " " + tables.config + ": " + entry.arc + " read twice");
