@@ -220,6 +220,13 @@ TEST(LeakageStates, ZeroOrNanVssSideFails) {
                std::runtime_error);
 }
 
+TEST(LeakageStates, ZeroVddSideFails) {
+  auto floor = leakage("tt.reltol", {{low, 100, 200}});
+  EXPECT_THROW(compare::leakage_states(leakage("tt", {{low, 0, 200}}), {floor}), std::runtime_error);
+  EXPECT_THROW(compare::leakage_states(leakage("tt", {{low, 100, 200}}), {leakage("tt.reltol", {{low, 0, 200}})}),
+               std::runtime_error);
+}
+
 TEST(LeakageStates, MoreEntriesThanSidesFail) {
   auto floor = leakage("tt.reltol", {{low, 100, 200}, {high, 120, 230}});
   auto reference = leakage("tt", {{low, 100, 200}, {high, 120, 230}});
