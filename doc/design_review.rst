@@ -241,8 +241,10 @@ such rows also stand in ``signoff/pending``.
      - Every hold reads both supplies and every input probe in the same run. The VSS side less the
        inputs is written and judged by its own floor reruns. The gap is reported per state and
        never gates, and the sign of the input probes has a test of its own.
-     - ``SupplyReadings.*``, ``LeakageSign.*`` (a known resistor from the input to VSS moves the
-       raw VSS side by VDD/R and leaves the reading alone), the fault ``input_probe_sign``,
+     - ``SupplyReadings.*``, ``ReadHold.*``, ``LeakyInputInverter.*`` (a 1 GOhm resistor from the
+       input to VSS moves the raw VSS side by VDD/R and leaves the reading alone), the fault
+       ``input_probe_sign``, ``LeakageChannels.FlipFlopVssProbeMatchesDeviceCurrents`` (the VSS probe
+       of one DFFHQNx1 state against the currents of every device that reach VSS),
        ``reports/asap7_leakage_sides.txt`` (both sides and their floors at every corner)
    * - G3
      - The kit's DFFHQNx1 setup bends 0.58 ps above its chord between grid points, so a gate that

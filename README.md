@@ -183,6 +183,13 @@ displacement current of about 10 pA on the supply. The mean over microseconds ca
 current. The floors rerun every hold at 40 us (`CONFIG.hold`), so a state that still drifts shows
 up there.
 
+The VSS probe of one DFFHQNx1 state at tt (CLK and D low, QN high) has a second opinion in the
+currents that BSIM-CMG reports for every device with a terminal on VSS
+(`LeakageChannels.FlipFlopVssProbeMatchesDeviceCurrents`): 171.5 pA in the channels, 58.2 pA of
+GIDL and GISL that leave the off nmos through their bodies, and 1.1 pA of gate tunnelling add up
+to 230.800 pA against the probe's 230.798 pA. The channel currents alone fall 25.7 % short, which
+is why that narrower comparison stands in `signoff/pending` as a listed miss.
+
 The sign of the input probes cannot be judged from the floors or from the gap, because a flipped
 sign moves DFFHQNx1's reading by about 2 %. `LeakyInputInverter.*` holds an inverter with a 1 GOhm
 resistor from its input to VSS (and one to VDD). With the input high the resistor draws 700 pA
