@@ -1,6 +1,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <set>
 #include <sstream>
 #include <string>
@@ -10,6 +11,7 @@
 
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
+#include "characterise/writer.hpp"
 #include "measure/measure.hpp"
 #include "test_support.hpp"
 
@@ -17,12 +19,6 @@ using namespace crossrun;
 using namespace crossrun::characterise;
 
 namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
 
 std::string lower(std::string text) {
   for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -97,19 +93,48 @@ std::vector<Transistor> transistors_on_vss(const netlist::PreparedCell& cell, co
 const std::vector<std::string> model_currents = {"ids", "igidl", "igisl", "igs",   "igcs",
                                                  "igd", "igcd",  "igbinv", "igbacc"};
 
+// DFFHQNx1 at tt held with CLK and D low and QN high, as the leakage job holds it. A rerun with the
+// same sources, load and step finds the conditioned nets still in the session.
+struct HeldFlop {
+  static constexpr double hold_time = 20e-6;
+
+  explicit HeldFlop(const std::string& folder)
+      : setup(make_setup(environment(), reference_config(environment(), "asap7", "tt"), "DFFHQNx1")),
+        cell(read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)))),
+        bench(std::make_unique<Bench>(setup, "leakage", cell.inputs, std::vector<std::string>{cell.output},
+                                      cases::run_folder(folder))) {
+    const Levels state = {{"CLK", false}, {"D", false}, {"QN", true}};
+    hold = bench->hold(state_sequence(cell, state), hold_time);
+  }
+
+  std::vector<std::string> source_commands() const {
+    std::vector<std::string> commands;
+    for (const auto& pin : cell.inputs) commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ 0 0 1 0 ]");
+    commands.push_back("alter cload = " + deck_number(Bench::hold_load));
+    return commands;
+  }
+
+  std::string tran() const {
+    const std::string step = deck_number(hold_time / Bench::hold_steps * setup.config.max_step_scale);
+    return "tran " + step + " " + deck_number(hold_time) + " 0 " + step;
+  }
+
+  Setup setup;
+  SequentialCell cell;
+  std::unique_ptr<Bench> bench;
+  LeakageResult hold;
+};
+
 }  // namespace
 
 // One held state of DFFHQNx1 at tt, run again with the channel current of every nmos on VSS saved.
 // Over the second half of the hold their sum must carry what the VSS probe reads.
 TEST(LeakageChannels, FlipFlopVssProbeMatchesChannelSum) {
-  const auto env = environment();
-  const auto setup = make_setup(env, reference_config(env, "asap7", "tt"), "DFFHQNx1");
-  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
-  Bench bench(setup, "leakage", cell.inputs, {cell.output}, cases::run_folder("leakage-channels"));
-
-  const double hold_time = 20e-6;
-  const Levels state = {{"CLK", false}, {"D", false}, {"QN", true}};
-  const auto hold = bench.hold(state_sequence(cell, state), hold_time);
+  HeldFlop held("leakage-channels");
+  const auto& setup = held.setup;
+  const auto& cell = held.cell;
+  auto& bench = *held.bench;
+  const auto& hold = held.hold;
   ASSERT_TRUE(hold.ok) << hold.message;
 
   // M0, M1, M2, M5, M6, M9, M10 and M11 of the kit's netlist
@@ -117,9 +142,7 @@ TEST(LeakageChannels, FlipFlopVssProbeMatchesChannelSum) {
   ASSERT_EQ(devices.size(), 8u);
 
   // the same sources, load and step as the hold, which left the conditioned nets in the session
-  std::vector<std::string> commands;
-  for (const auto& pin : cell.inputs) commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ 0 0 1 0 ]");
-  commands.push_back("alter cload = " + number(Bench::hold_load));
+  auto commands = held.source_commands();
   std::string save = "save all";
   std::vector<std::string> vectors = {"time", "i(vprobe_vss)"};
   for (const auto& device : devices) {
@@ -127,8 +150,7 @@ TEST(LeakageChannels, FlipFlopVssProbeMatchesChannelSum) {
     vectors.push_back("@" + device + "[ids]");
   }
   commands.push_back(save);
-  const std::string step = number(hold_time / Bench::hold_steps * setup.config.max_step_scale);
-  auto run = bench.session().run(commands, "tran " + step + " " + number(hold_time) + " 0 " + step, vectors);
+  auto run = bench.session().run(commands, held.tran(), vectors);
   ASSERT_TRUE(run.ok) << run.message;
 
   // BSIM-CMG gives ids from the higher of drain and source to the lower, which for an nmos on VSS
@@ -152,15 +174,11 @@ TEST(LeakageChannels, FlipFlopVssProbeMatchesChannelSum) {
 // The same held state, with the VSS probe against every current that BSIM-CMG sends into VSS: the
 // channel, GIDL and GISL out through the body, and gate tunnelling.
 TEST(LeakageChannels, FlipFlopVssProbeMatchesDeviceCurrents) {
-  const auto env = environment();
-  const auto setup = make_setup(env, reference_config(env, "asap7", "tt"), "DFFHQNx1");
-  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
-  Bench bench(setup, "leakage", cell.inputs, {cell.output}, cases::run_folder("leakage-devices"));
-
-  const double hold_time = 20e-6;
-  const Levels state = {{"CLK", false}, {"D", false}, {"QN", true}};
-  const auto hold = bench.hold(state_sequence(cell, state), hold_time);
-  ASSERT_TRUE(hold.ok) << hold.message;
+  HeldFlop held("leakage-devices");
+  const auto& setup = held.setup;
+  const auto& cell = held.cell;
+  auto& bench = *held.bench;
+  ASSERT_TRUE(held.hold.ok) << held.hold.message;
 
   // the twelve nmos, whose bodies are all on VSS
   const auto rail = vss_nets(own_elements(setup.cell));
@@ -168,9 +186,7 @@ TEST(LeakageChannels, FlipFlopVssProbeMatchesDeviceCurrents) {
   ASSERT_EQ(transistors.size(), 12u);
 
   // rerun with the model's currents and the drain and source nets saved
-  std::vector<std::string> commands;
-  for (const auto& pin : cell.inputs) commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ 0 0 1 0 ]");
-  commands.push_back("alter cload = " + number(Bench::hold_load));
+  auto commands = held.source_commands();
   commands.push_back("save all");
   std::vector<std::string> vectors = {"time", "i(vprobe_vss)"};
   std::set<std::string> nets;
@@ -185,8 +201,7 @@ TEST(LeakageChannels, FlipFlopVssProbeMatchesDeviceCurrents) {
     for (const auto& net : {transistor.drain, transistor.source})
       if (!rail.count(net) && nets.insert(net).second) vectors.push_back("v(xdut." + net + ")");
   }
-  const std::string step = number(hold_time / Bench::hold_steps * setup.config.max_step_scale);
-  auto run = bench.session().run(commands, "tran " + step + " " + number(hold_time) + " 0 " + step, vectors);
+  auto run = bench.session().run(commands, held.tran(), vectors);
   ASSERT_TRUE(run.ok) << run.message;
 
   const auto& time = run.vectors.at("time");
