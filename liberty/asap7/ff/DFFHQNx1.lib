@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 134.827;
+      value : 129.407;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 141.497;
+      value : 137.275;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 126.984;
+      value : 110.325;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.235;
+      value : 133.787;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 93.1192;
+      value : 94.05;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 129.355;
+      value : 130.995;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 83.125;
+      value : 83.9981;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 137.201;
+      value : 137.775;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 123.668;
+      value : 119.702;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,47 +130,47 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 108.875;
+      value : 95.1167;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.764;
+      value : 132.48;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 98.7728;
+      value : 85.0635;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 152.696;
+      value : 138.856;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 117.563;
+      value : 128.767;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 125.481;
+      value : 136.565;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 108.787;
+      value : 109.265;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 132.372;
+      value : 132.72;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 123.539;
+      value : 119.854;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,37 +130,37 @@ library (crossrun_asap7_ff_DHLx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 112.386;
+      value : 96.4817;
       when : "(!CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 123.2;
+      value : 102.587;
       when : "(!CLK * !D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 121.704;
+      value : 101.63;
       when : "(!CLK * D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 113.184;
+      value : 92.5364;
       when : "(!CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 83.5834;
+      value : 96.5578;
       when : "(CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 98.2323;
+      value : 98.2909;
       when : "(CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 108.715;
+      value : 98.0139;
       related_pg_pin : VDD;
     }
     pin (Q) {

@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2814.64;
+      value : 2807.56;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1912.81;
+      value : 1906.21;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2867.98;
+      value : 2863.1;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2678.73;
+      value : 2672.7;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2986.71;
+      value : 2987.1;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1645.79;
+      value : 1646.09;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2489.69;
+      value : 2489.8;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1801.43;
+      value : 1801.75;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2399.72;
+      value : 2396.79;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,47 +130,47 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2998.56;
+      value : 2987.91;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1657.43;
+      value : 1647.05;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2501;
+      value : 2490.6;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1813.47;
+      value : 1802.55;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2799.62;
+      value : 2806.75;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1898.63;
+      value : 1905.41;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2862.21;
+      value : 2862.3;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2672;
+      value : 2671.89;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2400.36;
+      value : 2396.81;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,37 +130,37 @@ library (crossrun_asap7_ss_DHLx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 2005.49;
+      value : 1992.36;
       when : "(!CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2154.06;
+      value : 2143.19;
       when : "(!CLK * !D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2162.93;
+      value : 2148.01;
       when : "(!CLK * D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1661.11;
+      value : 1645.78;
       when : "(!CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2083.36;
+      value : 2092.14;
       when : "(CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1962.32;
+      value : 1962.53;
       when : "(CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2004.88;
+      value : 1997.34;
       related_pg_pin : VDD;
     }
     pin (Q) {

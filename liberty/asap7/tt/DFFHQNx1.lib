@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 190.991;
+      value : 190.469;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 164.558;
+      value : 163.453;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 183.052;
+      value : 174.812;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 195.042;
+      value : 187.276;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 171.032;
+      value : 170.565;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 146.311;
+      value : 146.354;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 144.641;
+      value : 144.316;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 159.792;
+      value : 159.614;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 169.427;
+      value : 167.107;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,47 +130,47 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 183.453;
+      value : 171.352;
       when : "(!CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 158.968;
+      value : 147.262;
       when : "(!CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 157.106;
+      value : 145.103;
       when : "(!CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 172.244;
+      value : 160.398;
       when : "(!CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 180.813;
+      value : 189.713;
       when : "(CLK * !D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 154.175;
+      value : 162.736;
       when : "(CLK * !D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 174.506;
+      value : 174.032;
       when : "(CLK * D * !QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 186.461;
+      value : 186.484;
       when : "(CLK * D * QN)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 170.966;
+      value : 167.135;
       related_pg_pin : VDD;
     }
     pin (QN) {

@@ -130,37 +130,37 @@ library (crossrun_asap7_tt_DHLx1) {
       voltage_name : "VSS";
     }
     leakage_power () {
-      value : 141.988;
+      value : 134.163;
       when : "(!CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 156.917;
+      value : 147.667;
       when : "(!CLK * !D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 157.124;
+      value : 147.272;
       when : "(!CLK * D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 131.45;
+      value : 121.42;
       when : "(!CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 130.449;
+      value : 141.555;
       when : "(CLK * !D * !Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 137.761;
+      value : 137.627;
       when : "(CLK * D * Q)";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 142.615;
+      value : 138.284;
       related_pg_pin : VDD;
     }
     pin (Q) {

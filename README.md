@@ -171,10 +171,10 @@ less the current that the inputs drive into the cell, must equal the current in 
 both sides measure the cell's static current. We write the VSS side. The VDD side carries a solver
 residual of tens of pA in an on pmos that holds a net at VDD. In DFFHQNx1 at ff with CLK low and D
 high, that device alone carried 53.6, 40.8, 61.2 and 48.7 pA under the reference, trap, half the
-step and the double hold, while the net it feeds lost 9.3 pA. The VDD probe moved by up to 7.7 %
-under those reruns and the VSS side by 0.04 %. `reports/asap7_leakage_sides.txt` gives both sides of
-every state at every corner with their floors, and the gap between them as a figure that never
-gates. Leakage power is VDD times the reading, written for `related_pg_pin` VDD because OpenSTA
+step and the double hold, while the net it feeds lost 9.3 pA. Over the five cells at tt and ff the
+VDD side moved past the option bound in 97 of 148 states and the VSS side in one (see the option
+floors below). `reports/asap7_leakage_sides.txt` gives both sides of every state at every corner
+with their floors, and the gap between them as a figure that never gates. Leakage power is VDD times the reading, written for `related_pg_pin` VDD because OpenSTA
 reads leakage of primary power pins only.
 
 Some nets between two off devices settle over microseconds, and in the states where the master
@@ -370,22 +370,23 @@ files committed before, apart from the comment that names the command.
 `reports/asap7_floors.txt` (from `make lib reports`) holds the floors of every cell at tt, ss and
 ff. With the reference options (reltol 1e-4, gear, the step rule above, 20 us holds) every delay,
 slew, energy and pin capacitance entry holds the bound at every corner, and so does every leakage
-state at ss. One hidden-power arc of SDFHx1 has no floor at tt, because its half-step rerun failed.
+state but one of SDFHx1 at ff. One hidden-power arc of SDFHx1 has no floor at tt, because its
+half-step rerun failed. The figures come from the regeneration of all five cells at commit e0cd349.
 
 | corner | cells | largest delay or slew move, absolute and relative | largest energy move | leakage states past 3 % |
 |---|---|---|---|---|
-| tt | DFFHQNx1, DFFLQNx1 | 0.27 ps, 0.42 % | 0.0047 fJ | 9 of 16, up to 7.7 % |
-| tt | DHLx1 | 0.28 ps, 0.42 % | 0.0082 fJ | 5 of 6, up to 8.8 % |
-| tt | SDFHx1 | 0.27 ps, 0.42 % | 0.0039 fJ | 20 of 32, up to 12.0 % |
-| ss | DFFHQNx1, DFFLQNx1 | 0.24 ps, 0.40 % | 0.0023 fJ | 0 of 16, at most 0.62 % |
-| ss | DHLx1 | 0.25 ps, 0.41 % | 0.0044 fJ | 0 of 6, at most 0.90 % |
-| ss | SDFHx1 | 0.22 ps, 0.41 % | 0.0042 fJ | 0 of 32, at most 1.07 % |
-| ff | DFFHQNx1, DFFLQNx1 | 0.37 ps, 0.40 % | 0.0155 fJ | 10 of 16, up to 11.6 % |
-| ff | DHLx1 | 0.36 ps, 0.42 % | 0.0152 fJ | 5 of 6, up to 21.4 % |
-| ff | SDFHx1 | 0.38 ps, 0.42 % | 0.0174 fJ | 28 of 32, up to 24.1 % |
-| tt | DFFASRHQNx1 | 0.32 ps, 0.41 % | 0.0068 fJ | 10 of 20, up to 10.9 % |
-| ss | DFFASRHQNx1 | 0.27 ps, 0.41 % | 0.0029 fJ | 0 of 20, at most 0.71 % |
-| ff | DFFASRHQNx1 | 0.37 ps, 0.50 % | 0.0127 fJ | 10 of 20, up to 20.2 % |
+| tt | DFFHQNx1, DFFLQNx1 | 0.27 ps, 0.42 % | 0.0047 fJ | 0 of 16, at most 0.25 % |
+| tt | DHLx1 | 0.28 ps, 0.42 % | 0.0082 fJ | 0 of 6, at most 0.27 % |
+| tt | SDFHx1 | 0.27 ps, 0.42 % | 0.0039 fJ | 0 of 32, at most 1.61 % |
+| tt | DFFASRHQNx1 | 0.32 ps, 0.41 % | 0.0068 fJ | 0 of 20, at most 0.16 % |
+| ss | DFFHQNx1, DFFLQNx1 | 0.24 ps, 0.40 % | 0.0023 fJ | 0 of 16, at most 0.02 % |
+| ss | DHLx1 | 0.25 ps, 0.41 % | 0.0044 fJ | 0 of 6, at most 0.01 % |
+| ss | SDFHx1 | 0.22 ps, 0.41 % | 0.0042 fJ | 0 of 32, at most 0.11 % |
+| ss | DFFASRHQNx1 | 0.27 ps, 0.41 % | 0.0029 fJ | 0 of 20, at most 0.01 % |
+| ff | DFFHQNx1, DFFLQNx1 | 0.37 ps, 0.40 % | 0.0155 fJ | 0 of 16, at most 0.62 % |
+| ff | DHLx1 | 0.36 ps, 0.42 % | 0.0152 fJ | 0 of 6, at most 1.82 % |
+| ff | SDFHx1 | 0.38 ps, 0.42 % | 0.0174 fJ | 1 of 32, 3.97 % |
+| ff | DFFASRHQNx1 | 0.37 ps, 0.50 % | 0.0127 fJ | 0 of 20, at most 0.54 % |
 
 The hidden-power arc without a floor is SDFHx1's SI falling with CLK low, D high, SE low and QN
 high. In tt.step its 5 ps point crept on steps shorter than 1 fs, 4e-14 s of simulated time in 30 s,
@@ -393,15 +394,25 @@ for over an hour. A run is now stopped after 200,000 time points, or after 2,000
 than 1 fs (`RunPointLimit.*`), so that point failed and the arc stands in `signoff/pending`. The
 reference and the other three reruns of that arc ran normally.
 
-The leakage states past the bound move with the step, the method or the length of the hold. In
-the two states of DFFHQNx1 we traced (CLK low with D low, and CLK low with D high and QN low) a net
-between two off devices is set by currents well below `abstol`, so its path through the hold
-depends on how ngspice steps. A DC operating point from the end of the hold is no way out, because
-it flipped QN in three of the eight states of DFFHQNx1 at tt (ngspice binary on the prepared deck,
-outside the project's runs). Every
-arc past the bound stands in `signoff/pending` as an `option:` row with its move. Against the
-kit's leakage the written states read 0.67 to 0.82 of it at tt, 0.70 to 0.81 at ss and 0.72 to
-0.92 at ff (`reports/kit_power_CORNER.txt`, reported and not a gate).
+Leakage was read on the VDD probe until this regeneration, and 97 states of the five cells moved
+past the bound at tt and ff (up to 24.1 %). The same runs now give both sides, and
+`reports/asap7_leakage_sides.txt` puts their floors side by side.
+
+| corner | states | VDD side past 3 % | VSS side past 3 % (written) | gap between the sides |
+|---|---|---|---|---|
+| tt | 74 | 44, up to 12.0 % | 0, at most 1.61 % | -7.9 to +11.6 % |
+| ss | 74 | 0, at most 1.07 % | 0, at most 0.11 % | -0.4 to +0.9 % |
+| ff | 74 | 53, up to 24.1 % | 1, 3.97 % | -13.4 to +22.3 % |
+
+The one state past the bound, SDFHx1 at ff with CLK high, D high, SE and SI low and QN low, moves by
+-3.97 % (4.1 pW) when the hold is twice as long, so it still drifts at 20 us. It stands in
+`signoff/pending`. We also tried `vntol` of 1 nV for the holds (DFFHQNx1 at ff and its four
+reruns, outside the committed runs). It moved the VSS side by 0.01 pW at most and left the VDD side
+past the bound in 4 of 8 states (up to 11.3 % under trap), so it was not taken. A DC operating
+point from the end of the hold is no way out either, because it flipped QN in three of the eight
+states of DFFHQNx1 at tt (ngspice binary on the prepared deck, outside the project's runs). Against
+the kit's leakage the written states read 0.68 to 0.78 of it at tt, 0.69 to 0.82 at ss and 0.72 to
+0.83 at ff (`reports/kit_power_CORNER.txt`, reported and not a gate).
 
 ### Deltas
 
@@ -453,16 +464,17 @@ and 420 CPU-s, most of it SDFHx1) and `signoff` 734 s, of which its four faults 
 DFFASRHQNx1 written too (commit 367b8c9), the own checks ran 109 to 119 more playback runs a corner, 52 to
 76 CPU-s each, and ICGx2 will add its own, which leaves about half of the 60 minutes.
 
-Against the kit's own tables, the written power of the five cells has a median error of 2.8 % at
-tt, 3.2 % at ss and 3.4 % at ff over 2,408 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
-Four conditional tables of DFFASRHQNx1 have no kit table with a matching `when` and are listed there.
+Against the kit's own tables, the written power of the five cells has a median error of 3.2 % at
+tt, 3.6 % at ss and 3.6 % at ff over 2,800 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
+Every written power table now has a kit table with the same `when`, since DFFASRHQNx1's preset and
+clear power groups with CLK low carry D as the kit's do.
 The report also lists the ten tables with the largest point error, each with the slew (and load) of
 that point and the kit's value and ours there. At every corner the five worst are D or SI
 `fall_power` tables of SDFHx1 with CLK high, where the kit's figure lies within 0.03 fJ of zero and
 has the other sign from ours in 13 of the 15, while ours reaches 0.16 fJ.
 Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
 fJ of 0.150 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
-SDFHx1 and 288 of DFFASRHQNx1 at each corner). A measured run that does not converge is run again at half the step, twice
+SDFHx1 and 304 of DFFASRHQNx1 at each corner). A measured run that does not converge is run again at half the step, twice
 at most, as conditioning is, because one drawn point of SDFHx1 at ff stopped with "Timestep too
 small" at its own step (`StepRetry.*`). Every report names the command that made it in its first
 line.
