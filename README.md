@@ -342,26 +342,24 @@ wandering net take three times the points, which makes leakage the dearest group
 In the whole `make compare-tables` of both cells over the 21 configurations, no job took more
 than 453 CPU-s for a cell and configuration (ff.reltol of DFFHQNx1).
 
-The latch, the scan flip-flop and the set and reset flip-flop, at each corner's reference, as the
-table files of `make tables` record them (jobs side by side on six to eight cores of the 8-core
-machine):
+Every cell at each corner's reference, as the table files of the regeneration at commit e0cd349
+record them (all 21 configurations of `runs/asap7_tt.toml`, jobs side by side on six to eight cores
+of the 8-core machine, an empty cache at the start):
 
-| cell | corner | runs | CPU s |
-|---|---|---|---|
-| DHLx1 | tt | 276 | 140 |
-| DHLx1 | ss | 276 | 142 |
-| DHLx1 | ff | 276 | 109 |
-| SDFHx1 | tt | 1,172 | 1,561 |
-| SDFHx1 | ss | 1,172 | 940 |
-| SDFHx1 | ff | 737, and 478 from the cache | 724 |
-| DFFASRHQNx1 | tt | 1,034 | 1,039 |
-| DFFASRHQNx1 | ss | 1,034 | 955 |
-| DFFASRHQNx1 | ff | 1,042 | 892 |
+| cell | tt runs | tt CPU s | ss runs | ss CPU s | ff runs | ff CPU s |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 212 | 142 | 228 | 150 | 228 | 187 |
+| DFFLQNx1 | 228 | 138 | 228 | 174 | 228 | 175 |
+| DHLx1 | 276 | 104 | 276 | 140 | 276 | 141 |
+| SDFHx1 | 1,192 | 1,446 | 1,214 | 1,049 | 1,213 | 1,451 |
+| DFFASRHQNx1 | 1,224 | 1,097 | 1,254 | 1,503 | 1,254 | 1,479 |
 
-At ff, 478 runs of SDFHx1 were answered by the cache of a first attempt that was interrupted, so its
-CPU time lacks theirs. SDFHx1 costs eight times DHLx1 because of its 120 hidden-power
-stimuli at seven slews each, and at tt its 32 leakage holds take 397 CPU-s. Its floor reruns took
-up to 3,241 CPU-s (tt.reltol). Rerun on the new bench with an empty cache, all 30 jobs of DFFHQNx1
+The whole regeneration, references, floors, candidates and their one-change steps, took 57,531 runs
+and 70,869 CPU-s in 525 jobs. DFFASRHQNx1 has about 200 more runs a corner than before, because its
+three power groups with CLK low that do not hold the timing arc's slowest state are run over the
+grid in their own state. SDFHx1 costs seven to fourteen times DHLx1 because of its 120 hidden-power
+stimuli at seven slews each, and at tt its 32 leakage holds take 377 CPU-s. Its floor reruns took
+up to 3,590 CPU-s (tt.reltol). Rerun on the new bench with an empty cache, all 30 jobs of DFFHQNx1
 and DFFLQNx1 at tt, ss and ff (1,425 runs, 992 CPU-s) wrote Liberty identical line for line to the
 files committed before, apart from the comment that names the command.
 
@@ -421,18 +419,19 @@ with tt. For DFFHQNx1, with the largest delta of each step:
 
 | candidate or step | entries above the floor | largest delta |
 |---|---|---|
-| `ss-models-at-tt` (model file only) | 610 of 610 | leakage −33 % |
+| `ss-models-at-tt` (model file only) | 610 of 610 | leakage −33.4 % |
 | `tt-100C` (temperature only) | 609 of 610 | leakage ×28.6 |
-| `tt-reltol-1e-3` (options only) | 17 of 610 | 0.67 % |
-| `ss`, step temperature (`ss.temperature` against `ss-models-at-tt`) | 607 of 610 | leakage ×29 |
-| `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39 % |
-| `ff`, step model file (`ff.models`) | 610 of 610 | leakage +50 % |
+| `tt-reltol-1e-3` (options only) | 17 of 610 | 0.52 % |
+| `ss`, step temperature (`ss.temperature` against `ss-models-at-tt`) | 607 of 610 | leakage ×29.1 |
+| `ss`, step VDD and header (`ss` against `ss.temperature`) | 610 of 610 | hidden D energy −39.5 % |
+| `ff`, step model file (`ff.models`) | 610 of 610 | leakage +46.4 % |
 
 The model file alone moves every delay, slew and energy entry above its floor. Loosening `reltol`
-tenfold moves 17 entries above their floors, by 0.67 % at most. The latch, the scan flip-flop
+tenfold moves 17 entries above their floors, by 0.52 % at most. The latch, the scan flip-flop
 and the set and reset flip-flop tell the same story: the model file moves 910 of DHLx1's 910
-entries, 2,557 of SDFHx1's 2,616 and 2,907 of DFFASRHQNx1's 2,910, and `tt-reltol-1e-3` moves 29,
-89 and 112. Their largest relative deltas fall on hidden-power entries
+entries, 2,557 of SDFHx1's 2,616 and 3,299 of DFFASRHQNx1's 3,302, and `tt-reltol-1e-3` moves 29,
+91 and 142. Two of SDFHx1's 91 are leakage states, whose floors are now a fraction of a percent.
+Their largest relative deltas fall on hidden-power entries
 that lie near zero, such as the VSS share of SE falling on SDFHx1 (0.00008 fJ at 160 ps), so the
 report's absolute columns tell more there. No arc failed in any configuration's reference.
 
