@@ -454,14 +454,22 @@ and +0.08 for a rising Q, and between -2475 and +148 for a falling Q, and on DFF
 
 ### CI
 
-`.ci/run` on a fresh clone of commit f801e3b (DHLx1 and SDFHx1 written, four cells), pinned to two
-cores with an empty HOME and an empty cache, took about 28 minutes: build 198 s, unit tests 24 s,
-the fixed sample 62 s (247 runs, 118 CPU-s), its floors and the `ss-models-at-tt` candidate on the
-sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 338 s (401 runs, 652 CPU-s), merge and the
-pending check 3 s, the own checks at three corners 282 s (one playback point a condition, 706 runs
-and 420 CPU-s, most of it SDFHx1) and `signoff` 734 s, of which its four faults took 624 s. With
-DFFASRHQNx1 written too (commit 367b8c9), the own checks ran 109 to 119 more playback runs a corner, 52 to
-76 CPU-s each, and ICGx2 will add its own, which leaves about half of the 60 minutes.
+`.ci/run` on a fresh clone of commit 2987294 (five cells, leakage on the VSS side), pinned to two
+cores with an empty HOME, an empty run cache and an empty compiler cache, took 23 minutes: build
+248 s, unit tests 41 s (413 tests), the fixed sample 74 s (246 runs), its floors and the
+`ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 304 s,
+merge and the pending check 6 s, the own checks at three corners 380 s (one playback point a
+condition, 1,056 runs and 619 CPU-s) and `signoff` 310 s, of which its six faults took 154 s.
+
+The same run on commit 6374163, before the compiler cache, took 37 minutes, and `signoff` took
+1,188 s, of which its five faults took 1,058 s. Each fault builds a fresh CMake tree in a copy of
+the project under `/var/tmp`, once without its patch and once with it. CMake now puts ccache in front
+of the compiler wherever the machine has it, `.ci/run` gives it an empty folder with `CCACHE_BASEDIR=/`
+and `CCACHE_NOHASHDIR=1`, and only `src/characterise/config.cpp` and the tests are compiled with the
+tree's folder. A copy's objects then match the main build's, and only the patched file, the
+folder's file and the test miss. Two copies of the tree in different folders gave 29 of 31 objects
+from the cache and built `test_cell` in 44 s against 5 minutes. The 37 minutes left of the hour
+are for the constraints of the edge flip-flops, the clock gate and the register.
 
 Against the kit's own tables, the written power of the five cells has a median error of 3.2 % at
 tt, 3.6 % at ss and 3.6 % at ff over 2,800 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
