@@ -490,7 +490,8 @@ line.
 
 Eigen 3, GoogleTest, toml++ and zlib come from Debian as the plan names them, and OpenSSL's
 libcrypto (`libssl-dev`) gives SHA-256 for the cache keys. nlohmann-json
-(`nlohmann-json3-dev`), also from Debian, reads and writes the table files. libngspice, OpenSTA,
+(`nlohmann-json3-dev`), also from Debian, reads and writes the table files, and Debian's `ccache`
+serves repeated builds of the same sources. libngspice, OpenSTA,
 Yosys and `signoff` come with the machine.
 
 ## Layout
