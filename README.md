@@ -86,7 +86,7 @@ option bound (3 % or 0.03 fJ) between its levels. Every such group is run in eac
 the middle slew into the largest load, and a group whose states differ by more is left out of the
 Liberty and listed, so it must be split in its skeleton. `reports/asap7_side_inputs.txt` lists these
 checks. On DFFASRHQNx1 with CLK low, D moves the SETN preset energy by 0.09 fJ (0.157 against 0.251
-fJ on VDD at 40 ps and 46.08 fF, tt), which is why those groups are split.
+fJ on VDD at 40 ps into 5.76 fF, tt), which is why those groups are split.
 
 The job names come from the first cells and cover every output arc, so a latch's D to Q arcs run in
 `clk_q_rise` and `clk_q_fall` too. A latch cannot hold a state with its enable open and its output
