@@ -122,7 +122,7 @@ subgrid: build
 	$(CROSSRUN) floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid \
 	  --report build/reports/floors_subgrid.txt --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).sensitive
 	$(CROSSRUN) report --run $(CI_RUN) --cells $(SAMPLE_CELL) --tables build/subgrid --out build/reports/deltas_subgrid.txt
-	$(CROSSRUN) leakage-report --tables build/subgrid --cells $(SAMPLE_CELL) --corners $(SAMPLE_CORNER) \
+	$(CROSSRUN) leakage-report --run $(CI_RUN) --tables build/subgrid --cells $(SAMPLE_CELL) --corners $(SAMPLE_CORNER) \
 	  --out build/reports/leakage_sides_subgrid.txt
 	$(CROSSRUN) summary $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
 	cp build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib build/fresh/before-subgrid.lib
@@ -177,7 +177,7 @@ FORCE:
 reports: merge devices sc-report
 	$(MAKE) --no-print-directory own-checks POINTS=2 REPORTS=reports
 	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/floors/$(corner)-$(cell).txt)) > reports/asap7_floors.txt
-	$(CROSSRUN) leakage-report --tables build/tables --cells $(call comma_list,$(CELLS)) --corners $(call comma_list,$(CORNERS)) \
+	$(CROSSRUN) leakage-report --run $(RUN) --tables build/tables --cells $(call comma_list,$(CELLS)) --corners $(call comma_list,$(CORNERS)) \
 	  --out reports/asap7_leakage_sides.txt --target reports > /dev/null
 	$(CROSSRUN) side-report --tables build/tables --cells $(call comma_list,$(CELLS)) --configs $(call comma_list,$(CORNERS)) \
 	  --out reports/asap7_side_inputs.txt --target reports > /dev/null

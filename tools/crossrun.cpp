@@ -48,7 +48,7 @@ const char* const usage =
     "  crossrun devices --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --out DEVICES.json [--report FILE]\n"
     "                   [--run-dir DIR]\n"
     "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
-    "  crossrun leakage-report --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun leakage-report --run RUN.toml --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n";
 
 struct Arguments {
@@ -328,6 +328,10 @@ int devices(const Arguments& arguments) {
   return 0;
 }
 
+std::string made_by(const Arguments& arguments) {
+  return arguments.options.count("target") ? "make " + arguments.get("target") + ": " + arguments.line : arguments.line;
+}
+
 // the short-circuit share of every output arc of the given cells and configurations
 int sc_report(const Arguments& arguments) {
   std::vector<compare::ShareSummary> summaries;
@@ -339,28 +343,27 @@ int sc_report(const Arguments& arguments) {
         auto found = compare::summarize_shares(tables, devices);
         summaries.insert(summaries.end(), found.begin(), found.end());
       }
-  const std::string made_by = arguments.options.count("target") ? "make " + arguments.get("target") + ": " + arguments.line
-                                                                 : arguments.line;
-  const std::string text = compare::share_report(summaries, made_by);
+  const std::string text = compare::share_report(summaries, made_by(arguments));
   write_file(arguments.get("out"), text);
   std::cout << text;
   return 0;
 }
 
-std::string made_by(const Arguments& arguments) {
-  return arguments.options.count("target") ? "make " + arguments.get("target") + ": " + arguments.line : arguments.line;
-}
-
 // both sides of every leakage state of the corners' references, with their floors
 int leakage_report(const Arguments& arguments) {
+  auto env = environment();
+  auto run = compare::read_run_file(arguments.get("run"), env);
   std::vector<compare::LeakageState> states;
   const std::string folder = arguments.get("tables");
   for (const auto& corner : split_list(arguments.get("corners")))
     for (const auto& cell : split_list(arguments.get("cells"))) {
-      auto reference = load_tables(folder + "/" + corner + "/" + cell + "/leakage.json");
+      auto config = compare::find_config(run, env, corner);
+      if (!compare::is_corner_reference(run, config, env))
+        throw std::runtime_error(config.name + " is not the standard configuration of a corner, so it has no floors");
+      auto reference = load_tables(folder + "/" + config.name + "/" + cell + "/leakage.json");
       std::vector<TableSet> floors;
-      for (const std::string floor : {"reltol", "method", "step", "hold"})
-        floors.push_back(load_tables(folder + "/" + corner + "." + floor + "/" + cell + "/leakage.json"));
+      for (const auto& variant : compare::floor_variants(config))
+        floors.push_back(load_tables(folder + "/" + variant.name + "/" + cell + "/leakage.json"));
       auto found = compare::leakage_states(reference, floors);
       states.insert(states.end(), found.begin(), found.end());
     }
