@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: FORCE all deps build tables compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: FORCE all deps build tables constraints register-paths compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -48,8 +48,41 @@ build/subgrid/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(
 	  --slews $(SUBGRID_SLEWS) --loads $(SUBGRID_LOADS)
 
 jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/$(config)/$(cell)/$(group).json)))
+
+# Constraint batches: one configuration, one cell and one constraint group each, kept in the
+# repository under constraints/asap7 so that a later session goes on from them. They depend on the
+# program only for its order, so a rebuilt program does not run them again; remove a batch to run it
+# again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
+# from the reference's last bracket; the leakage hold does not enter a constraint run.
+CONSTRAINT_GROUPS := setup hold min_pulse_width
+CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1
+CONSTRAINT_FLOORS := reltol method step
+BATCHES := constraints/asap7
+constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(CONSTRAINT_GROUPS),$(3)/$(config)/$(cell)/$(group).json)))
+constraint_floor_configs = $(foreach corner,$(1),$(addprefix $(corner).,$(CONSTRAINT_FLOORS)))
+# the reference batch of a floor rerun's job path (CONFIG/CELL/GROUP), none for a reference
+floor_reference = $(if $(findstring .,$(word 1,$(call job_words,$(2)))),$(1)/$(firstword $(subst ., ,$(word 1,$(call job_words,$(2)))))/$(word 2,$(call job_words,$(2)))/$(word 3,$(call job_words,$(2))).json)
+constraint_command = $(SUBMIT) $(CROSSRUN) simulate --run $(2) --config $(word 1,$(call job_words,$(1))) \
+	  --cell $(word 2,$(call job_words,$(1))) --group $(word 3,$(call job_words,$(1))) --out $(3) --run-dir build/run/$(4)/$(1)
+
+$(BATCHES)/%.json: $$(call floor_reference,$(BATCHES),$$*) | $(CROSSRUN)
+	$(call constraint_command,$*,$(RUN),$@,constraints) $(if $(call floor_reference,$(BATCHES),$*),--slews $(SUBGRID_SLEWS) --start $<)
+
+# CI's sample on the sub-grid: the reference from the kept batch's brackets, so that it measures the
+# kept entries again, and its floors each from the sub-grid reference's brackets
+subgrid_start = $(or $(call floor_reference,build/subgrid-constraints,$(1)),$(BATCHES)/$(1).json)
+build/subgrid-constraints/%.json: $$(call subgrid_start,$$*) $(CROSSRUN) $(RUN) decks/sequential.sp
+	$(call constraint_command,$*,$(CI_RUN),$@,subgrid-constraints) --slews $(SUBGRID_SLEWS) --start $<
+
+constraints: build
+	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(CORNERS),$(CONSTRAINT_CELLS),$(BATCHES))
+	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(call constraint_floor_configs,$(CORNERS)),$(CONSTRAINT_CELLS),$(BATCHES))
 floor_configs = $(foreach corner,$(CORNERS),$(addprefix $(corner).,$(FLOORS)))
 sample_tables = $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/tables)
+# the sample's constraint tables are the batches kept in the repository, with the gate's misses of
+# their writing; CI reruns them on the sub-grid
+sample_write_options = --constraints $(BATCHES)/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
+  $(if $(wildcard constraints/gate/$(SAMPLE_CORNER)-$(SAMPLE_CELL).tsv),--gate-misses constraints/gate/$(SAMPLE_CORNER)-$(SAMPLE_CELL).tsv)
 
 # the references first, so that the jobs of CONFIG.hold other than leakage find their runs cached
 tables: build
@@ -81,11 +114,25 @@ sc-report: tables
 	  --configs $(call comma_list,$(CORNERS)) --out reports/asap7_sc_share.txt --target sc-report > /dev/null
 
 # cell jobs: the only writers of Liberty, each after its reference and floor jobs
-lib: tables
-	@mkdir -p build/floors
+# A cell with constraint arcs is written, its constraint tables are gated at two drawn points each
+# (inside the grid and in its last interval), and it is written again with every table that missed
+# left out and listed with its measured error. The misses are kept in constraints/gate, so that a
+# fresh writing of the cell leaves out the same tables.
+lib: tables constraints
+	@mkdir -p build/floors build/gate constraints/gate
 	@for corner in $(CORNERS); do for cell in $(CELLS); do \
-	  $(CROSSRUN) write --corner $$corner --cell $$cell --tables build/tables/$$corner/$$cell \
-	    --out liberty/asap7/$$corner/$$cell.lib --excluded liberty/asap7/$$corner/$$cell.excluded || exit 1; \
+	  write="$(CROSSRUN) write --corner $$corner --cell $$cell --tables build/tables/$$corner/$$cell \
+	    --constraints $(BATCHES)/$$corner/$$cell --out liberty/asap7/$$corner/$$cell.lib --excluded liberty/asap7/$$corner/$$cell.excluded"; \
+	  $$write || exit 1; \
+	  if echo " $(CONSTRAINT_CELLS) " | grep -q " $$cell "; then \
+	    $(CROSSRUN) constraint-gate --corner $$corner --cell $$cell --lib liberty/asap7/$$corner/$$cell.lib \
+	      --excluded liberty/asap7/$$corner/$$cell.excluded --points 2 --seed $(SEED) --report build/gate/$$corner-$$cell.txt \
+	      --misses constraints/gate/$$corner-$$cell.tsv > /dev/null; \
+	    test -f constraints/gate/$$corner-$$cell.tsv || exit 1; \
+	    $$write --gate-misses constraints/gate/$$corner-$$cell.tsv || exit 1; \
+	    $(CROSSRUN) constraint-floors --run $(RUN) --config $$corner --cell $$cell --tables $(BATCHES) --slews $(SUBGRID_SLEWS) \
+	      --report build/floors/$$corner-$$cell-constraints.txt --sensitive liberty/asap7/$$corner/$$cell.constraint.sensitive > /dev/null || exit 1; \
+	  fi; \
 	  $(CROSSRUN) floors --run $(RUN) --config $$corner --cell $$cell --tables build/tables \
 	    --report build/floors/$$corner-$$cell.txt --sensitive liberty/asap7/$$corner/$$cell.sensitive > /dev/null || exit 1; \
 	done; done
@@ -102,7 +149,7 @@ fresh: build
 	rm -f $(sample_tables)
 	$(MAKE) --no-print-directory -j $(JOBS) $(sample_tables)
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
-	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
+	  $(sample_write_options) --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
 	$(CROSSRUN) summary $(sample_tables)
 	$(MAKE) --no-print-directory build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).json
 	cat build/devices/$(SAMPLE_CORNER)/$(SAMPLE_CELL).txt
@@ -115,7 +162,7 @@ fresh: build
 CI_RUN := runs/asap7_ci.toml
 subgrid_configs := $(SAMPLE_CORNER) $(addprefix $(SAMPLE_CORNER).,$(FLOORS)) ss-models-at-tt
 subgrid: build
-	rm -rf build/subgrid
+	rm -rf build/subgrid build/subgrid-constraints
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/subgrid)
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
 	mkdir -p build/reports
@@ -125,9 +172,14 @@ subgrid: build
 	$(CROSSRUN) leakage-report --run $(CI_RUN) --tables build/subgrid --cells $(SAMPLE_CELL) --corners $(SAMPLE_CORNER) \
 	  --out build/reports/leakage_sides_subgrid.txt
 	$(CROSSRUN) summary $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
+	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/subgrid-constraints)
+	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(call constraint_floor_configs,$(SAMPLE_CORNER)),$(SAMPLE_CELL),build/subgrid-constraints)
+	$(CROSSRUN) constraint-floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid-constraints \
+	  --slews $(SUBGRID_SLEWS) --kept $(BATCHES) --report build/reports/constraint_floors_subgrid.txt \
+	  --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).constraint.sensitive
 	cp build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib build/fresh/before-subgrid.lib
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
-	  --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
+	  $(sample_write_options) --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
 	cmp build/fresh/before-subgrid.lib build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib
 
 # with FRESH=yes (the test run) a freshly written cell stands in for its committed file
@@ -159,14 +211,21 @@ lib_cells = $(basename $(notdir $(call pick,$(1),lib)))
 
 # one job a corner and cell, so that they share the cores
 playback_reports = $(foreach corner,$(CORNERS),$(foreach cell,$(call lib_cells,$(corner)),$(REPORTS)/playback_$(corner)_$(cell).txt))
+gate_reports = $(foreach corner,$(CORNERS),$(foreach cell,$(filter $(CONSTRAINT_CELLS),$(call lib_cells,$(corner))),$(REPORTS)/constraint_gate_$(corner)_$(cell).txt))
 own-checks: build
 	mkdir -p $(REPORTS)
-	$(MAKE) --no-print-directory -j $(JOBS) $(playback_reports) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
+	$(MAKE) --no-print-directory -j $(JOBS) $(playback_reports) $(gate_reports) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
 
 corner_of = $(word 1,$(subst _, ,$(1)))
 $(REPORTS)/playback_%.txt: FORCE
 	$(CROSSRUN) playback --corner $(call corner_of,$*) --cell $(word 2,$(subst _, ,$*)) \
 	  --lib build/lib/asap7_$(call corner_of,$*).lib --points $(POINTS) --seed $(SEED) --report $@ > /dev/null
+# the excluded list of the cell as merged: the fresh one where the fresh cell stands in
+excluded_of = $(or $(filter %/$(2).excluded,$(call pick,$(1),excluded)),liberty/asap7/$(1)/$(2).excluded)
+$(REPORTS)/constraint_gate_%.txt: FORCE
+	$(CROSSRUN) constraint-gate --corner $(call corner_of,$*) --cell $(word 2,$(subst _, ,$*)) \
+	  --lib build/lib/asap7_$(call corner_of,$*).lib --excluded $(call excluded_of,$(call corner_of,$*),$(word 2,$(subst _, ,$*))) \
+	  --points $(POINTS) --seed $(SEED) --report $@ > /dev/null
 $(REPORTS)/kit_power_%.txt: FORCE
 	$(CROSSRUN) kit-median --corner $* --lib build/lib/asap7_$*.lib --report $@ > /dev/null
 
@@ -181,6 +240,19 @@ reports: merge devices sc-report
 	  --out reports/asap7_leakage_sides.txt --target reports > /dev/null
 	$(CROSSRUN) side-report --tables build/tables --cells $(call comma_list,$(CELLS)) --configs $(call comma_list,$(CORNERS)) \
 	  --out reports/asap7_side_inputs.txt --target reports > /dev/null
+	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CONSTRAINT_CELLS),build/floors/$(corner)-$(cell)-constraints.txt)) \
+	  > reports/asap7_constraints.txt
+	$(MAKE) --no-print-directory register-paths
+
+# what OpenSTA times on a small register of the edge flip-flops with the merged tt library and with
+# the kit's, each endpoint once
+KIT_TT_LIB := $(FLOW_HOME)/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib
+register-paths: merge
+	( echo "# sta/register_paths.tcl on tests/cases/register_edge.v with build/lib/asap7_tt.lib"; \
+	  LIBERTY=build/lib/asap7_tt.lib VERILOG=tests/cases/register_edge.v sta -no_init -exit sta/register_paths.tcl; \
+	  echo; echo "# the same with the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"; \
+	  LIBERTY=$(KIT_TT_LIB) VERILOG=tests/cases/register_edge.v sta -no_init -exit sta/register_paths.tcl ) \
+	  | grep -v -e '^OpenSTA' -e '^License' -e '^This' -e '^under' -e '^$$' > reports/asap7_register_paths.txt
 
 unit-test: build
 	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure

@@ -75,8 +75,9 @@ such rows also stand in ``signoff/pending``.
    * - D8
      - A check at 70 % of a negative constraint moves toward the safe side.
      - medium
-     - Checks move toward failure. See also case E3.
-     - Not built yet (constraints, step 6).
+     - Checks move toward failure by a magnitude, never by a fraction of the value. See also case E3.
+     - ``ConstraintGate.ANegativeHoldMovesTheRightWay`` (a hold of -10 ps is run at -8 ps and -12 ps,
+       one of -60 ps at -57 ps and -63 ps).
    * - D9
      - Rewriting two cells with floors and constraints in CI takes many CPU hours.
      - high
@@ -92,9 +93,9 @@ such rows also stand in ``signoff/pending``.
      - ``make lib`` with constraints and floors takes days on two cores.
      - high
      - Batches of one cell and corner, committed as they finish, and a cache outside the work tree.
-       ``crossrun plan`` is not built yet.
-     - The cache: ``Cache.*``. ``crossrun plan`` is not built yet and stands in
-       ``signoff/pending``.
+       ``crossrun plan`` prints a batch's runs and CPU time from the kept batches of its group.
+     - The cache: ``Cache.*``. The plan: ``Plan.*`` (runs per entry and CPU per run of a made-up
+       history, a batch just past 240 minutes on two cores, no history of the group).
    * - D12
      - In a copy of the project, ``cmake --build build`` used the original tree's cache and ran the
        unpatched code.
@@ -167,7 +168,9 @@ such rows also stand in ``signoff/pending``.
      - high
      - Move toward failure by the larger of 5 % and 2 ps, and run the gate at fixed unseen points in
        CI.
-     - Not built yet (constraints, step 6).
+     - ``ConstraintGate.ATableThreePicosecondsOffFailsEitherWay``, ``ConstraintGate.BoundIsFivePercentOrTwoPicoseconds``,
+       ``crossrun constraint-gate`` in stage ``own-checks`` (one drawn point a table at every corner)
+       and ``reports/constraint_gate_CORNER_CELL.txt`` (two points a table).
    * - E4
      - A CLK-to-output criterion makes the latch's setup depend on the bench's pulse width.
      - medium
@@ -197,7 +200,9 @@ such rows also stand in ``signoff/pending``.
      - Four or five bisection runs leave a setup 2 to 4.3 ps from its boundary, past the 2 ps gate.
      - high
      - Bisection to 0.5 ps from a linear extrapolation of two neighbours, on a fixed sub-grid in CI.
-     - Not built yet (constraints, step 6).
+     - ``ConstraintSearch.FindsTheBoundaryWithinTheEndWidth``, ``ConstraintStart.*``,
+       ``ConstraintSweep.SetupRiseEntryMatchesADataEdgeSweep`` (a sweep of the data edge in 0.25 ps
+       steps), ``[[fault]] constraint_rise_fall``; runs per entry in ``reports/asap7_constraints.txt``.
    * - F3
      - A rail band over the whole run fails every working hold after a uic start, because QN takes
        about 290 ps to reach its rail.
@@ -254,14 +259,18 @@ such rows also stand in ``signoff/pending``.
      - The boundary is estimated inside the last bracket from the criterion's measure, floor reruns
        start from the reference's bracket, and the unseen-point gate is two-sided with the
        specification's bound.
-     - Not built yet (constraints, step 7); ``crossrun:R13`` in ``signoff/pending``.
+     - ``ConstraintSearch.FindsTheBoundaryWithinTheEndWidth`` (a linear measure is estimated exactly,
+       not to the bracket's width), ``ConstraintSearch.AFailEndWithoutMeasureEstimatesAlongThePassingSide``,
+       ``ConstraintGate.ASurfaceThatBendsHalfAPicosecondBetweenGridPointsPasses``, the floors of
+       ``reports/asap7_constraints.txt``. DHLx1, SDFHx1 and DFFASRHQNx1 are not built yet and stand in
+       ``crossrun:R13``.
    * - G4
      - SDFHx1's constraints at one corner take about 96 minutes on 2 cores for the reference alone,
        past a 240-minute session once floors are added.
      - high
      - A batch is one cell, one corner and one arc group, a finished group is kept in the
        repository, and ``crossrun plan`` prints a batch's runs and CPU time before it starts.
-     - Not built yet (constraints, step 7); ``crossrun:plan`` in ``signoff/pending``.
+     - ``Plan.*``, the batches in ``constraints/asap7/``, ``make constraints``.
    * - G5
      - CI took about 47 minutes on 2 cores, of which the five fault builds took 985 s, each
        compiling the core library from nothing.

@@ -5,17 +5,23 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "characterise/config.hpp"
+#include "characterise/constraint.hpp"
 #include "characterise/devices.hpp"
 #include "characterise/simulate.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
+#include "characterise/constraint_gate.hpp"
+#include "compare/constraint_report.hpp"
 #include "compare/delta_report.hpp"
+#include "compare/plan.hpp"
 #include "compare/kit_power.hpp"
 #include "compare/sc_report.hpp"
 #include "compare/supply_report.hpp"
@@ -34,12 +40,13 @@ namespace {
 const char* const usage =
     "usage:\n"
     "  crossrun simulate --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP\n"
-    "                    --out TABLES.json [--run-dir DIR] [--slews 5,40] [--loads 0.72]\n"
+    "                    --out TABLES.json [--run-dir DIR] [--slews 5,40] [--loads 0.72] [--start REFERENCE.json]\n"
     "  crossrun configs --run RUN.toml\n"
     "  crossrun arcs --cell CELL\n"
     "  crossrun floors --run RUN.toml --config NAME --cell CELL --tables DIR --report FILE --sensitive FILE\n"
     "  crossrun report --run RUN.toml --cells CELL,CELL --tables DIR --out FILE\n"
-    "  crossrun write --cell CELL --corner CORNER --tables DIR --out CELL.lib --excluded CELL.excluded\n"
+    "  crossrun write --cell CELL --corner CORNER --tables DIR --constraints DIR --out CELL.lib --excluded CELL.excluded\n"
+    "                 [--gate-misses FILE]\n"
     "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
     "  crossrun pending-check --pending signoff/pending [--sensitive LIST] EXCLUDED...\n"
     "  crossrun summary TABLES.json...\n"
@@ -49,7 +56,13 @@ const char* const usage =
     "                   [--run-dir DIR]\n"
     "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun leakage-report --run RUN.toml --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
-    "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n";
+    "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun constraint-gate --corner CORNER --cell CELL --lib LIB --excluded CELL.excluded --points N --seed S\n"
+    "                           --report FILE [--misses FILE]\n"
+    "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
+    "                             --sensitive FILE [--kept DIR]\n"
+    "  crossrun plan --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP [--slews 5,40]\n"
+    "                --history DIR[,DIR]\n";
 
 struct Arguments {
   std::string command;
@@ -108,7 +121,9 @@ int simulate(const Arguments& arguments) {
   const std::string out = arguments.get("out");
   const std::string group = arguments.get("group");
   const std::string run_dir = arguments.get_or("run-dir", "build/run/" + config.name + "/" + arguments.get("cell") + "/" + group);
-  auto tables = simulate_cell(setup, group, run_dir, sweep);
+  std::optional<TableSet> starts;
+  if (arguments.options.count("start")) starts = load_tables(arguments.get("start"));
+  auto tables = simulate_cell(setup, group, run_dir, sweep, starts ? &*starts : nullptr);
   tables.command = arguments.line;
   fs::create_directories(fs::path(out).parent_path());
   save_tables(tables, out);
@@ -134,6 +149,10 @@ int arcs(const Arguments& arguments) {
         std::cout << "    power  " << power.arc << "  (" << power.states.size() << (power.states.size() > 1 ? " states)" : " state)") << "\n";
     ++counts[stimulus.group];
   }
+  for (const auto& stimulus : constraint_stimuli(cell)) {
+    std::cout << stimulus.group << "  " << stimulus.arc << "  (" << stimulus.kind << ")\n";
+    ++counts[stimulus.group];
+  }
   for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";
   return 0;
 }
@@ -156,12 +175,34 @@ int write(const Arguments& arguments) {
   // only the corner's standard configuration makes its Liberty
   const std::string expected = describe(config, header);
   std::vector<TableSet> sets;
-  for (const auto& group : cell_groups()) {
-    const std::string path = arguments.get("tables") + "/" + group + ".json";
+  auto load = [&](const std::string& path) {
     sets.push_back(load_tables(path));
     if (sets.back().configuration != expected)
       throw std::runtime_error(path + " was made by " + sets.back().configuration + ", not by the " + corner +
                                " reference " + expected);
+  };
+  for (const auto& group : cell_groups()) load(arguments.get("tables") + "/" + group + ".json");
+  // the constraint batches, kept in the repository, of a cell whose skeleton has constraint arcs
+  const auto stimuli = constraint_stimuli(read_cell(cell));
+  for (const auto& group : constraint_groups()) {
+    bool used = false;
+    for (const auto& stimulus : stimuli) used = used || stimulus.group == group;
+    if (used) load(arguments.get("constraints") + "/" + group + ".json");
+  }
+  // tables that missed the constraint gate when the cell was written are left out with their error
+  if (arguments.options.count("gate-misses")) {
+    std::ifstream misses(arguments.get("gate-misses"));
+    if (!misses) throw std::runtime_error("cannot read " + arguments.get("gate-misses"));
+    TableSet gate;
+    gate.cell = cell.names.front();
+    for (std::string line; std::getline(misses, line);) {
+      if (line.empty()) continue;
+      const auto first = line.find('\t'), second = line.find('\t', first == std::string::npos ? first : first + 1);
+      if (first == std::string::npos || second == std::string::npos)
+        throw std::runtime_error(arguments.get("gate-misses") + ": a line without arc, point and error: " + line);
+      gate.failures.push_back({line.substr(0, first), line.substr(first + 1, second - first - 1), line.substr(second + 1)});
+    }
+    sets.push_back(gate);
   }
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
@@ -174,12 +215,18 @@ int write(const Arguments& arguments) {
 }
 
 // the option floors of a corner reference: a short summary and the list of arcs past the bound
-int floors(const Arguments& arguments) {
-  auto env = environment();
+// the configuration of --config in --run, which must be a corner's reference to have floors
+Config floor_reference_config(const Arguments& arguments, const Environment& env) {
   auto run = compare::read_run_file(arguments.get("run"), env);
   auto config = compare::find_config(run, env, arguments.get("config"));
   if (!compare::is_corner_reference(run, config, env))
     throw std::runtime_error(config.name + " is not the standard configuration of a corner, so it has no floors");
+  return config;
+}
+
+int floors(const Arguments& arguments) {
+  auto env = environment();
+  auto config = floor_reference_config(arguments, env);
   auto set = compare::floors_of(arguments.get("tables"), config, arguments.get("cell"));
   const std::string summary = compare::floor_summary(set);
   write_file(arguments.get("report"), "# " + arguments.line + "\n" + summary);
@@ -278,6 +325,151 @@ int playback(const Arguments& arguments) {
     return 1;
   }
   return 0;
+}
+
+// The accuracy gate of the written constraint tables at drawn unseen points; a miss fails.
+int constraint_gate(const Arguments& arguments) {
+  auto env = environment();
+  auto config = reference_config(env, "asap7", arguments.get("corner"));
+  auto setup = make_setup(env, config, arguments.get("cell"));
+  setup.cache = std::make_shared<cache::Store>(cache::Store::from_environment());
+  auto library = liberty::parse_file(arguments.get("lib"));
+  const int points = std::stoi(arguments.get("points"));
+  const unsigned seed = static_cast<unsigned>(std::stoul(arguments.get("seed")));
+  if (points < 1) throw std::runtime_error("--points must be at least 1");
+
+  // the arcs that the cell's exclusion list names, with the corner before them
+  std::set<std::string> left_out;
+  {
+    std::ifstream excluded(arguments.get("excluded"));
+    if (!excluded) throw std::runtime_error("cannot read " + arguments.get("excluded"));
+    const std::string prefix = config.name + "/";
+    for (std::string line; std::getline(excluded, line);) {
+      if (line.empty()) continue;
+      const std::string arc = line.substr(0, line.find('\t'));
+      if (arc.rfind(prefix, 0) != 0) throw std::runtime_error(arguments.get("excluded") + ": a row of another corner: " + line);
+      left_out.insert(arc.substr(prefix.size()));
+    }
+  }
+  const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/constraint-gate";
+  const std::clock_t started = std::clock();
+  long runs = 0;
+  auto results = gate_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed, left_out, &runs);
+  std::string report = "# " + arguments.line + "\n" + gate_report(results);
+  write_file(arguments.get("report"), report);
+  if (arguments.options.count("misses")) write_file(arguments.get("misses"), gate_misses(results));
+  std::cout << report;
+  std::fprintf(stderr, "constraint gate %s %s: %zu points, %ld runs, %.1f s CPU\n", config.name.c_str(),
+               arguments.get("cell").c_str(), results.size(), runs, double(std::clock() - started) / CLOCKS_PER_SEC);
+  setup.cache->evict();
+  for (const auto& point : results)
+    if (!point.ok) {
+      std::cerr << "constraint gate: " << point.table << " misses at " << point.constrained << "/" << point.related << ": "
+                << point.message << "\n";
+      return 1;
+    }
+  return 0;
+}
+
+// The constraint groups that a cell's skeleton uses, in the order of constraint_groups().
+std::vector<std::string> used_constraint_groups(const Environment& env, const std::string& cell) {
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
+  std::vector<std::string> groups;
+  for (const auto& group : constraint_groups())
+    for (const auto& stimulus : stimuli)
+      if (stimulus.group == group) {
+        groups.push_back(group);
+        break;
+      }
+  return groups;
+}
+
+// The floors of a corner's constraint tables on the sub-grid, the cost of its batches and, with
+// --kept, a fresh sub-grid rerun of the reference against the tables kept in the repository.
+int constraint_floors(const Arguments& arguments) {
+  auto env = environment();
+  auto config = floor_reference_config(arguments, env);
+  const std::string cell = arguments.get("cell");
+  const std::string root = arguments.get("tables");
+  const auto groups = used_constraint_groups(env, cell);
+  if (groups.empty()) throw std::runtime_error(cell + " has no constraint arcs");
+  auto load = [&](const std::string& dir, const std::string& name) {
+    std::vector<TableSet> sets;
+    for (const auto& group : groups) {
+      sets.push_back(load_tables(dir + "/" + name + "/" + cell + "/" + group + ".json"));
+      if (sets.back().config != name) throw std::runtime_error(dir + "/" + name + "/" + cell + "/" + group + ".json holds " + sets.back().config);
+    }
+    return sets;
+  };
+  const auto reference = load(root, config.name);
+  std::vector<std::pair<std::string, std::vector<TableSet>>> variants;
+  std::vector<TableSet> every = reference;
+  for (const auto& variant : compare::floor_variants(config)) {
+    // the leakage hold does not enter a constraint run
+    if (variant.hold_scale != config.hold_scale) continue;
+    variants.emplace_back(variant.name, load(root, variant.name));
+    every.insert(every.end(), variants.back().second.begin(), variants.back().second.end());
+  }
+  auto floors = compare::constraint_floors(reference, variants, liberty::parse_numbers(arguments.get("slews")));
+  std::string report = "# " + arguments.line + "\n" + compare::floor_summary(floors) + compare::constraint_cost(every);
+  int status = 0;
+  if (arguments.options.count("kept")) {
+    auto comparison = compare::compare_rerun(load(arguments.get("kept"), config.name), reference, 0.01, 0.5);
+    report += comparison.text;
+  }
+  write_file(arguments.get("report"), report);
+  write_file(arguments.get("sensitive"), compare::constraint_sensitive(floors, config.corner, search_end_width / 1e-12));
+  std::cout << report;
+  return status;
+}
+
+// The runs and CPU time of a batch before it starts: its entries from the skeleton, and the runs per
+// entry and CPU time per run of the batches of the same group already made (the history).
+int plan(const Arguments& arguments) {
+  auto env = environment();
+  auto config = chosen_config(arguments, env);
+  const std::string cell = arguments.get("cell");
+  const std::string group = arguments.get("group");
+  auto header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, config.corner));
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
+  const auto sequential = read_cell(skeleton_cell(skeleton));
+  std::vector<double> slews;
+  if (arguments.options.count("slews")) slews = liberty::parse_numbers(arguments.get("slews"));
+  auto count = [&](const std::vector<double>& grid) { return slews.empty() ? grid.size() : slews.size(); };
+
+  std::size_t entries = 0;
+  bool constraint = false;
+  for (const auto& known : constraint_groups()) constraint = constraint || known == group;
+  if (constraint) {
+    for (const auto& stimulus : constraint_stimuli(sequential))
+      if (stimulus.group == group)
+        entries += stimulus.timing_type == "min_pulse_width" ? count(header.pulse_slews)
+                                                             : count(header.constrained_slews) * count(header.related_slews);
+  } else {
+    bool known = false;
+    for (const auto& name : cell_groups()) known = known || name == group;
+    if (!known) throw std::runtime_error("unknown arc group " + group);
+    for (const auto& stimulus : derive_stimuli(sequential)) {
+      if (stimulus.group != group) continue;
+      if (stimulus.kind == ArcKind::output)
+        entries += count(header.delay_slews) * (slews.empty() ? header.delay_loads.size() : 2) *
+                   std::max<std::size_t>(1, stimulus.power.size());
+      else if (stimulus.kind == ArcKind::hidden) entries += count(header.passive_slews);
+      else entries += 1;
+    }
+  }
+
+  // the history: every batch file of the group under the given folders
+  std::vector<TableSet> history;
+  for (const auto& dir : split_list(arguments.get("history"))) {
+    if (!fs::is_directory(dir)) throw std::runtime_error("no history folder " + dir);
+    for (const auto& item : fs::recursive_directory_iterator(dir))
+      if (item.path().filename() == group + ".json") history.push_back(load_tables(item.path().string()));
+  }
+  const auto estimate = compare::plan_estimate(entries, group, history);
+  std::cout << compare::plan_text(estimate, cell + " " + config.name + " " + group);
+  return estimate.fits ? 0 : 1;
 }
 
 int kit_median(const Arguments& arguments) {
@@ -406,6 +598,9 @@ int main(int argc, char** argv) {
     if (arguments.command == "sc-report") return sc_report(arguments);
     if (arguments.command == "leakage-report") return leakage_report(arguments);
     if (arguments.command == "side-report") return side_report(arguments);
+    if (arguments.command == "constraint-gate") return constraint_gate(arguments);
+    if (arguments.command == "constraint-floors") return constraint_floors(arguments);
+    if (arguments.command == "plan") return plan(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

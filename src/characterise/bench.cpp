@@ -156,7 +156,8 @@ void Bench::clear_held() {
   session_->set_parameters(zero);
 }
 
-std::vector<std::string> Bench::source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const {
+std::vector<std::string> Bench::source_commands(const Levels& levels, const std::vector<PinEdge>& edges,
+                                                bool superposed) const {
   std::vector<std::string> commands;
   for (const auto& pin : inputs_) {
     auto level = levels.find(pin);
@@ -170,8 +171,14 @@ std::vector<std::string> Bench::source_commands(const Levels& levels, const std:
       std::string value = deck_number(level->second ? vdd_ : 0.0);
       points = "0 " + value + " 1 " + value + " ";
     } else {
-      auto pwl = stimulus::pin_waveform(vdd_, level->second, pin_edges, setup_.header.driver_rise,
-                                        setup_.header.driver_fall, setup_.header.time_unit);
+      const auto& header = setup_.header;
+      if (superposed)
+        std::sort(pin_edges.begin(), pin_edges.end(),
+                  [](const stimulus::Edge& a, const stimulus::Edge& b) { return a.start < b.start; });
+      auto pwl = superposed ? stimulus::superposed_waveform(vdd_, level->second, pin_edges, header.driver_rise,
+                                                            header.driver_fall, header.time_unit)
+                            : stimulus::pin_waveform(vdd_, level->second, pin_edges, header.driver_rise,
+                                                     header.driver_fall, header.time_unit);
       for (std::size_t k = 0; k < pwl.time.size(); ++k) points += deck_number(pwl.time[k]) + " " + deck_number(pwl.value[k]) + " ";
     }
     commands.push_back("alter @vin_" + lower(pin) + "[pwl] = [ " + points + "]");
@@ -383,6 +390,45 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   }
   result.message = "run did not settle on a step and a window";
   return result;
+}
+
+TrialRun Bench::trial(const TrialSpec& spec) {
+  TrialRun result;
+  const auto& state = condition(spec.conditioning);
+  if (!state.ok) {
+    result.message = state.message;
+    return result;
+  }
+  std::vector<std::string> commands = source_commands(state.levels, spec.edges, true);
+  for (const auto& edge : spec.edges)
+    if (std::find(inputs_.begin(), inputs_.end(), edge.pin) == inputs_.end())
+      throw std::runtime_error("an edge on " + edge.pin + ", which is not an input of the bench");
+  commands.push_back("alter cload = " + deck_number(spec.load));
+
+  const std::string output = "v(" + lower(outputs_.front()) + ")";
+  double max_step = spec.max_step;
+  for (int halvings = 0;; ++halvings) {
+    restart_from(state);
+    auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(spec.length) + " 0 " + deck_number(max_step),
+                             {"time", output});
+    if (!run.ok && run.message.find("did not converge") != std::string::npos && halvings < max_step_halvings) {
+      max_step /= 2;
+      ++result.reruns;
+      continue;
+    }
+    if (!run.ok) {
+      result.message = run.message;
+      return result;
+    }
+    if (auto wrong = check_output(run, outputs_.front(), spec.output_high, false)) {
+      result.message = "before the edges " + *wrong;
+      return result;
+    }
+    result.time = vector_of(run, "time");
+    result.output = vector_of(run, output);
+    result.ok = true;
+    return result;
+  }
 }
 
 // Leakage is read after a long hold from the conditioned state with the inputs held. Nets between

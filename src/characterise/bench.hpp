@@ -62,6 +62,25 @@ struct EventResult {
   int reruns = 0;
 };
 
+// One run of a constraint search: edges after the restart from a conditioned state, of which those on
+// one pin may overlap (their shapes add up, so a narrow pulse is a runt). Only time and the output
+// are kept, which is all that the constraint criteria read.
+struct TrialSpec {
+  Sequence conditioning;
+  std::vector<PinEdge> edges;   // shaped edges, starts in seconds from the restart
+  double load = 0;              // farads on the output
+  double length = 0;            // seconds
+  double max_step = 0;          // seconds
+  bool output_high = false;     // the output's level before the edges
+};
+
+struct TrialRun {
+  bool ok = false;
+  std::string message;
+  std::vector<double> time, output;   // seconds, volts
+  int reruns = 0;
+};
+
 struct LeakageResult {
   bool ok = false;
   std::string message;
@@ -100,6 +119,7 @@ class Bench {
   void save_fingers(const std::vector<netlist::OutputFinger>& fingers, double nmos_threshold, double pmos_threshold);
   EventResult event(const EventSpec& spec, double settle = 0);
   LeakageResult hold(const Sequence& conditioning, double hold_time);
+  TrialRun trial(const TrialSpec& spec);
 
   const spice::SessionStats& stats() const;
   spice::Session& session() { return *session_; }
@@ -115,7 +135,9 @@ class Bench {
 
  private:
   std::string render() const;
-  std::vector<std::string> source_commands(const Levels& levels, const std::vector<PinEdge>& edges) const;
+  // each input's pwl; with `superposed` the edges of one pin may overlap and add up
+  std::vector<std::string> source_commands(const Levels& levels, const std::vector<PinEdge>& edges,
+                                           bool superposed = false) const;
   std::string held_deck() const;
   void restart_from(const Conditioned& state);
   std::optional<std::string> check_output(const spice::Run& run, const std::string& output, bool high,

@@ -166,6 +166,43 @@ SequentialCell read_cell(const liberty::Group& group) {
         throw std::runtime_error(name + ": two " + arc.timing_type + " arcs from " + arc.related_pin + " with the same when");
     cell.timing.push_back(arc);
   }
+  // the inputs' constraint arcs: setup and hold of a data input to the storing clock edge, and the
+  // clock's pulse widths
+  for (const auto* pin : group.children("pin")) {
+    if (pin->get_or("direction", "") != "input") continue;
+    const std::string pin_name = pin->names.front();
+    for (const auto* timing : pin->children("timing")) {
+      ConstraintArc arc;
+      arc.pin = pin_name;
+      arc.related_pin = timing->get_or("related_pin", "");
+      arc.timing_type = timing->get_or("timing_type", "");
+      arc.when = timing->get_or("when", "");
+      const std::string where = name + ": the " + arc.timing_type + " arc of " + pin_name;
+      const bool rising = arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising";
+      const bool falling = arc.timing_type == "setup_falling" || arc.timing_type == "hold_falling";
+      if (!rising && !falling && arc.timing_type != "min_pulse_width")
+        throw std::runtime_error(name + ": timing_type \"" + arc.timing_type + "\" on input " + pin_name + " is not built yet");
+      if (arc.related_pin != cell.clock)
+        throw std::runtime_error(where + " is related to \"" + arc.related_pin + "\", not to the clock " + cell.clock);
+      if (cell.storage != Storage::flip_flop)
+        throw std::runtime_error(where + ": constraints of a latch are not built yet");
+      if (arc.timing_type == "min_pulse_width" && pin_name != cell.clock)
+        throw std::runtime_error(where + ": a pulse width is the clock's own");
+      if ((rising || falling) && pin_name == cell.clock)
+        throw std::runtime_error(where + ": the clock is not its own data");
+      if ((rising && !cell.clock_active) || (falling && cell.clock_active))
+        throw std::runtime_error(where + ": the flip-flop stores on the other edge of " + cell.clock);
+      if (!arc.when.empty())
+        for (const auto& used : function_of(name, "when of the " + arc.timing_type + " arc of " + pin_name, arc.when).names())
+          if (!is_input(used) || used == pin_name || used == cell.clock)
+            throw std::runtime_error(where + ": the when \"" + arc.when + "\" names " + used + ", which is not a side input");
+      for (const auto& other : cell.constraints)
+        if (other.pin == arc.pin && other.timing_type == arc.timing_type && other.when == arc.when)
+          throw std::runtime_error(where + ": two groups with the same when");
+      cell.constraints.push_back(arc);
+    }
+  }
+
   // every power group lies inside one of its pin's timing arcs, and may narrow its when
   std::vector<std::string> pins = cell.inputs;
   pins.push_back(cell.output);

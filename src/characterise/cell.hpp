@@ -26,6 +26,14 @@ struct PowerArc {
   std::string when;   // empty: always
 };
 
+// a timing group of an input pin that constrains it against a related pin
+struct ConstraintArc {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;   // setup_rising, hold_rising, setup_falling, hold_falling or min_pulse_width
+  std::string when;          // empty: always
+};
+
 struct SequentialCell {
   std::string name;
   Storage storage = Storage::flip_flop;
@@ -41,6 +49,7 @@ struct SequentialCell {
   char clear_preset_var1 = 0, clear_preset_var2 = 0;   // L or H: the two names while both are asserted
   std::vector<TimingArc> timing;
   std::vector<PowerArc> power;
+  std::vector<ConstraintArc> constraints;   // in the skeleton's order of pins and groups
 
   // levels hold every input and the output
   bool holdable(const Levels& levels) const;

@@ -4,9 +4,11 @@
 #include <cmath>
 #include <ctime>
 #include <iostream>
+#include <limits>
 #include <optional>
 #include <stdexcept>
 
+#include "characterise/constraint.hpp"
 #include "characterise/devices.hpp"
 #include "characterise/progress.hpp"
 #include "compare/deltas.hpp"
@@ -228,7 +230,85 @@ void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<do
   add_entry(tables, edge_name + "_capacitance", pin, "", stimulus.when, "", arc, {}, {}, {capacitance});
 }
 
+std::string format_slews(double constrained, double related) {
+  char text[64];
+  std::snprintf(text, sizeof text, "constrained=%g related=%g", constrained, related);
+  return text;
+}
+
+// One constraint table: a search at every entry, each from a bracket extrapolated from the entries
+// found before it, or from the reference's last bracket when a floor rerun is given one.
+void constraint_arc(Context& context, const Setup& setup, const ConstraintStimulus& stimulus, const std::vector<double>& rows,
+                    const std::vector<double>& columns, const TableSet* starts) {
+  const auto& header = setup.header;
+  const double unit = context.time_unit;
+  const std::size_t width = std::max<std::size_t>(columns.size(), 1);
+  std::vector<double> values(rows.size() * width, std::numeric_limits<double>::quiet_NaN());
+  const double load = constraint_load(header) * context.cap_unit;
+  const double step_scale = setup.config.max_step_scale / setup.config.step_divisor;
+  const Bracket wide = wide_bracket(stimulus);
+  auto& progress = context.progress;
+  const auto count = [&] { return context.bench.stats().runs + context.bench.stats().cache_hits; };
+
+  for (std::size_t i = 0; i < rows.size(); ++i) {
+    for (std::size_t j = 0; j < width; ++j) {
+      const double related = columns.empty() ? rows[i] : columns[j];
+      const std::string point = format_slews(rows[i], related);
+      progress.begin(stimulus.arc + " " + point);
+      const std::clock_t started = std::clock();
+      const long runs_before = count();
+      ConstraintPoint found;
+      found.arc = stimulus.arc;
+      found.constrained_slew = rows[i];
+      found.related_slew = related;
+
+      ConstraintProbe probe(context.bench, context.cell, stimulus, rows[i] * unit, related * unit, load, header, step_scale);
+      std::string message = probe.message();
+      if (message.empty()) {
+        found.reference_delay = probe.reference_delay() / unit;
+        std::optional<Bracket> start;
+        if (starts) {
+          for (const auto& reference : starts->constraint_points)
+            if (reference.ok && reference.arc == stimulus.arc && reference.constrained_slew == rows[i] &&
+                reference.related_slew == related)
+              start = Bracket{reference.fail_end * unit, reference.pass_end * unit};
+        }
+        if (!start) start = extrapolated_start(values, rows.size(), width, i, j);
+        auto result = search_boundary(std::ref(probe), start.value_or(wide), wide, pushout_bound);
+        found.ok = result.ok;
+        found.value = result.value / unit;
+        found.fail_end = result.fail_end / unit;
+        found.pass_end = result.pass_end / unit;
+        found.estimated = result.estimated;
+        found.widened = result.widened;
+        if (result.ok) values[i * width + j] = result.value;
+        else message = result.message;
+      }
+      found.runs = int(count() - runs_before);
+      found.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
+      context.tables.constraint_points.push_back(found);
+      progress.end(message.empty());
+      if (!message.empty()) {
+        context.tables.failures.push_back({stimulus.arc, point, message});
+        // the table is left out, so its remaining entries count as failed
+        for (std::size_t rest = i * width + j + 1; rest < rows.size() * width; ++rest) progress.end(false);
+        return;
+      }
+    }
+  }
+  std::vector<double> written;
+  for (double value : values) written.push_back(value / unit);
+  Entry entry{stimulus.kind, stimulus.pin, stimulus.related_pin, stimulus.when, "", stimulus.arc, rows, columns, written,
+              stimulus.timing_type};
+  context.tables.entries.push_back(entry);
+}
+
 }  // namespace
+
+double constraint_load(const liberty::Header& header) {
+  if (header.delay_loads.empty()) throw std::runtime_error("the kit header has no loads");
+  return header.delay_loads[header.delay_loads.size() / 2];
+}
 
 // the supply whose spread comes nearest its bound, or passes it furthest
 void judge_side_check(SideCheck& check, std::size_t written) {
@@ -270,12 +350,72 @@ SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const St
   return choice;
 }
 
-TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep) {
+namespace {
+
+// an empty table set of one job, named after what makes it
+TableSet job_tables(const Setup& setup, const SequentialCell& cell, const std::string& group) {
+  TableSet tables;
+  tables.cell = cell.name;
+  tables.corner = setup.config.corner;
+  tables.config = setup.config.name;
+  tables.configuration = describe(setup.config, setup.header);
+  tables.group = group;
+  return tables;
+}
+
+TableSet simulate_constraints(const Setup& setup, const SequentialCell& cell, const std::string& group,
+                              const std::string& run_dir, const Sweep& sweep, const TableSet* starts) {
   const std::clock_t started = std::clock();
-  const auto& groups = cell_groups();
-  if (std::find(groups.begin(), groups.end(), group) == groups.end()) throw std::runtime_error("unknown arc group " + group);
+  const auto& header = setup.header;
+  std::vector<ConstraintStimulus> stimuli;
+  for (const auto& stimulus : constraint_stimuli(cell))
+    if (stimulus.group == group) stimuli.push_back(stimulus);
+
+  TableSet tables = job_tables(setup, cell, group);
+  if (starts && (starts->cell != cell.name || starts->group != group))
+    throw std::runtime_error("the starting brackets are of " + starts->cell + " " + starts->group + ", not of " + cell.name + " " + group);
+
+  const auto constrained = pick(header.constrained_slews, sweep.slews);
+  const auto related = pick(header.related_slews, sweep.slews);
+  const auto pulse = pick(header.pulse_slews, sweep.slews);
+  std::size_t points = 0;
+  for (const auto& stimulus : stimuli)
+    points += stimulus.group == "min_pulse_width" ? pulse.size() : constrained.size() * related.size();
+
+  Bench bench(setup, group, cell.inputs, {cell.output}, run_dir);
+  Progress progress(short_cell_name(cell.name) + " " + setup.config.name + " " + group, points, std::cerr,
+                    stderr_is_terminal(), stderr_columns());
+  bench.session().on_status([&progress](const std::string& text) { progress.status(text); });
+  Context context{cell, bench, tables, progress, header.time_unit, header.capacitance_unit};
+  for (const auto& stimulus : stimuli) {
+    if (stimulus.group == "min_pulse_width") constraint_arc(context, setup, stimulus, pulse, {}, starts);
+    else constraint_arc(context, setup, stimulus, constrained, related, starts);
+  }
+  bench.session().on_status({});
+  progress.finish();
+
+  const auto& stats = bench.stats();
+  tables.runs = stats.runs;
+  tables.time_points = stats.points;
+  tables.cache_hits = stats.cache_hits;
+  tables.spice_seconds = stats.spice_seconds;
+  tables.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
+  return tables;
+}
+
+}  // namespace
+
+TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep,
+                       const TableSet* starts) {
+  const std::clock_t started = std::clock();
   auto skeleton = liberty::parse_file(setup.skeleton_path);
   const SequentialCell cell = read_cell(skeleton_cell(skeleton));
+  const auto& constraint = constraint_groups();
+  if (std::find(constraint.begin(), constraint.end(), group) != constraint.end())
+    return simulate_constraints(setup, cell, group, run_dir, sweep, starts);
+  if (starts) throw std::runtime_error("starting brackets are for constraint groups, not for " + group);
+  const auto& groups = cell_groups();
+  if (std::find(groups.begin(), groups.end(), group) == groups.end()) throw std::runtime_error("unknown arc group " + group);
   const auto& header = setup.header;
   if (header.power_slews != header.delay_slews || header.power_loads != header.delay_loads) {
     throw std::runtime_error("the kit's power and delay grids differ");
@@ -285,12 +425,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   for (const auto& stimulus : derive_stimuli(cell))
     if (stimulus.group == group) stimuli.push_back(stimulus);
 
-  TableSet tables;
-  tables.cell = cell.name;
-  tables.corner = setup.config.corner;
-  tables.config = setup.config.name;
-  tables.configuration = describe(setup.config, header);
-  tables.group = group;
+  TableSet tables = job_tables(setup, cell, group);
 
   // the thresholds of the short-circuit windows, from this configuration's own device fit
   const bool output_group = group == "clk_q_rise" || group == "clk_q_fall";

@@ -15,8 +15,13 @@ struct Sweep {
   std::vector<double> loads;
 };
 
-// One job: every stimulus of one group of the cell that the setup's skeleton describes.
-TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep);
+// One job: every stimulus of one group of the cell that the setup's skeleton describes. A constraint
+// job given the reference's tables (`starts`) starts each search from the reference's last bracket.
+TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep,
+                       const TableSet* starts = nullptr);
+
+// the load on the output while a constraint is searched: the middle of the delay loads
+double constraint_load(const liberty::Header& header);
 
 // An output arc whose when leaves side states free is measured in the slowest of them: each is run
 // at the grid's middle point and the largest delay is taken. One state needs no run.

@@ -47,6 +47,15 @@ void save_tables(const TableSet& tables, const std::string& path) {
     document["leakage_sides"].push_back({{"arc", sides.arc}, {"vdd", sides.vdd}, {"vss", sides.vss}, {"inputs", sides.inputs}});
   }
 
+  document["constraint_points"] = json::array();
+  for (const auto& point : tables.constraint_points) {
+    document["constraint_points"].push_back({{"arc", point.arc}, {"constrained_slew", point.constrained_slew},
+                                             {"related_slew", point.related_slew}, {"ok", point.ok}, {"value", point.value},
+                                             {"fail_end", point.fail_end}, {"pass_end", point.pass_end},
+                                             {"estimated", point.estimated}, {"widened", point.widened}, {"runs", point.runs},
+                                             {"reference_delay", point.reference_delay}, {"cpu_seconds", point.cpu_seconds}});
+  }
+
   // rename into place so a killed job leaves no partial file
   const std::string temporary = path + ".partial";
   {
@@ -122,6 +131,26 @@ TableSet load_tables(const std::string& path) {
     if (document.contains("leakage_sides")) {
       for (const auto& item : document.at("leakage_sides"))
         tables.leakage_sides.push_back({item.at("arc"), item.at("vdd"), item.at("vss"), item.at("inputs")});
+    }
+    if (document.contains("constraint_points")) {
+      for (const auto& item : document.at("constraint_points")) {
+        ConstraintPoint point;
+        point.arc = item.at("arc");
+        point.constrained_slew = item.at("constrained_slew");
+        point.related_slew = item.at("related_slew");
+        point.ok = item.at("ok");
+        point.value = item.at("value");
+        point.fail_end = item.at("fail_end");
+        point.pass_end = item.at("pass_end");
+        point.estimated = item.at("estimated");
+        point.widened = item.at("widened");
+        point.runs = item.at("runs");
+        point.reference_delay = item.at("reference_delay");
+        point.cpu_seconds = item.at("cpu_seconds");
+        if (point.ok && !(point.fail_end <= point.value && point.value <= point.pass_end))
+          throw std::runtime_error("constraint point of " + point.arc + " lies outside its bracket");
+        tables.constraint_points.push_back(point);
+      }
     }
     return tables;
   } catch (const json::exception& error) {

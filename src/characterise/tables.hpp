@@ -53,6 +53,22 @@ struct LeakageSides {
   double inputs = 0;   // the input probes
 };
 
+// One entry of a constraint table as its search found it, in ps. A floor rerun starts from the
+// reference's last bracket.
+struct ConstraintPoint {
+  std::string arc;
+  double constrained_slew = 0;
+  double related_slew = 0;      // the constrained slew again for a pulse width
+  bool ok = false;
+  double value = 0;
+  double fail_end = 0, pass_end = 0;
+  bool estimated = false;       // from the criterion's measure inside the last bracket
+  bool widened = false;
+  int runs = 0;                 // every run of the entry, its reference and conditioning included
+  double reference_delay = 0;   // CLK to output with the constrained edge far from the clock
+  double cpu_seconds = 0;
+};
+
 struct TableSet {
   std::string cell;
   std::string corner;
@@ -71,6 +87,7 @@ struct TableSet {
   std::vector<std::string> notes;   // e.g. the side state an output arc was measured in
   std::vector<SideCheck> side_checks;
   std::vector<LeakageSides> leakage_sides;
+  std::vector<ConstraintPoint> constraint_points;
 };
 
 void save_tables(const TableSet& tables, const std::string& path);

@@ -18,6 +18,8 @@ namespace {
 const char* const delay_template = "delay_template_7x7";
 const char* const power_template = "power_template_7x7";
 const char* const passive_template = "passive_power_template_7x1";
+const char* const constraint_template = "constraint_template_7x7";
+const char* const pulse_template = "mpw_constraint_template_7x7";
 
 std::string number(double value) {
   char text[32];
@@ -64,6 +66,26 @@ void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, c
     capacitance = std::max(capacitance, *high);
   }
   if (capacitance > 0) pin.set("capacitance", number(capacitance));
+
+  // constraint groups: the skeleton's, each with the tables of its related pin, timing type and
+  // when; a group whose arc was left out goes
+  std::vector<liberty::Group> kept;
+  for (auto& child : pin.groups) {
+    if (child.type != "timing") {
+      kept.push_back(child);
+      continue;
+    }
+    const std::string timing_type = child.get_or("timing_type", "");
+    const std::string related = child.get_or("related_pin", "");
+    const std::string when = child.get_or("when", "");
+    for (const std::string kind : {"rise_constraint", "fall_constraint"})
+      for (const auto* entry : entries)
+        if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->when == when &&
+            entry->timing_type == timing_type)
+          child.groups.push_back(table(kind, timing_type == "min_pulse_width" ? pulse_template : constraint_template, *entry));
+    if (!child.groups.empty()) kept.push_back(child);
+  }
+  pin.groups = kept;
   pin.set("max_transition", number(header.delay_slews.back()));
 
   // hidden power, one group per state and supply

@@ -19,7 +19,9 @@ std::string format(const char* pattern, double value) {
 }
 
 std::string point_name(const characterise::Entry& entry, const std::vector<double>& index) {
-  std::string name = entry.kind + " " + or_dash(entry.pin) + " " + or_dash(entry.related_pin) + " " + or_dash(entry.when) +
+  // setup and hold of one pin share their kinds, so a constraint's name carries its timing type
+  const bool constraint = entry.kind.size() > 11 && entry.kind.compare(entry.kind.size() - 11, 11, "_constraint") == 0;
+  std::string name = entry.kind + (constraint ? ":" + entry.timing_type : "") + " " + or_dash(entry.pin) + " " + or_dash(entry.related_pin) + " " + or_dash(entry.when) +
                      " " + or_dash(entry.related_pg_pin);
   if (!index.empty()) name += " @";
   for (double value : index) name += " " + format("%g", value);
@@ -74,7 +76,8 @@ void check_cell(const std::string& expected, const std::string& cell, const std:
 // text
 
 std::string unit_of(const std::string& kind) {
-  if (kind.rfind("cell_", 0) == 0 || (kind.size() > 11 && kind.compare(kind.size() - 11, 11, "_transition") == 0))
+  if (kind.rfind("cell_", 0) == 0 || (kind.size() > 11 && kind.compare(kind.size() - 11, 11, "_transition") == 0) ||
+      (kind.size() > 11 && kind.compare(kind.size() - 11, 11, "_constraint") == 0))
     return " ps";
   if (is_energy_kind(kind)) return " fJ";
   if (kind.find("capacitance") != std::string::npos) return " fF";

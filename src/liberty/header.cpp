@@ -185,6 +185,15 @@ Header read_kit_header(const std::string& path) {
     header.power_slews = parse_numbers(power.get("index_1"));
     header.power_loads = parse_numbers(power.get("index_2"));
     header.passive_slews = parse_numbers(passive.get("index_1"));
+    const Group& constraint = template_group(library, "lu_table_template", "constraint_template_7x7");
+    const Group& pulse = template_group(library, "lu_table_template", "mpw_constraint_template_7x7");
+    if (constraint.get("variable_1") != "constrained_pin_transition" || constraint.get("variable_2") != "related_pin_transition")
+      throw std::runtime_error("constraint_template_7x7 is not constrained by related pin transition");
+    if (pulse.get("variable_1") != "constrained_pin_transition")
+      throw std::runtime_error("mpw_constraint_template_7x7 is not over constrained_pin_transition");
+    header.constrained_slews = parse_numbers(constraint.get("index_1"));
+    header.related_slews = parse_numbers(constraint.get("index_2"));
+    header.pulse_slews = parse_numbers(pulse.get("index_1"));
 
     header.driver_rise = driver_waveform(library, "PreDriver20.5:rise");
     header.driver_fall = driver_waveform(library, "PreDriver20.5:fall");

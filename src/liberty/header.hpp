@@ -25,6 +25,8 @@ struct Header {
   std::vector<double> delay_slews, delay_loads;   // delay_template_7x7
   std::vector<double> power_slews, power_loads;   // power_template_7x7
   std::vector<double> passive_slews;              // passive_power_template_7x1
+  std::vector<double> constrained_slews, related_slews;   // constraint_template_7x7
+  std::vector<double> pulse_slews;                // mpw_constraint_template_7x7
   Table driver_rise, driver_fall;                 // normalized_driver_waveform, times in Liberty units
 };
 

@@ -50,6 +50,18 @@ std::optional<double> crossing(const Samples& time, const Samples& value, double
   return std::nullopt;
 }
 
+std::optional<double> last_crossing(const Samples& time, const Samples& value, double level, int direction) {
+  check_samples(time, value);
+  if (direction != 1 && direction != -1) throw std::invalid_argument("crossing direction must be +1 or -1");
+  for (std::size_t i = time.size() - 1; i > 0; --i) {
+    bool crosses = direction > 0 ? value[i - 1] < level && value[i] >= level : value[i - 1] > level && value[i] <= level;
+    if (crosses) return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]);
+    // a sample back on the near side ends the search: the waveform does not stay past the level
+    if (direction > 0 ? value[i] < level : value[i] > level) return std::nullopt;
+  }
+  return std::nullopt;
+}
+
 double integrate(const Samples& time, const Samples& value, double from, double to) {
   check_samples(time, value);
   check_span(time, from, to);

@@ -9,6 +9,8 @@ using Samples = std::vector<double>;
 
 std::optional<double> crossing(const Samples& time, const Samples& value, double level, int direction,
                                double after = -std::numeric_limits<double>::infinity());
+// The last crossing of `level` in `direction`: after it the waveform stays on the far side.
+std::optional<double> last_crossing(const Samples& time, const Samples& value, double level, int direction);
 double integrate(const Samples& time, const Samples& value, double from, double to);
 double average(const Samples& time, const Samples& value, double from, double to);
 double value_at(const Samples& time, const Samples& value, double at);

@@ -1,5 +1,6 @@
 #include "stimulus/waveform.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <stdexcept>
 
@@ -77,6 +78,49 @@ Pwl pin_waveform(double vdd, bool initial_high, const std::vector<Edge>& edges,
     }
     busy_until = edge.start + shape.duration();
     high = edge.rise;
+  }
+  return pwl;
+}
+
+Pwl superposed_waveform(double vdd, bool initial_high, const std::vector<Edge>& edges,
+                        const liberty::Table& rise_waveform, const liberty::Table& fall_waveform, double time_unit) {
+  std::vector<DriverEdge> shapes;
+  bool high = initial_high;
+  double previous_start = -1;
+  for (const auto& edge : edges) {
+    if (edge.rise == high)
+      throw std::invalid_argument(std::string(high ? "rise" : "fall") + " at " + std::to_string(edge.start) +
+                                  " while the pin is already " + (high ? "high" : "low"));
+    if (edge.start < 0 || edge.start <= previous_start)
+      throw std::invalid_argument("edge at " + std::to_string(edge.start) + " does not follow the edge before it");
+    shapes.push_back(edge.shaped ? driver_edge(edge.rise ? rise_waveform : fall_waveform, edge.slew, time_unit)
+                                 : DriverEdge{{0.0, edge.slew / 0.8}, {0.0, 1.0}});
+    previous_start = edge.start;
+    high = edge.rise;
+  }
+
+  // every breakpoint of every edge, and the value there as the sum of the edges' shares
+  std::vector<double> times = {0.0};
+  for (std::size_t k = 0; k < edges.size(); ++k)
+    for (double time : shapes[k].time) times.push_back(edges[k].start + time);
+  std::sort(times.begin(), times.end());
+  times.erase(std::unique(times.begin(), times.end()), times.end());
+
+  auto share = [](const DriverEdge& shape, double after) {
+    if (after <= 0) return 0.0;
+    if (after >= shape.duration()) return 1.0;
+    std::size_t i = 1;
+    while (i + 1 < shape.time.size() && shape.time[i] < after) ++i;
+    double part = (after - shape.time[i - 1]) / (shape.time[i] - shape.time[i - 1]);
+    return shape.fraction[i - 1] + part * (shape.fraction[i] - shape.fraction[i - 1]);
+  };
+  Pwl pwl;
+  for (double time : times) {
+    double level = initial_high ? 1.0 : 0.0;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+      level += (edges[k].rise ? 1.0 : -1.0) * share(shapes[k], time - edges[k].start);
+    pwl.time.push_back(time);
+    pwl.value.push_back(vdd * std::clamp(level, 0.0, 1.0));
   }
   return pwl;
 }

@@ -33,4 +33,11 @@ struct Edge {
 Pwl pin_waveform(double vdd, bool initial_high, const std::vector<Edge>& edges,
                  const liberty::Table& rise_waveform, const liberty::Table& fall_waveform, double time_unit);
 
+// The same edges as the sum of their normalized shapes, so that a second edge may start before the
+// one before it ends: a pulse narrower than its edges is a runt that does not reach the other rail,
+// as a linear driver would give it. Edges that do not overlap give the waveform of pin_waveform.
+// Edges must alternate in direction from the initial level and start in order.
+Pwl superposed_waveform(double vdd, bool initial_high, const std::vector<Edge>& edges,
+                        const liberty::Table& rise_waveform, const liberty::Table& fall_waveform, double time_unit);
+
 }  // namespace crossrun::stimulus

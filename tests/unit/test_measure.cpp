@@ -292,3 +292,22 @@ TEST(EventWindow, DecayRatioJustInsideAndJustPastTheLimit) {
     }
   }
 }
+
+// the last crossing: where the waveform crosses for the last time and stays past the level
+TEST(Measure, LastCrossingSkipsAGlitch) {
+  // rises through 0.5 at 1.5, falls back through it at 2.5, rises again through it at 4.25
+  const Samples time = {0, 1, 2, 3, 4, 5, 6};
+  const Samples value = {0, 0, 1, 0, 0, 2, 2};
+  auto last = last_crossing(time, value, 0.5, +1);
+  ASSERT_TRUE(last);
+  EXPECT_DOUBLE_EQ(*last, 4.25);
+  EXPECT_DOUBLE_EQ(*crossing(time, value, 0.5, +1), 1.5);
+  // a waveform that ends on the near side has none
+  EXPECT_FALSE(last_crossing(time, {0, 0, 1, 0, 0, 2, 0.4}, 0.5, +1));
+  // falling
+  auto fall = last_crossing(time, {2, 2, 0, 2, 2, 0, 0}, 1.0, -1);
+  ASSERT_TRUE(fall);
+  EXPECT_DOUBLE_EQ(*fall, 4.5);
+  EXPECT_THROW(last_crossing(time, value, 0.5, 0), std::invalid_argument);
+  EXPECT_THROW(last_crossing({0}, {0}, 0.5, 1), std::invalid_argument);
+}

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -171,4 +173,49 @@ TEST(PinWaveform, PlainRampSetsAStateWithTwoPoints) {
   EXPECT_DOUBLE_EQ(pwl.time[1], 100e-12);
   EXPECT_DOUBLE_EQ(pwl.time[2], 125e-12);
   EXPECT_DOUBLE_EQ(pwl.value[2], 0.7);
+}
+
+// superposed edges
+
+TEST(SuperposedWaveform, EdgesApartGiveThePinWaveform) {
+  auto rise = driver_table(), fall = driver_table(1.5);
+  const std::vector<Edge> edges = {{50 * ps, false, 8 * ps}, {200 * ps, true, 11 * ps}};
+  auto plain = pin_waveform(0.7, true, edges, rise, fall, ps);
+  auto summed = superposed_waveform(0.7, true, edges, rise, fall, ps);
+  ASSERT_EQ(summed.time.size(), plain.time.size());
+  for (std::size_t i = 0; i < plain.time.size(); ++i) {
+    EXPECT_NEAR(summed.time[i], plain.time[i], 1e-9 * ps);
+    EXPECT_NEAR(summed.value[i], plain.value[i], 1e-12);
+  }
+}
+
+// A high pulse whose fall starts halfway through the rise: at the fall's start the pin has reached
+// the rise's share there, and it never reaches VDD. The peak comes where the rise's slope first drops
+// below the fall's, at a breakpoint of one of the two edges.
+TEST(SuperposedWaveform, NarrowPulseIsARunt) {
+  auto table = driver_table();
+  auto edge = driver_edge(table, 8 * ps, ps);
+  const double half = edge.time_at(0.5);
+  auto pwl = superposed_waveform(0.7, false, {{10 * ps, true, 8 * ps}, {10 * ps + half, false, 8 * ps}}, table, table, ps);
+  double peak = *std::max_element(pwl.value.begin(), pwl.value.end());
+  EXPECT_LT(peak, 0.7 * 0.9);
+  EXPECT_GT(peak, 0.7 * 0.3);
+  // at the second edge's start the level is the first edge's share there
+  for (std::size_t i = 0; i < pwl.time.size(); ++i)
+    if (std::fabs(pwl.time[i] - (10 * ps + half)) < 1e-6 * ps) {
+      EXPECT_NEAR(pwl.value[i], 0.7 * 0.5, 1e-9);
+    }
+  EXPECT_EQ(pwl.value.front(), 0.0);
+  EXPECT_NEAR(pwl.value.back(), 0.0, 1e-12);
+  for (std::size_t i = 1; i < pwl.time.size(); ++i) EXPECT_GT(pwl.time[i], pwl.time[i - 1]);
+}
+
+TEST(SuperposedWaveform, EdgesOutOfOrderOrOfTheSameDirectionThrow) {
+  auto table = driver_table();
+  EXPECT_THROW(superposed_waveform(0.7, false, {{100 * ps, true, 8 * ps}, {50 * ps, false, 8 * ps}}, table, table, ps),
+               std::invalid_argument);
+  EXPECT_THROW(superposed_waveform(0.7, false, {{10 * ps, true, 8 * ps}, {12 * ps, true, 8 * ps}}, table, table, ps),
+               std::invalid_argument);
+  EXPECT_THROW(superposed_waveform(0.7, true, {{10 * ps, true, 8 * ps}}, table, table, ps), std::invalid_argument);
+  EXPECT_THROW(superposed_waveform(0.7, false, {{-1 * ps, true, 8 * ps}}, table, table, ps), std::invalid_argument);
 }

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <map>
 
 #include <gtest/gtest.h>
 
@@ -137,4 +138,41 @@ TEST(Writer, CommittedLibrariesMatchTheirCornersHeader) {
     }
   }
   EXPECT_EQ(checked, 6);
+}
+
+// Constraint tables go into the skeleton's timing groups of their pin by related pin, timing type and
+// when, on the kit's constraint templates; a group whose arc failed is left out with the rest of it.
+TEST(Writer, ConstraintTablesFillTheirGroups) {
+  const std::string cell = "DFFHQNx1_ASAP7_75t_R";
+  TableSet set;
+  set.cell = cell;
+  const std::vector<double> slews = {5, 40};
+  Entry setup{"rise_constraint", "D", "CLK", "", "", cell + "/D->CLK/setup_rising/rise", slews, slews, {9, 7, 12, 10}, "setup_rising"};
+  Entry hold{"rise_constraint", "D", "CLK", "", "", cell + "/D->CLK/hold_rising/rise", slews, slews, {-2, 1, -4, -1}, "hold_rising"};
+  Entry pulse{"rise_constraint", "CLK", "CLK", "D", "", cell + "/CLK->CLK/min_pulse_width/D/rise", slews, {}, {48, 52}, "min_pulse_width"};
+  set.entries = {setup, hold, pulse};
+  set.failures.push_back({cell + "/CLK->CLK/min_pulse_width/!D/rise", "constrained=5 related=5", "fails at both ends"});
+  auto build = build_cell(skeleton_cell(skeleton()), {set}, tt_header(), 0.29);
+
+  const auto* data = build.cell.child("pin", "D");
+  std::map<std::string, const liberty::Group*> groups;
+  for (const auto* timing : data->children("timing")) groups[timing->get("timing_type")] = timing;
+  ASSERT_EQ(groups.size(), 2u);
+  const auto* written_setup = groups.at("setup_rising")->child("rise_constraint");
+  ASSERT_NE(written_setup, nullptr);
+  EXPECT_EQ(written_setup->names.front(), "constraint_template_7x7");
+  EXPECT_EQ(liberty::read_table(*written_setup).values, setup.values);
+  EXPECT_EQ(liberty::read_table(*groups.at("hold_rising")->child("rise_constraint")).values, hold.values);
+  EXPECT_EQ(groups.at("setup_rising")->child("fall_constraint"), nullptr);
+
+  // the clock keeps the pulse-width group of D, on the one-axis template, and loses that of !D
+  const auto* clock = build.cell.child("pin", "CLK");
+  auto timings = clock->children("timing");
+  ASSERT_EQ(timings.size(), 1u);
+  EXPECT_EQ(timings.front()->get("when"), "D");
+  const auto* written_pulse = timings.front()->child("rise_constraint");
+  ASSERT_NE(written_pulse, nullptr);
+  EXPECT_EQ(written_pulse->names.front(), "mpw_constraint_template_7x7");
+  EXPECT_EQ(liberty::read_table(*written_pulse).values, pulse.values);
+  EXPECT_EQ(build.excluded.size(), 1u);
 }

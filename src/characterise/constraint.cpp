@@ -1,0 +1,403 @@
+#include "characterise/constraint.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+#include "measure/measure.hpp"
+#include "stimulus/waveform.hpp"
+
+namespace crossrun::characterise {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+std::string picoseconds(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g ps", seconds / ps);
+  return text;
+}
+
+std::string compact(std::string text) {
+  text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
+  return text;
+}
+
+bool is_setup(const std::string& type) { return type == "setup_rising" || type == "setup_falling"; }
+bool is_hold(const std::string& type) { return type == "hold_rising" || type == "hold_falling"; }
+
+// every assignment of the names, the first name most significant, from all low to all high
+std::vector<Levels> assignments(const std::vector<std::string>& names) {
+  std::vector<Levels> all;
+  for (std::size_t code = 0; code < (std::size_t(1) << names.size()); ++code) {
+    Levels levels;
+    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (code >> (names.size() - 1 - k)) & 1;
+    all.push_back(levels);
+  }
+  return all;
+}
+
+// the time at which an edge of this shape crosses the library's input threshold
+double threshold_time(const stimulus::DriverEdge& shape, bool rise, const liberty::Header& header) {
+  return shape.time_at(rise ? header.input_threshold_rise / 100 : 1 - header.input_threshold_fall / 100);
+}
+
+}  // namespace
+
+// search
+
+SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket wide, double measure_bound,
+                             double end_width) {
+  if (!(start.low < start.high)) throw std::invalid_argument("a search bracket must run from low to high");
+  if (!(end_width > 0)) throw std::invalid_argument("a search needs a positive end width");
+  SearchResult result;
+  struct Done {
+    double x;
+    Trial trial;
+  };
+  std::vector<Done> done;
+  auto run = [&](double x) {
+    ++result.runs;
+    done.push_back({x, trial(x)});
+    return done.back().trial;
+  };
+  auto failed = [&](const std::string& message) {
+    result.message = message;
+    return result;
+  };
+
+  double low = start.low, high = start.high;
+  Trial at_low = run(low);
+  if (!at_low.message.empty()) return failed("at " + picoseconds(low) + ": " + at_low.message);
+  Trial at_high = run(high);
+  if (!at_high.message.empty()) return failed("at " + picoseconds(high) + ": " + at_high.message);
+
+  if (at_low.pass && !at_high.pass)
+    return failed("passes at " + picoseconds(low) + " and fails at " + picoseconds(high) + ", so the criterion is not monotone there");
+  if (at_low.pass) {
+    if (!(wide.low < low)) return failed("passes at both ends of [" + picoseconds(low) + ", " + picoseconds(high) + "] and cannot widen");
+    low = wide.low;
+    result.widened = true;
+    at_low = run(low);
+    if (!at_low.message.empty()) return failed("at " + picoseconds(low) + ": " + at_low.message);
+    if (at_low.pass) return failed("passes at both ends of [" + picoseconds(low) + ", " + picoseconds(high) + "] after widening once");
+  } else if (!at_high.pass) {
+    if (!(wide.high > high)) return failed("fails at both ends of [" + picoseconds(low) + ", " + picoseconds(high) + "] and cannot widen");
+    high = wide.high;
+    result.widened = true;
+    at_high = run(high);
+    if (!at_high.message.empty()) return failed("at " + picoseconds(high) + ": " + at_high.message);
+    if (!at_high.pass) return failed("fails at both ends of [" + picoseconds(low) + ", " + picoseconds(high) + "] after widening once");
+  }
+
+  while (high - low > end_width * (1 + 1e-9)) {
+    if (result.runs >= max_search_trials)
+      return failed("still " + picoseconds(high - low) + " wide after " + std::to_string(result.runs) + " trials");
+    const double middle = 0.5 * (low + high);
+    Trial at_middle = run(middle);
+    if (!at_middle.message.empty()) return failed("at " + picoseconds(middle) + ": " + at_middle.message);
+    if (at_middle.pass) {
+      high = middle;
+      at_high = at_middle;
+    } else {
+      low = middle;
+      at_low = at_middle;
+    }
+  }
+  result.fail_end = low;
+  result.pass_end = high;
+  result.value = high;
+
+  // the boundary where the measure crosses its bound
+  if (std::isfinite(at_low.measure) && std::isfinite(at_high.measure) && at_low.measure > measure_bound &&
+      at_high.measure <= measure_bound) {
+    result.value = low + (at_low.measure - measure_bound) / (at_low.measure - at_high.measure) * (high - low);
+    result.estimated = true;
+  } else if (std::isfinite(at_high.measure) && at_high.measure <= measure_bound) {
+    const Done* next = nullptr;
+    for (const auto& entry : done)
+      if (entry.x > high && entry.trial.pass && std::isfinite(entry.trial.measure) && (!next || entry.x < next->x)) next = &entry;
+    if (next) {
+      const double slope = (next->trial.measure - at_high.measure) / (next->x - high);
+      if (slope < 0) {
+        result.value = high + (measure_bound - at_high.measure) / slope;
+        result.estimated = true;
+      }
+    }
+  }
+  result.value = std::clamp(result.value, low, high);
+  result.ok = true;
+  return result;
+}
+
+std::optional<Bracket> extrapolated_start(const std::vector<double>& values, std::size_t rows, std::size_t columns,
+                                          std::size_t i, std::size_t j) {
+  if (values.size() != rows * columns || i >= rows || j >= columns) throw std::out_of_range("entry outside the table");
+  auto known = [&](std::size_t r, std::size_t c) { return std::isfinite(values[r * columns + c]); };
+  auto at = [&](std::size_t r, std::size_t c) { return values[r * columns + c]; };
+  double centre = 0, width = 4 * ps, spread = 0;
+  if (j >= 2 && known(i, j - 1) && known(i, j - 2)) {
+    centre = 2 * at(i, j - 1) - at(i, j - 2);
+    spread = std::fabs(at(i, j - 1) - at(i, j - 2));
+  } else if (i >= 2 && known(i - 1, j) && known(i - 2, j)) {
+    centre = 2 * at(i - 1, j) - at(i - 2, j);
+    spread = std::fabs(at(i - 1, j) - at(i - 2, j));
+  } else if (i >= 1 && j >= 1 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1)) {
+    centre = at(i, j - 1) + at(i - 1, j) - at(i - 1, j - 1);
+  } else if (j >= 1 && known(i, j - 1)) {
+    centre = at(i, j - 1);
+    width = 16 * ps;
+  } else if (i >= 1 && known(i - 1, j)) {
+    centre = at(i - 1, j);
+    width = 16 * ps;
+  } else {
+    return std::nullopt;
+  }
+  while (spread > width) width *= 2;
+  return Bracket{centre - width / 2, centre + width / 2};
+}
+
+// the gate
+
+double gate_bound(double value) {
+  if (!std::isfinite(value)) throw std::invalid_argument("a gate bound of a value that is not a number");
+  return std::max(gate_relative_bound * std::fabs(value), gate_absolute_bound);
+}
+
+GateJudgement judge_gate(const Trial& toward_pass, const Trial& toward_fail) {
+  GateJudgement judgement;
+  if (!toward_pass.message.empty()) judgement.message = "the run moved toward passing failed: " + toward_pass.message;
+  else if (!toward_fail.message.empty()) judgement.message = "the run moved toward failure failed: " + toward_fail.message;
+  else if (!toward_pass.pass) judgement.message = "fails at the written value moved toward passing by the bound";
+  else if (toward_fail.pass) judgement.message = "passes at the written value moved toward failure by the bound";
+  else judgement.ok = true;
+  return judgement;
+}
+
+GatePoint gate_point(const TrialFunction& trial, double written) {
+  GatePoint point;
+  point.written = written;
+  point.bound = gate_bound(written);
+  point.toward_pass = trial(written + point.bound);
+  point.toward_fail = trial(written - point.bound);
+  point.judgement = judge_gate(point.toward_pass, point.toward_fail);
+  return point;
+}
+
+Bracket wide_bracket(const ConstraintStimulus& stimulus) {
+  if (stimulus.timing_type == "min_pulse_width") return {1 * ps, 641 * ps};
+  return {-256 * ps, 256 * ps};
+}
+
+// stimuli
+
+const std::vector<std::string>& constraint_groups() {
+  static const std::vector<std::string> groups = {"setup", "hold", "min_pulse_width"};
+  return groups;
+}
+
+std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
+  std::vector<ConstraintStimulus> stimuli;
+  for (const auto& arc : cell.constraints) {
+    const bool pulse = arc.timing_type == "min_pulse_width";
+    if (!pulse && !is_setup(arc.timing_type) && !is_hold(arc.timing_type))
+      throw std::runtime_error(cell.name + ": timing_type " + arc.timing_type + " is not built yet");
+    std::vector<std::string> sides;
+    for (const auto& input : cell.inputs)
+      if (input != arc.pin && input != cell.clock) sides.push_back(input);
+    const auto when = arc.when.empty() ? liberty::Function() : liberty::Function::parse(arc.when);
+
+    for (bool rise : {true, false}) {
+      ConstraintStimulus stimulus;
+      stimulus.group = pulse ? "min_pulse_width" : is_setup(arc.timing_type) ? "setup" : "hold";
+      stimulus.kind = rise ? "rise_constraint" : "fall_constraint";
+      stimulus.pin = arc.pin;
+      stimulus.related_pin = arc.related_pin;
+      stimulus.timing_type = arc.timing_type;
+      stimulus.when = arc.when;
+      stimulus.rise = rise;
+      stimulus.arc = cell.name + "/" + arc.pin + "->" + arc.related_pin + "/" + arc.timing_type + "/" +
+                     (arc.when.empty() ? "" : compact(arc.when) + "/") + (rise ? "rise" : "fall");
+
+      // the first side assignment that the when allows, that no clear or preset forces and under which
+      // the stored value follows the constrained pin (a pulse width: the value the pulse stores)
+      bool found = false;
+      for (auto levels : assignments(sides)) {
+        if (!when.empty()) {
+          Levels probe = levels;
+          probe[cell.clock] = false;
+          probe[arc.pin] = false;
+          if (!when.evaluate(probe)) continue;
+        }
+        bool stored = false;
+        if (pulse) {
+          // the pulse starts at the level it leaves
+          levels[cell.clock] = !rise;
+          if (cell.forced_output(levels)) continue;
+          stored = cell.next.evaluate(levels);
+        } else {
+          levels[cell.clock] = !cell.clock_active;
+          Levels old_levels = levels, new_levels = levels;
+          old_levels[arc.pin] = !rise;
+          new_levels[arc.pin] = rise;
+          if (cell.forced_output(old_levels) || cell.forced_output(new_levels)) continue;
+          const bool old_value = cell.next.evaluate(old_levels), new_value = cell.next.evaluate(new_levels);
+          if (old_value == new_value) continue;
+          stored = is_setup(arc.timing_type) ? new_value : old_value;
+          levels = old_levels;
+        }
+        stimulus.output_after = cell.output_inverted ? !stored : stored;
+        levels[cell.output] = !stimulus.output_after;
+        if (!cell.holdable(levels)) continue;
+        stimulus.state = levels;
+        found = true;
+        break;
+      }
+      if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
+      stimuli.push_back(stimulus);
+    }
+  }
+  return stimuli;
+}
+
+TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& stimulus, double x,
+                       double constrained_slew, double related_slew, const liberty::Header& header) {
+  struct Placed {
+    std::string pin;
+    bool rise;
+    double slew;
+    double at;   // at the input threshold
+  };
+  std::vector<Placed> placed;
+  double capture = 0;
+  if (stimulus.timing_type == "min_pulse_width") {
+    placed.push_back({cell.clock, stimulus.rise, constrained_slew, 0});
+    placed.push_back({cell.clock, !stimulus.rise, constrained_slew, x});
+    capture = stimulus.rise == cell.clock_active ? 0 : x;
+  } else {
+    placed.push_back({stimulus.related_pin, cell.clock_active, related_slew, 0});
+    placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, is_setup(stimulus.timing_type) ? -x : x});
+  }
+
+  std::vector<double> starts;
+  std::vector<stimulus::DriverEdge> shapes;
+  for (const auto& edge : placed) {
+    shapes.push_back(stimulus::driver_edge(edge.rise ? header.driver_rise : header.driver_fall, edge.slew, header.time_unit));
+    starts.push_back(edge.at - threshold_time(shapes.back(), edge.rise, header));
+  }
+  const double shift = Bench::pre_event - *std::min_element(starts.begin(), starts.end());
+  TrialEdges result;
+  result.capture = capture + shift;
+  for (std::size_t k = 0; k < placed.size(); ++k) {
+    result.edges.push_back({placed[k].pin, {starts[k] + shift, placed[k].rise, placed[k].slew}});
+    result.last_end = std::max(result.last_end, starts[k] + shift + shapes[k].duration());
+  }
+  // the second edge of a pulse must start after the first
+  if (stimulus.timing_type == "min_pulse_width" && !(result.edges[1].edge.start > result.edges[0].edge.start))
+    throw std::invalid_argument("a pulse of " + picoseconds(x) + " ends before it starts");
+  return result;
+}
+
+// the probe
+
+ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const ConstraintStimulus& stimulus,
+                                 double constrained_slew, double related_slew, double load, const liberty::Header& header,
+                                 double step_scale)
+    : bench_(bench), cell_(cell), stimulus_(stimulus), constrained_slew_(constrained_slew), related_slew_(related_slew),
+      load_(load), header_(header), step_scale_(step_scale) {
+  auto duration = [&](bool rise, double slew) {
+    return stimulus::driver_edge(rise ? header.driver_rise : header.driver_fall, slew, header.time_unit).duration();
+  };
+  if (stimulus.timing_type == "min_pulse_width")
+    far_ = 2 * duration(stimulus.rise, constrained_slew) + 300 * ps;
+  else
+    far_ = 100 * ps + duration(stimulus.rise, constrained_slew) + duration(cell.clock_active, related_slew);
+
+  // the reference: the constrained edge far from the clock, run long, then again at the output's own
+  // step where its edge is the faster one
+  const auto edges = trial_edges(cell, stimulus, far_, constrained_slew, related_slew, header);
+  const double length = edges.last_end + 400 * ps + 2 * std::max(constrained_slew, related_slew);
+  max_step_ = std::min({constrained_slew, related_slew, Bench::conditioning_slew}) * step_scale;
+  Outcome reference = run(far_, length, max_step_);
+  if (reference.message.empty() && reference.stored && reference.transition > 0 &&
+      reference.transition * step_scale < max_step_ * 0.99) {
+    max_step_ = reference.transition * step_scale;
+    reference = run(far_, length, max_step_);
+  }
+  if (!reference.message.empty()) {
+    message_ = "reference run: " + reference.message;
+  } else if (!reference.stored) {
+    message_ = "reference run: " + cell.output + " does not end at the value stored with the edge far from the clock";
+  } else if (!(reference.delay > 0)) {
+    message_ = "reference run: " + cell.output + " crosses before the storing edge";
+  } else {
+    reference_delay_ = reference.delay;
+    reference_settle_ = reference.settle;
+  }
+}
+
+ConstraintProbe::Outcome ConstraintProbe::run(double x, double length, double max_step) {
+  Outcome outcome;
+  TrialEdges edges;
+  try {
+    edges = trial_edges(cell_, stimulus_, x, constrained_slew_, related_slew_, header_);
+  } catch (const std::invalid_argument&) {
+    return outcome;   // no pulse at all: nothing is stored
+  }
+  TrialSpec spec;
+  spec.conditioning = state_sequence(cell_, stimulus_.state);
+  spec.edges = edges.edges;
+  spec.load = load_;
+  spec.length = std::max(length, edges.last_end + 20 * ps);
+  spec.max_step = max_step;
+  spec.output_high = stimulus_.state.at(cell_.output);
+  auto trial = bench_.trial(spec);
+  if (!trial.ok) {
+    outcome.message = trial.message;
+    return outcome;
+  }
+  const double vdd = bench_.vdd();
+  const bool high = stimulus_.output_after;
+  const int direction = high ? 1 : -1;
+  const double end = trial.output.back();
+  const double level = vdd * (high ? header_.output_threshold_rise : header_.output_threshold_fall) / 100;
+  const double band = high ? 0.9 * vdd : 0.1 * vdd;
+  auto crossing = measure::last_crossing(trial.time, trial.output, level, direction);
+  auto settled = measure::last_crossing(trial.time, trial.output, band, direction);
+  outcome.stored = (high ? end > band : end < band) && crossing && settled;
+  if (!outcome.stored) return outcome;
+  outcome.delay = *crossing - edges.capture;
+  outcome.settle = *settled - edges.capture;
+  const double lower = high ? header_.slew_lower_rise : header_.slew_lower_fall;
+  const double upper = high ? header_.slew_upper_rise : header_.slew_upper_fall;
+  if (auto slew = measure::slew(trial.time, trial.output, vdd, lower, upper, direction, edges.capture, header_.slew_derate))
+    outcome.transition = *slew;
+  return outcome;
+}
+
+Trial ConstraintProbe::operator()(double x) {
+  if (!message_.empty()) throw std::logic_error("a constraint trial without its reference: " + message_);
+  const auto edges_end = [&] {
+    try {
+      return trial_edges(cell_, stimulus_, x, constrained_slew_, related_slew_, header_).capture;
+    } catch (const std::invalid_argument&) {
+      return 0.0;
+    }
+  }();
+  // long enough for the output to settle at twice the pushout that the criterion allows
+  const double length = edges_end + 1.5 * reference_settle_ + 30 * ps;
+  Outcome outcome = run(x, length, max_step_);
+  Trial trial;
+  if (!outcome.message.empty()) {
+    trial.message = outcome.message;
+    return trial;
+  }
+  if (!outcome.stored) return trial;
+  trial.measure = outcome.delay / reference_delay_ - 1;
+  trial.pass = trial.measure <= pushout_bound;
+  return trial;
+}
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,151 @@
+#pragma once
+#include <functional>
+#include <limits>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterise/bench.hpp"
+#include "characterise/cell.hpp"
+#include "liberty/header.hpp"
+
+namespace crossrun::characterise {
+
+// The constraint search: bisection on the time of the constrained edge against the related clock
+// edge, for any criterion that passes above a boundary and fails below it.
+
+// One trial at a value x of the searched time, in seconds. A trial that could not be judged (the
+// run failed) carries a message and ends the search. `measure` is the criterion's own measure where
+// it has one at x (the fractional pushout of the output), and NaN where it has none (the value
+// stored is wrong).
+struct Trial {
+  bool pass = false;
+  double measure = std::numeric_limits<double>::quiet_NaN();
+  std::string message;
+};
+using TrialFunction = std::function<Trial(double)>;
+
+struct Bracket {
+  double low = 0;    // expected to fail
+  double high = 0;   // expected to pass
+};
+
+struct SearchResult {
+  bool ok = false;
+  std::string message;
+  double value = 0;          // the boundary written: inside [fail_end, pass_end]
+  double fail_end = 0;       // the last bracket
+  double pass_end = 0;
+  bool estimated = false;    // from the measure inside the last bracket; otherwise the pass end
+  bool widened = false;
+  int runs = 0;
+};
+
+constexpr double search_end_width = 0.5e-12;   // seconds
+constexpr int max_search_trials = 30;          // a count, never a time
+constexpr double pushout_bound = 0.10;         // CLK to output may be 10 % slower than far from the clock
+
+// Before bisecting, the high end of `start` must pass and its low end fail. If both pass, the low end
+// moves to wide.low; if both fail, the high end moves to wide.high; this happens once, and a bracket
+// that still does not hold the boundary fails the point with its reason. The bracket then halves
+// until it is no wider than `end_width`, and the value is estimated inside it from the measure where
+// the measure crosses `measure_bound`: between the two ends, or along the pass end and the nearest
+// passing trial above it when the fail end has no measure. Without either, the pass end is written;
+// the fail end never is.
+SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket wide, double measure_bound,
+                             double end_width = search_end_width);
+
+// The first bracket of entry (i, j) of a table (rows are the constrained slews, columns the related
+// ones) from the entries already found (NaN where not yet found), in seconds: a linear extrapolation
+// of two neighbours along the row, else along the column, else the plane of three neighbours, else
+// one neighbour; none when no neighbour is known. A two-point extrapolation opens 4 ps wide, or
+// wider by doublings while the two neighbours differ by more than the width, because the next
+// difference may differ from theirs by half of it; the plane opens 4 ps wide, one neighbour 16 ps.
+std::optional<Bracket> extrapolated_start(const std::vector<double>& values, std::size_t rows, std::size_t columns,
+                                          std::size_t i, std::size_t j);
+
+// The accuracy gate at an unseen point: the larger of 5 % of the interpolated value's magnitude and
+// 2 ps, never a fraction of the signed value, because holds are negative.
+constexpr double gate_relative_bound = 0.05;
+constexpr double gate_absolute_bound = 2e-12;   // seconds
+double gate_bound(double value);
+
+struct GateJudgement {
+  bool ok = false;
+  std::string message;
+};
+// The run moved toward passing by the bound must pass, and the run moved toward failure must fail.
+GateJudgement judge_gate(const Trial& toward_pass, const Trial& toward_fail);
+
+// The gate at one point: a trial at the written (interpolated) value plus its bound and one at the
+// value less its bound, passing being above the boundary for every kind of constraint here.
+struct GatePoint {
+  double written = 0, bound = 0;   // seconds
+  Trial toward_pass, toward_fail;
+  GateJudgement judgement;
+};
+GatePoint gate_point(const TrialFunction& trial, double written);
+
+// The stimuli of the constraint arcs.
+
+struct ConstraintStimulus {
+  std::string arc;           // CELL/PIN->RELATED/TIMING_TYPE/[WHEN/]rise or fall
+  std::string group;         // the job: setup, hold or min_pulse_width
+  std::string kind;          // rise_constraint or fall_constraint
+  std::string pin, related_pin, timing_type, when;
+  bool rise = true;          // the constrained edge; for a pulse width, a high pulse
+  Levels state;              // every input and the output before the edges
+  bool output_after = false; // the output once the right value is stored
+};
+
+const std::vector<std::string>& constraint_groups();
+std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell);
+
+// The edges of one trial at x (seconds): setup moves the constrained edge x before the related edge,
+// hold x after it, and a pulse width ends the pulse x after it starts. Times are of the library's
+// input thresholds, and the earliest edge starts at Bench::pre_event.
+struct TrialEdges {
+  std::vector<PinEdge> edges;
+  double capture = 0;     // the storing clock edge, at its input threshold
+  double last_end = 0;    // the end of the last edge
+};
+TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& stimulus, double x,
+                       double constrained_slew, double related_slew, const liberty::Header& header);
+
+// The criterion of an edge that must reach the output, on one bench at one slew pair: the value stored
+// is right and the output's last crossing of its threshold comes no more than 10 % later after the
+// storing edge than with the constrained edge far from the clock (the reference run).
+class ConstraintProbe {
+ public:
+  ConstraintProbe(Bench& bench, const SequentialCell& cell, const ConstraintStimulus& stimulus, double constrained_slew,
+                  double related_slew, double load, const liberty::Header& header, double step_scale);
+  const std::string& message() const { return message_; }   // empty once the reference has run
+  double reference_delay() const { return reference_delay_; }
+  double far() const { return far_; }
+  Trial operator()(double x);
+
+ private:
+  struct Outcome {
+    std::string message;
+    bool stored = false;
+    double delay = 0;     // seconds from the storing edge to the output's last crossing
+    double settle = 0;    // seconds from the storing edge to the output's last entry into its 10 % band
+    double transition = 0;
+  };
+  Outcome run(double x, double length, double max_step);
+
+  Bench& bench_;
+  const SequentialCell& cell_;
+  const ConstraintStimulus& stimulus_;
+  double constrained_slew_, related_slew_, load_;
+  const liberty::Header& header_;
+  double step_scale_;
+  std::string message_;
+  double far_ = 0;
+  double reference_delay_ = 0, reference_settle_ = 0, max_step_ = 0;
+};
+
+// The wide bracket of a kind of constraint, in seconds.
+Bracket wide_bracket(const ConstraintStimulus& stimulus);
+
+}  // namespace crossrun::characterise

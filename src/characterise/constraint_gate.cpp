@@ -1,0 +1,154 @@
+#include "characterise/constraint_gate.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include "characterise/bench.hpp"
+#include "characterise/cell.hpp"
+#include "characterise/constraint.hpp"
+#include "characterise/playback.hpp"
+#include "characterise/simulate.hpp"
+#include "liberty/table.hpp"
+
+namespace crossrun::characterise {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+const liberty::Group* constraint_group(const liberty::Group& cell, const ConstraintStimulus& stimulus) {
+  const auto* pin = cell.child("pin", stimulus.pin);
+  if (!pin) return nullptr;
+  for (const auto* timing : pin->children("timing"))
+    if (timing->get_or("related_pin", "") == stimulus.related_pin && timing->get_or("timing_type", "") == stimulus.timing_type &&
+        timing->get_or("when", "") == stimulus.when)
+      return timing->child(stimulus.kind);
+  return nullptr;
+}
+
+std::string point_text(const ConstraintGatePoint& point) {
+  char text[64];
+  std::snprintf(text, sizeof text, "constrained=%g related=%g", point.constrained, point.related);
+  return text;
+}
+
+}  // namespace
+
+std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
+                                           int count, unsigned seed, const std::set<std::string>& left_out, long* runs) {
+  auto skeleton = liberty::parse_file(setup.skeleton_path);
+  const SequentialCell cell = read_cell(skeleton_cell(skeleton));
+  const auto& header = setup.header;
+  const double load = constraint_load(header) * header.capacitance_unit;
+  const double step_scale = setup.config.max_step_scale / setup.config.step_divisor;
+  std::vector<ConstraintGatePoint> points;
+  const auto stimuli = constraint_stimuli(cell);
+  if (stimuli.empty()) return points;
+  Bench bench(setup, "constraint-gate", cell.inputs, {cell.output}, run_dir);
+
+  for (const auto& stimulus : stimuli) {
+    const auto* group = constraint_group(written_cell, stimulus);
+    if (!group) {
+      if (left_out.count(stimulus.arc)) continue;   // listed as left out, with its reason
+      ConstraintGatePoint missing;
+      missing.table = stimulus.arc;
+      missing.message = "the skeleton's table is neither written nor listed as left out";
+      points.push_back(missing);
+      continue;
+    }
+    const auto table = liberty::read_table(*group);
+    const bool pulse = stimulus.timing_type == "min_pulse_width";
+    if (table.index_1.empty() || (pulse != table.index_2.empty()))
+      throw std::runtime_error(stimulus.arc + ": the written table has the wrong axes");
+    for (auto [constrained, related] : draw_points(stimulus.arc, seed, count, table.index_1, table.index_2)) {
+      ConstraintGatePoint point;
+      point.table = stimulus.arc;
+      point.constrained = constrained;
+      point.related = pulse ? constrained : related;
+      point.written = pulse ? table.lookup(constrained) : table.lookup(constrained, related);
+      point.bound = gate_bound(point.written * ps) / ps;
+
+      ConstraintProbe probe(bench, cell, stimulus, constrained * header.time_unit, point.related * header.time_unit, load,
+                            header, step_scale);
+      if (!probe.message().empty()) {
+        point.message = probe.message();
+        points.push_back(point);
+        continue;
+      }
+      // the search below starts from the gate's own two trials, so they are kept
+      std::map<double, Trial> done;
+      auto trial = [&](double x) {
+        auto found = done.find(x);
+        if (found != done.end()) return found->second;
+        return done[x] = probe(x);
+      };
+      auto gate = gate_point(trial, point.written * ps);
+      point.ok = gate.judgement.ok;
+      point.message = gate.judgement.message;
+      auto search = search_boundary(trial, {gate.written - gate.bound, gate.written + gate.bound}, wide_bracket(stimulus),
+                                    pushout_bound);
+      if (search.ok) {
+        point.searched = true;
+        point.boundary = search.value / ps;
+      } else if (point.ok) {
+        point.message = "passes the gate, but the search of its boundary failed: " + search.message;
+      }
+      points.push_back(point);
+    }
+  }
+  if (runs) *runs = bench.stats().runs + bench.stats().cache_hits;
+  return points;
+}
+
+std::string gate_report(const std::vector<ConstraintGatePoint>& points) {
+  std::ostringstream out;
+  char line[320];
+  std::snprintf(line, sizeof line, "%-58s %11s %9s %9s %7s %9s %8s %8s  %s\n", "table", "constrained", "related", "written",
+                "bound", "direct", "error", "margin", "verdict");
+  out << line;
+  int misses = 0;
+  double worst = 0;
+  bool any = false;
+  for (const auto& point : points) {
+    if (!point.ok) ++misses;
+    if (point.searched) {
+      std::snprintf(line, sizeof line, "%-58s %11.2f %9.2f %9.3f %7.3f %9.3f %+8.3f %8.3f  %s\n", point.table.c_str(),
+                    point.constrained, point.related, point.written, point.bound, point.boundary, point.error(),
+                    point.margin(), point.ok ? "pass" : ("MISS: " + point.message).c_str());
+      if (!any || point.margin() < worst) worst = point.margin();
+      any = true;
+    } else {
+      std::snprintf(line, sizeof line, "%-58s %11.2f %9.2f %9.3f %7.3f %9s %8s %8s  %s\n", point.table.c_str(), point.constrained,
+                    point.related, point.written, point.bound, "-", "-", "-", point.ok ? "pass" : ("MISS: " + point.message).c_str());
+    }
+    out << line;
+  }
+  if (points.empty()) {
+    out << "no constraint arcs in the cell's skeleton\n";
+    return out.str();
+  }
+  if (any) std::snprintf(line, sizeof line, "worst margin %.3f ps; %d of %zu points miss\n", worst, misses, points.size());
+  else std::snprintf(line, sizeof line, "no point searched; %d of %zu points miss\n", misses, points.size());
+  out << line;
+  return out.str();
+}
+
+std::string gate_misses(const std::vector<ConstraintGatePoint>& points) {
+  std::string text;
+  for (const auto& point : points) {
+    if (point.ok) continue;
+    char error[160];
+    if (point.searched)
+      std::snprintf(error, sizeof error, "misses the constraint gate: written %.3f ps, direct %.3f ps, error %+.3f ps against %.3f ps",
+                    point.written, point.boundary, point.error(), point.bound);
+    else
+      std::snprintf(error, sizeof error, "misses the constraint gate at written %.3f ps", point.written);
+    text += point.table + "\t" + point_text(point) + "\t" + error + (point.message.empty() ? "" : "; " + point.message) + "\n";
+  }
+  return text;
+}
+
+}  // namespace crossrun::characterise

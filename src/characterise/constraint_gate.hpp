@@ -1,0 +1,38 @@
+#pragma once
+#include <set>
+#include <string>
+#include <vector>
+
+#include "characterise/config.hpp"
+#include "liberty/liberty.hpp"
+
+namespace crossrun::characterise {
+
+// One unseen point of a written constraint table, run directly: a trial at the interpolated value
+// moved toward passing by the bound must pass and one moved toward failure must fail. The boundary
+// is then searched from those two trials, so the table's measured error is reported beside the
+// verdict. Times in ps.
+struct ConstraintGatePoint {
+  std::string table;           // the arc, as tables and pending rows name it
+  double constrained = 0, related = 0;
+  double written = 0, bound = 0;
+  bool ok = false;
+  std::string message;         // why the point misses, or why it could not be judged
+  bool searched = false;
+  double boundary = 0;         // the direct boundary, where searched
+  double error() const { return written - boundary; }
+  double margin() const { return bound - (written > boundary ? written - boundary : boundary - written); }
+};
+
+// Every constraint table of the cell's skeleton that the written cell holds, at `count` drawn points
+// each (inside the grid, then in its last interval). A skeleton arc with no written table must be
+// among `left_out`, the arcs that the cell's exclusion list names; otherwise it is a miss.
+std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
+                                           int count, unsigned seed, const std::set<std::string>& left_out,
+                                           long* runs = nullptr);
+
+std::string gate_report(const std::vector<ConstraintGatePoint>& points);
+// the arcs that miss, one line each: arc, point and the measured error, as an exclusion list reads
+std::string gate_misses(const std::vector<ConstraintGatePoint>& points);
+
+}  // namespace crossrun::characterise

@@ -1,0 +1,305 @@
+// The constraint search, its first bracket and the gate at unseen points, on pass and fail functions
+// made up for the purpose, so that the true boundary is known exactly.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <vector>
+
+#include "characterise/constraint.hpp"
+#include "liberty/table.hpp"
+
+using namespace crossrun;
+using namespace crossrun::characterise;
+
+namespace {
+
+constexpr double ps = 1e-12;
+const Bracket wide{-256 * ps, 256 * ps};
+
+// A pushout that grows as the data edge nears the clock: 10 % at the boundary, 2 % more a ps.
+struct Pushout {
+  double boundary;
+  int calls = 0;
+  std::vector<double> asked;
+  Trial operator()(double x) {
+    ++calls;
+    asked.push_back(x);
+    Trial trial;
+    trial.measure = pushout_bound + 0.02 * (boundary - x) / ps;
+    trial.pass = trial.measure <= pushout_bound;
+    return trial;
+  }
+};
+
+// No measure where the value stored is wrong (below the boundary), and a pushout that does not
+// change above it, so nothing can be estimated.
+Trial flat(double x, double boundary) {
+  Trial trial;
+  trial.pass = x >= boundary;
+  if (trial.pass) trial.measure = 0.05;
+  return trial;
+}
+
+}  // namespace
+
+TEST(ConstraintSearch, FindsTheBoundaryWithinTheEndWidth) {
+  Pushout criterion{13.3 * ps, 0, {}};
+  auto result = search_boundary(std::ref(criterion), {10 * ps, 14 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(result.ok) << result.message;
+  EXPECT_FALSE(result.widened);
+  EXPECT_LE(result.pass_end - result.fail_end, search_end_width * (1 + 1e-9));
+  EXPECT_LE(result.fail_end, 13.3 * ps);
+  EXPECT_GE(result.pass_end, 13.3 * ps);
+  // a measure linear in x is estimated exactly, not to the bracket's width
+  EXPECT_TRUE(result.estimated);
+  EXPECT_NEAR(result.value, 13.3 * ps, 1e-4 * ps);
+  // two ends and three halvings of 4 ps
+  EXPECT_EQ(result.runs, 5);
+  EXPECT_EQ(criterion.calls, 5);
+}
+
+TEST(ConstraintSearch, ABracketThatMissesIsWidenedOnce) {
+  Pushout criterion{-37.1 * ps, 0, {}};
+  auto result = search_boundary(std::ref(criterion), {20 * ps, 24 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(result.ok) << result.message;
+  EXPECT_TRUE(result.widened);
+  EXPECT_NEAR(result.value, -37.1 * ps, 1e-4 * ps);
+  EXPECT_LE(result.pass_end - result.fail_end, search_end_width * (1 + 1e-9));
+
+  // and on the other side
+  Pushout late{101.6 * ps, 0, {}};
+  auto above = search_boundary(std::ref(late), {20 * ps, 24 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(above.ok) << above.message;
+  EXPECT_TRUE(above.widened);
+  EXPECT_NEAR(above.value, 101.6 * ps, 1e-4 * ps);
+}
+
+TEST(ConstraintSearch, ABracketThatCannotHoldTheBoundaryFailsWithItsReason) {
+  Pushout beyond{300 * ps, 0, {}};
+  auto result = search_boundary(std::ref(beyond), {0, 4 * ps}, wide, pushout_bound);
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.message.find("fails at both ends"), std::string::npos) << result.message;
+  EXPECT_NE(result.message.find("after widening once"), std::string::npos) << result.message;
+  EXPECT_EQ(result.runs, 3);
+
+  Pushout below{-300 * ps, 0, {}};
+  auto low = search_boundary(std::ref(below), {0, 4 * ps}, wide, pushout_bound);
+  EXPECT_FALSE(low.ok);
+  EXPECT_NE(low.message.find("passes at both ends"), std::string::npos) << low.message;
+
+  // the wide bracket itself cannot widen
+  auto from_wide = search_boundary(std::ref(beyond), wide, wide, pushout_bound);
+  EXPECT_FALSE(from_wide.ok);
+  EXPECT_NE(from_wide.message.find("cannot widen"), std::string::npos) << from_wide.message;
+}
+
+TEST(ConstraintSearch, APassEndIsWrittenNeverTheFailEnd) {
+  const double boundary = 7.3 * ps;
+  auto result = search_boundary([&](double x) { return flat(x, boundary); }, {5 * ps, 9 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(result.ok) << result.message;
+  EXPECT_FALSE(result.estimated);
+  EXPECT_EQ(result.value, result.pass_end);
+  EXPECT_NE(result.value, result.fail_end);
+  EXPECT_TRUE(flat(result.value, boundary).pass);
+  EXPECT_FALSE(flat(result.fail_end, boundary).pass);
+}
+
+// Below the boundary nothing is stored, so the estimate runs along the pass end and the nearest
+// passing trial above it, and stays inside the last bracket.
+TEST(ConstraintSearch, AFailEndWithoutMeasureEstimatesAlongThePassingSide) {
+  const double boundary = 7.3 * ps;
+  auto criterion = [&](double x) {
+    Trial trial;
+    trial.pass = x >= boundary;
+    if (trial.pass) trial.measure = pushout_bound - 0.02 * (x - boundary) / ps;
+    return trial;
+  };
+  auto result = search_boundary(criterion, {5 * ps, 9 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(result.ok) << result.message;
+  EXPECT_TRUE(result.estimated);
+  EXPECT_NEAR(result.value, boundary, 1e-4 * ps);
+  EXPECT_GE(result.value, result.fail_end);
+  EXPECT_LE(result.value, result.pass_end);
+}
+
+TEST(ConstraintSearch, AFailedRunEndsTheSearchWithItsMessage) {
+  int calls = 0;
+  auto criterion = [&](double x) {
+    Trial trial;
+    if (++calls == 3) trial.message = "timestep too small";
+    trial.pass = x > 0;
+    return trial;
+  };
+  auto result = search_boundary(criterion, {-2 * ps, 2 * ps}, wide, pushout_bound);
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.message.find("timestep too small"), std::string::npos);
+}
+
+TEST(ConstraintSearch, ACriterionThatPassesBelowAndFailsAboveIsNotMonotone) {
+  auto inverted = [](double x) {
+    Trial trial;
+    trial.pass = x < 0;
+    return trial;
+  };
+  auto result = search_boundary(inverted, {-2 * ps, 2 * ps}, wide, pushout_bound);
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.message.find("not monotone"), std::string::npos);
+}
+
+TEST(ConstraintSearch, TheTrialCountIsLimited) {
+  Pushout criterion{0.3 * ps, 0, {}};
+  auto result = search_boundary(std::ref(criterion), {-2 * ps, 2 * ps}, wide, pushout_bound, 1e-30);
+  EXPECT_FALSE(result.ok);
+  EXPECT_EQ(result.runs, max_search_trials);
+  EXPECT_THROW(search_boundary(std::ref(criterion), {2 * ps, -2 * ps}, wide, pushout_bound), std::invalid_argument);
+}
+
+// the first bracket
+
+TEST(ConstraintStart, ExtrapolatesAlongTheRowThenTheColumn) {
+  const double none = std::numeric_limits<double>::quiet_NaN();
+  // 3 by 3, rows constrained, columns related
+  std::vector<double> values = {10 * ps, 13 * ps, none, 12 * ps, none, none, 15 * ps, none, none};
+  auto row = extrapolated_start(values, 3, 3, 0, 2);
+  ASSERT_TRUE(row);
+  EXPECT_NEAR(0.5 * (row->low + row->high), 16 * ps, 1e-6 * ps);
+  EXPECT_NEAR(row->high - row->low, 4 * ps, 1e-6 * ps);
+
+  auto column = extrapolated_start({10 * ps, none, 12 * ps, none, 15 * ps, none}, 3, 2, 2, 1);
+  ASSERT_TRUE(column);   // one neighbour along the row, none along the column: the one neighbour
+  EXPECT_NEAR(0.5 * (column->low + column->high), 15 * ps, 1e-6 * ps);
+  auto down = extrapolated_start({10 * ps, 11 * ps, 13 * ps, none, none, none}, 3, 2, 2, 0);
+  ASSERT_TRUE(down);
+  EXPECT_NEAR(0.5 * (down->low + down->high), 16 * ps, 1e-6 * ps);   // 13 + (13 - 10)
+}
+
+TEST(ConstraintStart, PlaneThenOneNeighbourThenNone) {
+  const double none = std::numeric_limits<double>::quiet_NaN();
+  std::vector<double> values = {10 * ps, 14 * ps, 11 * ps, none};
+  auto plane = extrapolated_start(values, 2, 2, 1, 1);
+  ASSERT_TRUE(plane);
+  EXPECT_NEAR(0.5 * (plane->low + plane->high), 15 * ps, 1e-6 * ps);
+  EXPECT_NEAR(plane->high - plane->low, 4 * ps, 1e-6 * ps);
+
+  auto single = extrapolated_start({10 * ps, none}, 1, 2, 0, 1);
+  ASSERT_TRUE(single);
+  EXPECT_NEAR(0.5 * (single->low + single->high), 10 * ps, 1e-6 * ps);
+  EXPECT_NEAR(single->high - single->low, 16 * ps, 1e-6 * ps);
+
+  EXPECT_FALSE(extrapolated_start({none, none}, 1, 2, 0, 0));
+  EXPECT_THROW(extrapolated_start({none, none}, 1, 2, 1, 0), std::out_of_range);
+}
+
+TEST(ConstraintStart, NeighboursFarApartOpenAWiderBracket) {
+  // 17 ps apart: the width doubles from 4 ps until it holds 17 ps; 16 ps apart stays at 16 ps
+  auto start = extrapolated_start({0, 17 * ps, std::numeric_limits<double>::quiet_NaN()}, 1, 3, 0, 2);
+  ASSERT_TRUE(start);
+  EXPECT_NEAR(start->high - start->low, 32 * ps, 1e-6 * ps);
+  auto sixteen = extrapolated_start({0, 16 * ps, std::numeric_limits<double>::quiet_NaN()}, 1, 3, 0, 2);
+  ASSERT_TRUE(sixteen);
+  EXPECT_NEAR(sixteen->high - sixteen->low, 16 * ps, 1e-6 * ps);
+  EXPECT_NEAR(0.5 * (start->low + start->high), 34 * ps, 1e-6 * ps);
+}
+
+// the gate at unseen points
+
+TEST(ConstraintGate, BoundIsFivePercentOrTwoPicoseconds) {
+  EXPECT_DOUBLE_EQ(gate_bound(10 * ps), 2 * ps);
+  EXPECT_DOUBLE_EQ(gate_bound(-10 * ps), 2 * ps);
+  EXPECT_NEAR(gate_bound(100 * ps), 5 * ps, 1e-9 * ps);
+  EXPECT_NEAR(gate_bound(-100 * ps), 5 * ps, 1e-9 * ps);
+  // just past the point where 5 % takes over
+  EXPECT_GT(gate_bound(40.1 * ps), 2 * ps);
+  EXPECT_DOUBLE_EQ(gate_bound(39.9 * ps), 2 * ps);
+  EXPECT_THROW(gate_bound(std::numeric_limits<double>::quiet_NaN()), std::invalid_argument);
+}
+
+namespace {
+
+// A true boundary surface over (constrained, related) slews in ps whose four corners all differ, and
+// a 7x7 table written from it with an offset. The gate looks the table up off the grid in both axes
+// and in the last interval of both.
+const std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320};
+
+double surface(double constrained, double related) { return (6 + 0.09 * constrained - 0.05 * related) * ps; }
+
+liberty::Table written_table(double offset) {
+  liberty::Table table;
+  table.index_1 = slews;
+  table.index_2 = slews;
+  for (double constrained : slews)
+    for (double related : slews) table.values.push_back((surface(constrained, related) + offset) / ps);
+  return table;
+}
+
+GatePoint gate_at(const liberty::Table& table, double constrained, double related, double bend = 0) {
+  // the cell passes above its true boundary, which bends away from the plane between grid points
+  const double boundary = surface(constrained, related) + bend;
+  auto trial = [&](double x) {
+    Trial result;
+    result.pass = x >= boundary;
+    return result;
+  };
+  return gate_point(trial, table.lookup(constrained, related) * ps);
+}
+
+}  // namespace
+
+TEST(ConstraintGate, ARightTablePassesInsideAndInTheLastInterval) {
+  auto table = written_table(0);
+  EXPECT_TRUE(gate_at(table, 27, 63).judgement.ok);
+  EXPECT_TRUE(gate_at(table, 250, 190).judgement.ok);
+}
+
+TEST(ConstraintGate, ATableThreePicosecondsOffFailsEitherWay) {
+  // optimistic: less setup than the cell needs
+  auto optimistic = gate_at(written_table(-3 * ps), 27, 63);
+  EXPECT_FALSE(optimistic.judgement.ok);
+  EXPECT_NE(optimistic.judgement.message.find("toward passing"), std::string::npos);
+  // pessimistic: more than it needs
+  auto pessimistic = gate_at(written_table(3 * ps), 250, 190);
+  EXPECT_FALSE(pessimistic.judgement.ok);
+  EXPECT_NE(pessimistic.judgement.message.find("toward failure"), std::string::npos);
+}
+
+TEST(ConstraintGate, ASurfaceThatBendsHalfAPicosecondBetweenGridPointsPasses) {
+  auto table = written_table(0);
+  EXPECT_TRUE(gate_at(table, 27, 63, 0.5 * ps).judgement.ok);
+  EXPECT_TRUE(gate_at(table, 250, 190, -0.5 * ps).judgement.ok);
+}
+
+// A hold of -10 ps: the runs go to -8 ps (toward passing) and -12 ps (toward failure), never to a
+// fraction of the value, which would move a negative hold the wrong way.
+TEST(ConstraintGate, ANegativeHoldMovesTheRightWay) {
+  std::vector<double> asked;
+  auto trial = [&](double x) {
+    asked.push_back(x);
+    Trial result;
+    result.pass = x >= -10.4 * ps;
+    return result;
+  };
+  auto point = gate_point(trial, -10 * ps);
+  EXPECT_TRUE(point.judgement.ok);
+  ASSERT_EQ(asked.size(), 2u);
+  EXPECT_NEAR(asked[0], -8 * ps, 1e-6 * ps);
+  EXPECT_NEAR(asked[1], -12 * ps, 1e-6 * ps);
+  // a hold of -60 ps moves by 3 ps
+  asked.clear();
+  gate_point(trial, -60 * ps);
+  EXPECT_NEAR(asked[0], -57 * ps, 1e-6 * ps);
+  EXPECT_NEAR(asked[1], -63 * ps, 1e-6 * ps);
+}
+
+TEST(ConstraintGate, AFailedRunIsAMiss) {
+  Trial ran_pass;
+  ran_pass.pass = true;
+  Trial ran_fail;
+  Trial broken;
+  broken.message = "did not converge";
+  EXPECT_TRUE(judge_gate(ran_pass, ran_fail).ok);
+  EXPECT_FALSE(judge_gate(broken, ran_fail).ok);
+  EXPECT_FALSE(judge_gate(ran_pass, broken).ok);
+  EXPECT_FALSE(judge_gate(ran_fail, ran_fail).ok);
+  EXPECT_FALSE(judge_gate(ran_pass, ran_pass).ok);
+}

@@ -1,0 +1,149 @@
+// The constraint arcs of the skeletons and the stimuli that the search runs from them.
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+
+#include "characterise/cell.hpp"
+#include "characterise/constraint.hpp"
+#include "liberty/header.hpp"
+#include "liberty/liberty.hpp"
+#include "stimulus/waveform.hpp"
+
+using namespace crossrun;
+using namespace crossrun::characterise;
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+SequentialCell kit_cell(const std::string& name) {
+  return read_cell(skeleton_cell(liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/" + name + ".lib")));
+}
+
+const ConstraintStimulus& find(const std::vector<ConstraintStimulus>& stimuli, const std::string& arc) {
+  for (const auto& stimulus : stimuli)
+    if (stimulus.arc == arc) return stimulus;
+  throw std::runtime_error("no constraint stimulus " + arc);
+}
+
+// a skeleton text with one timing group added to pin D of the rising flip-flop
+std::string with_group(const std::string& group) {
+  return "library (x) { cell (F) { pin (QN) { direction : output; function : \"IQN\"; }\n"
+         "pin (CLK) { direction : input; clock : true; }\n"
+         "pin (D) { direction : input; " + group + " }\n"
+         "ff (IQN,IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; } } }";
+}
+
+std::string read_error(const std::string& text) {
+  try {
+    read_cell(skeleton_cell(liberty::parse(text)));
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "read without an error";
+  return "";
+}
+
+}  // namespace
+
+TEST(ConstraintStimuli, RisingFlipFlopSetupHoldAndPulses) {
+  const auto cell = kit_cell("DFFHQNx1");
+  ASSERT_EQ(cell.constraints.size(), 4u);
+  const auto stimuli = constraint_stimuli(cell);
+  ASSERT_EQ(stimuli.size(), 8u);
+
+  // setup rise: D rises from low before CLK rises; the stored 1 takes QN from high to low
+  const auto& setup_rise = find(stimuli, "DFFHQNx1_ASAP7_75t_R/D->CLK/setup_rising/rise");
+  EXPECT_EQ(setup_rise.group, "setup");
+  EXPECT_EQ(setup_rise.kind, "rise_constraint");
+  EXPECT_EQ(setup_rise.state, (Levels{{"CLK", false}, {"D", false}, {"QN", true}}));
+  EXPECT_FALSE(setup_rise.output_after);
+
+  // hold rise: D rises after CLK rises; the old 0 is stored and QN rises
+  const auto& hold_rise = find(stimuli, "DFFHQNx1_ASAP7_75t_R/D->CLK/hold_rising/rise");
+  EXPECT_EQ(hold_rise.group, "hold");
+  EXPECT_EQ(hold_rise.state, (Levels{{"CLK", false}, {"D", false}, {"QN", false}}));
+  EXPECT_TRUE(hold_rise.output_after);
+
+  // hold fall: the old 1 is stored and QN falls
+  const auto& hold_fall = find(stimuli, "DFFHQNx1_ASAP7_75t_R/D->CLK/hold_rising/fall");
+  EXPECT_EQ(hold_fall.kind, "fall_constraint");
+  EXPECT_EQ(hold_fall.state, (Levels{{"CLK", false}, {"D", true}, {"QN", true}}));
+  EXPECT_FALSE(hold_fall.output_after);
+
+  // a high pulse with D high starts low and stores the 1; a low pulse starts high
+  const auto& high = find(stimuli, "DFFHQNx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/D/rise");
+  EXPECT_EQ(high.group, "min_pulse_width");
+  EXPECT_EQ(high.state, (Levels{{"CLK", false}, {"D", true}, {"QN", true}}));
+  const auto& low = find(stimuli, "DFFHQNx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/!D/fall");
+  EXPECT_EQ(low.kind, "fall_constraint");
+  EXPECT_EQ(low.state, (Levels{{"CLK", true}, {"D", false}, {"QN", false}}));
+  EXPECT_TRUE(low.output_after);
+}
+
+TEST(ConstraintStimuli, FallingFlipFlopStartsWithTheClockHigh) {
+  const auto stimuli = constraint_stimuli(kit_cell("DFFLQNx1"));
+  const auto& setup_fall = find(stimuli, "DFFLQNx1_ASAP7_75t_R/D->CLK/setup_falling/fall");
+  EXPECT_EQ(setup_fall.state, (Levels{{"CLK", true}, {"D", true}, {"QN", false}}));
+  EXPECT_TRUE(setup_fall.output_after);
+}
+
+// The edges' thresholds: setup puts the data edge x before the clock's, hold x after, and a pulse
+// ends x after it starts; the capture is the edge into the active level.
+TEST(ConstraintStimuli, TrialEdgesSitWhereTheirKindSays) {
+  const auto cell = kit_cell("DFFHQNx1");
+  const auto stimuli = constraint_stimuli(cell);
+  const auto header = liberty::read_kit_header(liberty::kit_header_path(std::getenv("FLOW_HOME"), "asap7", "tt"));
+  auto threshold = [&](const PinEdge& edge) {
+    auto shape = stimulus::driver_edge(edge.edge.rise ? header.driver_rise : header.driver_fall, edge.edge.slew, header.time_unit);
+    return edge.edge.start + shape.time_at(edge.edge.rise ? 0.5 : 0.5);
+  };
+  for (const char* arc : {"DFFHQNx1_ASAP7_75t_R/D->CLK/setup_rising/rise", "DFFHQNx1_ASAP7_75t_R/D->CLK/hold_rising/fall"}) {
+    const auto& stimulus = find(stimuli, arc);
+    const auto edges = trial_edges(cell, stimulus, 12 * ps, 40 * ps, 160 * ps, header);
+    ASSERT_EQ(edges.edges.size(), 2u);
+    const auto& clock = edges.edges[0].pin == "CLK" ? edges.edges[0] : edges.edges[1];
+    const auto& data = edges.edges[0].pin == "D" ? edges.edges[0] : edges.edges[1];
+    EXPECT_TRUE(clock.edge.rise);
+    EXPECT_EQ(data.edge.rise, stimulus.rise);
+    EXPECT_NEAR(clock.edge.slew, 160 * ps, 1e-6 * ps);
+    EXPECT_NEAR(data.edge.slew, 40 * ps, 1e-6 * ps);
+    const double sign = stimulus.group == "setup" ? -1 : 1;
+    EXPECT_NEAR(threshold(data) - threshold(clock), sign * 12 * ps, 1e-3 * ps) << arc;
+    EXPECT_NEAR(edges.capture, threshold(clock), 1e-3 * ps);
+    EXPECT_NEAR(std::min(clock.edge.start, data.edge.start), 20 * ps, 1e-6 * ps);
+  }
+  const auto& low = find(stimuli, "DFFHQNx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/D/fall");
+  const auto pulse = trial_edges(cell, low, 30 * ps, 20 * ps, 20 * ps, header);
+  ASSERT_EQ(pulse.edges.size(), 2u);
+  EXPECT_FALSE(pulse.edges[0].edge.rise);
+  EXPECT_TRUE(pulse.edges[1].edge.rise);
+  EXPECT_NEAR(threshold(pulse.edges[1]) - threshold(pulse.edges[0]), 30 * ps, 1e-3 * ps);
+  // a low pulse of a rising flip-flop stores at its end
+  EXPECT_NEAR(pulse.capture, threshold(pulse.edges[1]), 1e-3 * ps);
+  EXPECT_THROW(trial_edges(cell, low, -30 * ps, 20 * ps, 20 * ps, header), std::invalid_argument);
+}
+
+TEST(ConstraintStimuli, GarbledGroupsThrow) {
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : setup_falling; }")).find("other edge"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"D\"; timing_type : setup_rising; }")).find("not to the clock"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; }")).find("not built yet"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : min_pulse_width; }")).find("clock's own"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : setup_rising; when : \"E\"; }"))
+                .find("not a side input"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : setup_rising; }"
+                                  "timing () { related_pin : \"CLK\"; timing_type : setup_rising; }"))
+                .find("same when"),
+            std::string::npos);
+}
+
+// a cell whose skeleton has no constraint groups has no constraint stimuli
+TEST(ConstraintStimuli, NoGroupsNoStimuli) { EXPECT_TRUE(constraint_stimuli(kit_cell("DHLx1")).empty()); }

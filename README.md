@@ -129,6 +129,67 @@ data inputs, so a state with a control asserted is reached without a race betwee
 | SDFHx1 | `ff`, QN = !(SE ? SI : D) | CLK to QN with SE low and with SE high | CLK 24, D 32, SE 32, SI 32 | 32 |
 | DFFASRHQNx1 | `ff` with `clear` (SETN low) and `preset` (RESETN low) | CLK to QN, RESETN to QN (2 `preset` arcs), SETN to QN (4 `clear` and 2 `preset` arcs) | CLK 18, D 20, RESETN 16, SETN 8 | 20 |
 
+### Constraints
+
+A skeleton's input pins carry the constraint groups without tables: `setup_rising` and
+`hold_rising` of D to CLK on DFFHQNx1 (`_falling` on DFFLQNx1), and two `min_pulse_width` groups of
+CLK with `when : "D"` and `when : "!D"`, as the kit's library has them. Each group gets a
+`rise_constraint` and a `fall_constraint` table: for setup and hold the constrained pin's rising and
+falling edge by constrained and related pin transition (`constraint_template_7x7`), for a pulse
+width the high and the low pulse by the clock's transition (`mpw_constraint_template_7x7`). They are
+searched at the middle load of the delay grid, 5.76 fF (`src/characterise/constraint.cpp`).
+
+| group (job) | searched time x | state before the edges | right result |
+|---|---|---|---|
+| `setup` | the data edge x before the storing clock edge, at the input thresholds | the clock before its storing edge, the data at its old level, the output at the level the old value leaves | the new value stored |
+| `hold` | the data edge x after the storing clock edge | the same, with the output at the level the new value leaves | the old value stored |
+| `min_pulse_width` | a clock pulse x wide, between the thresholds of its two edges | the clock at the level the pulse leaves, D as the `when` says, the output unlike the value the pulse stores | the value stored |
+
+Every trial restarts from the conditioned state with `.ic`, as the other arcs do, and keeps only
+time and the output. A trial passes when the output ends within 10 % of VDD of the right rail and
+its last crossing of the output threshold comes no more than 10 % later after the storing edge than
+in the reference run, the same stimulus with x far from the clock (the data edge 100 ps plus both
+edges' lengths away, a pulse twice its edge's length plus 300 ps wide). The criterion's measure is
+that pushout. Larger x passes for every group here. A pulse narrower than its edges is the sum of
+the two edge shapes, a runt that never reaches the other rail, as a linear driver gives it.
+
+The search confirms that the high end of its first bracket passes and the low end fails. If both
+pass or both fail, it widens the failing side once to -256 ps or +256 ps (1 ps and 641 ps for a pulse
+width) and otherwise fails the entry with its reason, and the table is left out and listed. The
+first bracket is a linear extrapolation of two neighbouring entries along the row, else along the
+column, opening 4 ps wide and doubling while the two neighbours differ by more than its width; else
+the plane of three neighbours (4 ps) or one neighbour (16 ps); the first entry of a table starts from
+the wide bracket. The bracket halves until it is 0.5 ps wide, and the value written is where the
+pushout crosses 10 % between its two ends, so a rerun whose bracket lands elsewhere does not move the
+value by the bracket's width. Where the fail end stored the wrong value and has no pushout, the line
+runs through the pass end and the nearest passing trial above it, and the pass end is written where
+neither gives a crossing. A floor rerun starts from the reference's last bracket. Each entry's
+bracket, runs, CPU time and whether it widened are kept in its batch file.
+
+A batch is one cell, one corner and one constraint group, `constraints/asap7/CONFIG/CELL/GROUP.json`,
+kept in the repository. `make constraints` makes the missing ones and never runs a kept one again
+(the program is an order-only prerequisite), so a later session goes on from them; remove a batch
+to run it again. `crossrun plan --cell CELL --corner CORNER --group GROUP --history constraints/asap7`
+prints a batch's entries, its runs and CPU time from the runs per entry and CPU time per run of the
+kept batches of that group, and whether it fits a 240-minute batch on 2 cores.
+
+The accuracy gate of a written constraint table (`crossrun constraint-gate`) draws unseen points with
+a fixed seed per table: one inside the grid, then one in the last interval of both axes. At each it
+interpolates the table, moves the value toward passing by the larger of 5 % of its magnitude and 2 ps
+and runs the search's own criterion there, which must pass, and moves it toward failure by the same
+amount, which must fail. It then searches the boundary from those two runs and reports the table's
+measured error and the margin left. When a cell is written (`make lib`) the gate runs at both points
+of every table, the cell is written again without the tables that missed, and their misses are kept
+in `constraints/gate/CORNER-CELL.tsv` with the measured error, so that they stand in the cell's
+`.excluded` list and need a row in `signoff/pending`. CI runs the gate at the first point of every
+table of the merged library and fails when one misses.
+
+The option floors of the constraint tables are taken on CI's sub-grid (slews 5, 40 and 320 ps on
+both axes) with reltol divided by ten, the other integration method and half the step, each search
+from the reference's bracket (`crossrun constraint-floors`); the leakage hold does not enter a
+constraint run. A move past 3 % of the value stands in `liberty/asap7/CORNER/CELL.constraint.sensitive`
+with the search's end width beside it, and needs its `option:` row.
+
 ### Energy
 
 Each state is stored once per job by a conditioning run: a `uic` start from 0 V with every input at
