@@ -177,6 +177,7 @@ subgrid: build
 	$(CROSSRUN) constraint-floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid-constraints \
 	  --slews $(SUBGRID_SLEWS) --kept $(BATCHES) --report build/reports/constraint_floors_subgrid.txt \
 	  --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).constraint.sensitive
+	$(CROSSRUN) summary $(call constraint_jobs,$(SAMPLE_CORNER) $(call constraint_floor_configs,$(SAMPLE_CORNER)),$(SAMPLE_CELL),build/subgrid-constraints)
 	cp build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib build/fresh/before-subgrid.lib
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
 	  $(sample_write_options) --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded

@@ -92,12 +92,16 @@ SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket 
     if (!at_high.pass) return failed("fails at both ends of [" + picoseconds(low) + ", " + picoseconds(high) + "] after widening once");
   }
 
-  while (high - low > end_width * (1 + 1e-9)) {
-    if (result.runs >= max_search_trials)
-      return failed("still " + picoseconds(high - low) + " wide after " + std::to_string(result.runs) + " trials");
+  // The bracket halves to the end width. Where its fail end then stored the wrong value, that end has
+  // no measure to estimate from, so it halves on until the fail end has one or the bracket is a
+  // sixteenth of the end width, and the pass end is written.
+  auto halve = [&]() -> bool {
     const double middle = 0.5 * (low + high);
     Trial at_middle = run(middle);
-    if (!at_middle.message.empty()) return failed("at " + picoseconds(middle) + ": " + at_middle.message);
+    if (!at_middle.message.empty()) {
+      result.message = "at " + picoseconds(middle) + ": " + at_middle.message;
+      return false;
+    }
     if (at_middle.pass) {
       high = middle;
       at_high = at_middle;
@@ -105,27 +109,31 @@ SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket 
       low = middle;
       at_low = at_middle;
     }
+    return true;
+  };
+  auto wide_still = [&](double width) {
+    if (high - low <= width * (1 + 1e-9)) return false;
+    if (result.runs >= max_search_trials)
+      throw std::runtime_error("still " + picoseconds(high - low) + " wide after " + std::to_string(result.runs) + " trials");
+    return true;
+  };
+  try {
+    while (wide_still(end_width))
+      if (!halve()) return result;
+    while (!std::isfinite(at_low.measure) && wide_still(end_width / 16))
+      if (!halve()) return result;
+  } catch (const std::runtime_error& error) {
+    return failed(error.what());
   }
   result.fail_end = low;
   result.pass_end = high;
   result.value = high;
 
-  // the boundary where the measure crosses its bound
+  // the boundary where the measure crosses its bound between the two ends
   if (std::isfinite(at_low.measure) && std::isfinite(at_high.measure) && at_low.measure > measure_bound &&
       at_high.measure <= measure_bound) {
     result.value = low + (at_low.measure - measure_bound) / (at_low.measure - at_high.measure) * (high - low);
     result.estimated = true;
-  } else if (std::isfinite(at_high.measure) && at_high.measure <= measure_bound) {
-    const Done* next = nullptr;
-    for (const auto& entry : done)
-      if (entry.x > high && entry.trial.pass && std::isfinite(entry.trial.measure) && (!next || entry.x < next->x)) next = &entry;
-    if (next) {
-      const double slope = (next->trial.measure - at_high.measure) / (next->x - high);
-      if (slope < 0) {
-        result.value = high + (measure_bound - at_high.measure) / slope;
-        result.estimated = true;
-      }
-    }
   }
   result.value = std::clamp(result.value, low, high);
   result.ok = true;

@@ -48,10 +48,10 @@ constexpr double pushout_bound = 0.10;         // CLK to output may be 10 % slow
 // Before bisecting, the high end of `start` must pass and its low end fail. If both pass, the low end
 // moves to wide.low; if both fail, the high end moves to wide.high; this happens once, and a bracket
 // that still does not hold the boundary fails the point with its reason. The bracket then halves
-// until it is no wider than `end_width`, and the value is estimated inside it from the measure where
-// the measure crosses `measure_bound`: between the two ends, or along the pass end and the nearest
-// passing trial above it when the fail end has no measure. Without either, the pass end is written;
-// the fail end never is.
+// until it is no wider than `end_width`, and the value is estimated inside it where the measure
+// crosses `measure_bound` between the two ends. A fail end that has no measure (the wrong value was
+// stored) halves on until it has one or the bracket is end_width / 16 wide; without a measure there
+// the pass end is written. The fail end never is.
 SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket wide, double measure_bound,
                              double end_width = search_end_width);
 

@@ -105,9 +105,9 @@ TEST(ConstraintSearch, APassEndIsWrittenNeverTheFailEnd) {
   EXPECT_FALSE(flat(result.fail_end, boundary).pass);
 }
 
-// Below the boundary nothing is stored, so the estimate runs along the pass end and the nearest
-// passing trial above it, and stays inside the last bracket.
-TEST(ConstraintSearch, AFailEndWithoutMeasureEstimatesAlongThePassingSide) {
+// Below the boundary nothing is stored, so there is no measure at the fail end: the bracket halves on
+// to a sixteenth of the end width and the pass end is written, never the fail end.
+TEST(ConstraintSearch, AFailEndWithoutMeasureHalvesOn) {
   const double boundary = 7.3 * ps;
   auto criterion = [&](double x) {
     Trial trial;
@@ -117,10 +117,23 @@ TEST(ConstraintSearch, AFailEndWithoutMeasureEstimatesAlongThePassingSide) {
   };
   auto result = search_boundary(criterion, {5 * ps, 9 * ps}, wide, pushout_bound);
   ASSERT_TRUE(result.ok) << result.message;
-  EXPECT_TRUE(result.estimated);
-  EXPECT_NEAR(result.value, boundary, 1e-4 * ps);
-  EXPECT_GE(result.value, result.fail_end);
-  EXPECT_LE(result.value, result.pass_end);
+  EXPECT_FALSE(result.estimated);
+  EXPECT_LE(result.pass_end - result.fail_end, search_end_width / 16 * (1 + 1e-9));
+  EXPECT_EQ(result.value, result.pass_end);
+  EXPECT_GE(result.value, boundary);
+  EXPECT_LE(result.value - boundary, search_end_width / 16);
+  // two ends, three halvings to 0.5 ps and four more
+  EXPECT_EQ(result.runs, 9);
+}
+
+// A fail end with a measure past the bound is interpolated as soon as the bracket is 0.5 ps wide,
+// with no halving beyond.
+TEST(ConstraintSearch, AFailEndWithAMeasureStopsAtTheEndWidth) {
+  Pushout criterion{7.3 * ps, 0, {}};
+  auto result = search_boundary(std::ref(criterion), {5 * ps, 9 * ps}, wide, pushout_bound);
+  ASSERT_TRUE(result.ok);
+  EXPECT_NEAR(result.pass_end - result.fail_end, search_end_width, 1e-6 * ps);
+  EXPECT_EQ(result.runs, 5);
 }
 
 TEST(ConstraintSearch, AFailedRunEndsTheSearchWithItsMessage) {

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ff --cell DFFHQNx1 --tables build/tables/ff/DFFHQNx1 --out liberty/asap7/ff/DFFHQNx1.lib --excluded liberty/asap7/ff/DFFHQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ff --cell DFFHQNx1 --tables build/tables/ff/DFFHQNx1 --constraints constraints/asap7/ff/DFFHQNx1 --out liberty/asap7/ff/DFFHQNx1.lib --excluded liberty/asap7/ff/DFFHQNx1.excluded --gate-misses constraints/gate/ff-DFFHQNx1.tsv */
 library (crossrun_asap7_ff_DFFHQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       fall_capacitance_range (0.510729, 0.51147);
       capacitance : 0.511559;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "32.7969, 33.0514, 34.1758, 37.1393, 56.4664, 98.1372, 178.383" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.1271, 14.9897, 19.9907, 31.2848, 53.511, 95.3034, 175.649" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "21.7642, 21.8142, 22.7163, 31.387, 52.5174, 93.7011, 172.657" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "17.22, 18.1393, 21.5276, 32.0076, 54.0334, 95.8716, 176.411" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_ff_DFFHQNx1) {
       fall_capacitance_range (0.498357, 0.610455);
       capacitance : 0.610455;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.02934, -2.2306, -1.11455, 0.307103, 2.21046, 4.34817, 6.57452", \
+            "-3.94902, -3.1563, -2.01952, -0.593394, 1.25648, 3.48096, 5.76668", \
+            "-5.22629, -4.27903, -3.22918, -1.8243, 0.0394328, 2.25601, 4.69159", \
+            "-7.06187, -6.04031, -4.6672, -3.30582, -1.44986, 0.738294, 3.01118", \
+            "-9.42199, -8.31516, -6.76722, -5.12938, -3.19587, -1.03071, 1.2037", \
+            "-12.4518, -11.2048, -9.61991, -7.70991, -5.477, -3.18007, -0.905656", \
+            "-16.2154, -14.914, -13.2999, -11.4262, -9.20127, -6.72902, -4.08733" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "7.39391, 8.98116, 11.9057, 15.8869, 21.2223, 27.9014, 35.9826", \
+            "6.24975, 7.84551, 10.8359, 14.8838, 20.292, 27.0361, 35.1773", \
+            "4.89129, 6.51335, 9.52853, 13.6434, 19.1231, 25.9182, 34.1204", \
+            "2.98161, 4.62182, 7.79389, 12.0443, 17.6925, 24.6194, 32.9442", \
+            "-0.0532272, 1.59726, 5.11731, 9.78277, 15.9451, 23.316, 31.8577", \
+            "-4.76885, -3.31603, 0.241993, 5.6314, 12.6963, 20.9372, 30.3423", \
+            "-11.4441, -10.1314, -6.96761, -1.96393, 6.2855, 16.3565, 27.1033" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "5.63966, 4.57068, 3.24447, 1.57956, -0.534505, -3.07627, -5.80263", \
+            "6.61415, 5.50948, 4.18907, 2.47504, 0.401057, -2.20619, -4.96395", \
+            "8.3171, 7.0814, 5.63558, 3.84756, 1.7501, -0.882679, -3.68379", \
+            "10.6486, 9.27312, 7.54945, 5.62562, 3.41531, 0.747014, -2.108", \
+            "13.9366, 12.3976, 10.3323, 8.03361, 5.60049, 2.81167, -0.065654", \
+            "18.2862, 16.6142, 14.2954, 11.5794, 8.67533, 5.41192, 2.48092", \
+            "23.9545, 22.1859, 19.6315, 16.5458, 13.2601, 9.70901, 6.10763" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.195253, -1.41568, -4.61509, -9.2447, -15.2046, -22.6891, -31.6815", \
+            "1.27779, -0.298895, -3.43035, -8.07399, -14.1106, -21.6727, -30.738", \
+            "3.45844, 1.87127, -1.24245, -5.93741, -12.2081, -20.0325, -29.3354", \
+            "7.043, 5.38365, 2.32464, -2.44962, -9.11546, -17.4478, -27.2335", \
+            "12.4597, 10.6921, 7.51876, 2.83844, -4.05143, -13.0331, -23.7441", \
+            "20.3343, 18.5289, 15.1918, 10.5092, 3.69992, -5.93884, -17.9486", \
+            "31.7621, 29.9224, 26.5093, 21.6396, 14.7094, 5.08938, -8.07507" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

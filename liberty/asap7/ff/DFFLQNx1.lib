@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ff --cell DFFLQNx1 --tables build/tables/ff/DFFLQNx1 --out liberty/asap7/ff/DFFLQNx1.lib --excluded liberty/asap7/ff/DFFLQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ff --cell DFFLQNx1 --tables build/tables/ff/DFFLQNx1 --constraints constraints/asap7/ff/DFFLQNx1 --out liberty/asap7/ff/DFFLQNx1.lib --excluded liberty/asap7/ff/DFFLQNx1.excluded --gate-misses constraints/gate/ff-DFFLQNx1.tsv */
 library (crossrun_asap7_ff_DFFLQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       fall_capacitance_range (0.513991, 0.514143);
       capacitance : 0.514549;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.4611, 15.8073, 20.0161, 30.6823, 51.8926, 91.8857, 168.394" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "25.4174, 25.7212, 27.3466, 35.4662, 57.2657, 100.269, 183.469" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.6856, 16.1569, 20.4577, 31.045, 52.3531, 92.2862, 168.56" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "28.5871, 29.0334, 31.6994, 39.6143, 61.6034, 106.197, 191.13" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_ff_DFFLQNx1) {
       fall_capacitance_range (0.491596, 0.607466);
       capacitance : 0.607466;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "6.99733, 8.76722, 12.1477, 17.3449, 24.5079, 34.3781, 48.1478", \
+            "5.99578, 7.73883, 11.2156, 16.4426, 23.6488, 33.5706, 47.3457", \
+            "4.86414, 6.56369, 10.0308, 15.3219, 22.6051, 32.6294, 46.4039", \
+            "3.17911, 4.89608, 8.47109, 13.894, 21.3355, 31.5606, 45.5188", \
+            "0.273203, 2.08, 5.97093, 12.0229, 19.9371, 30.4261, 44.6704", \
+            "-3.42124, -1.75736, 1.91213, 8.44844, 17.4528, 29.0294, 44.108", \
+            "-7.03978, -5.3589, -1.98167, 3.84297, 12.8152, 25.6798, 42.5202" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.50124, -2.4391, -0.878128, 1.50699, 4.62037, 9.55682, 16.991", \
+            "-4.52364, -3.48588, -1.88217, 0.381111, 3.60977, 8.57702, 16.1204", \
+            "-6.13288, -5.04797, -3.45581, -1.19814, 2.04149, 6.94137, 14.5744", \
+            "-8.28565, -7.12716, -5.2679, -3.15883, 0.0411502, 4.93908, 12.3739", \
+            "-11.6366, -10.2735, -8.26945, -5.82712, -2.53321, 2.11666, 9.42482", \
+            "-16.9749, -15.5076, -13.3283, -10.6808, -7.10638, -2.12983, 5.03435", \
+            "-25.4308, -23.8838, -21.6063, -18.8464, -15.2393, -10.1914, -2.9369" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-2.76581, -4.64019, -8.23702, -13.9001, -21.6015, -31.8633, -45.8631", \
+            "-1.75592, -3.57296, -7.15519, -12.8604, -20.6336, -30.9821, -45.0239", \
+            "0.112737, -1.70412, -5.39285, -11.1905, -19.1861, -29.7701, -43.973", \
+            "2.93255, 1.1229, -2.61761, -8.71513, -17.0495, -28.0528, -42.7209", \
+            "6.99316, 5.17213, 1.55408, -4.63018, -13.5469, -25.4562, -40.8807", \
+            "12.2838, 10.4176, 6.76509, 0.741325, -8.29664, -21.0067, -37.7774", \
+            "18.6895, 16.8552, 13.1955, 7.20397, -1.56407, -14.473, -32.6014" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "5.9834, 4.93356, 3.30787, 0.83302, -2.83825, -8.15726, -15.8217", \
+            "7.06136, 5.97023, 4.33365, 1.87227, -1.81926, -7.09175, -15.0549", \
+            "9.00897, 7.77908, 5.98946, 3.56635, -0.145043, -5.49356, -13.4493", \
+            "11.8087, 10.4231, 8.35797, 5.71173, 2.02183, -3.29615, -11.1668", \
+            "16.0514, 14.4908, 12.0927, 9.01749, 4.98874, -0.416547, -8.01548", \
+            "22.5854, 20.8496, 18.0964, 14.6323, 10.0846, 4.27891, -3.30682", \
+            "32.6184, 30.7345, 27.7015, 23.7955, 18.9043, 12.7869, 4.81554" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ff --cell DHLx1 --tables build/tables/ff/DHLx1 --out liberty/asap7/ff/DHLx1.lib --excluded liberty/asap7/ff/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ff --cell DHLx1 --tables build/tables/ff/DHLx1 --constraints constraints/asap7/ff/DHLx1 --out liberty/asap7/ff/DHLx1.lib --excluded liberty/asap7/ff/DHLx1.excluded */
 library (crossrun_asap7_ff_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ss --cell DFFHQNx1 --tables build/tables/ss/DFFHQNx1 --out liberty/asap7/ss/DFFHQNx1.lib --excluded liberty/asap7/ss/DFFHQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ss --cell DFFHQNx1 --tables build/tables/ss/DFFHQNx1 --constraints constraints/asap7/ss/DFFHQNx1 --out liberty/asap7/ss/DFFHQNx1.lib --excluded liberty/asap7/ss/DFFHQNx1.excluded --gate-misses constraints/gate/ss-DFFHQNx1.tsv */
 library (crossrun_asap7_ss_DFFHQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       fall_capacitance_range (0.441673, 0.442151);
       capacitance : 0.442151;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "76.6541, 76.6269, 77.3429, 80.3606, 87.9411, 125.22, 216.822" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "30.0808, 30.9001, 34.1864, 44.1632, 66.2799, 109.971, 191.524" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "44.7196, 44.9864, 45.944, 50.1475, 70.2438, 117.546, 207.993" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "40.5426, 40.7237, 41.9001, 48.4254, 68.5227, 111.388, 193.159" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_ss_DFFHQNx1) {
       fall_capacitance_range (0.406369, 0.512896);
       capacitance : 0.512896;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-6.15164, -4.7814, -2.3674, 1.09352, 5.93173, 12.9132, 23.2078", \
+            "-7.73269, -6.39895, -4.05881, -0.50762, 4.34112, 11.3574, 21.6707", \
+            "-10.4682, -9.07982, -6.77208, -3.20431, 1.70908, 8.79707, 19.1599", \
+            "-14.7698, -13.2809, -10.861, -7.35171, -2.40495, 4.68139, 15.1117", \
+            "-20.9537, -19.307, -16.6394, -12.8901, -7.87877, -0.846782, 9.28858", \
+            "-29.8019, -28.0774, -25.0959, -20.9323, -15.6619, -8.28719, 2.00279", \
+            "-42.4017, -40.6464, -37.4979, -33.0144, -27.2997, -19.5094, -8.8119" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "16.6906, 18.5942, 22.4255, 29.7528, 40.7807, 56.2954, 77.9363", \
+            "15.0099, 16.8907, 20.7023, 28.0771, 39.2131, 54.8612, 76.643", \
+            "12.2012, 14.0842, 17.9292, 25.4727, 36.8002, 52.6442, 74.6281", \
+            "9.12043, 10.9756, 14.8407, 22.4868, 33.9606, 49.9368, 72.0808", \
+            "6.03182, 7.8172, 11.6315, 19.4536, 31.2432, 47.5479, 69.8185", \
+            "2.32869, 3.99562, 7.66071, 15.9156, 28.8322, 46.3424, 69.4329", \
+            "-1.83844, -0.271147, 3.04843, 11.0477, 25.2389, 44.7354, 70.1247" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.6987, 12.7687, 9.73353, 5.60358, 0.234942, -7.20956, -18.1476", \
+            "16.2964, 14.3588, 11.32, 7.23872, 1.85079, -5.61163, -16.5776", \
+            "19.071, 17.1325, 14.0376, 9.98182, 4.54077, -2.96919, -13.9936", \
+            "24.1583, 22.2131, 18.9082, 14.5674, 8.95642, 1.309, -9.7872", \
+            "31.8155, 29.854, 26.317, 21.3997, 15.3157, 7.48785, -3.67847", \
+            "43.2758, 41.2788, 37.4773, 31.8406, 24.7763, 16.0812, 4.50433", \
+            "59.9522, 57.8881, 53.8489, 47.5796, 39.5187, 29.6518, 16.7738" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.83805, 0.133645, -3.65694, -11.4612, -23.9073, -41.3032, -65.2254", \
+            "3.13575, 1.33289, -2.31057, -9.96653, -22.3287, -39.7167, -63.6959", \
+            "5.59833, 3.66336, 0.0350571, -7.46995, -19.7756, -37.1997, -61.2651", \
+            "10.4554, 8.43311, 4.60619, -2.89258, -15.2796, -33.0681, -57.5608", \
+            "18.5697, 16.4855, 12.3954, 4.72545, -7.97924, -26.5103, -52.1664", \
+            "29.768, 27.6682, 23.3878, 15.2761, 2.4693, -16.8979, -44.4309", \
+            "44.446, 42.3067, 37.9084, 29.4172, 16.225, -3.49973, -32.6505" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

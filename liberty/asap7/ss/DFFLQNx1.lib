@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ss --cell DFFLQNx1 --tables build/tables/ss/DFFLQNx1 --out liberty/asap7/ss/DFFLQNx1.lib --excluded liberty/asap7/ss/DFFLQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ss --cell DFFLQNx1 --tables build/tables/ss/DFFLQNx1 --constraints constraints/asap7/ss/DFFLQNx1 --out liberty/asap7/ss/DFFLQNx1.lib --excluded liberty/asap7/ss/DFFLQNx1.excluded --gate-misses constraints/gate/ss-DFFLQNx1.tsv */
 library (crossrun_asap7_ss_DFFLQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       fall_capacitance_range (0.444514, 0.444866);
       capacitance : 0.444866;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "30.2394, 31.4892, 34.9081, 45.0854, 68.8383, 115.295, 203.112" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "63.4048, 63.1537, 62.8413, 64.1264, 78.2714, 120.408, 206.719" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.4822, 30.9279, 34.7834, 45.1619, 68.9539, 115.645, 203.333" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "64.9863, 64.7025, 65.1831, 70.7165, 87.6559, 129.914, 219.402" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_ss_DFFLQNx1) {
       fall_capacitance_range (0.39958, 0.510019);
       capacitance : 0.510019;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "18.3602, 20.1588, 23.8061, 31.1278, 43.1579, 59.1046, 79.4418", \
+            "16.4169, 18.209, 21.8712, 29.2309, 41.3377, 57.355, 77.7462", \
+            "13.3813, 15.1729, 18.8427, 26.2756, 38.5508, 54.7053, 75.1966", \
+            "9.48729, 11.208, 14.7973, 22.2139, 34.713, 51.039, 71.7225", \
+            "4.14155, 5.89745, 9.51766, 16.9929, 29.697, 46.2349, 67.2188", \
+            "-4.90135, -3.11046, 0.641767, 8.57775, 22.4048, 40.2704, 61.8224", \
+            "-18.7148, -16.9529, -13.3183, -5.39218, 9.71332, 30.0362, 54.344" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-6.99002, -5.68234, -2.97552, 1.16089, 6.19104, 12.5932, 20.8002", \
+            "-8.20615, -6.97209, -4.44508, -0.245502, 4.87769, 11.367, 19.6163", \
+            "-10.5088, -9.234, -6.82623, -2.643, 2.5987, 9.26615, 17.6379", \
+            "-14.0347, -12.6378, -10.1943, -6.17467, -0.94109, 5.75676, 14.3513", \
+            "-18.3114, -16.7902, -14.0078, -9.74546, -4.65504, 1.72549, 10.0609", \
+            "-23.7095, -22.1052, -19.0615, -14.1682, -8.57417, -2.12539, 5.7329", \
+            "-30.7995, -29.1605, -25.9461, -20.6677, -14.4961, -7.50499, 0.689735" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-7.60292, -9.51744, -13.4423, -21.2185, -34.2907, -51.5514, -72.9997", \
+            "-5.69828, -7.62669, -11.5616, -19.3386, -32.4284, -49.7619, -71.2655", \
+            "-2.89751, -4.7317, -8.57628, -16.3177, -29.4257, -46.924, -68.5778", \
+            "2.13563, 0.279559, -3.53567, -11.3058, -24.5354, -42.4353, -64.538", \
+            "10.7694, 8.84244, 4.93905, -3.01581, -16.8099, -35.5274, -58.5135", \
+            "23.8383, 21.8429, 17.89, 10.0154, -4.20511, -24.4499, -49.2443", \
+            "42.6382, 40.6329, 36.6204, 28.7755, 14.9928, -5.89719, -33.2438" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.5899, 12.2381, 10.0619, 6.22654, 0.63228, -6.64304, -15.5682", \
+            "14.9371, 13.5549, 11.3492, 7.59077, 1.99317, -5.34855, -14.3456", \
+            "17.3052, 15.8882, 13.564, 9.89457, 4.32108, -3.13836, -12.2771", \
+            "21.663, 20.1592, 17.5498, 13.5879, 8.05154, 0.565915, -8.81607", \
+            "27.8157, 26.1734, 23.1858, 18.5452, 12.5775, 5.09681, -4.18588", \
+            "36.1002, 34.3237, 30.9289, 25.4171, 18.304, 10.1058, 0.788633", \
+            "47.1329, 45.2471, 41.4758, 35.0785, 26.7961, 17.2697, 6.87991" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

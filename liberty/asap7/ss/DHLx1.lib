@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ss --cell DHLx1 --tables build/tables/ss/DHLx1 --out liberty/asap7/ss/DHLx1.lib --excluded liberty/asap7/ss/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ss --cell DHLx1 --tables build/tables/ss/DHLx1 --constraints constraints/asap7/ss/DHLx1 --out liberty/asap7/ss/DHLx1.lib --excluded liberty/asap7/ss/DHLx1.excluded */
 library (crossrun_asap7_ss_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner tt --cell DFFHQNx1 --tables build/tables/tt/DFFHQNx1 --out liberty/asap7/tt/DFFHQNx1.lib --excluded liberty/asap7/tt/DFFHQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner tt --cell DFFHQNx1 --tables build/tables/tt/DFFHQNx1 --constraints constraints/asap7/tt/DFFHQNx1 --out liberty/asap7/tt/DFFHQNx1.lib --excluded liberty/asap7/tt/DFFHQNx1.excluded --gate-misses constraints/gate/tt-DFFHQNx1.tsv */
 library (crossrun_asap7_tt_DFFHQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       fall_capacitance_range (0.469426, 0.469924);
       capacitance : 0.47009;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "48.3117, 48.3816, 49.3476, 52.182, 65.2786, 109.787, 195.25" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "18.7781, 20.3731, 25.0899, 36.4369, 59.5076, 103.041, 184.811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "30.2619, 30.3624, 31.1129, 37.6588, 59.8265, 104.576, 188.229" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "25.2443, 25.8174, 28.5217, 38.0881, 60.3859, 103.823, 185.678" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_tt_DFFHQNx1) {
       fall_capacitance_range (0.439635, 0.546149);
       capacitance : 0.546149;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.09161, -3.05456, -1.1716, 1.15847, 4.47743, 9.19076, 15.2672", \
+            "-5.39425, -4.36422, -2.49233, -0.139081, 3.21849, 7.98518, 14.0619", \
+            "-7.48408, -6.30699, -4.65746, -2.116, 1.31501, 5.89337, 11.9688", \
+            "-10.544, -9.25335, -7.38772, -4.91621, -1.4779, 2.94837, 9.0578", \
+            "-14.7804, -13.3326, -11.2627, -8.6543, -5.1082, -0.573707, 5.39615", \
+            "-20.5376, -18.9757, -16.6344, -13.7202, -9.91696, -5.16284, 0.945158", \
+            "-28.0284, -26.4503, -24.0172, -20.9533, -16.9555, -11.6916, -5.35029" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "10.8685, 12.6464, 16.193, 21.9494, 29.9798, 40.8807, 55.1707", \
+            "9.19753, 10.9594, 14.5644, 20.4269, 28.5687, 39.5962, 54.0081", \
+            "6.91586, 8.70093, 12.3548, 18.3405, 26.5805, 37.7104, 52.2263", \
+            "4.22307, 5.97629, 9.65516, 15.8206, 24.1765, 35.4286, 50.0256", \
+            "0.40028, 2.0812, 5.8201, 12.3678, 21.3537, 33.0058, 47.7141", \
+            "-4.99605, -3.44624, 0.0786099, 7.03979, 16.7752, 29.7409, 45.4713", \
+            "-12.1493, -10.641, -7.43635, -1.17362, 9.06307, 23.7675, 41.3295" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "8.67576, 7.12336, 5.03029, 2.27236, -1.39717, -6.31136, -12.9078", \
+            "9.97281, 8.39525, 6.32266, 3.57347, -0.123026, -5.0616, -11.713", \
+            "12.3262, 10.7184, 8.53507, 5.72286, 1.99155, -3.00232, -9.7494", \
+            "16.0834, 14.3941, 11.9094, 8.8819, 5.11195, 0.0637842, -6.72958", \
+            "21.5622, 19.7549, 16.8876, 13.3831, 9.26282, 4.06592, -2.74788", \
+            "29.2061, 27.2875, 24.0951, 20.0129, 15.2471, 9.42114, 2.33603", \
+            "39.5749, 37.5644, 34.0818, 29.4831, 24.0585, 17.4105, 9.38901" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.472964, -1.18613, -4.88851, -11.3342, -20.3414, -32.41, -48.1218", \
+            "1.7172, 0.050037, -3.50384, -9.87186, -18.8772, -30.9819, -46.7644", \
+            "4.23596, 2.47626, -1.04237, -7.32252, -16.4059, -28.6608, -44.6148", \
+            "8.96598, 7.09352, 3.51322, -2.80129, -12.0997, -24.904, -41.3765", \
+            "16.1274, 14.1748, 10.3372, 3.9253, -5.60855, -18.9754, -36.6207", \
+            "26.3718, 24.378, 20.3641, 13.7492, 4.18798, -9.89739, -28.9906", \
+            "40.4765, 38.4313, 34.3389, 27.403, 17.4976, 3.32407, -16.8829" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

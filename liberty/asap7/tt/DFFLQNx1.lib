@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner tt --cell DFFLQNx1 --tables build/tables/tt/DFFLQNx1 --out liberty/asap7/tt/DFFLQNx1.lib --excluded liberty/asap7/tt/DFFLQNx1.excluded */
+/* Written by crossrun-power: crossrun write --corner tt --cell DFFLQNx1 --tables build/tables/tt/DFFLQNx1 --constraints constraints/asap7/tt/DFFLQNx1 --out liberty/asap7/tt/DFFLQNx1.lib --excluded liberty/asap7/tt/DFFLQNx1.excluded --gate-misses constraints/gate/tt-DFFLQNx1.tsv */
 library (crossrun_asap7_tt_DFFLQNx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -314,6 +314,42 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       fall_capacitance_range (0.472103, 0.472333);
       capacitance : 0.472834;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.2464, 21.6674, 25.4562, 36.3464, 59.0334, 102.272, 183.681" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "38.3386, 38.3078, 38.9618, 44.5369, 65.4406, 110.453, 195.846" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "20.165, 21.6468, 25.8672, 36.6689, 59.4983, 102.876, 184.196" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "41.5188, 41.5835, 43.4866, 51.0383, 71.2332, 117.749, 205.881" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !QN)";
         related_pg_pin : VDD;
@@ -433,6 +469,66 @@ library (crossrun_asap7_tt_DFFLQNx1) {
       fall_capacitance_range (0.432843, 0.544009);
       capacitance : 0.544009;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.0018, 12.8584, 16.583, 23.4086, 33.2069, 46.5705, 64.3963", \
+            "9.44865, 11.278, 15.0412, 21.956, 31.8326, 45.2447, 63.1224", \
+            "7.29495, 9.11046, 12.8655, 19.8921, 29.8855, 43.4086, 61.3785", \
+            "4.62736, 6.41835, 10.1355, 17.2333, 27.3553, 41.0743, 59.1713", \
+            "0.302673, 2.12207, 5.93691, 13.4823, 23.7897, 37.9038, 56.4136", \
+            "-6.53468, -4.72194, -0.840605, 7.35733, 18.889, 34.0381, 53.2876", \
+            "-14.7263, -12.8983, -9.27244, -1.91386, 9.96142, 27.1064, 48.4289" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.82855, -3.60562, -1.33904, 1.90559, 6.20483, 12.3057, 21.0461", \
+            "-6.04409, -4.87314, -2.70495, 0.575881, 5.01408, 11.3286, 19.8688", \
+            "-8.30971, -7.09164, -4.89661, -1.71028, 2.86249, 9.21621, 18.0049", \
+            "-11.4156, -9.99427, -7.70304, -4.56812, -0.306947, 5.87683, 14.7624", \
+            "-15.7176, -14.1851, -11.6234, -8.15691, -3.8017, 2.07043, 10.8322", \
+            "-21.719, -20.0871, -17.204, -13.3856, -8.65329, -2.52779, 5.88151", \
+            "-30.5293, -28.8617, -25.7826, -21.7331, -16.6999, -10.0498, -1.07876" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.45933, -6.45204, -10.4315, -17.7538, -28.3938, -42.5684, -61.0296", \
+            "-3.02867, -4.9799, -8.94385, -16.2578, -26.9638, -41.2049, -59.7133", \
+            "-0.702305, -2.58978, -6.51451, -13.8497, -24.6964, -39.1193, -57.8092", \
+            "3.39632, 1.47792, -2.48305, -10.0079, -21.1389, -36.0142, -55.1182", \
+            "9.7162, 7.75219, 3.80447, -3.90302, -15.6004, -31.4033, -51.3267", \
+            "18.7965, 16.7729, 12.7535, 5.16253, -6.64075, -23.7723, -45.4738", \
+            "30.8721, 28.8664, 24.8111, 17.1721, 5.69053, -11.5376, -35.1073" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "8.7544, 7.47039, 5.4257, 2.11458, -2.75653, -9.53401, -18.7564", \
+            "10.0373, 8.70425, 6.69846, 3.42369, -1.45218, -8.34783, -17.4959", \
+            "12.435, 11.0555, 8.92085, 5.66884, 0.816979, -6.16198, -15.6466", \
+            "16.3001, 14.7994, 12.3099, 8.86735, 4.02543, -2.84586, -12.2841", \
+            "21.9575, 20.2691, 17.3936, 13.375, 8.18572, 1.34286, -8.06595", \
+            "29.9871, 28.1276, 24.7807, 20.1016, 13.9369, 6.63394, -2.74054", \
+            "41.5172, 39.5277, 35.7787, 30.4269, 23.4526, 15.1079, 5.06705" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !QN)";
         related_pg_pin : VDD;

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner tt --cell DHLx1 --tables build/tables/tt/DHLx1 --out liberty/asap7/tt/DHLx1.lib --excluded liberty/asap7/tt/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner tt --cell DHLx1 --tables build/tables/tt/DHLx1 --constraints constraints/asap7/tt/DHLx1 --out liberty/asap7/tt/DHLx1.lib --excluded liberty/asap7/tt/DHLx1.excluded */
 library (crossrun_asap7_tt_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);

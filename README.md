@@ -161,9 +161,10 @@ column, opening 4 ps wide and doubling while the two neighbours differ by more t
 the plane of three neighbours (4 ps) or one neighbour (16 ps); the first entry of a table starts from
 the wide bracket. The bracket halves until it is 0.5 ps wide, and the value written is where the
 pushout crosses 10 % between its two ends, so a rerun whose bracket lands elsewhere does not move the
-value by the bracket's width. Where the fail end stored the wrong value and has no pushout, the line
-runs through the pass end and the nearest passing trial above it, and the pass end is written where
-neither gives a crossing. A floor rerun starts from the reference's last bracket. Each entry's
+value by the bracket's width. Where the fail end stored the wrong value it has no pushout, so the
+bracket halves on until the fail end has one or the bracket is 0.03 ps wide, and the pass end is
+written where the fail end still has none; the fail end is never written. A floor rerun starts from
+the reference's last bracket. Each entry's
 bracket, runs, CPU time and whether it widened are kept in its batch file.
 
 A batch is one cell, one corner and one constraint group, `constraints/asap7/CONFIG/CELL/GROUP.json`,
@@ -559,12 +560,14 @@ Yosys and `signoff` come with the machine.
 
 | folder | contents |
 |---|---|
-| `src/` | `spice`, `netlist` (preparation, internal nets, output stage), `liberty`, `stimulus`, `measure` (including the nth-power fit), `characterise` (bench, jobs, device fits), `compare` (run files, floors, deltas, kit median), `cache` |
+| `src/` | `spice`, `netlist` (preparation, internal nets, output stage), `liberty`, `stimulus`, `measure` (including the nth-power fit), `characterise` (bench, jobs, device fits, the constraint search and its gate), `compare` (run files, floors, deltas, kit median, constraint floors and cost, batch plans), `cache` |
 | `tools/crossrun.cpp` | the command line |
 | `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_ci.toml` for CI's sub-grid |
 | `cells/` | Liberty skeletons: pins, function, `ff` or `latch`, arcs, no tables |
-| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`), committed |
+| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`), committed |
+| `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written |
+| `sta/` | Tcl for OpenSTA: `register_paths.tcl`, what a small register of the edge flip-flops times |
 | `reports/` | short generated reports, committed |
 | `signoff/` | the signoff configuration, the locked limits, `pending` |
 | `doc/` | `design_review.rst` |
