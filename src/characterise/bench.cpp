@@ -27,6 +27,14 @@ const std::vector<double>& vector_of(const spice::Run& run, const std::string& n
   return found->second;
 }
 
+// A run that does not converge is tried again at half the step, at most max_step_halvings times.
+bool retry_at_half_step(const spice::Run& run, int& halvings, double& step) {
+  if (run.ok || run.message.find("did not converge") == std::string::npos || halvings >= Bench::max_step_halvings) return false;
+  ++halvings;
+  step /= 2;
+  return true;
+}
+
 }  // namespace
 
 Bench::Bench(const Setup& setup, const std::string& group, const std::vector<std::string>& inputs,
@@ -253,8 +261,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
     if (!turning_off.empty()) commands.push_back(save_fingers_);
     auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(length) + " 0 " + deck_number(max_step), vectors);
     // as for conditioning, a run that does not converge is tried again at half the step
-    if (!run.ok && run.message.find("did not converge") != std::string::npos && halvings++ < max_step_halvings) {
-      max_step /= 2;
+    if (retry_at_half_step(run, halvings, max_step)) {
       ++result.reruns;
       continue;
     }
@@ -407,12 +414,11 @@ TrialRun Bench::trial(const TrialSpec& spec) {
 
   const std::string output = "v(" + lower(outputs_.front()) + ")";
   double max_step = spec.max_step;
-  for (int halvings = 0;; ++halvings) {
+  for (int halvings = 0;;) {
     restart_from(state);
     auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(spec.length) + " 0 " + deck_number(max_step),
                              {"time", output});
-    if (!run.ok && run.message.find("did not converge") != std::string::npos && halvings < max_step_halvings) {
-      max_step /= 2;
+    if (retry_at_half_step(run, halvings, max_step)) {
       ++result.reruns;
       continue;
     }

@@ -352,6 +352,14 @@ SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const St
 
 namespace {
 
+// the session's counts of a job
+void record_stats(TableSet& tables, const spice::SessionStats& stats) {
+  tables.runs = stats.runs;
+  tables.time_points = stats.points;
+  tables.cache_hits = stats.cache_hits;
+  tables.spice_seconds = stats.spice_seconds;
+}
+
 // an empty table set of one job, named after what makes it
 TableSet job_tables(const Setup& setup, const SequentialCell& cell, const std::string& group) {
   TableSet tables;
@@ -394,11 +402,7 @@ TableSet simulate_constraints(const Setup& setup, const SequentialCell& cell, co
   bench.session().on_status({});
   progress.finish();
 
-  const auto& stats = bench.stats();
-  tables.runs = stats.runs;
-  tables.time_points = stats.points;
-  tables.cache_hits = stats.cache_hits;
-  tables.spice_seconds = stats.spice_seconds;
+  record_stats(tables, bench.stats());
   tables.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
   return tables;
 }
@@ -474,11 +478,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   bench.session().on_status({});
   progress.finish();
 
-  const auto& stats = bench.stats();
-  tables.runs = stats.runs;
-  tables.time_points = stats.points;
-  tables.cache_hits = stats.cache_hits;
-  tables.spice_seconds = stats.spice_seconds;
+  record_stats(tables, bench.stats());
   if (devices) {
     tables.runs += devices->runs;
     tables.time_points += devices->time_points;
