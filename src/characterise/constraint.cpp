@@ -326,13 +326,13 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
   // the reference: the constrained edge far from the clock, run long, then again at the output's own
   // step where its edge is the faster one
   const auto edges = trial_edges(cell, stimulus, far_, constrained_slew, related_slew, header);
-  const double length = edges.last_end + 400 * ps + 2 * std::max(constrained_slew, related_slew);
+  const double after_capture = edges.last_end - edges.capture + 400 * ps + 2 * std::max(constrained_slew, related_slew);
   max_step_ = std::min({constrained_slew, related_slew, Bench::conditioning_slew}) * step_scale;
-  Outcome reference = run(far_, length, max_step_);
+  Outcome reference = run(far_, after_capture, max_step_);
   if (reference.message.empty() && reference.stored && reference.transition > 0 &&
       reference.transition * step_scale < max_step_ * 0.99) {
     max_step_ = reference.transition * step_scale;
-    reference = run(far_, length, max_step_);
+    reference = run(far_, after_capture, max_step_);
   }
   if (!reference.message.empty()) {
     message_ = "reference run: " + reference.message;
@@ -346,7 +346,7 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
   }
 }
 
-ConstraintProbe::Outcome ConstraintProbe::run(double x, double length, double max_step) {
+ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, double max_step) {
   Outcome outcome;
   TrialEdges edges;
   try {
@@ -358,7 +358,7 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double length, double ma
   spec.conditioning = state_sequence(cell_, stimulus_.state);
   spec.edges = edges.edges;
   spec.load = load_;
-  spec.length = std::max(length, edges.last_end + 20 * ps);
+  spec.length = std::max(edges.capture + after_capture, edges.last_end + 20 * ps);
   spec.max_step = max_step;
   spec.output_high = stimulus_.state.at(cell_.output);
   auto trial = bench_.trial(spec);
@@ -387,16 +387,8 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double length, double ma
 
 Trial ConstraintProbe::operator()(double x) {
   if (!message_.empty()) throw std::logic_error("a constraint trial without its reference: " + message_);
-  const auto edges_end = [&] {
-    try {
-      return trial_edges(cell_, stimulus_, x, constrained_slew_, related_slew_, header_).capture;
-    } catch (const std::invalid_argument&) {
-      return 0.0;
-    }
-  }();
-  // long enough for the output to settle at twice the pushout that the criterion allows
-  const double length = edges_end + 1.5 * reference_settle_ + 30 * ps;
-  Outcome outcome = run(x, length, max_step_);
+  // long enough for the output to settle at five times the pushout that the criterion allows
+  Outcome outcome = run(x, 1.5 * reference_settle_ + 30 * ps, max_step_);
   Trial trial;
   if (!outcome.message.empty()) {
     trial.message = outcome.message;

@@ -132,7 +132,8 @@ class ConstraintProbe {
     double settle = 0;    // seconds from the storing edge to the output's last entry into its 10 % band
     double transition = 0;
   };
-  Outcome run(double x, double length, double max_step);
+  // one run at x, lasting `after_capture` past the storing edge and at least 20 ps past the last edge
+  Outcome run(double x, double after_capture, double max_step);
 
   Bench& bench_;
   const SequentialCell& cell_;
