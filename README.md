@@ -7,8 +7,9 @@ unit and the driver waveform from the header of the kit's SEQ RVT Liberty of the
 one Liberty file per cell and corner. It also tells whether a change in those tables comes from the
 device model, the corner or the simulator options: a run file names a reference configuration and
 candidates, and the delta report classes every moved table entry against the option-noise floor.
-DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1 and DFFASRHQNx1 are written at tt, ss and ff. ICGx2 is not
-built yet (see `signoff/pending`).
+DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1 and DFFASRHQNx1 are written at tt, ss and ff, and DFFHQNx1 and
+DFFLQNx1 carry their setup, hold and `min_pulse_width` tables. ICGx2 and the constraints of the other
+three cells are not built yet (see `signoff/pending`).
 
 ## Commands
 
@@ -26,8 +27,10 @@ empty folder and calls this):
 
 `make test` builds, runs the unit tests, rewrites the fixed sample (DFFHQNx1 at tt) into
 `build/fresh/`, runs the sample's option floors and the `ss-models-at-tt` candidate on a fixed
-sub-grid, merges the sample with the committed cells into `build/lib/asap7_CORNER.lib`, runs the
-pending check and the project's own accuracy gates at every corner, runs `signoff run
+sub-grid, searches the sample's constraint tables again on that sub-grid from the kept brackets,
+with their floors, merges the sample with the committed cells into `build/lib/asap7_CORNER.lib`,
+runs the pending check and the project's own accuracy gates at every corner (power playback, the
+kit median and the constraint gate at one drawn point a table), runs `signoff run
 signoff/asap7.toml` and prints `signoff/pending`. Each stage prints its time, and the simulation
 stages print their run counts. `.ci/run` points `CROSSRUN_CACHE` at an empty folder, so CI
 simulates everything afresh.
@@ -514,24 +517,92 @@ reading) -0.0163 to +0.0293 fJ. The K_ap that would make them equal lies between
 and +0.08 for a rising Q, and between -2475 and +148 for a falling Q, and on DFFASRHQNx1 between
 -305 and +178, because there equation 17 passes through zero or the probe's reading turns positive.
 
+### Constraints
+
+The constraint batches of DFFHQNx1 and DFFLQNx1 at tt, ss and ff and their sub-grid floors, as their
+files record them (`make constraints` with the code of commit df4c76a, seven jobs side by side on the
+8-core machine, an empty run cache; `reports/asap7_constraints.txt` lists every table). An entry's
+runs count its reference runs and the cell's conditioning:
+
+| cell | corner | entries | runs | runs per entry | CPU s |
+|---|---|---|---|---|---|
+| DFFHQNx1 | tt | 224 | 1,919 | 8.57 | 1,357 |
+| DFFLQNx1 | tt | 224 | 1,971 | 8.80 | 1,401 |
+| DFFHQNx1 | ss | 224 | 1,954 | 8.72 | 1,504 |
+| DFFLQNx1 | ss | 224 | 2,005 | 8.95 | 1,582 |
+| DFFHQNx1 | ff | 224 | 1,807 | 8.07 | 1,499 |
+| DFFLQNx1 | ff | 224 | 1,981 | 8.84 | 1,787 |
+
+A setup or hold table takes 6.7 to 10.0 runs an entry and 231 to 681 CPU-s, most where a row's
+second difference outgrows the first bracket and the search widens once (0 to 19 of its 49
+entries). A pulse-width table takes 11 to 17 runs an entry, because the pulse width grows about with
+the slew above 40 ps, so the row extrapolation misses and widens. The first entry of every table
+starts from the wide bracket and takes 14 or 15 runs. The floor reruns from the reference's bracket
+take 3.2 to 5.6 runs an entry on the sub-grid (48 entries a cell and corner). Half the step doubles
+a run's cost, and reltol 1e-5 made DFFHQNx1's hold fall table at tt ten times dearer than its
+neighbours (a few runs near a 5 ps edge). A full cell at one corner, references and floors, takes
+2,160 to 2,750 CPU-s, so `crossrun plan` puts any group of these cells far inside a 240-minute
+batch on two cores.
+
+The gate at two drawn points a table (`reports/constraint_gate_CORNER_CELL.txt`, seed 1) misses at
+none of its 96 points. The largest error, written value less the boundary searched there directly,
+is +1.266 ps against its 2 ps bound (DFFLQNx1 `setup_falling` rise at tt, 217 and 229 ps, in the last
+interval of both axes, where a 160 ps interval is interpolated straight across a bending surface).
+The worst margin, bound less error, is 0.734 ps at tt, 0.982 ps at ss and 1.146 ps at ff. At the
+points inside the grid the largest error is 1.135 ps.
+
+The floors on the sub-grid move no setup, hold or pulse-width entry by more than 0.44 ps. Five tables
+move past 3 % of their value, all holds at a 320 ps data slew whose value lies within 2 ps of zero
+(0.69 to 1.96 ps in magnitude, moved by 0.065 to 0.403 ps), and stand in `signoff/pending` as
+`option:` rows with the end width of the search beside them. Before the fail end halved on to 0.03 ps
+where it had no measure, eleven tables moved past 3 %, four of them by exactly the 0.5 ps bracket.
+
+Two entries of DFFHQNx1 at tt, at 40 ps slews, against sweeps in 0.25 ps steps that write their own
+conditioning and edges and read CLK to QN at its first crossing (`ConstraintSweep.*`): the setup
+`rise_constraint` searched at that point alone is 8.893 ps (8.882 ps in the committed table, whose
+search started from other brackets) and the sweep first passes the 10 % pushout at 9.143 ps, failing
+at 8.893 ps (the search runs at its own step, the sweep at 1 ps); the high pulse width with D high is
+52.184 ps, where the sweep first passes. The fall table's value at that point is
+-2.80 ps, so a swapped rise and fall, as `[[fault]] constraint_rise_fall` plants it, lands 11.9 ps
+away from where the sweep first passes and fails the test.
+
+Against the kit's DFFHQNx1 at tt, our setup and hold lie a median 0.2 to 3.1 ps lower (our values
+minus the kit's over the 49 entries of each table), and up to 10.4 ps apart, at a 320 ps slew of
+the clock or of the data. `signoff` tries each written
+constraint at one grid point, at the value plus 2 ps and 30 % short of it, and every cell works and
+is disturbed where it should be.
+
+On a small register of the two cells (`sta/register_paths.tcl` on `tests/cases/register_edge.v`,
+`make register-paths`, `reports/asap7_register_paths.txt`), OpenSTA now times the same endpoints
+with our tt library as with the kit's: a setup and a hold check at each of the three D pins, the
+three outputs and the CLK pulse width. The written library used to time only the outputs.
+
 ### CI
 
-`.ci/run` on a fresh clone of commit 2987294 (five cells, leakage on the VSS side), pinned to two
-cores with an empty HOME, an empty run cache and an empty compiler cache, took 23 minutes: build
-248 s, unit tests 41 s (413 tests), the fixed sample 74 s (246 runs), its floors and the
-`ss-models-at-tt` candidate on the sub-grid of slews 5, 40 and 320 ps at 0.72 and 46.08 fF 304 s,
-merge and the pending check 6 s, the own checks at three corners 380 s (one playback point a
-condition, 1,056 runs and 619 CPU-s) and `signoff` 310 s, of which its six faults took 154 s.
+`.ci/run` on a fresh clone of commit e0ce6b3 (the constraints of the edge flip-flops), pinned to two
+cores with an empty HOME, an empty run cache and an empty compiler cache, took 39.5 minutes: build
+246 s, unit tests 84 s (451 tests, of which the two sweeps of `ConstraintSweep.*` take about 50 s),
+the fixed sample 85 s, its floors and the `ss-models-at-tt` candidate on the sub-grid of slews 5, 40
+and 320 ps at 0.72 and 46.08 fF together with the sample's constraint tables on that sub-grid and
+their floors 992 s, merge and the pending check 6 s, the own checks at three corners 456 s (one
+playback point a condition, and the constraint gate at one point a table: 48 points, 381 runs) and
+`signoff` 500 s, of which its seven faults took 317 s. The sample's constraint sub-grid took 686
+runs and 1,292 CPU-s: the reference from the kept brackets 160 runs and 165 CPU-s, reproducing the
+kept entries to 0.000 ps, and the three floors the rest, of which reltol 1e-5 on the hold tables
+alone took 429 CPU-s. `signoff` ends in SIGNOFF OPEN with only the three ICGx2 `present` rows, and
+its arcs check tries 40 constraint items more than before.
 
-The same run on commit 6374163, before the compiler cache, took 37 minutes, and `signoff` took
-1,188 s, of which its five faults took 1,058 s. Each fault builds a fresh CMake tree in a copy of
-the project under `/var/tmp`, once without its patch and once with it. CMake now puts ccache in front
-of the compiler wherever the machine has it, `.ci/run` gives it an empty folder with `CCACHE_BASEDIR=/`
+Before the constraints, `.ci/run` on commit 2987294 (five cells, leakage on the VSS side) took 23
+minutes, and on commit 6374163, before the compiler cache, 37 minutes, of which `signoff` took
+1,188 s and its five faults 1,058 s. Each fault builds a fresh CMake tree in a copy of the project
+under `/var/tmp`, once without its patch and once with it. CMake now puts ccache in front of the
+compiler wherever the machine has it, `.ci/run` gives it an empty folder with `CCACHE_BASEDIR=/`
 and `CCACHE_NOHASHDIR=1`, and only `src/characterise/config.cpp` and the tests are compiled with the
 tree's folder. A copy's objects then match the main build's, and only the patched file, the
 folder's file and the test miss. Two copies of the tree in different folders gave 29 of 31 objects
-from the cache and built `test_cell` in 44 s against 5 minutes. The 37 minutes left of the hour
-are for the constraints of the edge flip-flops, the clock gate and the register.
+from the cache and built `test_cell` in 44 s against 5 minutes. The 20 minutes left of the hour
+are for the clock gate and the register; the clock gate's enable arcs will need their own sub-grid
+budget in runs before they land.
 
 Against the kit's own tables, the written power of the five cells has a median error of 3.2 % at
 tt, 3.6 % at ss and 3.6 % at ff over 2,800 points each (`reports/kit_power_CORNER.txt`, bound 40 %).
