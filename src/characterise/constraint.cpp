@@ -53,15 +53,9 @@ SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket 
   if (!(start.low < start.high)) throw std::invalid_argument("a search bracket must run from low to high");
   if (!(end_width > 0)) throw std::invalid_argument("a search needs a positive end width");
   SearchResult result;
-  struct Done {
-    double x;
-    Trial trial;
-  };
-  std::vector<Done> done;
   auto run = [&](double x) {
     ++result.runs;
-    done.push_back({x, trial(x)});
-    return done.back().trial;
+    return trial(x);
   };
   auto failed = [&](const std::string& message) {
     result.message = message;
@@ -95,35 +89,16 @@ SearchResult search_boundary(const TrialFunction& trial, Bracket start, Bracket 
   // The bracket halves to the end width. Where its fail end then stored the wrong value, that end has
   // no measure to estimate from, so it halves on until the fail end has one or the bracket is a
   // sixteenth of the end width, and the pass end is written.
-  auto halve = [&]() -> bool {
-    const double middle = 0.5 * (low + high);
-    Trial at_middle = run(middle);
-    if (!at_middle.message.empty()) {
-      result.message = "at " + picoseconds(middle) + ": " + at_middle.message;
-      return false;
+  for (const double width : {end_width, end_width / 16}) {
+    while (high - low > width * (1 + 1e-9) && (width == end_width || !std::isfinite(at_low.measure))) {
+      if (result.runs >= max_search_trials)
+        return failed("still " + picoseconds(high - low) + " wide after " + std::to_string(result.runs) + " trials");
+      const double middle = 0.5 * (low + high);
+      Trial at_middle = run(middle);
+      if (!at_middle.message.empty()) return failed("at " + picoseconds(middle) + ": " + at_middle.message);
+      (at_middle.pass ? high : low) = middle;
+      (at_middle.pass ? at_high : at_low) = at_middle;
     }
-    if (at_middle.pass) {
-      high = middle;
-      at_high = at_middle;
-    } else {
-      low = middle;
-      at_low = at_middle;
-    }
-    return true;
-  };
-  auto wide_still = [&](double width) {
-    if (high - low <= width * (1 + 1e-9)) return false;
-    if (result.runs >= max_search_trials)
-      throw std::runtime_error("still " + picoseconds(high - low) + " wide after " + std::to_string(result.runs) + " trials");
-    return true;
-  };
-  try {
-    while (wide_still(end_width))
-      if (!halve()) return result;
-    while (!std::isfinite(at_low.measure) && wide_still(end_width / 16))
-      if (!halve()) return result;
-  } catch (const std::runtime_error& error) {
-    return failed(error.what());
   }
   result.fail_end = low;
   result.pass_end = high;
