@@ -460,12 +460,20 @@ int plan(const Arguments& arguments) {
     }
   }
 
-  // the history: every batch file of the group under the given folders
+  // the history: every batch file of the group under the given folders that was made by the same
+  // kind of configuration (a corner's reference, or the same floor rerun of another corner)
+  auto kind_of = [](const std::string& name, const std::string& corner) {
+    return name.rfind(corner, 0) == 0 ? name.substr(corner.size()) : name;
+  };
+  const std::string kind = kind_of(config.name, config.corner);
   std::vector<TableSet> history;
   for (const auto& dir : split_list(arguments.get("history"))) {
     if (!fs::is_directory(dir)) throw std::runtime_error("no history folder " + dir);
-    for (const auto& item : fs::recursive_directory_iterator(dir))
-      if (item.path().filename() == group + ".json") history.push_back(load_tables(item.path().string()));
+    for (const auto& item : fs::recursive_directory_iterator(dir)) {
+      if (item.path().filename() != group + ".json") continue;
+      auto batch = load_tables(item.path().string());
+      if (kind_of(batch.config, batch.corner) == kind) history.push_back(batch);
+    }
   }
   const auto estimate = compare::plan_estimate(entries, group, history);
   std::cout << compare::plan_text(estimate, cell + " " + config.name + " " + group);

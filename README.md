@@ -175,7 +175,8 @@ kept in the repository. `make constraints` makes the missing ones and never runs
 (the program is an order-only prerequisite), so a later session goes on from them; remove a batch
 to run it again. `crossrun plan --cell CELL --corner CORNER --group GROUP --history constraints/asap7`
 prints a batch's entries, its runs and CPU time from the runs per entry and CPU time per run of the
-kept batches of that group, and whether it fits a 240-minute batch on 2 cores.
+kept batches of that group made by the same kind of configuration (a corner's reference, or the same
+floor rerun), and whether it fits a 240-minute batch on 2 cores.
 
 The accuracy gate of a written constraint table (`crossrun constraint-gate`) draws unseen points with
 a fixed seed per table: one inside the grid, then one in the last interval of both axes. At each it
