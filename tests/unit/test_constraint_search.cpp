@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterise/constraint.hpp"
+#include "characterise/constraint_gate.hpp"
 #include "liberty/table.hpp"
 
 using namespace crossrun;
@@ -315,4 +316,54 @@ TEST(ConstraintGate, AFailedRunIsAMiss) {
   EXPECT_FALSE(judge_gate(ran_pass, broken).ok);
   EXPECT_FALSE(judge_gate(ran_fail, ran_fail).ok);
   EXPECT_FALSE(judge_gate(ran_pass, ran_pass).ok);
+}
+
+// the gate's report: the worst margin over its points, whichever comes first, and every miss listed
+// with its measured error
+namespace {
+
+ConstraintGatePoint gate_result(const std::string& table, double written, double boundary, bool ok) {
+  ConstraintGatePoint point;
+  point.table = table;
+  point.constrained = 27;
+  point.related = 63;
+  point.written = written;
+  point.bound = 2;
+  point.ok = ok;
+  point.searched = true;
+  point.boundary = boundary;
+  if (!ok) point.message = "passes at the written value moved toward failure by the bound";
+  return point;
+}
+
+}  // namespace
+
+TEST(ConstraintGateReport, WorstMarginInBothOrders) {
+  const auto near = gate_result("F/D->CLK/setup_rising/rise", 10.0, 11.3, true);   // margin 0.7 ps
+  const auto far = gate_result("F/D->CLK/setup_rising/fall", -4.0, -3.2, true);    // margin 1.2 ps
+  EXPECT_NEAR(near.margin(), 0.7, 1e-12);
+  EXPECT_NEAR(far.error(), -0.8, 1e-12);
+  for (const auto& points : {std::vector<ConstraintGatePoint>{near, far}, std::vector<ConstraintGatePoint>{far, near}}) {
+    const std::string report = gate_report(points);
+    EXPECT_NE(report.find("worst margin 0.700 ps; 0 of 2 points miss"), std::string::npos) << report;
+    EXPECT_EQ(gate_misses(points), "");
+  }
+}
+
+TEST(ConstraintGateReport, AMissIsCountedAndListedWithItsError) {
+  // written 3.1 ps above the boundary: past the 2 ps bound, margin -1.1 ps
+  const auto miss = gate_result("F/D->CLK/hold_rising/fall", 40.0, 36.9, false);
+  const auto pass = gate_result("F/D->CLK/setup_rising/fall", -4.0, -3.2, true);
+  const std::string report = gate_report({pass, miss});
+  EXPECT_NE(report.find("worst margin -1.100 ps; 1 of 2 points miss"), std::string::npos) << report;
+  EXPECT_EQ(gate_misses({pass, miss}),
+            "F/D->CLK/hold_rising/fall\tconstrained=27 related=63\tmisses the constraint gate: written 40.000 ps, direct "
+            "36.900 ps, error +3.100 ps against 2.000 ps; passes at the written value moved toward failure by the bound\n");
+  // a point whose runs could not be judged is a miss too
+  ConstraintGatePoint broken;
+  broken.table = "F/CLK->CLK/min_pulse_width/D/rise";
+  broken.message = "reference run: did not converge";
+  EXPECT_NE(gate_report({broken}).find("no point searched; 1 of 1 points miss"), std::string::npos);
+  EXPECT_NE(gate_misses({broken}).find("reference run: did not converge"), std::string::npos);
+  EXPECT_NE(gate_report({}).find("no constraint arcs"), std::string::npos);
 }
