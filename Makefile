@@ -5,7 +5,7 @@ SHELL := /bin/bash
 
 BUILD     ?= build/cmake
 CROSSRUN  := $(BUILD)/crossrun
-CELLS     ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1
+CELLS     ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1 ICGx2
 CORNERS   ?= tt ss ff
 GROUPS    := clk_q_rise clk_q_fall hidden_clock hidden_data leakage
 RUN       ?= runs/asap7_tt.toml
@@ -55,7 +55,7 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
 CONSTRAINT_GROUPS := setup hold min_pulse_width
-CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1
+CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7
 constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(CONSTRAINT_GROUPS),$(3)/$(config)/$(cell)/$(group).json)))

@@ -153,7 +153,10 @@ such rows also stand in ``signoff/pending``.
      - high
      - Where the right result is no output edge, the output must also stay near its rail for the
        whole run, in the search and in the direct runs.
-     - Not built yet (ICGx2 enable arcs, step 4, and constraints, step 6).
+     - ``StillCriterion.ARuntOfNinePercentPassesAndElevenFails`` (synthetic GCLK runts of 9 and 11 %
+       of VDD from either rail), ``ConstraintStimuli.ClockGateEnableArcsAndPulses`` (which ICGx2
+       constraints want no GCLK edge), the fault ``runt_band``; the gate at unseen points runs the
+       same criterion. DFFASRHQNx1's removal comes with its constraints (step 10).
    * - E2
      - A candidate that changes model, corner and options together cannot be blamed on one of them.
      - high
@@ -208,7 +211,10 @@ such rows also stand in ``signoff/pending``.
        about 290 ps to reach its rail.
      - medium
      - The band runs from the first edge of the measured event, and the rail is checked just before it.
-     - Not built yet (constraints, step 6).
+     - ``StillCriterion.ARuntBeforeTheEventIsNotCounted`` (a runt before the event passes, an event
+       that starts off the rail cannot be judged), ``StillCriterion.AMissingOrEmptyWaveformCannotBeJudged``;
+       every constraint trial restarts from its conditioned state and checks its output at the rail
+       at the event's first edge.
    * - F4
      - A candidate with SS models at 100 C blames its twelvefold leakage rise on the model file.
      - medium

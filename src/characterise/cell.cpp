@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace crossrun::characterise {
@@ -44,6 +45,131 @@ std::vector<std::pair<std::string, bool>> ordered(const Levels& levels, const st
   return pairs;
 }
 
+std::vector<std::string> words(const std::string& text) {
+  std::istringstream in(text);
+  std::vector<std::string> out;
+  for (std::string word; in >> word;) out.push_back(word);
+  return out;
+}
+
+std::vector<std::string> split(const std::string& text, char separator) {
+  std::vector<std::string> parts;
+  std::size_t from = 0;
+  for (std::size_t at; (at = text.find(separator, from)) != std::string::npos; from = at + 1)
+    parts.push_back(text.substr(from, at - from));
+  parts.push_back(text.substr(from));
+  return parts;
+}
+
+std::string trimmed(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
+}
+
+// A statetable of one internal node, read as a latch: the rows that set the node to L or H whatever
+// it holds are where the latch is open, and the N rows are where it holds. The open rows must follow
+// one input, the clock. An input's value may be L, H or -, the node's present value only -.
+void read_statetable(SequentialCell& cell, const liberty::Group& group) {
+  const std::string where = cell.name + ": the statetable";
+  if (group.names.size() != 2) throw std::runtime_error(where + " needs its inputs and its node");
+  const auto inputs = words(group.names[0]);
+  const auto nodes = words(group.names[1]);
+  if (nodes.size() != 1)
+    throw std::runtime_error(where + " has " + std::to_string(nodes.size()) + " nodes; only one node is read");
+  cell.state = nodes.front();
+  cell.state_inverse.clear();
+  for (const auto& input : inputs)
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), input) == cell.inputs.end())
+      throw std::runtime_error(where + " names " + input + ", which is not an input pin");
+  if (inputs.empty()) throw std::runtime_error(where + " has no inputs");
+  const std::string text = group.get_or("table", "");
+  if (trimmed(text).empty()) throw std::runtime_error(where + " has no table");
+
+  struct Row {
+    std::vector<char> inputs;
+    char next = 0;
+  };
+  std::vector<Row> rows;
+  for (const auto& row_text : split(text, ',')) {
+    const std::string shown = "row \"" + trimmed(row_text) + "\"";
+    const auto fields = split(row_text, ':');
+    if (fields.size() != 3)
+      throw std::runtime_error(where + ": " + shown + " has " + std::to_string(fields.size()) +
+                               " fields between colons, not 3 (inputs, the node's present value, its next value)");
+    const auto values = words(fields[0]);
+    if (values.size() != inputs.size())
+      throw std::runtime_error(where + ": " + shown + " gives " + std::to_string(values.size()) + " input values for " +
+                               std::to_string(inputs.size()) + " inputs");
+    Row row;
+    for (const auto& value : values) {
+      if (value != "L" && value != "H" && value != "-")
+        throw std::runtime_error(where + ": " + shown + ": the input value " + value + " is not read; only L, H and -");
+      row.inputs.push_back(value.front());
+    }
+    if (words(fields[1]) != std::vector<std::string>{"-"})
+      throw std::runtime_error(where + ": " + shown + ": a present value other than - is not read");
+    const auto next = words(fields[2]);
+    if (next.size() != 1 || (next.front() != "L" && next.front() != "H" && next.front() != "N"))
+      throw std::runtime_error(where + ": " + shown + ": the next value must be L, H or N");
+    row.next = next.front().front();
+    rows.push_back(row);
+  }
+
+  // every assignment of the inputs takes its value from the rows that match it, which must agree
+  std::vector<std::pair<Levels, char>> table;
+  for (const auto& levels : assignments(inputs)) {
+    char value = 0;
+    for (const auto& row : rows) {
+      bool match = true;
+      for (std::size_t k = 0; k < inputs.size(); ++k)
+        match = match && (row.inputs[k] == '-' || (row.inputs[k] == 'H') == levels.at(inputs[k]));
+      if (!match) continue;
+      if (value && value != row.next)
+        throw std::runtime_error(where + ": two rows disagree at " + when_string(ordered(levels, inputs)));
+      value = row.next;
+    }
+    if (!value) throw std::runtime_error(where + " has no row for " + when_string(ordered(levels, inputs)));
+    table.emplace_back(levels, value);
+  }
+
+  // the inputs that open or close the latch
+  std::vector<std::string> opening;
+  for (const auto& input : inputs) {
+    bool moves = false;
+    for (const auto& [levels, value] : table) {
+      Levels other = levels;
+      other[input] = !levels.at(input);
+      for (const auto& [levels_2, value_2] : table)
+        if (levels_2 == other) moves = moves || ((value == 'N') != (value_2 == 'N'));
+    }
+    if (moves) opening.push_back(input);
+  }
+  if (opening.size() != 1)
+    throw std::runtime_error(where + "'s rows that hold (N) must follow one input, the clock, not " +
+                             std::to_string(opening.size()));
+  const std::string clock = opening.front();
+  bool active = false;
+  for (const auto& [levels, value] : table)
+    if (value != 'N') active = levels.at(clock);
+  cell.trigger = liberty::Function::parse((active ? "" : "!") + clock);
+
+  // the data: the value of the open rows, over the other inputs
+  std::vector<std::string> data;
+  for (const auto& input : inputs)
+    if (input != clock) data.push_back(input);
+  std::vector<std::string> terms;
+  bool always = true;
+  for (const auto& [levels, value] : table) {
+    if (levels.at(clock) != active) continue;
+    always = always && value == 'H';
+    if (value == 'H') terms.push_back(data.empty() ? "1" : when_string(ordered(levels, data)));
+  }
+  std::string next;
+  for (const auto& term : terms) next += (next.empty() ? "" : " + ") + term;
+  cell.next = liberty::Function::parse(always ? "1" : terms.empty() ? "0" : next);
+}
+
 }  // namespace
 
 const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library) {
@@ -67,39 +193,49 @@ SequentialCell read_cell(const liberty::Group& group) {
   cell.name = group.names.front();
   const std::string& name = cell.name;
 
-  if (!group.children("statetable").empty())
-    throw std::runtime_error(name + ": a statetable cell is not built yet; only ff and latch groups are read");
   auto ffs = group.children("ff");
   auto latches = group.children("latch");
-  if (ffs.size() + latches.size() != 1) throw std::runtime_error(name + ": expected one ff or latch group");
-  const liberty::Group& storage = ffs.empty() ? *latches.front() : *ffs.front();
-  cell.storage = ffs.empty() ? Storage::latch : Storage::flip_flop;
-  const std::string kind = storage.type;
-  if (storage.names.size() != 2) throw std::runtime_error(name + ": the " + kind + " group needs two state names");
-  cell.state = storage.names[0];
-  cell.state_inverse = storage.names[1];
+  auto statetables = group.children("statetable");
+  if (ffs.size() + latches.size() + statetables.size() != 1)
+    throw std::runtime_error(name + ": expected one ff, latch or statetable group");
+  std::string kind, trigger_key, next_key;
+  if (!statetables.empty()) {
+    // read as a latch below, once the pins are known
+    cell.storage = Storage::latch;
+    kind = "statetable";
+    trigger_key = "statetable";
+  } else {
+    const liberty::Group& storage = ffs.empty() ? *latches.front() : *ffs.front();
+    cell.storage = ffs.empty() ? Storage::latch : Storage::flip_flop;
+    kind = storage.type;
+    if (storage.names.size() != 2) throw std::runtime_error(name + ": the " + kind + " group needs two state names");
+    cell.state = storage.names[0];
+    cell.state_inverse = storage.names[1];
 
-  const std::string trigger_key = cell.storage == Storage::latch ? "enable" : "clocked_on";
-  const std::string next_key = cell.storage == Storage::latch ? "data_in" : "next_state";
-  for (const auto& key : {trigger_key, next_key})
-    if (!storage.find(key)) throw std::runtime_error(name + ": the " + kind + " group has no " + key);
-  for (const char* key : {"enable_also", "clocked_on_also"})
-    if (storage.find(key)) throw std::runtime_error(name + ": " + kind + " attribute " + key + " is not built yet");
-  cell.trigger = function_of(name, trigger_key, storage.get(trigger_key));
-  cell.next = function_of(name, next_key, storage.get(next_key));
+    trigger_key = cell.storage == Storage::latch ? "enable" : "clocked_on";
+    next_key = cell.storage == Storage::latch ? "data_in" : "next_state";
+    for (const auto& key : {trigger_key, next_key})
+      if (!storage.find(key)) throw std::runtime_error(name + ": the " + kind + " group has no " + key);
+    for (const char* key : {"enable_also", "clocked_on_also"})
+      if (storage.find(key)) throw std::runtime_error(name + ": " + kind + " attribute " + key + " is not built yet");
+    cell.trigger = function_of(name, trigger_key, storage.get(trigger_key));
+    cell.next = function_of(name, next_key, storage.get(next_key));
 
-  // clear and preset; both asserted sets the two names to clear_preset_var1 and var2
-  if (storage.find("clear")) cell.clear = function_of(name, "clear", storage.get("clear"));
-  if (storage.find("preset")) cell.preset = function_of(name, "preset", storage.get("preset"));
-  if (!cell.clear.empty() && !cell.preset.empty()) {
-    for (const char* key : {"clear_preset_var1", "clear_preset_var2"}) {
-      const std::string value = storage.get_or(key, "");
-      if (value != "L" && value != "H")
-        throw std::runtime_error(name + ": " + key + " must be L or H, not \"" + value + "\"");
-      (std::string(key) == "clear_preset_var1" ? cell.clear_preset_var1 : cell.clear_preset_var2) = value.front();
+    // clear and preset; both asserted sets the two names to clear_preset_var1 and var2
+    if (storage.find("clear")) cell.clear = function_of(name, "clear", storage.get("clear"));
+    if (storage.find("preset")) cell.preset = function_of(name, "preset", storage.get("preset"));
+    if (!cell.clear.empty() && !cell.preset.empty()) {
+      for (const char* key : {"clear_preset_var1", "clear_preset_var2"}) {
+        const std::string value = storage.get_or(key, "");
+        if (value != "L" && value != "H")
+          throw std::runtime_error(name + ": " + key + " must be L or H, not \"" + value + "\"");
+        (std::string(key) == "clear_preset_var1" ? cell.clear_preset_var1 : cell.clear_preset_var2) = value.front();
+      }
     }
   }
 
+  std::string output_text;
+  std::vector<std::string> internal_nodes;
   for (const auto* pin : group.children("pin")) {
     if (pin->names.empty()) throw std::runtime_error(name + ": pin group without a name");
     const std::string direction = pin->get_or("direction", "");
@@ -109,10 +245,16 @@ SequentialCell read_cell(const liberty::Group& group) {
     } else if (direction == "output") {
       if (!cell.output.empty()) throw std::runtime_error(name + ": more than one output");
       cell.output = pin_name;
-      const std::string function = pin->get_or("function", "");
-      if (function == cell.state) cell.output_inverted = false;
-      else if (function == cell.state_inverse) cell.output_inverted = true;
-      else throw std::runtime_error(name + ": output function \"" + function + "\" is not a state of the " + kind + " group");
+      if (kind == "statetable") {
+        output_text = pin->get_or("state_function", "");
+        if (output_text.empty()) throw std::runtime_error(name + ": output " + pin_name + " has no state_function");
+      } else {
+        output_text = pin->get_or("function", "");
+        if (output_text != cell.state && output_text != cell.state_inverse)
+          throw std::runtime_error(name + ": output function \"" + output_text + "\" is not a state of the " + kind + " group");
+      }
+    } else if (direction == "internal" && kind == "statetable") {
+      internal_nodes.push_back(pin->get_or("internal_node", ""));
     } else {
       throw std::runtime_error(name + ": pin " + pin_name + " has direction \"" + direction + "\"");
     }
@@ -122,6 +264,21 @@ SequentialCell read_cell(const liberty::Group& group) {
   auto is_input = [&](const std::string& pin) {
     return std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end();
   };
+
+  if (kind == "statetable") {
+    read_statetable(cell, *statetables.front());
+    if (internal_nodes != std::vector<std::string>{cell.state})
+      throw std::runtime_error(name + ": the statetable's node " + cell.state + " needs one internal pin with that internal_node");
+    cell.output_function = function_of(name, "state_function of " + cell.output, output_text);
+    for (const auto& used : cell.output_function.names())
+      if (!is_input(used) && used != cell.state)
+        throw std::runtime_error(name + ": the state_function \"" + output_text + "\" names " + used +
+                                 ", which is neither an input nor the statetable's node");
+    if (!cell.output_function.names().count(cell.state))
+      throw std::runtime_error(name + ": the state_function \"" + output_text + "\" does not name the node " + cell.state);
+  } else {
+    cell.output_function = function_of(name, "function of " + cell.output, output_text);
+  }
 
   auto trigger_names = cell.trigger.names();
   if (trigger_names.size() != 1 || !is_input(*trigger_names.begin()))
@@ -149,6 +306,7 @@ SequentialCell read_cell(const liberty::Group& group) {
     if (!is_input(arc.related_pin))
       throw std::runtime_error(name + ": timing arc of " + cell.output + " from \"" + arc.related_pin + "\", which is not an input");
     if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge" && arc.timing_type != "combinational" &&
+        arc.timing_type != "combinational_rise" && arc.timing_type != "combinational_fall" &&
         arc.timing_type != "preset" && arc.timing_type != "clear")
       throw std::runtime_error(name + ": timing_type " + arc.timing_type + " is not built yet");
     if ((arc.timing_type == "preset" || arc.timing_type == "clear") && !cell.clear.names().count(arc.related_pin) &&
@@ -166,8 +324,15 @@ SequentialCell read_cell(const liberty::Group& group) {
         throw std::runtime_error(name + ": two " + arc.timing_type + " arcs from " + arc.related_pin + " with the same when");
     cell.timing.push_back(arc);
   }
-  // the inputs' constraint arcs: setup and hold of a data input to the storing clock edge, and the
-  // clock's pulse widths
+  // the inputs' constraint arcs: setup and hold of a data input to the storing clock edge (a latch's
+  // closing edge), and the clock's pulse widths. A latch's are built where its output does not follow
+  // the stored value while it is open, as a clock gate's.
+  bool output_gated = true;
+  {
+    std::vector<std::string> names = cell.inputs;
+    for (const auto& levels : assignments(names))
+      if (cell.trigger.evaluate(levels)) output_gated = output_gated && cell.output_of(levels, false) == cell.output_of(levels, true);
+  }
   for (const auto* pin : group.children("pin")) {
     if (pin->get_or("direction", "") != "input") continue;
     const std::string pin_name = pin->names.front();
@@ -184,14 +349,14 @@ SequentialCell read_cell(const liberty::Group& group) {
         throw std::runtime_error(name + ": timing_type \"" + arc.timing_type + "\" on input " + pin_name + " is not built yet");
       if (arc.related_pin != cell.clock)
         throw std::runtime_error(where + " is related to \"" + arc.related_pin + "\", not to the clock " + cell.clock);
-      if (cell.storage != Storage::flip_flop)
-        throw std::runtime_error(where + ": constraints of a latch are not built yet");
+      if (cell.storage != Storage::flip_flop && !output_gated)
+        throw std::runtime_error(where + ": constraints of a latch whose output follows its data while open are not built yet");
       if (arc.timing_type == "min_pulse_width" && pin_name != cell.clock)
         throw std::runtime_error(where + ": a pulse width is the clock's own");
       if ((rising || falling) && pin_name == cell.clock)
         throw std::runtime_error(where + ": the clock is not its own data");
-      if ((rising && !cell.clock_active) || (falling && cell.clock_active))
-        throw std::runtime_error(where + ": the flip-flop stores on the other edge of " + cell.clock);
+      if ((rising && !cell.stores_on_rise()) || (falling && cell.stores_on_rise()))
+        throw std::runtime_error(where + ": the cell stores on the other edge of " + cell.clock);
       if (!arc.when.empty())
         for (const auto& used : function_of(name, "when of the " + arc.timing_type + " arc of " + pin_name, arc.when).names())
           if (!is_input(used) || used == pin_name || used == cell.clock)
@@ -239,33 +404,55 @@ SequentialCell read_cell(const liberty::Group& group) {
   return cell;
 }
 
+bool SequentialCell::output_of(const Levels& levels, bool value, bool inverse) const {
+  Levels all = levels;
+  all[state] = value;
+  if (!state_inverse.empty()) all[state_inverse] = inverse;
+  return output_function.evaluate(all);
+}
+
 std::optional<bool> SequentialCell::forced_output(const Levels& levels) const {
   const bool cleared = !clear.empty() && clear.evaluate(levels);
   const bool preset_on = !preset.empty() && preset.evaluate(levels);
-  if (cleared && preset_on) return (output_inverted ? clear_preset_var2 : clear_preset_var1) == 'H';
-  if (cleared) return output_inverted;
-  if (preset_on) return !output_inverted;
+  if (cleared && preset_on) return output_of(levels, clear_preset_var1 == 'H', clear_preset_var2 == 'H');
+  if (cleared) return output_of(levels, false);
+  if (preset_on) return output_of(levels, true);
   return std::nullopt;
+}
+
+bool SequentialCell::stored(const Levels& levels) const {
+  if (storage == Storage::latch && trigger.evaluate(levels)) return next.evaluate(levels);
+  const bool low = output_of(levels, false) == levels.at(output), high = output_of(levels, true) == levels.at(output);
+  if (low == high)
+    throw std::logic_error(name + ": " + output + (low ? " does not tell the stored value" : " cannot be held") + " at " +
+                           when_string(std::vector<std::pair<std::string, bool>>(levels.begin(), levels.end())));
+  return high;
 }
 
 bool SequentialCell::holdable(const Levels& levels) const {
   if (auto forced = forced_output(levels)) return *forced == levels.at(output);
-  if (storage == Storage::latch && trigger.evaluate(levels)) return next.evaluate(levels) == stored(levels);
-  return true;
+  if (storage == Storage::latch && trigger.evaluate(levels)) return output_of(levels, next.evaluate(levels)) == levels.at(output);
+  return output_of(levels, false) == levels.at(output) || output_of(levels, true) == levels.at(output);
 }
 
 // A released clear or preset leaves the value it set until the clock stores another.
-bool SequentialCell::output_after(const Levels& levels, const std::string& pin) const {
+bool SequentialCell::stored_after(const Levels& levels, const std::string& pin) const {
   Levels after = levels;
   after.at(pin) = !levels.at(pin);
-  if (auto forced = forced_output(after)) return *forced;
   bool value = stored(levels);
   if (storage == Storage::flip_flop) {
     if (!trigger.evaluate(levels) && trigger.evaluate(after)) value = next.evaluate(levels);
   } else if (trigger.evaluate(after)) {
     value = next.evaluate(after);
   }
-  return output_inverted ? !value : value;
+  return value;
+}
+
+bool SequentialCell::output_after(const Levels& levels, const std::string& pin) const {
+  Levels after = levels;
+  after.at(pin) = !levels.at(pin);
+  if (auto forced = forced_output(after)) return *forced;
+  return output_of(after, stored_after(levels, pin));
 }
 
 const std::vector<std::string>& cell_groups() {
@@ -295,9 +482,11 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
       // A preset or clear arc is an edge after which a control holds the output at the preset or the
       // clear level: asserting one control, or releasing one of two (SETN rising with RESETN low).
       const bool control_arc = timing.timing_type == "preset" || timing.timing_type == "clear";
-      const bool preset_level = !cell.output_inverted;
+      const bool preset_level = cell.output_of(states.front(), true);
       const bool control_level = timing.timing_type == "preset" ? preset_level : !preset_level;
       if (control_arc && (edge > 0) != control_level) continue;
+      if ((timing.timing_type == "combinational_rise" && edge < 0) || (timing.timing_type == "combinational_fall" && edge > 0))
+        continue;
       for (const auto& state : states) {
         const bool pin_low = !state.at(timing.related_pin);
         if (timing.timing_type == "rising_edge" && !pin_low) continue;
@@ -345,6 +534,25 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell) {
                                    " this way, so the arc is not unate");
       stimuli.push_back(stimulus);
     }
+  }
+
+  // A power group that two timing arcs cover is measured once: by the arc of its own when where
+  // there is one, else by the first.
+  for (std::size_t k = 0; k < stimuli.size(); ++k) {
+    auto& splits = stimuli[k].power;
+    splits.erase(std::remove_if(splits.begin(), splits.end(),
+                                [&](const PowerSplit& split) {
+                                  if (split.arc == stimuli[k].arc) return false;
+                                  for (std::size_t other = 0; other < stimuli.size(); ++other) {
+                                    if (other == k) continue;
+                                    if (stimuli[other].arc == split.arc) return true;
+                                    if (other < k)
+                                      for (const auto& earlier : stimuli[other].power)
+                                        if (earlier.arc == split.arc) return true;
+                                  }
+                                  return false;
+                                }),
+                 splits.end());
   }
 
   for (const auto& pin : cell.inputs) {
@@ -400,7 +608,7 @@ bool sequence_output(const SequentialCell& cell, const Levels& start, const Leve
   Levels levels = start;
   levels[cell.clock] = cell.clock_active;
   const bool stored = cell.next.evaluate(levels);
-  levels[cell.output] = cell.forced_output(levels).value_or(cell.output_inverted ? !stored : stored);
+  levels[cell.output] = cell.forced_output(levels).value_or(cell.output_of(levels, stored));
   auto move = [&](const std::string& pin) {
     levels[cell.output] = cell.output_after(levels, pin);
     levels[pin] = !levels[pin];

@@ -9,14 +9,15 @@
 
 namespace crossrun::characterise {
 
-// A sequential cell as its skeleton in cells/ describes it: one storage group (ff or latch), its
-// input pins in the skeleton's order, one output, and the output's timing and power arcs.
+// A sequential cell as its skeleton in cells/ describes it: one storage group (ff, latch, or a
+// statetable of one internal node that is read as a latch), its input pins in the skeleton's order,
+// one output, and the output's timing and power arcs.
 enum class Storage { flip_flop, latch };
 
 // a timing group of the output
 struct TimingArc {
   std::string related_pin;
-  std::string timing_type;   // rising_edge, falling_edge, combinational, preset or clear
+  std::string timing_type;   // rising_edge, falling_edge, combinational (_rise, _fall), preset or clear
   std::string when;          // empty: always
 };
 
@@ -41,10 +42,10 @@ struct SequentialCell {
   std::string output;
   std::string clock;                 // the one pin of clocked_on or enable
   bool clock_active = true;          // the level at which clocked_on is true or the latch is open
-  std::string state, state_inverse;  // the storage group's two names
+  std::string state, state_inverse;  // the storage group's two names (a statetable's node has one)
   liberty::Function trigger;         // clocked_on or enable
   liberty::Function next;            // next_state or data_in
-  bool output_inverted = false;      // the output is the storage group's second name
+  liberty::Function output_function; // the output's function or state_function, of inputs and state names
   liberty::Function clear, preset;   // empty when the ff has none
   char clear_preset_var1 = 0, clear_preset_var2 = 0;   // L or H: the two names while both are asserted
   std::vector<TimingArc> timing;
@@ -55,9 +56,18 @@ struct SequentialCell {
   bool holdable(const Levels& levels) const;
   // the output after `pin` toggles from the levels
   bool output_after(const Levels& levels, const std::string& pin) const;
+  // the stored value (of `state`) after `pin` toggles from the levels
+  bool stored_after(const Levels& levels, const std::string& pin) const;
   // the output that an asserted clear or preset sets, if any
   std::optional<bool> forced_output(const Levels& levels) const;
-  bool stored(const Levels& levels) const { return output_inverted ? !levels.at(output) : levels.at(output); }
+  // the stored value that the levels hold: the data where a latch is open, else the one value that
+  // gives the output; throws where the output does not tell
+  bool stored(const Levels& levels) const;
+  // the output of the inputs in `levels` with `state` at `value` and its second name at `inverse`
+  bool output_of(const Levels& levels, bool value, bool inverse) const;
+  bool output_of(const Levels& levels, bool value) const { return output_of(levels, value, !value); }
+  // the clock edge that stores: a flip-flop's edge to its active level, a latch's closing edge
+  bool stores_on_rise() const { return storage == Storage::flip_flop ? clock_active : !clock_active; }
 };
 
 const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library);

@@ -73,6 +73,19 @@ std::string kit_cell_name(const std::string& kit, const std::string& short_name)
   return short_name + "_ASAP7_75t_R";
 }
 
+// A cell of stronger drive declares its max_capacitance in its skeleton, as ICGx2 does (92.16 fF),
+// and its output arcs run on the kit's load grid scaled to end there, as the kit's own tables do.
+std::vector<double> drive_loads(const liberty::Header& header, const std::string& max_capacitance) {
+  if (header.delay_loads.empty()) throw std::runtime_error("the kit header has no loads");
+  char* end = nullptr;
+  const double largest = std::strtod(max_capacitance.c_str(), &end);
+  if (end == max_capacitance.c_str() || *end || !(largest > 0))
+    throw std::runtime_error("max_capacitance \"" + max_capacitance + "\" is not a positive number");
+  std::vector<double> loads;
+  for (double load : header.delay_loads) loads.push_back(load * largest / header.delay_loads.back());
+  return loads;
+}
+
 Setup make_setup(const Environment& env, const Config& config, const std::string& cell) {
   Setup setup;
   setup.env = env;
@@ -90,7 +103,10 @@ Setup make_setup(const Environment& env, const Config& config, const std::string
   auto skeleton = liberty::parse_file(setup.skeleton_path);
   for (const auto* library_cell : skeleton.children("cell"))
     for (const auto* pin : library_cell->children("pin"))
-      if (pin->get_or("direction", "") == "output" && !pin->names.empty()) outputs.push_back(pin->names.front());
+      if (pin->get_or("direction", "") == "output" && !pin->names.empty()) {
+        outputs.push_back(pin->names.front());
+        if (pin->find("max_capacitance")) setup.output_loads = drive_loads(setup.header, pin->get("max_capacitance"));
+      }
   if (outputs.size() != 1) throw std::runtime_error(setup.skeleton_path + " must have exactly one output pin");
   setup.fingers = netlist::output_stage(setup.cell, "xdut", outputs.front());
   setup.cell = netlist::with_source_probes(setup.cell, setup.fingers, "xdut");

@@ -48,12 +48,15 @@ struct Setup {
   netlist::PreparedCell cell;                 // with a source probe on every output-stage finger
   std::vector<netlist::OutputFinger> fingers;
   std::string skeleton_path;
+  std::vector<double> output_loads;      // the kit's grid scaled to the cell's drive; empty: the kit's
   std::shared_ptr<cache::Store> cache;   // none: every run goes to ngspice
 
   double temperature() const { return config.temperature.value_or(header.temperature); }
+  const std::vector<double>& loads() const { return output_loads.empty() ? header.delay_loads : output_loads; }
 };
 
 Setup make_setup(const Environment& env, const Config& config, const std::string& cell);
+std::vector<double> drive_loads(const liberty::Header& header, const std::string& max_capacitance);
 
 // one line that tells two configurations apart by what they simulate
 std::string describe(const Config& config, const liberty::Header& header);

@@ -204,9 +204,11 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       stimulus.arc = cell.name + "/" + arc.pin + "->" + arc.related_pin + "/" + arc.timing_type + "/" +
                      (arc.when.empty() ? "" : compact(arc.when) + "/") + (rise ? "rise" : "fall");
 
-      // the first side assignment that the when allows, that no clear or preset forces and under which
-      // the stored value follows the constrained pin (a pulse width: the value the pulse stores)
+      // The first side assignment that the when allows and that no clear or preset forces, under which
+      // the constrained edge changes the value stored (a pulse width: under which the pulse stores a
+      // value, or failing that moves the output).
       bool found = false;
+      std::optional<ConstraintStimulus> moving;
       for (auto levels : assignments(sides)) {
         if (!when.empty()) {
           Levels probe = levels;
@@ -214,30 +216,65 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
           probe[arc.pin] = false;
           if (!when.evaluate(probe)) continue;
         }
-        bool stored = false;
         if (pulse) {
-          // the pulse starts at the level it leaves
+          // the pulse starts at the level it leaves, from either output level the cell can hold there
           levels[cell.clock] = !rise;
-          if (cell.forced_output(levels)) continue;
-          stored = cell.next.evaluate(levels);
-        } else {
-          levels[cell.clock] = !cell.clock_active;
-          Levels old_levels = levels, new_levels = levels;
-          old_levels[arc.pin] = !rise;
-          new_levels[arc.pin] = rise;
-          if (cell.forced_output(old_levels) || cell.forced_output(new_levels)) continue;
-          const bool old_value = cell.next.evaluate(old_levels), new_value = cell.next.evaluate(new_levels);
-          if (old_value == new_value) continue;
-          stored = is_setup(arc.timing_type) ? new_value : old_value;
-          levels = old_levels;
+          for (bool before : {false, true}) {
+            Levels first = levels;
+            first[cell.output] = before;
+            if (cell.forced_output(first) || !cell.holdable(first)) continue;
+            const bool stored_0 = cell.stored(first);
+            const bool stored_1 = cell.stored_after(first, cell.clock);
+            Levels second = first;
+            second[cell.clock] = rise;
+            second[cell.output] = cell.output_after(first, cell.clock);
+            const bool stored_2 = cell.stored_after(second, cell.clock);
+            const bool output_2 = cell.output_after(second, cell.clock);
+            const bool moves_1 = second.at(cell.output) != before, moves_2 = output_2 != second.at(cell.output);
+            if (!moves_1 && !moves_2 && stored_0 == stored_1 && stored_1 == stored_2) continue;
+            ConstraintStimulus candidate = stimulus;
+            candidate.state = first;
+            candidate.output_after = output_2;
+            candidate.criterion = moves_1 && moves_2 ? Criterion::through : moves_1 || moves_2 ? Criterion::edge : Criterion::still;
+            candidate.capture_second = !moves_1 && moves_2;
+            candidate.band_after_pulse = cell.storage == Storage::latch && moves_1 && !moves_2;
+            if (stored_0 != stored_1 || stored_1 != stored_2) {
+              stimulus = candidate;
+              found = true;
+              break;
+            }
+            if (!moving) moving = candidate;
+          }
+          if (found) break;
+          continue;
         }
-        stimulus.output_after = cell.output_inverted ? !stored : stored;
-        levels[cell.output] = !stimulus.output_after;
-        if (!cell.holdable(levels)) continue;
-        stimulus.state = levels;
+        // before the storing edge: a flip-flop holds the other value, a latch is open on the old data
+        levels[cell.clock] = !cell.stores_on_rise();
+        Levels old_levels = levels, new_levels = levels;
+        old_levels[arc.pin] = !rise;
+        new_levels[arc.pin] = rise;
+        if (cell.forced_output(old_levels) || cell.forced_output(new_levels)) continue;
+        const bool old_value = cell.next.evaluate(old_levels), new_value = cell.next.evaluate(new_levels);
+        if (old_value == new_value) continue;
+        const bool stored = is_setup(arc.timing_type) ? new_value : old_value;
+        Levels end = new_levels;
+        end[cell.clock] = cell.stores_on_rise();
+        stimulus.output_after = cell.output_of(end, stored);
+        const bool before = cell.storage == Storage::flip_flop ? !stored : old_value;
+        old_levels[cell.output] = cell.output_of(old_levels, before);
+        if (!cell.holdable(old_levels)) continue;
+        stimulus.state = old_levels;
+        stimulus.criterion = old_levels.at(cell.output) == stimulus.output_after ? Criterion::still : Criterion::edge;
         found = true;
         break;
       }
+      if (!found && moving) {
+        stimulus = *moving;
+        found = true;
+      }
+      // a pulse that neither stores nor moves the output under any state of its when has no width
+      // to keep (a shut clock gate's high pulse), so the group has no table of that kind
+      if (!found && pulse) continue;
       if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
       stimuli.push_back(stimulus);
     }
@@ -258,9 +295,9 @@ TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& sti
   if (stimulus.timing_type == "min_pulse_width") {
     placed.push_back({cell.clock, stimulus.rise, constrained_slew, 0});
     placed.push_back({cell.clock, !stimulus.rise, constrained_slew, x});
-    capture = stimulus.rise == cell.clock_active ? 0 : x;
+    capture = stimulus.capture_second ? x : 0;
   } else {
-    placed.push_back({stimulus.related_pin, cell.clock_active, related_slew, 0});
+    placed.push_back({stimulus.related_pin, cell.stores_on_rise(), related_slew, 0});
     placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, is_setup(stimulus.timing_type) ? -x : x});
   }
 
@@ -280,6 +317,7 @@ TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& sti
   // the second edge of a pulse must start after the first
   if (stimulus.timing_type == "min_pulse_width" && !(result.edges[1].edge.start > result.edges[0].edge.start))
     throw std::invalid_argument("a pulse of " + picoseconds(x) + " ends before it starts");
+  if (stimulus.criterion == Criterion::still) result.band_start = Bench::pre_event;
   return result;
 }
 
@@ -296,7 +334,7 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
   if (stimulus.timing_type == "min_pulse_width")
     far_ = 2 * duration(stimulus.rise, constrained_slew) + 300 * ps;
   else
-    far_ = 100 * ps + duration(stimulus.rise, constrained_slew) + duration(cell.clock_active, related_slew);
+    far_ = 100 * ps + duration(stimulus.rise, constrained_slew) + duration(cell.stores_on_rise(), related_slew);
 
   // the reference: the constrained edge far from the clock, run long, then again at the output's own
   // step where its edge is the faster one
@@ -304,7 +342,8 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
   const double after_capture = edges.last_end - edges.capture + 400 * ps + 2 * std::max(constrained_slew, related_slew);
   max_step_ = std::min({constrained_slew, related_slew, Bench::conditioning_slew}) * step_scale;
   Outcome reference = run(far_, after_capture, max_step_);
-  if (reference.message.empty() && reference.stored && reference.transition > 0 &&
+  const bool edge = stimulus.criterion == Criterion::edge;
+  if (edge && reference.message.empty() && reference.stored && reference.transition > 0 &&
       reference.transition * step_scale < max_step_ * 0.99) {
     max_step_ = reference.transition * step_scale;
     reference = run(far_, after_capture, max_step_);
@@ -313,12 +352,63 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
     message_ = "reference run: " + reference.message;
   } else if (!reference.stored) {
     message_ = "reference run: " + cell.output + " does not end at the value stored with the edge far from the clock";
-  } else if (!(reference.delay > 0)) {
+  } else if (edge && !(reference.delay > 0)) {
     message_ = "reference run: " + cell.output + " crosses before the storing edge";
+  } else if (!edge && !judge(reference).pass) {
+    message_ = "reference run: " + cell.output + (stimulus.criterion == Criterion::still ? " leaves its rail" : " does not follow the pulse") +
+               " with the edge far from the clock";
   } else {
     reference_delay_ = reference.delay;
     reference_settle_ = reference.settle;
+    reference_length_ = after_capture;
   }
+}
+
+StillReading still_criterion(const std::vector<double>& time, const std::vector<double>& output, double vdd, bool high,
+                             double event_start) {
+  StillReading reading;
+  const double rail = high ? vdd : 0;
+  const auto distance = largest_distance(time, output, rail, event_start);
+  if (!distance) {
+    reading.message = "has no samples at the event's first edge";
+    return reading;
+  }
+  const double at_event = measure::value_at(time, output, event_start);
+  if (std::fabs(at_event - rail) > band_share * vdd) {
+    char text[128];
+    std::snprintf(text, sizeof text, "is at %.3f V at the event's first edge, not within %g %% of VDD of its rail", at_event,
+                  band_share * 100);
+    reading.message = text;
+    return reading;
+  }
+  reading.excursion = *distance / vdd;
+  reading.pass = reading.excursion <= band_share;
+  return reading;
+}
+
+namespace {
+
+// the distances of the waveform from `level` at and after `from`, folded by `pick`
+template <typename Pick>
+std::optional<double> distance(const std::vector<double>& time, const std::vector<double>& value, double level, double from,
+                               Pick pick) {
+  if (time.size() != value.size() || time.empty() || from < time.front() || from > time.back()) return std::nullopt;
+  double folded = std::fabs(measure::value_at(time, value, from) - level);
+  for (std::size_t k = 0; k < time.size(); ++k)
+    if (time[k] >= from) folded = pick(folded, std::fabs(value[k] - level));
+  return folded;
+}
+
+}  // namespace
+
+std::optional<double> largest_distance(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                       double from) {
+  return distance(time, value, level, from, [](double a, double b) { return std::max(a, b); });
+}
+
+std::optional<double> least_distance(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                     double from) {
+  return distance(time, value, level, from, [](double a, double b) { return std::min(a, b); });
 }
 
 ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, double max_step) {
@@ -342,11 +432,40 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
     return outcome;
   }
   const double vdd = bench_.vdd();
+  // the output sits at its rail just before the event, whatever the trial then does
+  const bool before = stimulus_.state.at(cell_.output);
+  if (auto at_rail = still_criterion(trial.time, trial.output, vdd, before, Bench::pre_event); !at_rail.message.empty()) {
+    outcome.message = cell_.output + " " + at_rail.message;
+    return outcome;
+  }
   const bool high = stimulus_.output_after;
   const int direction = high ? 1 : -1;
   const double end = trial.output.back();
   const double level = vdd * (high ? header_.output_threshold_rise : header_.output_threshold_fall) / 100;
-  const double band = high ? 0.9 * vdd : 0.1 * vdd;
+  const double band = high ? (1 - band_share) * vdd : band_share * vdd;
+  // a latch's pulse: once the output has entered its final band after the storing edge, it keeps it
+  // (the samples after the entry, since the entry itself lies on the band's edge)
+  if (stimulus_.band_after_pulse) {
+    const auto entered = measure::crossing(trial.time, trial.output, band, direction, edges.capture);
+    if (!entered) return outcome;
+    for (std::size_t k = 0; k < trial.time.size(); ++k)
+      if (trial.time[k] > *entered) outcome.excursion = std::max(outcome.excursion, std::fabs(trial.output[k] - (high ? vdd : 0)) / vdd);
+  }
+  // an output that must stay has its distance from the rail as its measure even where it ends at the
+  // other rail, so that the boundary is estimated inside the last bracket
+  if (stimulus_.criterion == Criterion::still) {
+    const auto reading = still_criterion(trial.time, trial.output, vdd, high, edges.band_start);
+    outcome.message = reading.message.empty() ? "" : cell_.output + " " + reading.message;
+    outcome.excursion = reading.excursion;
+    outcome.stored = true;
+    return outcome;
+  }
+  if (stimulus_.criterion == Criterion::through) {
+    const auto distance = least_distance(trial.time, trial.output, high ? 0 : vdd, edges.edges.front().edge.start);
+    outcome.stored = (high ? end > band : end < band) && distance;
+    if (distance) outcome.shortfall = *distance / vdd;
+    return outcome;
+  }
   auto crossing = measure::last_crossing(trial.time, trial.output, level, direction);
   auto settled = measure::last_crossing(trial.time, trial.output, band, direction);
   outcome.stored = (high ? end > band : end < band) && crossing && settled;
@@ -360,19 +479,37 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
   return outcome;
 }
 
-Trial ConstraintProbe::operator()(double x) {
-  if (!message_.empty()) throw std::logic_error("a constraint trial without its reference: " + message_);
-  // long enough for the output to settle at five times the pushout that the criterion allows
-  Outcome outcome = run(x, 1.5 * reference_settle_ + 30 * ps, max_step_);
+Trial ConstraintProbe::judge(const Outcome& outcome) const {
   Trial trial;
   if (!outcome.message.empty()) {
     trial.message = outcome.message;
     return trial;
   }
   if (!outcome.stored) return trial;
-  trial.measure = outcome.delay / reference_delay_ - 1;
+  // each share is scaled to the pushout's bound, so that one bound serves the search
+  const double excursion = outcome.excursion / band_share * pushout_bound;
+  switch (stimulus_.criterion) {
+    case Criterion::still:
+      trial.measure = excursion;
+      break;
+    case Criterion::through:
+      trial.measure = outcome.shortfall / band_share * pushout_bound;
+      break;
+    case Criterion::edge:
+      trial.measure = reference_delay_ > 0 ? outcome.delay / reference_delay_ - 1 : 0;
+      if (stimulus_.band_after_pulse) trial.measure = std::max(trial.measure, excursion);
+      break;
+  }
   trial.pass = trial.measure <= pushout_bound;
   return trial;
+}
+
+Trial ConstraintProbe::operator()(double x) {
+  if (!message_.empty()) throw std::logic_error("a constraint trial without its reference: " + message_);
+  // an edge: long enough for the output to settle at five times the pushout that the criterion
+  // allows; an output that must stay or follow a pulse: as long as the reference
+  const double after = stimulus_.criterion == Criterion::edge ? 1.5 * reference_settle_ + 30 * ps : reference_length_;
+  return judge(run(x, after, max_step_));
 }
 
 }  // namespace crossrun::characterise

@@ -44,6 +44,27 @@ struct SearchResult {
 constexpr double search_end_width = 0.5e-12;   // seconds
 constexpr int max_search_trials = 30;          // a count, never a time
 constexpr double pushout_bound = 0.10;         // CLK to output may be 10 % slower than far from the clock
+constexpr double band_share = 0.10;            // an output that must stay keeps within 10 % of VDD of its rail
+
+// The criterion of an output that must stay (a shut clock gate): it sits within band_share of VDD of
+// its rail (`high`) at `event_start`, the first edge of the measured event, or the trial cannot be
+// judged (a message); from there to the end of the run its largest distance from the rail, as a
+// share of VDD, is the measure, and the trial passes where it is no more than band_share. What the
+// output does before the event is not counted against it.
+struct StillReading {
+  std::string message;
+  double excursion = 0;   // share of VDD
+  bool pass = false;
+};
+StillReading still_criterion(const std::vector<double>& time, const std::vector<double>& output, double vdd, bool high,
+                             double event_start);
+
+// The largest and the least distance of a waveform from `level` at and after `from` (the value at
+// `from` interpolated), in volts; none where `from` lies outside the waveform.
+std::optional<double> largest_distance(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                       double from);
+std::optional<double> least_distance(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                     double from);
 
 // Before bisecting, the high end of `start` must pass and its low end fail. If both pass, the low end
 // moves to wide.low; if both fail, the high end moves to wide.high; this happens once, and a bracket
@@ -88,6 +109,15 @@ GatePoint gate_point(const TrialFunction& trial, double written);
 
 // The stimuli of the constraint arcs.
 
+// What the output must do in a trial that stores the right value:
+// - edge: move once, at the storing edge (`capture`), and its last crossing may come 10 % later
+//   than in the reference run; after a latch's pulse the output also keeps the band below once it
+//   has entered it, so that the closing edge sends no runt;
+// - still: keep within 10 % of VDD of its rail from the first edge of the event to the end of the
+//   run, so that a runt fails (a clock gate that stays shut);
+// - through: follow both edges of a pulse, reaching within 10 % of VDD of the far rail between them.
+enum class Criterion { edge, still, through };
+
 struct ConstraintStimulus {
   std::string arc;           // CELL/PIN->RELATED/TIMING_TYPE/[WHEN/]rise or fall
   std::string group;         // the job: setup, hold or min_pulse_width
@@ -96,6 +126,9 @@ struct ConstraintStimulus {
   bool rise = true;          // the constrained edge; for a pulse width, a high pulse
   Levels state;              // every input and the output before the edges
   bool output_after = false; // the output once the right value is stored
+  Criterion criterion = Criterion::edge;
+  bool capture_second = false;   // a pulse whose output moves at its second edge
+  bool band_after_pulse = false; // a latch's pulse: the output keeps its band once it has entered it
 };
 
 const std::vector<std::string>& constraint_groups();
@@ -108,6 +141,7 @@ struct TrialEdges {
   std::vector<PinEdge> edges;
   double capture = 0;     // the storing clock edge, at its input threshold
   double last_end = 0;    // the end of the last edge
+  double band_start = -1; // where the output must start keeping its final band (none when negative)
 };
 TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& stimulus, double x,
                        double constrained_slew, double related_slew, const liberty::Header& header);
@@ -131,7 +165,11 @@ class ConstraintProbe {
     double delay = 0;     // seconds from the storing edge to the output's last crossing
     double settle = 0;    // seconds from the storing edge to the output's last entry into its 10 % band
     double transition = 0;
+    double excursion = 0; // the output's largest distance from its final rail after band_start, share of VDD
+    double shortfall = 0; // a pulse through: the least distance from the far rail, share of VDD
   };
+  // the measure of an outcome, normalised to pushout_bound, and whether it passes
+  Trial judge(const Outcome& outcome) const;
   // one run at x, lasting `after_capture` past the storing edge and at least 20 ps past the last edge
   Outcome run(double x, double after_capture, double max_step);
 
@@ -143,7 +181,7 @@ class ConstraintProbe {
   double step_scale_;
   std::string message_;
   double far_ = 0;
-  double reference_delay_ = 0, reference_settle_ = 0, max_step_ = 0;
+  double reference_delay_ = 0, reference_settle_ = 0, reference_length_ = 0, max_step_ = 0;
 };
 
 // The wide bracket of a kind of constraint, in seconds.

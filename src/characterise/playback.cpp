@@ -149,7 +149,7 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
         // a free side state is taken as the characterisation took it, the slowest at the grid's middle
         if (!choice)
           choice = slowest_side_state(bench, cell, stimulus, header.delay_slews[header.delay_slews.size() / 2] * time_unit,
-                                      header.delay_loads[header.delay_loads.size() / 2] * cap_unit);
+                                      setup.loads()[setup.loads().size() / 2] * cap_unit);
         if (!choice->message.empty()) {
           PlaybackPoint failed;
           failed.table = name;
@@ -158,7 +158,7 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
           continue;
         }
         const Levels& state = power_state(power, choice->state);
-        for (auto [slew, load] : draw_points(name, seed, count, header.power_slews, header.power_loads)) {
+        for (auto [slew, load] : draw_points(name, seed, count, header.power_slews, setup.loads())) {
           double hint = 0;
           for (const auto& table : transitions) hint = std::max(hint, table.lookup(slew, load) * time_unit);
           run(stimulus_event(cell, stimulus, state, slew * time_unit, load * cap_unit, hint), name, vdd_group, vss_group,

@@ -439,7 +439,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
 
   Bench bench(setup, group, cell.inputs, {cell.output}, run_dir);
   if (devices) bench.save_fingers(setup.fingers, threshold(*devices, false), threshold(*devices, true));
-  const auto loads = pick(header.delay_loads, sweep.loads);
+  const auto loads = pick(setup.loads(), sweep.loads);
   const auto delay_slews = pick(header.delay_slews, sweep.slews);
   const auto passive_slews = pick(header.passive_slews, sweep.slews);
 
@@ -459,7 +459,8 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
     if (stimulus.kind == ArcKind::output) {
       output_arc(context, stimulus, delay_slews, loads);
     } else if (stimulus.kind == ArcKind::hidden) {
-      hidden_arc(context, stimulus, passive_slews, loads.front());
+      // hidden events hold the output, so every cell keeps the kit's first load on it
+      hidden_arc(context, stimulus, passive_slews, sweep.loads.empty() ? header.delay_loads.front() : loads.front());
     } else {
       progress.begin(stimulus.arc);
       auto result = bench.hold(state_sequence(cell, stimulus.state), leakage_hold * setup.config.hold_scale);

@@ -116,7 +116,12 @@ void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, c
 
 void fill_output(liberty::Group& pin, const std::vector<const Entry*>& entries, const liberty::Header& header) {
   const std::string name = pin.names.front();
-  pin.set("max_capacitance", number(header.delay_loads.back()));
+
+  // the largest load of the output's own tables, which a cell of stronger drive scales
+  double largest = header.delay_loads.back();
+  for (const auto* entry : entries)
+    if (entry->pin == name && !entry->index_2.empty() && entry->kind.rfind("cell_", 0) == 0) largest = entry->index_2.back();
+  pin.set("max_capacitance", number(largest));
 
   // an arc is its related pin and its when
   auto find = [&](const std::string& kind, const std::string& related, const std::string& when,

@@ -69,7 +69,7 @@ TEST(CellSkeleton, LatchReads) {
   EXPECT_EQ(cell.output, "Q");
   EXPECT_EQ(cell.clock, "CLK");
   EXPECT_TRUE(cell.clock_active);
-  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.output_function.text(), cell.state);
   EXPECT_EQ(cell.state, "IQ");
 
   ASSERT_EQ(cell.timing.size(), 2u);
@@ -88,7 +88,7 @@ TEST(CellSkeleton, ScanFlipFlopReads) {
   EXPECT_EQ(cell.output, "QN");
   EXPECT_EQ(cell.clock, "CLK");
   EXPECT_TRUE(cell.clock_active);
-  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.output_function.text(), cell.state);
 
   ASSERT_EQ(cell.timing.size(), 2u);
   EXPECT_EQ(cell.timing[0].related_pin, "CLK");
@@ -493,7 +493,7 @@ TEST(CellSkeleton, AsyncFlipFlopReads) {
   EXPECT_EQ(cell.clock, "CLK");
   EXPECT_TRUE(cell.clock_active);
   EXPECT_EQ(cell.state, "IQN");
-  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.output_function.text(), cell.state);
   EXPECT_EQ(cell.clear.text(), "!SETN");
   EXPECT_EQ(cell.preset.text(), "!RESETN");
   EXPECT_EQ(cell.clear_preset_var1, 'L');
@@ -933,4 +933,120 @@ TEST(CellStimuli, UncoveredSideStateThrows) {
   EXPECT_TRUE(mentions(message, "ASRx1/RESETN->QN/(!CLK*SETN)/rise")) << message;
   EXPECT_TRUE(mentions(message, "(!CLK * !D * RESETN * SETN * !QN)")) << message;
   EXPECT_TRUE(mentions(message, "lies in none of its pin's power groups")) << message;
+}
+
+// ICGx2's statetable reads as a latch open while CLK is low that stores ENA + SE, and GCLK is
+// CLK & IQ, so GCLK is low whenever the latch is open
+TEST(CellSkeleton, ClockGateStatetableReads) {
+  const auto cell = kit_cell("ICGx2");
+  EXPECT_EQ(cell.name, "ICGx2_ASAP7_75t_R");
+  EXPECT_EQ(cell.storage, Storage::latch);
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"CLK", "ENA", "SE"}));
+  EXPECT_EQ(cell.output, "GCLK");
+  EXPECT_EQ(cell.clock, "CLK");
+  EXPECT_FALSE(cell.clock_active);
+  EXPECT_TRUE(cell.stores_on_rise());
+  EXPECT_EQ(cell.state, "IQ");
+  EXPECT_EQ(cell.output_function.text(), "CLK & IQ");
+  for (bool enable : {false, true})
+    for (bool scan : {false, true}) {
+      const Levels levels{{"CLK", false}, {"ENA", enable}, {"SE", scan}};
+      EXPECT_EQ(cell.next.evaluate(levels), enable || scan);
+      EXPECT_TRUE(cell.trigger.evaluate(levels));
+    }
+  EXPECT_FALSE(cell.trigger.evaluate({{"CLK", true}}));
+  ASSERT_EQ(cell.timing.size(), 3u);
+  EXPECT_EQ(cell.timing[0].timing_type, "combinational_fall");
+  EXPECT_EQ(cell.timing[2].timing_type, "combinational");
+  EXPECT_EQ(cell.constraints.size(), 10u);
+}
+
+TEST(CellBehaviour, ClockGatePassesOnlyAnEnabledPulse) {
+  const auto cell = kit_cell("ICGx2");
+  auto levels = [](bool clock, bool enable, bool scan, bool gated) {
+    return Levels{{"CLK", clock}, {"ENA", enable}, {"SE", scan}, {"GCLK", gated}};
+  };
+  // open: GCLK low, and only the level the data gives is held
+  EXPECT_TRUE(cell.holdable(levels(false, true, false, false)));
+  EXPECT_FALSE(cell.holdable(levels(false, true, false, true)));
+  // closed: either stored value
+  EXPECT_TRUE(cell.holdable(levels(true, false, false, true)));
+  EXPECT_TRUE(cell.holdable(levels(true, true, false, false)));
+  EXPECT_TRUE(cell.output_after(levels(false, true, false, false), "CLK"));
+  EXPECT_TRUE(cell.output_after(levels(false, false, true, false), "CLK"));
+  EXPECT_FALSE(cell.output_after(levels(false, false, false, false), "CLK"));
+  // ENA falling while CLK is high leaves GCLK high until CLK falls
+  EXPECT_TRUE(cell.output_after(levels(true, true, false, true), "ENA"));
+  EXPECT_FALSE(cell.output_after(levels(true, false, false, true), "CLK"));
+  // the latch opens as CLK falls and stores the enable it sees, without moving GCLK
+  EXPECT_TRUE(cell.stored_after(levels(true, true, false, false), "CLK"));
+  EXPECT_FALSE(cell.output_after(levels(true, true, false, false), "CLK"));
+}
+
+TEST(CellStimuli, ClockGateArcList) {
+  const auto cell = kit_cell("ICGx2");
+  const auto stimuli = derive_stimuli(cell);
+  const std::string name = "ICGx2_ASAP7_75t_R/";
+  Listing expected = {
+      {"clk_q_fall", name + "CLK->GCLK/(ENA)+(!ENA*SE)/fall"},
+      {"clk_q_fall", name + "CLK->GCLK/(!ENA*!SE)/fall"},
+      {"clk_q_rise", name + "CLK->GCLK/rise"},
+      {"clk_q_fall", name + "CLK->GCLK/fall"},
+      {"hidden_clock", name + "CLK/hidden/(!ENA*!SE*!GCLK)/rise"},
+      {"hidden_clock", name + "CLK/hidden/(!ENA*!SE*!GCLK)/fall"},
+      {"hidden_clock", name + "CLK/hidden/(!ENA*SE*!GCLK)/fall"},
+      {"hidden_clock", name + "CLK/hidden/(ENA*!SE*!GCLK)/fall"},
+      {"hidden_clock", name + "CLK/hidden/(ENA*SE*!GCLK)/fall"},
+  };
+  for (const char* pin : {"ENA", "SE"}) {
+    const std::string other = std::string(pin) == "ENA" ? "SE" : "ENA";
+    for (const std::string& side : {"(!CLK*!" + other + "*!GCLK)", "(!CLK*" + other + "*!GCLK)", "(CLK*!" + other + "*!GCLK)",
+                                   "(CLK*!" + other + "*GCLK)", "(CLK*" + other + "*!GCLK)", "(CLK*" + other + "*GCLK)"})
+      for (const char* edge : {"rise", "fall"}) expected.emplace_back("hidden_data", name + pin + "/hidden/" + side + "/" + edge);
+  }
+  for (const char* state : {"(!CLK*!ENA*!SE*!GCLK)", "(!CLK*!ENA*SE*!GCLK)", "(!CLK*ENA*!SE*!GCLK)", "(!CLK*ENA*SE*!GCLK)",
+                            "(CLK*!ENA*!SE*!GCLK)", "(CLK*!ENA*!SE*GCLK)", "(CLK*!ENA*SE*!GCLK)", "(CLK*!ENA*SE*GCLK)",
+                            "(CLK*ENA*!SE*!GCLK)", "(CLK*ENA*!SE*GCLK)", "(CLK*ENA*SE*!GCLK)", "(CLK*ENA*SE*GCLK)"})
+    expected.emplace_back("leakage", name + "leakage/" + state);
+  EXPECT_EQ(listing(stimuli), expected);
+
+  // GCLK rises only from an enabled latch; it falls from every stored 1, and each power group is
+  // measured once, by the timing arc of its own when where there is one
+  const auto& rise = find_arc(stimuli, name + "CLK->GCLK/rise");
+  EXPECT_EQ(rise.side_states.size(), 3u);
+  ASSERT_EQ(rise.power.size(), 1u);
+  EXPECT_EQ(rise.power[0].when, "(ENA) + (!ENA * SE)");
+  EXPECT_EQ(find_arc(stimuli, name + "CLK->GCLK/fall").side_states.size(), 4u);
+  EXPECT_TRUE(find_arc(stimuli, name + "CLK->GCLK/fall").power.empty());
+  const auto& shut = find_arc(stimuli, name + "CLK->GCLK/(!ENA*!SE)/fall");
+  ASSERT_EQ(shut.power.size(), 1u);
+  EXPECT_EQ(shut.power[0].arc, shut.arc);
+  EXPECT_EQ(shut.state, (Levels{{"CLK", true}, {"ENA", false}, {"SE", false}, {"GCLK", true}}));
+}
+
+// a disabled gate's clock: the latch opens on 0 and GCLK stays low
+TEST(CellSequence, ClockGateDisabledOpensOnZero) {
+  const auto cell = kit_cell("ICGx2");
+  const auto sequence = state_sequence(cell, {{"CLK", false}, {"ENA", false}, {"SE", false}, {"GCLK", false}});
+  EXPECT_EQ(sequence.initial, (Levels{{"CLK", true}, {"ENA", false}, {"SE", false}}));
+  EXPECT_EQ(edge_list(sequence), (std::vector<std::string>{"CLK fall 100"}));
+  // GCLK high with both low: a 1 stored from SE before it fell (SE comes first of the nearest data)
+  const auto held = state_sequence(cell, {{"CLK", true}, {"ENA", false}, {"SE", false}, {"GCLK", true}});
+  EXPECT_EQ(edge_list(held), (std::vector<std::string>{"CLK fall 100", "CLK rise 250", "SE fall 400"}));
+}
+
+TEST(CellSkeleton, StatetableRowWithTooFewFieldsThrows) {
+  const auto message = skeleton_error("skeleton_statetable_short_row.lib");
+  EXPECT_TRUE(mentions(message, "row \"L L H : H\"")) << message;
+  EXPECT_TRUE(mentions(message, "not 3")) << message;
+}
+
+TEST(CellSkeleton, StatetableRowWithTooFewInputsThrows) {
+  const auto message = skeleton_error("skeleton_statetable_short_inputs.lib");
+  EXPECT_TRUE(mentions(message, "2 input values for 3 inputs")) << message;
+}
+
+TEST(CellSkeleton, StatetableWithoutHoldingRowsThrows) {
+  const auto message = skeleton_error("skeleton_statetable_no_clock.lib");
+  EXPECT_TRUE(mentions(message, "follow one input")) << message;
 }

@@ -367,3 +367,68 @@ TEST(ConstraintGateReport, AMissIsCountedAndListedWithItsError) {
   EXPECT_NE(gate_misses({broken}).find("reference run: did not converge"), std::string::npos);
   EXPECT_NE(gate_report({}).find("no constraint arcs"), std::string::npos);
 }
+
+namespace {
+
+// GCLK held low at 0.7 V VDD with a triangular runt of `peak` (share of VDD) from 100 to 140 ps, on
+// a 1 ps grid to 400 ps
+struct Runt {
+  std::vector<double> time, output;
+  Runt(double peak, double start = 100 * ps, double rail = 0) {
+    const double vdd = 0.7, sign = rail > 0 ? -1 : 1;
+    for (int k = 0; k <= 400; ++k) {
+      const double t = k * ps;
+      const double share = t < start || t > start + 40 * ps ? 0 : peak * (1 - std::fabs(t - start - 20 * ps) / (20 * ps));
+      time.push_back(t);
+      output.push_back(rail + sign * share * vdd);
+    }
+  }
+};
+
+}  // namespace
+
+TEST(StillCriterion, ARuntOfNinePercentPassesAndElevenFails) {
+  const Runt small(0.09), large(0.11);
+  const auto passing = still_criterion(small.time, small.output, 0.7, false, 50 * ps);
+  EXPECT_TRUE(passing.message.empty()) << passing.message;
+  EXPECT_NEAR(passing.excursion, 0.09, 1e-9);
+  EXPECT_TRUE(passing.pass);
+  const auto failing = still_criterion(large.time, large.output, 0.7, false, 50 * ps);
+  EXPECT_NEAR(failing.excursion, 0.11, 1e-9);
+  EXPECT_FALSE(failing.pass);
+  // the same from the high rail
+  const Runt high(0.11, 100 * ps, 0.7);
+  EXPECT_FALSE(still_criterion(high.time, high.output, 0.7, true, 50 * ps).pass);
+  EXPECT_TRUE(still_criterion(Runt(0.09, 100 * ps, 0.7).time, Runt(0.09, 100 * ps, 0.7).output, 0.7, true, 50 * ps).pass);
+}
+
+TEST(StillCriterion, ARuntBeforeTheEventIsNotCounted) {
+  const Runt early(0.5, 100 * ps);
+  const auto reading = still_criterion(early.time, early.output, 0.7, false, 150 * ps);
+  EXPECT_TRUE(reading.message.empty()) << reading.message;
+  EXPECT_NEAR(reading.excursion, 0, 1e-12);
+  EXPECT_TRUE(reading.pass);
+  // the event starting inside the runt: off the rail at the event, so the trial cannot be judged
+  const auto inside = still_criterion(early.time, early.output, 0.7, false, 120 * ps);
+  EXPECT_FALSE(inside.message.empty());
+  EXPECT_FALSE(inside.pass);
+}
+
+TEST(StillCriterion, AMissingOrEmptyWaveformCannotBeJudged) {
+  const Runt runt(0.05);
+  EXPECT_FALSE(still_criterion({}, {}, 0.7, false, 50 * ps).message.empty());
+  EXPECT_FALSE(still_criterion(runt.time, runt.output, 0.7, false, 500 * ps).message.empty());
+  std::vector<double> short_output(runt.output.begin(), runt.output.end() - 1);
+  EXPECT_FALSE(still_criterion(runt.time, short_output, 0.7, false, 50 * ps).message.empty());
+}
+
+TEST(StillCriterion, DistancesTakeTheLargestAndLeastInBothOrders) {
+  const std::vector<double> time{0, 1, 2, 3};
+  EXPECT_DOUBLE_EQ(*largest_distance(time, {0, 0.3, 0.1, 0}, 0, 0.5), 0.3);
+  EXPECT_DOUBLE_EQ(*largest_distance(time, {0, 0.1, 0.3, 0}, 0, 0.5), 0.3);
+  EXPECT_DOUBLE_EQ(*least_distance(time, {0, 0.6, 0.4, 0.5}, 0.7, 1), 0.1);
+  EXPECT_DOUBLE_EQ(*least_distance(time, {0, 0.4, 0.6, 0.5}, 0.7, 1), 0.1);
+  // the value at `from` is interpolated and counts
+  EXPECT_DOUBLE_EQ(*largest_distance(time, {0, 0.2, 0, 0}, 0, 1.5), 0.1);
+  EXPECT_FALSE(largest_distance(time, {0, 0, 0, 0}, 0, 3.5));
+}

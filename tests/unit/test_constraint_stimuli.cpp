@@ -147,3 +147,80 @@ TEST(ConstraintStimuli, GarbledGroupsThrow) {
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
 TEST(ConstraintStimuli, NoGroupsNoStimuli) { EXPECT_TRUE(constraint_stimuli(kit_cell("DHLx1")).empty()); }
+
+// ICGx2: which result each constraint wants and what the output must do for it
+TEST(ConstraintStimuli, ClockGateEnableArcsAndPulses) {
+  const auto cell = kit_cell("ICGx2");
+  const auto stimuli = constraint_stimuli(cell);
+  struct Row {
+    std::string arc;
+    std::string group;
+    Criterion criterion;
+    Levels state;
+    bool output_after;
+  };
+  auto levels = [](bool clock, bool enable, bool scan, bool gated) {
+    return Levels{{"CLK", clock}, {"ENA", enable}, {"SE", scan}, {"GCLK", gated}};
+  };
+  const std::string name = "ICGx2_ASAP7_75t_R/";
+  const std::vector<Row> expected = {
+      // a high pulse passes through an enabled gate; a low pulse must let the latch take the 1
+      {name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/rise", "min_pulse_width", Criterion::through, levels(false, false, true, false), false},
+      {name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/fall", "min_pulse_width", Criterion::edge, levels(true, false, true, false), true},
+      // a disabled gate's low pulse must let the latch take the 0, so GCLK stays low after it
+      {name + "CLK->CLK/min_pulse_width/(!ENA*!SE)/fall", "min_pulse_width", Criterion::edge, levels(true, false, false, true), false},
+      // ENA rising after CLK must not open the gate; ENA falling after CLK must not shut it
+      {name + "ENA->CLK/hold_rising/!SE/rise", "hold", Criterion::still, levels(false, false, false, false), false},
+      {name + "ENA->CLK/hold_rising/!SE/fall", "hold", Criterion::edge, levels(false, true, false, false), true},
+      {name + "ENA->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false},
+      {name + "ENA->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, true, false, false), true},
+      {name + "ENA->CLK/setup_rising/!SE/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
+      {name + "ENA->CLK/setup_rising/!SE/fall", "setup", Criterion::still, levels(false, true, false, false), false},
+      {name + "ENA->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
+      {name + "ENA->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, true, false, false), false},
+      {name + "SE->CLK/hold_rising/!ENA/rise", "hold", Criterion::still, levels(false, false, false, false), false},
+      {name + "SE->CLK/hold_rising/!ENA/fall", "hold", Criterion::edge, levels(false, false, true, false), true},
+      {name + "SE->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false},
+      {name + "SE->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, false, true, false), true},
+      {name + "SE->CLK/setup_rising/!ENA/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
+      {name + "SE->CLK/setup_rising/!ENA/fall", "setup", Criterion::still, levels(false, false, true, false), false},
+      {name + "SE->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
+      {name + "SE->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, false, true, false), false},
+  };
+  ASSERT_EQ(stimuli.size(), expected.size());
+  for (std::size_t k = 0; k < expected.size(); ++k) {
+    SCOPED_TRACE(expected[k].arc);
+    EXPECT_EQ(stimuli[k].arc, expected[k].arc);
+    EXPECT_EQ(stimuli[k].group, expected[k].group);
+    EXPECT_EQ(stimuli[k].criterion, expected[k].criterion);
+    EXPECT_EQ(stimuli[k].state, expected[k].state);
+    EXPECT_EQ(stimuli[k].output_after, expected[k].output_after);
+  }
+  // the enabled low pulse's GCLK rises at the pulse's end, the disabled one's falls at its start and
+  // must then keep within its band
+  EXPECT_TRUE(stimuli[1].capture_second);
+  EXPECT_FALSE(stimuli[1].band_after_pulse);
+  EXPECT_FALSE(stimuli[2].capture_second);
+  EXPECT_TRUE(stimuli[2].band_after_pulse);
+  // a flip-flop's pulses keep the criterion they had
+  for (const auto& stimulus : constraint_stimuli(kit_cell("DFFHQNx1"))) {
+    EXPECT_EQ(stimulus.criterion, Criterion::edge);
+    EXPECT_FALSE(stimulus.band_after_pulse);
+  }
+}
+
+// a still criterion's band starts at the event's first edge; the clock gate stores on CLK rising
+TEST(ConstraintStimuli, ClockGateTrialEdges) {
+  const auto cell = kit_cell("ICGx2");
+  const auto stimuli = constraint_stimuli(cell);
+  const auto header = liberty::read_kit_header(liberty::kit_header_path(std::getenv("FLOW_HOME"), "asap7", "tt"));
+  const auto& hold = find(stimuli, "ICGx2_ASAP7_75t_R/ENA->CLK/hold_rising/!SE/rise");
+  const auto edges = trial_edges(cell, hold, -30 * ps, 40 * ps, 40 * ps, header);
+  ASSERT_EQ(edges.edges.size(), 2u);
+  EXPECT_EQ(edges.edges[0].pin, "CLK");
+  EXPECT_TRUE(edges.edges[0].edge.rise);
+  EXPECT_NEAR(edges.band_start, Bench::pre_event, 1e-6 * ps);
+  EXPECT_NEAR(std::min(edges.edges[0].edge.start, edges.edges[1].edge.start), Bench::pre_event, 1e-6 * ps);
+  const auto& setup = find(stimuli, "ICGx2_ASAP7_75t_R/ENA->CLK/setup_rising/!SE/rise");
+  EXPECT_LT(trial_edges(cell, setup, 30 * ps, 40 * ps, 40 * ps, header).band_start, 0);
+}
