@@ -7,16 +7,16 @@ unit and the driver waveform from the header of the kit's SEQ RVT Liberty of the
 one Liberty file per cell and corner. It also tells whether a change in those tables comes from the
 device model, the corner or the simulator options: a run file names a reference configuration and
 candidates, and the delta report classes every moved table entry against the option-noise floor.
-DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1 and DFFASRHQNx1 are written at tt, ss and ff, and DFFHQNx1 and
-DFFLQNx1 carry their setup, hold and `min_pulse_width` tables. ICGx2 and the constraints of the other
-three cells are not built yet (see `signoff/pending`).
+DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1, DFFASRHQNx1 and the clock gate ICGx2 are written at tt, ss and
+ff. DFFHQNx1, DFFLQNx1 and ICGx2 carry their setup, hold and `min_pulse_width` tables. The
+constraints of the other three cells are not built yet (see `signoff/pending`).
 
 ## Commands
 
 Main job, from a fresh clone (builds the program, simulates every configuration of
 `runs/asap7_tt.toml`, writes `liberty/asap7/CORNER/*.lib` and the reports):
 
-    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1" CORNERS="tt ss ff"
+    make deps lib reports report CELLS="DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1 ICGx2" CORNERS="tt ss ff"
 
 Tests, exactly what CI runs (`.ci/run` checks the tools of the machine, points the cache at an
 empty folder and calls this):
@@ -60,14 +60,19 @@ A simulation job (`crossrun simulate`) covers one cell, one configuration and on
 `build/tables/CONFIG/CELL/GROUP.json`, so `make -j` runs the groups side by side. The cell job
 (`crossrun write`) is the only writer of Liberty. It runs after the reference and floor jobs of its
 cell and corner, and it refuses tables that any configuration other than the corner's standard one
-made. A point that fails is never filled. Its arc is left out of the written cell and listed
+made. The output arcs run on the kit's delay grid, 5 to 320 ps by 0.72 to 46.08 fF, except where a
+cell of stronger drive declares its `max_capacitance` in its skeleton. ICGx2 declares 92.16 fF, as
+the kit does, and its loads are the grid doubled (1.44 to 92.16 fF), as in the kit's own tables of
+the cell. Hidden events keep 0.72 fF on the output, and constraint searches 5.76 fF, for every cell.
+A point that fails is never filled. Its arc is left out of the written cell and listed
 in `liberty/asap7/CORNER/CELL.excluded`, and `make pending-check` fails until `signoff/pending` has a
 row `arc:CORNER/ARC` for it.
 
 ### Cells and their stimuli
 
 Every cell is described by its skeleton, `cells/CELL.lib`: the pins, the output's function, the
-`ff` or `latch` group, and the output's `timing` and `internal_power` groups without tables. One
+`ff`, `latch` or `statetable` group, and the output's `timing` and `internal_power` groups without
+tables. One
 bench serves every cell. It reads the skeleton and derives every stimulus from the cell's function,
 and `crossrun arcs --cell CELL` prints them without simulating.
 
@@ -119,6 +124,17 @@ the flop's other state, is high, so `clear_preset_var1` is L and `clear_preset_v
 library writes L for both, which the output stage's gate contradicts. Released together by the same
 80 ps ramp, the controls leave QN low. Released one at a time, the control still asserted sets QN.
 
+ICGx2 has no `ff` or `latch` group. Its `statetable ("CLK ENA SE", "IQ")` is read as a latch. The
+rows that set IQ to L or H are where the latch is open (CLK low), the N rows are where it holds, and
+the open rows give the data, ENA + SE. GCLK is the `state_function` CLK & IQ, so GCLK is low while
+the latch is open and shows the stored value while CLK is high. A statetable is read only with one
+node, `-` as the node's present value and open rows that follow one input; any other table fails
+with the row that could not be read. GCLK has three timing groups from CLK, as in the kit: one
+without `when` (both edges) and two `combinational_fall` groups with the gate enabled
+(`(ENA) + (!ENA * SE)`) and disabled (`(!ENA * !SE)`). A power group that two timing arcs cover is
+measured once, by the arc with its own `when` where there is one. The disabled gate's CLK fall
+still moves GCLK, because a 1 stored before ENA fell keeps GCLK high until CLK falls.
+
 A state is stored by a sequence that starts with the clock closed and the data inputs at the
 assignment nearest the wanted levels that leaves the wanted output. The clock opens, closes again
 when the state wants it closed, and then each data input that differs moves, one after another.
@@ -131,6 +147,7 @@ data inputs, so a state with a control asserted is reached without a race betwee
 | DHLx1 | `latch`, open while CLK is high | CLK to Q (`rising_edge`), D to Q (`combinational`) | CLK 4, D 4 (CLK low) | 6 |
 | SDFHx1 | `ff`, QN = !(SE ? SI : D) | CLK to QN with SE low and with SE high | CLK 24, D 32, SE 32, SI 32 | 32 |
 | DFFASRHQNx1 | `ff` with `clear` (SETN low) and `preset` (RESETN low) | CLK to QN, RESETN to QN (2 `preset` arcs), SETN to QN (4 `clear` and 2 `preset` arcs) | CLK 18, D 20, RESETN 16, SETN 8 | 20 |
+| ICGx2 | `statetable`, a latch open while CLK is low, GCLK = CLK & IQ | CLK to GCLK, both edges and two `combinational_fall` arcs | CLK 5, ENA 12, SE 12 | 12 |
 
 ### Constraints
 
@@ -147,6 +164,25 @@ searched at the middle load of the delay grid, 5.76 fF (`src/characterise/constr
 | `setup` | the data edge x before the storing clock edge, at the input thresholds | the clock before its storing edge, the data at its old level, the output at the level the old value leaves | the new value stored |
 | `hold` | the data edge x after the storing clock edge | the same, with the output at the level the new value leaves | the old value stored |
 | `min_pulse_width` | a clock pulse x wide, between the thresholds of its two edges | the clock at the level the pulse leaves, D as the `when` says, the output unlike the value the pulse stores | the value stored |
+
+ICGx2's latch closes on CLK rising, so its setup and hold are taken to that edge, with the other
+enable pin low. That is the only state in which the constrained pin moves the stored value, so the
+groups without `when` equal those with `when : "!SE"` and `"!ENA"`, as in the kit, and their runs
+come from the run cache. What GCLK must do depends on the right result.
+
+| ICGx2 constraint | right result | criterion |
+|---|---|---|
+| setup rise, hold fall of ENA or SE | a GCLK pulse | the flip-flops' (below) |
+| setup fall, hold rise of ENA or SE | no pulse | GCLK stays within 10 % of VDD of its rail from the event's first edge to the end of the run |
+| high pulse, gate enabled | GCLK follows the pulse | GCLK comes within 10 % of VDD of VDD between the edges and ends low |
+| low pulse, gate enabled | IQ was 0 (ENA rose while CLK was high), the latch takes the 1 | GCLK rises at the pulse's end, the flip-flops' criterion |
+| low pulse, gate disabled | GCLK was high, the latch takes the 0 | GCLK falls, and once in its low band it stays there |
+
+For no pulse, the measure is GCLK's largest distance from its rail, so a runt pulse fails the
+point. The band starts at the measured event, never in the conditioning, and every trial checks
+that the output sits within the band of its rail at the event's first edge; a trial that does not
+cannot be judged and fails the entry. The disabled gate has no high pulse to keep, so that
+`min_pulse_width` group has a `fall_constraint` only, as in the kit.
 
 Every trial restarts from the conditioned state with `.ic`, as the other arcs do, and keeps only
 time and the output. A trial passes when the output ends within 10 % of VDD of the right rail and
@@ -578,6 +614,64 @@ On a small register of the two cells (`sta/register_paths.tcl` on `tests/cases/r
 with our tt library as with the kit's: a setup and a hold check at each of the three D pins, the
 three outputs and the CLK pulse width. The written library used to time only the outputs.
 
+### Clock gate
+
+ICGx2 at tt, ss and ff, as its table and batch files record them (jobs side by side on four to
+seven cores of the 8-core machine, made with the code of this issue's commit). The power jobs of all
+21 configurations first ran on the kit's load grid. The output groups were then run again on the
+grid doubled to 92.16 fF, as the kit's own tables for this cell have it, with the run cache of the
+first pass, so their conditioning came from the cache.
+
+| corner | power runs | power CPU s | constraint entries | constraint trials | trials per entry | constraint CPU s |
+|---|---|---|---|---|---|---|
+| tt | 331 | 154 | 805 | 6,619 | 8.2 | 1,978 |
+| ss | 337 | 164 | 805 | 6,870 | 8.5 | 2,320 |
+| ff | 294 | 123 | 805 | 6,440 | 8.0 | 2,168 |
+
+Half of the constraint trials come from the run cache, because the groups without `when` repeat
+those with it. The tt setup batch also took about 440 runs from a first start that was stopped when
+the no-pulse measure was changed to GCLK's distance from its rail, so its CPU time is low by about
+300 s. A pulse-width entry takes 14 trials, a setup or hold entry 8.
+
+The gate at two drawn points a table (`reports/constraint_gate_CORNER_ICGx2.txt`, seed 1) misses at
+none of its 38 points a corner. The worst margin is 1.726 ps at tt, 0.250 ps at ss and 1.452 ps at
+ff. The ss one is the disabled gate's low pulse at a 28.6 ps slew (34.20 ps written, 32.45 ps
+direct), where the table bends between 20 and 40 ps. Off-grid playback at two points a condition
+(`reports/playback_CORNER_ICGx2.txt`) has a worst ratio to its bound of 0.102 at tt, 0.081 at ss and
+0.515 at ff (CLK to GCLK falling with the gate disabled, VSS, 270.7 ps into 79.0 fF). Against the
+kit's tables the cell's power has a median error of 4.9 % at tt, 5.7 % at ss and 5.0 % at ff (the
+whole library 3.3, 3.8 and 3.7 %). The kit writes GCLK's rise power as a scalar 0 with the whole
+pulse in its fall power, so that table is not compared.
+
+The power that clock gating saves is the hidden power of CLK with the gate disabled. At tt and 40
+ps it is 0.3147 and -0.0837 fJ for CLK falling and -0.1423 and 0.2558 fJ for CLK rising (VDD and
+VSS), 0.3445 fJ a cycle against the kit's 0.3465 fJ. At a 320 ps slew ours is 7 to 14 % below the
+kit's. `ClockGateEnergy.*` repeats the 40 ps figures with a deck of its own and agrees within 0.0007
+fJ. A start that skips the CLK fall before the rise leaves three stack nodes outside the rails and
+moves the rise figure by 0.02 fJ, which is why the conditioning closes the latch first.
+
+GCLK is driven by two nmos and two pmos fingers of three fins. The short-circuit share of its arcs,
+summed over the fingers that turn off, lies between -2.3 % and +1.1 % at the three corners, and the
+gap between E_sc and the channel current's own energy reaches 0.038 fJ (CLK to GCLK rising at ff),
+twice that of the single-finger cells, as `crossrun:sc-gap` in `signoff/pending` records.
+
+Against the kit's tables at tt, the setups of ENA and SE lie a median -1.6 to +0.8 ps from the
+kit's (at most 10.4 ps apart) and the holds that keep a GCLK pulse 5.8 to 6.0 ps lower. The holds
+whose right result is no pulse lie a median 21 to 22 ps lower (up to 45 ps). GCLK does not back the
+kit's figures there. In a sweep of the ENA edge at 40 ps slews (ngspice at tt, 5.76 fF, a 1 ps step,
+run for this comparison outside the committed tests), GCLK stays within 0.41 % of VDD of its rail
+for every ENA edge from 46.5 ps before the clock to 20 ps before it, and rises fully from 46.7 ps
+before it on, so the latch decides within 0.03 ps and the written -46.629 ps lies 0.05 ps on the passing side of
+that decision.
+The kit's -29.8 ps must come from another criterion, such as one on the latch's own node. The pulse widths agree within 1.2 ps at the median for the enabled gate up to 40 ps
+slews, while the kit's grow with the slew above that (321 ps at a 320 ps slew against our 175 ps).
+`ClockGateSweep.EnableSetupEntryMatchesAnEnableEdgeSweep` puts the ENA setup rise at 40 ps slews at
+51.446 ps written against 51.696 ps where a sweep of the ENA edge in 0.25 ps steps first passes.
+
+`signoff` tries every ICGx2 arc at each corner, its constraints included, and all pass. It leaves
+out the enabled gate's high pulse width ("no allowed input sequence shows them"), which the
+project's own gate checks at unseen points.
+
 ### CI
 
 `.ci/run` on a fresh clone of commit e0ce6b3 (the constraints of the edge flip-flops), pinned to two
@@ -636,7 +730,7 @@ Yosys and `signoff` come with the machine.
 | `tools/crossrun.cpp` | the command line |
 | `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_ci.toml` for CI's sub-grid |
-| `cells/` | Liberty skeletons: pins, function, `ff` or `latch`, arcs, no tables |
+| `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables |
 | `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`), committed |
 | `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written |
 | `sta/` | Tcl for OpenSTA: `register_paths.tcl`, what a small register of the edge flip-flops times |
