@@ -55,7 +55,7 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
 CONSTRAINT_GROUPS := setup hold min_pulse_width
-CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 ICGx2
+CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7
 constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(CONSTRAINT_GROUPS),$(3)/$(config)/$(cell)/$(group).json)))

@@ -42,6 +42,18 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -51,6 +63,14 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+      }
     }
     latch (IQ,IQN) {
       data_in : "D";

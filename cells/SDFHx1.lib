@@ -48,6 +48,18 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond6";
+        timing_type : min_pulse_width;
+        when : "(D * SE * SI) + (D * !SE) + (!D * SE * SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond7";
+        timing_type : min_pulse_width;
+        when : "(D * SE * !SI) + (!D * SE * !SI) + (!D * !SE)";
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -57,6 +69,38 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond0";
+        timing_type : hold_rising;
+        when : "(!SE * SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond1";
+        timing_type : hold_rising;
+        when : "(!SE * !SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond0";
+        timing_type : setup_rising;
+        when : "(!SE * SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond1";
+        timing_type : setup_rising;
+        when : "(!SE * !SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
     }
     pin (SE) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -66,6 +110,38 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond2";
+        timing_type : hold_rising;
+        when : "(D * !SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond3";
+        timing_type : hold_rising;
+        when : "(!D * SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond2";
+        timing_type : setup_rising;
+        when : "(D * !SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond3";
+        timing_type : setup_rising;
+        when : "(!D * SI)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
     }
     pin (SI) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -75,6 +151,38 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond4";
+        timing_type : hold_rising;
+        when : "(D * SE)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond5";
+        timing_type : hold_rising;
+        when : "(!D * SE)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond4";
+        timing_type : setup_rising;
+        when : "(D * SE)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond5";
+        timing_type : setup_rising;
+        when : "(!D * SE)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
     }
     ff (IQN,IQNN) {
       clocked_on : "CLK";

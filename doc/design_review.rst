@@ -179,9 +179,10 @@ such rows also stand in ``signoff/pending``.
      - medium
      - For DHLx1, require the stored value after CLK falls and bound the degradation of D to Q.
      - DHLx1's arcs, hidden power and leakage are built on the same bench as the flip-flops
-       (``CellStimuli.LatchArcList``, ``LatchRampEnergy.*``). Its setup and hold to the
-       closing edge, the stored-value check and the bound on D to Q are not built yet
-       (constraints, step 6).
+       (``CellStimuli.LatchArcList``, ``LatchRampEnergy.*``). Its setup is read at the data edge
+       with the value stored after CLK falls (``ConstraintStimuli.TransparentLatchSetupFollowsTheDataEdge``),
+       and ``LatchSweep.SetupFallEntryMatchesADataEdgeSweepAtTwoHighTimes`` sweeps the D edge at two
+       CLK high times 150 ps apart.
    * - E5
      - The channel current ``ids`` holds no capacitive current, so subtracting C_GS dV_GS/dt from it
        reports negative short-circuit energy for a fast input and a large load.

@@ -325,14 +325,7 @@ SequentialCell read_cell(const liberty::Group& group) {
     cell.timing.push_back(arc);
   }
   // the inputs' constraint arcs: setup and hold of a data input to the storing clock edge (a latch's
-  // closing edge), and the clock's pulse widths. A latch's are built where its output does not follow
-  // the stored value while it is open, as a clock gate's.
-  bool output_gated = true;
-  {
-    std::vector<std::string> names = cell.inputs;
-    for (const auto& levels : assignments(names))
-      if (cell.trigger.evaluate(levels)) output_gated = output_gated && cell.output_of(levels, false) == cell.output_of(levels, true);
-  }
+  // closing edge), and the clock's pulse widths
   for (const auto* pin : group.children("pin")) {
     if (pin->get_or("direction", "") != "input") continue;
     const std::string pin_name = pin->names.front();
@@ -349,8 +342,6 @@ SequentialCell read_cell(const liberty::Group& group) {
         throw std::runtime_error(name + ": timing_type \"" + arc.timing_type + "\" on input " + pin_name + " is not built yet");
       if (arc.related_pin != cell.clock)
         throw std::runtime_error(where + " is related to \"" + arc.related_pin + "\", not to the clock " + cell.clock);
-      if (cell.storage != Storage::flip_flop && !output_gated)
-        throw std::runtime_error(where + ": constraints of a latch whose output follows its data while open are not built yet");
       if (arc.timing_type == "min_pulse_width" && pin_name != cell.clock)
         throw std::runtime_error(where + ": a pulse width is the clock's own");
       if ((rising || falling) && pin_name == cell.clock)
@@ -402,6 +393,13 @@ SequentialCell read_cell(const liberty::Group& group) {
     cell.power.push_back(arc);
   }
   return cell;
+}
+
+bool SequentialCell::transparent() const {
+  if (storage != Storage::latch) return false;
+  for (const auto& levels : assignments(inputs))
+    if (trigger.evaluate(levels) && output_of(levels, false) != output_of(levels, true)) return true;
+  return false;
 }
 
 bool SequentialCell::output_of(const Levels& levels, bool value, bool inverse) const {

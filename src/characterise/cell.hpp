@@ -68,6 +68,8 @@ struct SequentialCell {
   bool output_of(const Levels& levels, bool value) const { return output_of(levels, value, !value); }
   // the clock edge that stores: a flip-flop's edge to its active level, a latch's closing edge
   bool stores_on_rise() const { return storage == Storage::flip_flop ? clock_active : !clock_active; }
+  // a latch whose output follows the data while it is open (DHLx1), unlike a clock gate's
+  bool transparent() const;
 };
 
 const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library);

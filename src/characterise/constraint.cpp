@@ -39,6 +39,28 @@ std::vector<Levels> assignments(const std::vector<std::string>& names) {
   return all;
 }
 
+// The whens of the pin's other groups of the same type, where they hold every side state in which
+// the pin moves the stored value; none where one such state is left out.
+std::vector<std::string> covering_whens(const SequentialCell& cell, const ConstraintArc& arc,
+                                        const std::vector<std::string>& sides) {
+  std::vector<std::string> whens;
+  for (const auto& other : cell.constraints)
+    if (other.pin == arc.pin && other.timing_type == arc.timing_type && !other.when.empty()) whens.push_back(other.when);
+  if (whens.empty()) return whens;
+  for (auto levels : assignments(sides)) {
+    levels[cell.clock] = !cell.stores_on_rise();
+    Levels low = levels, high = levels;
+    low[arc.pin] = false;
+    high[arc.pin] = true;
+    if (cell.forced_output(low) || cell.forced_output(high)) continue;
+    if (cell.next.evaluate(low) == cell.next.evaluate(high)) continue;
+    bool held = false;
+    for (const auto& when : whens) held = held || liberty::Function::parse(when).evaluate(low);
+    if (!held) return {};
+  }
+  return whens;
+}
+
 // the time at which an edge of this shape crosses the library's input threshold
 double threshold_time(const stimulus::DriverEdge& shape, bool rise, const liberty::Header& header) {
   return shape.time_at(rise ? header.input_threshold_rise / 100 : 1 - header.input_threshold_fall / 100);
@@ -265,6 +287,7 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
         if (!cell.holdable(old_levels)) continue;
         stimulus.state = old_levels;
         stimulus.criterion = old_levels.at(cell.output) == stimulus.output_after ? Criterion::still : Criterion::edge;
+        stimulus.capture_data = stimulus.criterion == Criterion::edge && cell.transparent();
         found = true;
         break;
       }
@@ -276,6 +299,7 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       // to keep (a shut clock gate's high pulse), so the group has no table of that kind
       if (!found && pulse) continue;
       if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
+      if (!pulse && arc.when.empty()) stimulus.cover_whens = covering_whens(cell, arc, sides);
       stimuli.push_back(stimulus);
     }
   }
@@ -299,6 +323,7 @@ TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& sti
   } else {
     placed.push_back({stimulus.related_pin, cell.stores_on_rise(), related_slew, 0});
     placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, is_setup(stimulus.timing_type) ? -x : x});
+    if (stimulus.capture_data) capture = placed.back().at;
   }
 
   std::vector<double> starts;

@@ -111,7 +111,8 @@ GatePoint gate_point(const TrialFunction& trial, double written);
 
 // What the output must do in a trial that stores the right value:
 // - edge: move once, at the storing edge (`capture`), and its last crossing may come 10 % later
-//   than in the reference run; after a latch's pulse the output also keeps the band below once it
+//   than in the reference run (a transparent latch's setup: at the data edge, which the output
+//   follows while the latch is open, so that the clock's high time does not enter); after a latch's pulse the output also keeps the band below once it
 //   has entered it, so that the closing edge sends no runt;
 // - still: keep within 10 % of VDD of its rail from the first edge of the event to the end of the
 //   run, so that a runt fails (a clock gate that stays shut);
@@ -128,7 +129,12 @@ struct ConstraintStimulus {
   bool output_after = false; // the output once the right value is stored
   Criterion criterion = Criterion::edge;
   bool capture_second = false;   // a pulse whose output moves at its second edge
+  bool capture_data = false;     // a transparent latch's setup: the output follows the data edge
   bool band_after_pulse = false; // a latch's pulse: the output keeps its band once it has entered it
+  // A group without `when` whose pin has groups with `when` of the same type that between them hold
+  // every side state in which the pin moves the stored value: their whens. Its table is their
+  // entry-wise largest, the worst condition, and its own search stands for one state only.
+  std::vector<std::string> cover_whens;
 };
 
 const std::vector<std::string>& constraint_groups();

@@ -19,12 +19,13 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-const liberty::Group* constraint_group(const liberty::Group& cell, const ConstraintStimulus& stimulus) {
+const liberty::Group* constraint_group(const liberty::Group& cell, const ConstraintStimulus& stimulus,
+                                       const std::string& when) {
   const auto* pin = cell.child("pin", stimulus.pin);
   if (!pin) return nullptr;
   for (const auto* timing : pin->children("timing"))
     if (timing->get_or("related_pin", "") == stimulus.related_pin && timing->get_or("timing_type", "") == stimulus.timing_type &&
-        timing->get_or("when", "") == stimulus.when)
+        timing->get_or("when", "") == when)
       return timing->child(stimulus.kind);
   return nullptr;
 }
@@ -36,6 +37,27 @@ std::string point_text(const ConstraintGatePoint& point) {
 }
 
 }  // namespace
+
+// A table that bounds its covering groups is tried in the state of the one that sets it at the
+// point: the covering stimulus whose written table is largest there.
+const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& stimuli, const ConstraintStimulus& stimulus,
+                                         const liberty::Group& written_cell, double constrained, double related) {
+  const ConstraintStimulus* worst = nullptr;
+  double largest = 0;
+  for (const auto& when : stimulus.cover_whens) {
+    const auto* group = constraint_group(written_cell, stimulus, when);
+    if (!group) throw std::runtime_error(stimulus.arc + ": the covering group with when \"" + when + "\" is not written");
+    const double value = liberty::read_table(*group).lookup(constrained, related);
+    for (const auto& other : stimuli)
+      if (other.pin == stimulus.pin && other.timing_type == stimulus.timing_type && other.kind == stimulus.kind &&
+          other.when == when && (!worst || value > largest)) {
+        worst = &other;
+        largest = value;
+      }
+  }
+  if (!worst) throw std::runtime_error(stimulus.arc + ": no stimulus of its covering groups");
+  return *worst;
+}
 
 std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
                                            int count, unsigned seed, const std::set<std::string>& left_out, long* runs) {
@@ -50,7 +72,7 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
   Bench bench(setup, "constraint-gate", cell.inputs, {cell.output}, run_dir);
 
   for (const auto& stimulus : stimuli) {
-    const auto* group = constraint_group(written_cell, stimulus);
+    const auto* group = constraint_group(written_cell, stimulus, stimulus.when);
     if (!group) {
       if (left_out.count(stimulus.arc)) continue;   // listed as left out, with its reason
       ConstraintGatePoint missing;
@@ -71,7 +93,9 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
       point.written = pulse ? table.lookup(constrained) : table.lookup(constrained, related);
       point.bound = gate_bound(point.written * ps) / ps;
 
-      ConstraintProbe probe(bench, cell, stimulus, constrained * header.time_unit, point.related * header.time_unit, load,
+      const auto& tried =
+          stimulus.cover_whens.empty() ? stimulus : worst_stimulus(stimuli, stimulus, written_cell, constrained, related);
+      ConstraintProbe probe(bench, cell, tried, constrained * header.time_unit, point.related * header.time_unit, load,
                             header, step_scale);
       if (!probe.message().empty()) {
         point.message = probe.message();

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "characterise/config.hpp"
+#include "characterise/constraint.hpp"
 #include "liberty/liberty.hpp"
 
 namespace crossrun::characterise {
@@ -23,6 +24,11 @@ struct ConstraintGatePoint {
   double error() const { return written - boundary; }
   double margin() const { return bound - (written > boundary ? written - boundary : boundary - written); }
 };
+
+// The covering stimulus whose written table is largest at the point, for a table without `when`
+// that bounds its covering groups.
+const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& stimuli, const ConstraintStimulus& stimulus,
+                                         const liberty::Group& written_cell, double constrained, double related);
 
 // Every constraint table of the cell's skeleton that the written cell holds, at `count` drawn points
 // each (inside the grid, then in its last interval). A skeleton arc with no written table must be

@@ -5,10 +5,13 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "characterise/cell.hpp"
+#include "characterise/constraint.hpp"
 #include "liberty/table.hpp"
 
 namespace crossrun::characterise {
@@ -49,7 +52,34 @@ void set_range(liberty::Group& pin, const std::string& name, double low, double 
   pin.add_complex(name, {{number(low), false}, {number(high), false}});
 }
 
-void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, const liberty::Header& header) {
+// the whens whose tables bound a group without `when`, by pin and timing type
+using Covers = std::map<std::pair<std::string, std::string>, std::vector<std::string>>;
+
+// The entry-wise largest of the tables of the covering whens, all on one grid; none where one is
+// missing or its grid differs.
+std::optional<Entry> worst_of(const std::vector<const Entry*>& entries, const std::string& pin, const std::string& related,
+                              const std::string& timing_type, const std::string& kind, const std::vector<std::string>& whens) {
+  std::optional<Entry> worst;
+  for (const auto& when : whens) {
+    const Entry* found = nullptr;
+    for (const auto* entry : entries)
+      if (entry->kind == kind && entry->pin == pin && entry->related_pin == related && entry->when == when &&
+          entry->timing_type == timing_type)
+        found = entry;
+    if (!found) return std::nullopt;
+    if (!worst) {
+      worst = *found;
+      worst->when.clear();
+      continue;
+    }
+    if (found->index_1 != worst->index_1 || found->index_2 != worst->index_2) return std::nullopt;
+    for (std::size_t k = 0; k < worst->values.size(); ++k) worst->values[k] = std::max(worst->values[k], found->values[k]);
+  }
+  return worst;
+}
+
+void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, const liberty::Header& header,
+                const Covers& covers) {
   const std::string name = pin.names.front();
 
   // capacitance: the largest over the measured states, with their range
@@ -78,11 +108,19 @@ void fill_input(liberty::Group& pin, const std::vector<const Entry*>& entries, c
     const std::string timing_type = child.get_or("timing_type", "");
     const std::string related = child.get_or("related_pin", "");
     const std::string when = child.get_or("when", "");
-    for (const std::string kind : {"rise_constraint", "fall_constraint"})
+    const auto cover = when.empty() ? covers.find({name, timing_type}) : covers.end();
+    for (const std::string kind : {"rise_constraint", "fall_constraint"}) {
+      const char* template_name = timing_type == "min_pulse_width" ? pulse_template : constraint_template;
+      if (cover != covers.end()) {
+        if (auto worst = worst_of(entries, name, related, timing_type, kind, cover->second))
+          child.groups.push_back(table(kind, template_name, *worst));
+        continue;
+      }
       for (const auto* entry : entries)
         if (entry->kind == kind && entry->pin == name && entry->related_pin == related && entry->when == when &&
             entry->timing_type == timing_type)
-          child.groups.push_back(table(kind, timing_type == "min_pulse_width" ? pulse_template : constraint_template, *entry));
+          child.groups.push_back(table(kind, template_name, *entry));
+    }
     if (!child.groups.empty()) kept.push_back(child);
   }
   pin.groups = kept;
@@ -211,10 +249,14 @@ CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<Tabl
   auto first_pin = std::find_if(cell.groups.begin(), cell.groups.end(), [](const liberty::Group& g) { return g.type == "pin"; });
   cell.groups.insert(first_pin, leakage.begin(), leakage.end());
 
+  Covers covers;
+  for (const auto& stimulus : constraint_stimuli(read_cell(skeleton_cell)))
+    if (!stimulus.cover_whens.empty()) covers[{stimulus.pin, stimulus.timing_type}] = stimulus.cover_whens;
+
   for (auto& child : cell.groups) {
     if (child.type != "pin") continue;
     const std::string direction = child.get("direction");
-    if (direction == "input") fill_input(child, entries, header);
+    if (direction == "input") fill_input(child, entries, header, covers);
     else if (direction == "output") fill_output(child, entries, header);
   }
   return build;

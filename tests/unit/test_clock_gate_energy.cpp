@@ -2,7 +2,6 @@
 #include <cmath>
 #include <cstdio>
 #include <memory>
-#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
@@ -11,8 +10,7 @@
 
 #include "characterise/simulate.hpp"
 #include "measure/measure.hpp"
-#include "netlist/netlist.hpp"
-#include "spice/session.hpp"
+#include "ramp_support.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -33,17 +31,8 @@ constexpr double tolerance = 0.01e-15;
 const std::string shut_when = "(!ENA * !SE * !GCLK)";
 const std::string open_when = "(ENA * !SE * !GCLK)";
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string points(const std::vector<std::pair<double, double>>& corners) {
-  std::string text;
-  for (const auto& [time, value] : corners) text += (text.empty() ? "" : " ") + number(time) + " " + number(value);
-  return text;
-}
+using ramps::number;
+using ramps::points;
 
 // a written hidden figure of CLK, in joules
 double written(const TableSet& tables, bool rise, const std::string& when, const std::string& supply) {
@@ -81,24 +70,16 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool rise, bool open_first 
   if (open_first) clock = {{0, vdd}, {100 * ps, vdd}, {100 * ps + ramp, 0}};
   if (!rise) clock.insert(clock.end(), {{1e-9, 0}, {1e-9 + ramp, vdd}});
   clock.insert(clock.end(), {{edge_at, rise ? 0 : vdd}, {edge_at + ramp, rise ? vdd : 0}});
-  auto deck = cases::case_deck("clock_gate_ramp.sp", {{"$MODELS", setup.config.models},
-                                                      {"$TEMP", number(setup.temperature())},
-                                                      {"$VDD", number(vdd)},
-                                                      {"$LOAD", number(load)},
-                                                      {"$CLOCK", points(clock)}});
-  const auto kit = netlist::prepare_cell(netlist::kit_netlist_path(setup.env.pdk_root, setup.config.kit), setup.cell.name);
-  auto marker = std::find(deck.begin(), deck.end(), "$NETLIST");
-  if (marker == deck.end()) throw std::runtime_error("clock_gate_ramp.sp has no $NETLIST line");
-  marker = deck.erase(marker);
-  deck.insert(marker, kit.lines.begin(), kit.lines.end());
+  const auto deck = ramps::kit_deck(setup, "clock_gate_ramp.sp",
+                                    {{"$MODELS", setup.config.models},
+                                     {"$TEMP", number(setup.temperature())},
+                                     {"$VDD", number(vdd)},
+                                     {"$LOAD", number(load)},
+                                     {"$CLOCK", points(clock)}});
 
   // run
   const std::string name = std::string("clock-gate-") + (rise ? "rise" : "fall") + (open_first ? "" : "-closed-start");
-  spice::Session session(cases::run_folder(name) + ".log");
-  session.load_osdi(setup.config.osdi);
-  session.load_circuit(deck);
-  auto run = session.run({}, "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + " uic",
-                         {"time", "v(gclk)", "i(vvdd)", "i(vvss)"});
+  const auto run = ramps::run_transient(setup, deck, name, step, stop, "v(gclk)");
   EXPECT_TRUE(run.ok) << name << ": " << run.message;
   if (!run.ok) return {};
   const auto& time = run.vectors.at("time");
@@ -110,25 +91,7 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool rise, bool open_first 
     if (time[k] >= 500 * ps) highest = std::max(highest, gclk[k]);
   EXPECT_LT(highest, 0.1 * vdd) << name;
 
-  // charge bookkeeping
-  measure::Samples vdd_current = run.vectors.at("i(vvdd)");
-  for (auto& value : vdd_current) value = -value;
-  const auto& vss_current = run.vectors.at("i(vvss)");
-  const double end = edge_at + window;
-  const double leakage_vdd = measure::average(time, vdd_current, end, stop);
-  const double leakage_vss = measure::average(time, vss_current, end, stop);
-
-  // the last 100 ps of the window must carry next to nothing beyond leakage
-  const double late = 100 * ps;
-  EXPECT_LT(std::fabs(measure::integrate(time, vdd_current, end - late, end) - leakage_vdd * late) * vdd, 1e-18);
-  EXPECT_LT(std::fabs(measure::integrate(time, vss_current, end - late, end) - leakage_vss * late) * vdd, 1e-18);
-
-  measure::EventEnergy hand;
-  hand.charge_vdd = measure::integrate(time, vdd_current, edge_at, end) - leakage_vdd * window;
-  hand.charge_vss = measure::integrate(time, vss_current, edge_at, end) - leakage_vss * window;
-  hand.energy_vdd = vdd * hand.charge_vdd / 2;
-  hand.energy_vss = vdd * hand.charge_vss / 2;
-  return hand;
+  return ramps::window_energy(run, edge_at, window, stop, vdd, load, measure::OutputEdge::none);
 }
 
 class ClockGateEnergy : public ::testing::Test {

@@ -3,16 +3,14 @@
 
 #include <cmath>
 #include <cstdio>
-#include <functional>
 #include <memory>
-#include <optional>
 #include <string>
 #include <vector>
 
 #include "characterise/bench.hpp"
 #include "characterise/simulate.hpp"
 #include "measure/measure.hpp"
-#include "stimulus/waveform.hpp"
+#include "sweep_support.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -46,58 +44,7 @@ class ClockGateSweep : public ::testing::Test {
     return 0;
   }
 
-  // the time after an edge's start at which it crosses half the swing
-  static double half_swing(bool rise) {
-    const auto& header = setup_->header;
-    auto shape = stimulus::driver_edge(rise ? header.driver_rise : header.driver_fall, slew, header.time_unit);
-    return shape.time_at(0.5);
-  }
-
-  struct Reading {
-    bool high_at_end = false;
-    std::optional<double> delay;   // from CLK's half swing to GCLK's first rise through half VDD
-  };
-
-  static Reading read(Bench& bench, const Sequence& conditioning, const std::vector<PinEdge>& edges, double clock_half) {
-    TrialSpec spec;
-    spec.conditioning = conditioning;
-    spec.edges = edges;
-    spec.load = constraint_load(setup_->header) * setup_->header.capacitance_unit;
-    spec.length = 700 * ps;
-    spec.max_step = 1 * ps;
-    spec.output_high = false;
-    auto run = bench.trial(spec);
-    EXPECT_TRUE(run.ok) << run.message;
-    Reading reading;
-    if (!run.ok) return reading;
-    const double vdd = bench.vdd();
-    reading.high_at_end = run.output.back() > 0.9 * vdd;
-    if (auto rise = measure::crossing(run.time, run.output, 0.5 * vdd, +1, clock_half)) reading.delay = *rise - clock_half;
-    return reading;
-  }
-
-  // The first x of the sweep at which GCLK ends high and CLK to GCLK is within 10 % of the far
-  // reading; every x from it on must pass.
-  static double first_pass(const std::function<Reading(double)>& at, double far, double centre) {
-    const Reading reference = at(far);
-    EXPECT_TRUE(reference.high_at_end && reference.delay);
-    if (!reference.delay) return 0;
-    std::printf("enable sweep: far x = %.2f ps  CLK to GCLK %.3f ps\n", far / ps, *reference.delay / ps);
-    std::optional<double> first;
-    for (int k = -8; k <= 8; ++k) {
-      const double x = centre + 0.25 * ps * k;
-      const Reading reading = at(x);
-      const bool pass = reading.high_at_end && reading.delay && *reading.delay <= 1.1 * *reference.delay;
-      std::printf("enable sweep: x = %7.2f ps  GCLK %s  CLK to GCLK %s  %s\n", x / ps, reading.high_at_end ? "high" : "low ",
-                  reading.delay ? (std::to_string(*reading.delay / ps) + " ps").c_str() : "-", pass ? "pass" : "fail");
-      if (pass && !first) first = x;
-      if (first) {
-        EXPECT_TRUE(pass) << "fails at " << x / ps << " ps above its first pass";
-      }
-    }
-    EXPECT_TRUE(first) << "no pass within 2 ps of the written value";
-    return first.value_or(centre + 1e-9);
-  }
+  static double half_swing(bool rise) { return sweeps::half_swing(setup_->header, slew, rise); }
 
   static std::unique_ptr<characterise::Setup> setup_;
   static std::string folder_;
@@ -120,11 +67,14 @@ TEST_F(ClockGateSweep, EnableSetupEntryMatchesAnEnableEdgeSweep) {
 
   const double clock_start = 300 * ps;
   const double clock_half = clock_start + half_swing(true);
+  const double load = constraint_load(setup_->header) * setup_->header.capacitance_unit;
   auto at = [&](double x) {
     const double enable_start = clock_half - x - half_swing(true);
-    return read(bench, conditioning, {{"CLK", {clock_start, true, slew}}, {"ENA", {enable_start, true, slew}}}, clock_half);
+    const std::vector<PinEdge> edges = {{"CLK", {clock_start, true, slew}}, {"ENA", {enable_start, true, slew}}};
+    return sweeps::read(bench, conditioning, edges, load, 700 * ps, measure::OutputEdge::rise, clock_half);
   };
-  const double first = first_pass(at, 250 * ps, value);
+  const double first = sweeps::first_pass(at, 250 * ps, value, measure::OutputEdge::rise,
+                                          {"enable sweep", "GCLK", "CLK to GCLK", "", "written"}, true);
   std::printf("written setup_rising rise_constraint of ENA when !SE %.3f ps, first pass of the sweep %.3f ps\n",
               value / ps, first / ps);
   // the search ends on a 0.5 ps bracket, and the sweep puts the boundary in (first - 0.25 ps, first]

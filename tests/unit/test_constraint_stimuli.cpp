@@ -146,7 +146,7 @@ TEST(ConstraintStimuli, GarbledGroupsThrow) {
 }
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
-TEST(ConstraintStimuli, NoGroupsNoStimuli) { EXPECT_TRUE(constraint_stimuli(kit_cell("DHLx1")).empty()); }
+TEST(ConstraintStimuli, NoGroupsNoStimuli) { EXPECT_TRUE(constraint_stimuli(kit_cell("DFFASRHQNx1")).empty()); }
 
 // ICGx2: which result each constraint wants and what the output must do for it
 TEST(ConstraintStimuli, ClockGateEnableArcsAndPulses) {
@@ -223,4 +223,131 @@ TEST(ConstraintStimuli, ClockGateTrialEdges) {
   EXPECT_NEAR(std::min(edges.edges[0].edge.start, edges.edges[1].edge.start), Bench::pre_event, 1e-6 * ps);
   const auto& setup = find(stimuli, "ICGx2_ASAP7_75t_R/ENA->CLK/setup_rising/!SE/rise");
   EXPECT_LT(trial_edges(cell, setup, 30 * ps, 40 * ps, 40 * ps, header).band_start, 0);
+}
+
+// DHLx1 is open while CLK is high and stores at CLK falling. Its setup is read at the data edge,
+// which Q follows while the latch is open; a hold keeps the old value, so Q must not move.
+TEST(ConstraintStimuli, TransparentLatchSetupFollowsTheDataEdge) {
+  const auto cell = kit_cell("DHLx1");
+  EXPECT_TRUE(cell.transparent());
+  EXPECT_FALSE(kit_cell("ICGx2").transparent());
+  EXPECT_FALSE(kit_cell("DFFHQNx1").transparent());
+  const auto stimuli = constraint_stimuli(cell);
+  ASSERT_EQ(stimuli.size(), 6u);
+  const std::string name = "DHLx1_ASAP7_75t_R/";
+
+  const auto& setup_fall = find(stimuli, name + "D->CLK/setup_falling/fall");
+  EXPECT_EQ(setup_fall.state, (Levels{{"CLK", true}, {"D", true}, {"Q", true}}));
+  EXPECT_FALSE(setup_fall.output_after);
+  EXPECT_EQ(setup_fall.criterion, Criterion::edge);
+  EXPECT_TRUE(setup_fall.capture_data);
+
+  const auto& hold_rise = find(stimuli, name + "D->CLK/hold_falling/rise");
+  EXPECT_EQ(hold_rise.state, (Levels{{"CLK", true}, {"D", false}, {"Q", false}}));
+  EXPECT_FALSE(hold_rise.output_after);
+  EXPECT_EQ(hold_rise.criterion, Criterion::still);
+  EXPECT_FALSE(hold_rise.capture_data);
+
+  // a high pulse opens the latch on D unlike Q; a low pulse stores nothing, so the kit has none
+  const auto& high = find(stimuli, name + "CLK->CLK/min_pulse_width/D/rise");
+  EXPECT_EQ(high.state, (Levels{{"CLK", false}, {"D", true}, {"Q", false}}));
+  EXPECT_EQ(high.criterion, Criterion::edge);
+  EXPECT_FALSE(high.capture_second);
+  EXPECT_TRUE(high.band_after_pulse);
+  EXPECT_THROW(find(stimuli, name + "CLK->CLK/min_pulse_width/D/fall"), std::runtime_error);
+
+  const auto header = liberty::read_kit_header(liberty::kit_header_path(std::getenv("FLOW_HOME"), "asap7", "tt"));
+  const auto edges = trial_edges(cell, setup_fall, 15 * ps, 40 * ps, 40 * ps, header);
+  ASSERT_EQ(edges.edges.size(), 2u);
+  EXPECT_EQ(edges.edges[0].pin, "CLK");
+  EXPECT_FALSE(edges.edges[0].edge.rise);
+  auto threshold = [&](const PinEdge& edge) {
+    auto shape = stimulus::driver_edge(edge.edge.rise ? header.driver_rise : header.driver_fall, edge.edge.slew, header.time_unit);
+    return edge.edge.start + shape.time_at(0.5);
+  };
+  EXPECT_NEAR(edges.capture, threshold(edges.edges[1]), 1e-3 * ps);
+  EXPECT_NEAR(threshold(edges.edges[0]) - threshold(edges.edges[1]), 15 * ps, 1e-3 * ps);
+}
+
+// SDFHx1 carries three groups a pin and type: two with the kit's when and one without, which takes
+// the first side state under which the pin moves the stored value, so it repeats one of the two
+TEST(ConstraintStimuli, ScanFlipFlopWhensAndSideStates) {
+  const auto cell = kit_cell("SDFHx1");
+  const auto stimuli = constraint_stimuli(cell);
+  ASSERT_EQ(stimuli.size(), 40u);
+  const std::string name = "SDFHx1_ASAP7_75t_R/";
+  struct Row {
+    std::string pin, when;
+    Levels sides;
+  };
+  const std::vector<Row> expected = {
+      {"D", "(!SE*SI)", {{"SE", false}, {"SI", true}}},   {"D", "(!SE*!SI)", {{"SE", false}, {"SI", false}}},
+      {"D", "", {{"SE", false}, {"SI", false}}},          {"SE", "(D*!SI)", {{"D", true}, {"SI", false}}},
+      {"SE", "(!D*SI)", {{"D", false}, {"SI", true}}},    {"SE", "", {{"D", false}, {"SI", true}}},
+      {"SI", "(D*SE)", {{"D", true}, {"SE", true}}},      {"SI", "(!D*SE)", {{"D", false}, {"SE", true}}},
+      {"SI", "", {{"D", false}, {"SE", true}}},
+  };
+  for (const auto& row : expected)
+    for (const char* type : {"setup_rising", "hold_rising"})
+      for (const char* edge : {"rise", "fall"}) {
+        const std::string arc = name + row.pin + "->CLK/" + type + "/" + (row.when.empty() ? "" : row.when + "/") + edge;
+        SCOPED_TRACE(arc);
+        const auto& stimulus = find(stimuli, arc);
+        for (const auto& [side, level] : row.sides) EXPECT_EQ(stimulus.state.at(side), level);
+        EXPECT_FALSE(stimulus.state.at("CLK"));
+        EXPECT_EQ(stimulus.state.at(row.pin), std::string(edge) == "fall");
+        EXPECT_EQ(stimulus.criterion, Criterion::edge);
+      }
+}
+
+TEST(ConstraintStimuli, ScanFlipFlopWhenNamingAnUnknownPinThrows) {
+  auto skeleton = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/SDFHx1.lib");
+  auto& cell = skeleton.groups.front();
+  bool changed = false;
+  for (auto& pin : cell.groups) {
+    if (pin.type != "pin" || pin.names.front() != "SE") continue;
+    for (auto& timing : pin.groups)
+      if (timing.type == "timing" && timing.get_or("when", "") == "(D * !SI)") {
+        timing.set("when", "(D * !SJ)", true);
+        changed = true;
+      }
+  }
+  ASSERT_TRUE(changed);
+  try {
+    read_cell(skeleton_cell(skeleton));
+    ADD_FAILURE() << "read without an error";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("SJ"), std::string::npos) << error.what();
+  }
+}
+
+// a group without `when` is bounded by the pin's groups with `when` only where they hold every state
+// in which the pin moves the stored value
+TEST(ConstraintStimuli, GroupsWithoutWhenAndTheirCoveringWhens) {
+  for (const auto& stimulus : constraint_stimuli(kit_cell("SDFHx1"))) {
+    if (stimulus.timing_type == "min_pulse_width" || !stimulus.when.empty()) {
+      EXPECT_TRUE(stimulus.cover_whens.empty()) << stimulus.arc;
+      continue;
+    }
+    const std::vector<std::string> expected =
+        stimulus.pin == "D" ? std::vector<std::string>{"(!SE * SI)", "(!SE * !SI)"}
+        : stimulus.pin == "SE" ? std::vector<std::string>{"(D * !SI)", "(!D * SI)"}
+                               : std::vector<std::string>{"(D * SE)", "(!D * SE)"};
+    EXPECT_EQ(stimulus.cover_whens, expected) << stimulus.arc;
+  }
+  for (const auto& stimulus : constraint_stimuli(kit_cell("ICGx2")))
+    if (stimulus.timing_type != "min_pulse_width" && stimulus.when.empty())
+      EXPECT_EQ(stimulus.cover_whens, std::vector<std::string>{stimulus.pin == "ENA" ? "!SE" : "!ENA"}) << stimulus.arc;
+  // one of the two states left out: the group is searched in its own state
+  auto skeleton = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/SDFHx1.lib");
+  auto& cell = skeleton.groups.front();
+  for (auto& pin : cell.groups) {
+    if (pin.type != "pin" || pin.names.front() != "SI") continue;
+    pin.groups.erase(std::remove_if(pin.groups.begin(), pin.groups.end(),
+                                    [](const liberty::Group& group) { return group.get_or("when", "") == "(!D * SE)"; }),
+                     pin.groups.end());
+  }
+  for (const auto& stimulus : constraint_stimuli(read_cell(skeleton_cell(skeleton))))
+    if (stimulus.pin == "SI" && stimulus.when.empty()) EXPECT_TRUE(stimulus.cover_whens.empty()) << stimulus.arc;
+  for (const auto& stimulus : constraint_stimuli(kit_cell("DFFHQNx1"))) EXPECT_TRUE(stimulus.cover_whens.empty());
 }

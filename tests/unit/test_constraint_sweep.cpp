@@ -9,14 +9,13 @@
 #include <cstdio>
 #include <functional>
 #include <memory>
-#include <optional>
 #include <string>
 
 #include "characterise/bench.hpp"
 #include "characterise/constraint.hpp"
 #include "characterise/simulate.hpp"
 #include "measure/measure.hpp"
-#include "stimulus/waveform.hpp"
+#include "sweep_support.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -48,56 +47,18 @@ class ConstraintSweep : public ::testing::Test {
     return 0;
   }
 
-  // the time after an edge's start at which it crosses half the swing
-  static double half_swing(bool rise) {
-    const auto& header = setup_->header;
-    auto shape = stimulus::driver_edge(rise ? header.driver_rise : header.driver_fall, slew, header.time_unit);
-    return shape.time_at(0.5);
+  static double half_swing(bool rise) { return sweeps::half_swing(setup_->header, slew, rise); }
+
+  // from the clock's half swing to QN's first fall through half VDD
+  static sweeps::Reading read(Bench& bench, const Sequence& conditioning, const std::vector<PinEdge>& edges,
+                              double clock_half) {
+    return sweeps::read(bench, conditioning, edges, 5.76e-15, 700 * ps, measure::OutputEdge::fall, clock_half);
   }
 
-  struct Reading {
-    bool low_at_end = false;
-    std::optional<double> delay;   // from the clock's half swing to QN's first fall through half VDD
-  };
-
-  static Reading read(Bench& bench, const Sequence& conditioning, const std::vector<PinEdge>& edges, double clock_half) {
-    TrialSpec spec;
-    spec.conditioning = conditioning;
-    spec.edges = edges;
-    spec.load = 5.76e-15;
-    spec.length = 700 * ps;
-    spec.max_step = 1 * ps;
-    spec.output_high = true;
-    auto run = bench.trial(spec);
-    EXPECT_TRUE(run.ok) << run.message;
-    Reading reading;
-    if (!run.ok) return reading;
-    const double vdd = bench.vdd();
-    reading.low_at_end = run.output.back() < 0.1 * vdd;
-    if (auto fall = measure::crossing(run.time, run.output, 0.5 * vdd, -1, clock_half)) reading.delay = *fall - clock_half;
-    return reading;
-  }
-
-  // The first x of the sweep at which QN has fallen and CLK to QN is within 10 % of the far reading;
-  // every x below it must fail and every x from it on pass.
-  static double first_pass(const std::function<Reading(double)>& at, double far, double centre, const char* what) {
-    const Reading reference = at(far);
-    EXPECT_TRUE(reference.low_at_end && reference.delay);
-    if (!reference.delay) return 0;
-    std::optional<double> first;
-    for (int k = -8; k <= 8; ++k) {
-      const double x = centre + 0.25 * ps * k;
-      const Reading reading = at(x);
-      const bool pass = reading.low_at_end && reading.delay && *reading.delay <= 1.1 * *reference.delay;
-      std::printf("%s sweep: x = %7.2f ps  QN %s  CLK to QN %s  %s\n", what, x / ps, reading.low_at_end ? "low " : "high",
-                  reading.delay ? (std::to_string(*reading.delay / ps) + " ps").c_str() : "-", pass ? "pass" : "fail");
-      if (pass && !first) first = x;
-      if (first) {
-        EXPECT_TRUE(pass) << what << " fails at " << x / ps << " ps above its first pass";
-      }
-    }
-    EXPECT_TRUE(first) << what << ": no pass within 2 ps of the written value";
-    return first.value_or(centre + 1e-9);
+  static double first_pass(const std::function<sweeps::Reading(double)>& at, double far, double centre,
+                           const std::string& what) {
+    return sweeps::first_pass(at, far, centre, measure::OutputEdge::fall, {what + " sweep", "QN", "CLK to QN", what},
+                              false);
   }
 
   static std::unique_ptr<characterise::Setup> setup_;

@@ -11,8 +11,7 @@
 #include "characterise/simulate.hpp"
 #include "liberty/liberty.hpp"
 #include "measure/measure.hpp"
-#include "netlist/netlist.hpp"
-#include "spice/session.hpp"
+#include "ramp_support.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -28,11 +27,7 @@ constexpr double load = 5.76e-15;
 // C_L VDD^2 / 2 = 1.41 fJ, and the other edge's figures sit 0.11 to 0.16 fJ away.
 constexpr double tolerance = 0.03e-15;
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
+using ramps::number;
 
 const Stimulus& find_stimulus(const std::vector<Stimulus>& stimuli, const std::string& arc) {
   for (const auto& stimulus : stimuli)
@@ -55,25 +50,16 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool rise) {
   const double ramp = slew / ((setup.header.slew_upper_rise - setup.header.slew_lower_rise) / 100);
   const double from = rise ? 0 : vdd;
   const double to = rise ? vdd : 0;
-  const std::string points = "0 " + number(from) + " " + number(edge_at) + " " + number(from) + " " +
-                             number(edge_at + ramp) + " " + number(to);
-  auto deck = cases::case_deck("latch_ramp.sp", {{"$MODELS", setup.config.models},
-                                                 {"$TEMP", number(setup.temperature())},
-                                                 {"$VDD", number(vdd)},
-                                                 {"$LOAD", number(load)},
-                                                 {"$RAMP", points}});
-  const auto kit = netlist::prepare_cell(netlist::kit_netlist_path(setup.env.pdk_root, setup.config.kit), setup.cell.name);
-  auto marker = std::find(deck.begin(), deck.end(), "$NETLIST");
-  if (marker == deck.end()) throw std::runtime_error("latch_ramp.sp has no $NETLIST line");
-  marker = deck.erase(marker);
-  deck.insert(marker, kit.lines.begin(), kit.lines.end());
+  const std::string data = ramps::points({{0, from}, {edge_at, from}, {edge_at + ramp, to}});
+  const auto deck = ramps::kit_deck(setup, "latch_ramp.sp",
+                                    {{"$MODELS", setup.config.models},
+                                     {"$TEMP", number(setup.temperature())},
+                                     {"$VDD", number(vdd)},
+                                     {"$LOAD", number(load)},
+                                     {"$RAMP", data}});
 
   // run
-  spice::Session session(cases::run_folder(rise ? "latch-ramp-rise" : "latch-ramp-fall") + ".log");
-  session.load_osdi(setup.config.osdi);
-  session.load_circuit(deck);
-  auto run = session.run({}, "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + " uic",
-                         {"time", "v(q)", "i(vvdd)", "i(vvss)"});
+  const auto run = ramps::run_transient(setup, deck, rise ? "latch-ramp-rise" : "latch-ramp-fall", step, stop, "v(q)");
   EXPECT_TRUE(run.ok) << run.message;
   if (!run.ok) return {};
   const auto& time = run.vectors.at("time");
@@ -81,26 +67,8 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool rise) {
   EXPECT_NEAR(measure::value_at(time, q, edge_at), from, 0.01 * vdd);
   EXPECT_NEAR(q.back(), to, 0.01 * vdd);
 
-  // charge bookkeeping
-  measure::Samples vdd_current = run.vectors.at("i(vvdd)");
-  for (auto& value : vdd_current) value = -value;
-  const auto& vss_current = run.vectors.at("i(vvss)");
-  const double end = edge_at + window;
-  const double leakage_vdd = measure::average(time, vdd_current, end, stop);
-  const double leakage_vss = measure::average(time, vss_current, end, stop);
-
-  // the last 100 ps of the window must carry next to nothing beyond leakage
-  const double late = 100e-12;
-  EXPECT_LT(std::fabs(measure::integrate(time, vdd_current, end - late, end) - leakage_vdd * late) * vdd, 1e-18);
-  EXPECT_LT(std::fabs(measure::integrate(time, vss_current, end - late, end) - leakage_vss * late) * vdd, 1e-18);
-
-  measure::EventEnergy hand;
-  hand.charge_vdd = measure::integrate(time, vdd_current, edge_at, end) - leakage_vdd * window;
-  hand.charge_vss = measure::integrate(time, vss_current, edge_at, end) - leakage_vss * window;
-  (rise ? hand.charge_vdd : hand.charge_vss) -= load * vdd;
-  hand.energy_vdd = vdd * hand.charge_vdd / 2;
-  hand.energy_vss = vdd * hand.charge_vss / 2;
-  return hand;
+  return ramps::window_energy(run, edge_at, window, stop, vdd, load,
+                              rise ? measure::OutputEdge::rise : measure::OutputEdge::fall);
 }
 
 class LatchRampEnergy : public ::testing::Test {

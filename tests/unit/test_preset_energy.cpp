@@ -1,4 +1,3 @@
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <memory>
@@ -13,8 +12,7 @@
 #include "characterise/cell.hpp"
 #include "liberty/liberty.hpp"
 #include "measure/measure.hpp"
-#include "netlist/netlist.hpp"
-#include "spice/session.hpp"
+#include "ramp_support.hpp"
 #include "test_support.hpp"
 
 using namespace crossrun;
@@ -42,17 +40,8 @@ const std::string preset_arc = "DFFASRHQNx1_ASAP7_75t_R/RESETN->QN/(!CLK*SETN)/r
 const std::string clear_arc = "DFFASRHQNx1_ASAP7_75t_R/SETN->QN/(!CLK*RESETN)/fall";
 const std::string data_high_when = "(!CLK * D * SETN)";
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string points(const std::vector<std::pair<double, double>>& corners) {
-  std::string text;
-  for (const auto& [time, value] : corners) text += (text.empty() ? "" : " ") + number(time) + " " + number(value);
-  return text;
-}
+using ramps::number;
+using ramps::points;
 
 const Stimulus& find_stimulus(const std::vector<Stimulus>& stimuli, const std::string& arc) {
   for (const auto& stimulus : stimuli)
@@ -85,25 +74,18 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool data_high) {
   const std::string data = data_high ? points({{0, vdd}, {1, vdd}})
                                      : points({{0, vdd}, {500e-12, vdd}, {500e-12 + setting, 0}});
   const std::string reset = points({{0, vdd}, {edge_at, vdd}, {edge_at + ramp, 0}});
-  auto deck = cases::case_deck("preset_ramp.sp", {{"$MODELS", setup.config.models},
-                                                  {"$TEMP", number(setup.temperature())},
-                                                  {"$VDD", number(vdd)},
-                                                  {"$LOAD", number(load)},
-                                                  {"$CLOCK", clock},
-                                                  {"$DATA", data},
-                                                  {"$RAMP", reset}});
-  const auto kit = netlist::prepare_cell(netlist::kit_netlist_path(setup.env.pdk_root, setup.config.kit), setup.cell.name);
-  auto marker = std::find(deck.begin(), deck.end(), "$NETLIST");
-  if (marker == deck.end()) throw std::runtime_error("preset_ramp.sp has no $NETLIST line");
-  marker = deck.erase(marker);
-  deck.insert(marker, kit.lines.begin(), kit.lines.end());
+  const auto deck = ramps::kit_deck(setup, "preset_ramp.sp",
+                                    {{"$MODELS", setup.config.models},
+                                     {"$TEMP", number(setup.temperature())},
+                                     {"$VDD", number(vdd)},
+                                     {"$LOAD", number(load)},
+                                     {"$CLOCK", clock},
+                                     {"$DATA", data},
+                                     {"$RAMP", reset}});
 
   // run
-  spice::Session session(cases::run_folder(data_high ? "preset-ramp-high" : "preset-ramp") + ".log");
-  session.load_osdi(setup.config.osdi);
-  session.load_circuit(deck);
-  auto run = session.run({}, "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + " uic",
-                         {"time", "v(qn)", "i(vvdd)", "i(vvss)"});
+  const std::string folder = data_high ? "preset-ramp-high" : "preset-ramp";
+  const auto run = ramps::run_transient(setup, deck, folder, step, stop, "v(qn)");
   EXPECT_TRUE(run.ok) << run.message;
   if (!run.ok) return {};
   const auto& time = run.vectors.at("time");
@@ -111,25 +93,7 @@ measure::EventEnergy ramp_energy(const Setup& setup, bool data_high) {
   EXPECT_NEAR(measure::value_at(time, qn, edge_at), 0, 0.01 * vdd);
   EXPECT_NEAR(qn.back(), vdd, 0.01 * vdd);
 
-  // charge bookkeeping
-  measure::Samples vdd_current = run.vectors.at("i(vvdd)");
-  for (auto& value : vdd_current) value = -value;
-  const auto& vss_current = run.vectors.at("i(vvss)");
-  const double end = edge_at + window;
-  const double leakage_vdd = measure::average(time, vdd_current, end, stop);
-  const double leakage_vss = measure::average(time, vss_current, end, stop);
-
-  // the last 100 ps of the window must carry next to nothing beyond leakage
-  const double late = 100e-12;
-  EXPECT_LT(std::fabs(measure::integrate(time, vdd_current, end - late, end) - leakage_vdd * late) * vdd, 1e-18);
-  EXPECT_LT(std::fabs(measure::integrate(time, vss_current, end - late, end) - leakage_vss * late) * vdd, 1e-18);
-
-  measure::EventEnergy hand;
-  hand.charge_vdd = measure::integrate(time, vdd_current, edge_at, end) - leakage_vdd * window - load * vdd;
-  hand.charge_vss = measure::integrate(time, vss_current, edge_at, end) - leakage_vss * window;
-  hand.energy_vdd = vdd * hand.charge_vdd / 2;
-  hand.energy_vss = vdd * hand.charge_vss / 2;
-  return hand;
+  return ramps::window_energy(run, edge_at, window, stop, vdd, load, measure::OutputEdge::rise);
 }
 
 class PresetRampEnergy : public ::testing::Test {

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include "characterise/config.hpp"
+#include "characterise/constraint_gate.hpp"
 #include "characterise/simulate.hpp"
 #include "characterise/writer.hpp"
 #include "liberty/header.hpp"
@@ -175,4 +176,61 @@ TEST(Writer, ConstraintTablesFillTheirGroups) {
   EXPECT_EQ(written_pulse->names.front(), "mpw_constraint_template_7x7");
   EXPECT_EQ(liberty::read_table(*written_pulse).values, pulse.values);
   EXPECT_EQ(build.excluded.size(), 1u);
+}
+
+// SDFHx1's groups of D without `when` take the entry-wise largest of the two with `when`, whichever
+// holds the larger value at each entry; a covering table that is missing leaves the group out
+TEST(Writer, GroupWithoutWhenTakesTheWorstOfItsCoveringGroups) {
+  auto env = environment();
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/SDFHx1.lib");
+  const std::string cell = "SDFHx1_ASAP7_75t_R";
+  const std::vector<double> slews = {5, 40};
+  auto setup = [&](const std::string& when, std::vector<double> values) {
+    return Entry{"rise_constraint", "D", "CLK", when, "", cell + "/D->CLK/setup_rising/" + when + "/rise", slews, slews,
+                 std::move(values), "setup_rising"};
+  };
+  TableSet set;
+  set.cell = cell;
+  set.entries = {setup("(!SE * SI)", {9, 3, 12, 10}), setup("(!SE * !SI)", {7, 5, 13, 8}), setup("", {1, 1, 1, 1})};
+  auto build = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.37);
+
+  const liberty::Group* bounding = nullptr;
+  for (const auto* timing : build.cell.child("pin", "D")->children("timing"))
+    if (timing->get_or("timing_type", "") == "setup_rising" && timing->get_or("when", "").empty()) bounding = timing;
+  ASSERT_NE(bounding, nullptr);
+  ASSERT_NE(bounding->child("rise_constraint"), nullptr);
+  EXPECT_EQ(liberty::read_table(*bounding->child("rise_constraint")).values, (std::vector<double>{9, 5, 13, 10}));
+
+  set.entries.erase(set.entries.begin() + 1);
+  auto missing = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.37);
+  for (const auto* timing : missing.cell.child("pin", "D")->children("timing"))
+    EXPECT_FALSE(timing->get_or("timing_type", "") == "setup_rising" && timing->get_or("when", "").empty());
+}
+
+// the gate tries a bounding table in the state of whichever covering table is larger at its point
+TEST(Writer, GateTriesTheCoveringStateThatSetsTheBound) {
+  auto env = environment();
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/SDFHx1.lib");
+  const std::string cell = "SDFHx1_ASAP7_75t_R";
+  const std::vector<double> slews = {5, 40};
+  auto setup = [&](const std::string& when, std::vector<double> values) {
+    return Entry{"rise_constraint", "D", "CLK", when, "", cell + "/D->CLK/setup_rising/" + when + "/rise", slews, slews,
+                 std::move(values), "setup_rising"};
+  };
+  TableSet set;
+  set.cell = cell;
+  set.entries = {setup("(!SE * SI)", {9, 3, 12, 10}), setup("(!SE * !SI)", {7, 5, 13, 8})};
+  auto build = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.37);
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
+  const ConstraintStimulus* bounding = nullptr;
+  for (const auto& stimulus : stimuli)
+    if (stimulus.arc == cell + "/D->CLK/setup_rising/rise") bounding = &stimulus;
+  ASSERT_NE(bounding, nullptr);
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 5, 5).when, "(!SE * SI)");
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 5, 40).when, "(!SE * !SI)");
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 40, 5).when, "(!SE * !SI)");
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 40, 40).when, "(!SE * SI)");
+  // the tables cross between the grid points, so the choice follows the interpolation
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 5, 12).when, "(!SE * SI)");
+  EXPECT_EQ(worst_stimulus(stimuli, *bounding, build.cell, 5, 30).when, "(!SE * !SI)");
 }
