@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ff --cell DHLx1 --tables build/tables/ff/DHLx1 --constraints constraints/asap7/ff/DHLx1 --out liberty/asap7/ff/DHLx1.lib --excluded liberty/asap7/ff/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ff --cell DHLx1 --tables build/tables/ff/DHLx1 --constraints constraints/asap7/ff/DHLx1 --out liberty/asap7/ff/DHLx1.lib --excluded liberty/asap7/ff/DHLx1.excluded --gate-misses constraints/gate/ff-DHLx1.tsv */
 library (crossrun_asap7_ff_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -421,6 +421,30 @@ library (crossrun_asap7_ff_DHLx1) {
       fall_capacitance_range (0.510527, 0.510658);
       capacitance : 0.510658;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "14.3191, 14.7962, 18.7706, 29.5268, 50.9931, 91.6219, 170.205" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.0506, 19.9996, 22.8482, 32.6524, 54.7904, 96.5557, 176.663" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !Q)";
         related_pg_pin : VDD;
@@ -500,6 +524,66 @@ library (crossrun_asap7_ff_DHLx1) {
       fall_capacitance_range (0.487484, 0.509338);
       capacitance : 0.549097;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.983476, 2.47557, 5.94698, 10.8947, 17.3297, 26.2547, 38.6662", \
+            "-0.0325084, 1.45248, 4.91546, 9.85407, 16.2839, 25.6859, 38.0619", \
+            "-2.06366, -0.0952194, 2.86051, 7.80405, 14.734, 24.1447, 37.0262", \
+            "-5.11684, -3.6543, -0.204233, 5.22337, 12.1386, 22.033, 34.9184", \
+            "-10.0873, -8.22857, -4.88162, 0.449112, 7.76694, 18.0685, 31.8693", \
+            "-16.0717, -14.3153, -11.0601, -5.81266, 1.92937, 12.6609, 27.4007", \
+            "-23.5628, -21.9041, -18.2525, -13.109, -5.47393, 5.1523, 20.2698" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-8.00488, -7.0101, -6.01873, -4.67597, -2.71965, 0.734986, 6.23259", \
+            "-9.29391, -8.29993, -7.17929, -5.56583, -3.72762, -0.384001, 5.20051", \
+            "-11.5237, -10.4392, -9.13024, -7.56043, -5.46866, -2.11583, 3.37463", \
+            "-14.757, -13.5823, -12.1958, -10.3114, -7.92881, -4.54773, 0.695242", \
+            "-19.9549, -18.6338, -16.8137, -14.5734, -11.8337, -8.05126, -2.61743", \
+            "-27.3892, -25.9252, -23.8764, -21.3308, -18.1152, -13.7892, -7.77804", \
+            "-38.577, -36.9871, -34.6892, -31.8348, -28.3305, -23.6781, -17.316" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.12807, 0.52513, -2.65711, -7.76173, -14.8112, -24.0514, -36.4828", \
+            "3.14556, 1.4818, -1.71035, -6.71076, -13.7886, -23.1248, -35.6716", \
+            "5.36968, 3.56812, 0.208757, -4.82497, -12.0177, -21.6246, -34.4714", \
+            "8.97519, 7.10088, 3.62939, -1.5689, -9.18818, -19.0858, -32.5002", \
+            "14.1646, 12.2898, 8.73168, 3.51279, -4.46846, -15.0625, -29.1796", \
+            "20.6036, 18.777, 15.2269, 10.1503, 2.39234, -8.67079, -23.9709", \
+            "27.8242, 26.0482, 22.6063, 17.5658, 10.1648, -0.554108, -16.053" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "12.5076, 11.3265, 10.25, 9.63865, 8.94863, 8.5825, 10.4764", \
+            "13.5934, 12.4014, 11.3519, 10.6652, 9.87976, 9.32645, 10.7645", \
+            "15.7233, 14.5426, 13.4126, 12.5148, 11.4985, 10.5036, 10.9437", \
+            "19.2945, 18.0653, 16.7987, 15.5934, 14.1883, 12.4989, 11.4551", \
+            "24.5446, 23.2268, 21.7655, 20.2755, 18.4534, 15.975, 13.2709", \
+            "32.0647, 30.5916, 28.9001, 27.1305, 25.013, 22.1011, 18.0146", \
+            "42.5478, 40.8912, 38.8785, 36.8116, 34.8699, 32.0914, 27.4754" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !Q)";
         related_pg_pin : VDD;

@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner ss --cell DHLx1 --tables build/tables/ss/DHLx1 --constraints constraints/asap7/ss/DHLx1 --out liberty/asap7/ss/DHLx1.lib --excluded liberty/asap7/ss/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner ss --cell DHLx1 --tables build/tables/ss/DHLx1 --constraints constraints/asap7/ss/DHLx1 --out liberty/asap7/ss/DHLx1.lib --excluded liberty/asap7/ss/DHLx1.excluded --gate-misses constraints/gate/ss-DHLx1.tsv */
 library (crossrun_asap7_ss_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -421,6 +421,30 @@ library (crossrun_asap7_ss_DHLx1) {
       fall_capacitance_range (0.440354, 0.440914);
       capacitance : 0.440914;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.7346, 30.219, 32.6747, 42.2541, 66.3773, 114.299, 203.012" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "41.9309, 42.3785, 44.5987, 52.0454, 73.1997, 122.032, 214.012" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !Q)";
         related_pg_pin : VDD;
@@ -500,6 +524,66 @@ library (crossrun_asap7_ss_DHLx1) {
       fall_capacitance_range (0.395456, 0.414952);
       capacitance : 0.452077;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "3.49057, 5.47528, 8.95077, 16.1715, 27.3798, 42.0694, 59.7435", \
+            "1.98068, 3.94739, 7.3996, 14.6277, 25.8368, 40.0334, 58.2104", \
+            "-0.541704, 1.40021, 4.82335, 11.5991, 22.8531, 37.1003, 55.3331", \
+            "-6.05371, -4.16964, -0.303703, 6.52088, 17.9995, 32.4771, 50.9529", \
+            "-15.3433, -13.5707, -9.80628, -2.33604, 9.58684, 25.0009, 44.4061", \
+            "-29.6454, -27.9757, -23.8696, -16.2719, -4.01666, 12.7329, 33.4798", \
+            "-49.9564, -47.8916, -44.3281, -36.565, -24.3448, -7.62675, 15.0871" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-18.2991, -16.8024, -14.809, -12.8175, -10.3276, -6.83881, -2.35208", \
+            "-19.7468, -18.2526, -16.2604, -14.2687, -11.7772, -8.28632, -3.79696", \
+            "-22.1959, -20.7058, -18.7174, -16.3403, -13.9643, -10.5889, -6.21376", \
+            "-27.0193, -25.6043, -23.1929, -20.5929, -17.4972, -14.3651, -9.98957", \
+            "-34.3457, -33.0036, -30.4353, -27.035, -23.3945, -19.6004, -15.3077", \
+            "-44.6729, -43.0306, -40.1878, -36.0834, -31.4796, -26.3767, -21.3985", \
+            "-58.0852, -56.4031, -53.1919, -48.3172, -42.681, -36.4971, -30.1068" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "3.41508, 1.80142, -1.31374, -8.14644, -19.5884, -34.4961, -52.658", \
+            "4.86238, 3.08357, 0.0116757, -6.60324, -17.8712, -32.7244, -50.9233", \
+            "7.72021, 5.74738, 2.42297, -4.08624, -15.1503, -30.0222, -48.3297", \
+            "13.6498, 11.5811, 7.77498, 0.74533, -10.3699, -25.4879, -44.2516", \
+            "24.0135, 21.9366, 17.9456, 10.3598, -1.36684, -17.2526, -37.0097", \
+            "39.2521, 37.2161, 33.1829, 25.424, 13.4259, -3.3989, -25.0449", \
+            "60.2798, 58.3118, 54.3647, 46.6234, 34.6517, 18.3153, -4.4964" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "29.7367, 28.1881, 25.7662, 23.6476, 23.192, 23.9957, 30.1132", \
+            "31.0367, 29.4854, 27.0719, 24.9583, 24.5008, 25.248, 31.1678", \
+            "33.3759, 31.8292, 29.4151, 27.3053, 26.6852, 27.1713, 32.5151", \
+            "37.9429, 36.398, 33.9784, 31.6986, 30.5774, 30.3351, 34.2052", \
+            "46.0742, 44.4949, 41.9181, 39.2138, 37.2236, 35.706, 37.0449", \
+            "56.7709, 55.1369, 52.3414, 49.1452, 46.4574, 43.8196, 42.3607", \
+            "70.4474, 68.725, 65.5704, 61.8148, 58.4685, 55.2662, 52.0123" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !Q)";
         related_pg_pin : VDD;

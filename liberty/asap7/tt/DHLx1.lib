@@ -1,4 +1,4 @@
-/* Written by crossrun-power: crossrun write --corner tt --cell DHLx1 --tables build/tables/tt/DHLx1 --constraints constraints/asap7/tt/DHLx1 --out liberty/asap7/tt/DHLx1.lib --excluded liberty/asap7/tt/DHLx1.excluded */
+/* Written by crossrun-power: crossrun write --corner tt --cell DHLx1 --tables build/tables/tt/DHLx1 --constraints constraints/asap7/tt/DHLx1 --out liberty/asap7/tt/DHLx1.lib --excluded liberty/asap7/tt/DHLx1.excluded --gate-misses constraints/gate/tt-DHLx1.tsv */
 library (crossrun_asap7_tt_DHLx1) {
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -421,6 +421,30 @@ library (crossrun_asap7_tt_DHLx1) {
       fall_capacitance_range (0.468803, 0.468838);
       capacitance : 0.468838;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "19.7447, 20.5849, 23.6475, 34.6031, 58.1436, 101.876, 184.598" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "27.2423, 27.6674, 30.5398, 39.3285, 62.6374, 108.134, 193.463" \
+          );
+        }
+      }
       internal_power () {
         when : "(!D * !Q)";
         related_pg_pin : VDD;
@@ -500,6 +524,66 @@ library (crossrun_asap7_tt_DHLx1) {
       fall_capacitance_range (0.42872, 0.449436);
       capacitance : 0.488246;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.9782, 3.47024, 7.39011, 13.6344, 22.8613, 35.0684, 50.7619", \
+            "0.474799, 2.44577, 5.89972, 12.1987, 21.479, 33.7385, 49.4839", \
+            "-1.55307, -0.0931716, 3.36092, 9.78489, 19.1898, 31.5756, 47.4542", \
+            "-6.55899, -4.63218, -0.722409, 5.65897, 15.5182, 28.3542, 44.6753", \
+            "-13.5798, -11.6837, -7.80006, -0.808824, 9.16621, 22.6246, 40.0629", \
+            "-23.6162, -21.7485, -17.8911, -10.9912, -0.606755, 13.7634, 32.1216", \
+            "-37.1606, -34.8287, -31.0097, -24.183, -13.8694, 0.431726, 19.7245" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-11.8101, -10.317, -8.83072, -7.3451, -4.68336, -0.523781, 5.38575", \
+            "-13.1738, -11.687, -10.2052, -8.59026, -5.9766, -1.865, 4.24372", \
+            "-15.5426, -14.4644, -12.7292, -10.7463, -8.23415, -4.22266, 1.78837", \
+            "-20.1359, -18.7468, -16.8612, -14.4801, -11.603, -7.72858, -1.98018", \
+            "-27.0653, -25.5307, -23.2223, -20.4145, -16.8624, -12.6067, -6.85211", \
+            "-36.6722, -35.0386, -32.3982, -28.8593, -24.6972, -19.5351, -13.15", \
+            "-50.1451, -48.3764, -45.2997, -41.2744, -36.3161, -30.3926, -23.1195" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.55968, 0.914055, -2.42116, -8.97358, -18.4461, -30.963, -46.9901", \
+            "3.80719, 2.02405, -1.28231, -7.64789, -17.0749, -29.6068, -45.7085", \
+            "6.42087, 4.46572, 0.932778, -5.36981, -14.7948, -27.4883, -43.822", \
+            "11.5003, 9.46001, 5.61782, -0.989122, -10.6256, -23.7856, -40.7499", \
+            "19.2306, 17.1741, 13.1291, 6.29242, -4.02001, -17.8639, -35.5144", \
+            "30.026, 28.0238, 24.0122, 17.0503, 6.85004, -7.71408, -26.7522", \
+            "43.6597, 41.7006, 37.7671, 30.8928, 20.5219, 6.39549, -13.3418" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "18.52, 17.0484, 15.2891, 14.2746, 13.5583, 13.4879, 16.88", \
+            "19.7805, 18.2999, 16.5569, 15.5345, 14.7525, 14.5575, 17.6203", \
+            "22.1904, 20.7201, 18.9762, 17.7978, 16.7779, 16.2064, 18.4295", \
+            "26.8703, 25.375, 23.4963, 21.9024, 20.361, 19.0142, 19.5838", \
+            "33.8659, 32.3198, 30.2505, 28.2798, 26.1968, 23.7016, 22.1254", \
+            "43.7415, 42.0827, 39.7156, 37.3126, 34.8161, 31.4282, 27.6233", \
+            "56.7005, 54.8632, 52.064, 49.3282, 46.7448, 43.1915, 38.0986" \
+          );
+        }
+      }
       internal_power () {
         when : "(!CLK * !Q)";
         related_pg_pin : VDD;

@@ -8,8 +8,8 @@ one Liberty file per cell and corner. It also tells whether a change in those ta
 device model, the corner or the simulator options: a run file names a reference configuration and
 candidates, and the delta report classes every moved table entry against the option-noise floor.
 DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1, DFFASRHQNx1 and the clock gate ICGx2 are written at tt, ss and
-ff. DFFHQNx1, DFFLQNx1 and ICGx2 carry their setup, hold and `min_pulse_width` tables. The
-constraints of the other three cells are not built yet (see `signoff/pending`).
+ff. Every cell but DFFASRHQNx1 carries its setup, hold and `min_pulse_width` tables, and the
+constraints of DFFASRHQNx1 are not built yet (see `signoff/pending`).
 
 ## Commands
 
@@ -183,6 +183,26 @@ point. The band starts at the measured event, never in the conditioning, and eve
 that the output sits within the band of its rail at the event's first edge; a trial that does not
 cannot be judged and fails the entry. The disabled gate has no high pulse to keep, so that
 `min_pulse_width` group has a `fall_constraint` only, as in the kit.
+
+DHLx1 is open while CLK is high and closes on CLK falling, so its `setup_falling` and
+`hold_falling` are taken to the closing edge. Q follows D while the latch is open, so a setup is
+read at the data edge. The value stored after CLK falls must be the new one, and D to Q (from D's
+input threshold to Q's last crossing) may be no more than 10 % longer than with D changing well
+before the closing edge, so the CLK high time of the bench does not enter the result. A hold keeps
+the old value, so Q must not move (the clock gate's criterion for no pulse). A high pulse of CLK
+opens the latch on D unlike Q, and Q must follow D and then keep its band. A low pulse stores
+nothing, and the kit has no table for it either.
+
+SDFHx1 carries the kit's three groups for each of D, SE and SI and each type, two with a `when` on
+the other two pins and one without. A group without `when` must hold in every condition, so where
+the pin's groups with `when` of the same type hold between them every side state in which the pin
+moves the stored value, its table is their entry-wise largest (the worst condition), and the gate at
+unseen points tries it in the state of whichever of them is larger at the point. SDFHx1's D is
+covered by `(!SE * SI)` and `(!SE * !SI)`, SE by `(D * !SI)` and `(!D * SI)`, SI by `(D * SE)` and
+`(!D * SE)`, and the clock gate's ENA and SE by their one group each. The batch still searches such a
+group in its first state, which repeats one of the others and comes from the run cache. A group
+without `when` and without covering groups, as on the edge flip-flops, is searched in its first
+state.
 
 Every trial restarts from the conditioned state with `.ic`, as the other arcs do, and keeps only
 time and the output. A trial passes when the output ends within 10 % of VDD of the right rail and
@@ -617,7 +637,7 @@ three outputs and the CLK pulse width. The written library used to time only the
 ### Clock gate
 
 ICGx2 at tt, ss and ff, as its table and batch files record them (jobs side by side on four to
-seven cores of the 8-core machine, made with the code of this issue's commit). The power jobs of all
+seven cores of the 8-core machine, made with the code of commit b9ae4e8). The power jobs of all
 21 configurations first ran on the kit's load grid. The output groups were then run again on the
 grid doubled to 92.16 fF, as the kit's own tables for this cell have it, with the run cache of the
 first pass, so their conditioning came from the cache.
@@ -672,7 +692,69 @@ slews, while the kit's grow with the slew above that (321 ps at a 320 ps slew ag
 out the enabled gate's high pulse width ("no allowed input sequence shows them"), which the
 project's own gate checks at unseen points.
 
+### Latch and scan flip-flop constraints
+
+DHLx1 and SDFHx1 at tt, ss and ff, as their batch files record them (made with the code of commit
+a669ff7 on up to eight cores of the 8-core machine, the SDFHx1 references five and six side by
+side; an entry's runs count its reference runs and the conditioning). DHLx1 has four 7x7 tables and
+two pulse-width rows, 210 entries a corner:
+
+| corner | runs | runs per entry | CPU s | widened entries |
+|---|---|---|---|---|
+| tt | 1,731 | 8.24 | 858 | 34 |
+| ss | 1,823 | 8.68 | 744 | 50 |
+| ff | 1,567 | 7.46 | 1,477 | 15 |
+
+A DHLx1 hold keeps Q still, so every trial runs to the end of its band, and at ff its hold tables
+take 790 and 431 CPU-s against about 110 s for a setup table. The gate at two points a table
+(`reports/constraint_gate_CORNER_DHLx1.txt`) misses none of its 12 points, with a worst margin of
+1.504 ps at tt, 0.511 ps at ss and 1.510 ps at ff. Against the kit at tt, our setups lie a median
+1.5 ps (rise) and 4.1 ps (fall) higher and our holds 4.6 and 6.1 ps lower, at most 15.2 ps apart.
+`LatchSweep.SetupFallEntryMatchesADataEdgeSweepAtTwoHighTimes` sweeps the D edge of the setup fall at
+40 ps slews with CLK rising 100 ps and 250 ps before the closing edge: the sweep first passes at
+21.901 and 22.151 ps against 21.901 ps written, because D to Q is 0.12 to 0.15 ps shorter after the
+shorter high time. The floors move four DHLx1 tables past 3 %, all within 6.2 ps of zero (by 0.057
+to 0.467 ps), and the half-step reruns of the hold fall table at tt and ff stopped on a point that
+crept on steps under 1 fs, so those tables have no floor. All six stand as `option:` rows.
+
+SDFHx1 has 36 setup and hold tables and four pulse-width rows, 1,792 entries a corner. The groups
+without `when` are searched in their first state from the run cache, so about a third of the
+trials are cache hits:
+
+| corner | trials | trials per entry | runs simulated | CPU s | widened entries |
+|---|---|---|---|---|---|
+| tt | 14,154 | 7.9 | 9,601 | 7,568 | 186 |
+| ss | 15,004 | 8.4 | 10,158 | 8,397 | 313 |
+| ff | 12,900 | 7.2 | 8,756 | 6,080 | 26 |
+
+A simulated run of SDFHx1 costs about 0.8 CPU-s, against 0.3 to 0.5 CPU-s for the smaller cells.
+The gate at two points a table (`reports/constraint_gate_CORNER_SDFHx1.txt`) misses none of its 80
+points, with a worst margin of 0.998 ps at tt, 0.556 ps at ss and 1.388 ps at ff. Against the kit at
+tt, the setups lie a median 1.5 to 4.5 ps lower, the holds a median 3.3 ps lower to 2.3 ps higher
+and at most 11.8 ps apart. The kit's own groups without `when` are the worst of its groups with one:
+before the rule above, our SE setup fall without `when` lay 36 ps below the kit's, and with it 2.0 ps.
+`ScanSweep.ScanEnableSetupEntryMatchesAnEdgeSweep` searches the SE setup rise with D high and SI low
+at 40 ps slews alone (24.537 ps) against a sweep of the SE edge that first passes at 24.787 ps. The
+floors move 20 SDFHx1 tables past 3 %, all within 4.1 ps of zero (eight of them are groups without `when`, whose
+search repeats a covering group), and they stand as `option:` rows.
+
+From these costs, the constraint tables of DFFASRHQNx1 (28 tables of 49 entries and eight
+pulse-width rows a corner) will need about 9,000 CPU-s a corner for the references and a fifth of
+that for the floors, about an hour on eight cores for the three corners. In CI their gate at one
+point a table adds about 108 points, some 700 CPU-s, so about six minutes on two cores.
+
 ### CI
+
+`.ci/run` on a fresh clone of commit 042272b (the clock gate), pinned to two cores with an empty
+HOME, an empty run cache and an empty compiler cache, took 28.7 minutes: build 188 s, unit tests
+78 s (472 tests), the fixed sample 50 s, floors and deltas 654 s, merge and the pending check 4 s,
+the own checks 397 s and `signoff` 352 s, of which its eight faults took 210 s. The own checks now
+play ICGx2 back at 64 points a corner (50 to 56 runs) and run its constraint gate at 19 points a
+corner (129 to 143 runs, 44 to 50 CPU-s). `signoff` ends in SIGNOFF PASS: every check of the six
+cells passes at every corner, so no `asap7:` row stands in `signoff/pending`. The project's own
+rows still stand, so no release is cut. The other six cores of the machine ran constraint batches
+during that rehearsal. Floors and deltas ran the same 686 constraint runs as before in 654 s against
+926 s, for a reason we have not traced.
 
 `.ci/run` on a fresh clone of commit e0ce6b3 (the constraints of the edge flip-flops), pinned to two
 cores with an empty HOME, an empty run cache and an empty compiler cache, took 39.5 minutes: build
