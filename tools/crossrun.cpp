@@ -46,7 +46,7 @@ const char* const usage =
     "  crossrun floors --run RUN.toml --config NAME --cell CELL --tables DIR --report FILE --sensitive FILE\n"
     "  crossrun report --run RUN.toml --cells CELL,CELL --tables DIR --out FILE\n"
     "  crossrun write --cell CELL --corner CORNER --tables DIR --constraints DIR --out CELL.lib --excluded CELL.excluded\n"
-    "                 [--gate-misses FILE]\n"
+    "                 [--gate-misses FILE] [--signoff-misses FILE]\n"
     "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
     "  crossrun pending-check --pending signoff/pending [--sensitive LIST] EXCLUDED...\n"
     "  crossrun summary TABLES.json...\n"
@@ -189,20 +189,23 @@ int write(const Arguments& arguments) {
     for (const auto& stimulus : stimuli) used = used || stimulus.group == group;
     if (used) load(arguments.get("constraints") + "/" + group + ".json");
   }
-  // tables that missed the constraint gate when the cell was written are left out with their error
-  if (arguments.options.count("gate-misses")) {
-    std::ifstream misses(arguments.get("gate-misses"));
-    if (!misses) throw std::runtime_error("cannot read " + arguments.get("gate-misses"));
-    TableSet gate;
-    gate.cell = cell.names.front();
+  // tables that missed the constraint gate when the cell was written, or that signoff showed wrong
+  // (kept in constraints/signoff), are left out with their error
+  for (const char* option : {"gate-misses", "signoff-misses"}) {
+    if (!arguments.options.count(option)) continue;
+    const std::string path = arguments.get(option);
+    std::ifstream misses(path);
+    if (!misses) throw std::runtime_error("cannot read " + path);
+    TableSet missed;
+    missed.cell = cell.names.front();
     for (std::string line; std::getline(misses, line);) {
-      if (line.empty()) continue;
+      if (line.empty() || line.front() == '#') continue;
       const auto first = line.find('\t'), second = line.find('\t', first == std::string::npos ? first : first + 1);
       if (first == std::string::npos || second == std::string::npos)
-        throw std::runtime_error(arguments.get("gate-misses") + ": a line without arc, point and error: " + line);
-      gate.failures.push_back({line.substr(0, first), line.substr(first + 1, second - first - 1), line.substr(second + 1)});
+        throw std::runtime_error(path + ": a line without arc, point and error: " + line);
+      missed.failures.push_back({line.substr(0, first), line.substr(first + 1, second - first - 1), line.substr(second + 1)});
     }
-    sets.push_back(gate);
+    sets.push_back(missed);
   }
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));

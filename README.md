@@ -728,8 +728,14 @@ trials are cache hits:
 | ff | 12,900 | 7.2 | 8,756 | 6,080 | 26 |
 
 A simulated run of SDFHx1 costs about 0.8 CPU-s, against 0.3 to 0.5 CPU-s for the smaller cells.
-The gate at two points a table (`reports/constraint_gate_CORNER_SDFHx1.txt`) misses none of its 80
-points, with a worst margin of 0.998 ps at tt, 0.556 ps at ss and 1.388 ps at ff. Against the kit at
+The gate at two points a table (`reports/constraint_gate_CORNER_SDFHx1.txt`) misses none of its 78
+to 80 points, with a worst margin of 0.998 ps at tt, 0.556 ps at ss and 1.388 ps at ff. `signoff`
+then found the low pulse width storing a 1 (`when` of D high with SE low, or SI high with SE high)
+2 ps short at a 5 ps slew at tt and ff, from D high with SE and SI low. That group's `when` allows
+four states and the search runs in the first (D low, SE and SI high), which our gate repeats, so
+it could not see the others. Those two tables are left out, kept with signoff's reading in
+`constraints/signoff/CORNER-SDFHx1.tsv` so that `make lib` leaves them out too, and stand in
+`signoff/pending` with the weakness itself (`crossrun:pulse-states`). Against the kit at
 tt, the setups lie a median 1.5 to 4.5 ps lower, the holds a median 3.3 ps lower to 2.3 ps higher
 and at most 11.8 ps apart. The kit's own groups without `when` are the worst of its groups with one:
 before the rule above, our SE setup fall without `when` lay 36 ps below the kit's, and with it 2.0 ps.
