@@ -128,7 +128,8 @@ lib: tables constraints
 	  $$write || exit 1; \
 	  if echo " $(CONSTRAINT_CELLS) " | grep -q " $$cell "; then \
 	    $(CROSSRUN) constraint-gate --corner $$corner --cell $$cell --lib liberty/asap7/$$corner/$$cell.lib \
-	      --excluded liberty/asap7/$$corner/$$cell.excluded --points 2 --seed $(SEED) --report build/gate/$$corner-$$cell.txt \
+	      --excluded liberty/asap7/$$corner/$$cell.excluded --constraints $(BATCHES)/$$corner/$$cell \
+	      --points 2 --seed $(SEED) --report build/gate/$$corner-$$cell.txt \
 	      --misses constraints/gate/$$corner-$$cell.tsv > /dev/null; \
 	    test -f constraints/gate/$$corner-$$cell.tsv || exit 1; \
 	    $$write --gate-misses constraints/gate/$$corner-$$cell.tsv || exit 1; \
@@ -228,7 +229,7 @@ excluded_of = $(or $(filter %/$(2).excluded,$(call pick,$(1),excluded)),liberty/
 $(REPORTS)/constraint_gate_%.txt: FORCE
 	$(CROSSRUN) constraint-gate --corner $(call corner_of,$*) --cell $(word 2,$(subst _, ,$*)) \
 	  --lib build/lib/asap7_$(call corner_of,$*).lib --excluded $(call excluded_of,$(call corner_of,$*),$(word 2,$(subst _, ,$*))) \
-	  --points $(POINTS) --seed $(SEED) --report $@ > /dev/null
+	  --constraints $(BATCHES)/$(call corner_of,$*)/$(word 2,$(subst _, ,$*)) --points $(POINTS) --seed $(SEED) --report $@ > /dev/null
 $(REPORTS)/kit_power_%.txt: FORCE
 	$(CROSSRUN) kit-median --corner $* --lib build/lib/asap7_$*.lib --report $@ > /dev/null
 

@@ -58,7 +58,7 @@ const char* const usage =
     "  crossrun leakage-report --run RUN.toml --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun constraint-gate --corner CORNER --cell CELL --lib LIB --excluded CELL.excluded --points N --seed S\n"
-    "                           --report FILE [--misses FILE]\n"
+    "                           --report FILE [--misses FILE] [--constraints DIR]\n"
     "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
     "                             --sensitive FILE [--kept DIR]\n"
     "  crossrun plan --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP [--slews 5,40]\n"
@@ -149,8 +149,12 @@ int arcs(const Arguments& arguments) {
         std::cout << "    power  " << power.arc << "  (" << power.states.size() << (power.states.size() > 1 ? " states)" : " state)") << "\n";
     ++counts[stimulus.group];
   }
-  for (const auto& stimulus : constraint_stimuli(cell)) {
-    std::cout << stimulus.group << "  " << stimulus.arc << "  (" << stimulus.kind << ")\n";
+  for (const auto& states : tables_of(constraint_stimuli(cell))) {
+    const auto& stimulus = states.front();
+    std::cout << stimulus.group << "  " << stimulus.arc << "  (" << stimulus.kind
+              << (states.size() > 1 ? ", " + std::to_string(states.size()) + " states" : "") << ")\n";
+    if (states.size() > 1)
+      for (const auto& state : states) std::cout << "    state  " << state.state_name << "\n";
     ++counts[stimulus.group];
   }
   for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";
@@ -354,10 +358,19 @@ int constraint_gate(const Arguments& arguments) {
       left_out.insert(arc.substr(prefix.size()));
     }
   }
+  // the kept batches, from which a table searched in several states takes the state to try
+  std::vector<ConstraintPoint> kept;
+  if (arguments.options.count("constraints"))
+    for (const auto& group : constraint_groups()) {
+      const std::string path = arguments.get("constraints") + "/" + group + ".json";
+      if (!fs::exists(path)) continue;
+      const auto batch = load_tables(path);
+      kept.insert(kept.end(), batch.constraint_points.begin(), batch.constraint_points.end());
+    }
   const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/constraint-gate";
   const std::clock_t started = std::clock();
   long runs = 0;
-  auto results = gate_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed, left_out, &runs);
+  auto results = gate_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed, left_out, kept, &runs);
   std::string report = "# " + arguments.line + "\n" + gate_report(results);
   write_file(arguments.get("report"), report);
   if (arguments.options.count("misses")) write_file(arguments.get("misses"), gate_misses(results));

@@ -13,30 +13,12 @@ constexpr double settle_after_start = 100e-12;
 constexpr double edge_spacing = 150e-12;
 constexpr double quiet_before_event = 300e-12;
 
-// arc names are single words, so that a pending row can name them
-std::string compact(std::string text) {
-  text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
-  return text;
-}
-
 liberty::Function function_of(const std::string& cell, const std::string& where, const std::string& text) {
   try {
     return liberty::Function::parse(text);
   } catch (const std::exception& error) {
     throw std::runtime_error(cell + ": " + where + ": " + error.what());
   }
-}
-
-// every assignment of the names, the first name most significant, from all low to all high
-std::vector<Levels> assignments(const std::vector<std::string>& names) {
-  std::vector<Levels> all;
-  const std::size_t count = std::size_t(1) << names.size();
-  for (std::size_t code = 0; code < count; ++code) {
-    Levels levels;
-    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (code >> (names.size() - 1 - k)) & 1;
-    all.push_back(levels);
-  }
-  return all;
 }
 
 std::vector<std::pair<std::string, bool>> ordered(const Levels& levels, const std::vector<std::string>& names) {
@@ -171,6 +153,29 @@ void read_statetable(SequentialCell& cell, const liberty::Group& group) {
 }
 
 }  // namespace
+
+std::string compact(std::string text) {
+  text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
+  return text;
+}
+
+std::vector<Levels> assignments(const std::vector<std::string>& names) {
+  std::vector<Levels> all;
+  const std::size_t count = std::size_t(1) << names.size();
+  for (std::size_t code = 0; code < count; ++code) {
+    Levels levels;
+    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (code >> (names.size() - 1 - k)) & 1;
+    all.push_back(levels);
+  }
+  return all;
+}
+
+std::string state_when(const SequentialCell& cell, const Levels& state) {
+  std::vector<std::pair<std::string, bool>> levels;
+  for (const auto& pin : cell.inputs) levels.emplace_back(pin, state.at(pin));
+  levels.emplace_back(cell.output, state.at(cell.output));
+  return when_string(levels);
+}
 
 const liberty::Group& skeleton_cell(const liberty::Group& skeleton_library) {
   auto cells = skeleton_library.children("cell");
@@ -434,23 +439,27 @@ bool SequentialCell::holdable(const Levels& levels) const {
 }
 
 // A released clear or preset leaves the value it set until the clock stores another.
-bool SequentialCell::stored_after(const Levels& levels, const std::string& pin) const {
-  Levels after = levels;
-  after.at(pin) = !levels.at(pin);
-  bool value = stored(levels);
+bool SequentialCell::stored_between(const Levels& before, const Levels& after) const {
+  bool value = stored(before);
   if (storage == Storage::flip_flop) {
-    if (!trigger.evaluate(levels) && trigger.evaluate(after)) value = next.evaluate(levels);
+    if (!trigger.evaluate(before) && trigger.evaluate(after)) value = next.evaluate(before);
   } else if (trigger.evaluate(after)) {
     value = next.evaluate(after);
   }
   return value;
 }
 
+bool SequentialCell::stored_after(const Levels& levels, const std::string& pin) const {
+  Levels after = levels;
+  after.at(pin) = !levels.at(pin);
+  return stored_between(levels, after);
+}
+
 bool SequentialCell::output_after(const Levels& levels, const std::string& pin) const {
   Levels after = levels;
   after.at(pin) = !levels.at(pin);
   if (auto forced = forced_output(after)) return *forced;
-  return output_of(after, stored_after(levels, pin));
+  return output_of(after, stored_between(levels, after));
 }
 
 const std::vector<std::string>& cell_groups() {

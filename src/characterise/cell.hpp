@@ -58,6 +58,8 @@ struct SequentialCell {
   bool output_after(const Levels& levels, const std::string& pin) const;
   // the stored value (of `state`) after `pin` toggles from the levels
   bool stored_after(const Levels& levels, const std::string& pin) const;
+  // the stored value after the inputs move from `before` to `after`
+  bool stored_between(const Levels& before, const Levels& after) const;
   // the output that an asserted clear or preset sets, if any
   std::optional<bool> forced_output(const Levels& levels) const;
   // the stored value that the levels hold: the data where a latch is open, else the one value that
@@ -123,5 +125,14 @@ EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, c
 
 // when strings in the kit's style, e.g. "(CLK * !D * QN)"
 std::string when_string(const std::vector<std::pair<std::string, bool>>& levels);
+
+// every input and the output of a state, as a when string
+std::string state_when(const SequentialCell& cell, const Levels& state);
+
+// every assignment of the names, the first name most significant, from all low to all high
+std::vector<Levels> assignments(const std::vector<std::string>& names);
+
+// arc names are single words, so that a pending row can name them
+std::string compact(std::string text);
 
 }  // namespace crossrun::characterise

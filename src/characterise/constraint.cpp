@@ -20,24 +20,8 @@ std::string picoseconds(double seconds) {
   return text;
 }
 
-std::string compact(std::string text) {
-  text.erase(std::remove(text.begin(), text.end(), ' '), text.end());
-  return text;
-}
-
 bool is_setup(const std::string& type) { return type == "setup_rising" || type == "setup_falling"; }
 bool is_hold(const std::string& type) { return type == "hold_rising" || type == "hold_falling"; }
-
-// every assignment of the names, the first name most significant, from all low to all high
-std::vector<Levels> assignments(const std::vector<std::string>& names) {
-  std::vector<Levels> all;
-  for (std::size_t code = 0; code < (std::size_t(1) << names.size()); ++code) {
-    Levels levels;
-    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (code >> (names.size() - 1 - k)) & 1;
-    all.push_back(levels);
-  }
-  return all;
-}
 
 // The whens of the pin's other groups of the same type, where they hold every side state in which
 // the pin moves the stored value; none where one such state is left out.
@@ -64,6 +48,38 @@ std::vector<std::string> covering_whens(const SequentialCell& cell, const Constr
 // the time at which an edge of this shape crosses the library's input threshold
 double threshold_time(const stimulus::DriverEdge& shape, bool rise, const liberty::Header& header) {
   return shape.time_at(rise ? header.input_threshold_rise / 100 : 1 - header.input_threshold_fall / 100);
+}
+
+// The pulse from one side assignment: it starts at the level it leaves, from the output level under
+// which it stores a value, or failing that from one under which it moves the output; none where it
+// does neither.
+std::optional<ConstraintStimulus> pulse_state(const SequentialCell& cell, const ConstraintStimulus& stimulus, Levels levels) {
+  const bool rise = stimulus.rise;
+  levels[cell.clock] = !rise;
+  std::optional<ConstraintStimulus> moving;
+  for (bool before : {false, true}) {
+    Levels first = levels;
+    first[cell.output] = before;
+    if (cell.forced_output(first) || !cell.holdable(first)) continue;
+    const bool stored_0 = cell.stored(first);
+    const bool stored_1 = cell.stored_after(first, cell.clock);
+    Levels second = first;
+    second[cell.clock] = rise;
+    second[cell.output] = cell.output_after(first, cell.clock);
+    const bool stored_2 = cell.stored_after(second, cell.clock);
+    const bool output_2 = cell.output_after(second, cell.clock);
+    const bool moves_1 = second.at(cell.output) != before, moves_2 = output_2 != second.at(cell.output);
+    if (!moves_1 && !moves_2 && stored_0 == stored_1 && stored_1 == stored_2) continue;
+    ConstraintStimulus candidate = stimulus;
+    candidate.state = first;
+    candidate.output_after = output_2;
+    candidate.criterion = moves_1 && moves_2 ? Criterion::through : moves_1 || moves_2 ? Criterion::edge : Criterion::still;
+    candidate.capture_second = !moves_1 && moves_2;
+    candidate.band_after_pulse = cell.storage == Storage::latch && moves_1 && !moves_2;
+    if (stored_0 != stored_1 || stored_1 != stored_2) return candidate;
+    if (!moving) moving = candidate;
+  }
+  return moving;
 }
 
 }  // namespace
@@ -226,11 +242,12 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       stimulus.arc = cell.name + "/" + arc.pin + "->" + arc.related_pin + "/" + arc.timing_type + "/" +
                      (arc.when.empty() ? "" : compact(arc.when) + "/") + (rise ? "rise" : "fall");
 
-      // The first side assignment that the when allows and that no clear or preset forces, under which
-      // the constrained edge changes the value stored (a pulse width: under which the pulse stores a
-      // value, or failing that moves the output).
+      // A pulse width is searched in every side assignment that the when allows, from the output level
+      // under which the pulse stores a value, or failing that moves the output; the table is the
+      // entry-wise largest of their tables. A setup or hold takes the first side assignment under
+      // which the constrained edge changes the value stored and no clear or preset forces it.
+      std::vector<ConstraintStimulus> states;
       bool found = false;
-      std::optional<ConstraintStimulus> moving;
       for (auto levels : assignments(sides)) {
         if (!when.empty()) {
           Levels probe = levels;
@@ -239,35 +256,7 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
           if (!when.evaluate(probe)) continue;
         }
         if (pulse) {
-          // the pulse starts at the level it leaves, from either output level the cell can hold there
-          levels[cell.clock] = !rise;
-          for (bool before : {false, true}) {
-            Levels first = levels;
-            first[cell.output] = before;
-            if (cell.forced_output(first) || !cell.holdable(first)) continue;
-            const bool stored_0 = cell.stored(first);
-            const bool stored_1 = cell.stored_after(first, cell.clock);
-            Levels second = first;
-            second[cell.clock] = rise;
-            second[cell.output] = cell.output_after(first, cell.clock);
-            const bool stored_2 = cell.stored_after(second, cell.clock);
-            const bool output_2 = cell.output_after(second, cell.clock);
-            const bool moves_1 = second.at(cell.output) != before, moves_2 = output_2 != second.at(cell.output);
-            if (!moves_1 && !moves_2 && stored_0 == stored_1 && stored_1 == stored_2) continue;
-            ConstraintStimulus candidate = stimulus;
-            candidate.state = first;
-            candidate.output_after = output_2;
-            candidate.criterion = moves_1 && moves_2 ? Criterion::through : moves_1 || moves_2 ? Criterion::edge : Criterion::still;
-            candidate.capture_second = !moves_1 && moves_2;
-            candidate.band_after_pulse = cell.storage == Storage::latch && moves_1 && !moves_2;
-            if (stored_0 != stored_1 || stored_1 != stored_2) {
-              stimulus = candidate;
-              found = true;
-              break;
-            }
-            if (!moving) moving = candidate;
-          }
-          if (found) break;
+          if (auto state = pulse_state(cell, stimulus, levels)) states.push_back(*state);
           continue;
         }
         // before the storing edge: a flip-flop holds the other value, a latch is open on the old data
@@ -291,19 +280,60 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
         found = true;
         break;
       }
-      if (!found && moving) {
-        stimulus = *moving;
-        found = true;
+      if (pulse) {
+        // a pulse that neither stores nor moves the output under any state of its when has no width
+        // to keep (a shut clock gate's high pulse), so the group has no table of that kind
+        for (auto& state : states) {
+          if (states.size() > 1) state.state_name = state_when(cell, state.state);
+          stimuli.push_back(state);
+        }
+        continue;
       }
-      // a pulse that neither stores nor moves the output under any state of its when has no width
-      // to keep (a shut clock gate's high pulse), so the group has no table of that kind
-      if (!found && pulse) continue;
       if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
-      if (!pulse && arc.when.empty()) stimulus.cover_whens = covering_whens(cell, arc, sides);
+      if (arc.when.empty()) stimulus.cover_whens = covering_whens(cell, arc, sides);
       stimuli.push_back(stimulus);
     }
   }
   return stimuli;
+}
+
+std::vector<std::vector<ConstraintStimulus>> tables_of(const std::vector<ConstraintStimulus>& stimuli) {
+  std::vector<std::vector<ConstraintStimulus>> tables;
+  for (const auto& stimulus : stimuli) {
+    if (tables.empty() || tables.back().front().arc != stimulus.arc) tables.emplace_back();
+    tables.back().push_back(stimulus);
+  }
+  return tables;
+}
+
+LargestOverStates largest_over_states(const std::vector<StateTable>& states) {
+  if (states.empty()) throw std::invalid_argument("a table of no states");
+  LargestOverStates largest;
+  for (const auto& state : states) {
+    if (state.values.empty()) {
+      largest.missing = state.state;
+      largest.values.clear();
+      largest.setting.clear();
+      return largest;
+    }
+    if (largest.values.empty()) {
+      largest.values = state.values;
+      largest.setting.assign(state.values.size(), state.state);
+      continue;
+    }
+    if (state.values.size() != largest.values.size())
+      throw std::invalid_argument("the tables of states " + largest.setting.front() + " and " + state.state + " differ in size");
+    for (std::size_t k = 0; k < state.values.size(); ++k) {
+      if (!std::isfinite(state.values[k])) throw std::invalid_argument("state " + state.state + " has an entry that is not a number");
+      if (state.values[k] > largest.values[k]) {
+        largest.values[k] = state.values[k];
+        largest.setting[k] = state.state;
+      }
+    }
+  }
+  for (double value : largest.values)
+    if (!std::isfinite(value)) throw std::invalid_argument("state " + largest.setting.front() + " has an entry that is not a number");
+  return largest;
 }
 
 TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& stimulus, double x,
@@ -473,8 +503,9 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
   if (stimulus_.band_after_pulse) {
     const auto entered = measure::crossing(trial.time, trial.output, band, direction, edges.capture);
     if (!entered) return outcome;
-    for (std::size_t k = 0; k < trial.time.size(); ++k)
-      if (trial.time[k] > *entered) outcome.excursion = std::max(outcome.excursion, std::fabs(trial.output[k] - (high ? vdd : 0)) / vdd);
+    const auto next = std::upper_bound(trial.time.begin(), trial.time.end(), *entered);
+    if (next != trial.time.end())
+      outcome.excursion = *largest_distance(trial.time, trial.output, high ? vdd : 0, *next) / vdd;
   }
   // an output that must stay has its distance from the rail as its measure even where it ends at the
   // other rail, so that the boundary is estimated inside the last bracket

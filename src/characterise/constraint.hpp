@@ -135,10 +135,32 @@ struct ConstraintStimulus {
   // every side state in which the pin moves the stored value: their whens. Its table is their
   // entry-wise largest, the worst condition, and its own search stands for one state only.
   std::vector<std::string> cover_whens;
+  // A pulse width whose when allows several side states is searched in each, one stimulus a state
+  // under the same arc: the state as a when string. Empty where the when allows one state.
+  std::string state_name;
 };
 
 const std::vector<std::string>& constraint_groups();
+// Every constraint stimulus of the cell, in the skeleton's order; the states of one pulse width
+// follow each other under its arc.
 std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell);
+
+// the stimuli grouped by table, each run of stimuli that share an arc
+std::vector<std::vector<ConstraintStimulus>> tables_of(const std::vector<ConstraintStimulus>& stimuli);
+
+// A table searched in several states is written as their entry-wise largest, the worst condition.
+// Every state's table must have been found, on the same grid; a missing one (its search failed)
+// leaves the table out, which the caller lists with that state's reason.
+struct StateTable {
+  std::string state;
+  std::vector<double> values;   // empty where the state's search failed
+};
+struct LargestOverStates {
+  std::vector<double> values;          // empty where a state's table is missing
+  std::vector<std::string> setting;    // at each entry, the state whose value is written
+  std::string missing;                 // the first state without a table
+};
+LargestOverStates largest_over_states(const std::vector<StateTable>& states);
 
 // The edges of one trial at x (seconds): setup moves the constrained edge x before the related edge,
 // hold x after it, and a pulse width ends the pulse x after it starts. Times are of the library's

@@ -1,5 +1,6 @@
 #include "characterise/constraint_gate.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -28,6 +29,10 @@ const liberty::Group* constraint_group(const liberty::Group& cell, const Constra
         timing->get_or("when", "") == when)
       return timing->child(stimulus.kind);
   return nullptr;
+}
+
+std::string verdict(const ConstraintGatePoint& point) {
+  return (point.ok ? std::string("pass") : "MISS: " + point.message) + (point.state.empty() ? "" : " in " + point.state);
 }
 
 std::string point_text(const ConstraintGatePoint& point) {
@@ -59,8 +64,49 @@ const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& 
   return *worst;
 }
 
+const ConstraintStimulus& setting_state(const std::vector<ConstraintStimulus>& states, const std::vector<ConstraintPoint>& kept,
+                                        const liberty::Table& written, double constrained, double related) {
+  if (states.empty()) throw std::invalid_argument("a table of no states");
+  const bool pulse = written.index_2.empty();
+  const std::size_t columns = pulse ? 1 : written.index_2.size();
+  std::vector<StateTable> tables;
+  for (const auto& state : states) {
+    StateTable table{state.state_name, std::vector<double>(written.index_1.size() * columns)};
+    for (std::size_t i = 0; i < written.index_1.size(); ++i)
+      for (std::size_t j = 0; j < columns; ++j) {
+        const double row = written.index_1[i], column = pulse ? row : written.index_2[j];
+        const auto found = std::find_if(kept.begin(), kept.end(), [&](const ConstraintPoint& point) {
+          return point.ok && point.arc == state.arc && point.state == state.state_name && point.constrained_slew == row &&
+                 point.related_slew == column;
+        });
+        if (found == kept.end())
+          throw std::runtime_error(state.arc + ": no kept entry of state " + state.state_name + " at " + std::to_string(row) + " ps");
+        table.values[i * columns + j] = found->value;
+      }
+    tables.push_back(table);
+  }
+  const auto largest = largest_over_states(tables);
+  for (std::size_t k = 0; k < largest.values.size(); ++k)
+    if (std::fabs(largest.values[k] - written.values.at(k)) > 1e-5 * std::fabs(written.values[k]) + 1e-9)
+      throw std::runtime_error(states.front().arc + ": the written table is not the largest of its states' kept tables at entry " +
+                               std::to_string(k));
+
+  const ConstraintStimulus* setting = nullptr;
+  double value = 0;
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    const liberty::Table table{written.index_1, written.index_2, tables[k].values};
+    const double at = pulse ? table.lookup(constrained) : table.lookup(constrained, related);
+    if (!setting || at > value) {
+      setting = &states[k];
+      value = at;
+    }
+  }
+  return *setting;
+}
+
 std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
-                                           int count, unsigned seed, const std::set<std::string>& left_out, long* runs) {
+                                           int count, unsigned seed, const std::set<std::string>& left_out,
+                                           const std::vector<ConstraintPoint>& kept, long* runs) {
   auto skeleton = liberty::parse_file(setup.skeleton_path);
   const SequentialCell cell = read_cell(skeleton_cell(skeleton));
   const auto& header = setup.header;
@@ -71,7 +117,8 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
   if (stimuli.empty()) return points;
   Bench bench(setup, "constraint-gate", cell.inputs, {cell.output}, run_dir);
 
-  for (const auto& stimulus : stimuli) {
+  for (const auto& states : tables_of(stimuli)) {
+    const auto& stimulus = states.front();
     const auto* group = constraint_group(written_cell, stimulus, stimulus.when);
     if (!group) {
       if (left_out.count(stimulus.arc)) continue;   // listed as left out, with its reason
@@ -93,8 +140,10 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
       point.written = pulse ? table.lookup(constrained) : table.lookup(constrained, related);
       point.bound = gate_bound(point.written * ps) / ps;
 
-      const auto& tried =
-          stimulus.cover_whens.empty() ? stimulus : worst_stimulus(stimuli, stimulus, written_cell, constrained, related);
+      const auto& tried = states.size() > 1                ? setting_state(states, kept, table, constrained, related)
+                          : stimulus.cover_whens.empty() ? stimulus
+                                                         : worst_stimulus(stimuli, stimulus, written_cell, constrained, related);
+      point.state = tried.state_name;
       ConstraintProbe probe(bench, cell, tried, constrained * header.time_unit, point.related * header.time_unit, load,
                             header, step_scale);
       if (!probe.message().empty()) {
@@ -141,12 +190,12 @@ std::string gate_report(const std::vector<ConstraintGatePoint>& points) {
     if (point.searched) {
       std::snprintf(line, sizeof line, "%-58s %11.2f %9.2f %9.3f %7.3f %9.3f %+8.3f %8.3f  %s\n", point.table.c_str(),
                     point.constrained, point.related, point.written, point.bound, point.boundary, point.error(),
-                    point.margin(), point.ok ? "pass" : ("MISS: " + point.message).c_str());
+                    point.margin(), verdict(point).c_str());
       if (!any || point.margin() < worst) worst = point.margin();
       any = true;
     } else {
       std::snprintf(line, sizeof line, "%-58s %11.2f %9.2f %9.3f %7.3f %9s %8s %8s  %s\n", point.table.c_str(), point.constrained,
-                    point.related, point.written, point.bound, "-", "-", "-", point.ok ? "pass" : ("MISS: " + point.message).c_str());
+                    point.related, point.written, point.bound, "-", "-", "-", verdict(point).c_str());
     }
     out << line;
   }
@@ -170,7 +219,8 @@ std::string gate_misses(const std::vector<ConstraintGatePoint>& points) {
                     point.written, point.boundary, point.error(), point.bound);
     else
       std::snprintf(error, sizeof error, "misses the constraint gate at written %.3f ps", point.written);
-    text += point.table + "\t" + point_text(point) + "\t" + error + (point.message.empty() ? "" : "; " + point.message) + "\n";
+    text += point.table + "\t" + point_text(point) + "\t" + error + (point.message.empty() ? "" : "; " + point.message) +
+            (point.state.empty() ? "" : " in " + point.state) + "\n";
   }
   return text;
 }

@@ -5,7 +5,9 @@
 
 #include "characterise/config.hpp"
 #include "characterise/constraint.hpp"
+#include "characterise/tables.hpp"
 #include "liberty/liberty.hpp"
+#include "liberty/table.hpp"
 
 namespace crossrun::characterise {
 
@@ -15,6 +17,7 @@ namespace crossrun::characterise {
 // verdict. Times in ps.
 struct ConstraintGatePoint {
   std::string table;           // the arc, as tables and pending rows name it
+  std::string state;           // the state tried, for a table searched in several states
   double constrained = 0, related = 0;
   double written = 0, bound = 0;
   bool ok = false;
@@ -30,12 +33,20 @@ struct ConstraintGatePoint {
 const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& stimuli, const ConstraintStimulus& stimulus,
                                          const liberty::Group& written_cell, double constrained, double related);
 
+// A table searched in several states is tried in the state whose kept table is largest at the
+// point. The kept tables come from the batch's points of each state; their entry-wise largest must be
+// the written table, or the batch is not the one the table was written from and this throws, as it
+// does where a state has no kept point at a grid entry.
+const ConstraintStimulus& setting_state(const std::vector<ConstraintStimulus>& states, const std::vector<ConstraintPoint>& kept,
+                                        const liberty::Table& written, double constrained, double related);
+
 // Every constraint table of the cell's skeleton that the written cell holds, at `count` drawn points
 // each (inside the grid, then in its last interval). A skeleton arc with no written table must be
-// among `left_out`, the arcs that the cell's exclusion list names; otherwise it is a miss.
+// among `left_out`, the arcs that the cell's exclusion list names; otherwise it is a miss. `kept`
+// holds the points of the cell's kept batches, which a table searched in several states needs.
 std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
                                            int count, unsigned seed, const std::set<std::string>& left_out,
-                                           long* runs = nullptr);
+                                           const std::vector<ConstraintPoint>& kept, long* runs = nullptr);
 
 std::string gate_report(const std::vector<ConstraintGatePoint>& points);
 // the arcs that miss, one line each: arc, point and the measured error, as an exclusion list reads

@@ -56,13 +56,6 @@ void add_entry(TableSet& tables, const std::string& kind, const std::string& pin
   tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values), ""});
 }
 
-std::string state_text(const SequentialCell& cell, const Levels& state) {
-  std::vector<std::pair<std::string, bool>> levels;
-  for (const auto& pin : cell.inputs) levels.emplace_back(pin, state.at(pin));
-  levels.emplace_back(cell.output, state.at(cell.output));
-  return when_string(levels);
-}
-
 struct GridResult {
   bool complete = true;
   std::vector<double> delay, transition, energy_vdd, energy_vss;
@@ -123,11 +116,11 @@ void check_side_states(Context& context, const Stimulus& stimulus, const PowerSp
     if (state == written) written_index = check.states.size();
     auto result = context.bench.event(stimulus_event(context.cell, stimulus, state, slew * context.time_unit, load * context.cap_unit));
     if (!result.ok) {
-      context.tables.failures.push_back({power.arc, "side state " + state_text(context.cell, state) + " " + format_point(slew, load),
+      context.tables.failures.push_back({power.arc, "side state " + state_when(context.cell, state) + " " + format_point(slew, load),
                                          result.message});
       return;
     }
-    check.states.push_back(state_text(context.cell, state));
+    check.states.push_back(state_when(context.cell, state));
     check.vdd.push_back(result.energy.energy_vdd / context.cap_unit);
     check.vss.push_back(result.energy.energy_vss / context.cap_unit);
   }
@@ -160,11 +153,11 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
       return;
     }
     state = choice.state;
-    std::string note = arc + ": measured in " + state_text(cell, state) + ", the slowest of";
+    std::string note = arc + ": measured in " + state_when(cell, state) + ", the slowest of";
     for (std::size_t k = 0; k < stimulus.side_states.size(); ++k) {
       char delay[48];
       std::snprintf(delay, sizeof delay, " %.4g ps", choice.delays[k] / context.time_unit);
-      note += " " + state_text(cell, stimulus.side_states[k]) + delay;
+      note += " " + state_when(cell, stimulus.side_states[k]) + delay;
     }
     context.tables.notes.push_back(note + " at " + format_point(slew, load));
   }
@@ -186,7 +179,7 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
     GridResult own;
     const GridResult* grid = &timing;
     if (measured != state) {
-      context.tables.notes.push_back(power.arc + ": power measured in " + state_text(cell, measured));
+      context.tables.notes.push_back(power.arc + ": power measured in " + state_when(cell, measured));
       own = output_grid(context, stimulus, measured, power.arc, slews, loads, false);
       grid = &own;
     } else if (!timing.complete && power.arc != arc) {
@@ -236,10 +229,12 @@ std::string format_slews(double constrained, double related) {
   return text;
 }
 
-// One constraint table: a search at every entry, each from a bracket extrapolated from the entries
-// found before it, or from the reference's last bracket when a floor rerun is given one.
-void constraint_arc(Context& context, const Setup& setup, const ConstraintStimulus& stimulus, const std::vector<double>& rows,
-                    const std::vector<double>& columns, const TableSet* starts) {
+// One state of a constraint table: a search at every entry, each from a bracket extrapolated from the
+// entries found before it, or from the reference's last bracket when a floor rerun is given one. The
+// values in seconds, or none where an entry failed, which is listed under the table's arc.
+std::optional<std::vector<double>> search_state(Context& context, const Setup& setup, const ConstraintStimulus& stimulus,
+                                                const std::vector<double>& rows, const std::vector<double>& columns,
+                                                const TableSet* starts, long& left) {
   const auto& header = setup.header;
   const double unit = context.time_unit;
   const std::size_t width = std::max<std::size_t>(columns.size(), 1);
@@ -249,16 +244,18 @@ void constraint_arc(Context& context, const Setup& setup, const ConstraintStimul
   const Bracket wide = wide_bracket(stimulus);
   auto& progress = context.progress;
   const auto count = [&] { return context.bench.stats().runs + context.bench.stats().cache_hits; };
+  const std::string label = stimulus.arc + (stimulus.state_name.empty() ? "" : " " + compact(stimulus.state_name));
 
   for (std::size_t i = 0; i < rows.size(); ++i) {
     for (std::size_t j = 0; j < width; ++j) {
       const double related = columns.empty() ? rows[i] : columns[j];
       const std::string point = format_slews(rows[i], related);
-      progress.begin(stimulus.arc + " " + point);
+      progress.begin(label + " " + point);
       const std::clock_t started = std::clock();
       const long runs_before = count();
       ConstraintPoint found;
       found.arc = stimulus.arc;
+      found.state = stimulus.state_name;
       found.constrained_slew = rows[i];
       found.related_slew = related;
 
@@ -269,8 +266,8 @@ void constraint_arc(Context& context, const Setup& setup, const ConstraintStimul
         std::optional<Bracket> start;
         if (starts) {
           for (const auto& reference : starts->constraint_points)
-            if (reference.ok && reference.arc == stimulus.arc && reference.constrained_slew == rows[i] &&
-                reference.related_slew == related)
+            if (reference.ok && reference.arc == stimulus.arc && reference.state == stimulus.state_name &&
+                reference.constrained_slew == rows[i] && reference.related_slew == related)
               start = Bracket{reference.fail_end * unit, reference.pass_end * unit};
         }
         if (!start) start = extrapolated_start(values, rows.size(), width, i, j);
@@ -288,16 +285,34 @@ void constraint_arc(Context& context, const Setup& setup, const ConstraintStimul
       found.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
       context.tables.constraint_points.push_back(found);
       progress.end(message.empty());
+      --left;
       if (!message.empty()) {
-        context.tables.failures.push_back({stimulus.arc, point, message});
-        // the table is left out, so its remaining entries count as failed
-        for (std::size_t rest = i * width + j + 1; rest < rows.size() * width; ++rest) progress.end(false);
-        return;
+        const std::string state = stimulus.state_name.empty() ? "" : "in state " + stimulus.state_name + ": ";
+        context.tables.failures.push_back({stimulus.arc, point, state + message});
+        return std::nullopt;
       }
     }
   }
+  return values;
+}
+
+// One constraint table, searched in each of its states and written as their entry-wise largest. A
+// state that fails leaves the table out, and its remaining entries and states count as failed.
+void constraint_table(Context& context, const Setup& setup, const std::vector<ConstraintStimulus>& states,
+                      const std::vector<double>& rows, const std::vector<double>& columns, const TableSet* starts) {
+  const auto& stimulus = states.front();
+  long left = long(rows.size() * std::max<std::size_t>(columns.size(), 1) * states.size());
+  std::vector<StateTable> tables;
+  for (const auto& state : states) {
+    auto values = search_state(context, setup, state, rows, columns, starts, left);
+    if (!values) {
+      for (; left > 0; --left) context.progress.end(false);
+      return;
+    }
+    tables.push_back({state.state_name, *values});
+  }
   std::vector<double> written;
-  for (double value : values) written.push_back(value / unit);
+  for (double value : largest_over_states(tables).values) written.push_back(value / context.time_unit);
   Entry entry{stimulus.kind, stimulus.pin, stimulus.related_pin, stimulus.when, "", stimulus.arc, rows, columns, written,
               stimulus.timing_type};
   context.tables.entries.push_back(entry);
@@ -338,7 +353,7 @@ SideChoice slowest_side_state(Bench& bench, const SequentialCell& cell, const St
   for (const auto& side : stimulus.side_states) {
     auto result = bench.event(stimulus_event(cell, stimulus, side, slew, load));
     if (!result.ok) {
-      choice.message = "side state " + state_text(cell, side) + ": " + result.message;
+      choice.message = "side state " + state_when(cell, side) + ": " + result.message;
       return choice;
     }
     choice.delays.push_back(result.delay);
@@ -371,6 +386,30 @@ TableSet job_tables(const Setup& setup, const SequentialCell& cell, const std::s
   return tables;
 }
 
+// A job's progress line, fed by its session's status until the job finishes.
+class JobProgress {
+ public:
+  JobProgress(Bench& bench, const SequentialCell& cell, const Setup& setup, const std::string& group, std::size_t points)
+      : bench_(bench),
+        progress_(short_cell_name(cell.name) + " " + setup.config.name + " " + group, points, std::cerr, stderr_is_terminal(),
+                  stderr_columns()) {
+    bench_.session().on_status([this](const std::string& text) { progress_.status(text); });
+  }
+  ~JobProgress() { bench_.session().on_status({}); }
+  JobProgress(const JobProgress&) = delete;
+  JobProgress& operator=(const JobProgress&) = delete;
+
+  Progress& progress() { return progress_; }
+  void finish() {
+    bench_.session().on_status({});
+    progress_.finish();
+  }
+
+ private:
+  Bench& bench_;
+  Progress progress_;
+};
+
 TableSet simulate_constraints(const Setup& setup, const SequentialCell& cell, const std::string& group,
                               const std::string& run_dir, const Sweep& sweep, const TableSet* starts) {
   const std::clock_t started = std::clock();
@@ -391,16 +430,13 @@ TableSet simulate_constraints(const Setup& setup, const SequentialCell& cell, co
     points += stimulus.group == "min_pulse_width" ? pulse.size() : constrained.size() * related.size();
 
   Bench bench(setup, group, cell.inputs, {cell.output}, run_dir);
-  Progress progress(short_cell_name(cell.name) + " " + setup.config.name + " " + group, points, std::cerr,
-                    stderr_is_terminal(), stderr_columns());
-  bench.session().on_status([&progress](const std::string& text) { progress.status(text); });
-  Context context{cell, bench, tables, progress, header.time_unit, header.capacitance_unit};
-  for (const auto& stimulus : stimuli) {
-    if (stimulus.group == "min_pulse_width") constraint_arc(context, setup, stimulus, pulse, {}, starts);
-    else constraint_arc(context, setup, stimulus, constrained, related, starts);
+  JobProgress job(bench, cell, setup, group, points);
+  Context context{cell, bench, tables, job.progress(), header.time_unit, header.capacitance_unit};
+  for (const auto& states : tables_of(stimuli)) {
+    if (states.front().group == "min_pulse_width") constraint_table(context, setup, states, pulse, {}, starts);
+    else constraint_table(context, setup, states, constrained, related, starts);
   }
-  bench.session().on_status({});
-  progress.finish();
+  job.finish();
 
   record_stats(tables, bench.stats());
   tables.cpu_seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
@@ -450,9 +486,8 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
     else if (stimulus.kind == ArcKind::hidden) points += passive_slews.size();
     else points += 1;
   }
-  Progress progress(short_cell_name(cell.name) + " " + setup.config.name + " " + group, points, std::cerr,
-                    stderr_is_terminal(), stderr_columns());
-  bench.session().on_status([&progress](const std::string& text) { progress.status(text); });
+  JobProgress job(bench, cell, setup, group, points);
+  auto& progress = job.progress();
   Context context{cell, bench, tables, progress, header.time_unit, header.capacitance_unit};
 
   for (const auto& stimulus : stimuli) {
@@ -476,8 +511,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
     }
   }
 
-  bench.session().on_status({});
-  progress.finish();
+  job.finish();
 
   record_stats(tables, bench.stats());
   if (devices) {

@@ -54,6 +54,7 @@ void save_tables(const TableSet& tables, const std::string& path) {
                                              {"fail_end", point.fail_end}, {"pass_end", point.pass_end},
                                              {"estimated", point.estimated}, {"widened", point.widened}, {"runs", point.runs},
                                              {"reference_delay", point.reference_delay}, {"cpu_seconds", point.cpu_seconds}});
+    if (!point.state.empty()) document["constraint_points"].back()["state"] = point.state;
   }
 
   // rename into place so a killed job leaves no partial file
@@ -136,6 +137,7 @@ TableSet load_tables(const std::string& path) {
       for (const auto& item : document.at("constraint_points")) {
         ConstraintPoint point;
         point.arc = item.at("arc");
+        point.state = item.value("state", "");
         point.constrained_slew = item.at("constrained_slew");
         point.related_slew = item.at("related_slew");
         point.ok = item.at("ok");

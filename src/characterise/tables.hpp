@@ -57,6 +57,7 @@ struct LeakageSides {
 // reference's last bracket.
 struct ConstraintPoint {
   std::string arc;
+  std::string state;            // a pulse searched in several states: which one, as a when string
   double constrained_slew = 0;
   double related_slew = 0;      // the constrained slew again for a pulse width
   bool ok = false;

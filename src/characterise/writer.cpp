@@ -218,6 +218,23 @@ CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<Tabl
       excluded_arcs.insert(failure.arc);
     }
   }
+  // a group without when that bounds its covering groups goes with any of them, for its reason
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell));
+  for (const auto& stimulus : stimuli) {
+    if (stimulus.cover_whens.empty() || excluded_arcs.count(stimulus.arc)) continue;
+    for (const auto& when : stimulus.cover_whens) {
+      const auto covering = std::find_if(stimuli.begin(), stimuli.end(), [&](const ConstraintStimulus& other) {
+        return other.pin == stimulus.pin && other.timing_type == stimulus.timing_type && other.kind == stimulus.kind &&
+               other.when == when;
+      });
+      if (covering == stimuli.end() || !excluded_arcs.count(covering->arc)) continue;
+      const Failure reason = *std::find_if(build.excluded.begin(), build.excluded.end(),
+                                           [&](const Failure& failure) { return failure.arc == covering->arc; });
+      build.excluded.push_back({stimulus.arc, reason.point, "its covering table " + covering->arc + " is left out: " + reason.message});
+      excluded_arcs.insert(stimulus.arc);
+      break;
+    }
+  }
   std::vector<const Entry*> entries;
   for (const auto& set : sets) {
     for (const auto& entry : set.entries) {
@@ -250,7 +267,7 @@ CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<Tabl
   cell.groups.insert(first_pin, leakage.begin(), leakage.end());
 
   Covers covers;
-  for (const auto& stimulus : constraint_stimuli(read_cell(skeleton_cell)))
+  for (const auto& stimulus : stimuli)
     if (!stimulus.cover_whens.empty()) covers[{stimulus.pin, stimulus.timing_type}] = stimulus.cover_whens;
 
   for (auto& child : cell.groups) {

@@ -432,3 +432,101 @@ TEST(StillCriterion, DistancesTakeTheLargestAndLeastInBothOrders) {
   EXPECT_DOUBLE_EQ(*largest_distance(time, {0, 0.2, 0, 0}, 0, 1.5), 0.1);
   EXPECT_FALSE(largest_distance(time, {0, 0, 0, 0}, 0, 3.5));
 }
+
+// a pulse width searched in several states is written as their entry-wise largest
+TEST(StateTables, TheLargestEntryOfEachStateIsWrittenInBothOrders) {
+  const StateTable first{"(CLK * !D)", {20, 31, 40}}, second{"(CLK * D)", {22, 30, 41}};
+  for (const auto& order : {std::vector<StateTable>{first, second}, std::vector<StateTable>{second, first}}) {
+    const auto largest = largest_over_states(order);
+    EXPECT_EQ(largest.values, (std::vector<double>{22, 31, 41}));
+    EXPECT_EQ(largest.setting, (std::vector<std::string>{"(CLK * D)", "(CLK * !D)", "(CLK * D)"}));
+    EXPECT_TRUE(largest.missing.empty());
+  }
+  const auto one = largest_over_states({first});
+  EXPECT_EQ(one.values, first.values);
+}
+
+TEST(StateTables, AStateWithoutATableLeavesTheTableOut) {
+  const StateTable found{"(CLK * !D)", {20, 31, 40}}, failed{"(CLK * D)", {}};
+  for (const auto& order : {std::vector<StateTable>{found, failed}, std::vector<StateTable>{failed, found}}) {
+    const auto largest = largest_over_states(order);
+    EXPECT_TRUE(largest.values.empty());
+    EXPECT_EQ(largest.missing, "(CLK * D)");
+  }
+}
+
+TEST(StateTables, GarbledStatesThrow) {
+  EXPECT_THROW(largest_over_states({}), std::invalid_argument);
+  EXPECT_THROW(largest_over_states({{"a", {1, 2}}, {"b", {1, 2, 3}}}), std::invalid_argument);
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(largest_over_states({{"a", {1, 2}}, {"b", {1, nan}}}), std::invalid_argument);
+  EXPECT_THROW(largest_over_states({{"a", {nan, 2}}, {"b", {1, 1}}}), std::invalid_argument);
+  EXPECT_THROW(largest_over_states({{"a", {nan, 2}}}), std::invalid_argument);
+}
+
+namespace {
+
+ConstraintStimulus pulse_state(const std::string& name) {
+  ConstraintStimulus stimulus;
+  stimulus.arc = "CELL/CLK->CLK/min_pulse_width/(D)+(SE)/fall";
+  stimulus.timing_type = "min_pulse_width";
+  stimulus.state_name = name;
+  return stimulus;
+}
+
+std::vector<ConstraintPoint> kept_points(const std::string& state, const std::vector<double>& slews, const std::vector<double>& values) {
+  std::vector<ConstraintPoint> points;
+  for (std::size_t k = 0; k < slews.size(); ++k) {
+    ConstraintPoint point;
+    point.arc = "CELL/CLK->CLK/min_pulse_width/(D)+(SE)/fall";
+    point.state = state;
+    point.constrained_slew = point.related_slew = slews[k];
+    point.ok = true;
+    point.value = point.fail_end = point.pass_end = values[k];
+    points.push_back(point);
+  }
+  return points;
+}
+
+}  // namespace
+
+// The gate tries a pulse width in the state whose kept table is largest at its point. The two
+// states' tables cross between 10 and 20 ps: at 12 ps the first is 30.4 and the second 30.0, at
+// 17 ps 31.4 against 32.5, and at 50 ps, in the last interval, 47.5 against 44.
+TEST(SettingState, TheStateLargestAtThePointInBothOrders) {
+  const std::vector<double> slews = {5, 10, 20, 40, 80};
+  const std::vector<double> first = {29, 30, 32, 40, 70}, second = {27, 29, 34, 38, 62};
+  auto kept = kept_points("(CLK * D)", slews, first);
+  const auto more = kept_points("(CLK * SE)", slews, second);
+  kept.insert(kept.end(), more.begin(), more.end());
+  const liberty::Table written{slews, {}, {29, 30, 34, 40, 70}};
+  for (const bool swapped : {false, true}) {
+    std::vector<ConstraintStimulus> states = {pulse_state("(CLK * D)"), pulse_state("(CLK * SE)")};
+    if (swapped) std::swap(states[0], states[1]);
+    EXPECT_EQ(setting_state(states, kept, written, 12, 12).state_name, "(CLK * D)");
+    EXPECT_EQ(setting_state(states, kept, written, 17, 17).state_name, "(CLK * SE)");
+    EXPECT_EQ(setting_state(states, kept, written, 50, 50).state_name, "(CLK * D)");
+    EXPECT_EQ(setting_state(states, kept, written, 20, 20).state_name, "(CLK * SE)");
+  }
+}
+
+TEST(SettingState, AMissingKeptEntryOrAStaleWrittenTableThrows) {
+  const std::vector<double> slews = {5, 10, 20};
+  auto kept = kept_points("(CLK * D)", slews, {29, 30, 32});
+  const auto more = kept_points("(CLK * SE)", slews, {27, 29, 34});
+  kept.insert(kept.end(), more.begin(), more.end());
+  const std::vector<ConstraintStimulus> states = {pulse_state("(CLK * D)"), pulse_state("(CLK * SE)")};
+  EXPECT_NO_THROW(setting_state(states, kept, {slews, {}, {29, 30, 34}}, 7, 7));
+  // one state's entry missing, failed, or of another arc
+  for (int garble : {0, 1, 2}) {
+    auto broken = kept;
+    if (garble == 0) broken.erase(broken.begin() + 4);
+    if (garble == 1) broken[4].ok = false;
+    if (garble == 2) broken[4].arc += "x";
+    EXPECT_THROW(setting_state(states, broken, {slews, {}, {29, 30, 34}}, 7, 7), std::runtime_error) << garble;
+  }
+  // a written entry just past the kept largest, or the first state's and not the largest
+  EXPECT_THROW(setting_state(states, kept, {slews, {}, {29, 30, 34.001}}, 7, 7), std::runtime_error);
+  EXPECT_THROW(setting_state(states, kept, {slews, {}, {29, 30, 32}}, 7, 7), std::runtime_error);
+  EXPECT_THROW(setting_state({}, kept, {slews, {}, {29, 30, 34}}, 7, 7), std::invalid_argument);
+}

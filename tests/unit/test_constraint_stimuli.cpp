@@ -158,54 +158,72 @@ TEST(ConstraintStimuli, ClockGateEnableArcsAndPulses) {
     Criterion criterion;
     Levels state;
     bool output_after;
+    std::string state_name;
   };
   auto levels = [](bool clock, bool enable, bool scan, bool gated) {
     return Levels{{"CLK", clock}, {"ENA", enable}, {"SE", scan}, {"GCLK", gated}};
   };
   const std::string name = "ICGx2_ASAP7_75t_R/";
+  const std::string high = name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/rise";
+  const std::string low = name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/fall";
   const std::vector<Row> expected = {
-      // a high pulse passes through an enabled gate; a low pulse must let the latch take the 1
-      {name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/rise", "min_pulse_width", Criterion::through, levels(false, false, true, false), false},
-      {name + "CLK->CLK/min_pulse_width/(ENA)+(!ENA*SE)/fall", "min_pulse_width", Criterion::edge, levels(true, false, true, false), true},
+      // a high pulse passes through an enabled gate in each of the three enabled states; a low pulse
+      // must let the latch take the 1
+      {high, "min_pulse_width", Criterion::through, levels(false, false, true, false), false, "(!CLK * !ENA * SE * !GCLK)"},
+      {high, "min_pulse_width", Criterion::through, levels(false, true, false, false), false, "(!CLK * ENA * !SE * !GCLK)"},
+      {high, "min_pulse_width", Criterion::through, levels(false, true, true, false), false, "(!CLK * ENA * SE * !GCLK)"},
+      {low, "min_pulse_width", Criterion::edge, levels(true, false, true, false), true, "(CLK * !ENA * SE * !GCLK)"},
+      {low, "min_pulse_width", Criterion::edge, levels(true, true, false, false), true, "(CLK * ENA * !SE * !GCLK)"},
+      {low, "min_pulse_width", Criterion::edge, levels(true, true, true, false), true, "(CLK * ENA * SE * !GCLK)"},
       // a disabled gate's low pulse must let the latch take the 0, so GCLK stays low after it
-      {name + "CLK->CLK/min_pulse_width/(!ENA*!SE)/fall", "min_pulse_width", Criterion::edge, levels(true, false, false, true), false},
+      {name + "CLK->CLK/min_pulse_width/(!ENA*!SE)/fall", "min_pulse_width", Criterion::edge, levels(true, false, false, true), false, ""},
       // ENA rising after CLK must not open the gate; ENA falling after CLK must not shut it
-      {name + "ENA->CLK/hold_rising/!SE/rise", "hold", Criterion::still, levels(false, false, false, false), false},
-      {name + "ENA->CLK/hold_rising/!SE/fall", "hold", Criterion::edge, levels(false, true, false, false), true},
-      {name + "ENA->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false},
-      {name + "ENA->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, true, false, false), true},
-      {name + "ENA->CLK/setup_rising/!SE/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
-      {name + "ENA->CLK/setup_rising/!SE/fall", "setup", Criterion::still, levels(false, true, false, false), false},
-      {name + "ENA->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
-      {name + "ENA->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, true, false, false), false},
-      {name + "SE->CLK/hold_rising/!ENA/rise", "hold", Criterion::still, levels(false, false, false, false), false},
-      {name + "SE->CLK/hold_rising/!ENA/fall", "hold", Criterion::edge, levels(false, false, true, false), true},
-      {name + "SE->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false},
-      {name + "SE->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, false, true, false), true},
-      {name + "SE->CLK/setup_rising/!ENA/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
-      {name + "SE->CLK/setup_rising/!ENA/fall", "setup", Criterion::still, levels(false, false, true, false), false},
-      {name + "SE->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true},
-      {name + "SE->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, false, true, false), false},
+      {name + "ENA->CLK/hold_rising/!SE/rise", "hold", Criterion::still, levels(false, false, false, false), false, ""},
+      {name + "ENA->CLK/hold_rising/!SE/fall", "hold", Criterion::edge, levels(false, true, false, false), true, ""},
+      {name + "ENA->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false, ""},
+      {name + "ENA->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, true, false, false), true, ""},
+      {name + "ENA->CLK/setup_rising/!SE/rise", "setup", Criterion::edge, levels(false, false, false, false), true, ""},
+      {name + "ENA->CLK/setup_rising/!SE/fall", "setup", Criterion::still, levels(false, true, false, false), false, ""},
+      {name + "ENA->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true, ""},
+      {name + "ENA->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, true, false, false), false, ""},
+      {name + "SE->CLK/hold_rising/!ENA/rise", "hold", Criterion::still, levels(false, false, false, false), false, ""},
+      {name + "SE->CLK/hold_rising/!ENA/fall", "hold", Criterion::edge, levels(false, false, true, false), true, ""},
+      {name + "SE->CLK/hold_rising/rise", "hold", Criterion::still, levels(false, false, false, false), false, ""},
+      {name + "SE->CLK/hold_rising/fall", "hold", Criterion::edge, levels(false, false, true, false), true, ""},
+      {name + "SE->CLK/setup_rising/!ENA/rise", "setup", Criterion::edge, levels(false, false, false, false), true, ""},
+      {name + "SE->CLK/setup_rising/!ENA/fall", "setup", Criterion::still, levels(false, false, true, false), false, ""},
+      {name + "SE->CLK/setup_rising/rise", "setup", Criterion::edge, levels(false, false, false, false), true, ""},
+      {name + "SE->CLK/setup_rising/fall", "setup", Criterion::still, levels(false, false, true, false), false, ""},
   };
   ASSERT_EQ(stimuli.size(), expected.size());
   for (std::size_t k = 0; k < expected.size(); ++k) {
-    SCOPED_TRACE(expected[k].arc);
+    SCOPED_TRACE(expected[k].arc + " " + expected[k].state_name);
     EXPECT_EQ(stimuli[k].arc, expected[k].arc);
     EXPECT_EQ(stimuli[k].group, expected[k].group);
     EXPECT_EQ(stimuli[k].criterion, expected[k].criterion);
     EXPECT_EQ(stimuli[k].state, expected[k].state);
     EXPECT_EQ(stimuli[k].output_after, expected[k].output_after);
+    EXPECT_EQ(stimuli[k].state_name, expected[k].state_name);
   }
   // the enabled low pulse's GCLK rises at the pulse's end, the disabled one's falls at its start and
   // must then keep within its band
-  EXPECT_TRUE(stimuli[1].capture_second);
-  EXPECT_FALSE(stimuli[1].band_after_pulse);
-  EXPECT_FALSE(stimuli[2].capture_second);
-  EXPECT_TRUE(stimuli[2].band_after_pulse);
-  // a flip-flop's pulses keep the criterion they had
+  for (std::size_t k : {3, 4, 5}) {
+    EXPECT_TRUE(stimuli[k].capture_second);
+    EXPECT_FALSE(stimuli[k].band_after_pulse);
+  }
+  EXPECT_FALSE(stimuli[6].capture_second);
+  EXPECT_TRUE(stimuli[6].band_after_pulse);
+  // 22 stimuli in 19 tables, the states of a pulse width one after another
+  const auto tables = tables_of(stimuli);
+  ASSERT_EQ(tables.size(), 19u);
+  EXPECT_EQ(tables[0].size(), 3u);
+  EXPECT_EQ(tables[1].size(), 3u);
+  EXPECT_EQ(tables[2].size(), 1u);
+  // a flip-flop's pulses keep the criterion they had, each in the one state its when allows
   for (const auto& stimulus : constraint_stimuli(kit_cell("DFFHQNx1"))) {
     EXPECT_EQ(stimulus.criterion, Criterion::edge);
     EXPECT_FALSE(stimulus.band_after_pulse);
+    EXPECT_TRUE(stimulus.state_name.empty());
   }
 }
 
@@ -274,7 +292,7 @@ TEST(ConstraintStimuli, TransparentLatchSetupFollowsTheDataEdge) {
 TEST(ConstraintStimuli, ScanFlipFlopWhensAndSideStates) {
   const auto cell = kit_cell("SDFHx1");
   const auto stimuli = constraint_stimuli(cell);
-  ASSERT_EQ(stimuli.size(), 40u);
+  ASSERT_EQ(stimuli.size(), 52u);
   const std::string name = "SDFHx1_ASAP7_75t_R/";
   struct Row {
     std::string pin, when;
@@ -298,6 +316,40 @@ TEST(ConstraintStimuli, ScanFlipFlopWhensAndSideStates) {
         EXPECT_EQ(stimulus.state.at(row.pin), std::string(edge) == "fall");
         EXPECT_EQ(stimulus.criterion, Criterion::edge);
       }
+}
+
+// Each pulse width of SDFHx1 is searched in the four side states its when allows. The low pulse
+// storing a 1 was short in the second of them (D high, SE and SI low) when only the first was searched.
+TEST(ConstraintStimuli, ScanFlipFlopPulseStates) {
+  const auto tables = tables_of(constraint_stimuli(kit_cell("SDFHx1")));
+  const std::string name = "SDFHx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/";
+  const std::string one = "(D*SE*SI)+(D*!SE)+(!D*SE*SI)/", zero = "(D*SE*!SI)+(!D*SE*!SI)+(!D*!SE)/";
+  const std::vector<std::pair<std::string, std::vector<std::string>>> expected = {
+      {name + one + "rise",
+       {"(!CLK * !D * SE * SI * QN)", "(!CLK * D * !SE * !SI * QN)", "(!CLK * D * !SE * SI * QN)", "(!CLK * D * SE * SI * QN)"}},
+      {name + one + "fall",
+       {"(CLK * !D * SE * SI * QN)", "(CLK * D * !SE * !SI * QN)", "(CLK * D * !SE * SI * QN)", "(CLK * D * SE * SI * QN)"}},
+      {name + zero + "rise",
+       {"(!CLK * !D * !SE * !SI * !QN)", "(!CLK * !D * !SE * SI * !QN)", "(!CLK * !D * SE * !SI * !QN)", "(!CLK * D * SE * !SI * !QN)"}},
+      {name + zero + "fall",
+       {"(CLK * !D * !SE * !SI * !QN)", "(CLK * !D * !SE * SI * !QN)", "(CLK * !D * SE * !SI * !QN)", "(CLK * D * SE * !SI * !QN)"}},
+  };
+  std::size_t found = 0;
+  for (const auto& states : tables) {
+    if (states.front().timing_type != "min_pulse_width") continue;
+    ASSERT_LT(found, expected.size());
+    const auto& [arc, names] = expected[found++];
+    EXPECT_EQ(states.front().arc, arc);
+    ASSERT_EQ(states.size(), names.size()) << arc;
+    for (std::size_t k = 0; k < names.size(); ++k) {
+      EXPECT_EQ(states[k].arc, arc);
+      EXPECT_EQ(states[k].state_name, names[k]);
+      // each state stores the value that the when names, at the pulse's second edge for a low pulse
+      EXPECT_EQ(states[k].output_after, arc.find(zero) != std::string::npos) << names[k];
+      EXPECT_EQ(states[k].criterion, Criterion::edge) << names[k];
+    }
+  }
+  EXPECT_EQ(found, expected.size());
 }
 
 TEST(ConstraintStimuli, ScanFlipFlopWhenNamingAnUnknownPinThrows) {

@@ -207,6 +207,44 @@ TEST(Writer, GroupWithoutWhenTakesTheWorstOfItsCoveringGroups) {
     EXPECT_FALSE(timing->get_or("timing_type", "") == "setup_rising" && timing->get_or("when", "").empty());
 }
 
+// A covering table that is left out (a failed search or a gate miss) takes the group without when
+// with it, listed for the covering table's reason, so that the pending check asks for its row.
+TEST(Writer, ACoveringTableLeftOutTakesItsBoundingGroupWithIt) {
+  auto env = environment();
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/SDFHx1.lib");
+  const std::string cell = "SDFHx1_ASAP7_75t_R";
+  const std::vector<double> slews = {5, 40};
+  auto setup = [&](const std::string& when, std::vector<double> values) {
+    return Entry{"rise_constraint", "D", "CLK", when, "", cell + "/D->CLK/setup_rising/" + compact(when) + (when.empty() ? "" : "/") + "rise",
+                 slews, slews, std::move(values), "setup_rising"};
+  };
+  const std::string covering = cell + "/D->CLK/setup_rising/(!SE*!SI)/rise", bounding = cell + "/D->CLK/setup_rising/rise";
+  for (const bool left_out : {false, true}) {
+    TableSet set;
+    set.cell = cell;
+    set.entries = {setup("(!SE * SI)", {9, 3, 12, 10}), setup("(!SE * !SI)", {7, 5, 13, 8}), setup("", {1, 1, 1, 1})};
+    if (left_out) set.failures.push_back({covering, "constrained=40 related=5", "fails at both ends after widening once"});
+    auto build = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.37);
+    bool written = false;
+    for (const auto* timing : build.cell.child("pin", "D")->children("timing"))
+      if (timing->get_or("timing_type", "") == "setup_rising" && timing->get_or("when", "").empty())
+        written = timing->child("rise_constraint") != nullptr;
+    EXPECT_EQ(written, !left_out);
+    std::vector<std::string> arcs;
+    for (const auto& failure : build.excluded) arcs.push_back(failure.arc);
+    if (!left_out) {
+      EXPECT_TRUE(arcs.empty());
+      continue;
+    }
+    ASSERT_EQ(arcs, (std::vector<std::string>{covering, bounding}));
+    EXPECT_EQ(build.excluded[1].point, "constrained=40 related=5");
+    EXPECT_NE(build.excluded[1].message.find(covering), std::string::npos);
+    EXPECT_NE(build.excluded[1].message.find("fails at both ends"), std::string::npos);
+    // the fall tables and the other pins keep theirs
+    EXPECT_EQ(std::count(arcs.begin(), arcs.end(), cell + "/D->CLK/setup_rising/fall"), 0);
+  }
+}
+
 // the gate tries a bounding table in the state of whichever covering table is larger at its point
 TEST(Writer, GateTriesTheCoveringStateThatSetsTheBound) {
   auto env = environment();
