@@ -180,15 +180,15 @@ std::vector<std::pair<Arc, Figure>> collect(const liberty::Group& cell) {
   return figures;
 }
 
-const Figure* best_match(const Figure& ours, const std::vector<Figure>& candidates, const std::string& name) {
+const Figure* best_match(const Figure& ours, const std::vector<const Figure*>& candidates, const std::string& name) {
   const Figure* best = nullptr;
   long best_score = -1;
   bool tied = false;
-  for (const Figure& candidate : candidates) {
-    long score = specificity(ours.condition, candidate.condition);
+  for (const Figure* candidate : candidates) {
+    long score = specificity(ours.condition, candidate->condition);
     if (score < 0) continue;
     if (score > best_score) {
-      best = &candidate;
+      best = candidate;
       best_score = score;
       tied = false;
     } else if (score == best_score) {
@@ -197,8 +197,8 @@ const Figure* best_match(const Figure& ours, const std::vector<Figure>& candidat
   }
   if (tied) {
     std::string names;
-    for (const Figure& candidate : candidates)
-      if (specificity(ours.condition, candidate.condition) == best_score) names += " \"" + candidate.when + "\"";
+    for (const Figure* candidate : candidates)
+      if (specificity(ours.condition, candidate->condition) == best_score) names += " \"" + candidate->when + "\"";
     throw std::runtime_error(name + ": kit conditions match equally well:" + names);
   }
   return best;
@@ -208,9 +208,27 @@ bool scalar(const liberty::Group& table) {
   return !table.find("index_1") || (!table.names.empty() && table.names[0] == "scalar");
 }
 
+// A scalar table may name a template and still carry no axes, so it is read here rather than by
+// read_table, which wants the axes of any named template.
+liberty::Table scalar_table(const liberty::Group& table) {
+  const liberty::Attribute* values = table.find("values");
+  if (!values || values->values.empty()) throw std::runtime_error("scalar table has no values");
+  std::vector<double> numbers;
+  for (const auto& row : values->values) {
+    auto parsed = liberty::parse_numbers(row.text);
+    numbers.insert(numbers.end(), parsed.begin(), parsed.end());
+  }
+  if (numbers.size() != 1)
+    throw std::runtime_error("scalar table has " + std::to_string(numbers.size()) + " values (line " +
+                             std::to_string(values->line) + ")");
+  liberty::Table single;
+  single.values = numbers;
+  return single;
+}
+
 liberty::Table read(const liberty::Group& table, const std::string& name, const std::string& side) {
   try {
-    return liberty::read_table(table);
+    return scalar(table) ? scalar_table(table) : liberty::read_table(table);
   } catch (const std::exception& e) {
     throw std::runtime_error(name + ": " + side + " table: " + e.what());
   }
@@ -222,15 +240,64 @@ double sum_at(const std::vector<liberty::Table>& tables, double x1, double x2) {
   return total;
 }
 
-void compare_figure(const std::string& name, const Figure& ours, const Figure& kit, KitPowerResult& result) {
-  for (const auto& entry : kit.tables)
-    if (scalar(*entry.second)) {
-      result.unmatched.push_back(name + ": kit table is scalar");
-      return;
+std::size_t middle(std::size_t count) { return (count - 1) / 2; }
+
+// our figure at the middle point of the first of its tables that has an axis
+Unmatched left_out(const std::string& name, const std::string& reason, const Figure& ours) {
+  std::vector<liberty::Table> tables;
+  for (const auto& entry : ours.tables) tables.push_back(read(*entry.second, name, "our"));
+
+  Unmatched entry{name, reason, {}, {}, {}};
+  double x1 = 0, x2 = 0;
+  auto grid = std::find_if(tables.begin(), tables.end(), [](const liberty::Table& table) { return !table.index_1.empty(); });
+  if (grid != tables.end()) {
+    x1 = grid->index_1[middle(grid->index_1.size())];
+    entry.slew = x1;
+    if (!grid->index_2.empty()) {
+      x2 = grid->index_2[middle(grid->index_2.size())];
+      entry.load = x2;
     }
+  }
+  double total = sum_at(tables, x1, x2);
+  if (!std::isfinite(total)) throw std::runtime_error(name + ": value is not finite");
+  entry.ours = total;
+  return entry;
+}
+
+std::string format(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g", value);
+  return buffer;
+}
+
+// Empty when no kit table of the figure is scalar. "scalar 0" needs every scalar table at exactly 0.
+std::string scalar_reason(const std::string& name, const Figure& kit) {
+  std::string pins, values;
+  bool zero = true;
+  std::size_t count = 0;
+  for (const auto& [pg_pin, table] : kit.tables) {
+    if (!scalar(*table)) continue;
+    double value = read(*table, name, "kit").values.front();
+    zero = zero && value == 0.0;
+    pins += (count ? " and " : "") + pg_pin;
+    values += (count ? ", " : "") + pg_pin + " " + format(value);
+    ++count;
+  }
+  if (!count) return "";
+  std::string text = zero ? "kit table is scalar 0" : "kit table is scalar and not 0 (" + values + ")";
+  if (count < kit.tables.size()) text += " on " + pins + " only";
+  return text;
+}
+
+void compare_figure(const std::string& name, const Figure& ours, const Figure& kit, KitPowerResult& result) {
+  std::string kit_scalar = scalar_reason(name, kit);
+  if (!kit_scalar.empty()) {
+    result.unmatched.push_back(left_out(name, kit_scalar, ours));
+    return;
+  }
   for (const auto& entry : ours.tables)
     if (scalar(*entry.second)) {
-      result.unmatched.push_back(name + ": our table is scalar");
+      result.unmatched.push_back(left_out(name, "our table is scalar", ours));
       return;
     }
 
@@ -244,14 +311,15 @@ void compare_figure(const std::string& name, const Figure& ours, const Figure& k
     if (table.index_2.empty() == two_axes) throw std::runtime_error(name + ": our tables differ in their axes");
   for (const auto& table : kit_tables)
     if (table.index_2.empty() == two_axes) {
-      result.unmatched.push_back(name + ": kit table has " + (two_axes ? "one axis" : "two axes"));
+      result.unmatched.push_back(left_out(name, std::string("kit table has ") + (two_axes ? "one axis" : "two axes"), ours));
       return;
     }
 
-  std::size_t zeros = 0;
+  std::size_t zeros = 0, count = 0;
   std::vector<double> index_2 = two_axes ? grid.index_2 : std::vector<double>{0.0};
   for (double x1 : grid.index_1) {
     for (double x2 : index_2) {
+      ++count;
       double our_value = sum_at(our_tables, x1, x2);
       double kit_value = sum_at(kit_tables, x1, x2);
       if (!std::isfinite(our_value) || !std::isfinite(kit_value))
@@ -265,7 +333,9 @@ void compare_figure(const std::string& name, const Figure& ours, const Figure& k
       result.points.push_back(point);
     }
   }
-  if (zeros) result.unmatched.push_back(name + ": " + std::to_string(zeros) + " points left out where the kit is 0");
+  if (zeros)
+    result.unmatched.push_back(left_out(
+        name, std::to_string(zeros) + " of " + std::to_string(count) + " points left out where the kit is 0", ours));
 }
 
 double median(std::vector<double> values) {
@@ -286,32 +356,48 @@ std::string percent(double fraction) {
 
 KitPowerResult compare_power_with_kit(const liberty::Group& ours, const liberty::Group& kit) {
   KitPowerResult result;
+  std::vector<Unmatched> kit_only;
   for (const liberty::Group* our_cell : ours.children("cell")) {
     std::string cell_name = our_cell->names.empty() ? "" : our_cell->names[0];
     const liberty::Group* kit_cell = kit.child("cell", cell_name);
     if (!kit_cell) {
-      result.unmatched.push_back(cell_name + ": cell is not in the kit");
+      for (const auto& [arc, figure] : collect(*our_cell))
+        result.unmatched.push_back(left_out(label(cell_name, arc, figure.when), "cell is not in the kit", figure));
       continue;
     }
 
-    std::map<Arc, std::vector<Figure>> kit_figures;
-    for (auto& [arc, figure] : collect(*kit_cell)) kit_figures[arc].push_back(std::move(figure));
+    const auto kit_list = collect(*kit_cell);
+    std::map<Arc, std::vector<const Figure*>> kit_figures;
+    for (const auto& [arc, figure] : kit_list) kit_figures[arc].push_back(&figure);
+    std::set<const Figure*> picked;
 
     for (const auto& [arc, figure] : collect(*our_cell)) {
       std::string name = label(cell_name, arc, figure.when);
       auto candidates = kit_figures.find(arc);
       const Figure* match = candidates == kit_figures.end() ? nullptr : best_match(figure, candidates->second, name);
       if (!match) {
-        result.unmatched.push_back(name + ": no kit table for this pin, related pin and condition");
+        result.unmatched.push_back(left_out(name, "no kit table for this pin, related pin and condition", figure));
         continue;
       }
+      picked.insert(match);
       compare_figure(name, figure, *match, result);
     }
+
+    // kit tables that no table of ours was compared with
+    for (const auto& [arc, figure] : kit_list) {
+      if (picked.count(&figure)) continue;
+      std::string name = label(cell_name, arc, figure.when);
+      std::string reason = scalar_reason(name, figure);
+      reason = reason.empty() ? "no table of ours picks this kit table" : reason + ", and no table of ours picks it";
+      kit_only.push_back(Unmatched{name, reason, {}, {}, {}});
+    }
   }
+  result.unmatched.insert(result.unmatched.end(), kit_only.begin(), kit_only.end());
 
   if (result.points.empty()) {
     std::string reasons;
-    for (std::size_t i = 0; i < result.unmatched.size() && i < 3; ++i) reasons += "; " + result.unmatched[i];
+    for (std::size_t i = 0; i < result.unmatched.size() && i < 3; ++i)
+      reasons += "; " + result.unmatched[i].table + ": " + result.unmatched[i].reason;
     throw std::runtime_error("no power point compared with the kit" + reasons);
   }
 
@@ -344,18 +430,32 @@ std::string report(const KitPowerResult& result, double limit) {
                      " points, " + std::to_string(result.unmatched.size()) + " unmatched\n";
   text += "median error " + percent(result.median_error) + ", limit " + percent(limit) + ": " +
           (passes(result, limit) ? "pass" : "FAIL") + "\n";
-  if (ranked.empty()) return text;
 
-  text += "worst tables at their largest point error, slew, load, kit and ours in the library's units\n";
   char line[128];
-  std::snprintf(line, sizeof line, "  %9s %8s %8s %11s %11s  %s\n", "error", "slew", "load", "kit", "ours", "table");
-  text += line;
-  for (const PowerPoint* point : ranked) {
-    char load[32] = "-";
-    if (point->load) std::snprintf(load, sizeof load, "%.4g", *point->load);
-    std::snprintf(line, sizeof line, "  %9s %8.4g %8s %11.4g %11.4g  ", percent(point->error).c_str(), point->slew, load,
-                  point->kit, point->ours);
-    text += line + point->table + "\n";
+  if (!ranked.empty()) {
+    text += "worst tables at their largest point error, slew, load, kit and ours in the library's units\n";
+    std::snprintf(line, sizeof line, "  %9s %8s %8s %11s %11s  %s\n", "error", "slew", "load", "kit", "ours", "table");
+    text += line;
+    for (const PowerPoint* point : ranked) {
+      char load[32] = "-";
+      if (point->load) std::snprintf(load, sizeof load, "%.4g", *point->load);
+      std::snprintf(line, sizeof line, "  %9s %8.4g %8s %11.4g %11.4g  ", percent(point->error).c_str(), point->slew,
+                    load, point->kit, point->ours);
+      text += line + point->table + "\n";
+    }
+  }
+
+  if (!result.unmatched.empty()) {
+    text += "unmatched tables, ours at the middle point of our grid, slew, load and ours in the library's units\n";
+    std::snprintf(line, sizeof line, "  %8s %8s %11s  %s\n", "slew", "load", "ours", "table: reason");
+    text += line;
+    for (const Unmatched& entry : result.unmatched) {
+      std::string slew = entry.slew ? format(*entry.slew) : "-";
+      std::string load = entry.load ? format(*entry.load) : "-";
+      std::string ours = entry.ours ? format(*entry.ours) : "-";
+      std::snprintf(line, sizeof line, "  %8s %8s %11s  ", slew.c_str(), load.c_str(), ours.c_str());
+      text += line + entry.table + ": " + entry.reason + "\n";
+    }
   }
   return text;
 }

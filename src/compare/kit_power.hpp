@@ -14,9 +14,20 @@ struct PowerPoint {
   std::optional<double> load;           // index_2, for two-axis tables only
 };
 
+// A table left out of the median, with our value at the middle point of our grid. That point takes
+// the middle index of each axis, the lower of the two for an even count (index 3 of 7, 2 of 6).
+// A kit table that none of ours picked has no value of ours.
+struct Unmatched {
+  std::string table;
+  std::string reason;
+  std::optional<double> ours;  // summed over related_pg_pin
+  std::optional<double> slew;  // index_1 at the middle, for tables with an axis
+  std::optional<double> load;  // index_2 at the middle, for two-axis tables
+};
+
 struct KitPowerResult {
   std::vector<PowerPoint> points;
-  std::vector<std::string> unmatched;  // our tables with no kit counterpart, each with the reason
+  std::vector<Unmatched> unmatched;  // ours in file order, then the kit's that none of ours picked
   double median_error = 0;
 };
 
@@ -24,7 +35,8 @@ struct KitPowerResult {
 KitPowerResult compare_power_with_kit(const liberty::Group& ours, const liberty::Group& kit);
 bool passes(const KitPowerResult& result, double limit = 0.40);
 
-// The counts, the median against the limit and the ten worst tables, each at its worst point.
+// The counts, the median against the limit, the ten worst tables, each at its worst point, and every
+// unmatched table with its reason and our middle value.
 std::string report(const KitPowerResult& result, double limit);
 
 // Leakage of each state that both libraries hold, on the same related_pg_pin, with the ratio of

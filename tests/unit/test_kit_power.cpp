@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 #include <stdexcept>
@@ -28,8 +29,10 @@ liberty::Group reversed(liberty::Group group) {
   return group;
 }
 
-bool mentions(const std::vector<std::string>& lines, const std::string& part) {
-  return std::any_of(lines.begin(), lines.end(), [&](const std::string& line) { return line.find(part) != std::string::npos; });
+bool mentions(const std::vector<compare::Unmatched>& entries, const std::string& part) {
+  return std::any_of(entries.begin(), entries.end(), [&](const compare::Unmatched& entry) {
+    return (entry.table + ": " + entry.reason).find(part) != std::string::npos;
+  });
 }
 
 }  // namespace
@@ -104,8 +107,17 @@ TEST(KitPower, KitConditionLessSpecific) {
     KitPowerResult result = compare_power_with_kit(case_library("when"), kit);
     ASSERT_EQ(result.points.size(), 6u);
     for (const auto& point : result.points) EXPECT_EQ(point.error, 0.0) << point.table;
-    ASSERT_EQ(result.unmatched.size(), 1u);
-    EXPECT_NE(result.unmatched[0].find("\"!QN\""), std::string::npos) << result.unmatched[0];
+    ASSERT_EQ(result.unmatched.size(), 6u);
+    EXPECT_EQ(result.unmatched[0].table, "SEQ_A/CLK when \"!QN\" rise_power");
+    EXPECT_EQ(result.unmatched[0].reason, "no kit table for this pin, related pin and condition");
+
+    // the kit's tables that none of ours picked, after ours
+    EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/Q from CLK rise_power: no table of ours picks this kit table"));
+    EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/Q from CLK fall_power: no table of ours picks this kit table"));
+    EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/CLK when \"D\" fall_power: no table of ours picks this kit table"));
+    EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D rise_power: kit table is scalar 0, and no table of ours picks it"));
+    EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D fall_power: no table of ours picks this kit table"));
+    for (std::size_t i = 1; i < result.unmatched.size(); ++i) EXPECT_FALSE(result.unmatched[i].ours.has_value());
   }
 }
 
@@ -128,17 +140,33 @@ TEST(KitPower, SumsOverPowerAndGroundPins) {
     EXPECT_EQ(result.points[i].error, 0.0);
   }
   EXPECT_EQ(result.median_error, 0.0);
-  EXPECT_TRUE(result.unmatched.empty());
+
+  // every table of ours is compared, so only the kit's other tables are left
+  for (const auto& entry : result.unmatched) {
+    EXPECT_FALSE(entry.ours.has_value()) << entry.table;
+    EXPECT_NE(entry.reason.find("no table of ours picks"), std::string::npos) << entry.table;
+  }
 }
 
 TEST(KitPower, ScalarKitTableAndZeroKitValues) {
   KitPowerResult result = compare_power_with_kit(case_library("scalar"), case_library("kit"));
   ASSERT_EQ(result.points.size(), 1u);
   EXPECT_NEAR(result.points[0].error, 0.1, 1e-12);
-  ASSERT_EQ(result.unmatched.size(), 3u);
-  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D rise_power: kit table is scalar"));
-  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D fall_power: 1 points left out where the kit is 0"));
-  EXPECT_TRUE(mentions(result.unmatched, "SEQ_C: cell is not in the kit"));
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D rise_power: kit table is scalar 0"));
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_A/D fall_power: 1 of 2 points left out where the kit is 0"));
+  EXPECT_TRUE(mentions(result.unmatched, "SEQ_C/D fall_power: cell is not in the kit"));
+
+  // ours at the lower middle of a two-point axis
+  std::size_t ours = 0;
+  for (const auto& entry : result.unmatched) {
+    if (!entry.ours) continue;
+    ++ours;
+    ASSERT_TRUE(entry.slew.has_value()) << entry.table;
+    EXPECT_DOUBLE_EQ(*entry.slew, 10) << entry.table;
+    EXPECT_FALSE(entry.load.has_value()) << entry.table;
+    EXPECT_DOUBLE_EQ(*entry.ours, entry.table == "SEQ_C/D fall_power" ? 1.0 : 0.7) << entry.table;
+  }
+  EXPECT_EQ(ours, 3u);
 }
 
 // inputs that cannot be compared
@@ -178,7 +206,8 @@ std::vector<ReportRow> worst_rows(const std::string& text) {
       std::getline(lines, line);
       continue;
     }
-    if (!listed || line.rfind("  ", 0) != 0) continue;
+    if (!listed) continue;
+    if (line.rfind("  ", 0) != 0) break;
     std::istringstream fields(line);
     ReportRow row;
     std::string percent_sign;
@@ -293,6 +322,154 @@ TEST(KitPower, GarbledOrMissingLibraryStillThrows) {
   EXPECT_THROW(case_library("missing"), std::runtime_error);
 }
 
+// unmatched tables and our middle values
+
+namespace {
+
+const compare::Unmatched* find_unmatched(const KitPowerResult& result, const std::string& table) {
+  for (const auto& entry : result.unmatched)
+    if (entry.table == table) return &entry;
+  return nullptr;
+}
+
+// the values written in kit_power_middle.lib: row i of index_1, column j of index_2
+double middle_rise_vdd(int i, int j) { return 1 + 0.1 * i + 0.01 * j; }
+double middle_rise_vss(int i, int j) { return 2 + 0.2 * i + 0.03 * j; }
+double middle_fall_vdd(int i, int j) { return 100 + 10 * i + j; }
+
+}  // namespace
+
+// The kit writes a scalar 0 where ours is a 7x7 table on VDD and VSS. Its corners all differ, so a
+// wrong index or a swapped axis shows in the sum.
+TEST(KitPowerUnmatched, ScalarZeroKitAgainstSevenBySeven) {
+  EXPECT_NE(middle_rise_vdd(0, 0) + middle_rise_vss(0, 0), middle_rise_vdd(6, 6) + middle_rise_vss(6, 6));
+  EXPECT_NE(middle_rise_vdd(0, 6) + middle_rise_vss(0, 6), middle_rise_vdd(6, 0) + middle_rise_vss(6, 0));
+
+  for (bool backwards : {false, true}) {
+    liberty::Group ours = backwards ? reversed(case_library("middle")) : case_library("middle");
+    KitPowerResult result = compare_power_with_kit(ours, case_library("middle_kit"));
+    const auto* entry = find_unmatched(result, "SEQ_M/Q from CLK rise_power");
+    ASSERT_NE(entry, nullptr);
+    EXPECT_EQ(entry->reason, "kit table is scalar 0");
+    ASSERT_TRUE(entry->ours && entry->slew && entry->load);
+    EXPECT_DOUBLE_EQ(*entry->slew, 40);
+    EXPECT_DOUBLE_EQ(*entry->load, 11.52);
+    EXPECT_NEAR(*entry->ours, middle_rise_vdd(3, 3) + middle_rise_vss(3, 3), 1e-12);
+  }
+}
+
+// six by four: the lower of the two middle indices on each axis, index 2 of 6 and 1 of 4
+TEST(KitPowerUnmatched, EvenAxesTakeTheLowerMiddle) {
+  KitPowerResult result = compare_power_with_kit(case_library("middle"), case_library("middle_kit"));
+  const auto* entry = find_unmatched(result, "SEQ_M/Q from CLK fall_power");
+  ASSERT_NE(entry, nullptr);
+  ASSERT_TRUE(entry->ours && entry->slew && entry->load);
+  EXPECT_DOUBLE_EQ(*entry->slew, 20);
+  EXPECT_DOUBLE_EQ(*entry->load, 2);
+  EXPECT_DOUBLE_EQ(*entry->ours, middle_fall_vdd(2, 1));
+  EXPECT_NE(*entry->ours, middle_fall_vdd(3, 2));
+
+  // three points, one axis, on both pins
+  const auto* passive = find_unmatched(result, "SEQ_M/CLK rise_power");
+  ASSERT_NE(passive, nullptr);
+  ASSERT_TRUE(passive->ours && passive->slew);
+  EXPECT_FALSE(passive->load.has_value());
+  EXPECT_DOUBLE_EQ(*passive->slew, 20);
+  EXPECT_DOUBLE_EQ(*passive->ours, 2.0 + 0.25);
+}
+
+// 0 is scalar 0; 1e-9 on one pin is not, and a kit scalar beside a kit table names its pin
+TEST(KitPowerUnmatched, ScalarZeroJustInsideAndOutside) {
+  KitPowerResult result = compare_power_with_kit(case_library("middle"), case_library("middle_kit"));
+  const auto* zero = find_unmatched(result, "SEQ_M/Q from CLK rise_power");
+  const auto* off_zero = find_unmatched(result, "SEQ_M/Q from CLK fall_power");
+  const auto* one_pin = find_unmatched(result, "SEQ_M/CLK rise_power");
+  ASSERT_TRUE(zero && off_zero && one_pin);
+  EXPECT_EQ(zero->reason, "kit table is scalar 0");
+  EXPECT_EQ(off_zero->reason, "kit table is scalar and not 0 (VDD 1e-09, VSS 0)");
+  EXPECT_EQ(one_pin->reason, "kit table is scalar 0 on VDD only");
+}
+
+// a kit point of 0 is left out and one of 1e-9 is compared
+TEST(KitPowerUnmatched, ZeroKitPointJustInsideAndOutside) {
+  KitPowerResult result = compare_power_with_kit(case_library("middle"), case_library("middle_kit"));
+  ASSERT_EQ(result.points.size(), 1u);
+  EXPECT_EQ(result.points[0].table, "SEQ_M/D fall_power");
+  EXPECT_DOUBLE_EQ(result.points[0].slew, 20);
+  EXPECT_DOUBLE_EQ(result.points[0].kit, 1e-9);
+
+  const auto* entry = find_unmatched(result, "SEQ_M/D fall_power");
+  ASSERT_NE(entry, nullptr);
+  EXPECT_EQ(entry->reason, "1 of 2 points left out where the kit is 0");
+  ASSERT_TRUE(entry->ours && entry->slew);
+  EXPECT_DOUBLE_EQ(*entry->slew, 10);
+  EXPECT_DOUBLE_EQ(*entry->ours, 1.0);
+}
+
+// the kit's CLK rise is picked by ours; its two CLK falls are not, the scalar 0 one named as such
+TEST(KitPowerUnmatched, KitTablesNoneOfOursPicks) {
+  for (bool backwards : {false, true}) {
+    liberty::Group kit = backwards ? reversed(case_library("middle_kit")) : case_library("middle_kit");
+    KitPowerResult result = compare_power_with_kit(case_library("middle"), kit);
+    ASSERT_EQ(result.unmatched.size(), 6u);
+    const auto* scalar_zero = find_unmatched(result, "SEQ_M/CLK when \"D\" fall_power");
+    const auto* table = find_unmatched(result, "SEQ_M/CLK when \"!D\" fall_power");
+    ASSERT_TRUE(scalar_zero && table);
+    EXPECT_EQ(scalar_zero->reason, "kit table is scalar 0, and no table of ours picks it");
+    EXPECT_EQ(table->reason, "no table of ours picks this kit table");
+    EXPECT_FALSE(scalar_zero->ours || scalar_zero->slew || scalar_zero->load);
+    EXPECT_FALSE(table->ours || table->slew || table->load);
+
+    // ours first
+    EXPECT_TRUE(result.unmatched[3].ours.has_value());
+    EXPECT_FALSE(result.unmatched[4].ours.has_value());
+  }
+}
+
+TEST(KitPowerUnmatched, ReportNamesEveryUnmatchedTable) {
+  KitPowerResult result = compare_power_with_kit(case_library("middle"), case_library("middle_kit"));
+  const std::string text = compare::report(result, 0.40);
+  EXPECT_NE(text.find("1 tables, 1 points, 6 unmatched"), std::string::npos) << text;
+
+  char expected[64];
+  std::snprintf(expected, sizeof expected, "%.4g", middle_rise_vdd(3, 3) + middle_rise_vss(3, 3));
+  std::istringstream lines(text);
+  std::vector<std::vector<std::string>> rows;
+  bool listed = false;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.rfind("unmatched tables", 0) == 0) {
+      listed = true;
+      std::getline(lines, line);
+      continue;
+    }
+    if (!listed) continue;
+    std::istringstream fields(line);
+    std::vector<std::string> row(4);
+    fields >> row[0] >> row[1] >> row[2];
+    std::getline(fields >> std::ws, row[3]);
+    rows.push_back(row);
+  }
+  ASSERT_EQ(rows.size(), 6u) << text;
+  EXPECT_EQ(rows[0], (std::vector<std::string>{"40", "11.52", expected, "SEQ_M/Q from CLK rise_power: kit table is scalar 0"}));
+  EXPECT_EQ(rows[5], (std::vector<std::string>{"-", "-", "-", "SEQ_M/CLK when \"!D\" fall_power: no table of ours picks this kit table"}));
+}
+
+TEST(KitPowerUnmatched, MissingOrGarbledInputThrows) {
+  EXPECT_THROW(case_library("middle_missing"), std::runtime_error);
+  EXPECT_THROW(compare_power_with_kit(case_library("middle"), case_library("middle_garbled")), std::runtime_error);
+
+  // a scalar of two values, and our table garbled where the kit is scalar
+  auto two_values = liberty::parse(
+      "library (k) { cell (SEQ_M) { pin (D) { internal_power () { related_pg_pin : VDD; "
+      "fall_power (scalar) { values (\"0, 0\"); } } } } }");
+  EXPECT_THROW(compare_power_with_kit(case_library("middle"), two_values), std::runtime_error);
+  auto garbled_ours = liberty::parse(
+      "library (l) { cell (SEQ_M) { pin (Q) { internal_power () { related_pin : \"CLK\"; related_pg_pin : VDD; "
+      "rise_power (t) { index_1 (\"5, 10\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, x4\"); } } } "
+      "pin (D) { internal_power () { related_pg_pin : VDD; fall_power (t) { index_1 (\"10, 20\"); values (\"1, 2\"); } } } } }");
+  EXPECT_THROW(compare_power_with_kit(garbled_ours, case_library("middle_kit")), std::runtime_error);
+}
+
 // shipped library
 
 TEST(KitPower, KitAgainstItself) {
@@ -304,7 +481,8 @@ TEST(KitPower, KitAgainstItself) {
   EXPECT_EQ(result.median_error, 0.0);
   for (const auto& point : result.points) ASSERT_EQ(point.error, 0.0) << point.table;
   EXPECT_TRUE(compare::passes(result));
-  EXPECT_FALSE(mentions(result.unmatched, "no kit table")) << result.unmatched.front();
+  EXPECT_FALSE(mentions(result.unmatched, "no kit table"));
+  EXPECT_FALSE(mentions(result.unmatched, "no table of ours"));
 }
 
 // leakage against the kit
