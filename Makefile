@@ -213,12 +213,18 @@ POINTS ?= 1
 REPORTS ?= build/reports
 lib_cells = $(basename $(notdir $(call pick,$(1),lib)))
 
-# one job a corner and cell, so that they share the cores
-playback_reports = $(foreach corner,$(CORNERS),$(foreach cell,$(call lib_cells,$(corner)),$(REPORTS)/playback_$(corner)_$(cell).txt))
-gate_reports = $(foreach corner,$(CORNERS),$(foreach cell,$(filter $(CONSTRAINT_CELLS),$(call lib_cells,$(corner))),$(REPORTS)/constraint_gate_$(corner)_$(cell).txt))
+# One job a corner and cell, so that they share the cores. Make starts them in the order listed, so
+# the dearest cells come first and the last jobs to start are short: alone at the end, SDFHx1's gates
+# kept one core idle for about 200 s.
+CHECK_ORDER := SDFHx1 DFFASRHQNx1 ICGx2 DHLx1 DFFLQNx1 DFFHQNx1
+checked_cells = $(sort $(foreach corner,$(CORNERS),$(call lib_cells,$(corner))))
+ordered_cells = $(filter $(checked_cells),$(CHECK_ORDER)) $(filter-out $(CHECK_ORDER),$(checked_cells))
+cell_checks = $(foreach corner,$(CORNERS),$(if $(filter $(1),$(call lib_cells,$(corner))),\
+  $(if $(filter $(1),$(CONSTRAINT_CELLS)),$(REPORTS)/constraint_gate_$(corner)_$(1).txt) $(REPORTS)/playback_$(corner)_$(1).txt))
+own_check_reports = $(foreach cell,$(ordered_cells),$(call cell_checks,$(cell))) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
 own-checks: build
 	mkdir -p $(REPORTS)
-	$(MAKE) --no-print-directory -j $(JOBS) $(playback_reports) $(gate_reports) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
+	$(MAKE) --no-print-directory -j $(JOBS) $(own_check_reports)
 
 corner_of = $(word 1,$(subst _, ,$(1)))
 $(REPORTS)/playback_%.txt: FORCE
