@@ -1,4 +1,4 @@
-# crossrun-power: make deps lib reports report, make deps test
+# crossrun-power: make deps main, make deps test
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -146,6 +146,37 @@ space := $(empty) $(empty)
 report: compare-tables
 	$(CROSSRUN) report --run $(RUN) --cells $(subst $(space),$(comma),$(strip $(CELLS))) --tables build/tables \
 	  --out reports/$(basename $(notdir $(RUN)))_deltas.txt > /dev/null
+
+# The main job. SCOPE=sample, the default, takes minutes and writes only under build/first.
+# SCOPE=library writes the committed Liberty and reports and takes hours even on eight cores.
+SCOPE ?= sample
+.PHONY: main main-sample main-library
+main: main-$(SCOPE)
+main-library: lib reports report
+
+# the sample at its corner with the floors and the candidate of FIRST_RUN; its constraint tables are
+# the kept batches with the kept gate misses, as in CI's fixed sample
+FIRST_RUN := runs/asap7_first.toml
+FIRST     := build/first
+first_configs = $(shell $(CROSSRUN) configs --run $(FIRST_RUN))
+first_tables = $(call jobs,$(first_configs),$(SAMPLE_CELL),build/tables)
+first_lib = $(FIRST)/$(SAMPLE_CORNER)/$(SAMPLE_CELL)
+first_signoff_misses = $(wildcard constraints/signoff/$(SAMPLE_CORNER)-$(SAMPLE_CELL).tsv)
+main-sample: build
+	test -n "$(first_configs)"
+	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(FIRST_RUN) $(sample_tables)
+	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(FIRST_RUN) $(first_tables)
+	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
+	  $(sample_write_options) $(if $(first_signoff_misses),--signoff-misses $(first_signoff_misses)) \
+	  --out $(first_lib).lib --excluded $(first_lib).excluded
+	$(CROSSRUN) floors --run $(FIRST_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables \
+	  --report $(FIRST)/floors.txt --sensitive $(first_lib).sensitive > /dev/null
+	$(CROSSRUN) constraint-floors --run $(FIRST_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables $(BATCHES) \
+	  --slews $(SUBGRID_SLEWS) --report $(FIRST)/constraint_floors.txt --sensitive $(first_lib).constraint.sensitive > /dev/null
+	$(CROSSRUN) report --run $(FIRST_RUN) --cells $(SAMPLE_CELL) --tables build/tables \
+	  --out $(FIRST)/$(basename $(notdir $(FIRST_RUN)))_deltas.txt > /dev/null
+	$(CROSSRUN) summary $(first_tables) > $(FIRST)/summary.txt
+	cat $(FIRST)/summary.txt
 
 fresh: build
 	rm -f $(sample_tables)
