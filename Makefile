@@ -150,7 +150,7 @@ report: compare-tables
 # The main job. SCOPE=sample, the default, takes minutes and writes only under build/first.
 # SCOPE=library writes the committed Liberty and reports and takes hours even on eight cores.
 SCOPE ?= sample
-.PHONY: main main-sample main-library
+.PHONY: main main-sample main-library program
 main: main-$(SCOPE)
 main-library: lib reports report
 
@@ -162,7 +162,12 @@ first_configs = $(shell $(CROSSRUN) configs --run $(FIRST_RUN))
 first_tables = $(call jobs,$(first_configs),$(SAMPLE_CELL),build/tables)
 first_lib = $(FIRST)/$(SAMPLE_CORNER)/$(SAMPLE_CELL)
 first_signoff_misses = $(wildcard constraints/signoff/$(SAMPLE_CORNER)-$(SAMPLE_CELL).tsv)
-main-sample: build
+
+# the program alone, without the unit tests
+program:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake --build $(BUILD) -j $(JOBS) --target crossrun
+main-sample: program
 	test -n "$(first_configs)"
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(FIRST_RUN) $(sample_tables)
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(FIRST_RUN) $(first_tables)
