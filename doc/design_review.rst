@@ -284,5 +284,5 @@ such rows also stand in ``signoff/pending``.
      - high
      - Every fault build uses ccache in a folder that ``.ci/run`` makes, so a fault's fresh tree
        recompiles what its patch touches and the patched file still recompiles (D12 holds).
-     - The ``command`` of each ``[[fault]]`` in ``signoff/asap7.toml``, the stage times in the
-       README
+     - The ``command`` of each ``[[fault]]`` in ``signoff/asap7.toml``, the stage times in the CI
+       section of ``doc/results.md``
