@@ -233,8 +233,19 @@ direct), where the table bends between 20 and 40 ps. Off-grid playback at two po
 (`reports/playback_CORNER_ICGx2.txt`) has a worst ratio to its bound of 0.102 at tt, 0.081 at ss and
 0.515 at ff (CLK to GCLK falling with the gate disabled, VSS, 270.7 ps into 79.0 fF). Against the
 kit's tables the cell's power has a median error of 4.9 % at tt, 5.7 % at ss and 5.0 % at ff (the
-whole library 3.3, 3.8 and 3.7 %). The kit writes GCLK's rise power as a scalar 0 with the whole
-pulse in its fall power, so that table is not compared.
+whole library 3.3, 3.8 and 3.7 %). The kit writes GCLK's rise power as a scalar 0, so that table is not compared, and
+`reports/kit_power_CORNER.txt` names it with our value at the grid's middle point (0.7513 fJ at tt
+for 40 ps and 11.52 fF, summed over both supplies, 0.5837 fJ at ss and 1.001 fJ at ff).
+
+The kit's fall power is near ours, so it does not carry the rising edge's energy either. A deck of
+its own (`tests/cases/clock_gate_cycle.sp`, run by `ClockGateCycle.*` at commit 03dee1c) runs the
+enabled gate at tt with 40 ps ramps on CLK into 11.52 fF for four 1 ns periods and takes each
+supply's charge over the last period, less leakage and C_L VDD^2. The cycle is 1.4848 fJ (0.7424 fJ
+from each supply, the last two periods 0.0003 fJ apart). Our four CLK to GCLK tables add up to
+1.4972 fJ there and the kit's to 0.7994 fJ, so the second simulation confirms our sum and shows that
+the kit's library leaves out about half of the enabled gate's clock energy. Our rise pair lies
+0.012 fJ above the deck's rise half (the fall pair within 0.001 fJ), a gap that has not been traced
+and that the test's tolerance of 0.025 fJ covers, against 0.75 fJ for the rise pair.
 
 The power that clock gating saves is the hidden power of CLK with the gate disabled. At tt and 40 ps
 it is 0.3147 and -0.0837 fJ for CLK falling and -0.1423 and 0.2558 fJ for CLK rising (VDD and VSS),
