@@ -105,3 +105,39 @@ TEST_F(ScanSweep, ScanEnableSetupEntryMatchesAnEdgeSweep) {
   // the search ends on a 0.5 ps bracket, and the sweep puts the boundary in (first - 0.25 ps, first]
   EXPECT_LE(std::fabs(value - first), 0.5 * ps + 1e-3 * ps);
 }
+
+// SDFHx1's low pulse storing a 1 at a 5 ps CLK slew, in the state where the search of the first state
+// alone was short (CLK high, D high, SE and SI low): the committed table lets the cell store the 1
+// there, and 2 ps less does not.
+TEST_F(ScanSweep, LowPulseStoringAOneHoldsInTheStateThatWasShort) {
+  const std::string when = "(D * SE * SI) + (D * !SE) + (!D * SE * SI)";
+  const std::string arc = "SDFHx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/" + compact(when) + "/fall";
+  const ConstraintStimulus* stimulus = nullptr;
+  for (const auto& candidate : constraint_stimuli(*cell_))
+    if (candidate.arc == arc && candidate.state_name == "(CLK * D * !SE * !SI * QN)") stimulus = &candidate;
+  ASSERT_NE(stimulus, nullptr);
+
+  const auto library = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/liberty/asap7/tt/SDFHx1.lib");
+  const liberty::Group* table = nullptr;
+  for (const auto* cell : library.children("cell"))
+    if (const auto* clock = cell->child("pin", "CLK"))
+      for (const auto* timing : clock->children("timing"))
+        if (timing->get_or("timing_type", "") == "min_pulse_width" && timing->get_or("when", "") == when)
+          table = timing->child("fall_constraint");
+  ASSERT_NE(table, nullptr) << "the committed tt library has no low pulse storing a 1";
+  const double pulse_slew = 5 * ps;
+  const double written = liberty::read_table(*table).lookup(pulse_slew / ps) * ps;
+
+  const auto& header = setup_->header;
+  Bench bench(*setup_, stimulus->group, cell_->inputs, {cell_->output}, folder_ + "/short-state");
+  const double load = constraint_load(header) * header.capacitance_unit;
+  ConstraintProbe probe(bench, *cell_, *stimulus, pulse_slew, pulse_slew, load, header,
+                        setup_->config.max_step_scale / setup_->config.step_divisor);
+  ASSERT_TRUE(probe.message().empty()) << probe.message();
+  const Trial at_written = probe(written), shorter = probe(written - 2 * ps);
+  std::printf("written %.3f ps: measure %.4f (%s); 2 ps less: measure %.4f (%s)\n", written / ps, at_written.measure,
+              at_written.pass ? "pass" : "fail", shorter.measure, shorter.pass ? "pass" : "fail");
+  EXPECT_TRUE(at_written.message.empty()) << at_written.message;
+  EXPECT_TRUE(at_written.pass);
+  EXPECT_FALSE(shorter.pass);
+}
