@@ -164,6 +164,20 @@ int configs(const Arguments& arguments) {
   return 0;
 }
 
+// The constraint groups that a cell's skeleton uses, in the order of constraint_groups().
+std::vector<std::string> used_constraint_groups(const Environment& env, const std::string& cell) {
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
+  std::vector<std::string> groups;
+  for (const auto& group : constraint_groups())
+    for (const auto& stimulus : stimuli)
+      if (stimulus.group == group) {
+        groups.push_back(group);
+        break;
+      }
+  return groups;
+}
+
 int write(const Arguments& arguments) {
   auto env = environment();
   const std::string corner = arguments.get("corner");
@@ -183,12 +197,8 @@ int write(const Arguments& arguments) {
   };
   for (const auto& group : cell_groups()) load(arguments.get("tables") + "/" + group + ".json");
   // the constraint batches, kept in the repository, of a cell whose skeleton has constraint arcs
-  const auto stimuli = constraint_stimuli(read_cell(cell));
-  for (const auto& group : constraint_groups()) {
-    bool used = false;
-    for (const auto& stimulus : stimuli) used = used || stimulus.group == group;
-    if (used) load(arguments.get("constraints") + "/" + group + ".json");
-  }
+  for (const auto& group : used_constraint_groups(env, arguments.get("cell")))
+    load(arguments.get("constraints") + "/" + group + ".json");
   // tables that missed the constraint gate when the cell was written, or that signoff showed wrong
   // (kept in constraints/signoff), are left out with their error
   for (const char* option : {"gate-misses", "signoff-misses"}) {
@@ -372,20 +382,6 @@ int constraint_gate(const Arguments& arguments) {
       return 1;
     }
   return 0;
-}
-
-// The constraint groups that a cell's skeleton uses, in the order of constraint_groups().
-std::vector<std::string> used_constraint_groups(const Environment& env, const std::string& cell) {
-  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
-  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
-  std::vector<std::string> groups;
-  for (const auto& group : constraint_groups())
-    for (const auto& stimulus : stimuli)
-      if (stimulus.group == group) {
-        groups.push_back(group);
-        break;
-      }
-  return groups;
 }
 
 // The floors of a corner's constraint tables on the sub-grid, the cost of its batches and, with
