@@ -412,7 +412,6 @@ int constraint_floors(const Arguments& arguments) {
   }
   auto floors = compare::constraint_floors(reference, variants, liberty::parse_numbers(arguments.get("slews")));
   std::string report = "# " + arguments.line + "\n" + compare::floor_summary(floors) + compare::constraint_cost(every);
-  int status = 0;
   if (arguments.options.count("kept")) {
     auto comparison = compare::compare_rerun(load(arguments.get("kept"), config.name), reference, 0.01, 0.5);
     report += comparison.text;
@@ -420,7 +419,7 @@ int constraint_floors(const Arguments& arguments) {
   write_file(arguments.get("report"), report);
   write_file(arguments.get("sensitive"), compare::constraint_sensitive(floors, config.corner, search_end_width / 1e-12));
   std::cout << report;
-  return status;
+  return 0;
 }
 
 // The runs and CPU time of a batch before it starts: its entries from the skeleton, and the runs per
