@@ -125,14 +125,14 @@ const Conditioned& Bench::condition(const Sequence& sequence) {
   // At ff one state of SDFHx1 stopped with "Timestep too small" at the end of a data edge under the
   // 5 ps step and ran at 2.5 ps, so a run that does not converge is tried again at half the step.
   double step = conditioning_slew / 16 * setup_.config.max_step_scale;
+  int halvings = 0;
   spice::Run run;
-  for (int attempt = 0; attempt <= max_step_halvings; ++attempt, step /= 2) {
+  do {
     run = session_->run(commands,
                         "tran " + deck_number(step) + " " + deck_number(sequence.stop) + " " +
                             deck_number(sequence.stop - 4 * step) + " " + deck_number(step) + " uic",
                         vectors);
-    if (run.ok || run.message.find("did not converge") == std::string::npos) break;
-  }
+  } while (retry_at_half_step(run, halvings, step));
   if (!run.ok) {
     state.message = "conditioning: " + run.message;
     return state;
