@@ -62,7 +62,7 @@ const char* const usage =
     "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
     "                             --sensitive FILE [--kept DIR]\n"
     "  crossrun plan --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP [--slews 5,40]\n"
-    "                --history DIR[,DIR]\n";
+    "                [--loads 0.72] --history DIR[,DIR]\n";
 
 struct Arguments {
   std::string command;
@@ -432,9 +432,11 @@ int plan(const Arguments& arguments) {
   auto header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, config.corner));
   const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
   const auto sequential = read_cell(skeleton_cell(skeleton));
-  std::vector<double> slews;
+  std::vector<double> slews, loads;
   if (arguments.options.count("slews")) slews = liberty::parse_numbers(arguments.get("slews"));
+  if (arguments.options.count("loads")) loads = liberty::parse_numbers(arguments.get("loads"));
   auto count = [&](const std::vector<double>& grid) { return slews.empty() ? grid.size() : slews.size(); };
+  const std::size_t load_count = loads.empty() ? header.delay_loads.size() : loads.size();
 
   std::size_t entries = 0;
   bool constraint = false;
@@ -451,8 +453,7 @@ int plan(const Arguments& arguments) {
     for (const auto& stimulus : derive_stimuli(sequential)) {
       if (stimulus.group != group) continue;
       if (stimulus.kind == ArcKind::output)
-        entries += count(header.delay_slews) * (slews.empty() ? header.delay_loads.size() : 2) *
-                   std::max<std::size_t>(1, stimulus.power.size());
+        entries += count(header.delay_slews) * load_count * std::max<std::size_t>(1, stimulus.power.size());
       else if (stimulus.kind == ArcKind::hidden) entries += count(header.passive_slews);
       else entries += 1;
     }
