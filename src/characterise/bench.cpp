@@ -27,6 +27,13 @@ const std::vector<double>& vector_of(const spice::Run& run, const std::string& n
   return found->second;
 }
 
+// the current out through VSS, positive as it leaves the cell
+Samples current_out_of_vss(const spice::Run& run) {
+  Samples current = vector_of(run, "i(vprobe_vss)");
+  for (auto& value : current) value = -value;
+  return current;
+}
+
 // A run that does not converge is tried again at half the step, at most max_step_halvings times.
 bool retry_at_half_step(const spice::Run& run, int& halvings, double& step) {
   if (run.ok || run.message.find("did not converge") == std::string::npos || halvings >= Bench::max_step_halvings) return false;
@@ -232,34 +239,15 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
   const double step_scale = setup_.config.max_step_scale / setup_.config.step_divisor;
   const double fastest = std::min(spec.slew, conditioning_slew);
   double max_step = std::min(fastest, hint) * step_scale;
-  const std::string output = lower(spec.output);
-  const std::string pin = lower(spec.pin);
 
-  std::vector<std::string> vectors = {"time", "v(" + output + ")", "v(" + pin + ")", "i(vprobe_vdd)", "i(vprobe_vss)"};
-  for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
-
-  // a falling output turns the pmos fingers off, a rising one the nmos fingers
-  std::vector<const netlist::OutputFinger*> turning_off;
-  if (spec.output_edge != 0)
-    for (const auto& finger : fingers_)
-      if (finger.pmos == (spec.output_edge < 0)) turning_off.push_back(&finger);
-  for (const auto* finger : turning_off) {
-    for (const auto& name : {netlist::source_probe_current(*finger, "xdut"), "@" + finger->device + "[ids]",
-                             "@" + finger->device + "[cgs]", "v(" + finger->gate + ")", "v(" + finger->source + ")"})
-      if (std::find(vectors.begin(), vectors.end(), name) == vectors.end()) vectors.push_back(name);
-  }
-  const std::vector<PinEdge> edges = {{spec.pin, {start, spec.rise, spec.slew}}};
+  const auto turning_off = fingers_turning_off(spec.output_edge);
+  const auto vectors = event_vectors(spec, turning_off);
 
   int lengthening = 0;
   int halvings = 0;
   bool step_checked = false;
   for (int attempt = 0; attempt < 2 + max_lengthening + max_step_halvings; ++attempt) {
-    restart_from(state);
-    auto commands = source_commands(state.levels, edges);
-    commands.push_back("alter cload = " + deck_number(spec.load));
-    // a reset drops the save list, so every run that reads the fingers asks for them again
-    if (!turning_off.empty()) commands.push_back(save_fingers_);
-    auto run = session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(length) + " 0 " + deck_number(max_step), vectors);
+    auto run = event_run(state, spec, max_step, length, vectors, !turning_off.empty());
     // as for conditioning, a run that does not converge is tried again at half the step
     if (retry_at_half_step(run, halvings, max_step)) {
       ++result.reruns;
@@ -286,33 +274,12 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
       return result;
     }
 
-    const auto& time = vector_of(run, "time");
-    const auto& out = vector_of(run, "v(" + output + ")");
-    const auto& in = vector_of(run, "v(" + pin + ")");
-    const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
-    std::vector<double> vss_current = vector_of(run, "i(vprobe_vss)");
-    for (auto& value : vss_current) value = -value;
-
-    // delay and transition
     double earliest_end = start + edge.duration();
     if (spec.output_edge != 0) {
-      const int direction = spec.output_edge;
-      double in_level = vdd_ * (spec.rise ? header.input_threshold_rise : header.input_threshold_fall) / 100;
-      double out_level = vdd_ * (direction > 0 ? header.output_threshold_rise : header.output_threshold_fall) / 100;
-      auto in_cross = measure::crossing(time, in, in_level, spec.rise ? 1 : -1, start);
-      auto out_cross = measure::crossing(time, out, out_level, direction, start);
-      double lower_pct = direction > 0 ? header.slew_lower_rise : header.slew_lower_fall;
-      double upper_pct = direction > 0 ? header.slew_upper_rise : header.slew_upper_fall;
-      auto transition = measure::slew(time, out, vdd_, lower_pct, upper_pct, direction, start, header.slew_derate);
-      if (!in_cross || !out_cross || !transition) {
-        result.message = "no output edge of " + spec.output + " after the " + spec.pin + " edge";
-        return result;
-      }
-      result.delay = *out_cross - *in_cross;
-      result.transition = *transition;
+      if (!read_delay(run, spec, start, result)) return result;
 
       // the step must follow the output edge too when it is the faster one
-      double needed = std::min(fastest, *transition) * step_scale;
+      double needed = std::min(fastest, result.transition) * step_scale;
       if (!step_checked && max_step > needed * 1.01) {
         max_step = needed;
         step_checked = true;
@@ -320,12 +287,10 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
         continue;
       }
       step_checked = true;
-      auto settled = measure::crossing(time, out, vdd_ * (direction > 0 ? upper_pct : lower_pct) / 100, direction, start);
-      if (settled) earliest_end = std::max(earliest_end, *settled);
+      if (auto settled = output_settled(run, spec, start)) earliest_end = std::max(earliest_end, *settled);
     }
 
-    // energy window
-    auto window = measure::event_window(time, {&vdd_current, &vss_current}, start, earliest_end, vdd_, residual_limit);
+    const auto window = energy_window(run, start, earliest_end);
     if (!window.complete) {
       if (lengthening++ < max_lengthening) {
         length = start + 2 * (length - start);
@@ -336,67 +301,151 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
                        " lengthenings, residual " + deck_number(window.residual * 1e15) + " fJ";
       return result;
     }
-
-    // The restart carries on the conditioning's own settling, so the current before the edge is not
-    // yet the leakage. The leakage of the window is the settled current that the window extrapolates.
-    double leak_vdd = window.settled.at(0);
-    double leak_vss = window.settled.at(1);
-    double raw_vdd = measure::integrate(time, vdd_current, start, window.end);
-    double raw_vss = measure::integrate(time, vss_current, start, window.end);
-    auto output_edge = spec.output_edge > 0 ? measure::OutputEdge::rise
-                       : spec.output_edge < 0 ? measure::OutputEdge::fall : measure::OutputEdge::none;
-    result.energy = measure::event_energy(raw_vdd, raw_vss, leak_vdd, leak_vss, window.end - start, spec.load, vdd_,
-                                          output_edge);
-    for (const auto& input : inputs_) {
-      const auto& current = vector_of(run, "i(vprobe_" + lower(input) + ")");
-      result.pin_charge[input] = measure::integrate(time, current, start, window.end);
-    }
-    result.raw_vdd = raw_vdd;
-    result.raw_vss = raw_vss;
-    result.leakage_vdd = leak_vdd;
-    result.leakage_vss = leak_vss;
-    result.window = window.end - start;
+    read_energy(run, spec, start, window, result);
     result.settle = length - start - edge.duration();
 
-    // short-circuit energy of the fingers that turn off, over each one's own gate window
-    if (!turning_off.empty()) {
-      measure::ShortCircuitEnergy total;
-      const bool gate_rises = spec.output_edge < 0;
-      for (std::size_t k = 0; k < turning_off.size(); ++k) {
-        const auto& finger = *turning_off[k];
-        const auto& gate = vector_of(run, "v(" + finger.gate + ")");
-        Samples channel = vector_of(run, "@" + finger.device + "[ids]");
-        if (finger.pmos)
-          for (auto& value : channel) value = -value;
-        auto gate_window = measure::gate_window(time, gate, nmos_threshold_, pmos_threshold_, vdd_, gate_rises, start);
-        if (!gate_window) {
-          result.message = "the gate of " + finger.device + " does not pass both thresholds";
-          return result;
-        }
-        measure::FingerWaveforms waveforms{finger.pmos, &vector_of(run, netlist::source_probe_current(finger, "xdut")), &channel,
-                                           &vector_of(run, "@" + finger.device + "[cgs]"), &gate,
-                                           &vector_of(run, "v(" + finger.source + ")")};
-        auto energy = measure::short_circuit_energy(time, waveforms, *gate_window, vdd_);
-        total.energy += energy.energy;
-        total.channel_energy += energy.channel_energy;
-        total.probe_energy += energy.probe_energy;
-        if (k == 0) {
-          auto gate_slew = measure::slew(time, gate, vdd_, 10, 90, gate_rises ? 1 : -1, start, 1);
-          if (!gate_slew) {
-            result.message = "no full edge on the gate of " + finger.device;
-            return result;
-          }
-          result.gate_transition = *gate_slew;
-        }
-      }
-      result.short_circuit = total;
-    }
+    if (!turning_off.empty() && !read_short_circuit(run, spec, start, turning_off, result)) return result;
     result.max_step = max_step;
     result.ok = true;
     return result;
   }
   result.message = "run did not settle on a step and a window";
   return result;
+}
+
+// a falling output turns the pmos fingers off, a rising one the nmos fingers
+std::vector<const netlist::OutputFinger*> Bench::fingers_turning_off(int output_edge) const {
+  std::vector<const netlist::OutputFinger*> turning_off;
+  if (output_edge != 0)
+    for (const auto& finger : fingers_)
+      if (finger.pmos == (output_edge < 0)) turning_off.push_back(&finger);
+  return turning_off;
+}
+
+std::vector<std::string> Bench::event_vectors(const EventSpec& spec,
+                                              const std::vector<const netlist::OutputFinger*>& turning_off) const {
+  std::vector<std::string> vectors = {"time", "v(" + lower(spec.output) + ")", "v(" + lower(spec.pin) + ")", "i(vprobe_vdd)",
+                                      "i(vprobe_vss)"};
+  for (const auto& input : inputs_) vectors.push_back("i(vprobe_" + lower(input) + ")");
+  for (const auto* finger : turning_off) {
+    for (const auto& name : {netlist::source_probe_current(*finger, "xdut"), "@" + finger->device + "[ids]",
+                             "@" + finger->device + "[cgs]", "v(" + finger->gate + ")", "v(" + finger->source + ")"})
+      if (std::find(vectors.begin(), vectors.end(), name) == vectors.end()) vectors.push_back(name);
+  }
+  return vectors;
+}
+
+// one run of an event: the restart from the conditioned state and the edge at pre_event
+spice::Run Bench::event_run(const Conditioned& state, const EventSpec& spec, double max_step, double length,
+                            const std::vector<std::string>& vectors, bool read_fingers) {
+  restart_from(state);
+  auto commands = source_commands(state.levels, {{spec.pin, {pre_event, spec.rise, spec.slew}}});
+  commands.push_back("alter cload = " + deck_number(spec.load));
+  // a reset drops the save list, so every run that reads the fingers asks for them again
+  if (read_fingers) commands.push_back(save_fingers_);
+  return session_->run(commands, "tran " + deck_number(max_step) + " " + deck_number(length) + " 0 " + deck_number(max_step), vectors);
+}
+
+// delay and transition
+bool Bench::read_delay(const spice::Run& run, const EventSpec& spec, double start, EventResult& result) const {
+  const auto& header = setup_.header;
+  const auto& time = vector_of(run, "time");
+  const auto& out = vector_of(run, "v(" + lower(spec.output) + ")");
+  const auto& in = vector_of(run, "v(" + lower(spec.pin) + ")");
+  const int direction = spec.output_edge;
+  double in_level = vdd_ * (spec.rise ? header.input_threshold_rise : header.input_threshold_fall) / 100;
+  double out_level = vdd_ * (direction > 0 ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+  auto in_cross = measure::crossing(time, in, in_level, spec.rise ? 1 : -1, start);
+  auto out_cross = measure::crossing(time, out, out_level, direction, start);
+  double lower_pct = direction > 0 ? header.slew_lower_rise : header.slew_lower_fall;
+  double upper_pct = direction > 0 ? header.slew_upper_rise : header.slew_upper_fall;
+  auto transition = measure::slew(time, out, vdd_, lower_pct, upper_pct, direction, start, header.slew_derate);
+  if (!in_cross || !out_cross || !transition) {
+    result.message = "no output edge of " + spec.output + " after the " + spec.pin + " edge";
+    return false;
+  }
+  result.delay = *out_cross - *in_cross;
+  result.transition = *transition;
+  return true;
+}
+
+// where the output edge passes its far slew threshold
+std::optional<double> Bench::output_settled(const spice::Run& run, const EventSpec& spec, double start) const {
+  const auto& header = setup_.header;
+  const int direction = spec.output_edge;
+  const double far_pct = direction > 0 ? header.slew_upper_rise : header.slew_lower_fall;
+  return measure::crossing(vector_of(run, "time"), vector_of(run, "v(" + lower(spec.output) + ")"), vdd_ * far_pct / 100,
+                           direction, start);
+}
+
+measure::Window Bench::energy_window(const spice::Run& run, double start, double earliest_end) const {
+  const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
+  const Samples vss_current = current_out_of_vss(run);
+  return measure::event_window(vector_of(run, "time"), {&vdd_current, &vss_current}, start, earliest_end, vdd_,
+                               residual_limit);
+}
+
+// The restart carries on the conditioning's own settling, so the current before the edge is not
+// yet the leakage. The leakage of the window is the settled current that the window extrapolates.
+void Bench::read_energy(const spice::Run& run, const EventSpec& spec, double start, const measure::Window& window,
+                        EventResult& result) const {
+  const auto& time = vector_of(run, "time");
+  const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
+  const Samples vss_current = current_out_of_vss(run);
+  double leak_vdd = window.settled.at(0);
+  double leak_vss = window.settled.at(1);
+  double raw_vdd = measure::integrate(time, vdd_current, start, window.end);
+  double raw_vss = measure::integrate(time, vss_current, start, window.end);
+  auto output_edge = spec.output_edge > 0 ? measure::OutputEdge::rise
+                     : spec.output_edge < 0 ? measure::OutputEdge::fall : measure::OutputEdge::none;
+  result.energy = measure::event_energy(raw_vdd, raw_vss, leak_vdd, leak_vss, window.end - start, spec.load, vdd_,
+                                        output_edge);
+  for (const auto& input : inputs_) {
+    const auto& current = vector_of(run, "i(vprobe_" + lower(input) + ")");
+    result.pin_charge[input] = measure::integrate(time, current, start, window.end);
+  }
+  result.raw_vdd = raw_vdd;
+  result.raw_vss = raw_vss;
+  result.leakage_vdd = leak_vdd;
+  result.leakage_vss = leak_vss;
+  result.window = window.end - start;
+}
+
+// short-circuit energy of the fingers that turn off, over each one's own gate window
+bool Bench::read_short_circuit(const spice::Run& run, const EventSpec& spec, double start,
+                               const std::vector<const netlist::OutputFinger*>& turning_off, EventResult& result) const {
+  const auto& time = vector_of(run, "time");
+  measure::ShortCircuitEnergy total;
+  const bool gate_rises = spec.output_edge < 0;
+  for (std::size_t k = 0; k < turning_off.size(); ++k) {
+    const auto& finger = *turning_off[k];
+    const auto& gate = vector_of(run, "v(" + finger.gate + ")");
+    Samples channel = vector_of(run, "@" + finger.device + "[ids]");
+    if (finger.pmos)
+      for (auto& value : channel) value = -value;
+    auto gate_window = measure::gate_window(time, gate, nmos_threshold_, pmos_threshold_, vdd_, gate_rises, start);
+    if (!gate_window) {
+      result.message = "the gate of " + finger.device + " does not pass both thresholds";
+      return false;
+    }
+    measure::FingerWaveforms waveforms{finger.pmos, &vector_of(run, netlist::source_probe_current(finger, "xdut")), &channel,
+                                       &vector_of(run, "@" + finger.device + "[cgs]"), &gate,
+                                       &vector_of(run, "v(" + finger.source + ")")};
+    auto energy = measure::short_circuit_energy(time, waveforms, *gate_window, vdd_);
+    total.energy += energy.energy;
+    total.channel_energy += energy.channel_energy;
+    total.probe_energy += energy.probe_energy;
+    if (k == 0) {
+      auto gate_slew = measure::slew(time, gate, vdd_, 10, 90, gate_rises ? 1 : -1, start, 1);
+      if (!gate_slew) {
+        result.message = "no full edge on the gate of " + finger.device;
+        return false;
+      }
+      result.gate_transition = *gate_slew;
+    }
+  }
+  result.short_circuit = total;
+  return true;
 }
 
 TrialRun Bench::trial(const TrialSpec& spec) {

@@ -143,6 +143,20 @@ class Bench {
   std::optional<std::string> check_output(const spice::Run& run, const std::string& output, bool high,
                                           bool at_end, double margin = 0) const;
 
+  // steps of an event
+  std::vector<const netlist::OutputFinger*> fingers_turning_off(int output_edge) const;
+  std::vector<std::string> event_vectors(const EventSpec& spec,
+                                         const std::vector<const netlist::OutputFinger*>& turning_off) const;
+  spice::Run event_run(const Conditioned& state, const EventSpec& spec, double max_step, double length,
+                       const std::vector<std::string>& vectors, bool read_fingers);
+  bool read_delay(const spice::Run& run, const EventSpec& spec, double start, EventResult& result) const;
+  std::optional<double> output_settled(const spice::Run& run, const EventSpec& spec, double start) const;
+  measure::Window energy_window(const spice::Run& run, double start, double earliest_end) const;
+  void read_energy(const spice::Run& run, const EventSpec& spec, double start, const measure::Window& window,
+                   EventResult& result) const;
+  bool read_short_circuit(const spice::Run& run, const EventSpec& spec, double start,
+                          const std::vector<const netlist::OutputFinger*>& turning_off, EventResult& result) const;
+
   const Setup& setup_;
   std::string group_;
   std::vector<std::string> inputs_;
