@@ -2,10 +2,8 @@
 #include <ctime>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
-#include <set>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
@@ -15,6 +13,7 @@
 #include "characterise/config.hpp"
 #include "characterise/constraint.hpp"
 #include "characterise/devices.hpp"
+#include "characterise/inputs.hpp"
 #include "characterise/simulate.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
@@ -201,22 +200,8 @@ int write(const Arguments& arguments) {
     load(arguments.get("constraints") + "/" + group + ".json");
   // tables that missed the constraint gate when the cell was written, or that signoff showed wrong
   // (kept in constraints/signoff), are left out with their error
-  for (const char* option : {"gate-misses", "signoff-misses"}) {
-    if (!arguments.options.count(option)) continue;
-    const std::string path = arguments.get(option);
-    std::ifstream misses(path);
-    if (!misses) throw std::runtime_error("cannot read " + path);
-    TableSet missed;
-    missed.cell = cell.names.front();
-    for (std::string line; std::getline(misses, line);) {
-      if (line.empty() || line.front() == '#') continue;
-      const auto first = line.find('\t'), second = line.find('\t', first == std::string::npos ? first : first + 1);
-      if (first == std::string::npos || second == std::string::npos)
-        throw std::runtime_error(path + ": a line without arc, point and error: " + line);
-      missed.failures.push_back({line.substr(0, first), line.substr(first + 1, second - first - 1), line.substr(second + 1)});
-    }
-    sets.push_back(missed);
-  }
+  for (const char* option : {"gate-misses", "signoff-misses"})
+    if (arguments.options.count(option)) sets.push_back(read_misses(arguments.get(option), cell.names.front()));
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
 
@@ -352,18 +337,7 @@ int constraint_gate(const Arguments& arguments) {
   if (points < 1) throw std::runtime_error("--points must be at least 1");
 
   // the arcs that the cell's exclusion list names, with the corner before them
-  std::set<std::string> left_out;
-  {
-    std::ifstream excluded(arguments.get("excluded"));
-    if (!excluded) throw std::runtime_error("cannot read " + arguments.get("excluded"));
-    const std::string prefix = config.name + "/";
-    for (std::string line; std::getline(excluded, line);) {
-      if (line.empty()) continue;
-      const std::string arc = line.substr(0, line.find('\t'));
-      if (arc.rfind(prefix, 0) != 0) throw std::runtime_error(arguments.get("excluded") + ": a row of another corner: " + line);
-      left_out.insert(arc.substr(prefix.size()));
-    }
-  }
+  const auto left_out = read_left_out(arguments.get("excluded"), config.name);
   const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/constraint-gate";
   const std::clock_t started = std::clock();
   long runs = 0;
