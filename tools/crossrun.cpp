@@ -2,10 +2,8 @@
 #include <ctime>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
-#include <set>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
@@ -15,6 +13,7 @@
 #include "characterise/config.hpp"
 #include "characterise/constraint.hpp"
 #include "characterise/devices.hpp"
+#include "characterise/inputs.hpp"
 #include "characterise/simulate.hpp"
 #include "characterise/pending.hpp"
 #include "characterise/playback.hpp"
@@ -62,7 +61,7 @@ const char* const usage =
     "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
     "                             --sensitive FILE [--kept DIR]\n"
     "  crossrun plan --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP [--slews 5,40]\n"
-    "                --history DIR[,DIR]\n";
+    "                [--loads 0.72] --history DIR[,DIR]\n";
 
 struct Arguments {
   std::string command;
@@ -168,6 +167,20 @@ int configs(const Arguments& arguments) {
   return 0;
 }
 
+// The constraint groups that a cell's skeleton uses, in the order of constraint_groups().
+std::vector<std::string> used_constraint_groups(const Environment& env, const std::string& cell) {
+  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
+  std::vector<std::string> groups;
+  for (const auto& group : constraint_groups())
+    for (const auto& stimulus : stimuli)
+      if (stimulus.group == group) {
+        groups.push_back(group);
+        break;
+      }
+  return groups;
+}
+
 int write(const Arguments& arguments) {
   auto env = environment();
   const std::string corner = arguments.get("corner");
@@ -187,30 +200,12 @@ int write(const Arguments& arguments) {
   };
   for (const auto& group : cell_groups()) load(arguments.get("tables") + "/" + group + ".json");
   // the constraint batches, kept in the repository, of a cell whose skeleton has constraint arcs
-  const auto stimuli = constraint_stimuli(read_cell(cell));
-  for (const auto& group : constraint_groups()) {
-    bool used = false;
-    for (const auto& stimulus : stimuli) used = used || stimulus.group == group;
-    if (used) load(arguments.get("constraints") + "/" + group + ".json");
-  }
+  for (const auto& group : used_constraint_groups(env, arguments.get("cell")))
+    load(arguments.get("constraints") + "/" + group + ".json");
   // tables that missed the constraint gate when the cell was written, or that signoff showed wrong
   // (kept in constraints/signoff), are left out with their error
-  for (const char* option : {"gate-misses", "signoff-misses"}) {
-    if (!arguments.options.count(option)) continue;
-    const std::string path = arguments.get(option);
-    std::ifstream misses(path);
-    if (!misses) throw std::runtime_error("cannot read " + path);
-    TableSet missed;
-    missed.cell = cell.names.front();
-    for (std::string line; std::getline(misses, line);) {
-      if (line.empty() || line.front() == '#') continue;
-      const auto first = line.find('\t'), second = line.find('\t', first == std::string::npos ? first : first + 1);
-      if (first == std::string::npos || second == std::string::npos)
-        throw std::runtime_error(path + ": a line without arc, point and error: " + line);
-      missed.failures.push_back({line.substr(0, first), line.substr(first + 1, second - first - 1), line.substr(second + 1)});
-    }
-    sets.push_back(missed);
-  }
+  for (const char* option : {"gate-misses", "signoff-misses"})
+    if (arguments.options.count(option)) sets.push_back(read_misses(arguments.get(option), cell.names.front()));
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
 
@@ -346,18 +341,7 @@ int constraint_gate(const Arguments& arguments) {
   if (points < 1) throw std::runtime_error("--points must be at least 1");
 
   // the arcs that the cell's exclusion list names, with the corner before them
-  std::set<std::string> left_out;
-  {
-    std::ifstream excluded(arguments.get("excluded"));
-    if (!excluded) throw std::runtime_error("cannot read " + arguments.get("excluded"));
-    const std::string prefix = config.name + "/";
-    for (std::string line; std::getline(excluded, line);) {
-      if (line.empty()) continue;
-      const std::string arc = line.substr(0, line.find('\t'));
-      if (arc.rfind(prefix, 0) != 0) throw std::runtime_error(arguments.get("excluded") + ": a row of another corner: " + line);
-      left_out.insert(arc.substr(prefix.size()));
-    }
-  }
+  const auto left_out = read_left_out(arguments.get("excluded"), config.name);
   // the kept batches, from which a table searched in several states takes the state to try
   std::vector<ConstraintPoint> kept;
   if (arguments.options.count("constraints"))
@@ -385,20 +369,6 @@ int constraint_gate(const Arguments& arguments) {
       return 1;
     }
   return 0;
-}
-
-// The constraint groups that a cell's skeleton uses, in the order of constraint_groups().
-std::vector<std::string> used_constraint_groups(const Environment& env, const std::string& cell) {
-  const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
-  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
-  std::vector<std::string> groups;
-  for (const auto& group : constraint_groups())
-    for (const auto& stimulus : stimuli)
-      if (stimulus.group == group) {
-        groups.push_back(group);
-        break;
-      }
-  return groups;
 }
 
 // The floors of a corner's constraint tables on the sub-grid, the cost of its batches and, with
@@ -429,7 +399,6 @@ int constraint_floors(const Arguments& arguments) {
   }
   auto floors = compare::constraint_floors(reference, variants, liberty::parse_numbers(arguments.get("slews")));
   std::string report = "# " + arguments.line + "\n" + compare::floor_summary(floors) + compare::constraint_cost(every);
-  int status = 0;
   if (arguments.options.count("kept")) {
     auto comparison = compare::compare_rerun(load(arguments.get("kept"), config.name), reference, 0.01, 0.5);
     report += comparison.text;
@@ -437,7 +406,7 @@ int constraint_floors(const Arguments& arguments) {
   write_file(arguments.get("report"), report);
   write_file(arguments.get("sensitive"), compare::constraint_sensitive(floors, config.corner, search_end_width / 1e-12));
   std::cout << report;
-  return status;
+  return 0;
 }
 
 // The runs and CPU time of a batch before it starts: its entries from the skeleton, and the runs per
@@ -450,9 +419,11 @@ int plan(const Arguments& arguments) {
   auto header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, config.corner));
   const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
   const auto sequential = read_cell(skeleton_cell(skeleton));
-  std::vector<double> slews;
+  std::vector<double> slews, loads;
   if (arguments.options.count("slews")) slews = liberty::parse_numbers(arguments.get("slews"));
+  if (arguments.options.count("loads")) loads = liberty::parse_numbers(arguments.get("loads"));
   auto count = [&](const std::vector<double>& grid) { return slews.empty() ? grid.size() : slews.size(); };
+  const std::size_t load_count = loads.empty() ? header.delay_loads.size() : loads.size();
 
   std::size_t entries = 0;
   bool constraint = false;
@@ -469,8 +440,7 @@ int plan(const Arguments& arguments) {
     for (const auto& stimulus : derive_stimuli(sequential)) {
       if (stimulus.group != group) continue;
       if (stimulus.kind == ArcKind::output)
-        entries += count(header.delay_slews) * (slews.empty() ? header.delay_loads.size() : 2) *
-                   std::max<std::size_t>(1, stimulus.power.size());
+        entries += count(header.delay_slews) * load_count * std::max<std::size_t>(1, stimulus.power.size());
       else if (stimulus.kind == ArcKind::hidden) entries += count(header.passive_slews);
       else entries += 1;
     }
