@@ -114,7 +114,7 @@ TEST(GateUnwritten, TableNeitherWrittenNorLeftOutMisses) {
   ASSERT_EQ(left_out.erase(unlisted), 1u);
 
   long runs = -1;
-  const auto points = gate_cell(setup, written_without_constraints(), cases::run_folder("gate-unwritten"), 2, 1, left_out, &runs);
+  const auto points = gate_cell(setup, written_without_constraints(), cases::run_folder("gate-unwritten"), 2, 1, left_out, {}, &runs);
   ASSERT_EQ(points.size(), 1u);
   EXPECT_EQ(points[0].table, unlisted);
   EXPECT_FALSE(points[0].ok);
@@ -129,7 +129,7 @@ TEST(GateUnwritten, TableListedAsLeftOutIsSkipped) {
 
   long runs = -1;
   const auto points = gate_cell(setup, written_without_constraints(), cases::run_folder("gate-left-out"), 2, 1,
-                                every_constraint_arc(setup), &runs);
+                                every_constraint_arc(setup), {}, &runs);
   EXPECT_TRUE(points.empty());
   EXPECT_EQ(runs, 0);
 }
