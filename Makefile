@@ -28,7 +28,7 @@ deps:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(PACKAGES) > /dev/null
 
 build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS)
 
 # Simulation jobs: one configuration of the run file, one cell and one arc group each, named
@@ -166,7 +166,7 @@ first_signoff_misses = $(wildcard constraints/signoff/$(SAMPLE_CORNER)-$(SAMPLE_
 
 # the program alone, without the unit tests
 program:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS) --target crossrun
 main-sample: program
 	test -n "$(first_configs)"

@@ -163,7 +163,23 @@ covered by `(!SE * SI)` and `(!SE * !SI)`, SE by `(D * !SI)` and `(!D * SI)`, SI
 `(!D * SE)`, and the clock gate's ENA and SE by their one group each. The batch still searches such
 a group in its first state, which repeats one of the others and comes from the run cache. A group
 without `when` and without covering groups, as on the edge flip-flops, is searched in its first
-state.
+state. Where a covering table is left out (its search failed or it missed the gate), the group
+without `when` is left out with it and listed in `.excluded` for the covering table's reason, so
+the pending check asks for its row.
+
+A pulse width must hold in every state that its `when` allows, so it is searched in each of them
+and written as their entry-wise largest. For each side assignment that the `when` allows, the pulse
+starts from the output level under which it stores a value, or failing that from one under which it
+moves the output. SDFHx1's four groups allow four states each, and the enabled clock gate's two
+allow three (ENA and SE at 1 and 0, 0 and 1, and 1 and 1). The flip-flops' and the latch's groups
+with `when : "D"` or `"!D"` allow one, and the disabled gate's one. The states of a table follow each
+other in its batch under the table's arc, each point with its state, and a state whose search fails
+leaves the table out with the state in its reason. `crossrun arcs --cell CELL` lists the states.
+The gate at unseen points tries a table of several states in the state whose kept table is largest
+at the point, which it reads from the cell's batches (`--constraints`), and it refuses a written
+table that is not the entry-wise largest of those batches. Searching only the first state wrote
+SDFHx1's low pulse storing a 1 2 ps short at a 5 ps slew, with D high and SE and SI low, where
+`signoff` found the cell still failing (case H1 of the design review).
 
 Every trial restarts from the conditioned state with `.ic`, as the other arcs do, and keeps only
 time and the output. A trial passes when the output ends within 10 % of VDD of the right rail and
@@ -191,7 +207,8 @@ A batch is one cell, one corner and one constraint group,
 `constraints/asap7/CONFIG/CELL/GROUP.json`, kept in the repository. `make constraints` makes the
 missing ones and never runs a kept one again (the program is an order-only prerequisite), so a later
 session goes on from them. Remove a batch to run it again. `crossrun plan --cell CELL --corner
-CORNER --group GROUP --history constraints/asap7` prints a batch's entries, its runs and CPU time
+CORNER --group GROUP --history constraints/asap7` prints a batch's entries (a pulse width once for
+each of its states; `--slews` and `--loads` count a sub-grid), its runs and CPU time
 from the runs per entry and CPU time per run of the kept batches of that group made by the same kind
 of configuration (a corner's reference, or the same floor rerun), and whether it fits a 240-minute
 batch on 2 cores.
