@@ -3,7 +3,8 @@ Design review findings
 
 The findings D1 to D17 come from concrete cases worked through the plan before any design work,
 E1 to E5 from a later reading of the plan and the specification, F1 to F5 from a reading of the
-changed plan after the first cells, and G1 to G5 from a reading of the plan after the five cells. Each row gives the failing
+changed plan after the first cells, G1 to G5 from a reading of the plan after the five cells, and
+H1 to H4 from a reading of the plan after the constraints. Each row gives the failing
 case, its severity, the fix that the design carries (or why there is none yet) and the test or run
 that covers it. "Not built yet" names the step of the order of work in which the part is built, and
 such rows also stand in ``signoff/pending``.
@@ -286,3 +287,43 @@ such rows also stand in ``signoff/pending``.
        recompiles what its patch touches and the patched file still recompiles (D12 holds).
      - The ``command`` of each ``[[fault]]`` in ``signoff/asap7.toml``, the stage times in the CI
        section of ``doc/results.md``
+   * - H1
+     - SDFHx1's low pulse storing a 1 allows four states, and the search ran only in the first (D low,
+       SE and SI high). ``signoff`` found the cell still failing 2 ps above the written 25.98 ps (tt,
+       5 ps slew) with D high and SE and SI low, ff was short the same way, and our gate passed
+       because it repeated the first state.
+     - high
+     - A pulse width is searched in every state that its ``when`` allows and written as their
+       entry-wise largest. The gate tries, at each point, the state whose kept table is largest
+       there, and refuses a written table that is not the largest of its batches.
+     - ``ConstraintStimuli.ScanFlipFlopPulseStates`` and ``.ClockGateEnableArcsAndPulses`` (the states
+       of every pulse table), ``StateTables.*`` (the largest in both orders, a failed state leaves the
+       table out), ``SettingState.*``, ``ScanSweep.LowPulseStoringAOneHoldsInTheStateThatWasShort``
+       (the state that was short, at 5 ps), the rebuilt pulse batches of SDFHx1 and ICGx2 at tt, ss
+       and ff, and ``signoff``'s pulse items on them
+   * - H2
+     - ``equiv_simple -seq`` steps every flip-flop on every time step, so it proved a netlist with a
+       swapped clock edge, and one whose gated flops bypass ICGx2, equal to the RTL, and it has no
+       model for a latch or an asynchronous reset.
+     - high
+     - Both sides read the same cell models and are flattened, ``clk2fflogic`` and ``miter -equiv``
+       build the miter and ``sat -tempinduct`` proves it, with the swapped edge, the bypass and ENA
+       tied high as the proof's failing cases.
+     - Not built yet (step 11, the clock-gated register), ``crossrun:register`` in
+       ``signoff/pending``
+   * - H3
+     - GCLK's output resistance is 12 to 60 times an on-chip Z0 of 50 to 200 ohm, so a line and its
+       capacitance agree at every slew and a lumped-limit gate on such lines cannot fail.
+     - high
+     - Z0 is set from GCLK's output resistance at the corner (R/2, R and 2R into 23.04 fF), with one
+       100 ohm line as the case a design meets, and the gate holds delay, transition and internal
+       energy to 5 % without the fJ term.
+     - Not built yet (step 13), ``crossrun:R27`` in ``signoff/pending``
+   * - H4
+     - A pending row named the register's timed paths, an accuracy gate, under a key that the
+       pending check did not refuse.
+     - medium
+     - A built gate fails CI on a miss without reading the pending list (the playback, kit median and
+       constraint gates do). A gate not built yet stands only as a part not built under its own key.
+     - ``PendingCheck.AccuracyGateOnTheListFails``, the rows ``crossrun:register`` (mapping, proof and ``report_power``) and
+       ``crossrun:register-paths`` (timed paths, not built yet) in ``signoff/pending``

@@ -108,12 +108,14 @@ TEST_F(ScanSweep, ScanEnableSetupEntryMatchesAnEdgeSweep) {
 
 // SDFHx1's low pulse storing a 1 at a 5 ps CLK slew, in the state where the search of the first state
 // alone was short (CLK high, D high, SE and SI low): the committed table lets the cell store the 1
-// there, and 2 ps less does not.
+// there, and 2 ps less does not. This state sets the entry, so the written value lies on its
+// boundary: the pushout there was 0.0999 against the bound of 0.1 at tt.
 TEST_F(ScanSweep, LowPulseStoringAOneHoldsInTheStateThatWasShort) {
   const std::string when = "(D * SE * SI) + (D * !SE) + (!D * SE * SI)";
   const std::string arc = "SDFHx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/" + compact(when) + "/fall";
+  const auto stimuli = constraint_stimuli(*cell_);
   const ConstraintStimulus* stimulus = nullptr;
-  for (const auto& candidate : constraint_stimuli(*cell_))
+  for (const auto& candidate : stimuli)
     if (candidate.arc == arc && candidate.state_name == "(CLK * D * !SE * !SI * QN)") stimulus = &candidate;
   ASSERT_NE(stimulus, nullptr);
 

@@ -120,7 +120,7 @@ The last line of its output is the verdict, and only `SIGNOFF PASS` is signed of
 | key | what the row records |
 |---|---|
 | `asap7:CHECK:ITEM` | a failing item of `signoff`'s own checks (none stands at present) |
-| `crossrun:NAME` | a part that is not built yet (`crossrun:R13`, the constraints of DFFASRHQNx1) or a known weakness with its figure (`crossrun:pulse-states`) |
+| `crossrun:NAME` | a part that is not built yet (`crossrun:R13`, the constraints of DFFASRHQNx1) or a known weakness with its figure (`crossrun:sc-gap`) |
 | `crossrun:miss:SUITE.TEST` | a unit test that fails and is kept as a known miss, which the test run expects to fail |
 | `arc:CORNER/ARC` | an arc left out of the written Liberty, with its measured error |
 | `option:CORNER/ARC` | an arc that moves past the option bound of 3 % or 0.03 fJ under a floor rerun, with its move |
@@ -145,8 +145,9 @@ leakage for every state it can hold.
 | DFFASRHQNx1 | CLK to QN (`rising_edge`), RESETN and SETN to QN (`preset`, `clear`) | CLK, D, RESETN, SETN | 20 | none yet (`crossrun:R13`) |
 | ICGx2 | CLK to GCLK, both edges and two `combinational_fall` arcs | CLK, ENA, SE | 12 | `setup_rising` and `hold_rising` of ENA and SE, `min_pulse_width` of CLK |
 
-SDFHx1's low pulse width storing a 1 is left out at tt and ff, where `signoff` found it short in a
-state that the search did not try (`arc:` rows in `signoff/pending`).
+A pulse width is searched in every state that its `when` allows and written as the largest of
+them, so SDFHx1's four pulse tables hold in each of their four states and the enabled clock gate's
+two in each of its three.
 
 ## Packages
 
