@@ -318,9 +318,8 @@ points, with a worst margin of 0.998 ps at tt, 0.556 ps at ss and 1.388 ps at ff
 found the low pulse width storing a 1 (`when` of D high with SE low, or SI high with SE high) 2 ps
 short at a 5 ps slew at tt and ff, from D high with SE and SI low. That group's `when` allows four
 states and the search runs in the first (D low, SE and SI high), which our gate repeats, so it could
-not see the others. Those two tables are left out, kept with signoff's reading in
-`constraints/signoff/CORNER-SDFHx1.tsv` so that `make lib` leaves them out too, and stand in
-`signoff/pending` with the weakness itself (`crossrun:pulse-states`). Against the kit at tt, the
+not see the others. Those two tables were left out until every state was searched (see pulse
+widths in every state below). Against the kit at tt, the
 setups lie a median 1.5 to 4.5 ps lower, the holds a median 3.3 ps lower to 2.3 ps higher and at
 most 11.8 ps apart. The kit's own groups without `when` are the worst of its groups with one: before
 the rule above, our SE setup fall without `when` lay 36 ps below the kit's, and with it 2.0 ps.
@@ -333,6 +332,40 @@ From these costs, the constraint tables of DFFASRHQNx1 (28 tables of 49 entries 
 pulse-width rows a corner) will need about 9,000 CPU-s a corner for the references and a fifth of
 that for the floors, about an hour on eight cores for the three corners. In CI their gate at one
 point a table adds about 108 points, some 700 CPU-s, so about six minutes on two cores.
+
+## Pulse widths in every state
+
+The pulse-width batches of SDFHx1 and ICGx2 were searched again at tt, ss and ff in every state that
+their `when` allows (the code of commit 53ba045, `make` on the 24 batch files, six jobs side by side
+on the 8-core machine with an empty run cache), and both cells were written again at each corner with
+the gate at two points a table. Each table's first state repeats the search that was kept before to
+the last digit (every entry of all 36 tables with more than one state), and the power tables
+simulated again for the writing came out byte for byte the same.
+
+| batch | tt runs | tt CPU-s | ss runs | ss CPU-s | ff runs | ff CPU-s |
+|---|---|---|---|---|---|---|
+| SDFHx1 reference (4 tables of 4 states) | 1,526 | 811 | 1,473 | 825 | 1,614 | 801 |
+| SDFHx1 reltol, method, step on the sub-grid | 722 | 726 | 656 | 549 | 721 | 796 |
+| ICGx2 reference (2 tables of 3 states and one of 1) | 663 | 287 | 648 | 282 | 707 | 313 |
+| ICGx2 reltol, method, step on the sub-grid | 348 | 196 | 273 | 174 | 396 | 239 |
+
+Before, SDFHx1's pulse batch took 383 runs and 195 CPU-s at tt, and ICGx2's 291 runs and 131 CPU-s.
+
+Searching every state moved SDFHx1's low pulses by several picoseconds at the fast slews, and
+everything else by less than 0.14 ps. The low pulse storing a 1 is set by D high with SE and SI low
+at nearly every slew, the state where `signoff` found the first-state table short, and it moved by
++5.87 ps at tt (25.98 to 31.85 ps at 5 ps), +8.59 ps at ss and +4.52 ps at ff. The low pulse storing
+a 0, which passed `signoff`'s single try, was short in the same way and is set by D, SE low and SI
+high at every slew: +3.95 ps at tt, +6.53 ps at ss and +2.79 ps at ff, all at 5 ps. The high pulses
+moved by at most 0.13 ps, and ICGx2's enabled pulses by at most 0.054 ps (the low pulse at ff,
+320 ps). No floor rerun moves a rebuilt table past 3 %, so no `option:` row was added.
+
+The gate at two points a table passes at every point of both cells. The pulse tables are tried in
+the state that sets them there, and their margins lie between 1.24 and 9.2 ps for SDFHx1 and between
+0.25 and 7.1 ps for ICGx2 (`reports/constraint_gate_CORNER_CELL.txt`). `ScanSweep.LowPulseStoringAOneHoldsInTheStateThatWasShort`
+runs the low pulse storing a 1 at tt and 5 ps in the state that was short: the cell stores the 1 at
+the written 31.848 ps (pushout 0.0999 against 0.1, since this state sets the entry) and fails 2 ps
+below it (0.1736).
 
 ## Against the kit and off the grid
 
