@@ -54,11 +54,13 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # program only for its order, so a rebuilt program does not run them again; remove a batch to run it
 # again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
-CONSTRAINT_GROUPS := setup hold min_pulse_width
+CONSTRAINT_GROUPS := setup hold min_pulse_width recovery removal non_seq_setup non_seq_hold
+# the groups whose timing types the cell's skeleton declares
+cell_groups = $(foreach group,$(CONSTRAINT_GROUPS),$(if $(shell grep -qs 'timing_type : $(group)' cells/$(1).lib && echo yes),$(group)))
 CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7
-constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(CONSTRAINT_GROUPS),$(3)/$(config)/$(cell)/$(group).json)))
+constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(call cell_groups,$(cell)),$(3)/$(config)/$(cell)/$(group).json)))
 constraint_floor_configs = $(foreach corner,$(1),$(addprefix $(corner).,$(CONSTRAINT_FLOORS)))
 # the reference batch of a floor rerun's job path (CONFIG/CELL/GROUP), none for a reference
 floor_reference = $(if $(findstring .,$(word 1,$(call job_words,$(2)))),$(1)/$(firstword $(subst ., ,$(word 1,$(call job_words,$(2)))))/$(word 2,$(call job_words,$(2)))/$(word 3,$(call job_words,$(2))).json)

@@ -126,6 +126,18 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond7";
+        timing_type : min_pulse_width;
+        when : "(D * RESETN * SETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond8";
+        timing_type : min_pulse_width;
+        when : "(!D * RESETN * SETN)";
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -135,6 +147,26 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond0";
+        timing_type : hold_rising;
+        when : "(RESETN * SETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond0";
+        timing_type : setup_rising;
+        when : "(RESETN * SETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+      }
     }
     pin (RESETN) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -144,6 +176,70 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond1";
+        timing_type : recovery_rising;
+        when : "(D * SETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond1";
+        timing_type : removal_rising;
+        when : "(D * SETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "adacond2";
+        timing_type : min_pulse_width;
+        when : "(CLK * SETN)";
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "adacond3";
+        timing_type : min_pulse_width;
+        when : "(!CLK * SETN)";
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "CLK";
+        timing_type : non_seq_hold_rising;
+        when : "CLK";
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "~CLK";
+        timing_type : non_seq_hold_rising;
+        when : "!CLK";
+      }
+      timing () {
+        related_pin : "SETN";
+        timing_type : non_seq_hold_rising;
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "CLK";
+        timing_type : non_seq_setup_rising;
+        when : "CLK";
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "~CLK";
+        timing_type : non_seq_setup_rising;
+        when : "!CLK";
+      }
+      timing () {
+        related_pin : "SETN";
+        timing_type : non_seq_setup_rising;
+      }
     }
     pin (SETN) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -153,6 +249,70 @@ library (crossrun_skeleton) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond4";
+        timing_type : recovery_rising;
+        when : "(!D * RESETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "adacond4";
+        timing_type : removal_rising;
+        when : "(!D * RESETN)";
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "CLK";
+        timing_type : non_seq_hold_rising;
+        when : "CLK";
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "~CLK";
+        timing_type : non_seq_hold_rising;
+        when : "!CLK";
+      }
+      timing () {
+        related_pin : "RESETN";
+        timing_type : non_seq_hold_rising;
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "CLK";
+        timing_type : non_seq_setup_rising;
+        when : "CLK";
+      }
+      timing () {
+        related_pin : "RESETN";
+        sdf_cond : "~CLK";
+        timing_type : non_seq_setup_rising;
+        when : "!CLK";
+      }
+      timing () {
+        related_pin : "RESETN";
+        timing_type : non_seq_setup_rising;
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "adacond5";
+        timing_type : min_pulse_width;
+        when : "(CLK * RESETN)";
+      }
+      timing () {
+        related_pin : "SETN";
+        sdf_cond : "adacond6";
+        timing_type : min_pulse_width;
+        when : "(!CLK * RESETN)";
+      }
     }
     ff (IQN,IQNN) {
       clear : "!SETN";

@@ -341,24 +341,33 @@ SequentialCell read_cell(const liberty::Group& group) {
       arc.timing_type = timing->get_or("timing_type", "");
       arc.when = timing->get_or("when", "");
       const std::string where = name + ": the " + arc.timing_type + " arc of " + pin_name;
-      const bool rising = arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising";
-      const bool falling = arc.timing_type == "setup_falling" || arc.timing_type == "hold_falling";
-      if (!rising && !falling && arc.timing_type != "min_pulse_width")
-        throw std::runtime_error(name + ": timing_type \"" + arc.timing_type + "\" on input " + pin_name + " is not built yet");
-      if (arc.related_pin != cell.clock)
+      const std::string& type = arc.timing_type;
+      const bool rising = type.size() > 7 && type.compare(type.size() - 7, 7, "_rising") == 0;
+      const bool falling = type.size() > 8 && type.compare(type.size() - 8, 8, "_falling") == 0;
+      const std::string kind = rising ? type.substr(0, type.size() - 7) : falling ? type.substr(0, type.size() - 8) : type;
+      const bool clocked = kind == "setup" || kind == "hold" || kind == "recovery" || kind == "removal";
+      const bool non_seq = kind == "non_seq_setup" || kind == "non_seq_hold";
+      if (!((clocked || non_seq) && (rising || falling)) && type != "min_pulse_width")
+        throw std::runtime_error(name + ": timing_type \"" + type + "\" on input " + pin_name + " is not built yet");
+      const auto is_control = [&](const std::string& pin) { return cell.clear.names().count(pin) || cell.preset.names().count(pin); };
+      const bool control = kind == "recovery" || kind == "removal" || non_seq;
+      if (clocked && arc.related_pin != cell.clock)
         throw std::runtime_error(where + " is related to \"" + arc.related_pin + "\", not to the clock " + cell.clock);
-      if (arc.timing_type == "min_pulse_width" && pin_name != cell.clock)
-        throw std::runtime_error(where + ": a pulse width is the clock's own");
-      if ((rising || falling) && pin_name == cell.clock)
-        throw std::runtime_error(where + ": the clock is not its own data");
-      if ((rising && !cell.stores_on_rise()) || (falling && cell.stores_on_rise()))
+      if (non_seq && (!is_control(arc.related_pin) || arc.related_pin == pin_name))
+        throw std::runtime_error(where + " is related to \"" + arc.related_pin + "\", which is not another clear or preset");
+      if (control && !is_control(pin_name)) throw std::runtime_error(where + ": " + pin_name + " is no clear or preset");
+      if (type == "min_pulse_width" && (arc.related_pin != pin_name || (pin_name != cell.clock && !is_control(pin_name))))
+        throw std::runtime_error(where + ": a pulse width is the clock's own or a control's own");
+      if (clocked && pin_name == cell.clock) throw std::runtime_error(where + ": the clock is not its own data");
+      if (clocked && ((rising && !cell.stores_on_rise()) || (falling && cell.stores_on_rise())))
         throw std::runtime_error(where + ": the cell stores on the other edge of " + cell.clock);
       if (!arc.when.empty())
         for (const auto& used : function_of(name, "when of the " + arc.timing_type + " arc of " + pin_name, arc.when).names())
-          if (!is_input(used) || used == pin_name || used == cell.clock)
+          if (!is_input(used) || used == pin_name || used == arc.related_pin)
             throw std::runtime_error(where + ": the when \"" + arc.when + "\" names " + used + ", which is not a side input");
       for (const auto& other : cell.constraints)
-        if (other.pin == arc.pin && other.timing_type == arc.timing_type && other.when == arc.when)
+        if (other.pin == arc.pin && other.related_pin == arc.related_pin && other.timing_type == arc.timing_type &&
+            other.when == arc.when)
           throw std::runtime_error(where + ": two groups with the same when");
       cell.constraints.push_back(arc);
     }

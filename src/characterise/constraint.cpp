@@ -23,6 +23,36 @@ std::string picoseconds(double seconds) {
 bool is_setup(const std::string& type) { return type == "setup_rising" || type == "setup_falling"; }
 bool is_hold(const std::string& type) { return type == "hold_rising" || type == "hold_falling"; }
 
+// Recovery and the non-sequential setup are setups of a control, removal and the non-sequential hold
+// its holds: the constrained edge must come before the related edge, or after it.
+const std::vector<std::pair<std::string, std::string>>& control_groups() {
+  static const std::vector<std::pair<std::string, std::string>> groups = {
+      {"recovery_", "recovery"}, {"removal_", "removal"}, {"non_seq_setup_", "non_seq_setup"}, {"non_seq_hold_", "non_seq_hold"}};
+  return groups;
+}
+
+std::string control_group(const std::string& type) {
+  for (const auto& [prefix, group] : control_groups())
+    if (type.rfind(prefix, 0) == 0 && (type == prefix + "rising" || type == prefix + "falling")) return group;
+  return "";
+}
+
+bool comes_first(const std::string& type) {
+  return is_setup(type) || type.rfind("recovery_", 0) == 0 || type.rfind("non_seq_setup_", 0) == 0;
+}
+
+// the output after each of `pins` toggles in turn from `levels`
+std::vector<bool> outputs_after(const SequentialCell& cell, Levels levels, const std::vector<std::string>& pins) {
+  std::vector<bool> outputs;
+  for (const auto& pin : pins) {
+    const bool output = cell.output_after(levels, pin);
+    levels.at(pin) = !levels.at(pin);
+    levels.at(cell.output) = output;
+    outputs.push_back(output);
+  }
+  return outputs;
+}
+
 // The whens of the pin's other groups of the same type, where they hold every side state in which
 // the pin moves the stored value; none where one such state is left out.
 std::vector<std::string> covering_whens(const SequentialCell& cell, const ConstraintArc& arc,
@@ -55,19 +85,21 @@ double threshold_time(const stimulus::DriverEdge& shape, bool rise, const libert
 // does neither.
 std::optional<ConstraintStimulus> pulse_state(const SequentialCell& cell, const ConstraintStimulus& stimulus, Levels levels) {
   const bool rise = stimulus.rise;
-  levels[cell.clock] = !rise;
+  const std::string& pin = stimulus.pin;
+  levels[pin] = !rise;
   std::optional<ConstraintStimulus> moving;
   for (bool before : {false, true}) {
     Levels first = levels;
     first[cell.output] = before;
     if (cell.forced_output(first) || !cell.holdable(first)) continue;
     const bool stored_0 = cell.stored(first);
-    const bool stored_1 = cell.stored_after(first, cell.clock);
     Levels second = first;
-    second[cell.clock] = rise;
-    second[cell.output] = cell.output_after(first, cell.clock);
-    const bool stored_2 = cell.stored_after(second, cell.clock);
-    const bool output_2 = cell.output_after(second, cell.clock);
+    second[pin] = rise;
+    second[cell.output] = cell.output_after(first, pin);
+    // an asserted clear or preset holds the value that it forces
+    const bool stored_1 = cell.forced_output(second) ? cell.stored(second) : cell.stored_after(first, pin);
+    const bool stored_2 = cell.stored_after(second, pin);
+    const bool output_2 = cell.output_after(second, pin);
     const bool moves_1 = second.at(cell.output) != before, moves_2 = output_2 != second.at(cell.output);
     if (!moves_1 && !moves_2 && stored_0 == stored_1 && stored_1 == stored_2) continue;
     ConstraintStimulus candidate = stimulus;
@@ -80,6 +112,58 @@ std::optional<ConstraintStimulus> pulse_state(const SequentialCell& cell, const 
     if (!moving) moving = candidate;
   }
   return moving;
+}
+
+// The state of a control's constraint from one side assignment: the related pin before its edge and
+// the constrained pin at the level its edge leaves, from an output level the cell can hold there.
+// The constrained edge must come first (a recovery or a non-sequential setup) or last (a removal or a
+// non-sequential hold), and the state counts only where the other order ends at another value. The
+// output may move at one of the two edges, which the criterion then reads, or at neither, so it must
+// stay.
+std::optional<ConstraintStimulus> control_state(const SequentialCell& cell, const ConstraintStimulus& stimulus, Levels levels) {
+  levels[stimulus.related_pin] = !stimulus.related_rise;
+  levels[stimulus.pin] = !stimulus.rise;
+  const bool first = comes_first(stimulus.timing_type);
+  const std::vector<std::string> right = first ? std::vector<std::string>{stimulus.pin, stimulus.related_pin}
+                                               : std::vector<std::string>{stimulus.related_pin, stimulus.pin};
+  const std::vector<std::string> wrong = {right[1], right[0]};
+  for (bool before : {false, true}) {
+    Levels start = levels;
+    start[cell.output] = before;
+    if (!cell.holdable(start)) continue;
+    const auto outputs = outputs_after(cell, start, right);
+    if (outputs.back() == outputs_after(cell, start, wrong).back()) continue;
+    const bool moves_first = outputs[0] != before, moves_second = outputs[1] != outputs[0];
+    if (moves_first && moves_second) continue;
+    ConstraintStimulus candidate = stimulus;
+    candidate.state = start;
+    candidate.output_after = outputs.back();
+    candidate.criterion = moves_first || moves_second ? Criterion::edge : Criterion::still;
+    // the output follows the constrained edge where that edge is the one that moves it
+    candidate.capture_data = (first && moves_first) || (!first && moves_second);
+    return candidate;
+  }
+  return std::nullopt;
+}
+
+// The whens of a control's other groups of the same type, where they hold every side state in which
+// the order of the two edges changes the value that the cell ends with; none where one is left out.
+std::vector<std::string> covering_control_whens(const SequentialCell& cell, const ConstraintStimulus& stimulus,
+                                                const std::vector<std::string>& sides) {
+  std::vector<std::string> whens;
+  for (const auto& other : cell.constraints)
+    if (other.pin == stimulus.pin && other.related_pin == stimulus.related_pin && other.timing_type == stimulus.timing_type &&
+        !other.when.empty())
+      whens.push_back(other.when);
+  if (whens.empty()) return whens;
+  for (const auto& levels : assignments(sides)) {
+    const auto state = control_state(cell, stimulus, levels);
+    if (!state) continue;
+    bool held = false;
+    for (const auto& when : whens) held = held || liberty::Function::parse(when).evaluate(state->state);
+    if (!held) return {};
+  }
+  return whens;
 }
 
 }  // namespace
@@ -215,7 +299,8 @@ Bracket wide_bracket(const ConstraintStimulus& stimulus) {
 // stimuli
 
 const std::vector<std::string>& constraint_groups() {
-  static const std::vector<std::string> groups = {"setup", "hold", "min_pulse_width"};
+  static const std::vector<std::string> groups = {"setup",    "hold",    "min_pulse_width", "recovery",
+                                                  "removal", "non_seq_setup", "non_seq_hold"};
   return groups;
 }
 
@@ -223,22 +308,25 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
   std::vector<ConstraintStimulus> stimuli;
   for (const auto& arc : cell.constraints) {
     const bool pulse = arc.timing_type == "min_pulse_width";
-    if (!pulse && !is_setup(arc.timing_type) && !is_hold(arc.timing_type))
-      throw std::runtime_error(cell.name + ": timing_type " + arc.timing_type + " is not built yet");
+    const std::string control = control_group(arc.timing_type);
+    if (!pulse && control.empty() && !is_setup(arc.timing_type) && !is_hold(arc.timing_type))
+      throw std::runtime_error(cell.name + ": timing_type " + arc.timing_type + " is not built");
+    if (!pulse && arc.pin == arc.related_pin) throw std::runtime_error(cell.name + ": " + arc.timing_type + " of " + arc.pin + " to itself");
     std::vector<std::string> sides;
     for (const auto& input : cell.inputs)
-      if (input != arc.pin && input != cell.clock) sides.push_back(input);
+      if (input != arc.pin && input != arc.related_pin) sides.push_back(input);
     const auto when = arc.when.empty() ? liberty::Function() : liberty::Function::parse(arc.when);
 
     for (bool rise : {true, false}) {
       ConstraintStimulus stimulus;
-      stimulus.group = pulse ? "min_pulse_width" : is_setup(arc.timing_type) ? "setup" : "hold";
+      stimulus.group = pulse ? "min_pulse_width" : !control.empty() ? control : is_setup(arc.timing_type) ? "setup" : "hold";
       stimulus.kind = rise ? "rise_constraint" : "fall_constraint";
       stimulus.pin = arc.pin;
       stimulus.related_pin = arc.related_pin;
       stimulus.timing_type = arc.timing_type;
       stimulus.when = arc.when;
       stimulus.rise = rise;
+      stimulus.related_rise = arc.timing_type.size() > 7 && arc.timing_type.compare(arc.timing_type.size() - 7, 7, "_rising") == 0;
       stimulus.arc = cell.name + "/" + arc.pin + "->" + arc.related_pin + "/" + arc.timing_type + "/" +
                      (arc.when.empty() ? "" : compact(arc.when) + "/") + (rise ? "rise" : "fall");
 
@@ -251,12 +339,20 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       for (auto levels : assignments(sides)) {
         if (!when.empty()) {
           Levels probe = levels;
-          probe[cell.clock] = false;
+          probe[arc.related_pin] = false;
           probe[arc.pin] = false;
           if (!when.evaluate(probe)) continue;
         }
         if (pulse) {
           if (auto state = pulse_state(cell, stimulus, levels)) states.push_back(*state);
+          continue;
+        }
+        if (!control.empty()) {
+          if (auto state = control_state(cell, stimulus, levels)) {
+            stimulus = *state;
+            found = true;
+            break;
+          }
           continue;
         }
         // before the storing edge: a flip-flop holds the other value, a latch is open on the old data
@@ -289,8 +385,11 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
         }
         continue;
       }
+      // a control's edge that changes nothing in any state of its when (an assertion, whose output
+      // the control forces either way) has no table of that kind
+      if (!found && !control.empty()) continue;
       if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
-      if (arc.when.empty()) stimulus.cover_whens = covering_whens(cell, arc, sides);
+      if (arc.when.empty()) stimulus.cover_whens = control.empty() ? covering_whens(cell, arc, sides) : covering_control_whens(cell, stimulus, sides);
       stimuli.push_back(stimulus);
     }
   }
@@ -347,12 +446,12 @@ TrialEdges trial_edges(const SequentialCell& cell, const ConstraintStimulus& sti
   std::vector<Placed> placed;
   double capture = 0;
   if (stimulus.timing_type == "min_pulse_width") {
-    placed.push_back({cell.clock, stimulus.rise, constrained_slew, 0});
-    placed.push_back({cell.clock, !stimulus.rise, constrained_slew, x});
+    placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, 0});
+    placed.push_back({stimulus.pin, !stimulus.rise, constrained_slew, x});
     capture = stimulus.capture_second ? x : 0;
   } else {
-    placed.push_back({stimulus.related_pin, cell.stores_on_rise(), related_slew, 0});
-    placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, is_setup(stimulus.timing_type) ? -x : x});
+    placed.push_back({stimulus.related_pin, stimulus.related_rise, related_slew, 0});
+    placed.push_back({stimulus.pin, stimulus.rise, constrained_slew, comes_first(stimulus.timing_type) ? -x : x});
     if (stimulus.capture_data) capture = placed.back().at;
   }
 
@@ -389,7 +488,7 @@ ConstraintProbe::ConstraintProbe(Bench& bench, const SequentialCell& cell, const
   if (stimulus.timing_type == "min_pulse_width")
     far_ = 2 * duration(stimulus.rise, constrained_slew) + 300 * ps;
   else
-    far_ = 100 * ps + duration(stimulus.rise, constrained_slew) + duration(cell.stores_on_rise(), related_slew);
+    far_ = 100 * ps + duration(stimulus.rise, constrained_slew) + duration(stimulus.related_rise, related_slew);
 
   // the reference: the constrained edge far from the clock, run long, then again at the output's own
   // step where its edge is the faster one
@@ -466,6 +565,27 @@ std::optional<double> least_distance(const std::vector<double>& time, const std:
   return distance(time, value, level, from, [](double a, double b) { return std::min(a, b); });
 }
 
+EdgeReading edge_reading(const std::vector<double>& time, const std::vector<double>& output, double vdd, double level,
+                         bool high, double capture) {
+  EdgeReading reading;
+  if (time.size() != output.size() || time.empty()) return reading;
+  const int direction = high ? 1 : -1;
+  const double band = high ? (1 - band_share) * vdd : band_share * vdd;
+  const double end = output.back();
+  const auto crossing = measure::last_crossing(time, output, level, direction);
+  const auto settled = measure::last_crossing(time, output, band, direction);
+  reading.stored = (high ? end > band : end < band) && crossing && settled;
+  if (!reading.stored) return reading;
+  reading.delay = *crossing - capture;
+  reading.settle = *settled - capture;
+  return reading;
+}
+
+double pushout(double delay, double reference) {
+  if (!(reference > 0)) throw std::invalid_argument("a pushout against a reference delay that is not positive");
+  return delay / reference - 1;
+}
+
 ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, double max_step) {
   Outcome outcome;
   TrialEdges edges;
@@ -522,12 +642,11 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
     if (distance) outcome.shortfall = *distance / vdd;
     return outcome;
   }
-  auto crossing = measure::last_crossing(trial.time, trial.output, level, direction);
-  auto settled = measure::last_crossing(trial.time, trial.output, band, direction);
-  outcome.stored = (high ? end > band : end < band) && crossing && settled;
+  const auto reading = edge_reading(trial.time, trial.output, vdd, level, high, edges.capture);
+  outcome.stored = reading.stored;
   if (!outcome.stored) return outcome;
-  outcome.delay = *crossing - edges.capture;
-  outcome.settle = *settled - edges.capture;
+  outcome.delay = reading.delay;
+  outcome.settle = reading.settle;
   const double lower = high ? header_.slew_lower_rise : header_.slew_lower_fall;
   const double upper = high ? header_.slew_upper_rise : header_.slew_upper_fall;
   if (auto slew = measure::slew(trial.time, trial.output, vdd, lower, upper, direction, edges.capture, header_.slew_derate))
@@ -552,7 +671,7 @@ Trial ConstraintProbe::judge(const Outcome& outcome) const {
       trial.measure = outcome.shortfall / band_share * pushout_bound;
       break;
     case Criterion::edge:
-      trial.measure = reference_delay_ > 0 ? outcome.delay / reference_delay_ - 1 : 0;
+      trial.measure = reference_delay_ > 0 ? pushout(outcome.delay, reference_delay_) : 0;
       if (stimulus_.band_after_pulse) trial.measure = std::max(trial.measure, excursion);
       break;
   }

@@ -59,6 +59,19 @@ struct StillReading {
 StillReading still_criterion(const std::vector<double>& time, const std::vector<double>& output, double vdd, bool high,
                              double event_start);
 
+// The criterion of an edge that must reach the output, on its waveform: the output ends within
+// band_share of VDD of the rail it moves to (`high`) and crosses `level` and its band on the way, and
+// the delay and settling time run from `capture`, the edge that moves it, to the last of those
+// crossings. An empty or mismatched waveform stores nothing.
+struct EdgeReading {
+  bool stored = false;
+  double delay = 0, settle = 0;   // seconds
+};
+EdgeReading edge_reading(const std::vector<double>& time, const std::vector<double>& output, double vdd, double level,
+                         bool high, double capture);
+// the share by which a delay is later than the reference's; the criterion allows pushout_bound
+double pushout(double delay, double reference);
+
 // The largest and the least distance of a waveform from `level` at and after `from` (the value at
 // `from` interpolated), in volts; none where `from` lies outside the waveform.
 std::optional<double> largest_distance(const std::vector<double>& time, const std::vector<double>& value, double level,
@@ -125,11 +138,13 @@ struct ConstraintStimulus {
   std::string kind;          // rise_constraint or fall_constraint
   std::string pin, related_pin, timing_type, when;
   bool rise = true;          // the constrained edge; for a pulse width, a high pulse
+  bool related_rise = true;  // the related pin's edge, as the timing type's _rising or _falling names it
   Levels state;              // every input and the output before the edges
   bool output_after = false; // the output once the right value is stored
   Criterion criterion = Criterion::edge;
   bool capture_second = false;   // a pulse whose output moves at its second edge
-  bool capture_data = false;     // a transparent latch's setup: the output follows the data edge
+  bool capture_data = false;     // the output follows the constrained edge (a transparent latch's setup,
+                                 // a control's edge that forces it)
   bool band_after_pulse = false; // a latch's pulse: the output keeps its band once it has entered it
   // A group without `when` whose pin has groups with `when` of the same type that between them hold
   // every side state in which the pin moves the stored value: their whens. Its table is their

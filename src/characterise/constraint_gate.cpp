@@ -54,8 +54,8 @@ const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& 
     if (!group) throw std::runtime_error(stimulus.arc + ": the covering group with when \"" + when + "\" is not written");
     const double value = liberty::read_table(*group).lookup(constrained, related);
     for (const auto& other : stimuli)
-      if (other.pin == stimulus.pin && other.timing_type == stimulus.timing_type && other.kind == stimulus.kind &&
-          other.when == when && (!worst || value > largest)) {
+      if (other.pin == stimulus.pin && other.related_pin == stimulus.related_pin && other.timing_type == stimulus.timing_type &&
+          other.kind == stimulus.kind && other.when == when && (!worst || value > largest)) {
         worst = &other;
         largest = value;
       }

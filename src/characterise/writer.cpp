@@ -224,8 +224,8 @@ CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<Tabl
     if (stimulus.cover_whens.empty() || excluded_arcs.count(stimulus.arc)) continue;
     for (const auto& when : stimulus.cover_whens) {
       const auto covering = std::find_if(stimuli.begin(), stimuli.end(), [&](const ConstraintStimulus& other) {
-        return other.pin == stimulus.pin && other.timing_type == stimulus.timing_type && other.kind == stimulus.kind &&
-               other.when == when;
+        return other.pin == stimulus.pin && other.related_pin == stimulus.related_pin && other.timing_type == stimulus.timing_type &&
+               other.kind == stimulus.kind && other.when == when;
       });
       if (covering == stimuli.end() || !excluded_arcs.count(covering->arc)) continue;
       const Failure reason = *std::find_if(build.excluded.begin(), build.excluded.end(),

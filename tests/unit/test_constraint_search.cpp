@@ -530,3 +530,59 @@ TEST(SettingState, AMissingKeptEntryOrAStaleWrittenTableThrows) {
   EXPECT_THROW(setting_state(states, kept, {slews, {}, {29, 30, 32}}, 7, 7), std::runtime_error);
   EXPECT_THROW(setting_state({}, kept, {slews, {}, {29, 30, 34}}, 7, 7), std::invalid_argument);
 }
+
+namespace {
+
+// QN from VDD to 0 in a 10 ps ramp whose middle comes `middle` after the clock edge at 100 ps, then,
+// where `back` is set, up again to VDD 50 ps later
+struct FallingOutput {
+  std::vector<double> time, output;
+  FallingOutput(double middle, bool back = false) {
+    const double vdd = 0.7, at = 100 * ps + middle;
+    time = {0, at - 5 * ps, at + 5 * ps, 400 * ps};
+    output = {vdd, vdd, 0, 0};
+    if (back) {
+      time = {0, at - 5 * ps, at + 5 * ps, at + 50 * ps, at + 60 * ps, 400 * ps};
+      output = {vdd, vdd, 0, 0, vdd, vdd};
+    }
+  }
+};
+
+}  // namespace
+
+// A recovery stores D at the clock edge and QN falls there; its delay may be 10 % later than with the
+// control released far from the clock (20 ps here).
+TEST(RecoveryCriterion, APushoutOfNinePercentPassesAndElevenFails) {
+  const double vdd = 0.7, capture = 100 * ps, reference = 20 * ps;
+  for (const auto& [middle, pass] : std::vector<std::pair<double, bool>>{{21.8 * ps, true}, {22.2 * ps, false}}) {
+    FallingOutput qn(middle);
+    const auto reading = edge_reading(qn.time, qn.output, vdd, 0.5 * vdd, false, capture);
+    ASSERT_TRUE(reading.stored);
+    EXPECT_NEAR(reading.delay, middle, 1e-6 * ps);
+    EXPECT_EQ(pushout(reading.delay, reference) <= pushout_bound, pass) << middle / ps;
+  }
+  // the edge ends at the other rail: the wrong value is stored
+  FallingOutput back(10 * ps, true);
+  EXPECT_FALSE(edge_reading(back.time, back.output, vdd, 0.5 * vdd, false, capture).stored);
+  // read as a rise, a fall stores nothing
+  FallingOutput fall(10 * ps);
+  EXPECT_FALSE(edge_reading(fall.time, fall.output, vdd, 0.5 * vdd, true, capture).stored);
+  // a missing or garbled waveform stores nothing, and no reference cannot be judged
+  EXPECT_FALSE(edge_reading({}, {}, vdd, 0.5 * vdd, false, capture).stored);
+  EXPECT_FALSE(edge_reading({0, 1 * ps}, {vdd}, vdd, 0.5 * vdd, false, capture).stored);
+  EXPECT_THROW(pushout(10 * ps, 0), std::invalid_argument);
+}
+
+// A removal keeps the level that the control set: QN stays high through the clock edge, and a runt
+// from that rail fails just past the 10 % band and passes just inside it.
+TEST(RemovalCriterion, ARuntJustPastTheBandFailsAndOneJustInsidePasses) {
+  const double vdd = 0.7, event = 50 * ps;
+  for (const auto& [dip, pass] : std::vector<std::pair<double, bool>>{{0.095, true}, {0.105, false}, {0, true}, {1, false}}) {
+    const std::vector<double> time = {0, 100 * ps, 110 * ps, 120 * ps, 400 * ps};
+    const std::vector<double> qn = {vdd, vdd, (1 - dip) * vdd, vdd, dip == 1 ? 0 : vdd};
+    const auto reading = still_criterion(time, qn, vdd, true, event);
+    EXPECT_TRUE(reading.message.empty()) << reading.message;
+    EXPECT_EQ(reading.pass, pass) << dip;
+    EXPECT_NEAR(reading.excursion, dip, 1e-12);
+  }
+}

@@ -132,7 +132,13 @@ TEST(ConstraintStimuli, GarbledGroupsThrow) {
             std::string::npos);
   EXPECT_NE(read_error(with_group("timing () { related_pin : \"D\"; timing_type : setup_rising; }")).find("not to the clock"),
             std::string::npos);
-  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; }")).find("not built yet"),
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : skew_rising; }")).find("not built yet"),
+            std::string::npos);
+  // recovery, removal and the non-sequential checks are a clear's or a preset's, and D is neither
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; }")).find("no clear or preset"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : non_seq_setup_rising; }"))
+                .find("not another clear or preset"),
             std::string::npos);
   EXPECT_NE(read_error(with_group("timing () { related_pin : \"CLK\"; timing_type : min_pulse_width; }")).find("clock's own"),
             std::string::npos);
@@ -146,7 +152,9 @@ TEST(ConstraintStimuli, GarbledGroupsThrow) {
 }
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
-TEST(ConstraintStimuli, NoGroupsNoStimuli) { EXPECT_TRUE(constraint_stimuli(kit_cell("DFFASRHQNx1")).empty()); }
+TEST(ConstraintStimuli, NoGroupsNoStimuli) {
+  EXPECT_TRUE(constraint_stimuli(read_cell(skeleton_cell(liberty::parse(with_group(""))))).empty());
+}
 
 // ICGx2: which result each constraint wants and what the output must do for it
 TEST(ConstraintStimuli, ClockGateEnableArcsAndPulses) {
@@ -402,4 +410,97 @@ TEST(ConstraintStimuli, GroupsWithoutWhenAndTheirCoveringWhens) {
   for (const auto& stimulus : constraint_stimuli(read_cell(skeleton_cell(skeleton))))
     if (stimulus.pin == "SI" && stimulus.when.empty()) EXPECT_TRUE(stimulus.cover_whens.empty()) << stimulus.arc;
   for (const auto& stimulus : constraint_stimuli(kit_cell("DFFHQNx1"))) EXPECT_TRUE(stimulus.cover_whens.empty());
+}
+
+// DFFASRHQNx1: every constraint group of the kit's library, the state each table is searched from and
+// what QN must do. A control's release must come before the clock edge for the edge to store D
+// (recovery) and after it for QN to keep the level that the control set (removal). Between the two
+// releases, the control released last sets QN, so a non-sequential setup or hold is a race of the
+// two releases from both controls asserted, where QN is low (clear_preset_var1 L). An assertion
+// changes nothing that its order could decide, so the kit's tables of these groups are rise only, as
+// ours are, and a control's pulse width is its low pulse.
+TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
+  const auto cell = kit_cell("DFFASRHQNx1");
+  ASSERT_EQ(cell.constraints.size(), 30u);
+  const auto tables = tables_of(constraint_stimuli(cell));
+  struct Row {
+    std::string arc;
+    std::string state;   // the first state of the table, as a when string
+    std::size_t states;
+    Criterion criterion;
+    bool output_after, capture_data;
+    std::vector<std::string> cover_whens;
+  };
+  const std::string name = "DFFASRHQNx1_ASAP7_75t_R/";
+  const auto edge = Criterion::edge, still = Criterion::still;
+  const std::vector<Row> expected = {
+      {name + "CLK->CLK/min_pulse_width/(D*RESETN*SETN)/rise", "(!CLK * D * RESETN * SETN * QN)", 1, edge, false, false, {}},
+      {name + "CLK->CLK/min_pulse_width/(D*RESETN*SETN)/fall", "(CLK * D * RESETN * SETN * QN)", 1, edge, false, false, {}},
+      {name + "CLK->CLK/min_pulse_width/(!D*RESETN*SETN)/rise", "(!CLK * !D * RESETN * SETN * !QN)", 1, edge, true, false, {}},
+      {name + "CLK->CLK/min_pulse_width/(!D*RESETN*SETN)/fall", "(CLK * !D * RESETN * SETN * !QN)", 1, edge, true, false, {}},
+      {name + "D->CLK/hold_rising/(RESETN*SETN)/rise", "(!CLK * !D * RESETN * SETN * !QN)", 1, edge, true, false, {}},
+      {name + "D->CLK/hold_rising/(RESETN*SETN)/fall", "(!CLK * D * RESETN * SETN * QN)", 1, edge, false, false, {}},
+      {name + "D->CLK/hold_rising/rise", "(!CLK * !D * RESETN * SETN * !QN)", 1, edge, true, false, {"(RESETN * SETN)"}},
+      {name + "D->CLK/hold_rising/fall", "(!CLK * D * RESETN * SETN * QN)", 1, edge, false, false, {"(RESETN * SETN)"}},
+      {name + "D->CLK/setup_rising/(RESETN*SETN)/rise", "(!CLK * !D * RESETN * SETN * QN)", 1, edge, false, false, {}},
+      {name + "D->CLK/setup_rising/(RESETN*SETN)/fall", "(!CLK * D * RESETN * SETN * !QN)", 1, edge, true, false, {}},
+      {name + "D->CLK/setup_rising/rise", "(!CLK * !D * RESETN * SETN * QN)", 1, edge, false, false, {"(RESETN * SETN)"}},
+      {name + "D->CLK/setup_rising/fall", "(!CLK * D * RESETN * SETN * !QN)", 1, edge, true, false, {"(RESETN * SETN)"}},
+      // RESETN released before CLK rises: the edge stores D's 1 and QN falls; after it: QN stays high
+      {name + "RESETN->CLK/recovery_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, edge, false, false, {}},
+      {name + "RESETN->CLK/recovery_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, edge, false, false, {"(D * SETN)"}},
+      {name + "RESETN->CLK/removal_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, still, true, false, {}},
+      {name + "RESETN->CLK/removal_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, still, true, false, {"(D * SETN)"}},
+      // a low pulse of RESETN must set QN high, with D either way
+      {name + "RESETN->RESETN/min_pulse_width/(CLK*SETN)/fall", "(CLK * !D * RESETN * SETN * !QN)", 2, edge, true, false, {}},
+      {name + "RESETN->RESETN/min_pulse_width/(!CLK*SETN)/fall", "(!CLK * !D * RESETN * SETN * !QN)", 2, edge, true, false, {}},
+      // SETN released before RESETN: QN rises with SETN and stays high; RESETN first: QN stays low
+      {name + "RESETN->SETN/non_seq_hold_rising/CLK/rise", "(CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, false, {}},
+      {name + "RESETN->SETN/non_seq_hold_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, false, {}},
+      {name + "RESETN->SETN/non_seq_hold_rising/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, false, {"CLK", "!CLK"}},
+      {name + "RESETN->SETN/non_seq_setup_rising/CLK/rise", "(CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
+      {name + "RESETN->SETN/non_seq_setup_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
+      {name + "RESETN->SETN/non_seq_setup_rising/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {"CLK", "!CLK"}},
+      // SETN released before CLK rises: the edge stores D's 0 and QN rises; after it: QN stays low
+      {name + "SETN->CLK/recovery_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, edge, true, false, {}},
+      {name + "SETN->CLK/recovery_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, edge, true, false, {"(!D * RESETN)"}},
+      {name + "SETN->CLK/removal_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, still, false, false, {}},
+      {name + "SETN->CLK/removal_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, still, false, false, {"(!D * RESETN)"}},
+      // the same races seen from SETN: released first, QN rises with SETN's own edge
+      {name + "SETN->RESETN/non_seq_hold_rising/CLK/rise", "(CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
+      {name + "SETN->RESETN/non_seq_hold_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
+      {name + "SETN->RESETN/non_seq_hold_rising/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {"CLK", "!CLK"}},
+      {name + "SETN->RESETN/non_seq_setup_rising/CLK/rise", "(CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, true, {}},
+      {name + "SETN->RESETN/non_seq_setup_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, true, {}},
+      {name + "SETN->RESETN/non_seq_setup_rising/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, edge, true, true, {"CLK", "!CLK"}},
+      // a low pulse of SETN must clear QN low, with D either way
+      {name + "SETN->SETN/min_pulse_width/(CLK*RESETN)/fall", "(CLK * !D * RESETN * SETN * QN)", 2, edge, false, false, {}},
+      {name + "SETN->SETN/min_pulse_width/(!CLK*RESETN)/fall", "(!CLK * !D * RESETN * SETN * QN)", 2, edge, false, false, {}},
+  };
+  ASSERT_EQ(tables.size(), expected.size());
+  for (std::size_t k = 0; k < expected.size(); ++k) {
+    const auto& row = expected[k];
+    const auto& stimulus = tables[k].front();
+    SCOPED_TRACE(row.arc);
+    EXPECT_EQ(stimulus.arc, row.arc);
+    EXPECT_EQ(state_when(cell, stimulus.state), row.state);
+    EXPECT_EQ(tables[k].size(), row.states);
+    EXPECT_EQ(stimulus.criterion, row.criterion);
+    EXPECT_EQ(stimulus.output_after, row.output_after);
+    EXPECT_EQ(stimulus.capture_data, row.capture_data);
+    EXPECT_EQ(stimulus.cover_whens, row.cover_whens);
+    EXPECT_EQ(stimulus.related_rise, stimulus.timing_type != "min_pulse_width");
+  }
+  // the controls' releases come first for recovery and the non-sequential setup, last for the others
+  const auto header = liberty::read_kit_header(liberty::kit_header_path(std::getenv("FLOW_HOME"), "asap7", "tt"));
+  for (const auto& states : tables) {
+    const auto& stimulus = states.front();
+    if (stimulus.timing_type == "min_pulse_width") continue;
+    const auto edges = trial_edges(cell, stimulus, 30 * ps, 40 * ps, 40 * ps, header);
+    ASSERT_EQ(edges.edges.size(), 2u);
+    EXPECT_EQ(edges.edges[0].pin, stimulus.related_pin);
+    EXPECT_EQ(edges.edges[1].pin, stimulus.pin);
+    const bool first = stimulus.timing_type.find("setup") != std::string::npos || stimulus.timing_type.find("recovery") == 0;
+    EXPECT_EQ(edges.edges[1].edge.start < edges.edges[0].edge.start, first) << stimulus.arc;
+  }
 }
