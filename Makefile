@@ -55,7 +55,8 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
 CONSTRAINT_GROUPS := setup hold min_pulse_width recovery removal non_seq_setup non_seq_hold
-# the groups whose timing types the cell's skeleton declares
+# the groups whose timing types the cell's skeleton declares, as ConstraintStimuli.SkeletonTextNamesTheGroupsOfTheStimuli
+# holds them to the program's
 cell_groups = $(foreach group,$(CONSTRAINT_GROUPS),$(if $(shell grep -qs 'timing_type : $(group)' cells/$(1).lib && echo yes),$(group)))
 CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step

@@ -157,7 +157,9 @@ such rows also stand in ``signoff/pending``.
      - ``StillCriterion.ARuntOfNinePercentPassesAndElevenFails`` (synthetic GCLK runts of 9 and 11 %
        of VDD from either rail), ``ConstraintStimuli.ClockGateEnableArcsAndPulses`` (which ICGx2
        constraints want no GCLK edge), the fault ``runt_band``; the gate at unseen points runs the
-       same criterion. DFFASRHQNx1's removal comes with its constraints (step 10).
+       same criterion. DFFASRHQNx1's removals and the non-sequential checks whose right result is no
+       edge use the same criterion (``RemovalCriterion.ARuntJustPastTheBandFailsAndOneJustInsidePasses``,
+       ``ConstraintStimuli.AsyncFlipFlopGroupsStatesAndCriteria``).
    * - E2
      - A candidate that changes model, corner and options together cannot be blamed on one of them.
      - high
@@ -270,8 +272,7 @@ such rows also stand in ``signoff/pending``.
      - ``ConstraintSearch.FindsTheBoundaryWithinTheEndWidth`` (a linear measure is estimated exactly,
        not to the bracket's width), ``ConstraintSearch.AFailEndWithoutMeasureEstimatesAlongThePassingSide``,
        ``ConstraintGate.ASurfaceThatBendsHalfAPicosecondBetweenGridPointsPasses``, the floors of
-       ``reports/asap7_constraints.txt``. DHLx1, SDFHx1 and DFFASRHQNx1 are not built yet and stand in
-       ``crossrun:R13``.
+       ``reports/asap7_constraints.txt``.
    * - G4
      - SDFHx1's constraints at one corner take about 96 minutes on 2 cores for the reference alone,
        past a 240-minute session once floors are added.
@@ -300,7 +301,7 @@ such rows also stand in ``signoff/pending``.
        of every pulse table), ``StateTables.*`` (the largest in both orders, a failed state leaves the
        table out), ``SettingState.*``, ``ScanSweep.LowPulseStoringAOneHoldsInTheStateThatWasShort``
        (the state that was short, at 5 ps), the rebuilt pulse batches of SDFHx1 and ICGx2 at tt, ss
-       and ff, and ``signoff``'s pulse items on them
+       and ff, and ``signoff``'s pulse items on them; the fault ``pulse_first_state``
    * - H2
      - ``equiv_simple -seq`` steps every flip-flop on every time step, so it proved a netlist with a
        swapped clock edge, and one whose gated flops bypass ICGx2, equal to the RTL, and it has no

@@ -345,10 +345,8 @@ int constraint_gate(const Arguments& arguments) {
   // the kept batches, from which a table searched in several states takes the state to try
   std::vector<ConstraintPoint> kept;
   if (arguments.options.count("constraints"))
-    for (const auto& group : constraint_groups()) {
-      const std::string path = arguments.get("constraints") + "/" + group + ".json";
-      if (!fs::exists(path)) continue;
-      const auto batch = load_tables(path);
+    for (const auto& group : used_constraint_groups(env, arguments.get("cell"))) {
+      const auto batch = load_tables(arguments.get("constraints") + "/" + group + ".json");
       kept.insert(kept.end(), batch.constraint_points.begin(), batch.constraint_points.end());
     }
   const std::string run_dir = "build/run/" + config.name + "/" + arguments.get("cell") + "/constraint-gate";

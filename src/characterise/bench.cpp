@@ -290,7 +290,8 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
       if (auto settled = output_settled(run, spec, start)) earliest_end = std::max(earliest_end, *settled);
     }
 
-    const auto window = energy_window(run, start, earliest_end);
+    const Samples vss_current = current_out_of_vss(run);
+    const auto window = energy_window(run, vss_current, start, earliest_end);
     if (!window.complete) {
       if (lengthening++ < max_lengthening) {
         length = start + 2 * (length - start);
@@ -301,7 +302,7 @@ EventResult Bench::event(const EventSpec& spec, double settle) {
                        " lengthenings, residual " + deck_number(window.residual * 1e15) + " fJ";
       return result;
     }
-    read_energy(run, spec, start, window, result);
+    read_energy(run, spec, vss_current, start, window, result);
     result.settle = length - start - edge.duration();
 
     if (!turning_off.empty() && !read_short_circuit(run, spec, start, turning_off, result)) return result;
@@ -378,20 +379,19 @@ std::optional<double> Bench::output_settled(const spice::Run& run, const EventSp
                            direction, start);
 }
 
-measure::Window Bench::energy_window(const spice::Run& run, double start, double earliest_end) const {
+measure::Window Bench::energy_window(const spice::Run& run, const Samples& vss_current, double start,
+                                     double earliest_end) const {
   const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
-  const Samples vss_current = current_out_of_vss(run);
   return measure::event_window(vector_of(run, "time"), {&vdd_current, &vss_current}, start, earliest_end, vdd_,
                                residual_limit);
 }
 
 // The restart carries on the conditioning's own settling, so the current before the edge is not
 // yet the leakage. The leakage of the window is the settled current that the window extrapolates.
-void Bench::read_energy(const spice::Run& run, const EventSpec& spec, double start, const measure::Window& window,
-                        EventResult& result) const {
+void Bench::read_energy(const spice::Run& run, const EventSpec& spec, const Samples& vss_current, double start,
+                        const measure::Window& window, EventResult& result) const {
   const auto& time = vector_of(run, "time");
   const auto& vdd_current = vector_of(run, "i(vprobe_vdd)");
-  const Samples vss_current = current_out_of_vss(run);
   double leak_vdd = window.settled.at(0);
   double leak_vss = window.settled.at(1);
   double raw_vdd = measure::integrate(time, vdd_current, start, window.end);

@@ -151,9 +151,9 @@ class Bench {
                        const std::vector<std::string>& vectors, bool read_fingers);
   bool read_delay(const spice::Run& run, const EventSpec& spec, double start, EventResult& result) const;
   std::optional<double> output_settled(const spice::Run& run, const EventSpec& spec, double start) const;
-  measure::Window energy_window(const spice::Run& run, double start, double earliest_end) const;
-  void read_energy(const spice::Run& run, const EventSpec& spec, double start, const measure::Window& window,
-                   EventResult& result) const;
+  measure::Window energy_window(const spice::Run& run, const std::vector<double>& vss_current, double start, double earliest_end) const;
+  void read_energy(const spice::Run& run, const EventSpec& spec, const std::vector<double>& vss_current, double start,
+                   const measure::Window& window, EventResult& result) const;
   bool read_short_circuit(const spice::Run& run, const EventSpec& spec, double start,
                           const std::vector<const netlist::OutputFinger*>& turning_off, EventResult& result) const;
 

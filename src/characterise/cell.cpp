@@ -170,6 +170,18 @@ std::vector<Levels> assignments(const std::vector<std::string>& names) {
   return all;
 }
 
+TimingKind timing_kind(const std::string& timing_type) {
+  TimingKind split;
+  for (const auto& [suffix, rising] : {std::pair<std::string, bool>{"_rising", true}, {"_falling", false}})
+    if (timing_type.size() > suffix.size() && timing_type.compare(timing_type.size() - suffix.size(), suffix.size(), suffix) == 0) {
+      split.kind = timing_type.substr(0, timing_type.size() - suffix.size());
+      (rising ? split.rising : split.falling) = true;
+      return split;
+    }
+  split.kind = timing_type;
+  return split;
+}
+
 std::string state_when(const SequentialCell& cell, const Levels& state) {
   std::vector<std::pair<std::string, bool>> levels;
   for (const auto& pin : cell.inputs) levels.emplace_back(pin, state.at(pin));
@@ -342,9 +354,7 @@ SequentialCell read_cell(const liberty::Group& group) {
       arc.when = timing->get_or("when", "");
       const std::string where = name + ": the " + arc.timing_type + " arc of " + pin_name;
       const std::string& type = arc.timing_type;
-      const bool rising = type.size() > 7 && type.compare(type.size() - 7, 7, "_rising") == 0;
-      const bool falling = type.size() > 8 && type.compare(type.size() - 8, 8, "_falling") == 0;
-      const std::string kind = rising ? type.substr(0, type.size() - 7) : falling ? type.substr(0, type.size() - 8) : type;
+      const auto [kind, rising, falling] = timing_kind(type);
       const bool clocked = kind == "setup" || kind == "hold" || kind == "recovery" || kind == "removal";
       const bool non_seq = kind == "non_seq_setup" || kind == "non_seq_hold";
       if (!((clocked || non_seq) && (rising || falling)) && type != "min_pulse_width")

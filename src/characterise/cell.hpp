@@ -126,6 +126,14 @@ EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, c
 // when strings in the kit's style, e.g. "(CLK * !D * QN)"
 std::string when_string(const std::vector<std::pair<std::string, bool>>& levels);
 
+// A constraint's timing type split into its kind (setup, hold, recovery, removal, non_seq_setup,
+// non_seq_hold) and the related edge that its _rising or _falling names; min_pulse_width has neither.
+struct TimingKind {
+  std::string kind;
+  bool rising = false, falling = false;
+};
+TimingKind timing_kind(const std::string& timing_type);
+
 // every input and the output of a state, as a when string
 std::string state_when(const SequentialCell& cell, const Levels& state);
 

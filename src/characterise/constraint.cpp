@@ -20,25 +20,22 @@ std::string picoseconds(double seconds) {
   return text;
 }
 
-bool is_setup(const std::string& type) { return type == "setup_rising" || type == "setup_falling"; }
-bool is_hold(const std::string& type) { return type == "hold_rising" || type == "hold_falling"; }
+bool edged(const TimingKind& split) { return split.rising || split.falling; }
+bool is_setup(const std::string& type) { const auto split = timing_kind(type); return edged(split) && split.kind == "setup"; }
+bool is_hold(const std::string& type) { const auto split = timing_kind(type); return edged(split) && split.kind == "hold"; }
 
 // Recovery and the non-sequential setup are setups of a control, removal and the non-sequential hold
 // its holds: the constrained edge must come before the related edge, or after it.
-const std::vector<std::pair<std::string, std::string>>& control_groups() {
-  static const std::vector<std::pair<std::string, std::string>> groups = {
-      {"recovery_", "recovery"}, {"removal_", "removal"}, {"non_seq_setup_", "non_seq_setup"}, {"non_seq_hold_", "non_seq_hold"}};
-  return groups;
-}
-
 std::string control_group(const std::string& type) {
-  for (const auto& [prefix, group] : control_groups())
-    if (type.rfind(prefix, 0) == 0 && (type == prefix + "rising" || type == prefix + "falling")) return group;
+  const auto split = timing_kind(type);
+  for (const char* group : {"recovery", "removal", "non_seq_setup", "non_seq_hold"})
+    if (edged(split) && split.kind == group) return group;
   return "";
 }
 
 bool comes_first(const std::string& type) {
-  return is_setup(type) || type.rfind("recovery_", 0) == 0 || type.rfind("non_seq_setup_", 0) == 0;
+  const auto kind = timing_kind(type).kind;
+  return kind == "setup" || kind == "recovery" || kind == "non_seq_setup";
 }
 
 // the output after each of `pins` toggles in turn from `levels`
@@ -311,12 +308,12 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
     const std::string control = control_group(arc.timing_type);
     if (!pulse && control.empty() && !is_setup(arc.timing_type) && !is_hold(arc.timing_type))
       throw std::runtime_error(cell.name + ": timing_type " + arc.timing_type + " is not built");
-    if (!pulse && arc.pin == arc.related_pin) throw std::runtime_error(cell.name + ": " + arc.timing_type + " of " + arc.pin + " to itself");
     std::vector<std::string> sides;
     for (const auto& input : cell.inputs)
       if (input != arc.pin && input != arc.related_pin) sides.push_back(input);
     const auto when = arc.when.empty() ? liberty::Function() : liberty::Function::parse(arc.when);
 
+    const std::size_t before = stimuli.size();
     for (bool rise : {true, false}) {
       ConstraintStimulus stimulus;
       stimulus.group = pulse ? "min_pulse_width" : !control.empty() ? control : is_setup(arc.timing_type) ? "setup" : "hold";
@@ -326,7 +323,7 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       stimulus.timing_type = arc.timing_type;
       stimulus.when = arc.when;
       stimulus.rise = rise;
-      stimulus.related_rise = arc.timing_type.size() > 7 && arc.timing_type.compare(arc.timing_type.size() - 7, 7, "_rising") == 0;
+      stimulus.related_rise = timing_kind(arc.timing_type).rising;
       stimulus.arc = cell.name + "/" + arc.pin + "->" + arc.related_pin + "/" + arc.timing_type + "/" +
                      (arc.when.empty() ? "" : compact(arc.when) + "/") + (rise ? "rise" : "fall");
 
@@ -392,6 +389,9 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       if (arc.when.empty()) stimulus.cover_whens = control.empty() ? covering_whens(cell, arc, sides) : covering_control_whens(cell, stimulus, sides);
       stimuli.push_back(stimulus);
     }
+    if (!control.empty() && stimuli.size() == before)
+      throw std::runtime_error(cell.name + ": the " + arc.timing_type + " group of " + arc.pin + (arc.when.empty() ? "" : " when " + arc.when) +
+                               " changes no value that the order of its edges decides, in any state");
   }
   return stimuli;
 }
@@ -410,28 +410,18 @@ LargestOverStates largest_over_states(const std::vector<StateTable>& states) {
   LargestOverStates largest;
   for (const auto& state : states) {
     if (state.values.empty()) {
-      largest.missing = state.state;
       largest.values.clear();
-      largest.setting.clear();
+      largest.missing = state.state;
       return largest;
     }
-    if (largest.values.empty()) {
-      largest.values = state.values;
-      largest.setting.assign(state.values.size(), state.state);
-      continue;
-    }
+    if (largest.values.empty()) largest.values.assign(state.values.size(), -std::numeric_limits<double>::infinity());
     if (state.values.size() != largest.values.size())
-      throw std::invalid_argument("the tables of states " + largest.setting.front() + " and " + state.state + " differ in size");
+      throw std::invalid_argument("the tables of states " + states.front().state + " and " + state.state + " differ in size");
     for (std::size_t k = 0; k < state.values.size(); ++k) {
       if (!std::isfinite(state.values[k])) throw std::invalid_argument("state " + state.state + " has an entry that is not a number");
-      if (state.values[k] > largest.values[k]) {
-        largest.values[k] = state.values[k];
-        largest.setting[k] = state.state;
-      }
+      largest.values[k] = std::max(largest.values[k], state.values[k]);
     }
   }
-  for (double value : largest.values)
-    if (!std::isfinite(value)) throw std::invalid_argument("state " + largest.setting.front() + " has an entry that is not a number");
   return largest;
 }
 
@@ -671,7 +661,7 @@ Trial ConstraintProbe::judge(const Outcome& outcome) const {
       trial.measure = outcome.shortfall / band_share * pushout_bound;
       break;
     case Criterion::edge:
-      trial.measure = reference_delay_ > 0 ? pushout(outcome.delay, reference_delay_) : 0;
+      trial.measure = pushout(outcome.delay, reference_delay_);
       if (stimulus_.band_after_pulse) trial.measure = std::max(trial.measure, excursion);
       break;
   }

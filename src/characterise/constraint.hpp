@@ -171,9 +171,8 @@ struct StateTable {
   std::vector<double> values;   // empty where the state's search failed
 };
 struct LargestOverStates {
-  std::vector<double> values;          // empty where a state's table is missing
-  std::vector<std::string> setting;    // at each entry, the state whose value is written
-  std::string missing;                 // the first state without a table
+  std::vector<double> values;   // empty where a state's table is missing
+  std::string missing;          // the first state without a table
 };
 LargestOverStates largest_over_states(const std::vector<StateTable>& states);
 

@@ -305,14 +305,16 @@ void constraint_table(Context& context, const Setup& setup, const std::vector<Co
   std::vector<StateTable> tables;
   for (const auto& state : states) {
     auto values = search_state(context, setup, state, rows, columns, starts, left);
-    if (!values) {
-      for (; left > 0; --left) context.progress.end(false);
-      return;
-    }
-    tables.push_back({state.state_name, *values});
+    tables.push_back({state.state_name, values.value_or(std::vector<double>{})});
+    if (!values) break;
+  }
+  const auto largest = largest_over_states(tables);
+  if (!largest.missing.empty()) {
+    for (; left > 0; --left) context.progress.end(false);
+    return;
   }
   std::vector<double> written;
-  for (double value : largest_over_states(tables).values) written.push_back(value / context.time_unit);
+  for (double value : largest.values) written.push_back(value / context.time_unit);
   Entry entry{stimulus.kind, stimulus.pin, stimulus.related_pin, stimulus.when, "", stimulus.arc, rows, columns, written,
               stimulus.timing_type};
   context.tables.entries.push_back(entry);

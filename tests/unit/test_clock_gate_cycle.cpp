@@ -39,6 +39,8 @@ constexpr double steady_limit = 0.001 * fJ;
 // pair sits 0.012 fJ above the rise half of this cycle, a gap we have not traced. With 0.003 fJ for the
 // ramp's shape, the step and the side state, we allow 0.025 fJ.
 constexpr double tolerance = 0.025 * fJ;
+// one table against its half: the window's 0.005 fJ and the untraced rise gap of up to 0.0071 fJ
+constexpr double table_tolerance = 0.0125 * fJ;
 
 const std::string cell_name = "ICGx2_ASAP7_75t_R";
 const std::string enabled_when = "(ENA) + (!ENA * SE)";
@@ -216,6 +218,14 @@ TEST(ClockGateCycle, EnabledCycleMatchesTheFourTables) {
 
   EXPECT_LT(tolerance, written.rise());
   EXPECT_NEAR(cycle.total(), written.sum(), tolerance);
+
+  // Each table against its half of the cycle, split at the CLK fall, so that swapped edges or
+  // supplies miss: the halves lay 0.0071 fJ (rise, VDD) and 0.0046 fJ (rise, VSS) from our tables,
+  // while a swap moves a table by 0.5 fJ or more.
+  EXPECT_NEAR(cycle.halves.rise_vdd, written.rise_vdd, table_tolerance);
+  EXPECT_NEAR(cycle.halves.rise_vss, written.rise_vss, table_tolerance);
+  EXPECT_NEAR(cycle.halves.fall_vdd, written.fall_vdd, table_tolerance);
+  EXPECT_NEAR(cycle.halves.fall_vss, written.fall_vss, table_tolerance);
 
   // without the rise tables, and the kit's sum with its rise power 0, both miss
   EXPECT_GT(std::fabs(cycle.total() - (written.sum() - written.rise())), tolerance);

@@ -439,7 +439,6 @@ TEST(StateTables, TheLargestEntryOfEachStateIsWrittenInBothOrders) {
   for (const auto& order : {std::vector<StateTable>{first, second}, std::vector<StateTable>{second, first}}) {
     const auto largest = largest_over_states(order);
     EXPECT_EQ(largest.values, (std::vector<double>{22, 31, 41}));
-    EXPECT_EQ(largest.setting, (std::vector<std::string>{"(CLK * D)", "(CLK * !D)", "(CLK * D)"}));
     EXPECT_TRUE(largest.missing.empty());
   }
   const auto one = largest_over_states({first});
@@ -507,6 +506,8 @@ TEST(SettingState, TheStateLargestAtThePointInBothOrders) {
     EXPECT_EQ(setting_state(states, kept, written, 17, 17).state_name, "(CLK * SE)");
     EXPECT_EQ(setting_state(states, kept, written, 50, 50).state_name, "(CLK * D)");
     EXPECT_EQ(setting_state(states, kept, written, 20, 20).state_name, "(CLK * SE)");
+    // between the crossing (13.3 ps) and the nearest entry: 30.8 against 31.0
+    EXPECT_EQ(setting_state(states, kept, written, 14, 14).state_name, "(CLK * SE)");
   }
 }
 
@@ -517,6 +518,10 @@ TEST(SettingState, AMissingKeptEntryOrAStaleWrittenTableThrows) {
   kept.insert(kept.end(), more.begin(), more.end());
   const std::vector<ConstraintStimulus> states = {pulse_state("(CLK * D)"), pulse_state("(CLK * SE)")};
   EXPECT_NO_THROW(setting_state(states, kept, {slews, {}, {29, 30, 34}}, 7, 7));
+  // the writer prints six digits, so a kept 33.876543 is written as 33.8765
+  auto rounded = kept;
+  rounded[5].value = 33.876543;
+  EXPECT_NO_THROW(setting_state(states, rounded, {slews, {}, {29, 30, 33.8765}}, 7, 7));
   // one state's entry missing, failed, or of another arc
   for (int garble : {0, 1, 2}) {
     auto broken = kept;

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <fstream>
+#include <iterator>
 #include <stdexcept>
 #include <string>
 
@@ -149,6 +151,35 @@ TEST(ConstraintStimuli, GarbledGroupsThrow) {
                                   "timing () { related_pin : \"CLK\"; timing_type : setup_rising; }"))
                 .find("same when"),
             std::string::npos);
+}
+
+// a skeleton text of a flip-flop with active-low clear and preset, with one group added to RESETN
+std::string with_control_group(const std::string& group) {
+  return "library (x) { cell (F) { pin (QN) { direction : output; function : \"IQN\"; }\n"
+         "pin (CLK) { direction : input; clock : true; }\n"
+         "pin (D) { direction : input; }\n"
+         "pin (RESETN) { direction : input; " + group + " }\n"
+         "pin (SETN) { direction : input; }\n"
+         "ff (IQN,IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; clear : \"!SETN\"; preset : \"!RESETN\";\n"
+         "clear_preset_var1 : L; clear_preset_var2 : H; } } }";
+}
+
+TEST(ConstraintStimuli, GarbledControlGroupsThrow) {
+  EXPECT_NE(read_error(with_control_group("timing () { related_pin : \"CLK\"; timing_type : min_pulse_width; }")).find("control's own"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_control_group("timing () { related_pin : \"RESETN\"; timing_type : non_seq_setup_rising; }"))
+                .find("not another clear or preset"),
+            std::string::npos);
+  EXPECT_NE(read_error(with_control_group("timing () { related_pin : \"D\"; timing_type : recovery_rising; }")).find("not to the clock"),
+            std::string::npos);
+  // well-formed, but in no state that the when allows does the order of the release and the clock
+  // edge decide anything: D low stores what the preset set
+  const auto cell = read_cell(skeleton_cell(
+      liberty::parse(with_control_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; when : \"(!D * SETN)\"; }"))));
+  EXPECT_THROW(constraint_stimuli(cell), std::runtime_error);
+  const auto right = read_cell(skeleton_cell(
+      liberty::parse(with_control_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; when : \"(D * SETN)\"; }"))));
+  EXPECT_EQ(constraint_stimuli(right).size(), 1u);
 }
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
@@ -502,5 +533,26 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
     EXPECT_EQ(edges.edges[1].pin, stimulus.pin);
     const bool first = stimulus.timing_type.find("setup") != std::string::npos || stimulus.timing_type.find("recovery") == 0;
     EXPECT_EQ(edges.edges[1].edge.start < edges.edges[0].edge.start, first) << stimulus.arc;
+  }
+}
+
+// The Makefile finds a cell's batches by the text "timing_type : GROUP" in its skeleton; the program
+// finds them from the stimuli. The two must agree for every skeleton.
+TEST(ConstraintStimuli, SkeletonTextNamesTheGroupsOfTheStimuli) {
+  for (const char* name : {"DFFHQNx1", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1", "ICGx2"}) {
+    const std::string path = std::string(CROSSRUN_SOURCE_DIR) + "/cells/" + name + ".lib";
+    std::ifstream in(path);
+    ASSERT_TRUE(in) << path;
+    const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    std::vector<std::string> by_text, by_stimuli;
+    for (const auto& group : constraint_groups())
+      if (text.find("timing_type : " + group) != std::string::npos) by_text.push_back(group);
+    for (const auto& group : constraint_groups())
+      for (const auto& stimulus : constraint_stimuli(kit_cell(name)))
+        if (stimulus.group == group) {
+          by_stimuli.push_back(group);
+          break;
+        }
+    EXPECT_EQ(by_text, by_stimuli) << name;
   }
 }

@@ -462,7 +462,12 @@ TEST(KitPowerUnmatched, MissingOrGarbledInputThrows) {
   auto two_values = liberty::parse(
       "library (k) { cell (SEQ_M) { pin (D) { internal_power () { related_pg_pin : VDD; "
       "fall_power (scalar) { values (\"0, 0\"); } } } } }");
-  EXPECT_THROW(compare_power_with_kit(case_library("middle"), two_values), std::runtime_error);
+  try {
+    compare_power_with_kit(case_library("middle"), two_values);
+    ADD_FAILURE() << "a scalar of two values was read";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("scalar table has 2 values"), std::string::npos) << error.what();
+  }
   auto garbled_ours = liberty::parse(
       "library (l) { cell (SEQ_M) { pin (Q) { internal_power () { related_pin : \"CLK\"; related_pg_pin : VDD; "
       "rise_power (t) { index_1 (\"5, 10\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, x4\"); } } } "

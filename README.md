@@ -120,7 +120,7 @@ The last line of its output is the verdict, and only `SIGNOFF PASS` is signed of
 | key | what the row records |
 |---|---|
 | `asap7:CHECK:ITEM` | a failing item of `signoff`'s own checks (none stands at present) |
-| `crossrun:NAME` | a part that is not built yet (`crossrun:R13`, the constraints of DFFASRHQNx1) or a known weakness with its figure (`crossrun:sc-gap`) |
+| `crossrun:NAME` | a part that is not built yet (`crossrun:register`, the clock-gated register) or a known weakness with its figure (`crossrun:sc-gap`) |
 | `crossrun:miss:SUITE.TEST` | a unit test that fails and is kept as a known miss, which the test run expects to fail |
 | `arc:CORNER/ARC` | an arc left out of the written Liberty, with its measured error |
 | `option:CORNER/ARC` | an arc that moves past the option bound of 3 % or 0.03 fJ under a floor rerun, with its move |
@@ -142,7 +142,7 @@ leakage for every state it can hold.
 | DFFLQNx1 | CLK to QN (`falling_edge`) | CLK, D | 8 | `setup_falling` and `hold_falling` of D, `min_pulse_width` of CLK |
 | DHLx1 | CLK to Q (`rising_edge`), D to Q (`combinational`) | CLK, D | 6 | `setup_falling` and `hold_falling` of D, `min_pulse_width` of CLK (high pulse) |
 | SDFHx1 | CLK to QN with SE low and with SE high (`rising_edge`) | CLK, D, SE, SI | 32 | `setup_rising` and `hold_rising` of D, SE and SI, `min_pulse_width` of CLK |
-| DFFASRHQNx1 | CLK to QN (`rising_edge`), RESETN and SETN to QN (`preset`, `clear`) | CLK, D, RESETN, SETN | 20 | none yet (`crossrun:R13`) |
+| DFFASRHQNx1 | CLK to QN (`rising_edge`), RESETN and SETN to QN (`preset`, `clear`) | CLK, D, RESETN, SETN | 20 | `setup_rising` and `hold_rising` of D, `recovery_rising` and `removal_rising` of RESETN and SETN, `non_seq_setup_rising` and `non_seq_hold_rising` between them, `min_pulse_width` of CLK, RESETN and SETN |
 | ICGx2 | CLK to GCLK, both edges and two `combinational_fall` arcs | CLK, ENA, SE | 12 | `setup_rising` and `hold_rising` of ENA and SE, `min_pulse_width` of CLK |
 
 A pulse width is searched in every state that its `when` allows and written as the largest of

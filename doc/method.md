@@ -181,6 +181,41 @@ table that is not the entry-wise largest of those batches. Searching only the fi
 SDFHx1's low pulse storing a 1 2 ps short at a 5 ps slew, with D high and SE and SI low, where
 `signoff` found the cell still failing (case H1 of the design review).
 
+DFFASRHQNx1 carries the kit's 30 constraint groups: setup and hold of D and two pulse widths of
+CLK, with the controls released, and for each of RESETN and SETN a recovery and a removal to CLK, a
+non-sequential setup and hold to the other control (with `when` CLK, !CLK and none) and a low pulse
+width. Each is a race of two edges, the constrained one and the related one, and the stimulus is
+found from the cell's logic: for each side state that the `when` allows, the two edges are applied
+in the right order (the constrained edge first for a recovery or a non-sequential setup, last for a
+removal or a non-sequential hold) and in the other, and the state counts where the two orders end
+at different values. The output may move at one of the two edges, which the criterion then reads,
+or at neither, so it must stay within its band.
+
+| group | state before | right order | what QN must do |
+|---|---|---|---|
+| recovery of RESETN (D high, SETN high) | RESETN low, QN high | RESETN released, then CLK rises | fall at the clock edge, the flip-flops' criterion |
+| removal of RESETN | the same | CLK rises, then RESETN is released | stay high |
+| recovery of SETN (D low, RESETN high) | SETN low, QN low | SETN released, then CLK rises | rise at the clock edge |
+| removal of SETN | the same | CLK rises, then SETN is released | stay low |
+| non-sequential setup of RESETN to SETN | both low, QN low | RESETN released, then SETN | stay low |
+| non-sequential hold of RESETN to SETN | the same | SETN released, then RESETN | rise with SETN's release |
+| non-sequential setup of SETN to RESETN | the same | SETN released, then RESETN | rise with SETN's own release |
+| non-sequential hold of SETN to RESETN | the same | RESETN released, then SETN | stay low |
+| low pulse of RESETN (CLK as the `when` says, D either way) | QN low | RESETN low for x | rise and stay high after the release |
+| low pulse of SETN | QN high | SETN low for x | fall and stay low |
+
+The control released last decides QN. With both asserted QN is low, as `ClearPreset.*` showed on the
+kit's netlist, and `AsyncSweep.NonSequentialHoldEntryMatchesAReleaseSweep` runs both controls
+moving at tt: from both low with CLK high, SETN is released and RESETN 250 ps after it, or in 0.25 ps
+steps from 4.7 ps before to 0.7 ps after it, and QN rises with SETN's release and keeps its level
+from 2.96 ps before on, where the search gives 2.71 ps before. An
+assertion changes nothing that the order of the edges could decide, so these groups have a rise
+table only, as in the kit. A race of the two releases is the same event seen from either control,
+so the non-sequential setup of RESETN to SETN and the hold of SETN to RESETN are one table with its
+axes swapped, and so are the other two. The groups without `when` are the entry-wise largest of the
+groups that cover them: the recovery and removal of each control by its one group with `when`, the
+non-sequential checks by their CLK and !CLK groups.
+
 Every trial restarts from the conditioned state with `.ic`, as the other arcs do, and keeps only
 time and the output. A trial passes when the output ends within 10 % of VDD of the right rail and
 its last crossing of the output threshold comes no more than 10 % later after the storing edge than
