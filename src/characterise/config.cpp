@@ -21,12 +21,16 @@ std::string required(const char* name) {
 
 }  // namespace
 
+std::string source_folder() {
+  const char* source = std::getenv("CROSSRUN_SOURCE_DIR");
+  return source && *source ? source : CROSSRUN_SOURCE_DIR;
+}
+
 Environment environment() {
   Environment env;
   env.pdk_root = required("PDK_ROOT");
   env.flow_home = required("FLOW_HOME");
-  const char* source = std::getenv("CROSSRUN_SOURCE_DIR");
-  env.source_dir = source && *source ? source : CROSSRUN_SOURCE_DIR;
+  env.source_dir = source_folder();
   return env;
 }
 

@@ -16,6 +16,8 @@ struct Environment {
   std::string source_dir;   // the project's root, for decks/ and cells/
 };
 
+// the project's folder: CROSSRUN_SOURCE_DIR from the environment, else the folder it was built from
+std::string source_folder();
 Environment environment();
 
 // One simulation configuration: a corner's kit header (VDD, grids, thresholds and its temperature)

@@ -101,7 +101,7 @@ double inverter_leakage(const compare::RunFile& run, const Config& config) {
 // leakage must move by more than the option floor of the reference at the same points.
 TEST(CandidateModels, ModelFileReachesTheSessionAndMovesEveryKind) {
   auto env = environment();
-  auto run = compare::read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/runs/asap7_tt.toml", env);
+  auto run = compare::read_run_file(crossrun::characterise::source_folder() + "/runs/asap7_tt.toml", env);
   auto reference = compare::find_config(run, env, "tt");
   auto candidate = compare::find_config(run, env, "ss-models-at-tt");
   const std::string ss_card = env.pdk_root + "/asap7/models/ngspice/7nm_SS.pm";
@@ -131,7 +131,7 @@ TEST(CandidateModels, ModelFileReachesTheSessionAndMovesEveryKind) {
 // At 25 C we read 137.6 aF with 7nm_TT.pm and 112.3 aF with 7nm_SS.pm.
 TEST(CandidateModels, SimulatorReadsTheCandidateModelFile) {
   auto env = environment();
-  auto run = compare::read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/runs/asap7_tt.toml", env);
+  auto run = compare::read_run_file(crossrun::characterise::source_folder() + "/runs/asap7_tt.toml", env);
   auto reference = compare::find_config(run, env, "tt");
   auto candidate = compare::find_config(run, env, "ss-models-at-tt");
   ASSERT_EQ(compare::temperature_of(run, reference), 25);
@@ -149,7 +149,7 @@ TEST(CandidateModels, SimulatorReadsTheCandidateModelFile) {
 // step reads 0.68 of tt and the temperature step 17 times tt.
 TEST(CandidateModels, MixedCandidateSplitsLeakageBetweenModelsAndTemperature) {
   auto env = environment();
-  auto run = compare::read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/run_mixed.toml", env);
+  auto run = compare::read_run_file(crossrun::characterise::source_folder() + "/tests/cases/run_mixed.toml", env);
   auto steps = compare::split(run, run.candidates.at(0));
   ASSERT_GE(steps.size(), 2u);
   ASSERT_EQ(steps[0].change, "models");

@@ -10,6 +10,7 @@
 
 #include "characterise/cell.hpp"
 #include "liberty/liberty.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun;
 using namespace crossrun::characterise;
@@ -17,7 +18,7 @@ using namespace crossrun::characterise;
 namespace {
 
 SequentialCell read_skeleton(const std::string& path) {
-  return read_cell(skeleton_cell(liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/" + path)));
+  return read_cell(skeleton_cell(liberty::parse_file(crossrun::characterise::source_folder() + "/" + path)));
 }
 
 SequentialCell kit_cell(const std::string& name) { return read_skeleton("cells/" + name + ".lib"); }

@@ -80,7 +80,7 @@ FourTables four_tables(const liberty::Group& library, double slew, double load) 
 }
 
 liberty::Group our_library() {
-  return liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/liberty/asap7/tt/ICGx2.lib");
+  return liberty::parse_file(crossrun::characterise::source_folder() + "/liberty/asap7/tt/ICGx2.lib");
 }
 
 struct Cycle {

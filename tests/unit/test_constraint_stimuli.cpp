@@ -13,6 +13,7 @@
 #include "liberty/header.hpp"
 #include "liberty/liberty.hpp"
 #include "stimulus/waveform.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun;
 using namespace crossrun::characterise;
@@ -22,7 +23,7 @@ namespace {
 constexpr double ps = 1e-12;
 
 SequentialCell kit_cell(const std::string& name) {
-  return read_cell(skeleton_cell(liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/" + name + ".lib")));
+  return read_cell(skeleton_cell(liberty::parse_file(crossrun::characterise::source_folder() + "/cells/" + name + ".lib")));
 }
 
 const ConstraintStimulus& find(const std::vector<ConstraintStimulus>& stimuli, const std::string& arc) {
@@ -392,7 +393,7 @@ TEST(ConstraintStimuli, ScanFlipFlopPulseStates) {
 }
 
 TEST(ConstraintStimuli, ScanFlipFlopWhenNamingAnUnknownPinThrows) {
-  auto skeleton = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/SDFHx1.lib");
+  auto skeleton = liberty::parse_file(crossrun::characterise::source_folder() + "/cells/SDFHx1.lib");
   auto& cell = skeleton.groups.front();
   bool changed = false;
   for (auto& pin : cell.groups) {
@@ -430,7 +431,7 @@ TEST(ConstraintStimuli, GroupsWithoutWhenAndTheirCoveringWhens) {
     if (stimulus.timing_type != "min_pulse_width" && stimulus.when.empty())
       EXPECT_EQ(stimulus.cover_whens, std::vector<std::string>{stimulus.pin == "ENA" ? "!SE" : "!ENA"}) << stimulus.arc;
   // one of the two states left out: the group is searched in its own state
-  auto skeleton = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/cells/SDFHx1.lib");
+  auto skeleton = liberty::parse_file(crossrun::characterise::source_folder() + "/cells/SDFHx1.lib");
   auto& cell = skeleton.groups.front();
   for (auto& pin : cell.groups) {
     if (pin.type != "pin" || pin.names.front() != "SI") continue;
@@ -540,7 +541,7 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
 // finds them from the stimuli. The two must agree for every skeleton.
 TEST(ConstraintStimuli, SkeletonTextNamesTheGroupsOfTheStimuli) {
   for (const char* name : {"DFFHQNx1", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1", "ICGx2"}) {
-    const std::string path = std::string(CROSSRUN_SOURCE_DIR) + "/cells/" + name + ".lib";
+    const std::string path = crossrun::characterise::source_folder() + "/cells/" + name + ".lib";
     std::ifstream in(path);
     ASSERT_TRUE(in) << path;
     const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());

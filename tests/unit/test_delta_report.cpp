@@ -110,7 +110,7 @@ TEST(DeltaReport, ReportClassesAgainstTheFloor) {
   save(root, set("ss-models-at-tt", 1.1, 20.02, 80));
 
   auto env = characterise::environment();
-  auto run = read_run_file(std::string(CROSSRUN_SOURCE_DIR) + "/runs/asap7_ci.toml", env);
+  auto run = read_run_file(crossrun::characterise::source_folder() + "/runs/asap7_ci.toml", env);
   auto text = delta_report(run, env, {"DFFHQNx1"}, root, "crossrun report (test)");
   EXPECT_EQ(text.rfind("# crossrun report (test)\n", 0), 0u);
   // 5 points: both energies and the leakage above, both delays within

@@ -15,7 +15,7 @@ using namespace crossrun::characterise;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/" + name; }
+std::string case_path(const std::string& name) { return crossrun::characterise::source_folder() + "/tests/cases/" + name; }
 
 // the message of what `read` throws, or empty when it returns
 template <typename Read>
@@ -29,7 +29,7 @@ std::string thrown(Read read) {
 }
 
 liberty::Group written_without_constraints() {
-  const auto library = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/liberty/asap7/tt/DFFHQNx1.lib");
+  const auto library = liberty::parse_file(crossrun::characterise::source_folder() + "/liberty/asap7/tt/DFFHQNx1.lib");
   const auto* written = library.child("cell", "DFFHQNx1_ASAP7_75t_R");
   if (!written) throw std::runtime_error("the written tt library has no DFFHQNx1");
   liberty::Group cell = *written;

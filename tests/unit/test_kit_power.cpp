@@ -10,6 +10,7 @@
 #include "compare/kit_power.hpp"
 #include "liberty/header.hpp"
 #include "liberty/liberty.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun;
 using compare::compare_power_with_kit;
@@ -19,7 +20,7 @@ using compare::PowerPoint;
 namespace {
 
 liberty::Group case_library(const std::string& name) {
-  return liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/kit_power_" + name + ".lib");
+  return liberty::parse_file(crossrun::characterise::source_folder() + "/tests/cases/kit_power_" + name + ".lib");
 }
 
 // every list of child groups in the opposite order

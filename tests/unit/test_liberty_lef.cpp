@@ -3,12 +3,13 @@
 #include <cstdlib>
 
 #include "liberty/lef.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun::liberty;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/" + name; }
+std::string case_path(const std::string& name) { return crossrun::characterise::source_folder() + "/tests/cases/" + name; }
 
 std::string kit_lef() {
   const char* flow_home = std::getenv("FLOW_HOME");

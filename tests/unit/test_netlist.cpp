@@ -6,12 +6,13 @@
 #include <string>
 
 #include "netlist/netlist.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun::netlist;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/" + name; }
+std::string case_path(const std::string& name) { return crossrun::characterise::source_folder() + "/tests/cases/" + name; }
 
 std::string kit_netlist() {
   const char* root = std::getenv("PDK_ROOT");

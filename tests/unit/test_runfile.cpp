@@ -4,13 +4,14 @@
 #include <gtest/gtest.h>
 
 #include "compare/runfile.hpp"
+#include "characterise/config.hpp"
 
 using namespace crossrun;
 using namespace crossrun::compare;
 
 namespace {
 
-std::string source(const std::string& path) { return std::string(CROSSRUN_SOURCE_DIR) + "/" + path; }
+std::string source(const std::string& path) { return crossrun::characterise::source_folder() + "/" + path; }
 
 RunFile project_run() { return read_run_file(source("runs/asap7_tt.toml"), characterise::environment()); }
 

@@ -119,7 +119,7 @@ TEST_F(ScanSweep, LowPulseStoringAOneHoldsInTheStateThatWasShort) {
     if (candidate.arc == arc && candidate.state_name == "(CLK * D * !SE * !SI * QN)") stimulus = &candidate;
   ASSERT_NE(stimulus, nullptr);
 
-  const auto library = liberty::parse_file(std::string(CROSSRUN_SOURCE_DIR) + "/liberty/asap7/tt/SDFHx1.lib");
+  const auto library = liberty::parse_file(crossrun::characterise::source_folder() + "/liberty/asap7/tt/SDFHx1.lib");
   const liberty::Group* table = nullptr;
   for (const auto* cell : library.children("cell"))
     if (const auto* clock = cell->child("pin", "CLK"))

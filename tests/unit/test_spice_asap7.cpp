@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "spice/session.hpp"
+#include "characterise/config.hpp"
 
 namespace spice = crossrun::spice;
 using spice::Session;
@@ -19,7 +20,7 @@ std::string kit_path(const std::string& relative) {
 }
 
 std::string case_path(const std::string& name) {
-  return std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/" + name;
+  return crossrun::characterise::source_folder() + "/tests/cases/" + name;
 }
 
 void replace_all(std::string& text, const std::string& from, const std::string& to) {

@@ -65,7 +65,7 @@ inline std::string run_folder(const std::string& name) {
 
 // a deck from tests/cases with each placeholder replaced
 inline std::vector<std::string> case_deck(const std::string& name, const std::map<std::string, std::string>& fills) {
-  const std::string path = std::string(CROSSRUN_SOURCE_DIR) + "/tests/cases/" + name;
+  const std::string path = crossrun::characterise::source_folder() + "/tests/cases/" + name;
   std::ifstream file(path);
   if (!file) throw std::runtime_error("cannot read " + path);
   std::vector<std::string> deck;
