@@ -8,6 +8,10 @@
 #include <gtest/gtest.h>
 
 #include "characterise/bench.hpp"
+#include "characterise/cell.hpp"
+#include "characterise/config.hpp"
+#include "characterise/constraint.hpp"
+#include "characterise/simulate.hpp"
 #include "liberty/header.hpp"
 #include "measure/measure.hpp"
 #include "stimulus/waveform.hpp"
@@ -97,6 +101,34 @@ inline double first_pass(const std::function<Reading(double)>& at, double far, d
     std::printf("%s: far x = %.2f ps  %s %.3f ps\n", labels.sweep.c_str(), far / ps, labels.delay.c_str(),
                 *reference.delay / ps);
   return first_pass(at, reference, centre, edge, labels);
+}
+
+// One entry searched alone with both pins at `slew`, from the wide bracket, as the first entry of a
+// table is; the search's ends and run count are printed.
+inline double searched_alone(const characterise::Setup& setup, const characterise::SequentialCell& cell,
+                             const std::string& arc, double slew, const std::string& folder) {
+  const auto stimuli = characterise::constraint_stimuli(cell);
+  const characterise::ConstraintStimulus* stimulus = nullptr;
+  for (const auto& candidate : stimuli)
+    if (candidate.arc == arc) stimulus = &candidate;
+  if (!stimulus) {
+    ADD_FAILURE() << "no stimulus " << arc;
+    return 0;
+  }
+  const auto& header = setup.header;
+  characterise::Bench bench(setup, stimulus->group, cell.inputs, {cell.output}, folder);
+  const double load = characterise::constraint_load(header) * header.capacitance_unit;
+  const double step_scale = setup.config.max_step_scale / setup.config.step_divisor;
+  characterise::ConstraintProbe probe(bench, cell, *stimulus, slew, slew, load, header, step_scale);
+  EXPECT_TRUE(probe.message().empty()) << probe.message();
+  if (!probe.message().empty()) return 0;
+  const auto wide = characterise::wide_bracket(*stimulus);
+  const auto result = characterise::search_boundary(std::ref(probe), wide, wide, characterise::pushout_bound);
+  EXPECT_TRUE(result.ok) << result.message;
+  std::printf("search: bracket [%.3f, %.3f] ps, %s, reference %s to %s %.3f ps, %d runs\n", result.fail_end / ps,
+              result.pass_end / ps, result.estimated ? "estimated" : "pass end", stimulus->related_pin.c_str(),
+              cell.output.c_str(), probe.reference_delay() / ps, result.runs);
+  return result.value;
 }
 
 }  // namespace crossrun::sweeps

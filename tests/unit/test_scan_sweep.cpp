@@ -38,32 +38,8 @@ class ScanSweep : public ::testing::Test {
     setup_.reset();
   }
 
-  // One entry searched alone at the 40 ps slews, from the wide bracket as the first entry of a
-  // table is. The whole setup group of SDFHx1 has 18 tables.
   static double searched(const std::string& arc) {
-    const auto stimuli = constraint_stimuli(*cell_);
-    const ConstraintStimulus* stimulus = nullptr;
-    for (const auto& candidate : stimuli)
-      if (candidate.arc == arc) stimulus = &candidate;
-    if (!stimulus) {
-      ADD_FAILURE() << "no stimulus " << arc;
-      return 0;
-    }
-
-    const auto& header = setup_->header;
-    Bench bench(*setup_, stimulus->group, cell_->inputs, {cell_->output}, folder_ + "/search");
-    const double load = constraint_load(header) * header.capacitance_unit;
-    const double step_scale = setup_->config.max_step_scale / setup_->config.step_divisor;
-    ConstraintProbe probe(bench, *cell_, *stimulus, slew, slew, load, header, step_scale);
-    EXPECT_TRUE(probe.message().empty()) << probe.message();
-    if (!probe.message().empty()) return 0;
-    const Bracket wide = wide_bracket(*stimulus);
-    const auto result = search_boundary(std::ref(probe), wide, wide, pushout_bound);
-    EXPECT_TRUE(result.ok) << result.message;
-    std::printf("search: bracket [%.3f, %.3f] ps, %s, reference CLK to %s %.3f ps, %d runs\n", result.fail_end / ps,
-                result.pass_end / ps, result.estimated ? "estimated" : "pass end", cell_->output.c_str(),
-                probe.reference_delay() / ps, result.runs);
-    return result.value;
+    return sweeps::searched_alone(*setup_, *cell_, arc, slew, folder_ + "/search");
   }
 
   static double half_swing(bool rise) { return sweeps::half_swing(setup_->header, slew, rise); }
