@@ -58,7 +58,7 @@ CONSTRAINT_GROUPS := setup hold min_pulse_width recovery removal non_seq_setup n
 # the groups whose timing types the cell's skeleton declares, as ConstraintStimuli.SkeletonTextNamesTheGroupsOfTheStimuli
 # holds them to the program's
 cell_groups = $(foreach group,$(CONSTRAINT_GROUPS),$(if $(shell grep -qs 'timing_type : $(group)' cells/$(1).lib && echo yes),$(group)))
-CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 ICGx2
+CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7
 constraint_jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(call cell_groups,$(cell)),$(3)/$(config)/$(cell)/$(group).json)))

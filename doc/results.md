@@ -367,6 +367,46 @@ runs the low pulse storing a 1 at tt and 5 ps in the state that was short: the c
 the written 31.848 ps (pushout 0.0999 against 0.1, since this state sets the entry) and fails 2 ps
 below it (0.1736).
 
+## Constraints of the set and reset flip-flop
+
+DFFASRHQNx1's 36 constraint tables were searched at tt, ss and ff with the code of commits 91a4e04
+and ada157c (`make` on the 84 batch files, up to eight jobs side by side on the 8-core machine, one
+run cache for all of them), then the cell was written at each corner with the gate at two points a
+table. The power tables simulated again for the writing came out byte for byte the same. A
+non-sequential setup of one control and the hold of the other are the same race, so their batches
+answer each other's runs from the run cache.
+
+| corner | reference runs | answered from the cache | reference CPU-s | entries | floor runs | floor CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 7,210 | 4,620 | 6,950 | 1,456 | 1,990 | 3,175 |
+| ss | 7,680 | 5,080 | 7,984 | 1,456 | 1,817 | 3,415 |
+| ff | 6,709 | 4,237 | 6,281 | 1,456 | 2,067 | 3,238 |
+
+The tt non-sequential hold batch and the ss reltol floor of the removal were written a second time
+by a second `make` that found every trial in the run cache, so their files record 0 runs. Their
+first writing took 1,434 runs and 1,784 CPU-s, and 56 runs and 123 CPU-s, and the table above
+counts those. Every table's runs and CPU time are in `reports/asap7_constraints.txt`. A setup, hold,
+recovery or removal entry takes 7 to 10 trials and a pulse width 13 to 14.
+
+At 40 ps slews and tt the searches come close to the kit's tables: the RESETN recovery -30.38 ps
+against -29.84 ps, its removal 34.96 against 37.46 ps, SETN's 30.45 against 31.09 ps, and the
+non-sequential checks within 6 ps. Over whole tables our values lie a median 0.3 to 3.9 ps below the
+kit's at tt (hold -0.3, setup -2.8, recovery -3.4, removal -2.7, non-sequential -3.4 and -3.9 ps) and
+at most 22 ps apart, with the same pattern at ss and ff. The pulse widths agree within 1.4 ps at the
+median at tt and part at large slews, where the kit's grow with the slew (up to 135 ps apart at 320
+ps).
+
+The gate at two points a table misses none, with a worst margin of 0.881 ps at tt, 1.405 ps at ss
+and 1.299 ps at ff (`reports/constraint_gate_CORNER_DFFASRHQNx1.txt`). The floors move D's setup
+and hold past 3 % in 12 tables, all within 7 ps of zero (by 0.039 to 0.273 ps), which stand as
+`option:` rows. `signoff` then found the RESETN removal with `when : "(D * SETN)"` short at ss and
+ff at CLK 160 ps and RESETN 80 ps (75.4 ps written at ss, the cell still failing at 79.17 ps, and
+41.96 at ff failing at 44.06 ps), from the state reached by its own sequence. Our search reaches
+RESETN low under a clock pulse, and `AsyncSweep.ResetRecoveryEntryMatchesAReleaseSweep` showed that
+the cell lets go about 2 ps sooner when RESETN is asserted without one. Those tables and the groups
+without `when` that they cover are left out at ss and ff and stand as `arc:` rows, and the history
+itself stands as `crossrun:control-history`.
+
 ## Against the kit and off the grid
 
 `make reports` at commit 2987294 compared the written power of the five cells with the kit's own
