@@ -695,6 +695,19 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
   return sequence;
 }
 
+Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control) {
+  if (!cell.forced_output(state)) throw std::runtime_error(cell.name + ": " + control + " forces nothing in " + state_when(cell, state));
+  Sequence sequence;
+  for (const auto& pin : cell.inputs) sequence.initial[pin] = state.at(pin);
+  sequence.initial[control] = !state.at(control);
+  if (cell.forced_output(sequence.initial))
+    throw std::runtime_error(cell.name + ": " + state_when(cell, state) + " stays forced with " + control + " released");
+  sequence.edges.push_back({control, {settle_after_start, state.at(control), Bench::conditioning_slew, false}});
+  sequence.stop = settle_after_start + quiet_before_event;
+  sequence.expect = {{cell.output, state.at(cell.output)}};
+  return sequence;
+}
+
 EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,
                          double load, double hint) {
   if (stimulus.kind == ArcKind::leakage) throw std::logic_error("a leakage state has no edge");

@@ -118,6 +118,9 @@ std::vector<Stimulus> derive_stimuli(const SequentialCell& cell);
 
 // the inputs at their levels with the cell holding its output, from a uic start
 Sequence state_sequence(const SequentialCell& cell, const Levels& state);
+// The same state of a clear or preset asserted, reached with every other input at its level from the
+// start and the control asserted last, so that no clock edge comes under it.
+Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control);
 
 // the stimulus's edge from `state` (one of its side states); slew, load and hint in seconds and farads
 EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,

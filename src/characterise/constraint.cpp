@@ -387,6 +387,16 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       if (!found && !control.empty()) continue;
       if (!found) throw std::runtime_error(stimulus.arc + ": no side state lets the constrained edge move " + cell.output);
       if (arc.when.empty()) stimulus.cover_whens = control.empty() ? covering_whens(cell, arc, sides) : covering_control_whens(cell, stimulus, sides);
+      // a control released against the clock: from both histories of its assertion
+      if (!control.empty() && stimulus.related_pin == cell.clock) {
+        ConstraintStimulus asserted = stimulus;
+        asserted.asserted_last = true;
+        stimulus.state_name = state_when(cell, stimulus.state) + " clocked";
+        asserted.state_name = state_when(cell, stimulus.state) + " asserted last";
+        stimuli.push_back(stimulus);
+        stimuli.push_back(asserted);
+        continue;
+      }
       stimuli.push_back(stimulus);
     }
     if (!control.empty() && stimuli.size() == before)
@@ -585,7 +595,8 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
     return outcome;   // no pulse at all: nothing is stored
   }
   TrialSpec spec;
-  spec.conditioning = state_sequence(cell_, stimulus_.state);
+  spec.conditioning = stimulus_.asserted_last ? asserted_sequence(cell_, stimulus_.state, stimulus_.pin)
+                                              : state_sequence(cell_, stimulus_.state);
   spec.edges = edges.edges;
   spec.load = load_;
   spec.length = std::max(edges.capture + after_capture, edges.last_end + 20 * ps);

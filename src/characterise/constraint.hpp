@@ -153,6 +153,9 @@ struct ConstraintStimulus {
   // A pulse width whose when allows several side states is searched in each, one stimulus a state
   // under the same arc: the state as a when string. Empty where the when allows one state.
   std::string state_name;
+  // a recovery or removal searched again from the control asserted last (asserted_sequence), because
+  // the cell lets go sooner after that history than after a clock edge under the control
+  bool asserted_last = false;
 };
 
 const std::vector<std::string>& constraint_groups();

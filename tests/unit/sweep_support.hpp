@@ -110,7 +110,7 @@ inline double searched_alone(const characterise::Setup& setup, const characteris
   const auto stimuli = characterise::constraint_stimuli(cell);
   const characterise::ConstraintStimulus* stimulus = nullptr;
   for (const auto& candidate : stimuli)
-    if (candidate.arc == arc) stimulus = &candidate;
+    if (!stimulus && candidate.arc == arc) stimulus = &candidate;
   if (!stimulus) {
     ADD_FAILURE() << "no stimulus " << arc;
     return 0;

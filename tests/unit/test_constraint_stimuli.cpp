@@ -180,7 +180,7 @@ TEST(ConstraintStimuli, GarbledControlGroupsThrow) {
   EXPECT_THROW(constraint_stimuli(cell), std::runtime_error);
   const auto right = read_cell(skeleton_cell(
       liberty::parse(with_control_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; when : \"(D * SETN)\"; }"))));
-  EXPECT_EQ(constraint_stimuli(right).size(), 1u);
+  EXPECT_EQ(constraint_stimuli(right).size(), 2u);   // both histories of the assertion
 }
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
@@ -479,10 +479,10 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
       {name + "D->CLK/setup_rising/rise", "(!CLK * !D * RESETN * SETN * QN)", 1, edge, false, false, {"(RESETN * SETN)"}},
       {name + "D->CLK/setup_rising/fall", "(!CLK * D * RESETN * SETN * !QN)", 1, edge, true, false, {"(RESETN * SETN)"}},
       // RESETN released before CLK rises: the edge stores D's 1 and QN falls; after it: QN stays high
-      {name + "RESETN->CLK/recovery_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, edge, false, false, {}},
-      {name + "RESETN->CLK/recovery_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, edge, false, false, {"(D * SETN)"}},
-      {name + "RESETN->CLK/removal_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, still, true, false, {}},
-      {name + "RESETN->CLK/removal_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 1, still, true, false, {"(D * SETN)"}},
+      {name + "RESETN->CLK/recovery_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 2, edge, false, false, {}},
+      {name + "RESETN->CLK/recovery_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 2, edge, false, false, {"(D * SETN)"}},
+      {name + "RESETN->CLK/removal_rising/(D*SETN)/rise", "(!CLK * D * !RESETN * SETN * QN)", 2, still, true, false, {}},
+      {name + "RESETN->CLK/removal_rising/rise", "(!CLK * D * !RESETN * SETN * QN)", 2, still, true, false, {"(D * SETN)"}},
       // a low pulse of RESETN must set QN high, with D either way
       {name + "RESETN->RESETN/min_pulse_width/(CLK*SETN)/fall", "(CLK * !D * RESETN * SETN * !QN)", 2, edge, true, false, {}},
       {name + "RESETN->RESETN/min_pulse_width/(!CLK*SETN)/fall", "(!CLK * !D * RESETN * SETN * !QN)", 2, edge, true, false, {}},
@@ -494,10 +494,10 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
       {name + "RESETN->SETN/non_seq_setup_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
       {name + "RESETN->SETN/non_seq_setup_rising/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {"CLK", "!CLK"}},
       // SETN released before CLK rises: the edge stores D's 0 and QN rises; after it: QN stays low
-      {name + "SETN->CLK/recovery_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, edge, true, false, {}},
-      {name + "SETN->CLK/recovery_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, edge, true, false, {"(!D * RESETN)"}},
-      {name + "SETN->CLK/removal_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, still, false, false, {}},
-      {name + "SETN->CLK/removal_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 1, still, false, false, {"(!D * RESETN)"}},
+      {name + "SETN->CLK/recovery_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 2, edge, true, false, {}},
+      {name + "SETN->CLK/recovery_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 2, edge, true, false, {"(!D * RESETN)"}},
+      {name + "SETN->CLK/removal_rising/(!D*RESETN)/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 2, still, false, false, {}},
+      {name + "SETN->CLK/removal_rising/rise", "(!CLK * !D * RESETN * !SETN * !QN)", 2, still, false, false, {"(!D * RESETN)"}},
       // the same races seen from SETN: released first, QN rises with SETN's own edge
       {name + "SETN->RESETN/non_seq_hold_rising/CLK/rise", "(CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
       {name + "SETN->RESETN/non_seq_hold_rising/!CLK/rise", "(!CLK * !D * !RESETN * !SETN * !QN)", 1, still, false, false, {}},
@@ -523,6 +523,24 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
     EXPECT_EQ(stimulus.cover_whens, row.cover_whens);
     EXPECT_EQ(stimulus.related_rise, stimulus.timing_type != "min_pulse_width");
   }
+  // a recovery or removal is searched again from its control asserted last, with no clock edge under it
+  for (const auto& states : tables)
+    if (states.front().group == "recovery" || states.front().group == "removal") {
+      EXPECT_FALSE(states[0].asserted_last);
+      EXPECT_TRUE(states[1].asserted_last);
+      EXPECT_EQ(states[1].state, states[0].state);
+      EXPECT_EQ(states[0].state_name, state_when(cell, states[0].state) + " clocked");
+      EXPECT_EQ(states[1].state_name, state_when(cell, states[0].state) + " asserted last");
+    } else {
+      for (const auto& state : states) EXPECT_FALSE(state.asserted_last) << state.arc;
+    }
+  const auto conditioning = asserted_sequence(cell, tables[12].front().state, "RESETN");
+  EXPECT_EQ(conditioning.initial, (Levels{{"CLK", false}, {"D", true}, {"RESETN", true}, {"SETN", true}}));
+  ASSERT_EQ(conditioning.edges.size(), 1u);
+  EXPECT_EQ(conditioning.edges[0].pin, "RESETN");
+  EXPECT_FALSE(conditioning.edges[0].edge.rise);
+  EXPECT_THROW(asserted_sequence(cell, tables[0].front().state, "RESETN"), std::runtime_error);
+
   // the controls' releases come first for recovery and the non-sequential setup, last for the others
   const auto header = liberty::read_kit_header(liberty::kit_header_path(std::getenv("FLOW_HOME"), "asap7", "tt"));
   for (const auto& states : tables) {

@@ -204,6 +204,15 @@ or at neither, so it must stay within its band.
 | low pulse of RESETN (CLK as the `when` says, D either way) | QN low | RESETN low for x | rise and stay high after the release |
 | low pulse of SETN | QN high | SETN low for x | fall and stay low |
 
+A recovery or removal depends on how the control's state was reached. The standard conditioning
+stores the state with a clock pulse under the asserted control, and after that the cell lets go of
+RESETN about 2 ps later than when RESETN was asserted last with no clock edge under it (at tt and
+40 ps slews, CLK to QN was 106.9 ps against 101.2 ps with the release 30 ps after the clock edge).
+`signoff` reaches the state the second way, and found the removal written from the first way short
+at ss and ff. Each recovery and removal is therefore searched in both histories, as two states of
+its table ("clocked" and "asserted last", the second conditioned by `asserted_sequence`), and the
+larger entry is written.
+
 The control released last decides QN. With both asserted QN is low, as `ClearPreset.*` showed on the
 kit's netlist, and `AsyncSweep.NonSequentialHoldEntryMatchesAReleaseSweep` runs both controls
 moving at tt: from both low with CLK high, SETN is released and RESETN 250 ps after it, or in 0.25 ps
