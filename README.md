@@ -147,9 +147,8 @@ leakage for every state it can hold.
 
 A pulse width is searched in every state that its `when` allows and written as the largest of
 them, so SDFHx1's four pulse tables hold in each of their four states and the enabled clock gate's
-two in each of its three. DFFASRHQNx1's RESETN removal is left out at ss and ff, where `signoff` found
-it short from a history of the reset state that our search does not run (`arc:` rows and
-`crossrun:control-history` in `signoff/pending`).
+two in each of its three. DFFASRHQNx1's recovery and removal tables are searched from two histories
+of the control's assertion, under a clock pulse and asserted last, and hold the larger.
 
 ## Packages
 

@@ -398,14 +398,29 @@ ps).
 
 The gate at two points a table misses none, with a worst margin of 0.881 ps at tt, 1.405 ps at ss
 and 1.299 ps at ff (`reports/constraint_gate_CORNER_DFFASRHQNx1.txt`). The floors move D's setup
-and hold past 3 % in 12 tables, all within 7 ps of zero (by 0.039 to 0.273 ps), which stand as
-`option:` rows. `signoff` then found the RESETN removal with `when : "(D * SETN)"` short at ss and
-ff at CLK 160 ps and RESETN 80 ps (75.4 ps written at ss, the cell still failing at 79.17 ps, and
-41.96 at ff failing at 44.06 ps), from the state reached by its own sequence. Our search reaches
-RESETN low under a clock pulse, and `AsyncSweep.ResetRecoveryEntryMatchesAReleaseSweep` showed that
-the cell lets go about 2 ps sooner when RESETN is asserted without one. Those tables and the groups
-without `when` that they cover are left out at ss and ff and stand as `arc:` rows, and the history
-itself stands as `crossrun:control-history`.
+and hold past 3 % in 12 tables, all within 7 ps of zero (by 0.039 to 0.273 ps), and SETN's removal
+at tt in two (8.72 to 9.18 ps under half the step), which stand as `option:` rows.
+
+A first writing searched every table from the standard conditioning only, which reaches a control's
+state with a clock pulse under the asserted control. `signoff` then found the RESETN removal with
+`when : "(D * SETN)"` short at ss and ff at CLK 160 ps and RESETN 80 ps (75.4 ps written at ss, the
+cell still failing at 79.17 ps, and 41.96 ps at ff failing at 44.06 ps), from the state reached by
+its own sequence. The recovery and removal batches were therefore searched again with a second
+state each, the control asserted last with no clock edge under it (the code of commit 8517c6f, the
+first state answered from the run cache), and the larger is written:
+
+| group | tt | ss | ff |
+|---|---|---|---|
+| RESETN removal, asserted last less clocked | +1.41 to +12.03 ps | +1.92 to +13.40 ps | +1.50 to +8.18 ps |
+| SETN removal | +0.29 to +4.01 ps | +0.86 to +5.55 ps | 0.00 to +3.00 ps |
+| RESETN recovery | -9.55 to -1.32 ps | -9.69 to -1.66 ps | -5.46 to -1.18 ps |
+| SETN recovery | -1.97 to -0.49 ps | -3.40 to -1.05 ps | -1.29 to -0.21 ps |
+
+The asserted history sets every removal entry and the clocked one every recovery entry. At ff,
+CLK 160 ps and RESETN 80 ps the removal is now 46.34 ps against `signoff`'s failing 44.06 ps. The
+second state cost 781 to 903 runs and 1,052 to 1,353 CPU-s a corner for the removal and 718 to 959
+runs and 529 to 871 CPU-s for the recovery. With both histories `signoff`'s arcs check passes every
+item of the cell, and the gate the margins above.
 
 ## Against the kit and off the grid
 
