@@ -99,8 +99,11 @@ each prints its time, and the simulation stages print their run counts.
 | own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition, the constraint gate at one point a table and the kit median, at every corner |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
-The test run ends by printing `signoff/pending`. The times of earlier CI runs are in
-[Results](doc/results.md).
+The test run ends by printing `signoff/pending`. On a fresh clone of commit e46690a pinned to two
+cores of the 8-core machine, with an empty HOME, run cache and compiler cache, while commit 7812800
+ran the same way on two other cores, `.ci/run` took 2,648 s (build 178, unit tests 134, fixed sample
+66, floors and deltas 732, merge and pending check 7, own checks 1,013, `signoff` 513 s of which its
+11 faults took 265 s) against 2,634 s for 7812800. Earlier CI runs are in [Results](doc/results.md).
 
 ## Sign-off
 
@@ -149,6 +152,15 @@ A pulse width is searched in every state that its `when` allows and written as t
 them, so SDFHx1's four pulse tables hold in each of their four states and the enabled clock gate's
 two in each of its three. DFFASRHQNx1's recovery and removal tables are searched from two histories
 of the control's assertion, under a clock pulse and asserted last, and hold the larger.
+
+DFFASRHQNx1's non-sequential setup and hold between RESETN and SETN start from both controls low,
+where QN is low, and release them in turn: the control released last decides QN. For RESETN to
+SETN, the setup releases RESETN first and QN must stay within its band, and the hold releases SETN
+first and QN must rise with it, no more than 10 % later than with RESETN released far away. SETN to
+RESETN is the same race seen from SETN. `ClearPreset.*` simulated both controls asserted and
+released on the kit's netlist (the source of `clear_preset_var1` L and `clear_preset_var2` H), and
+`AsyncSweep.NonSequentialHoldEntryMatchesAReleaseSweep` sweeps RESETN's release against SETN's at tt
+and matches the searched entry. [Method](doc/method.md) has the table of every group.
 
 ## Packages
 

@@ -440,6 +440,28 @@ commit d1a2e3e (DFFHQNx1, DFFLQNx1), f801e3b (DHLx1, SDFHx1) and 2987294 (DFFASR
 
 ## CI
 
+
+`.ci/run` on a fresh clone of commit e46690a (pulse widths in every state, DFFASRHQNx1's
+constraints, the build without debug information) and, at the same time, on a fresh clone of
+commit 7812800, each pinned to two cores of the 8-core machine with an empty HOME, run cache and
+compiler cache and nothing else running:
+
+| stage | 7812800 (s) | e46690a (s) |
+|---|---|---|
+| build | 234 | 178 |
+| unit tests | 110 (480 tests) | 134 (514 tests) |
+| fixed sample | 59 | 66 |
+| floors and deltas | 747 | 732 |
+| merge and pending check | 7 | 7 |
+| own checks | 822 | 1,013 |
+| `signoff` (of which faults) | 652 (424, 9 faults) | 513 (265, 11 faults) |
+| total | 2,634 | 2,648 |
+
+Both ended in SIGNOFF PASS. The two runs shared the machine, which made both slower than the 34
+minutes that 7812800 took in the last rehearsal of issue 18. The own checks of e46690a include
+DFFASRHQNx1's gate at one point a table (108 points, 708 runs, 550 CPU-s), and its fault builds take
+their test objects from the compiler cache.
+
 `.ci/run` on a fresh clone of commit 042272b (the clock gate), pinned to two cores with an empty
 HOME, an empty run cache and an empty compiler cache, took 28.7 minutes: build 188 s, unit tests 78
 s (472 tests), the fixed sample 50 s, floors and deltas 654 s, merge and the pending check 4 s, the
