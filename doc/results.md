@@ -440,7 +440,6 @@ commit d1a2e3e (DFFHQNx1, DFFLQNx1), f801e3b (DHLx1, SDFHx1) and 2987294 (DFFASR
 
 ## CI
 
-
 `.ci/run` on a fresh clone of commit e46690a (pulse widths in every state, DFFASRHQNx1's
 constraints, the build without debug information) and, at the same time, on a fresh clone of
 commit 7812800, each pinned to two cores of the 8-core machine with an empty HOME, run cache and
