@@ -1,0 +1,5 @@
+module DFFHQNx1_ASAP7_75t_R (output QN, input CLK, input D);
+  reg stored;
+  always @(posedge CLK) stored <= D;
+  assign QN = ~stored;
+endmodule
