@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 SAMPLE_CELL   := DFFHQNx1
 SAMPLE_CORNER := tt
 
-.PHONY: FORCE all deps build tables constraints register-paths compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
+.PHONY: FORCE all deps build tables constraints register register-paths compare-tables table-jobs devices device-jobs sc-report lib report subgrid fresh merge pending-check own-checks reports unit-test signoff test bench clean
 
 all: lib
 
@@ -260,7 +260,8 @@ checked_cells = $(sort $(foreach corner,$(CORNERS),$(call lib_cells,$(corner))))
 ordered_cells = $(filter $(checked_cells),$(CHECK_ORDER)) $(filter-out $(CHECK_ORDER),$(checked_cells))
 cell_checks = $(foreach corner,$(CORNERS),$(if $(filter $(1),$(call lib_cells,$(corner))),\
   $(if $(filter $(1),$(CONSTRAINT_CELLS)),$(REPORTS)/constraint_gate_$(corner)_$(1).txt) $(REPORTS)/playback_$(corner)_$(1).txt))
-own_check_reports = $(foreach cell,$(ordered_cells),$(call cell_checks,$(cell))) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt)
+own_check_reports = $(foreach cell,$(ordered_cells),$(call cell_checks,$(cell))) $(foreach corner,$(CORNERS),$(REPORTS)/kit_power_$(corner).txt) \
+  $(REPORTS)/asap7_register_power.txt
 own-checks: build
 	mkdir -p $(REPORTS)
 	$(MAKE) --no-print-directory -j $(JOBS) $(own_check_reports)
@@ -292,6 +293,77 @@ reports: merge devices sc-report
 	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CONSTRAINT_CELLS),build/floors/$(corner)-$(cell)-constraints.txt)) \
 	  > reports/asap7_constraints.txt
 	$(MAKE) --no-print-directory register-paths
+	$(MAKE) --no-print-directory register REPORTS=reports
+
+# The clock-gated register at each corner. Yosys maps rtl/reg8_cg.v onto the merged library and the
+# kit's combinational libraries, the netlist is proven equal to the RTL, and OpenSTA reports its power
+# with our library and with the kit's sequential one. The proof's own failing netlists must fail it
+# with a counterexample, and the tt mapping must equal the committed sample.
+REGISTER := build/register
+KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
+PROOF_STEPS := 20
+PROOF_CASES := $(wildcard tests/cases/register/proof/*.v)
+REGISTER_SAMPLE := synth/reg8_cg_tt.v
+# the flow's own list of Liberty files of a corner (TC, WC or BC) for RVT, as its ASAP7 platform gives it
+flow_corner = $(subst tt,TC,$(subst ss,WC,$(subst ff,BC,$(1))))
+flow_libs = $(subst PLACEHOLDER,R,$(shell awk '/^export $(call flow_corner,$(1))_NLDM_LIB_FILES_T/ {on = 1} \
+  on {print; if ($$0 !~ /\\$$/) exit}' $(FLOW_HOME)/platforms/asap7/config.mk | grep -o 'asap7sc7p5t_[A-Za-z0-9_]*\.lib[.gz]*'))
+kit_sequential = $(KIT_NLDM)/$(filter asap7sc7p5t_SEQ_%,$(call flow_libs,$(1)))
+kit_family = $(word 2,$(subst _, ,$(1)))
+register_kit_libs = $(foreach file,$(filter-out asap7sc7p5t_SEQ_%,$(call flow_libs,$(1))),$(REGISTER)/kit/$(1)/$(call kit_family,$(file)).lib)
+register_files = $(foreach corner,$(CORNERS),$(addprefix $(REGISTER)/$(corner)/,proof.txt power_ours.txt power_kit.txt))
+
+.PRECIOUS: $(REGISTER)/%/reg8_cg.v $(REGISTER)/kit/%.lib
+
+# ABC reads no gzip, so the kit's libraries are unpacked outside the repository
+$(REGISTER)/kit/%.lib:
+	mkdir -p $(@D)
+	gzip -dc $(KIT_NLDM)/$(filter asap7sc7p5t_$(notdir $*)_%,$(call flow_libs,$(patsubst %/,%,$(dir $*)))) > $@
+
+# Yosys's abc stalls where TMPDIR is long, so it runs with /tmp
+$(REGISTER)/%/reg8_cg.v: build/lib/asap7_%.lib rtl/reg8_cg.v synth/map.tcl $(wildcard verilog/*.v) $$(call register_kit_libs,$$*)
+	test -n "$(call register_kit_libs,$*)"
+	mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$< KIT_LIBS="$(call register_kit_libs,$*)" MODELS=verilog RTL=rtl/reg8_cg.v OUT=$@ \
+	  yosys -q -l $(@D)/map.log -c synth/map.tcl > /dev/null
+
+prove = KIT_LIBS="$(call register_kit_libs,$(3))" MODELS=verilog RTL=rtl/reg8_cg.v NETLIST=$(1) OUT_DIR=$(2) \
+  MAX_STEPS=$(PROOF_STEPS) yosys -q -l $(2).log -c synth/proof.tcl > /dev/null
+$(REGISTER)/%/proof.txt: $(REGISTER)/%/reg8_cg.v synth/proof.tcl
+	@start=$$(date +%s%N); \
+	$(call prove,$<,$(@D)/proof,$*) || { echo "the proof of $< failed, see $(@D)/proof.log"; exit 1; }; \
+	grep -q 'Induction step proven: SUCCESS' $(@D)/proof.log || { echo "no proof in $(@D)/proof.log"; exit 1; }; \
+	length=$$(grep -o 'induction step [0-9]*\]' $(@D)/proof.log | tail -1 | tr -dc 0-9); \
+	cells=$$(grep -E '^ +[0-9]+ +cells$$' $(@D)/cells.txt | tr -dc 0-9); \
+	echo "$*: $$cells cells, proven equal to the RTL at induction length $$length in $$(( ($$(date +%s%N) - start) / 1000000 )) ms" > $@; \
+	grep -E '^ +[0-9]+ +[A-Za-z0-9]+_ASAP7_75t_R$$' $(@D)/cells.txt | sed 's/^/  /' >> $@
+
+$(REGISTER)/cases.txt: $(REGISTER)/tt/reg8_cg.v $(PROOF_CASES) synth/proof.tcl
+	tail -n +2 $(REGISTER_SAMPLE) | cmp - $(REGISTER)/tt/reg8_cg.v || { echo "the tt mapping differs from $(REGISTER_SAMPLE)"; exit 1; }
+	test -n "$(PROOF_CASES)"
+	mkdir -p $(REGISTER)/cases
+	@echo "the tt mapping equals $(REGISTER_SAMPLE); each failing netlist fails the proof with a counterexample:" > $@.new
+	@for case in $(PROOF_CASES); do \
+	  name=$$(basename $$case .v); \
+	  if $(call prove,$$case,$(REGISTER)/cases/$$name,tt); then echo "$$case passed the proof"; exit 1; fi; \
+	  grep -q 'model found for base case: FAIL' $(REGISTER)/cases/$$name.log || { echo "$$case failed without a counterexample"; exit 1; }; \
+	  echo "  $$name: at step $$(grep -o '\[base case [0-9]*\]' $(REGISTER)/cases/$$name.log | tail -1 | tr -dc 0-9)" >> $@.new; \
+	done
+	mv $@.new $@
+
+$(REGISTER)/%/power_ours.txt: $(REGISTER)/%/reg8_cg.v build/lib/asap7_%.lib sta/register_power.tcl
+	LIBERTY="build/lib/asap7_$*.lib $(call register_kit_libs,$*)" NETLIST=$< sta -no_init -exit sta/register_power.tcl > $@
+$(REGISTER)/%/power_kit.txt: $(REGISTER)/%/reg8_cg.v sta/register_power.tcl
+	LIBERTY="$(call kit_sequential,$*) $(call register_kit_libs,$*)" NETLIST=$< \
+	  sta -no_init -exit sta/register_power.tcl > $@
+
+$(REPORTS)/asap7_register_power.txt: $(register_files) $(REGISTER)/cases.txt FORCE
+	mkdir -p $(@D)
+	$(CROSSRUN) register-power --folder $(REGISTER) --corners $(call comma_list,$(CORNERS)) --out $@ --target register > /dev/null
+	cat $(foreach corner,$(CORNERS),$(REGISTER)/$(corner)/proof.txt) $(REGISTER)/cases.txt > $(REPORTS)/asap7_register.txt
+	cat $(REPORTS)/asap7_register.txt
+register: merge
+	$(MAKE) --no-print-directory -j $(JOBS) $(REPORTS)/asap7_register_power.txt
 
 # what OpenSTA times on a small register of the edge flip-flops with the merged tt library and with
 # the kit's, each endpoint once

@@ -242,11 +242,12 @@ such rows also stand in ``signoff/pending``.
      - Yosys cannot read ICGx2's ``statetable``, and a bounded ``sat -ignore_unknown_cells`` proves a
        register with ENA tied high equal to the RTL, because ``sat`` ignores clock pins.
      - high
-     - ICGx2 is instantiated in the RTL, and the mapped netlist is proven with ``equiv_make``,
-       ``equiv_simple -seq N`` and ``equiv_status -assert``. The netlist with ENA tied high is the
-       proof's own failing case.
-     - Not built yet (the clock-gated register, step 11); ``crossrun:register`` in
-       ``signoff/pending``.
+     - ICGx2 is instantiated in the RTL and read, on both sides of the proof, from its Verilog model
+       (a latch open while CLK is low, GCLK = CLK & IQ), which ``signoff`` holds to the transistors.
+       The netlist with ENA tied high is one of the proof's own failing cases.
+     - The four failing netlists of ``tests/cases/register/proof`` (ENA tied high, the bypass, the
+       swapped edge, a QN inverter left out), each of which ``make register`` requires to fail
+       ``synth/proof.tcl`` with a counterexample, and the proof of the mapped netlist at tt, ss and ff.
    * - G2
      - DFFHQNx1 at ff, CLK low, D low, QN high reads 184.7 pA on VDD and 178.2 pA on VSS less the
        inputs. The VDD probe moves past 3 % under the floors while the VSS side moves 0.07 %, so a
@@ -307,11 +308,15 @@ such rows also stand in ``signoff/pending``.
        swapped clock edge, and one whose gated flops bypass ICGx2, equal to the RTL, and it has no
        model for a latch or an asynchronous reset.
      - high
-     - Both sides read the same cell models and are flattened, ``clk2fflogic`` and ``miter -equiv``
-       build the miter and ``sat -tempinduct`` proves it, with the swapped edge, the bypass and ENA
-       tied high as the proof's failing cases.
-     - Not built yet (step 11, the clock-gated register), ``crossrun:register`` in
-       ``signoff/pending``
+     - Both sides read the same cell models and are flattened, ``clk2fflogic -nopeepopt`` and
+       ``miter -equiv`` build the miter and ``sat -tempinduct`` proves it, with the swapped edge, the
+       bypass, ENA tied high and a lost QN inverter as the proof's failing cases. The miter compares
+       every register bit as well as the outputs, matched by name (``NAME[BIT]_reg``): on outputs
+       alone the induction was still undecided at 20 steps, because with EN low a gated register can
+       hold a difference for any number of cycles.
+     - ``make register`` in CI's own checks: the proof of each corner's netlist and the four failing
+       netlists of ``tests/cases/register/proof``, which must fail with a counterexample. The cell
+       models are held to the transistors by ``signoff``'s logic check through ``[library] verilog``.
    * - H3
      - GCLK's output resistance is 12 to 60 times an on-chip Z0 of 50 to 200 ohm, so a line and its
        capacitance agree at every slew and a lumped-limit gate on such lines cannot fail.
@@ -326,5 +331,6 @@ such rows also stand in ``signoff/pending``.
      - medium
      - A built gate fails CI on a miss without reading the pending list (the playback, kit median and
        constraint gates do). A gate not built yet stands only as a part not built under its own key.
-     - ``PendingCheck.AccuracyGateOnTheListFails``, the rows ``crossrun:register`` (mapping, proof and ``report_power``) and
-       ``crossrun:register-paths`` (timed paths, not built yet) in ``signoff/pending``
+     - ``PendingCheck.AccuracyGateOnTheListFails``, and the row ``crossrun:register-paths`` (timed
+       paths, not built yet) in ``signoff/pending``; the mapping, proof and ``report_power`` are built
+       and their row is gone

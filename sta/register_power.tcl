@@ -9,6 +9,8 @@ link_design reg8_cg
 
 # 1 GHz, inputs driven with a grid slew and outputs loaded with a grid load
 create_clock -name clk -period 1000 [get_ports CLK]
+# An ideal clock would have OpenSTA read the clock pins' power at 0 ps, below the grid.
+set_propagated_clock [all_clocks]
 set_input_transition 40 [all_inputs]
 set_load 1.44 [all_outputs]
 
@@ -18,5 +20,11 @@ set_power_activity -input_ports [get_ports EN] -activity 0.1 -duty 0.5
 set_power_activity -input_ports [get_ports RSTN] -activity 0 -duty 1
 set_power_activity -input_ports [get_ports {SE SI}] -activity 0 -duty 0
 
-report_power -instances [get_cells *] -digits 6
-report_power -digits 6
+# one line an instance, in W, then the same for the design
+set rows {}
+foreach cell [get_cells *] {
+  lappend rows "instance [get_full_name $cell] [get_name [get_lib_cells -of_objects $cell]] [sta::instance_power $cell [sta::cmd_scene]]"
+}
+puts [join [lsort $rows] \n]
+puts "design [lrange [sta::design_power [sta::cmd_scene]] 0 3]"
+puts "end"

@@ -32,7 +32,9 @@ yosys synth -top reg8_cg -flatten
 # Each register bit's cell takes the name of the bit (NAME[BIT]_reg), which the proof matches
 # against the RTL.
 yosys rename -wire -suffix _reg t:\$_DFF* t:\$_DLATCH*
-yosys dfflibmap -liberty $liberty {*}$dont_use
+set cell_args {}
+foreach lib $liberty { lappend cell_args -liberty $lib }
+yosys dfflibmap {*}$cell_args {*}$dont_use
 
 set constraints [open $out_dir/abc.constr w]
 puts $constraints "set_driving_cell [flow_setting ABC_DRIVER_CELL]"

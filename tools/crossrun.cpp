@@ -21,6 +21,7 @@
 #include "compare/constraint_report.hpp"
 #include "compare/delta_report.hpp"
 #include "compare/plan.hpp"
+#include "compare/register_power.hpp"
 #include "compare/kit_power.hpp"
 #include "compare/sc_report.hpp"
 #include "compare/supply_report.hpp"
@@ -60,6 +61,7 @@ const char* const usage =
     "                           --report FILE [--misses FILE] [--constraints DIR]\n"
     "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
     "                             --sensitive FILE [--kept DIR]\n"
+    "  crossrun register-power --folder DIR --corners tt,ss,ff --out FILE [--target MAKE]\n"
     "  crossrun plan --cell CELL (--corner CORNER | --run RUN.toml --config NAME) --group GROUP [--slews 5,40]\n"
     "                [--loads 0.72] --history DIR[,DIR]\n";
 
@@ -557,6 +559,21 @@ int leakage_report(const Arguments& arguments) {
   return 0;
 }
 
+// report_power of the register with our libraries and the kit's, from DIR/CORNER/power_ours.txt and
+// DIR/CORNER/power_kit.txt
+int register_power(const Arguments& arguments) {
+  std::vector<compare::CornerPower> corners;
+  for (const auto& corner : split_list(arguments.get("corners"))) {
+    const std::string folder = arguments.get("folder") + "/" + corner;
+    corners.push_back({corner, compare::parse_power_report(read_file(folder + "/power_ours.txt")),
+                       compare::parse_power_report(read_file(folder + "/power_kit.txt"))});
+  }
+  const std::string text = compare::register_power_report(corners, made_by(arguments));
+  write_file(arguments.get("out"), text);
+  std::cout << text;
+  return 0;
+}
+
 // the side checks of the output arcs of the given cells and configurations
 int side_report(const Arguments& arguments) {
   std::vector<TableSet> sets;
@@ -593,6 +610,7 @@ int main(int argc, char** argv) {
     if (arguments.command == "constraint-gate") return constraint_gate(arguments);
     if (arguments.command == "constraint-floors") return constraint_floors(arguments);
     if (arguments.command == "plan") return plan(arguments);
+    if (arguments.command == "register-power") return register_power(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -1,3 +1,4 @@
+`timescale 1ps/1ps
 module DFFASRHQNx1_ASAP7_75t_R (output QN, input CLK, input D, input RESETN, input SETN);
   reg stored;
 
@@ -15,4 +16,11 @@ module DFFASRHQNx1_ASAP7_75t_R (output QN, input CLK, input D, input RESETN, inp
 `endif
 
   assign QN = ~stored;
+  // specify: written by verilog/specify.py from build/lib/asap7_{tt,ss,ff}.lib
+  specify
+    (CLK => QN) = (95.3, 98.1);
+    (RESETN => QN) = (100.1, 100.1);
+    (SETN => QN) = (76.9, 77.3);
+  endspecify
+  // end of specify
 endmodule

@@ -96,7 +96,7 @@ each prints its time, and the simulation stages print their run counts.
 | floors-and-deltas | `subgrid` | runs the sample's floors and `ss-models-at-tt` on a sub-grid (slews 5, 40 and 320 ps, loads 0.72 and 46.08 fF), searches the sample's constraint tables again there from the kept brackets with their floors, and checks that the sample's Liberty has not changed |
 | merge | `merge FRESH=yes` | merges the fresh sample with the committed cells into `build/lib/asap7_CORNER.lib` |
 | pending-check | `pending-check FRESH=yes` | fails unless every left-out and every option-sensitive arc has its row in `signoff/pending` |
-| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition, the constraint gate at one point a table and the kit median, at every corner |
+| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition, the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
 The test run ends by printing `signoff/pending`. On a fresh clone of commit e46690a pinned to two
@@ -123,7 +123,7 @@ The last line of its output is the verdict, and only `SIGNOFF PASS` is signed of
 | key | what the row records |
 |---|---|
 | `asap7:CHECK:ITEM` | a failing item of `signoff`'s own checks (none stands at present) |
-| `crossrun:NAME` | a part that is not built yet (`crossrun:register`, the clock-gated register) or a known weakness with its figure (`crossrun:sc-gap`) |
+| `crossrun:NAME` | a part that is not built yet (`crossrun:register-paths`, the register's timed paths against ngspice) or a known weakness with its figure (`crossrun:sc-gap`) |
 | `crossrun:miss:SUITE.TEST` | a unit test that fails and is kept as a known miss, which the test run expects to fail |
 | `arc:CORNER/ARC` | an arc left out of the written Liberty, with its measured error |
 | `option:CORNER/ARC` | an arc that moves past the option bound of 3 % or 0.03 fJ under a floor rerun, with its move |
@@ -162,6 +162,37 @@ released on the kit's netlist (the source of `clear_preset_var1` L and `clear_pr
 `AsyncSweep.NonSequentialHoldEntryMatchesAReleaseSweep` sweeps RESETN's release against SETN's at tt
 and matches the searched entry. [Method](doc/method.md) has the table of every group.
 
+## The clock-gated register
+
+`rtl/reg8_cg.v` is an 8-bit register that uses all six cells. ICGx2 gates CLK with EN (SE forces
+the clock on), bit 0 is captured by the scan flop SDFHx1, bits 1 to 3 by DFFHQNx1 and bits 4 to 7 by
+DFFASRHQNx1 flops that RSTN clears. A stage of DFFLQNx1 flops on the falling edge mixes neighbouring
+bits, and DHLx1 latches open while the gated clock is high drive Q. ICGx2 and SDFHx1 are
+instantiated in the RTL, as clock gating and scan insertion would place them, and the rest is
+inferred.
+
+`make register` runs at tt, ss and ff and writes into `build/register/CORNER/`.
+
+| step | tool | what it does |
+|---|---|---|
+| mapping | `synth/map.tcl` (Yosys) | `synth`, `dfflibmap` onto the merged corner library and `abc` with the flow's ASAP7 settings (its ABC script, cells not to use, driver cell and load) and its whole list of the kit's combinational libraries of the corner; fails on any Yosys cell left and on a missing cell of the six |
+| proof | `synth/proof.tcl` (Yosys) | the RTL and the netlist, both read with the cells' Verilog models in `verilog/` and flattened, through `clk2fflogic`, `miter -equiv` and `sat -tempinduct`; an undecided proof fails |
+| power | `sta/register_power.tcl` (OpenSTA) | `report_power` per instance at 1 GHz with our library, and again with the kit's sequential library in its place |
+
+The miter compares every register bit as well as the outputs, matched by name, because the
+netlist's flops are named after the bits they hold (`stage[3]_reg`). On the outputs alone the
+induction stays undecided, since with EN low a gated register can hold a difference for any number
+of cycles. Four netlists in `tests/cases/register/proof/` must fail the proof with a counterexample
+(ENA tied high, the first stage clocked around ICGx2, one falling-edge flop on the rising edge, and
+a QN inverter left out), and the tt mapping must equal the committed `synth/reg8_cg_tt.v`.
+`signoff`'s logic check holds each Verilog model to the transistors at every corner.
+
+The reports are `reports/asap7_register.txt` (cell counts and proofs) and
+`reports/asap7_register_power.txt` (power per instance, ours beside the kit's, with sums for the
+clock gate, the flops and latches, and the combinational cells). The enable is on half of the time,
+the data inputs make 0.2 transitions a cycle, and the clock is propagated, because OpenSTA would
+otherwise read the clock pins' power at a 0 ps transition.
+
 ## Packages
 
 Eigen 3, GoogleTest, toml++ and zlib come from Debian, as the crossrun-power architecture names them
@@ -192,7 +223,9 @@ same sources. libngspice, OpenSTA, Yosys and `signoff` come with the machine.
 | `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables |
 | `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`), committed |
 | `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written, `constraints/signoff/` those that `signoff` showed wrong |
-| `sta/` | Tcl for OpenSTA: `register_paths.tcl`, what a small register of the edge flip-flops times |
+| `rtl/`, `verilog/` | the clock-gated register `reg8_cg.v`, and the Verilog models of the six cells |
+| `synth/` | Yosys scripts of the register's mapping (`map.tcl`) and proof (`proof.tcl`), and the mapped tt netlist |
+| `sta/` | Tcl for OpenSTA: `register_power.tcl`, the register's power, and `register_paths.tcl`, what a small register of the edge flip-flops times |
 | `reports/` | short generated reports, committed |
 | `signoff/` | the signoff configuration, the locked limits, `pending` |
 | `doc/` | `method.md`, `results.md`, `design_review.rst` |
