@@ -438,6 +438,37 @@ only one side wrote are counted and named, and an arc that failed on either side
 failure and never compared. Each whole candidate then gets a histogram of its relative deltas in
 fixed bins.
 
+## The clock-gated register
+
+The register `rtl/reg8_cg.v` is where the six cells first work together, so it is mapped, proven and
+reported at every corner (`make register`). Yosys maps it with the flow's own ASAP7 synthesis
+settings, read from the platform's `config.mk`: the cells not to use, the ABC script
+`abc_speed.script`, the driver cell and load in `-constr`, and the flow's whole list of the corner's
+Liberty files less the sequential one (AO, INVBUF, OA and SIMPLE). With INVBUF and SIMPLE alone
+`abc` stopped with status B, so the list is never cut. Before `dfflibmap`, every register bit's
+cell is renamed after the bit it holds (`rename -wire -suffix _reg`), so the netlist names its flops
+`cleared[4]_reg` or `stage[3]_reg` as a synthesis tool would.
+
+The proof reads the RTL and the netlist with the same Verilog models of the six cells and flattens
+both. Yosys cannot read ICGx2's `statetable`, and a black box would prove nothing about it, so the
+models are what both sides share, and `signoff`'s logic check holds each of them to the transistors
+at every corner. `clk2fflogic -nopeepopt` turns every flop and latch into logic on one global clock,
+and `miter -equiv` with `sat -tempinduct -set-init-zero` proves the miter. The default peephole
+rewrite replaces ICGx2's latch with a new flop under a generated name, so it is turned off.
+
+The miter compares every state point besides the outputs. An instance named `NAME[BIT]_reg` is
+compared with that bit of the RTL, and an instance that the RTL holds too (the clock gate, the scan
+flop) with its own model's state. On the outputs alone the induction was still undecided at 20
+steps, because with EN low a gated register can hold a difference for any number of cycles. With
+the state points it closes at length 1. A proof of the stronger miter is also a proof of the
+outputs, and a netlist whose flop names do not match the RTL fails rather than passes.
+
+Power comes from OpenSTA's `report_power` at 1 GHz with a propagated clock. An ideal clock has
+OpenSTA read the clock pins' internal power at a 0 ps transition, below the table grid, which put
+one flop's figure 4 % off its tables at 52 ps. The same netlist is reported once with our merged
+library and once with the kit's sequential library in its place, both beside the kit's
+combinational libraries of the corner.
+
 ## Run cache
 
 Every run that succeeds is stored under `CROSSRUN_CACHE` (default `$HOME/.cache/crossrun`, never in

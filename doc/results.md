@@ -438,6 +438,45 @@ fJ of 0.150 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.tx
 SDFHx1 and 304 of DFFASRHQNx1 at each corner). These reports were last written by `make reports` at
 commit d1a2e3e (DFFHQNx1, DFFLQNx1), f801e3b (DHLx1, SDFHx1) and 2987294 (DFFASRHQNx1).
 
+## The clock-gated register
+
+`make register` at commit 9f0c889 mapped `rtl/reg8_cg.v` at every corner into the same 41 cells:
+one ICGx2, one SDFHx1, three DFFHQNx1, four DFFASRHQNx1, eight DFFLQNx1, eight DHLx1, eight
+XOR2x1 and eight INVx1 (`reports/asap7_register.txt`). `abc` folded the inverters behind the first
+stage's QN into the XOR gates, and the eight INVx1 are those behind the falling-edge stage. Each
+netlist was proven equal to the RTL at induction length 1 in about 1.1 s. The four failing
+netlists each failed with a counterexample from the all-zero start: ENA tied high at step 1, the
+bypass and the lost inverter at step 2, and the swapped edge at step 3.
+
+With 0.2 data transitions a cycle and the enable on half of the time, `report_power` gives, in uW at
+1 GHz (`reports/asap7_register_power.txt`):
+
+| corner | group | internal, ours | internal, kit | total, ours | total, kit |
+|---|---|---|---|---|---|
+| tt | clock gate | 1.204 | 1.034 | 4.097 | 3.964 |
+| tt | flops and latches | 19.27 | 19.33 | 22.08 | 22.14 |
+| tt | combinational | 1.739 | 1.742 | 2.549 | 2.618 |
+| tt | design | 22.21 | 22.10 | 28.72 | 28.72 |
+| ss | clock gate | 0.941 | 0.812 | 3.148 | 3.062 |
+| ss | design | 17.52 | 17.54 | 22.59 | 22.72 |
+| ff | clock gate | 1.606 | 1.396 | 5.417 | 5.262 |
+| ff | design | 29.20 | 29.11 | 37.74 | 37.78 |
+
+Per flop and latch, ours and the kit's internal power agree within 1.6 % at every corner. ICGx2's is
+15 to 17 % above the kit's, because the kit writes the enabled gate's CLK to GCLK `rise_power` as a
+scalar 0 (see the clock gate above). The combinational cells come from the kit in both runs, and
+their totals differ only through the pin capacitances of our cells. The whole design agrees within
+0.6 %, so a user who takes the kit's sequential library loses about a seventh of the clock gate's
+internal power and little else in this register.
+
+`RegisterPower.OneFlopAgreesWithTableSum` holds OpenSTA's internal power of one DFFHQNx1 at tt (52
+ps rising and 230 ps falling inputs, 3.1 fF, D at 0.3 transitions a cycle and a duty of 0.3) to the
+sum of our tables at the same slews, load and activities: 1.49665902 against 1.49665887 uW, with a
+bound of 1e-4. The same sum without the VSS groups misses by 49.5 %, with rise and fall swapped by
+1.48 % and doubled by 100 %. With an ideal clock OpenSTA read the clock pin's power at 0 ps and gave
+1.5052 uW against 1.4454 uW from the tables at 52 ps, which is why the register's clock is
+propagated.
+
 ## CI
 
 `.ci/run` on a fresh clone of commit e46690a (pulse widths in every state, DFFASRHQNx1's
