@@ -144,6 +144,7 @@ int arcs(const Arguments& arguments) {
   for (const auto& stimulus : derive_stimuli(cell)) {
     std::string line = stimulus.group + "  " + stimulus.arc;
     if (stimulus.side_states.size() > 1) line += "  (" + std::to_string(stimulus.side_states.size()) + " side states)";
+    if (stimulus.kind == ArcKind::hidden && state_histories(cell, stimulus.state).size() > 1) line += "  (and functional)";
     std::cout << line << "\n";
     for (const auto& power : stimulus.power)
       if (power.arc != stimulus.arc || power.states.size() > 1)

@@ -645,6 +645,34 @@ bool sequence_output(const SequentialCell& cell, const Levels& start, const Leve
   return levels.at(cell.output);
 }
 
+// The clock opens on the data inputs at `start`, closes again when the state wants it closed, and
+// then each data input that differs from the state moves, one after another.
+Sequence stored_from(const SequentialCell& cell, const Levels& start, const Levels& state) {
+  std::vector<std::string> data;
+  for (const auto& pin : cell.inputs)
+    if (pin != cell.clock) data.push_back(pin);
+  const double slew = Bench::conditioning_slew;
+  Sequence sequence;
+  sequence.initial = start;
+  sequence.initial[cell.clock] = !cell.clock_active;
+  double time = settle_after_start;
+  sequence.edges.push_back({cell.clock, {time, cell.clock_active, slew, false}});
+  time += edge_spacing;
+  if (state.at(cell.clock) != cell.clock_active) {
+    sequence.edges.push_back({cell.clock, {time, !cell.clock_active, slew, false}});
+    time += edge_spacing;
+  }
+  for (const auto& pin : data) {
+    if (start.at(pin) == state.at(pin)) continue;
+    sequence.edges.push_back({pin, {time, state.at(pin), slew, false}});
+    time += edge_spacing;
+  }
+  // the supply currents must have settled before the measured edge
+  sequence.stop = time - edge_spacing + quiet_before_event;
+  sequence.expect = {{cell.output, state.at(cell.output)}};
+  return sequence;
+}
+
 }  // namespace
 
 // The storing edge first: the clock starts closed with the data inputs at the assignment nearest the
@@ -672,27 +700,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
     }
   }
   if (!best) throw std::runtime_error(cell.name + ": no data input leaves " + cell.output + (wanted ? " high" : " low"));
-
-  const double slew = Bench::conditioning_slew;
-  Sequence sequence;
-  sequence.initial = *best;
-  sequence.initial[cell.clock] = !cell.clock_active;
-  double time = settle_after_start;
-  sequence.edges.push_back({cell.clock, {time, cell.clock_active, slew, false}});
-  time += edge_spacing;
-  if (state.at(cell.clock) != cell.clock_active) {
-    sequence.edges.push_back({cell.clock, {time, !cell.clock_active, slew, false}});
-    time += edge_spacing;
-  }
-  for (const auto& pin : data) {
-    if (best->at(pin) == state.at(pin)) continue;
-    sequence.edges.push_back({pin, {time, state.at(pin), slew, false}});
-    time += edge_spacing;
-  }
-  // the supply currents must have settled before the measured edge
-  sequence.stop = time - edge_spacing + quiet_before_event;
-  sequence.expect = {{cell.output, wanted}};
-  return sequence;
+  return stored_from(cell, *best, state);
 }
 
 Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control) {
@@ -706,6 +714,62 @@ Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, cons
   sequence.stop = settle_after_start + quiet_before_event;
   sequence.expect = {{cell.output, state.at(cell.output)}};
   return sequence;
+}
+
+// A design stores through its data input with every clear and preset released and the other inputs
+// at levels under which the next state follows that input (SDFHx1's SE low). The first data input of
+// the skeleton that the next state names carries the value, the one the state holds, or the one that
+// its asserted controls force.
+Sequence functional_sequence(const SequentialCell& cell, const Levels& state) {
+  if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + state_when(cell, state) + " cannot be held");
+  const bool wanted = state.at(cell.output);
+  std::vector<std::string> data;
+  for (const auto& pin : cell.inputs)
+    if (pin != cell.clock) data.push_back(pin);
+  const auto is_control = [&](const std::string& pin) { return cell.clear.names().count(pin) || cell.preset.names().count(pin); };
+  const auto path = std::find_if(data.begin(), data.end(),
+                                 [&](const std::string& pin) { return !is_control(pin) && cell.next.names().count(pin); });
+  if (path == data.end()) throw std::runtime_error(cell.name + ": the next state names no data input");
+  const std::string carrier = *path;
+  // where a control forces the output, the value clocked in is the one it forces
+  const bool value = cell.stored(state);
+
+  const Levels* best = nullptr;
+  int best_distance = 0;
+  const auto candidates = assignments(data);
+  for (const auto& candidate : candidates) {
+    if (cell.forced_output(candidate)) continue;
+    Levels flipped = candidate;
+    flipped[carrier] = !candidate.at(carrier);
+    if (cell.next.evaluate(candidate) == cell.next.evaluate(flipped) || cell.next.evaluate(candidate) != value) continue;
+    if (sequence_output(cell, candidate, state, data) != wanted) continue;
+    int distance = 0;
+    for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
+    if (!best || distance < best_distance) {
+      best = &candidate;
+      best_distance = distance;
+    }
+  }
+  if (!best) throw std::runtime_error(cell.name + ": " + carrier + " stores no value that leaves " + state_when(cell, state));
+  return stored_from(cell, *best, state);
+}
+
+bool same_sequence(const Sequence& a, const Sequence& b) {
+  if (a.initial != b.initial || a.expect != b.expect || a.stop != b.stop || a.edges.size() != b.edges.size()) return false;
+  for (std::size_t k = 0; k < a.edges.size(); ++k) {
+    const auto &x = a.edges[k], &y = b.edges[k];
+    if (x.pin != y.pin || x.edge.start != y.edge.start || x.edge.rise != y.edge.rise || x.edge.slew != y.edge.slew ||
+        x.edge.shaped != y.edge.shaped)
+      return false;
+  }
+  return true;
+}
+
+std::vector<History> state_histories(const SequentialCell& cell, const Levels& state) {
+  std::vector<History> histories = {{"conditioned", state_sequence(cell, state)}};
+  Sequence functional = functional_sequence(cell, state);
+  if (!same_sequence(functional, histories.front().sequence)) histories.push_back({"functional", functional});
+  return histories;
 }
 
 EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,

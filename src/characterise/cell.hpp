@@ -122,6 +122,21 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state);
 // start and the control asserted last, so that no clock edge comes under it.
 Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control);
 
+// The state as a design reaches it: the value clocked in through the first data input that the next
+// state names, with every clear and preset released and the other inputs at levels under which the
+// next state follows that input (SDFHx1's SE low); then the other inputs move one at a time.
+Sequence functional_sequence(const SequentialCell& cell, const Levels& state);
+
+// One way into a state. A net between two series devices that are both off keeps what the last moves
+// left on it, which no when can name, so a state is measured from each of its histories.
+struct History {
+  std::string name;   // "conditioned" (state_sequence) or "functional"
+  Sequence sequence;
+};
+// the conditioning, and the functional sequence where it differs
+std::vector<History> state_histories(const SequentialCell& cell, const Levels& state);
+bool same_sequence(const Sequence& a, const Sequence& b);
+
 // the stimulus's edge from `state` (one of its side states); slew, load and hint in seconds and farads
 EventSpec stimulus_event(const SequentialCell& cell, const Stimulus& stimulus, const Levels& state, double slew,
                          double load, double hint = 0);

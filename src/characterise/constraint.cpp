@@ -595,8 +595,9 @@ ConstraintProbe::Outcome ConstraintProbe::run(double x, double after_capture, do
     return outcome;   // no pulse at all: nothing is stored
   }
   TrialSpec spec;
-  spec.conditioning = stimulus_.asserted_last ? asserted_sequence(cell_, stimulus_.state, stimulus_.pin)
-                                              : state_sequence(cell_, stimulus_.state);
+  spec.conditioning = stimulus_.functional      ? functional_sequence(cell_, stimulus_.state)
+                       : stimulus_.asserted_last ? asserted_sequence(cell_, stimulus_.state, stimulus_.pin)
+                                                 : state_sequence(cell_, stimulus_.state);
   spec.edges = edges.edges;
   spec.load = load_;
   spec.length = std::max(edges.capture + after_capture, edges.last_end + 20 * ps);

@@ -156,6 +156,8 @@ struct ConstraintStimulus {
   // a recovery or removal searched again from the control asserted last (asserted_sequence), because
   // the cell lets go sooner after that history than after a clock edge under the control
   bool asserted_last = false;
+  // searched from functional_sequence
+  bool functional = false;
 };
 
 const std::vector<std::string>& constraint_groups();

@@ -77,6 +77,24 @@ void compare(std::vector<PlaybackPoint>& points, const std::string& name, const 
   points.push_back(point);
 }
 
+// OpenSTA adds the groups of both supplies, so a hidden event's sum is held to the bound as well
+void compare_sum(std::vector<PlaybackPoint>& points, const std::string& name, const liberty::Group& vdd_group,
+                 const liberty::Group& vss_group, const std::string& kind, double slew, double direct) {
+  PlaybackPoint point;
+  point.table = name;
+  point.slew = slew;
+  point.direct = direct;
+  point.bound = std::max(relative_bound * std::fabs(direct), absolute_bound);
+  if (!vss_group.child(kind)) {
+    point.message = "no written table on VSS";
+    points.push_back(point);
+    return;
+  }
+  point.written = liberty::read_table(*vdd_group.child(kind)).lookup(slew) + liberty::read_table(*vss_group.child(kind)).lookup(slew);
+  point.ok = std::fabs(point.written - point.direct) <= point.bound;
+  points.push_back(point);
+}
+
 }  // namespace
 
 std::vector<std::pair<double, double>> draw_points(const std::string& condition, unsigned seed, int count,
@@ -172,10 +190,19 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
       const auto* vss_group = hidden_group(*input, stimulus.when, "VSS");
       if (!vdd_group || !vss_group || !vdd_group->child(kind)) continue;   // left out, and listed as excluded
       played.insert(vdd_group->child(kind));
+      // every history of the state must meet the written entry, each supply and their sum
       const std::string name = cell.name + "/" + stimulus.pin + "/" + stimulus.when + "/" + kind;
+      const auto histories = state_histories(cell, stimulus.state);
       for (auto [slew, load] : draw_points(name, seed, count, header.passive_slews, {})) {
-        run(stimulus_event(cell, stimulus, stimulus.state, slew * time_unit, header.power_loads.front() * cap_unit), name,
-            vdd_group, vss_group, kind, slew, 0, false);
+        for (const auto& history : histories) {
+          auto spec = stimulus_event(cell, stimulus, stimulus.state, slew * time_unit, header.power_loads.front() * cap_unit);
+          spec.conditioning = history.sequence;
+          const std::string named = history.name == histories.front().name ? name : name + "/" + history.name;
+          const std::size_t before = points.size();
+          run(spec, named, vdd_group, vss_group, kind, slew, 0, false);
+          if (points.size() == before + 2 && points[before].message.empty() && points[before + 1].message.empty())
+            compare_sum(points, named + "/sum", *vdd_group, *vss_group, kind, slew, points[before].direct + points[before + 1].direct);
+        }
       }
     }
   }
