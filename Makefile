@@ -54,10 +54,9 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # program only for its order, so a rebuilt program does not run them again; remove a batch to run it
 # again. A floor rerun (CONFIG.reltol, .method, .step) runs on the sub-grid and starts each search
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
-CONSTRAINT_GROUPS := setup hold min_pulse_width recovery removal non_seq_setup non_seq_hold
-# the groups whose timing types the cell's skeleton declares, as ConstraintStimuli.SkeletonTextNamesTheGroupsOfTheStimuli
-# holds them to the program's
-cell_groups = $(foreach group,$(CONSTRAINT_GROUPS),$(if $(shell grep -qs 'timing_type : $(group)' cells/$(1).lib && echo yes),$(group)))
+# the jobs of the groups that the cell's skeleton declares, each group's functional states in a job of
+# their own (GROUP-functional), as the program lists them once it is built
+cell_groups = $(shell $(CROSSRUN) constraint-jobs --cell $(1))
 CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7
@@ -281,6 +280,9 @@ $(REPORTS)/kit_power_%.txt: FORCE
 
 FORCE:
 
+# the cells with hidden states that two histories reach
+HISTORY_CELLS := $(filter SDFHx1 DFFASRHQNx1 ICGx2,$(CELLS))
+
 # the committed reports: two points a condition when a library is written, and the floors of
 # every written corner and cell
 reports: merge devices sc-report
@@ -290,6 +292,8 @@ reports: merge devices sc-report
 	  --out reports/asap7_leakage_sides.txt --target reports > /dev/null
 	$(CROSSRUN) side-report --tables build/tables --cells $(call comma_list,$(CELLS)) --configs $(call comma_list,$(CORNERS)) \
 	  --out reports/asap7_side_inputs.txt --target reports > /dev/null
+	$(CROSSRUN) history-report --tables build/tables --cells $(call comma_list,$(HISTORY_CELLS)) --configs $(call comma_list,$(CORNERS)) \
+	  --out reports/asap7_hidden_histories.txt --target reports > /dev/null
 	cat $(foreach corner,$(CORNERS),$(foreach cell,$(CONSTRAINT_CELLS),build/floors/$(corner)-$(cell)-constraints.txt)) \
 	  > reports/asap7_constraints.txt
 	$(MAKE) --no-print-directory register-paths

@@ -57,6 +57,8 @@ const char* const usage =
     "  crossrun sc-report --tables DIR --devices DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun leakage-report --run RUN.toml --tables DIR --cells CELL,CELL --corners NAME,NAME --out FILE [--target MAKE]\n"
     "  crossrun side-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun history-report --tables DIR --cells CELL,CELL --configs NAME,NAME --out FILE [--target MAKE]\n"
+    "  crossrun constraint-jobs --cell CELL\n"
     "  crossrun constraint-gate --corner CORNER --cell CELL --lib LIB --excluded CELL.excluded --points N --seed S\n"
     "                           --report FILE [--misses FILE] [--constraints DIR]\n"
     "  crossrun constraint-floors --run RUN.toml --config NAME --cell CELL --tables DIR --slews 5,40,320 --report FILE\n"
@@ -157,6 +159,8 @@ int arcs(const Arguments& arguments) {
               << (states.size() > 1 ? ", " + std::to_string(states.size()) + " states" : "") << ")\n";
     if (states.size() > 1)
       for (const auto& state : states) std::cout << "    state  " << state.state_name << "\n";
+    for (const auto& state : states)
+      if (state_histories(cell, state.state).size() > 1) std::cout << "    functional history differs: " << state_when(cell, state.state) << (state.asserted_last ? " (asserted last)" : "") << "\n";
     ++counts[stimulus.group];
   }
   for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";
@@ -176,11 +180,12 @@ std::vector<std::string> used_constraint_groups(const Environment& env, const st
   const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
   std::vector<std::string> groups;
   for (const auto& group : constraint_groups())
-    for (const auto& stimulus : stimuli)
-      if (stimulus.group == group) {
-        groups.push_back(group);
-        break;
-      }
+    for (const auto& job : {group, functional_job(group)})
+      for (const auto& stimulus : stimuli)
+        if (stimulus.group == job) {
+          groups.push_back(job);
+          break;
+        }
   return groups;
 }
 
@@ -428,7 +433,7 @@ int plan(const Arguments& arguments) {
 
   std::size_t entries = 0;
   bool constraint = false;
-  for (const auto& known : constraint_groups()) constraint = constraint || known == group;
+  constraint = !job_group(group).empty();
   if (constraint) {
     for (const auto& stimulus : constraint_stimuli(sequential))
       if (stimulus.group == group)
@@ -457,12 +462,14 @@ int plan(const Arguments& arguments) {
   for (const auto& dir : split_list(arguments.get("history"))) {
     if (!fs::is_directory(dir)) throw std::runtime_error("no history folder " + dir);
     for (const auto& item : fs::recursive_directory_iterator(dir)) {
-      if (item.path().filename() != group + ".json") continue;
+      // a functional job is planned from its group's batches as well
+      const std::string file = item.path().filename().string();
+      if (file != group + ".json" && !(constraint && file == job_group(group) + ".json")) continue;
       auto batch = load_tables(item.path().string());
       if (kind_of(batch.config, batch.corner) == kind) history.push_back(batch);
     }
   }
-  const auto estimate = compare::plan_estimate(entries, group, history);
+  const auto estimate = compare::plan_estimate(entries, constraint ? job_group(group) : group, history);
   std::cout << compare::plan_text(estimate, cell + " " + config.name + " " + group);
   return estimate.fits ? 0 : 1;
 }
@@ -576,6 +583,24 @@ int register_power(const Arguments& arguments) {
 }
 
 // the side checks of the output arcs of the given cells and configurations
+int history_report(const Arguments& arguments) {
+  std::vector<TableSet> sets;
+  for (const auto& config : split_list(arguments.get("configs")))
+    for (const auto& cell : split_list(arguments.get("cells")))
+      for (const std::string group : {"hidden_clock", "hidden_data"})
+        sets.push_back(load_tables(arguments.get("tables") + "/" + config + "/" + cell + "/" + group + ".json"));
+  const std::string text = compare::history_report(sets, made_by(arguments));
+  write_file(arguments.get("out"), text);
+  std::cout << text;
+  return 0;
+}
+
+// the constraint jobs of a cell, for the Makefile
+int constraint_jobs(const Arguments& arguments) {
+  for (const auto& job : used_constraint_groups(environment(), arguments.get("cell"))) std::cout << job << "\n";
+  return 0;
+}
+
 int side_report(const Arguments& arguments) {
   std::vector<TableSet> sets;
   for (const auto& config : split_list(arguments.get("configs")))
@@ -608,6 +633,8 @@ int main(int argc, char** argv) {
     if (arguments.command == "sc-report") return sc_report(arguments);
     if (arguments.command == "leakage-report") return leakage_report(arguments);
     if (arguments.command == "side-report") return side_report(arguments);
+    if (arguments.command == "history-report") return history_report(arguments);
+    if (arguments.command == "constraint-jobs") return constraint_jobs(arguments);
     if (arguments.command == "constraint-gate") return constraint_gate(arguments);
     if (arguments.command == "constraint-floors") return constraint_floors(arguments);
     if (arguments.command == "plan") return plan(arguments);

@@ -301,6 +301,39 @@ const std::vector<std::string>& constraint_groups() {
   return groups;
 }
 
+std::string functional_job(const std::string& group) { return group + "-functional"; }
+
+std::string job_group(const std::string& job) {
+  for (const auto& group : constraint_groups())
+    if (job == group || job == functional_job(group)) return group;
+  return "";
+}
+
+namespace {
+
+// Each table is followed by its states that the functional history reaches another way, once a state.
+std::vector<ConstraintStimulus> with_functional_states(const SequentialCell& cell, const std::vector<ConstraintStimulus>& stimuli) {
+  std::vector<ConstraintStimulus> all;
+  for (const auto& states : tables_of(stimuli)) {
+    all.insert(all.end(), states.begin(), states.end());
+    std::vector<Levels> done;
+    for (const auto& state : states) {
+      if (std::find(done.begin(), done.end(), state.state) != done.end()) continue;
+      done.push_back(state.state);
+      if (state_histories(cell, state.state).size() < 2) continue;
+      ConstraintStimulus functional = state;
+      functional.asserted_last = false;
+      functional.functional = true;
+      functional.group = functional_job(state.group);
+      functional.state_name = state_when(cell, state.state) + " functional";
+      all.push_back(functional);
+    }
+  }
+  return all;
+}
+
+}  // namespace
+
 std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
   std::vector<ConstraintStimulus> stimuli;
   for (const auto& arc : cell.constraints) {
@@ -403,7 +436,7 @@ std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell) {
       throw std::runtime_error(cell.name + ": the " + arc.timing_type + " group of " + arc.pin + (arc.when.empty() ? "" : " when " + arc.when) +
                                " changes no value that the order of its edges decides, in any state");
   }
-  return stimuli;
+  return with_functional_states(cell, stimuli);
 }
 
 std::vector<std::vector<ConstraintStimulus>> tables_of(const std::vector<ConstraintStimulus>& stimuli) {

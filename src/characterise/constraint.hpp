@@ -156,11 +156,16 @@ struct ConstraintStimulus {
   // a recovery or removal searched again from the control asserted last (asserted_sequence), because
   // the cell lets go sooner after that history than after a clock edge under the control
   bool asserted_last = false;
-  // searched from functional_sequence
+  // searched from functional_sequence, in a job of its own (GROUP-functional)
   bool functional = false;
 };
 
 const std::vector<std::string>& constraint_groups();
+// A group's states whose functional history differs from their conditioning are searched again from
+// it in a job of their own, so that the kept batch of the group stands as it is.
+std::string functional_job(const std::string& group);
+// the group of a constraint job, its own or a functional one's; empty where the name is neither
+std::string job_group(const std::string& job);
 // Every constraint stimulus of the cell, in the skeleton's order; the states of one pulse width
 // follow each other under its arc.
 std::vector<ConstraintStimulus> constraint_stimuli(const SequentialCell& cell);

@@ -14,6 +14,7 @@
 
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
+#include "characterise/history.hpp"
 #include "characterise/simulate.hpp"
 #include "liberty/table.hpp"
 
@@ -21,8 +22,8 @@ namespace crossrun::characterise {
 
 namespace {
 
-constexpr double absolute_bound = 0.05;   // fJ
-constexpr double relative_bound = 0.05;
+constexpr double absolute_bound = hidden_absolute_bound;   // fJ
+constexpr double relative_bound = blend_relative_bound;
 
 // FNV-1a, so the draws do not depend on the standard library's hash
 std::uint32_t stable_hash(const std::string& text) {

@@ -10,6 +10,7 @@
 
 #include "characterise/constraint.hpp"
 #include "characterise/devices.hpp"
+#include "characterise/history.hpp"
 #include "characterise/progress.hpp"
 #include "compare/deltas.hpp"
 
@@ -53,7 +54,7 @@ struct Context {
 void add_entry(TableSet& tables, const std::string& kind, const std::string& pin, const std::string& related,
                const std::string& when, const std::string& pg_pin, const std::string& arc, std::vector<double> index_1,
                std::vector<double> index_2, std::vector<double> values) {
-  tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values), ""});
+  tables.entries.push_back({kind, pin, related, when, pg_pin, arc, std::move(index_1), std::move(index_2), std::move(values), "", ""});
 }
 
 struct GridResult {
@@ -193,27 +194,47 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
   }
 }
 
-// One input edge with the output holding, swept over the passive slews from one stored state.
+// One input edge with the output holding, swept over the passive slews from one stored state and
+// written so that every history of the state meets it; where no entry can, the arc is left out with
+// its spread.
 void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<double>& slews, double load) {
   const std::string& arc = stimulus.arc;
   const std::string edge_name = stimulus.rise ? "rise" : "fall";
   std::vector<double> energy_vdd, energy_vss;
   double capacitance = 0;
   const std::size_t middle = slews.size() / 2;
+  const double in_units = 1e-15 / context.cap_unit;   // the blend is in fJ
   for (std::size_t i = 0; i < slews.size(); ++i) {
-    auto spec = stimulus_event(context.cell, stimulus, stimulus.state, slews[i] * context.time_unit, load * context.cap_unit);
     context.progress.begin(arc + " " + format_point(slews[i], load));
-    auto result = context.bench.event(spec);
-    context.progress.end(result.ok);
-    if (!result.ok) {
-      context.tables.failures.push_back({arc, format_point(slews[i], load), result.message});
+    const auto point = hidden_point(context.bench, context.cell, stimulus, slews[i] * context.time_unit, load * context.cap_unit);
+    context.progress.end(point.message.empty());
+    if (!point.message.empty()) {
+      context.tables.failures.push_back({arc, format_point(slews[i], load), point.message});
       // the arc is left out, so its remaining points count as failed
       for (std::size_t rest = i + 1; rest < slews.size(); ++rest) context.progress.end(false);
       return;
     }
-    energy_vdd.push_back(result.energy.energy_vdd / context.cap_unit);
-    energy_vss.push_back(result.energy.energy_vss / context.cap_unit);
-    if (i == middle) capacitance = std::fabs(result.pin_charge.at(stimulus.pin)) / context.bench.vdd() / context.cap_unit;
+    if (point.energies.size() > 1) {
+      HistorySpread spread{arc, slews[i], point.energies, point.blend.vdd * in_units, point.blend.vss * in_units, point.blend.ratio};
+      for (auto& history : spread.histories) {
+        history.vdd *= in_units;
+        history.vss *= in_units;
+      }
+      context.tables.history_spreads.push_back(spread);
+    }
+    if (point.blend.ratio > 1) {
+      char message[200];
+      std::snprintf(message, sizeof message,
+                    "no entry serves both histories: they differ by %.4f fJ on VDD, %.4f fJ on VSS and %.4f fJ in the sum, "
+                    "%.3g times the playback bound",
+                    point.blend.spread_vdd, point.blend.spread_vss, point.blend.spread_sum, point.blend.ratio);
+      context.tables.failures.push_back({arc, format_point(slews[i], load), message});
+      for (std::size_t rest = i + 1; rest < slews.size(); ++rest) context.progress.end(false);
+      return;
+    }
+    energy_vdd.push_back(point.blend.vdd * in_units);
+    energy_vss.push_back(point.blend.vss * in_units);
+    if (i == middle) capacitance = point.capacitance / context.cap_unit;
   }
 
   auto& tables = context.tables;
@@ -316,11 +337,29 @@ void constraint_table(Context& context, const Setup& setup, const std::vector<Co
   std::vector<double> written;
   for (double value : largest.values) written.push_back(value / context.time_unit);
   Entry entry{stimulus.kind, stimulus.pin, stimulus.related_pin, stimulus.when, "", stimulus.arc, rows, columns, written,
-              stimulus.timing_type};
+              stimulus.timing_type, stimulus.functional ? "functional" : ""};
   context.tables.entries.push_back(entry);
 }
 
 }  // namespace
+
+HiddenPoint hidden_point(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew, double load) {
+  HiddenPoint point;
+  const auto histories = state_histories(cell, stimulus.state);
+  for (const auto& history : histories) {
+    auto spec = stimulus_event(cell, stimulus, stimulus.state, slew, load);
+    spec.conditioning = history.sequence;
+    const auto result = bench.event(spec);
+    if (!result.ok) {
+      point.message = (histories.size() > 1 ? history.name + " history: " : "") + result.message;
+      return point;
+    }
+    point.energies.push_back({history.name, result.energy.energy_vdd / 1e-15, result.energy.energy_vss / 1e-15});
+    if (point.energies.size() == 1) point.capacitance = std::fabs(result.pin_charge.at(stimulus.pin)) / bench.vdd();
+  }
+  point.blend = blend_histories(point.energies, hidden_absolute_bound);
+  return point;
+}
 
 double constraint_load(const liberty::Header& header) {
   if (header.delay_loads.empty()) throw std::runtime_error("the kit header has no loads");
@@ -429,13 +468,13 @@ TableSet simulate_constraints(const Setup& setup, const SequentialCell& cell, co
   const auto pulse = pick(header.pulse_slews, sweep.slews);
   std::size_t points = 0;
   for (const auto& stimulus : stimuli)
-    points += stimulus.group == "min_pulse_width" ? pulse.size() : constrained.size() * related.size();
+    points += stimulus.timing_type == "min_pulse_width" ? pulse.size() : constrained.size() * related.size();
 
   Bench bench(setup, group, cell.inputs, {cell.output}, run_dir);
   JobProgress job(bench, cell, setup, group, points);
   Context context{cell, bench, tables, job.progress(), header.time_unit, header.capacitance_unit};
   for (const auto& states : tables_of(stimuli)) {
-    if (states.front().group == "min_pulse_width") constraint_table(context, setup, states, pulse, {}, starts);
+    if (states.front().timing_type == "min_pulse_width") constraint_table(context, setup, states, pulse, {}, starts);
     else constraint_table(context, setup, states, constrained, related, starts);
   }
   job.finish();
@@ -452,9 +491,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   const std::clock_t started = std::clock();
   auto skeleton = liberty::parse_file(setup.skeleton_path);
   const SequentialCell cell = read_cell(skeleton_cell(skeleton));
-  const auto& constraint = constraint_groups();
-  if (std::find(constraint.begin(), constraint.end(), group) != constraint.end())
-    return simulate_constraints(setup, cell, group, run_dir, sweep, starts);
+  if (!job_group(group).empty()) return simulate_constraints(setup, cell, group, run_dir, sweep, starts);
   if (starts) throw std::runtime_error("starting brackets are for constraint groups, not for " + group);
   const auto& groups = cell_groups();
   if (std::find(groups.begin(), groups.end(), group) == groups.end()) throw std::runtime_error("unknown arc group " + group);
@@ -506,7 +543,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
         tables.failures.push_back({stimulus.arc, "hold " + format_hold(result.hold), result.message});
         continue;
       }
-      tables.entries.push_back({"leakage", "", "", stimulus.when, "VDD", stimulus.arc, {}, {}, {result.power / header.leakage_unit}, ""});
+      tables.entries.push_back({"leakage", "", "", stimulus.when, "VDD", stimulus.arc, {}, {}, {result.power / header.leakage_unit}, "", ""});
       const double unit = header.leakage_unit / bench.vdd();
       tables.leakage_sides.push_back({stimulus.arc, result.supplies.vdd.mean / unit, result.supplies.vss.mean / unit,
                                       result.supplies.inputs / unit});

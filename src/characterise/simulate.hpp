@@ -5,6 +5,7 @@
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
 #include "characterise/config.hpp"
+#include "characterise/history.hpp"
 #include "characterise/tables.hpp"
 
 namespace crossrun::characterise {
@@ -19,6 +20,17 @@ struct Sweep {
 // job given the reference's tables (`starts`) starts each search from the reference's last bracket.
 TableSet simulate_cell(const Setup& setup, const std::string& group, const std::string& run_dir, const Sweep& sweep,
                        const TableSet* starts = nullptr);
+
+// One hidden-power point from each history of the stimulus's state (slew and load in seconds and
+// farads): their energies in fJ, the entries that serve all of them, and the pin's capacitance in
+// farads from the first history. A failed run leaves a message.
+struct HiddenPoint {
+  std::string message;
+  std::vector<HistoryEnergies> energies;
+  Blend blend;
+  double capacitance = 0;
+};
+HiddenPoint hidden_point(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew, double load);
 
 // the load on the output while a constraint is searched: the middle of the delay loads
 double constraint_load(const liberty::Header& header);

@@ -23,6 +23,7 @@ void save_tables(const TableSet& tables, const std::string& path) {
                                    {"arc", entry.arc}, {"index_1", entry.index_1}, {"index_2", entry.index_2},
                                    {"values", entry.values}});
     if (!entry.timing_type.empty()) document["entries"].back()["timing_type"] = entry.timing_type;
+    if (!entry.history.empty()) document["entries"].back()["history"] = entry.history;
   }
   document["failures"] = json::array();
   for (const auto& failure : tables.failures) {
@@ -55,6 +56,15 @@ void save_tables(const TableSet& tables, const std::string& path) {
                                              {"estimated", point.estimated}, {"widened", point.widened}, {"runs", point.runs},
                                              {"reference_delay", point.reference_delay}, {"cpu_seconds", point.cpu_seconds}});
     if (!point.state.empty()) document["constraint_points"].back()["state"] = point.state;
+  }
+
+  document["history_spreads"] = json::array();
+  for (const auto& spread : tables.history_spreads) {
+    json histories = json::array();
+    for (const auto& history : spread.histories)
+      histories.push_back({{"history", history.history}, {"vdd", history.vdd}, {"vss", history.vss}});
+    document["history_spreads"].push_back({{"arc", spread.arc}, {"slew", spread.slew}, {"histories", histories},
+                                           {"vdd", spread.vdd}, {"vss", spread.vss}, {"ratio", spread.ratio}});
   }
 
   // rename into place so a killed job leaves no partial file
@@ -103,6 +113,7 @@ TableSet load_tables(const std::string& path) {
       entry.index_2 = item.at("index_2").get<std::vector<double>>();
       entry.values = item.at("values").get<std::vector<double>>();
       if (item.contains("timing_type")) entry.timing_type = item.at("timing_type");
+      if (item.contains("history")) entry.history = item.at("history");
       std::size_t expected = std::max<std::size_t>(1, entry.index_1.size()) * std::max<std::size_t>(1, entry.index_2.size());
       if (entry.values.size() != expected) throw std::runtime_error("entry " + entry.kind + " of " + entry.pin + " has " +
                                                                     std::to_string(entry.values.size()) + " values, expected " +
@@ -152,6 +163,15 @@ TableSet load_tables(const std::string& path) {
         if (point.ok && !(point.fail_end <= point.value && point.value <= point.pass_end))
           throw std::runtime_error("constraint point of " + point.arc + " lies outside its bracket");
         tables.constraint_points.push_back(point);
+      }
+    }
+    if (document.contains("history_spreads")) {
+      for (const auto& item : document.at("history_spreads")) {
+        HistorySpread spread{item.at("arc"), item.at("slew"), {}, item.at("vdd"), item.at("vss"), item.at("ratio")};
+        for (const auto& history : item.at("histories"))
+          spread.histories.push_back({history.at("history"), history.at("vdd"), history.at("vss")});
+        if (spread.histories.size() < 2) throw std::runtime_error("history spread of " + spread.arc + " has fewer than two histories");
+        tables.history_spreads.push_back(spread);
       }
     }
     return tables;

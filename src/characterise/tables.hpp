@@ -2,6 +2,8 @@
 #include <string>
 #include <vector>
 
+#include "characterise/history.hpp"
+
 namespace crossrun::characterise {
 
 // One measured table or figure, in Liberty units (ps, fF, fJ, pW).
@@ -16,6 +18,7 @@ struct Entry {
   std::vector<double> index_2;
   std::vector<double> values;  // row-major over index_1 then index_2; one value for a figure
   std::string timing_type;     // delay and slew tables of a preset or clear arc, which can share a when
+  std::string history;         // a constraint table searched from its states' functional history
 };
 
 struct Failure {
@@ -70,6 +73,16 @@ struct ConstraintPoint {
   double cpu_seconds = 0;
 };
 
+// A hidden-power point of a state reached by two histories: each history's energies, in fJ, and the
+// entries written for both, with their worst ratio to the playback bound.
+struct HistorySpread {
+  std::string arc;
+  double slew = 0;
+  std::vector<HistoryEnergies> histories;
+  double vdd = 0, vss = 0;
+  double ratio = 0;
+};
+
 struct TableSet {
   std::string cell;
   std::string corner;
@@ -89,6 +102,7 @@ struct TableSet {
   std::vector<SideCheck> side_checks;
   std::vector<LeakageSides> leakage_sides;
   std::vector<ConstraintPoint> constraint_points;
+  std::vector<HistorySpread> history_spreads;
 };
 
 void save_tables(const TableSet& tables, const std::string& path);

@@ -1,6 +1,7 @@
 #include "characterise/writer.hpp"
 
 #include <algorithm>
+#include <deque>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -238,9 +239,26 @@ CellBuild build_cell(const liberty::Group& skeleton_cell, const std::vector<Tabl
   std::vector<const Entry*> entries;
   for (const auto& set : sets) {
     for (const auto& entry : set.entries) {
-      if (!excluded_arcs.count(entry.arc)) entries.push_back(&entry);
+      if (!excluded_arcs.count(entry.arc) && entry.history.empty()) entries.push_back(&entry);
     }
   }
+  // a table searched from a second history as well is written as the entry-wise larger of the two
+  std::deque<Entry> merged;
+  for (const auto& set : sets)
+    for (const auto& entry : set.entries) {
+      if (entry.history.empty() || excluded_arcs.count(entry.arc)) continue;
+      auto base = std::find_if(entries.begin(), entries.end(), [&](const Entry* other) {
+        return other->kind == entry.kind && other->pin == entry.pin && other->related_pin == entry.related_pin &&
+               other->when == entry.when && other->timing_type == entry.timing_type && other->arc == entry.arc;
+      });
+      if (base == entries.end())
+        throw std::runtime_error(entry.arc + ": a " + entry.history + " table without its table of the conditioned states");
+      if ((*base)->index_1 != entry.index_1 || (*base)->index_2 != entry.index_2)
+        throw std::runtime_error(entry.arc + ": the " + entry.history + " table lies on another grid");
+      merged.push_back(**base);
+      for (std::size_t k = 0; k < entry.values.size(); ++k) merged.back().values[k] = std::max(merged.back().values[k], entry.values[k]);
+      *base = &merged.back();
+    }
 
   cell.set("area", number(area));
 

@@ -21,7 +21,7 @@ std::string format(const char* pattern, double value) {
 std::string point_name(const characterise::Entry& entry, const std::vector<double>& index) {
   // setup and hold of one pin share their kinds, so a constraint's name carries its timing type
   const bool constraint = entry.kind.size() > 11 && entry.kind.compare(entry.kind.size() - 11, 11, "_constraint") == 0;
-  std::string name = entry.kind + (constraint ? ":" + entry.timing_type : "") + " " + or_dash(entry.pin) + " " + or_dash(entry.related_pin) + " " + or_dash(entry.when) +
+  std::string name = entry.kind + (constraint ? ":" + entry.timing_type : "") + (entry.history.empty() ? "" : "/" + entry.history) + " " + or_dash(entry.pin) + " " + or_dash(entry.related_pin) + " " + or_dash(entry.when) +
                      " " + or_dash(entry.related_pg_pin);
   if (!index.empty()) name += " @";
   for (double value : index) name += " " + format("%g", value);

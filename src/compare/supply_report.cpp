@@ -140,4 +140,43 @@ std::string side_input_report(const std::vector<characterise::TableSet>& tables,
   return text;
 }
 
+std::string history_report(const std::vector<characterise::TableSet>& tables, const std::string& command) {
+  std::string text = "# " + command + "\n";
+  text += "Hidden-power states that the conditioning and the functional history reach with different nets: per arc the\n"
+          "slew whose written entries come nearest the playback bound (5 % or 0.05 fJ of each history, per supply and\n"
+          "for the sum), energies in fJ as sums of VDD and VSS.\n\n";
+  std::size_t arcs = 0, left_out = 0;
+  double worst = 0;
+  std::string worst_arc;
+  for (const auto& set : tables) {
+    std::map<std::string, const characterise::HistorySpread*> by_arc;
+    std::vector<std::string> order;
+    for (const auto& spread : set.history_spreads) {
+      if (spread.histories.size() < 2) throw std::runtime_error(spread.arc + ": a spread of one history");
+      auto& kept = by_arc[spread.arc];
+      if (!kept) order.push_back(spread.arc);
+      if (!kept || spread.ratio > kept->ratio) kept = &spread;
+    }
+    for (const auto& arc : order) {
+      const auto& spread = *by_arc.at(arc);
+      bool failed = false;
+      for (const auto& failure : set.failures) failed = failed || failure.arc == arc;
+      ++arcs;
+      left_out += failed;
+      if (spread.ratio > worst || worst_arc.empty()) {
+        worst = spread.ratio;
+        worst_arc = set.config + " " + arc;
+      }
+      text += set.config + "  " + arc + "  slew " + format("%g", spread.slew);
+      for (const auto& history : spread.histories) text += "  " + history.history + " " + format("%.4f", history.vdd + history.vss);
+      text += "  written " + format("%.4f", spread.vdd + spread.vss) + "  ratio " + format("%.3f", spread.ratio) +
+              (failed ? "  LEFT OUT" : "") + "\n";
+    }
+  }
+  if (arcs == 0) throw std::runtime_error("no state with two histories in the tables given");
+  text += std::to_string(arcs) + " arcs of two histories, " + std::to_string(left_out) + " left out; the largest ratio " +
+          format("%.3f", worst) + " (" + worst_arc + ")\n";
+  return text;
+}
+
 }  // namespace crossrun::compare

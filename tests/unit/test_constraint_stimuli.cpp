@@ -22,6 +22,15 @@ namespace {
 
 constexpr double ps = 1e-12;
 
+// the stimuli searched from the conditioning; FunctionalSequence.ConstraintStatesGetFunctionalJobs
+// covers the functional ones
+std::vector<ConstraintStimulus> conditioned(const std::vector<ConstraintStimulus>& stimuli) {
+  std::vector<ConstraintStimulus> kept;
+  for (const auto& stimulus : stimuli)
+    if (!stimulus.functional) kept.push_back(stimulus);
+  return kept;
+}
+
 SequentialCell kit_cell(const std::string& name) {
   return read_cell(skeleton_cell(liberty::parse_file(crossrun::characterise::source_folder() + "/cells/" + name + ".lib")));
 }
@@ -180,7 +189,7 @@ TEST(ConstraintStimuli, GarbledControlGroupsThrow) {
   EXPECT_THROW(constraint_stimuli(cell), std::runtime_error);
   const auto right = read_cell(skeleton_cell(
       liberty::parse(with_control_group("timing () { related_pin : \"CLK\"; timing_type : recovery_rising; when : \"(D * SETN)\"; }"))));
-  EXPECT_EQ(constraint_stimuli(right).size(), 2u);   // both histories of the assertion
+  EXPECT_EQ(conditioned(constraint_stimuli(right)).size(), 2u);   // both histories of the assertion
 }
 
 // a cell whose skeleton has no constraint groups has no constraint stimuli
@@ -191,7 +200,7 @@ TEST(ConstraintStimuli, NoGroupsNoStimuli) {
 // ICGx2: which result each constraint wants and what the output must do for it
 TEST(ConstraintStimuli, ClockGateEnableArcsAndPulses) {
   const auto cell = kit_cell("ICGx2");
-  const auto stimuli = constraint_stimuli(cell);
+  const auto stimuli = conditioned(constraint_stimuli(cell));
   struct Row {
     std::string arc;
     std::string group;
@@ -331,7 +340,7 @@ TEST(ConstraintStimuli, TransparentLatchSetupFollowsTheDataEdge) {
 // the first side state under which the pin moves the stored value, so it repeats one of the two
 TEST(ConstraintStimuli, ScanFlipFlopWhensAndSideStates) {
   const auto cell = kit_cell("SDFHx1");
-  const auto stimuli = constraint_stimuli(cell);
+  const auto stimuli = conditioned(constraint_stimuli(cell));
   ASSERT_EQ(stimuli.size(), 52u);
   const std::string name = "SDFHx1_ASAP7_75t_R/";
   struct Row {
@@ -361,7 +370,7 @@ TEST(ConstraintStimuli, ScanFlipFlopWhensAndSideStates) {
 // Each pulse width of SDFHx1 is searched in the four side states its when allows. The low pulse
 // storing a 1 was short in the second of them (D high, SE and SI low) when only the first was searched.
 TEST(ConstraintStimuli, ScanFlipFlopPulseStates) {
-  const auto tables = tables_of(constraint_stimuli(kit_cell("SDFHx1")));
+  const auto tables = tables_of(conditioned(constraint_stimuli(kit_cell("SDFHx1"))));
   const std::string name = "SDFHx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/";
   const std::string one = "(D*SE*SI)+(D*!SE)+(!D*SE*SI)/", zero = "(D*SE*!SI)+(!D*SE*!SI)+(!D*!SE)/";
   const std::vector<std::pair<std::string, std::vector<std::string>>> expected = {
@@ -454,7 +463,7 @@ TEST(ConstraintStimuli, GroupsWithoutWhenAndTheirCoveringWhens) {
 TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
   const auto cell = kit_cell("DFFASRHQNx1");
   ASSERT_EQ(cell.constraints.size(), 30u);
-  const auto tables = tables_of(constraint_stimuli(cell));
+  const auto tables = tables_of(conditioned(constraint_stimuli(cell)));
   struct Row {
     std::string arc;
     std::string state;   // the first state of the table, as a when string
@@ -555,8 +564,8 @@ TEST(ConstraintStimuli, AsyncFlipFlopGroupsStatesAndCriteria) {
   }
 }
 
-// The Makefile finds a cell's batches by the text "timing_type : GROUP" in its skeleton; the program
-// finds them from the stimuli. The two must agree for every skeleton.
+// The groups of a cell's stimuli are the ones whose timing types its skeleton names; a functional job
+// is counted with its group.
 TEST(ConstraintStimuli, SkeletonTextNamesTheGroupsOfTheStimuli) {
   for (const char* name : {"DFFHQNx1", "DFFLQNx1", "DHLx1", "SDFHx1", "DFFASRHQNx1", "ICGx2"}) {
     const std::string path = crossrun::characterise::source_folder() + "/cells/" + name + ".lib";
@@ -568,7 +577,7 @@ TEST(ConstraintStimuli, SkeletonTextNamesTheGroupsOfTheStimuli) {
       if (text.find("timing_type : " + group) != std::string::npos) by_text.push_back(group);
     for (const auto& group : constraint_groups())
       for (const auto& stimulus : constraint_stimuli(kit_cell(name)))
-        if (stimulus.group == group) {
+        if (job_group(stimulus.group) == group) {
           by_stimuli.push_back(group);
           break;
         }

@@ -12,6 +12,7 @@
 #include "characterise/cell.hpp"
 #include "characterise/config.hpp"
 #include "characterise/constraint.hpp"
+#include "characterise/history.hpp"
 #include "characterise/simulate.hpp"
 #include "liberty/liberty.hpp"
 #include "liberty/table.hpp"
@@ -23,10 +24,6 @@ using namespace crossrun::characterise;
 namespace {
 
 constexpr double ps = 1e-12;
-
-// the playback bound, in fJ
-constexpr double relative_bound = 0.05;
-constexpr double absolute_bound = 0.05;
 
 liberty::Group committed_cell(const std::string& corner, const std::string& cell) {
   const auto library = liberty::parse_file(source_folder() + "/liberty/asap7/" + corner + "/" + cell + ".lib");
@@ -73,7 +70,7 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
       const double pairs[3][2] = {{vdd, table[0]}, {vss, table[1]}, {vdd + vss, table[0] + table[1]}};
       const char* labels[3] = {"VDD", "VSS", "sum"};
       for (int k = 0; k < 3; ++k) {
-        const double bound = std::max(relative_bound * std::fabs(pairs[k][0]), absolute_bound);
+        const double bound = std::max(blend_relative_bound * std::fabs(pairs[k][0]), hidden_absolute_bound);
         const double ratio = std::fabs(pairs[k][1] - pairs[k][0]) / bound;
         std::printf("%s %s %s %s %s at %.1f ps, %s: direct %.4f written %.4f fJ, ratio %.3f\n", corner.c_str(), name.c_str(),
                     item.pin.c_str(), item.when.c_str(), kind.c_str(), item.slew, (history.name + " " + labels[k]).c_str(),
@@ -136,4 +133,95 @@ TEST(FunctionalHistory, AsyncHiddenEnergiesAtFf) {
 // CLK falling with SI selected and SE falling with CLK high, at ff.
 TEST(FunctionalHistory, ScanHiddenEnergiesAtFf) {
   play_hidden("ff", "SDFHx1", {{"CLK", "(D * SE * !SI * QN)", false, 272.9}, {"SE", "(CLK * D * !SI * QN)", false, 11.0}});
+}
+
+// The entries of a hidden point serve both histories of DFFASRHQNx1's D rising with CLK high and
+// QN low (ff, 40 ps): by the runs of the case 0.087 fJ conditioned and 0.032 fJ functional,
+// so an entry taken from one history alone misses the other by 1.1 times the bound.
+TEST(FunctionalHistory, HiddenPointServesBothHistories) {
+  auto env = environment();
+  const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), "DFFASRHQNx1");
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const Stimulus* stimulus = nullptr;
+  const auto stimuli = derive_stimuli(cell);
+  for (const auto& candidate : stimuli)
+    if (candidate.arc == "DFFASRHQNx1_ASAP7_75t_R/D/hidden/(CLK*RESETN*SETN*!QN)/rise") stimulus = &candidate;
+  ASSERT_NE(stimulus, nullptr);
+  Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("functional-point"));
+  const auto point = hidden_point(bench, cell, *stimulus, 40 * ps, setup.header.power_loads.front() * setup.header.capacitance_unit);
+  ASSERT_TRUE(point.message.empty()) << point.message;
+  ASSERT_EQ(point.energies.size(), 2u);
+  EXPECT_EQ(point.energies[0].history, "conditioned");
+  EXPECT_EQ(point.energies[1].history, "functional");
+  const double conditioned = point.energies[0].vdd + point.energies[0].vss, functional = point.energies[1].vdd + point.energies[1].vss;
+  const double written = point.blend.vdd + point.blend.vss;
+  std::printf("ff D rising (CLK * RESETN * SETN * !QN) at 40 ps: conditioned %.4f, functional %.4f, written %.4f fJ, ratio %.3f\n",
+              conditioned, functional, written, point.blend.ratio);
+  EXPECT_NEAR(conditioned, 0.087, 0.005);
+  EXPECT_NEAR(functional, 0.032, 0.005);
+  EXPECT_LE(point.blend.ratio, 1);
+  for (const auto& history : point.energies) {
+    const double sum = history.vdd + history.vss;
+    EXPECT_LE(std::fabs(written - sum), std::max(blend_relative_bound * std::fabs(sum), hidden_absolute_bound)) << history.history;
+    EXPECT_LE(std::fabs(point.blend.vdd - history.vdd), std::max(blend_relative_bound * std::fabs(history.vdd), hidden_absolute_bound));
+    EXPECT_LE(std::fabs(point.blend.vss - history.vss), std::max(blend_relative_bound * std::fabs(history.vss), hidden_absolute_bound));
+  }
+  EXPECT_GT(point.capacitance, 0);
+}
+
+// Output arcs are measured from the conditioning alone. Two power groups whose states the functional
+// history reaches another way, against the written tables at 40 ps and 5.76 fF (ff): DFFASRHQNx1's
+// SETN releasing the clear while RESETN presets, and ICGx2's GCLK falling with SE holding it on.
+TEST(FunctionalHistory, OutputArcsAtFf) {
+  struct OutputCase {
+    std::string cell, related, when;   // the power group, its when compacted
+    Levels state;
+    bool rise;
+  };
+  const std::vector<OutputCase> cases = {
+      {"DFFASRHQNx1", "SETN", "(CLK*!RESETN)", {{"CLK", true}, {"D", false}, {"RESETN", false}, {"SETN", false}, {"QN", false}}, true},
+      {"ICGx2", "CLK", "(ENA)+(!ENA*SE)", {{"CLK", true}, {"ENA", false}, {"SE", true}, {"GCLK", true}}, false}};
+  auto env = environment();
+  for (const auto& item : cases) {
+    const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), item.cell);
+    const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+    const auto written = committed_cell("ff", item.cell);
+    const std::string kind = item.rise ? "rise_power" : "fall_power";
+    double table[2] = {0, 0};
+    int found = 0;
+    for (const auto* group : written.child("pin", cell.output)->children("internal_power")) {
+      if (group->get_or("related_pin", "") != item.related || compact(group->get_or("when", "")) != item.when || !group->child(kind))
+        continue;
+      table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child(kind)).lookup(40, 5.76);
+      ++found;
+    }
+    ASSERT_EQ(found, 2) << item.cell << " " << item.when;
+    const Stimulus* stimulus = nullptr;
+    const auto stimuli = derive_stimuli(cell);
+    for (const auto& candidate : stimuli)
+      if (candidate.kind == ArcKind::output && candidate.related_pin == item.related && (candidate.output_edge > 0) == item.rise &&
+          std::find(candidate.side_states.begin(), candidate.side_states.end(), item.state) != candidate.side_states.end())
+        stimulus = &candidate;
+    ASSERT_NE(stimulus, nullptr) << item.cell << " " << item.when;
+    Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("functional-output-" + item.cell));
+    const auto histories = state_histories(cell, item.state);
+    ASSERT_EQ(histories.size(), 2u);
+    for (const auto& history : histories) {
+      auto spec = stimulus_event(cell, *stimulus, item.state, 40 * ps, 5.76e-15);
+      spec.conditioning = history.sequence;
+      const auto result = bench.event(spec);
+      ASSERT_TRUE(result.ok) << result.message;
+      const double vdd = result.energy.energy_vdd * 1e15, vss = result.energy.energy_vss * 1e15;
+      const double pairs[3][2] = {{vdd, table[0]}, {vss, table[1]}, {vdd + vss, table[0] + table[1]}};
+      const char* labels[3] = {"VDD", "VSS", "sum"};
+      for (int k = 0; k < 3; ++k) {
+        const double bound = std::max(blend_relative_bound * std::fabs(pairs[k][0]), hidden_absolute_bound);
+        const double ratio = std::fabs(pairs[k][1] - pairs[k][0]) / bound;
+        std::printf("ff %s %s->%s %s %s %s %s: direct %.4f written %.4f fJ, ratio %.3f\n", item.cell.c_str(), item.related.c_str(),
+                    cell.output.c_str(), item.when.c_str(), kind.c_str(), history.name.c_str(), labels[k], pairs[k][0], pairs[k][1],
+                    ratio);
+        EXPECT_LE(ratio, 1) << item.cell << " " << item.when << " " << history.name << " " << labels[k];
+      }
+    }
+  }
 }

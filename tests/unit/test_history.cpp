@@ -1,4 +1,5 @@
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -7,7 +8,13 @@
 
 #include "characterise/cell.hpp"
 #include "characterise/config.hpp"
+#include "characterise/constraint.hpp"
+#include "characterise/history.hpp"
+#include "characterise/writer.hpp"
+#include "compare/supply_report.hpp"
+#include "liberty/header.hpp"
 #include "liberty/liberty.hpp"
+#include "liberty/table.hpp"
 
 using namespace crossrun;
 using namespace crossrun::characterise;
@@ -29,6 +36,8 @@ std::vector<std::string> edge_list(const Sequence& sequence) {
 Levels async_levels(bool clock, bool data, bool resetn, bool setn, bool qn) {
   return {{"CLK", clock}, {"D", data}, {"RESETN", resetn}, {"SETN", setn}, {"QN", qn}};
 }
+
+constexpr double absolute = hidden_absolute_bound;
 
 }  // namespace
 
@@ -101,3 +110,156 @@ TEST(FunctionalSequence, StateThatCannotBeHeldFails) {
   EXPECT_THROW(functional_sequence(kit_cell("DFFASRHQNx1"), async_levels(false, false, false, true, false)), std::runtime_error);
 }
 
+// constraint stimuli
+
+// A state that the functional history reaches another way is searched again in a job of its own,
+// right after its table; recovery's two histories of one state get one functional copy.
+TEST(FunctionalSequence, ConstraintStatesGetFunctionalJobs) {
+  const auto stimuli = constraint_stimuli(kit_cell("DFFASRHQNx1"));
+  const std::string pulse = "DFFASRHQNx1_ASAP7_75t_R/CLK->CLK/min_pulse_width/(!D*RESETN*SETN)/fall";
+  const std::string recovery = "DFFASRHQNx1_ASAP7_75t_R/RESETN->CLK/recovery_rising/(D*SETN)/rise";
+  for (const auto& states : tables_of(stimuli)) {
+    const auto& arc = states.front().arc;
+    std::size_t functional = 0;
+    for (const auto& state : states) {
+      EXPECT_EQ(state.group, state.functional ? functional_job(job_group(state.group)) : job_group(state.group)) << arc;
+      functional += state.functional;
+    }
+    if (arc == pulse) {
+      ASSERT_EQ(states.size(), 2u);
+      EXPECT_FALSE(states[0].functional);
+      EXPECT_TRUE(states[1].functional);
+      EXPECT_EQ(states[1].group, "min_pulse_width-functional");
+      EXPECT_EQ(states[1].state_name, "(CLK * !D * RESETN * SETN * !QN) functional");
+      EXPECT_EQ(states[1].state, states[0].state);
+    }
+    if (arc == recovery) {
+      ASSERT_EQ(states.size(), 3u);
+      EXPECT_TRUE(states[2].functional);
+      EXPECT_FALSE(states[2].asserted_last);
+    }
+  }
+  for (const auto& stimulus : constraint_stimuli(kit_cell("DFFHQNx1"))) EXPECT_FALSE(stimulus.functional) << stimulus.arc;
+  EXPECT_EQ(job_group("hold-functional"), "hold");
+  EXPECT_EQ(job_group("hold"), "hold");
+  EXPECT_EQ(job_group("hidden_data"), "");
+}
+
+// blend
+
+TEST(HistoryBlend, OneHistoryIsWrittenAsMeasured) {
+  const auto blend = blend_histories({{"conditioned", 0.4, -0.1}}, absolute);
+  EXPECT_DOUBLE_EQ(blend.vdd, 0.4);
+  EXPECT_DOUBLE_EQ(blend.vss, -0.1);
+  EXPECT_DOUBLE_EQ(blend.ratio, 0);
+}
+
+// By hand: 0.03 and 0.09 fJ both carry the 0.05 fJ bound, so 0.06 fJ lies 0.03 fJ from each (0.6).
+TEST(HistoryBlend, TwoSmallFiguresMeetInTheMiddle) {
+  for (bool swapped : {false, true}) {
+    std::vector<HistoryEnergies> histories = {{"conditioned", 0.09, 0}, {"functional", 0.03, 0}};
+    if (swapped) std::swap(histories[0], histories[1]);
+    const auto blend = blend_histories(histories, absolute);
+    EXPECT_NEAR(blend.vdd, 0.06, 1e-9);
+    EXPECT_NEAR(blend.vss, 0, 1e-9);
+    EXPECT_NEAR(blend.ratio, 0.6, 1e-6);
+    EXPECT_NEAR(blend.spread_vdd, 0.06, 1e-12);
+  }
+}
+
+// By hand: the sums 1.062 and 1.003 fJ carry bounds of 5 % (0.0531 and 0.05015 fJ) and would be met
+// at 0.059 / 0.10325 = 0.571, but VSS alone (0.562 and 0.503 fJ, 0.05 fJ each) needs 0.59. At 0.59
+// VSS is 0.5325 fJ and the sum lies between 1.0307 and 1.0326 fJ.
+TEST(HistoryBlend, TheSupplyThatBindsSetsTheRatio) {
+  for (bool swapped : {false, true}) {
+    std::vector<HistoryEnergies> histories = {{"conditioned", 0.5, 0.562}, {"functional", 0.5, 0.503}};
+    if (swapped) std::swap(histories[0], histories[1]);
+    const auto blend = blend_histories(histories, absolute);
+    EXPECT_NEAR(blend.ratio, 0.59, 1e-6);
+    EXPECT_NEAR(blend.vss, 0.5325, 1e-6);
+    EXPECT_GE(blend.vdd + blend.vss, 1.062 - 0.59 * 0.0531 - 1e-6);
+    EXPECT_LE(blend.vdd + blend.vss, 1.003 + 0.59 * 0.05015 + 1e-6);
+    EXPECT_LE(std::fabs(blend.vdd - 0.5), 0.05 * blend.ratio + 1e-9);
+  }
+}
+
+// Spreads of 0.0999 and 0.1001 fJ on small figures lie just inside and just past twice the bound.
+TEST(HistoryBlend, SpreadJustPastTwiceTheBound) {
+  EXPECT_LT(blend_histories({{"a", 0, 0}, {"b", 0.0999, 0}}, absolute).ratio, 1);
+  EXPECT_GT(blend_histories({{"a", 0, 0}, {"b", 0.1001, 0}}, absolute).ratio, 1);
+  EXPECT_GT(blend_histories({{"a", 0, 0.1001}, {"b", 0, 0}}, absolute).ratio, 1);
+}
+
+// Each supply alone would be met at 0.9 of its bound, but the sums 0 and 0.18 fJ need 1.8.
+TEST(HistoryBlend, SumIsHeldToItsOwnBound) {
+  const auto blend = blend_histories({{"a", 0, 0}, {"b", 0.09, 0.09}}, absolute);
+  EXPECT_NEAR(blend.ratio, 1.8, 1e-6);
+  EXPECT_NEAR(blend.spread_sum, 0.18, 1e-12);
+}
+
+TEST(HistoryBlend, MissingOrGarbledInputFails) {
+  EXPECT_THROW(blend_histories({}, absolute), std::invalid_argument);
+  EXPECT_THROW(blend_histories({{"a", std::nan(""), 0}, {"b", 0, 0}}, absolute), std::invalid_argument);
+  EXPECT_THROW(blend_histories({{"a", 0, 0}, {"b", 0, std::numeric_limits<double>::infinity()}}, absolute), std::invalid_argument);
+  EXPECT_THROW(blend_histories({{"a", 0, 0}}, 0), std::invalid_argument);
+}
+
+// writer
+
+namespace {
+
+liberty::Header tt_header() {
+  auto env = environment();
+  return liberty::read_kit_header(liberty::kit_header_path(env.flow_home, "asap7", "tt"));
+}
+
+}  // namespace
+
+// A constraint table searched from the functional history as well is written as the entry-wise
+// larger of the two, whichever holds the larger value at each entry.
+TEST(HistoryWriter, FunctionalTableRaisesItsTableEntryWise) {
+  const auto skeleton = liberty::parse_file(source_folder() + "/cells/DFFASRHQNx1.lib");
+  const std::string cell = "DFFASRHQNx1_ASAP7_75t_R";
+  const std::string arc = cell + "/CLK->CLK/min_pulse_width/(!D*RESETN*SETN)/fall";
+  const std::vector<double> slews = {5, 40};
+  Entry conditioned{"fall_constraint", "CLK", "CLK", "(!D * RESETN * SETN)", "", arc, slews, {}, {41.9, 44.0}, "min_pulse_width"};
+  Entry functional = conditioned;
+  functional.values = {46.0, 43.5};
+  functional.history = "functional";
+  auto written = [&](std::vector<Entry> entries) {
+    TableSet set;
+    set.cell = cell;
+    set.entries = entries;
+    const auto build = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.5);
+    for (const auto* timing : build.cell.child("pin", "CLK")->children("timing"))
+      if (timing->get_or("when", "") == "(!D * RESETN * SETN)" && timing->child("fall_constraint"))
+        return liberty::read_table(*timing->child("fall_constraint")).values;
+    return std::vector<double>{};
+  };
+  EXPECT_EQ(written({conditioned, functional}), (std::vector<double>{46.0, 44.0}));
+  EXPECT_EQ(written({functional, conditioned}), (std::vector<double>{46.0, 44.0}));
+  EXPECT_EQ(written({conditioned}), (std::vector<double>{41.9, 44.0}));
+  EXPECT_THROW(written({functional}), std::runtime_error);
+  Entry other_grid = functional;
+  other_grid.index_1 = {5, 80};
+  EXPECT_THROW(written({conditioned, other_grid}), std::runtime_error);
+}
+
+// report
+
+TEST(HistoryReport, WorstSlewOfEachArcAndTheArcsLeftOut) {
+  TableSet set;
+  set.cell = "DFFASRHQNx1_ASAP7_75t_R";
+  set.config = "ff";
+  const std::string arc = set.cell + "/D/hidden/(CLK*RESETN*SETN*!QN)/rise";
+  set.history_spreads.push_back({arc, 5, {{"conditioned", 0.08, 0.0}, {"functional", 0.03, 0.0}}, 0.055, 0, 0.5});
+  set.history_spreads.push_back({arc, 40, {{"conditioned", 0.09, 0.0}, {"functional", 0.03, 0.0}}, 0.06, 0, 0.6});
+  set.history_spreads.push_back({arc + "x", 40, {{"conditioned", 0.3, 0.0}, {"functional", 0.1, 0.0}}, 0.2, 0, 2.0});
+  set.failures.push_back({arc + "x", "slew=40 load=0.72", "no entry serves both histories"});
+  const auto text = compare::history_report({set}, "test");
+  EXPECT_NE(text.find("slew 40  conditioned 0.0900  functional 0.0300  written 0.0600  ratio 0.600\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("slew 5 "), std::string::npos) << text;
+  EXPECT_NE(text.find("ratio 2.000  LEFT OUT"), std::string::npos) << text;
+  EXPECT_NE(text.find("2 arcs of two histories, 1 left out; the largest ratio 2.000"), std::string::npos) << text;
+  EXPECT_THROW(compare::history_report({TableSet{}}, "test"), std::runtime_error);
+}
