@@ -104,6 +104,29 @@ const ConstraintStimulus& setting_state(const std::vector<ConstraintStimulus>& s
   return *setting;
 }
 
+const ConstraintStimulus& gate_state(const std::vector<ConstraintStimulus>& stimuli, const std::vector<ConstraintStimulus>& states,
+                                     const std::vector<ConstraintPoint>& kept, const liberty::Group& written_cell,
+                                     const liberty::Table& written, double constrained, double related) {
+  if (states.empty()) throw std::invalid_argument("a table of no states");
+  const auto& stimulus = states.front();
+  if (stimulus.cover_whens.empty())
+    return states.size() > 1 ? setting_state(states, kept, written, constrained, related) : stimulus;
+  const auto& covering = worst_stimulus(stimuli, stimulus, written_cell, constrained, related);
+  std::vector<ConstraintStimulus> covering_states;
+  for (const auto& other : stimuli)
+    if (other.arc == covering.arc) covering_states.push_back(other);
+  const auto& chosen = covering_states.size() > 1
+                           ? setting_state(covering_states, kept, liberty::read_table(*constraint_group(written_cell, covering, covering.when)),
+                                           constrained, related)
+                           : covering;
+  // a reference into the caller's stimuli, not into the copies above
+  for (const auto& other : stimuli)
+    if (other.arc == chosen.arc && other.state_name == chosen.state_name && other.functional == chosen.functional &&
+        other.asserted_last == chosen.asserted_last)
+      return other;
+  throw std::logic_error(chosen.arc + ": the state to try is not among the stimuli");
+}
+
 std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Group& written_cell, const std::string& run_dir,
                                            int count, unsigned seed, const std::set<std::string>& left_out,
                                            const std::vector<ConstraintPoint>& kept, long* runs) {
@@ -116,6 +139,7 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
   const auto stimuli = constraint_stimuli(cell);
   if (stimuli.empty()) return points;
   Bench bench(setup, "constraint-gate", cell.inputs, {cell.output}, run_dir);
+
 
   for (const auto& states : tables_of(stimuli)) {
     const auto& stimulus = states.front();
@@ -140,9 +164,7 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
       point.written = pulse ? table.lookup(constrained) : table.lookup(constrained, related);
       point.bound = gate_bound(point.written * ps) / ps;
 
-      const auto& tried = states.size() > 1                ? setting_state(states, kept, table, constrained, related)
-                          : stimulus.cover_whens.empty() ? stimulus
-                                                         : worst_stimulus(stimuli, stimulus, written_cell, constrained, related);
+      const auto& tried = gate_state(stimuli, states, kept, written_cell, table, constrained, related);
       point.state = tried.state_name;
       ConstraintProbe probe(bench, cell, tried, constrained * header.time_unit, point.related * header.time_unit, load,
                             header, step_scale);

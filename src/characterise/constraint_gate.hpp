@@ -40,6 +40,13 @@ const ConstraintStimulus& worst_stimulus(const std::vector<ConstraintStimulus>& 
 const ConstraintStimulus& setting_state(const std::vector<ConstraintStimulus>& states, const std::vector<ConstraintPoint>& kept,
                                         const liberty::Table& written, double constrained, double related);
 
+// The stimulus that the gate tries at a point of a table (its states, `written` its written table):
+// the state that sets a table of several states or histories, and for a table that bounds its
+// covering groups, the state that sets the covering table whose written value is largest there.
+const ConstraintStimulus& gate_state(const std::vector<ConstraintStimulus>& stimuli, const std::vector<ConstraintStimulus>& states,
+                                     const std::vector<ConstraintPoint>& kept, const liberty::Group& written_cell,
+                                     const liberty::Table& written, double constrained, double related);
+
 // Every constraint table of the cell's skeleton that the written cell holds, at `count` drawn points
 // each (inside the grid, then in its last interval). A skeleton arc with no written table must be
 // among `left_out`, the arcs that the cell's exclusion list names; otherwise it is a miss. `kept`

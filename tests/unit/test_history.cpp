@@ -9,6 +9,7 @@
 #include "characterise/cell.hpp"
 #include "characterise/config.hpp"
 #include "characterise/constraint.hpp"
+#include "characterise/constraint_gate.hpp"
 #include "characterise/history.hpp"
 #include "characterise/writer.hpp"
 #include "compare/supply_report.hpp"
@@ -262,4 +263,74 @@ TEST(HistoryReport, WorstSlewOfEachArcAndTheArcsLeftOut) {
   EXPECT_NE(text.find("ratio 2.000  LEFT OUT"), std::string::npos) << text;
   EXPECT_NE(text.find("2 arcs of two histories, 1 left out; the largest ratio 2.000"), std::string::npos) << text;
   EXPECT_THROW(compare::history_report({TableSet{}}, "test"), std::runtime_error);
+}
+
+// gate
+
+// SDFHx1's SI setup without when is bounded by (D * SE) and (!D * SE), each searched from both
+// histories. At each point the gate tries the covering table that is larger there, and within it
+// the history whose kept table is larger, whichever order the values come in.
+TEST(HistoryGate, CoveringTableThenItsSettingHistory) {
+  const auto skeleton = liberty::parse_file(source_folder() + "/cells/SDFHx1.lib");
+  const std::string cell = "SDFHx1_ASAP7_75t_R";
+  const auto stimuli = constraint_stimuli(read_cell(skeleton_cell(skeleton)));
+  const std::vector<double> slews = {5, 40};
+  TableSet set;
+  set.cell = cell;
+  std::vector<ConstraintPoint> kept;
+  auto add = [&](const std::string& when, bool functional, std::vector<double> values) {
+    const std::string arc = cell + "/SI->CLK/setup_rising/" + compact(when) + "/rise";
+    Entry entry{"rise_constraint", "SI", "CLK", when, "", arc, slews, slews, values, "setup_rising", functional ? "functional" : ""};
+    set.entries.push_back(entry);
+    const ConstraintStimulus* state = nullptr;
+    for (const auto& stimulus : stimuli)
+      if (stimulus.arc == arc && stimulus.functional == functional) state = &stimulus;
+    ASSERT_NE(state, nullptr) << arc;
+    for (std::size_t i = 0; i < 2; ++i)
+      for (std::size_t j = 0; j < 2; ++j) {
+        ConstraintPoint point;
+        point.arc = arc;
+        point.state = state->state_name;
+        point.constrained_slew = slews[i];
+        point.related_slew = slews[j];
+        point.ok = true;
+        point.value = values[i * 2 + j];
+        kept.push_back(point);
+      }
+  };
+  add("(D * SE)", false, {9, 3, 12, 10});
+  add("(D * SE)", true, {8, 6, 11, 14});
+  add("(!D * SE)", false, {7, 5, 13, 8});
+  add("(!D * SE)", true, {6, 4, 12, 7});
+  const auto build = build_cell(skeleton_cell(skeleton), {set}, tt_header(), 0.37);
+
+  std::vector<ConstraintStimulus> bounding;
+  for (const auto& stimulus : stimuli)
+    if (stimulus.arc == cell + "/SI->CLK/setup_rising/rise") bounding.push_back(stimulus);
+  ASSERT_FALSE(bounding.empty());
+  ASSERT_FALSE(bounding.front().cover_whens.empty());
+  const liberty::Group* group = nullptr;
+  for (const auto* timing : build.cell.child("pin", "SI")->children("timing"))
+    if (timing->get_or("timing_type", "") == "setup_rising" && timing->get_or("when", "").empty()) group = timing->child("rise_constraint");
+  ASSERT_NE(group, nullptr);
+  const auto written = liberty::read_table(*group);
+  EXPECT_EQ(written.values, (std::vector<double>{9, 6, 13, 14}));
+
+  struct Expected {
+    double constrained, related;
+    std::string when;
+    bool functional;
+  };
+  for (const auto& expected : std::vector<Expected>{{5, 5, "(D * SE)", false},
+                                                    {5, 40, "(D * SE)", true},
+                                                    {40, 5, "(!D * SE)", false},
+                                                    {40, 40, "(D * SE)", true}}) {
+    const auto& tried = gate_state(stimuli, bounding, kept, build.cell, written, expected.constrained, expected.related);
+    EXPECT_EQ(tried.when, expected.when) << expected.constrained << " " << expected.related;
+    EXPECT_EQ(tried.functional, expected.functional) << expected.constrained << " " << expected.related;
+  }
+
+  // a kept point missing from a history of the covering table that is tried fails
+  kept.pop_back();
+  EXPECT_THROW(gate_state(stimuli, bounding, kept, build.cell, written, 40, 5), std::runtime_error);
 }
