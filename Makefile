@@ -56,7 +56,7 @@ jobs = $(foreach config,$(1),$(foreach cell,$(2),$(foreach group,$(GROUPS),$(3)/
 # from the reference's last bracket; the leakage hold does not enter a constraint run.
 # the jobs of the groups that the cell's skeleton declares, each group's functional states in a job of
 # their own (GROUP-functional), as the program lists them once it is built
-cell_groups = $(shell $(CROSSRUN) constraint-jobs --cell $(1))
+cell_groups = $(or $(shell $(CROSSRUN) constraint-jobs --cell $(1)),$(error $(CROSSRUN) lists no constraint jobs of $(1)))
 CONSTRAINT_CELLS  ?= DFFHQNx1 DFFLQNx1 DHLx1 SDFHx1 DFFASRHQNx1 ICGx2
 CONSTRAINT_FLOORS := reltol method step
 BATCHES := constraints/asap7

@@ -334,3 +334,9 @@ such rows also stand in ``signoff/pending``.
      - ``PendingCheck.AccuracyGateOnTheListFails``, and the row ``crossrun:register-paths`` (timed
        paths, not built yet) in ``signoff/pending``; the mapping, proof and ``report_power`` are built
        and their row is gone
+   * - I1
+     - States reached through D leave floating nets elsewhere: a low CLK pulse 3.1 ps short at ss,
+       hidden sums 1.3 times the bound at ff.
+     - high
+     - Both histories run; constraints take the larger, hidden entries a pair both meet.
+     - ``FunctionalHistory.*``, playback

@@ -72,12 +72,15 @@ The work it stands for was measured in parts, on up to eight cores of an 8-core 
 | power and leakage of DFFHQNx1, DFFLQNx1, DHLx1, SDFHx1 and DFFASRHQNx1 in all 21 configurations (525 jobs) | the regeneration with the code of commit e0cd349 | 57,531 | 70,869 |
 | power and leakage of ICGx2 at the three corner references | the code of commit b9ae4e8 | 962 | 441 |
 | constraint batches of five cells at three corners, references and sub-grid floors (180 batches) | `make constraints` with the code of commits df4c76a, b9ae4e8 and a669ff7 | 70,332 | 64,173 |
+| SDFHx1, DFFASRHQNx1 and ICGx2 from both histories of their states at tt, ss and ff: every power group in the reference and its four floors (225 jobs), and the functional constraint batches with their sub-grid floors (144 batches) | a build of the code of commit 025f7df | 84,064 | 82,395 |
 
 The constraint line is summed from the batch files at commit 7812800 (`crossrun summary
 constraints/asap7/*/*/*.json`). The references take 55,119 of those runs and 40,721 CPU-s, and the
 batch files record 29,317 more trials answered from the run cache. The recorded parts add up to
 135,483 CPU-s, about 38 CPU-hours, without ICGx2's floors and candidates and without the gate, whose
-costs were not recorded.
+costs were not recorded. The last line came later, with the functional history of a state
+([Results](doc/results.md), Two histories of a state), and its power jobs replace those of the
+three cells in the first line.
 
 ### Tests
 
@@ -96,7 +99,7 @@ each prints its time, and the simulation stages print their run counts.
 | floors-and-deltas | `subgrid` | runs the sample's floors and `ss-models-at-tt` on a sub-grid (slews 5, 40 and 320 ps, loads 0.72 and 46.08 fF), searches the sample's constraint tables again there from the kept brackets with their floors, and checks that the sample's Liberty has not changed |
 | merge | `merge FRESH=yes` | merges the fresh sample with the committed cells into `build/lib/asap7_CORNER.lib` |
 | pending-check | `pending-check FRESH=yes` | fails unless every left-out and every option-sensitive arc has its row in `signoff/pending` |
-| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition, the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
+| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition (a hidden point from each history of its state), the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
 The test run ends by printing `signoff/pending`. On a fresh clone of commit e46690a pinned to two
@@ -152,6 +155,16 @@ A pulse width is searched in every state that its `when` allows and written as t
 them, so SDFHx1's four pulse tables hold in each of their four states and the enabled clock gate's
 two in each of its three. DFFASRHQNx1's recovery and removal tables are searched from two histories
 of the control's assertion, under a clock pulse and asserted last, and hold the larger.
+
+A state can also be reached another way than our conditioning reaches it. A design clocks
+DFFASRHQNx1's value in through D with both controls released and SDFHx1's through D with SE low,
+and a net between two devices that are both off keeps what that route leaves on it. Every hidden
+event and every constraint state of SDFHx1, DFFASRHQNx1 and ICGx2 that this functional history
+reaches another way is therefore run from both. A constraint is written as the larger of the two
+searches, which lie in `GROUP.json` and `GROUP-functional.json`. A hidden table holds the entries
+that both histories meet within the playback bound, per supply and for the sum of the supplies, and
+an arc that no entry can serve is left out and listed. The other three cells have one data input,
+so both routes are the same there.
 
 DFFASRHQNx1's non-sequential setup and hold between RESETN and SETN start from both controls low,
 where QN is low, and release them in turn: the control released last decides QN. For RESETN to
@@ -222,7 +235,7 @@ same sources. libngspice, OpenSTA, Yosys and `signoff` come with the machine.
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_first.toml` for the first run, `asap7_ci.toml` for CI's sub-grid |
 | `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables |
 | `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`), committed |
-| `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written, `constraints/signoff/` those that `signoff` showed wrong |
+| `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group and one a group's states of a second (functional) history, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written, `constraints/signoff/` those that `signoff` showed wrong |
 | `rtl/`, `verilog/` | the clock-gated register `reg8_cg.v`, and the Verilog models of the six cells |
 | `synth/` | Yosys scripts of the register's mapping (`map.tcl`) and proof (`proof.tcl`), and the mapped tt netlist |
 | `sta/` | Tcl for OpenSTA: `register_power.tcl`, the register's power, and `register_paths.tcl`, what a small register of the edge flip-flops times |

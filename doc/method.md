@@ -100,7 +100,21 @@ A state is stored by a sequence that starts with the clock closed and the data i
 assignment nearest the wanted levels that leaves the wanted output. The clock opens, closes again
 when the state wants it closed, and then each data input that differs moves, one after another. The
 choice is checked against the cell's function edge by edge, with RESETN and SETN counted as data
-inputs, so a state with a control asserted is reached without a race between the controls.
+inputs, so a state with a control asserted is reached without a race between the controls. We call
+this the conditioning.
+
+The conditioning is not how a design reaches every state. The nearest assignment in our search
+order stores DFFASRHQNx1's 1 with SETN asserted under the clock edge and SDFHx1's value through SI
+with SE high. Some nets inside these cells lie between two series devices that are both off, and
+such a net keeps whatever voltage the last moves left on it, for example the net between the D and
+the clock nmos of DFFASRHQNx1's input stage. No `when` can name that, so every state is also reached
+the way a design reaches it, which we call the functional history. The value that the state holds
+(or that its asserted controls force) is clocked in through the first data input that the next
+state names, with every clear and preset released and the other inputs at levels under which the
+next state follows that input (SE low, for SDFHx1 and ICGx2). The other inputs then move one at a
+time in the skeleton's order. With one data input the two sequences are the same, so DFFHQNx1,
+DFFLQNx1 and DHLx1 have one history in every state. `crossrun arcs --cell CELL` marks the hidden
+stimuli and constraint states whose functional history differs.
 
 | cell | storage | output arcs | hidden power stimuli | leakage states |
 |---|---|---|---|---|
@@ -168,9 +182,10 @@ without `when` is left out with it and listed in `.excluded` for the covering ta
 the pending check asks for its row.
 
 A pulse width must hold in every state that its `when` allows, so it is searched in each of them
-and written as their entry-wise largest. For each side assignment that the `when` allows, the pulse
-starts from the output level under which it stores a value, or failing that from one under which it
-moves the output. SDFHx1's four groups allow four states each, and the enabled clock gate's two
+and written as their entry-wise largest. Every constraint state, of any group, whose functional
+history differs from its conditioning is searched from both as well (see below). For each side
+assignment that the `when` allows, the pulse starts from the output level under which it stores a
+value, or failing that from one under which it moves the output. SDFHx1's four groups allow four states each, and the enabled clock gate's two
 allow three (ENA and SE at 1 and 0, 0 and 1, and 1 and 1). The flip-flops' and the latch's groups
 with `when : "D"` or `"!D"` allow one, and the disabled gate's one. The states of a table follow each
 other in its batch under the table's arc, each point with its state, and a state whose search fails
@@ -247,6 +262,16 @@ ps wide, and the pass end is written where the fail end still has none. The fail
 written. A floor rerun starts from the reference's last bracket. Each entry's bracket, runs, CPU
 time and whether it widened are kept in its batch file.
 
+A constraint state whose functional history differs is searched again from it in a batch of its
+own, `GROUP-functional.json` beside `GROUP.json`, so that the kept batches stand as they are. The
+writer takes the entry-wise larger of a table's two batches, and the gate tries the state and
+history whose kept table is largest at its point. DFFASRHQNx1 has six such batches (hold, pulse
+widths, recovery, removal and the two non-sequential groups), SDFHx1 and ICGx2 three each (setup,
+hold and pulse widths), and `crossrun constraint-jobs --cell CELL` lists a cell's batches. The low
+CLK pulse that stores DFFASRHQNx1's 0 with D low shows why. At ss and a 5 ps slew it needs 41.91 ps
+from the conditioning and 45.05 ps from the functional history, so a table searched from the
+conditioning alone lets STA pass a pulse that the state a design reaches does not take.
+
 A batch is one cell, one corner and one constraint group,
 `constraints/asap7/CONFIG/CELL/GROUP.json`, kept in the repository. `make constraints` makes the
 missing ones and never runs a kept one again (the program is an order-only prerequisite), so a later
@@ -306,11 +331,26 @@ rising CLK edge exists only where it stores what the flop already holds). Pin ca
 charge through the input probe over the 40 ps edge, divided by VDD. `capacitance` is the largest
 state, and the ranges hold the smallest and largest.
 
-Every hidden-power point is measured after the standard conditioning of its state, and another route
-into the same state moves the figure a little. On SDFHx1 with CLK low, D low, SI high and QN low, SE
-falling at 40 ps and 0.72 fF costs 0.639 fJ with SE high since the start and 0.599 fJ when SE falls
-and rises again before the edge, 0.039 fJ (6.2 %) apart and inside the playback bound of 0.05 fJ. SE
-rising in that state moves by 0.0003 fJ (`HiddenHistory.*`, tt).
+Every hidden-power point is measured from each history of its state, the conditioning and, where it
+differs, the functional one (see the cells' stimuli above). The route into a state can move a hidden
+event by more than the playback bound. DFFASRHQNx1's D rising with CLK high and QN low costs 0.087 fJ
+after the conditioning and 0.032 fJ after the functional history (ff, 40 ps, 0.72 fF, the sum of
+both supplies, `FunctionalHistory.HiddenPointServesBothHistories`). Where the histories differ, the
+entries written are the pair that every history meets within the playback bound, each supply's
+entry and their sum, since OpenSTA adds them. Of the pairs that do, the one whose worst ratio to
+the bound is least is taken (0.059 fJ in the example, 0.55 of the bound from each history). Where
+no pair does, the arc is left out and listed with the spread of its histories.
+`reports/asap7_hidden_histories.txt` gives every arc of two histories at its worst slew. The
+off-grid playback (`crossrun playback`) runs a hidden point from each history of its state and holds
+each supply's table and their sum to the bound.
+
+Output arcs are still measured from the conditioning alone. At ff two of their power groups miss
+the functional history by more than the bound (`FunctionalHistory.OutputArcsAtFf`, a known miss in
+`signoff/pending`), while their delays agree within 0.12 ps.
+
+Routes other than these two move some figures as well. On SDFHx1 with CLK low, D low, SI high and
+QN low, SE falling at 40 ps and 0.72 fF costs 0.639 fJ after the conditioning and 0.599 fJ when SE
+falls and rises again before the edge (`HiddenHistory.*`, tt), 0.039 fJ apart.
 
 ## Leakage
 

@@ -422,21 +422,83 @@ second state cost 781 to 903 runs and 1,052 to 1,353 CPU-s a corner for the remo
 runs and 529 to 871 CPU-s for the recovery. With both histories `signoff`'s arcs check passes every
 item of the cell, and the gate the margins above.
 
+## Two histories of a state
+
+SDFHx1, DFFASRHQNx1 and ICGx2 were run again from the functional history of every state that it
+reaches another way than the conditioning (see the method's stimuli). That is 108 hidden arcs a
+corner (53 of SDFHx1, 45 of DFFASRHQNx1 and 10 of ICGx2) and the constraint states of 12 functional
+batches a corner. The jobs ran up to eight side by side on the 8-core machine, from a run cache that
+held only an earlier attempt's runs. Each cell was then written at each corner with the gate at two points a table, and its
+floors were taken as `make lib` takes them.
+
+| corner | power, references (runs, CPU-s) | power, four floors | constraints, references (runs, from the cache, CPU-s) | constraints, three floors |
+|---|---|---|---|---|
+| tt | 3,693, 2,349 | 11,101, 12,637 | 10,449, 5,976, 8,846 | 3,054, 5,112 |
+| ss | 3,707, 2,155 | 11,149, 9,662 | 10,603, 6,934, 9,932 | 2,627, 4,549 |
+| ff | 3,673, 2,217 | 11,144, 12,312 | 9,841, 5,536, 7,773 | 3,023, 4,850 |
+
+That is 82,400 CPU-s in all, about 23 CPU-hours (`crossrun summary` of the table and batch files).
+The power jobs ran every group of the three cells again, because the writer needs them all, and
+their output-arc, capacitance and leakage figures came out line for line as committed before. A
+functional batch's states share their trials with the group's other whens, so about half of its
+trials came from the run cache. The simulations were made with a build of the code that became
+commit 025f7df, which differs from it only in how a hidden point is split into a function and in
+the wording of a failed run's message.
+
+Taken from the conditioning alone, the hidden tables would miss the functional history by more
+than the playback bound at some slew in 3 arcs at tt, 2 at ss and 10 at ff, one of them ICGx2's SE
+falling with CLK high and ENA low. Written from both, every arc has entries that both histories
+meet, so none is left out. The largest spread is SDFHx1's SE falling with CLK high, D low, SI high
+and QN low (`reports/asap7_hidden_histories.txt`, sums of both supplies):
+
+| corner | arcs of two histories | largest spread | at | conditioned | functional | worst ratio of the written entries |
+|---|---|---|---|---|---|---|
+| tt | 108 | 0.070 fJ | 20 ps | 0.244 fJ | 0.175 fJ | 0.696 |
+| ss | 108 | 0.059 fJ | 160 ps | 0.194 fJ | 0.135 fJ | 0.589 |
+| ff | 108 | 0.083 fJ | 320 ps | 0.404 fJ | 0.321 fJ | 0.835 |
+
+The functional history raises few constraint entries, and none of SDFHx1 or ICGx2 by more than
+0.41 ps. On DFFASRHQNx1 it raises the low CLK pulse that stores the 0 with D low at the four
+smallest slews, by up to 1.79 ps at tt, 3.15 ps at ss (41.91 to 45.05 ps at 5 ps) and 1.15 ps at ff.
+It raises every entry of the non-sequential checks with CLK high, by up to 1.66 ps (tt), 1.86 ps
+(ss) and 1.11 ps (ff), those with CLK low by up to 0.51 ps, and a few of SETN's removal entries
+at ss and ff by up to 0.49 ps. The gate at two points a table misses none, and its worst margins
+equal those of the first writing within 0.003 ps: 0.998, 0.558 and 1.388 ps for SDFHx1, 0.881,
+1.405 and 1.299 ps for DFFASRHQNx1 and 1.729, 0.250 and 1.452 ps for ICGx2 at tt, ss and ff. It
+tried a functional state at 6 to 27 points of each cell and corner.
+`FunctionalHistory.AsyncLowClockPulseAtSs` runs the low pulse at ss and 11.9 ps from the functional history, which passes at the written
+45.27 ps moved toward passing by 2.26 ps and fails moved toward failure.
+
+The power floors put no hidden table of the three cells past the option bound, so their
+`.sensitive` lists are those of the first writing. SDFHx1's SI falling with CLK low, D high, SE low
+and QN high again has no floor at tt, because its 5 ps point stopped under half the step. The
+floors of the functional batches put three more constraint tables past 3 % (`option:` rows): SDFHx1's
+SI setup rise with D and SE high at ff (4.36 %) and DFFASRHQNx1's non-sequential checks with CLK high
+at ff, which move by 0.041 ps on 0.064 ps. Seven rows of SDFHx1 now quote their functional table,
+which moves further than the conditioned one.
+
 ## Against the kit and off the grid
 
-`make reports` at commit 2987294 compared the written power of the five cells with the kit's own
-tables. The median error is 3.2 % at tt, 3.6 % at ss and 3.6 % at ff over 2,800 points each
-(`reports/kit_power_CORNER.txt`, bound 40 %). Every written power table has a kit table with the
-same `when`, since DFFASRHQNx1's preset and clear power groups with CLK low carry D as the kit's do.
+`crossrun kit-median` on the library of the two histories (the code of commit c4d2ae7) compares
+the written power of the six cells with the kit's own tables. The median error is 3.3 % at tt, 3.7 %
+at ss and 3.7 % at ff over 3,101 points each (`reports/kit_power_CORNER.txt`, bound 40 %). Every
+written power table has a kit table with the same `when`, since DFFASRHQNx1's preset and clear power groups with CLK low carry D as the kit's do.
 The report also lists the ten tables with the largest point error, each with the slew (and load) of
 that point and the kit's value and ours there. At every corner the five worst are D or SI
 `fall_power` tables of SDFHx1 with CLK high, where the kit's figure lies within 0.03 fJ of zero and
 has the other sign from ours in 13 of the 15, while ours reaches 0.16 fJ.
 
-Off-grid playback at two seeded points a condition gives a worst ratio to the bound of 5 % or 0.05
-fJ of 0.150 at tt, 0.060 at ss and 0.289 at ff (`reports/playback_CORNER_CELL.txt`, 496 points of
-SDFHx1 and 304 of DFFASRHQNx1 at each corner). These reports were last written by `make reports` at
-commit d1a2e3e (DFFHQNx1, DFFLQNx1), f801e3b (DHLx1, SDFHx1) and 2987294 (DFFASRHQNx1).
+Off-grid playback at two seeded points a condition, every hidden point from each history of its
+state and held to the bound per supply and for the sum, gives a worst ratio to the bound of 5 % or
+0.05 fJ of 0.707 at tt, 0.602 at ss and 0.975 at ff (`reports/playback_CORNER_CELL.txt`, 1,054
+points of SDFHx1, 698 of DFFASRHQNx1 and 246 of ICGx2 at each corner). The worst point at ff is
+DFFASRHQNx1's CLK falling with both controls asserted at 217 ps, where the functional history reads
+1.032 fJ against a written 0.982 fJ, between grid entries that both histories meet at 0.68 of the
+bound or less. Against the library before the two histories, one point a condition gave 1.333 for
+DFFASRHQNx1 and 1.672 for SDFHx1 at ff. The reports of SDFHx1, DFFASRHQNx1 and ICGx2 were written
+with the code of commit c4d2ae7, those of DFFHQNx1 and DFFLQNx1 by `make reports` at commit d1a2e3e
+and that of DHLx1 at commit f801e3b. The worst ratios of those three cells are 0.137 at tt, 0.039 at
+ss and 0.284 at ff.
 
 ## The clock-gated register
 
@@ -448,17 +510,17 @@ netlist was proven equal to the RTL at induction length 1 in about 1.1 s. The fo
 netlists each failed with a counterexample from the all-zero start: ENA tied high at step 1, the
 bypass and the lost inverter at step 2, and the swapped edge at step 3.
 
-With 0.2 data transitions a cycle and the enable on half of the time, `report_power` gives, in uW at
-1 GHz (`reports/asap7_register_power.txt`):
+With 0.2 data transitions a cycle and the enable on half of the time, `report_power` on the library
+of the two histories (above) gives, in uW at 1 GHz (`reports/asap7_register_power.txt`):
 
 | corner | group | internal, ours | internal, kit | total, ours | total, kit |
 |---|---|---|---|---|---|
 | tt | clock gate | 1.204 | 1.034 | 4.097 | 3.964 |
 | tt | flops and latches | 19.27 | 19.33 | 22.08 | 22.14 |
 | tt | combinational | 1.739 | 1.742 | 2.549 | 2.618 |
-| tt | design | 22.21 | 22.10 | 28.72 | 28.72 |
+| tt | design | 22.22 | 22.10 | 28.73 | 28.72 |
 | ss | clock gate | 0.941 | 0.812 | 3.148 | 3.062 |
-| ss | design | 17.52 | 17.54 | 22.59 | 22.72 |
+| ss | design | 17.53 | 17.54 | 22.59 | 22.72 |
 | ff | clock gate | 1.606 | 1.396 | 5.417 | 5.262 |
 | ff | design | 29.20 | 29.11 | 37.74 | 37.78 |
 
