@@ -1,6 +1,7 @@
 #include "characterise/cell.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -673,6 +674,24 @@ Sequence stored_from(const SequentialCell& cell, const Levels& start, const Leve
   return sequence;
 }
 
+// The start that `accept` takes and that leaves the state's output, nearest the state's levels and
+// the first in enumeration order on a tie; none where there is no such start.
+std::optional<Levels> nearest_start(const SequentialCell& cell, const Levels& state, const std::vector<std::string>& data,
+                                    const std::function<bool(const Levels&)>& accept) {
+  std::optional<Levels> best;
+  int best_distance = 0;
+  for (const auto& candidate : assignments(data)) {
+    if (!accept(candidate) || sequence_output(cell, candidate, state, data) != state.at(cell.output)) continue;
+    int distance = 0;
+    for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
+    if (!best || distance < best_distance) {
+      best = candidate;
+      best_distance = distance;
+    }
+  }
+  return best;
+}
+
 }  // namespace
 
 // The storing edge first: the clock starts closed with the data inputs at the assignment nearest the
@@ -687,18 +706,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
   for (const auto& pin : cell.inputs)
     if (pin != cell.clock) data.push_back(pin);
 
-  const Levels* best = nullptr;
-  int best_distance = 0;
-  const auto candidates = assignments(data);
-  for (const auto& candidate : candidates) {
-    if (sequence_output(cell, candidate, state, data) != wanted) continue;
-    int distance = 0;
-    for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
-    if (!best || distance < best_distance) {
-      best = &candidate;
-      best_distance = distance;
-    }
-  }
+  const auto best = nearest_start(cell, state, data, [](const Levels&) { return true; });
   if (!best) throw std::runtime_error(cell.name + ": no data input leaves " + cell.output + (wanted ? " high" : " low"));
   return stored_from(cell, *best, state);
 }
@@ -722,7 +730,6 @@ Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, cons
 // its asserted controls force.
 Sequence functional_sequence(const SequentialCell& cell, const Levels& state) {
   if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + state_when(cell, state) + " cannot be held");
-  const bool wanted = state.at(cell.output);
   std::vector<std::string> data;
   for (const auto& pin : cell.inputs)
     if (pin != cell.clock) data.push_back(pin);
@@ -734,22 +741,12 @@ Sequence functional_sequence(const SequentialCell& cell, const Levels& state) {
   // where a control forces the output, the value clocked in is the one it forces
   const bool value = cell.stored(state);
 
-  const Levels* best = nullptr;
-  int best_distance = 0;
-  const auto candidates = assignments(data);
-  for (const auto& candidate : candidates) {
-    if (cell.forced_output(candidate)) continue;
+  const auto best = nearest_start(cell, state, data, [&](const Levels& candidate) {
     Levels flipped = candidate;
     flipped[carrier] = !candidate.at(carrier);
-    if (cell.next.evaluate(candidate) == cell.next.evaluate(flipped) || cell.next.evaluate(candidate) != value) continue;
-    if (sequence_output(cell, candidate, state, data) != wanted) continue;
-    int distance = 0;
-    for (const auto& pin : data) distance += candidate.at(pin) != state.at(pin);
-    if (!best || distance < best_distance) {
-      best = &candidate;
-      best_distance = distance;
-    }
-  }
+    return !cell.forced_output(candidate) && cell.next.evaluate(candidate) != cell.next.evaluate(flipped) &&
+           cell.next.evaluate(candidate) == value;
+  });
   if (!best) throw std::runtime_error(cell.name + ": " + carrier + " stores no value that leaves " + state_when(cell, state));
   return stored_from(cell, *best, state);
 }

@@ -31,6 +31,20 @@ liberty::Group committed_cell(const std::string& corner, const std::string& cell
   throw std::runtime_error("no cell in the committed " + corner + " " + cell);
 }
 
+// One run's energies against the written tables (VDD, VSS), each supply and their sum within the
+// playback bound of the run's own figure; `label` heads each printed row.
+void expect_within_bound(const std::string& label, const EventResult& result, const double (&table)[2]) {
+  const double vdd = result.energy.energy_vdd * 1e15, vss = result.energy.energy_vss * 1e15;
+  const double pairs[3][2] = {{vdd, table[0]}, {vss, table[1]}, {vdd + vss, table[0] + table[1]}};
+  const char* supplies[3] = {"VDD", "VSS", "sum"};
+  for (int k = 0; k < 3; ++k) {
+    const double bound = std::max(blend_relative_bound * std::fabs(pairs[k][0]), hidden_absolute_bound);
+    const double ratio = std::fabs(pairs[k][1] - pairs[k][0]) / bound;
+    std::printf("%s %s: direct %.4f written %.4f fJ, ratio %.3f\n", label.c_str(), supplies[k], pairs[k][0], pairs[k][1], ratio);
+    EXPECT_LE(ratio, 1) << label << " " << supplies[k];
+  }
+}
+
 // A hidden event of the committed library, played back from each history of its state: each supply's
 // table and their sum must hold every history within the playback bound.
 struct HiddenCase {
@@ -66,17 +80,10 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
       spec.conditioning = history.sequence;
       const auto result = bench.event(spec);
       ASSERT_TRUE(result.ok) << result.message;
-      const double vdd = result.energy.energy_vdd * 1e15, vss = result.energy.energy_vss * 1e15;
-      const double pairs[3][2] = {{vdd, table[0]}, {vss, table[1]}, {vdd + vss, table[0] + table[1]}};
-      const char* labels[3] = {"VDD", "VSS", "sum"};
-      for (int k = 0; k < 3; ++k) {
-        const double bound = std::max(blend_relative_bound * std::fabs(pairs[k][0]), hidden_absolute_bound);
-        const double ratio = std::fabs(pairs[k][1] - pairs[k][0]) / bound;
-        std::printf("%s %s %s %s %s at %.1f ps, %s: direct %.4f written %.4f fJ, ratio %.3f\n", corner.c_str(), name.c_str(),
-                    item.pin.c_str(), item.when.c_str(), kind.c_str(), item.slew, (history.name + " " + labels[k]).c_str(),
-                    pairs[k][0], pairs[k][1], ratio);
-        EXPECT_LE(ratio, 1) << item.pin << " " << item.when << " " << kind << " " << history.name << " " << labels[k];
-      }
+      char at[32];
+      std::snprintf(at, sizeof at, "at %.1f ps,", item.slew);
+      expect_within_bound(corner + " " + name + " " + item.pin + " " + item.when + " " + kind + " " + at + " " + history.name, result,
+                          table);
     }
   }
 }
@@ -211,17 +218,8 @@ TEST(FunctionalHistory, OutputArcsAtFf) {
       spec.conditioning = history.sequence;
       const auto result = bench.event(spec);
       ASSERT_TRUE(result.ok) << result.message;
-      const double vdd = result.energy.energy_vdd * 1e15, vss = result.energy.energy_vss * 1e15;
-      const double pairs[3][2] = {{vdd, table[0]}, {vss, table[1]}, {vdd + vss, table[0] + table[1]}};
-      const char* labels[3] = {"VDD", "VSS", "sum"};
-      for (int k = 0; k < 3; ++k) {
-        const double bound = std::max(blend_relative_bound * std::fabs(pairs[k][0]), hidden_absolute_bound);
-        const double ratio = std::fabs(pairs[k][1] - pairs[k][0]) / bound;
-        std::printf("ff %s %s->%s %s %s %s %s: direct %.4f written %.4f fJ, ratio %.3f\n", item.cell.c_str(), item.related.c_str(),
-                    cell.output.c_str(), item.when.c_str(), kind.c_str(), history.name.c_str(), labels[k], pairs[k][0], pairs[k][1],
-                    ratio);
-        EXPECT_LE(ratio, 1) << item.cell << " " << item.when << " " << history.name << " " << labels[k];
-      }
+      expect_within_bound("ff " + item.cell + " " + item.related + "->" + cell.output + " " + item.when + " " + kind + " " + history.name,
+                          result, table);
     }
   }
 }
