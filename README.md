@@ -102,11 +102,11 @@ each prints its time, and the simulation stages print their run counts.
 | own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition (a hidden point from each history of its state), the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
-The test run ends by printing `signoff/pending`. On a fresh clone of commit e46690a pinned to two
-cores of the 8-core machine, with an empty HOME, run cache and compiler cache, while commit 7812800
-ran the same way on two other cores, `.ci/run` took 2,648 s (build 178, unit tests 134, fixed sample
-66, floors and deltas 732, merge and pending check 7, own checks 1,013, `signoff` 513 s of which its
-11 faults took 265 s) against 2,634 s for 7812800. Earlier CI runs are in [Results](doc/results.md).
+The test run ends by printing `signoff/pending`. On a fresh clone of commit 8d85c7c pinned to two
+cores of the 8-core machine, with an empty HOME, run cache and compiler cache and nothing else
+running, `.ci/run` took 2,353 s (build 152, unit tests 132, fixed sample 65, floors and deltas 652,
+merge and pending check 5, own checks 891, `signoff` 453 s of which its 12 faults took 234 s) and
+ended in SIGNOFF PASS. Earlier CI runs are in [Results](doc/results.md).
 
 ## Sign-off
 

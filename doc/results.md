@@ -541,6 +541,15 @@ propagated.
 
 ## CI
 
+`.ci/run` on a fresh clone of commit 8d85c7c (SDFHx1, DFFASRHQNx1 and ICGx2 from both histories),
+pinned to cores 0 and 1 of the 8-core machine with an empty HOME, run cache and compiler cache and
+nothing else running, took 2,353 s, 39.2 minutes: build 152 s, unit tests 132 s (552 tests), fixed
+sample 65 s, floors and deltas 652 s, merge and pending check 5 s, own checks 891 s and `signoff`
+453 s, of which its 12 faults took 234 s. It ended in SIGNOFF PASS. The playback of the three cells
+now runs each hidden point from both histories, 172 to 239 runs for SDFHx1 and DFFASRHQNx1 and 65
+to 71 for ICGx2 a corner, and its worst ratio at one point a condition is 0.849 (SDFHx1, ff). That
+leaves less than a minute of the 40 that the budget allows on this machine.
+
 `.ci/run` on a fresh clone of commit e46690a (pulse widths in every state, DFFASRHQNx1's
 constraints, the build without debug information) and, at the same time, on a fresh clone of
 commit 7812800, each pinned to two cores of the 8-core machine with an empty HOME, run cache and
