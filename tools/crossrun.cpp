@@ -158,9 +158,8 @@ int arcs(const Arguments& arguments) {
     std::cout << stimulus.group << "  " << stimulus.arc << "  (" << stimulus.kind
               << (states.size() > 1 ? ", " + std::to_string(states.size()) + " states" : "") << ")\n";
     if (states.size() > 1)
-      for (const auto& state : states) std::cout << "    state  " << state.state_name << "\n";
-    for (const auto& state : states)
-      if (state_histories(cell, state.state).size() > 1) std::cout << "    functional history differs: " << state_when(cell, state.state) << (state.asserted_last ? " (asserted last)" : "") << "\n";
+      for (const auto& state : states)
+        std::cout << "    state  " << (state.state_name.empty() ? state_when(cell, state.state) : state.state_name) << "\n";
     ++counts[stimulus.group];
   }
   for (const auto& [group, count] : counts) std::cout << "# " << group << ": " << count << "\n";
@@ -432,8 +431,7 @@ int plan(const Arguments& arguments) {
   const std::size_t load_count = loads.empty() ? header.delay_loads.size() : loads.size();
 
   std::size_t entries = 0;
-  bool constraint = false;
-  constraint = !job_group(group).empty();
+  const bool constraint = !job_group(group).empty();
   if (constraint) {
     for (const auto& stimulus : constraint_stimuli(sequential))
       if (stimulus.group == group)

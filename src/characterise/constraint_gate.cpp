@@ -140,7 +140,6 @@ std::vector<ConstraintGatePoint> gate_cell(const Setup& setup, const liberty::Gr
   if (stimuli.empty()) return points;
   Bench bench(setup, "constraint-gate", cell.inputs, {cell.output}, run_dir);
 
-
   for (const auto& states : tables_of(stimuli)) {
     const auto& stimulus = states.front();
     const auto* group = constraint_group(written_cell, stimulus, stimulus.when);
