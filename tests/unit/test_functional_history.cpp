@@ -223,3 +223,46 @@ TEST(FunctionalHistory, OutputArcsAtFf) {
     }
   }
 }
+
+// SDFHx1's CLK falling with D low, SE and SI high and QN low, reached as a scan chain reaches it: SE
+// and SI high and D low from the uic start, and 20 ps CLK edges of the kit's driver waveform rising
+// at 60 ps, falling at 300 ps and rising again at 600 ps, so that the last rising edge stores the 1
+// that the flop already holds; CLK falls after 1200 ps with 0.72 fF on QN. At ff, 5 ps and 240 ps each
+// supply and their sum must meet the written tables within the playback bound.
+TEST(FunctionalHistory, ScanRestoreAtFf) {
+  auto env = environment();
+  const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), "SDFHx1");
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const std::string when = "(!D * SE * SI * !QN)";
+  const Stimulus* stimulus = nullptr;
+  const auto stimuli = derive_stimuli(cell);
+  for (const auto& candidate : stimuli)
+    if (candidate.kind == ArcKind::hidden && candidate.pin == "CLK" && candidate.when == when && !candidate.rise) stimulus = &candidate;
+  ASSERT_NE(stimulus, nullptr);
+  const auto written = committed_cell("ff", "SDFHx1");
+
+  Sequence scan;
+  scan.initial = {{"CLK", false}, {"D", false}, {"SE", true}, {"SI", true}};
+  scan.edges = {{"CLK", {60 * ps, true, 20 * ps, true}}, {"CLK", {300 * ps, false, 20 * ps, true}}, {"CLK", {600 * ps, true, 20 * ps, true}}};
+  scan.stop = 1200 * ps;
+  scan.expect = {{"QN", false}};
+
+  Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("restore-scan"));
+  for (double slew : {5.0, 240.0}) {
+    double table[2] = {0, 0};
+    int found = 0;
+    for (const auto* group : written.child("pin", "CLK")->children("internal_power")) {
+      if (group->get_or("when", "") != when || !group->child("fall_power")) continue;
+      table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child("fall_power")).lookup(slew);
+      ++found;
+    }
+    ASSERT_EQ(found, 2) << "the committed ff library has no CLK fall " << when << " on both supplies";
+    auto spec = stimulus_event(cell, *stimulus, stimulus->state, slew * ps, 0.72e-15);
+    spec.conditioning = scan;
+    const auto result = bench.event(spec);
+    ASSERT_TRUE(result.ok) << result.message;
+    char label[96];
+    std::snprintf(label, sizeof label, "ff SDFHx1 CLK %s fall_power at %.0f ps, scan re-store", when.c_str(), slew);
+    expect_within_bound(label, result, table);
+  }
+}
