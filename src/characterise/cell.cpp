@@ -647,8 +647,10 @@ bool sequence_output(const SequentialCell& cell, const Levels& start, const Leve
 }
 
 // The clock opens on the data inputs at `start`, closes again when the state wants it closed, and
-// then each data input that differs from the state moves, one after another.
-Sequence stored_from(const SequentialCell& cell, const Levels& start, const Levels& state) {
+// then each data input that differs from the state moves, one after another. With `restore` a whole
+// clock cycle on the same levels comes first, so that the storing edge stores again the value that
+// the cycle stored.
+Sequence stored_from(const SequentialCell& cell, const Levels& start, const Levels& state, bool restore) {
   std::vector<std::string> data;
   for (const auto& pin : cell.inputs)
     if (pin != cell.clock) data.push_back(pin);
@@ -657,6 +659,11 @@ Sequence stored_from(const SequentialCell& cell, const Levels& start, const Leve
   sequence.initial = start;
   sequence.initial[cell.clock] = !cell.clock_active;
   double time = settle_after_start;
+  if (restore) {
+    sequence.edges.push_back({cell.clock, {time, cell.clock_active, slew, false}});
+    sequence.edges.push_back({cell.clock, {time + edge_spacing, !cell.clock_active, slew, false}});
+    time += 2 * edge_spacing;
+  }
   sequence.edges.push_back({cell.clock, {time, cell.clock_active, slew, false}});
   time += edge_spacing;
   if (state.at(cell.clock) != cell.clock_active) {
@@ -697,7 +704,7 @@ std::optional<Levels> nearest_start(const SequentialCell& cell, const Levels& st
 // The storing edge first: the clock starts closed with the data inputs at the assignment nearest the
 // wanted levels that leaves the wanted output, opens, closes again if the state wants it closed, and
 // then each data input that differs moves, one after another.
-Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
+Sequence state_sequence(const SequentialCell& cell, const Levels& state, bool restore) {
   if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + when_string(ordered(state, cell.inputs)) +
                                                       " with " + cell.output + (state.at(cell.output) ? " high" : " low") +
                                                       " cannot be held");
@@ -708,7 +715,7 @@ Sequence state_sequence(const SequentialCell& cell, const Levels& state) {
 
   const auto best = nearest_start(cell, state, data, [](const Levels&) { return true; });
   if (!best) throw std::runtime_error(cell.name + ": no data input leaves " + cell.output + (wanted ? " high" : " low"));
-  return stored_from(cell, *best, state);
+  return stored_from(cell, *best, state, restore);
 }
 
 Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control) {
@@ -728,7 +735,7 @@ Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, cons
 // at levels under which the next state follows that input (SDFHx1's SE low). The first data input of
 // the skeleton that the next state names carries the value, the one the state holds, or the one that
 // its asserted controls force.
-Sequence functional_sequence(const SequentialCell& cell, const Levels& state) {
+Sequence functional_sequence(const SequentialCell& cell, const Levels& state, bool restore) {
   if (!cell.holdable(state)) throw std::runtime_error(cell.name + ": the state " + state_when(cell, state) + " cannot be held");
   std::vector<std::string> data;
   for (const auto& pin : cell.inputs)
@@ -748,7 +755,7 @@ Sequence functional_sequence(const SequentialCell& cell, const Levels& state) {
            cell.next.evaluate(candidate) == value;
   });
   if (!best) throw std::runtime_error(cell.name + ": " + carrier + " stores no value that leaves " + state_when(cell, state));
-  return stored_from(cell, *best, state);
+  return stored_from(cell, *best, state, restore);
 }
 
 bool same_sequence(const Sequence& a, const Sequence& b) {
@@ -766,6 +773,23 @@ std::vector<History> state_histories(const SequentialCell& cell, const Levels& s
   std::vector<History> histories = {{"conditioned", state_sequence(cell, state)}};
   Sequence functional = functional_sequence(cell, state);
   if (!same_sequence(functional, histories.front().sequence)) histories.push_back({"functional", functional});
+  return histories;
+}
+
+bool runs_two_histories(const SequentialCell& cell) {
+  std::vector<std::string> names = cell.inputs;
+  names.push_back(cell.output);
+  for (const auto& state : assignments(names))
+    if (cell.holdable(state) && state_histories(cell, state).size() > 1) return true;
+  return false;
+}
+
+std::vector<History> hidden_histories(const SequentialCell& cell, const Levels& state) {
+  auto histories = state_histories(cell, state);
+  if (!runs_two_histories(cell)) return histories;
+  const bool functional = histories.size() > 1;
+  histories.push_back({"conditioned-restored", state_sequence(cell, state, true)});
+  if (functional) histories.push_back({"functional-restored", functional_sequence(cell, state, true)});
   return histories;
 }
 

@@ -116,8 +116,10 @@ const Levels& power_state(const PowerSplit& power, const Levels& timing_state);
 // every state the cell can hold.
 std::vector<Stimulus> derive_stimuli(const SequentialCell& cell);
 
-// the inputs at their levels with the cell holding its output, from a uic start
-Sequence state_sequence(const SequentialCell& cell, const Levels& state);
+// The inputs at their levels with the cell holding its output, from a uic start. With `restore` the
+// clock first runs one whole cycle on the levels of the storing edge, so that this edge stores the
+// value that the cell already holds (the `restore` of functional_sequence too).
+Sequence state_sequence(const SequentialCell& cell, const Levels& state, bool restore = false);
 // The same state of a clear or preset asserted, reached with every other input at its level from the
 // start and the control asserted last, so that no clock edge comes under it.
 Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, const std::string& control);
@@ -125,16 +127,23 @@ Sequence asserted_sequence(const SequentialCell& cell, const Levels& state, cons
 // The state as a design reaches it: the value clocked in through the first data input that the next
 // state names, with every clear and preset released and the other inputs at levels under which the
 // next state follows that input (SDFHx1's SE low); then the other inputs move one at a time.
-Sequence functional_sequence(const SequentialCell& cell, const Levels& state);
+Sequence functional_sequence(const SequentialCell& cell, const Levels& state, bool restore = false);
 
 // One way into a state. A net between two series devices that are both off keeps what the last moves
 // left on it, which no when can name, so a state is measured from each of its histories.
 struct History {
-  std::string name;   // "conditioned" (state_sequence) or "functional"
+  std::string name;   // "conditioned" (state_sequence), "functional", or either with "-restored"
   Sequence sequence;
 };
 // the conditioning, and the functional sequence where it differs
 std::vector<History> state_histories(const SequentialCell& cell, const Levels& state);
+// whether any state that the cell can hold has a functional history that differs from its conditioning
+bool runs_two_histories(const SequentialCell& cell);
+// The histories a hidden-power point is measured from: those of state_histories and, in a cell that
+// runs two histories, each of them again with its storing edge storing the value already held. A net
+// between two devices that are both off is left at one voltage when that edge changes the value and
+// at another when it stores the same value again.
+std::vector<History> hidden_histories(const SequentialCell& cell, const Levels& state);
 bool same_sequence(const Sequence& a, const Sequence& b);
 
 // the stimulus's edge from `state` (one of its side states); slew, load and hint in seconds and farads

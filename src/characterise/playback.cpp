@@ -193,7 +193,7 @@ std::vector<PlaybackPoint> playback_cell(const Setup& setup, const liberty::Grou
       played.insert(vdd_group->child(kind));
       // every history of the state must meet the written entry, each supply and their sum
       const std::string name = cell.name + "/" + stimulus.pin + "/" + stimulus.when + "/" + kind;
-      const auto histories = state_histories(cell, stimulus.state);
+      const auto histories = hidden_histories(cell, stimulus.state);
       for (auto [slew, load] : draw_points(name, seed, count, header.passive_slews, {})) {
         for (const auto& history : histories) {
           auto spec = stimulus_event(cell, stimulus, stimulus.state, slew * time_unit, header.power_loads.front() * cap_unit);

@@ -225,7 +225,7 @@ void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<do
     if (point.blend.ratio > 1) {
       char message[200];
       std::snprintf(message, sizeof message,
-                    "no entry serves both histories: they differ by %.4f fJ on VDD, %.4f fJ on VSS and %.4f fJ in the sum, "
+                    "no entry serves every history: they differ by %.4f fJ on VDD, %.4f fJ on VSS and %.4f fJ in the sum, "
                     "%.3g times the playback bound",
                     point.blend.spread_vdd, point.blend.spread_vss, point.blend.spread_sum, point.blend.ratio);
       context.tables.failures.push_back({arc, format_point(slews[i], load), message});
@@ -345,7 +345,7 @@ void constraint_table(Context& context, const Setup& setup, const std::vector<Co
 
 HiddenPoint hidden_point(Bench& bench, const SequentialCell& cell, const Stimulus& stimulus, double slew, double load) {
   HiddenPoint point;
-  const auto histories = state_histories(cell, stimulus.state);
+  const auto histories = hidden_histories(cell, stimulus.state);
   for (const auto& history : histories) {
     auto spec = stimulus_event(cell, stimulus, stimulus.state, slew, load);
     spec.conditioning = history.sequence;

@@ -73,8 +73,8 @@ struct ConstraintPoint {
   double cpu_seconds = 0;
 };
 
-// A hidden-power point of a state reached by two histories: each history's energies, in fJ, and the
-// entries written for both, with their worst ratio to the playback bound.
+// A hidden-power point of a state measured from more than one history: each history's energies, in
+// fJ, and the entries written for all of them, with their worst ratio to the playback bound.
 struct HistorySpread {
   std::string arc;
   double slew = 0;

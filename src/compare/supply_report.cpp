@@ -142,10 +142,12 @@ std::string side_input_report(const std::vector<characterise::TableSet>& tables,
 
 std::string history_report(const std::vector<characterise::TableSet>& tables, const std::string& command) {
   std::string text = "# " + command + "\n";
-  text += "Hidden-power states that the conditioning and the functional history reach with different nets: per arc the\n"
-          "slew whose written entries come nearest the playback bound (5 % or 0.05 fJ of each history, per supply and\n"
-          "for the sum), energies in fJ as sums of VDD and VSS.\n\n";
+  text += "Hidden-power states measured from more than one history (the conditioning, the functional history where\n"
+          "it differs, and each again with its storing edge storing the value already held): per arc the slew whose\n"
+          "written entries come nearest the playback bound (5 % or 0.05 fJ of each history, per supply and for the\n"
+          "sum), energies in fJ as sums of VDD and VSS.\n\n";
   std::size_t arcs = 0, left_out = 0;
+  std::map<std::size_t, std::size_t> by_count;   // arcs by their number of histories
   double worst = 0;
   std::string worst_arc;
   for (const auto& set : tables) {
@@ -162,6 +164,7 @@ std::string history_report(const std::vector<characterise::TableSet>& tables, co
       bool failed = false;
       for (const auto& failure : set.failures) failed = failed || failure.arc == arc;
       ++arcs;
+      ++by_count[spread.histories.size()];
       left_out += failed;
       if (spread.ratio > worst || worst_arc.empty()) {
         worst = spread.ratio;
@@ -173,8 +176,11 @@ std::string history_report(const std::vector<characterise::TableSet>& tables, co
               (failed ? "  LEFT OUT" : "") + "\n";
     }
   }
-  if (arcs == 0) throw std::runtime_error("no state with two histories in the tables given");
-  text += std::to_string(arcs) + " arcs of two histories, " + std::to_string(left_out) + " left out; the largest ratio " +
+  if (arcs == 0) throw std::runtime_error("no state of more than one history in the tables given");
+  std::string counts;
+  for (const auto& [count, number] : by_count)
+    counts += (counts.empty() ? "" : ", ") + std::to_string(number) + " of " + std::to_string(count) + " histories";
+  text += std::to_string(arcs) + " arcs (" + counts + "), " + std::to_string(left_out) + " left out; the largest ratio " +
           format("%.3f", worst) + " (" + worst_arc + ")\n";
   return text;
 }

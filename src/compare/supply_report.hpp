@@ -26,7 +26,7 @@ std::string leakage_sides_report(const std::vector<LeakageState>& states, const 
 // the side checks of the output arcs, one line a power group
 std::string side_input_report(const std::vector<characterise::TableSet>& tables, const std::string& command);
 
-// The hidden-power states that two histories reach: per arc the slew whose written entries come
+// The hidden-power states measured from more than one history: per arc the slew whose written entries come
 // nearest the playback bound, each history's sum and the written sum, and the arcs left out.
 std::string history_report(const std::vector<characterise::TableSet>& tables, const std::string& command);
 

@@ -45,8 +45,8 @@ void expect_within_bound(const std::string& label, const EventResult& result, co
   }
 }
 
-// A hidden event of the committed library, played back from each history of its state: each supply's
-// table and their sum must hold every history within the playback bound.
+// A hidden event of the committed library, played back from each history that its entries are
+// measured from: each supply's table and their sum must hold every history within the playback bound.
 struct HiddenCase {
   std::string pin, when;
   bool rise;
@@ -74,7 +74,7 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
       if (group->get_or("when", "") != item.when || !group->child(kind)) continue;
       table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child(kind)).lookup(item.slew);
     }
-    const auto histories = state_histories(cell, stimulus->state);
+    const auto histories = hidden_histories(cell, stimulus->state);
     for (const auto& history : histories) {
       auto spec = stimulus_event(cell, *stimulus, stimulus->state, item.slew * ps, load);
       spec.conditioning = history.sequence;
@@ -142,9 +142,9 @@ TEST(FunctionalHistory, ScanHiddenEnergiesAtFf) {
   play_hidden("ff", "SDFHx1", {{"CLK", "(D * SE * !SI * QN)", false, 272.9}, {"SE", "(CLK * D * !SI * QN)", false, 11.0}});
 }
 
-// The entries of a hidden point serve both histories of DFFASRHQNx1's D rising with CLK high and
-// QN low (ff, 40 ps): by the runs of the case 0.087 fJ conditioned and 0.032 fJ functional,
-// so an entry taken from one history alone misses the other by 1.1 times the bound.
+// The entries of a hidden point serve every history of DFFASRHQNx1's D rising with CLK high and QN
+// low (ff, 40 ps): by the runs of the case 0.087 fJ conditioned and 0.032 fJ functional, so
+// an entry taken from the conditioning alone misses the functional history by 1.1 times the bound.
 TEST(FunctionalHistory, HiddenPointServesBothHistories) {
   auto env = environment();
   const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), "DFFASRHQNx1");
@@ -157,7 +157,7 @@ TEST(FunctionalHistory, HiddenPointServesBothHistories) {
   Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("functional-point"));
   const auto point = hidden_point(bench, cell, *stimulus, 40 * ps, setup.header.power_loads.front() * setup.header.capacitance_unit);
   ASSERT_TRUE(point.message.empty()) << point.message;
-  ASSERT_EQ(point.energies.size(), 2u);
+  ASSERT_EQ(point.energies.size(), 4u);
   EXPECT_EQ(point.energies[0].history, "conditioned");
   EXPECT_EQ(point.energies[1].history, "functional");
   const double conditioned = point.energies[0].vdd + point.energies[0].vss, functional = point.energies[1].vdd + point.energies[1].vss;
@@ -224,6 +224,28 @@ TEST(FunctionalHistory, OutputArcsAtFf) {
   }
 }
 
+namespace {
+
+// SDFHx1's (!D * SE * SI * !QN) with CLK high as a scan chain reaches it: SE and SI high and D low
+// from the uic start, and 20 ps CLK edges of the kit's driver waveform rising at 60 ps, falling at 300
+// ps and rising again at 600 ps, so that the last rising edge stores the 1 that the flop already holds.
+Sequence scan_restore() {
+  Sequence scan;
+  scan.initial = {{"CLK", false}, {"D", false}, {"SE", true}, {"SI", true}};
+  scan.edges = {{"CLK", {60 * ps, true, 20 * ps, true}}, {"CLK", {300 * ps, false, 20 * ps, true}}, {"CLK", {600 * ps, true, 20 * ps, true}}};
+  scan.stop = 1200 * ps;
+  scan.expect = {{"QN", false}};
+  return scan;
+}
+
+const Stimulus* find_hidden(const std::vector<Stimulus>& stimuli, const std::string& pin, const std::string& when, bool rise) {
+  for (const auto& candidate : stimuli)
+    if (candidate.kind == ArcKind::hidden && candidate.pin == pin && candidate.when == when && candidate.rise == rise) return &candidate;
+  return nullptr;
+}
+
+}  // namespace
+
 // SDFHx1's CLK falling with D low, SE and SI high and QN low, reached as a scan chain reaches it: SE
 // and SI high and D low from the uic start, and 20 ps CLK edges of the kit's driver waveform rising
 // at 60 ps, falling at 300 ps and rising again at 600 ps, so that the last rising edge stores the 1
@@ -234,19 +256,12 @@ TEST(FunctionalHistory, ScanRestoreAtFf) {
   const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), "SDFHx1");
   const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
   const std::string when = "(!D * SE * SI * !QN)";
-  const Stimulus* stimulus = nullptr;
   const auto stimuli = derive_stimuli(cell);
-  for (const auto& candidate : stimuli)
-    if (candidate.kind == ArcKind::hidden && candidate.pin == "CLK" && candidate.when == when && !candidate.rise) stimulus = &candidate;
+  const Stimulus* stimulus = find_hidden(stimuli, "CLK", when, false);
   ASSERT_NE(stimulus, nullptr);
   const auto written = committed_cell("ff", "SDFHx1");
 
-  Sequence scan;
-  scan.initial = {{"CLK", false}, {"D", false}, {"SE", true}, {"SI", true}};
-  scan.edges = {{"CLK", {60 * ps, true, 20 * ps, true}}, {"CLK", {300 * ps, false, 20 * ps, true}}, {"CLK", {600 * ps, true, 20 * ps, true}}};
-  scan.stop = 1200 * ps;
-  scan.expect = {{"QN", false}};
-
+  const Sequence scan = scan_restore();
   Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("restore-scan"));
   for (double slew : {5.0, 240.0}) {
     double table[2] = {0, 0};
@@ -265,4 +280,29 @@ TEST(FunctionalHistory, ScanRestoreAtFf) {
     std::snprintf(label, sizeof label, "ff SDFHx1 CLK %s fall_power at %.0f ps, scan re-store", when.c_str(), slew);
     expect_within_bound(label, result, table);
   }
+}
+
+// The entries of a hidden point serve the scan route of ScanRestoreAtFf at ff and 5 ps, which the
+// point does not run itself (its edges are 20 ps of the kit's driver waveform at other times): by the
+// issue's runs the conditioning reads 0.834 fJ and the functional history 0.868 fJ, so entries blended
+// over those two alone (0.851 fJ) miss the scan route's 0.796 fJ by 1.1 times the bound.
+TEST(FunctionalHistory, HiddenPointServesRestoredHistory) {
+  auto env = environment();
+  const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), "SDFHx1");
+  const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
+  const auto stimuli = derive_stimuli(cell);
+  const Stimulus* stimulus = find_hidden(stimuli, "CLK", "(!D * SE * SI * !QN)", false);
+  ASSERT_NE(stimulus, nullptr);
+  Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("restore-point"));
+  const double load = 0.72e-15;
+  const auto point = hidden_point(bench, cell, *stimulus, 5 * ps, load);
+  ASSERT_TRUE(point.message.empty()) << point.message;
+  for (const auto& history : point.energies) std::printf("  %s %.4f fJ\n", history.history.c_str(), history.vdd + history.vss);
+  EXPECT_LE(point.blend.ratio, 1);
+  auto spec = stimulus_event(cell, *stimulus, stimulus->state, 5 * ps, load);
+  spec.conditioning = scan_restore();
+  const auto result = bench.event(spec);
+  ASSERT_TRUE(result.ok) << result.message;
+  const double written[2] = {point.blend.vdd, point.blend.vss};
+  expect_within_bound("ff SDFHx1 CLK (!D * SE * SI * !QN) fall at 5 ps, scan route against the point's entries", result, written);
 }

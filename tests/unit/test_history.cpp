@@ -107,6 +107,83 @@ TEST(FunctionalSequence, OneDataInputHasOneHistory) {
   }
 }
 
+// restored histories
+
+// The scan route into SDFHx1's (!D * SE * SI * !QN) with CLK high: SI's 1 is stored once and stored
+// again a clock period later; the functional history likewise stores D's 1 twice before SE and D move.
+TEST(RestoredSequence, ScanFlopStoresTheHeldValueAgain) {
+  const auto cell = kit_cell("SDFHx1");
+  const Levels state = {{"CLK", true}, {"D", false}, {"SE", true}, {"SI", true}, {"QN", false}};
+  const auto histories = hidden_histories(cell, state);
+  ASSERT_EQ(histories.size(), 4u);
+  EXPECT_EQ(histories[0].name, "conditioned");
+  EXPECT_EQ(histories[1].name, "functional");
+  EXPECT_EQ(histories[2].name, "conditioned-restored");
+  EXPECT_EQ(histories[3].name, "functional-restored");
+  const auto& scan = histories[2].sequence;
+  EXPECT_EQ(scan.initial, (Levels{{"CLK", false}, {"D", false}, {"SE", true}, {"SI", true}}));
+  EXPECT_EQ(edge_list(scan), (std::vector<std::string>{"CLK rise 100", "CLK fall 250", "CLK rise 400"}));
+  EXPECT_EQ(std::lround(scan.stop * 1e12), 700);
+  EXPECT_EQ(scan.expect, (Levels{{"QN", false}}));
+  const auto& functional = histories[3].sequence;
+  EXPECT_EQ(functional.initial, (Levels{{"CLK", false}, {"D", true}, {"SE", false}, {"SI", true}}));
+  EXPECT_EQ(edge_list(functional),
+            (std::vector<std::string>{"CLK rise 100", "CLK fall 250", "CLK rise 400", "D fall 550", "SE rise 700"}));
+}
+
+// In every state of the three cells that run two histories, a restored history is its history with
+// one clock cycle on the start's levels put first: the same start, levels and output at the end, the
+// clock opening and closing again, and every later edge a cycle later.
+TEST(RestoredSequence, OneClockCycleBeforeEachHistory) {
+  for (const char* name : {"SDFHx1", "DFFASRHQNx1", "ICGx2"}) {
+    const auto cell = kit_cell(name);
+    ASSERT_TRUE(runs_two_histories(cell)) << name;
+    std::vector<std::string> pins = cell.inputs;
+    pins.push_back(cell.output);
+    for (const auto& state : assignments(pins)) {
+      if (!cell.holdable(state)) continue;
+      const std::string where = std::string(name) + " " + state_when(cell, state);
+      const auto histories = hidden_histories(cell, state);
+      const auto plain = state_histories(cell, state);
+      ASSERT_EQ(histories.size(), 2 * plain.size()) << where;
+      for (std::size_t k = 0; k < plain.size(); ++k) {
+        const auto& once = plain[k].sequence;
+        const auto& again = histories[plain.size() + k].sequence;
+        EXPECT_EQ(histories[plain.size() + k].name, plain[k].name + "-restored") << where;
+        EXPECT_EQ(again.initial, once.initial) << where;
+        EXPECT_EQ(again.expect, once.expect) << where;
+        EXPECT_EQ(final_levels(again), final_levels(once)) << where;
+        ASSERT_EQ(again.edges.size(), once.edges.size() + 2) << where;
+        const double cycle = again.edges[2].edge.start - once.edges[0].edge.start;
+        EXPECT_EQ(again.edges[0].pin, cell.clock) << where;
+        EXPECT_EQ(again.edges[0].edge.rise, cell.clock_active) << where;
+        EXPECT_EQ(again.edges[1].pin, cell.clock) << where;
+        EXPECT_EQ(again.edges[1].edge.rise, !cell.clock_active) << where;
+        EXPECT_DOUBLE_EQ(again.edges[0].edge.start, once.edges[0].edge.start) << where;
+        EXPECT_GT(cycle, again.edges[1].edge.start - again.edges[0].edge.start) << where;
+        for (std::size_t e = 0; e < once.edges.size(); ++e) {
+          EXPECT_EQ(again.edges[e + 2].pin, once.edges[e].pin) << where;
+          EXPECT_EQ(again.edges[e + 2].edge.rise, once.edges[e].edge.rise) << where;
+          EXPECT_DOUBLE_EQ(again.edges[e + 2].edge.start, once.edges[e].edge.start + cycle) << where;
+        }
+        EXPECT_DOUBLE_EQ(again.stop, once.stop + cycle) << where;
+      }
+    }
+  }
+}
+
+// Cells whose every state has one history keep it alone.
+TEST(RestoredSequence, OneHistoryCellsKeepTheirHistory) {
+  for (const char* name : {"DFFHQNx1", "DFFLQNx1", "DHLx1"}) {
+    const auto cell = kit_cell(name);
+    EXPECT_FALSE(runs_two_histories(cell)) << name;
+    std::vector<std::string> pins = cell.inputs;
+    pins.push_back(cell.output);
+    for (const auto& state : assignments(pins))
+      if (cell.holdable(state)) EXPECT_EQ(hidden_histories(cell, state).size(), 1u) << name << " " << state_when(cell, state);
+  }
+}
+
 TEST(FunctionalSequence, StateThatCannotBeHeldFails) {
   EXPECT_THROW(functional_sequence(kit_cell("DFFASRHQNx1"), async_levels(false, false, false, true, false)), std::runtime_error);
 }
@@ -256,12 +333,16 @@ TEST(HistoryReport, WorstSlewOfEachArcAndTheArcsLeftOut) {
   set.history_spreads.push_back({arc, 5, {{"conditioned", 0.08, 0.0}, {"functional", 0.03, 0.0}}, 0.055, 0, 0.5});
   set.history_spreads.push_back({arc, 40, {{"conditioned", 0.09, 0.0}, {"functional", 0.03, 0.0}}, 0.06, 0, 0.6});
   set.history_spreads.push_back({arc + "x", 40, {{"conditioned", 0.3, 0.0}, {"functional", 0.1, 0.0}}, 0.2, 0, 2.0});
-  set.failures.push_back({arc + "x", "slew=40 load=0.72", "no entry serves both histories"});
+  set.history_spreads.push_back({arc + "y", 40, {{"conditioned", 0.3, 0.0}, {"functional", 0.3, 0.0}, {"conditioned-restored", 0.29, 0.0},
+                                                  {"functional-restored", 0.31, 0.0}}, 0.3, 0, 0.1});
+  set.failures.push_back({arc + "x", "slew=40 load=0.72", "no entry serves every history"});
   const auto text = compare::history_report({set}, "test");
+  EXPECT_NE(text.find("functional 0.3000  conditioned-restored 0.2900  functional-restored 0.3100  written 0.3000  ratio 0.100\n"),
+            std::string::npos) << text;
   EXPECT_NE(text.find("slew 40  conditioned 0.0900  functional 0.0300  written 0.0600  ratio 0.600\n"), std::string::npos) << text;
   EXPECT_EQ(text.find("slew 5 "), std::string::npos) << text;
   EXPECT_NE(text.find("ratio 2.000  LEFT OUT"), std::string::npos) << text;
-  EXPECT_NE(text.find("2 arcs of two histories, 1 left out; the largest ratio 2.000"), std::string::npos) << text;
+  EXPECT_NE(text.find("3 arcs (2 of 2 histories, 1 of 4 histories), 1 left out; the largest ratio 2.000"), std::string::npos) << text;
   EXPECT_THROW(compare::history_report({TableSet{}}, "test"), std::runtime_error);
 }
 
