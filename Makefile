@@ -199,13 +199,16 @@ fresh: build
 	  --out build/reports/sc_share_sample.txt
 
 # CI's floors and deltas: the sample's floors and one candidate on the fixed sub-grid, then the
-# sample's Liberty written again, which must not have changed
+# sample's Liberty written again, which must not have changed. The power jobs and the constraint
+# jobs share one make, the constraint references first, so that the cores stay busy: each
+# constraint floor waits only for its own reference.
 CI_RUN := runs/asap7_ci.toml
 subgrid_configs := $(SAMPLE_CORNER) $(addprefix $(SAMPLE_CORNER).,$(FLOORS)) ss-models-at-tt
+subgrid_constraint_jobs = $(call constraint_jobs,$(SAMPLE_CORNER) $(call constraint_floor_configs,$(SAMPLE_CORNER)),$(SAMPLE_CELL),build/subgrid-constraints)
 subgrid: build
 	rm -rf build/subgrid build/subgrid-constraints
 	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/subgrid)
-	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
+	$(MAKE) --no-print-directory -j $(JOBS) RUN=$(CI_RUN) $(subgrid_constraint_jobs) $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
 	mkdir -p build/reports
 	$(CROSSRUN) floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid \
 	  --report build/reports/floors_subgrid.txt --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).sensitive
@@ -213,12 +216,10 @@ subgrid: build
 	$(CROSSRUN) leakage-report --run $(CI_RUN) --tables build/subgrid --cells $(SAMPLE_CELL) --corners $(SAMPLE_CORNER) \
 	  --out build/reports/leakage_sides_subgrid.txt
 	$(CROSSRUN) summary $(call jobs,$(subgrid_configs),$(SAMPLE_CELL),build/subgrid)
-	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(SAMPLE_CORNER),$(SAMPLE_CELL),build/subgrid-constraints)
-	$(MAKE) --no-print-directory -j $(JOBS) $(call constraint_jobs,$(call constraint_floor_configs,$(SAMPLE_CORNER)),$(SAMPLE_CELL),build/subgrid-constraints)
 	$(CROSSRUN) constraint-floors --run $(CI_RUN) --config $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/subgrid-constraints \
 	  --slews $(SUBGRID_SLEWS) --kept $(BATCHES) --report build/reports/constraint_floors_subgrid.txt \
 	  --sensitive build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).constraint.sensitive
-	$(CROSSRUN) summary $(call constraint_jobs,$(SAMPLE_CORNER) $(call constraint_floor_configs,$(SAMPLE_CORNER)),$(SAMPLE_CELL),build/subgrid-constraints)
+	$(CROSSRUN) summary $(subgrid_constraint_jobs)
 	cp build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib build/fresh/before-subgrid.lib
 	$(CROSSRUN) write --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELL) --tables build/tables/$(SAMPLE_CORNER)/$(SAMPLE_CELL) \
 	  $(sample_write_options) --out build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib --excluded build/fresh/$(SAMPLE_CORNER)/$(SAMPLE_CELL).excluded
@@ -280,7 +281,7 @@ $(REPORTS)/kit_power_%.txt: FORCE
 
 FORCE:
 
-# the cells with hidden states that two histories reach
+# the cells whose hidden states run more than one history
 HISTORY_CELLS := $(filter SDFHx1 DFFASRHQNx1 ICGx2,$(CELLS))
 
 # the committed reports: two points a condition when a library is written, and the floors of
