@@ -120,13 +120,16 @@ sc-report: tables
 # (inside the grid and in its last interval), and it is written again with every table that missed
 # left out and listed with its measured error. The misses are kept in constraints/gate, so that a
 # fresh writing of the cell leaves out the same tables. Tables that signoff showed wrong are kept in
-# constraints/signoff/CORNER-CELL.tsv, with signoff's reading, and are left out too until they pass.
+# constraints/signoff/CORNER-CELL.tsv, with signoff's reading, and are left out too until they pass,
+# as are power tables that the playback at two points found past its bound, kept in
+# liberty/asap7/CORNER/CELL.playback-misses.
 lib: tables constraints
 	@mkdir -p build/floors build/gate constraints/gate
 	@for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  write="$(CROSSRUN) write --corner $$corner --cell $$cell --tables build/tables/$$corner/$$cell \
 	    --constraints $(BATCHES)/$$corner/$$cell --out liberty/asap7/$$corner/$$cell.lib --excluded liberty/asap7/$$corner/$$cell.excluded"; \
 	  if [ -f constraints/signoff/$$corner-$$cell.tsv ]; then write="$$write --signoff-misses constraints/signoff/$$corner-$$cell.tsv"; fi; \
+	  if [ -f liberty/asap7/$$corner/$$cell.playback-misses ]; then write="$$write --playback-misses liberty/asap7/$$corner/$$cell.playback-misses"; fi; \
 	  $$write || exit 1; \
 	  if echo " $(CONSTRAINT_CELLS) " | grep -q " $$cell "; then \
 	    $(CROSSRUN) constraint-gate --corner $$corner --cell $$cell --lib liberty/asap7/$$corner/$$cell.lib \

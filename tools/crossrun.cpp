@@ -46,7 +46,7 @@ const char* const usage =
     "  crossrun floors --run RUN.toml --config NAME --cell CELL --tables DIR --report FILE --sensitive FILE\n"
     "  crossrun report --run RUN.toml --cells CELL,CELL --tables DIR --out FILE\n"
     "  crossrun write --cell CELL --corner CORNER --tables DIR --constraints DIR --out CELL.lib --excluded CELL.excluded\n"
-    "                 [--gate-misses FILE] [--signoff-misses FILE]\n"
+    "                 [--gate-misses FILE] [--signoff-misses FILE] [--playback-misses FILE]\n"
     "  crossrun merge --corner CORNER --out LIB CELL.lib...\n"
     "  crossrun pending-check --pending signoff/pending [--sensitive LIST] EXCLUDED...\n"
     "  crossrun summary TABLES.json...\n"
@@ -209,9 +209,10 @@ int write(const Arguments& arguments) {
   // the constraint batches, kept in the repository, of a cell whose skeleton has constraint arcs
   for (const auto& group : used_constraint_groups(env, arguments.get("cell")))
     load(arguments.get("constraints") + "/" + group + ".json");
-  // tables that missed the constraint gate when the cell was written, or that signoff showed wrong
-  // (kept in constraints/signoff), are left out with their error
-  for (const char* option : {"gate-misses", "signoff-misses"})
+  // tables that missed the constraint gate when the cell was written, that signoff showed wrong
+  // (kept in constraints/signoff), or that the off-grid playback found past its bound (kept beside the
+  // cell's Liberty) are left out with their error
+  for (const char* option : {"gate-misses", "signoff-misses", "playback-misses"})
     if (arguments.options.count(option)) sets.push_back(read_misses(arguments.get(option), cell.names.front()));
   const std::string lef = env.flow_home + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef";
   auto build = build_cell(cell, sets, header, liberty::lef_cell_area(lef, cell.names.front()));
