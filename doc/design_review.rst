@@ -340,3 +340,9 @@ such rows also stand in ``signoff/pending``.
      - high
      - Both histories run; constraints take the larger, hidden entries a pair both meet.
      - ``FunctionalHistory.*``, playback
+   * - I2
+     - An edge storing the value already held leaves another floating voltage: 1.10 times the bound at
+       ff.
+     - high
+     - Each history runs again with the value stored twice; hidden entries serve all.
+     - ``RestoredSequence.*``, ``FunctionalHistory.ScanRestoreAtFf``, playback

@@ -73,14 +73,16 @@ The work it stands for was measured in parts, on up to eight cores of an 8-core 
 | power and leakage of ICGx2 at the three corner references | the code of commit b9ae4e8 | 962 | 441 |
 | constraint batches of five cells at three corners, references and sub-grid floors (180 batches) | `make constraints` with the code of commits df4c76a, b9ae4e8 and a669ff7 | 70,332 | 64,173 |
 | SDFHx1, DFFASRHQNx1 and ICGx2 from both histories of their states at tt, ss and ff: every power group in the reference and its four floors (225 jobs), and the functional constraint batches with their sub-grid floors (144 batches) | a build of the code of commit 025f7df | 84,064 | 82,395 |
+| SDFHx1, DFFASRHQNx1 and ICGx2 from every history of their states at tt, ss and ff: every power group in the reference and its four floors (225 jobs) | the code of commit 8eb4487 | 73,295 | 67,264 |
 
 The constraint line is summed from the batch files at commit 7812800 (`crossrun summary
 constraints/asap7/*/*/*.json`). The references take 55,119 of those runs and 40,721 CPU-s, and the
 batch files record 29,317 more trials answered from the run cache. The recorded parts add up to
 135,483 CPU-s, about 38 CPU-hours, without ICGx2's floors and candidates and without the gate, whose
-costs were not recorded. The last line came later, with the functional history of a state
-([Results](doc/results.md), Two histories of a state), and its power jobs replace those of the
-three cells in the first line.
+costs were not recorded. The last two lines came later, with the histories of a state
+([Results](doc/results.md), Two histories of a state): the power jobs of the last replace those of
+the line before, whose functional constraint batches stand, and those of the three cells in the
+first line.
 
 ### Tests
 
@@ -99,7 +101,7 @@ each prints its time, and the simulation stages print their run counts.
 | floors-and-deltas | `subgrid` | runs the sample's floors and `ss-models-at-tt` on a sub-grid (slews 5, 40 and 320 ps, loads 0.72 and 46.08 fF), searches the sample's constraint tables again there from the kept brackets with their floors, and checks that the sample's Liberty has not changed |
 | merge | `merge FRESH=yes` | merges the fresh sample with the committed cells into `build/lib/asap7_CORNER.lib` |
 | pending-check | `pending-check FRESH=yes` | fails unless every left-out and every option-sensitive arc has its row in `signoff/pending` |
-| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition (a hidden point from each history of its state), the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
+| own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition (a hidden point from each history it is measured from), the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
 The test run ends by printing `signoff/pending`. On a fresh clone of commit 8d85c7c pinned to two
@@ -161,10 +163,15 @@ DFFASRHQNx1's value in through D with both controls released and SDFHx1's throug
 and a net between two devices that are both off keeps what that route leaves on it. Every hidden
 event and every constraint state of SDFHx1, DFFASRHQNx1 and ICGx2 that this functional history
 reaches another way is therefore run from both. A constraint is written as the larger of the two
-searches, which lie in `GROUP.json` and `GROUP-functional.json`. A hidden table holds the entries
-that both histories meet within the playback bound, per supply and for the sum of the supplies, and
-an arc that no entry can serve is left out and listed. The other three cells have one data input,
-so both routes are the same there.
+searches, which lie in `GROUP.json` and `GROUP-functional.json`. Both routes start from the uic
+start with one storing edge, which always changes the value, while in a scan shift of two equal bits
+the edge stores the value already held, and that leaves a floating net at another voltage. In these
+three cells every hidden event is therefore also run from each route with one whole clock cycle on
+the same levels before its storing edge, so from two or four histories a state. A hidden table holds
+the entries that every history meets within the playback bound, per supply and for the sum of the
+supplies, and an arc that no entry can serve is left out and listed. Constraints are searched from
+the two routes only. The other three cells have one data input, so both routes are the same there
+and each state has one history.
 
 DFFASRHQNx1's non-sequential setup and hold between RESETN and SETN start from both controls low,
 where QN is low, and release them in turn: the control released last decides QN. For RESETN to
@@ -234,7 +241,7 @@ same sources. libngspice, OpenSTA, Yosys and `signoff` come with the machine.
 | `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_first.toml` for the first run, `asap7_ci.toml` for CI's sub-grid |
 | `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables |
-| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`) and the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`), committed |
+| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`), the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`) and the power tables that the playback at two points found past its bound (`.playback-misses`, read when the cell is written), committed |
 | `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group and one a group's states of a second (functional) history, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written, `constraints/signoff/` those that `signoff` showed wrong |
 | `rtl/`, `verilog/` | the clock-gated register `reg8_cg.v`, and the Verilog models of the six cells |
 | `synth/` | Yosys scripts of the register's mapping (`map.tcl`) and proof (`proof.tcl`), and the mapped tt netlist |

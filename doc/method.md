@@ -270,7 +270,9 @@ widths, recovery, removal and the two non-sequential groups), SDFHx1 and ICGx2 t
 hold and pulse widths), and `crossrun constraint-jobs --cell CELL` lists a cell's batches. The low
 CLK pulse that stores DFFASRHQNx1's 0 with D low shows why. At ss and a 5 ps slew it needs 41.91 ps
 from the conditioning and 45.05 ps from the functional history, so a table searched from the
-conditioning alone lets STA pass a pulse that the state a design reaches does not take.
+conditioning alone lets STA pass a pulse that the state a design reaches does not take. The
+restored histories of the hidden points (see Energy) are not searched for
+constraints.
 
 A batch is one cell, one corner and one constraint group,
 `constraints/asap7/CONFIG/CELL/GROUP.json`, kept in the repository. `make constraints` makes the
@@ -331,24 +333,39 @@ rising CLK edge exists only where it stores what the flop already holds). Pin ca
 charge through the input probe over the 40 ps edge, divided by VDD. `capacitance` is the largest
 state, and the ranges hold the smallest and largest.
 
-Every hidden-power point is measured from each history of its state, the conditioning and, where it
-differs, the functional one (see the cells' stimuli above). The route into a state can move a hidden
-event by more than the playback bound. DFFASRHQNx1's D rising with CLK high and QN low costs 0.087 fJ
-after the conditioning and 0.032 fJ after the functional history (ff, 40 ps, 0.72 fF, the sum of
-both supplies, `FunctionalHistory.HiddenPointServesBothHistories`). Where the histories differ, the
-entries written are the pair that every history meets within the playback bound, each supply's
+Every hidden-power point is measured from each history of its state: the conditioning, the
+functional one where it differs (see the cells' stimuli above), and, in a cell where any state has
+two (SDFHx1, DFFASRHQNx1 and ICGx2), each of these again with one whole clock cycle on the same
+levels before its storing edge (`conditioned-restored`, `functional-restored`). Both plain histories
+start from the uic start with a single storing edge, which always changes the value; in the restored
+ones the last storing edge stores the value that the cell already holds, as in a scan shift of two
+equal bits or any cycle whose data does not change. A net between two devices that are both off is
+left at one voltage by the one edge and at another by the other. So SDFHx1 has two or four histories
+in every state, DFFASRHQNx1 and ICGx2 likewise, and DFFHQNx1, DFFLQNx1 and DHLx1 one.
+
+The route into a state can move a hidden event by more than the playback bound. DFFASRHQNx1's D
+rising with CLK high and QN low costs 0.087 fJ after the conditioning and 0.032 fJ after the
+functional history (ff, 40 ps, 0.72 fF, the sum of both supplies,
+`FunctionalHistory.HiddenPointServesBothHistories`). SDFHx1's CLK falling with D low, SE and SI high
+and QN low costs 0.834 fJ after the conditioning, 0.868 fJ after the functional history, 0.797 fJ
+after the restored conditioning and 0.832 fJ after the restored functional history (ff, 5 ps).
+The entries written are the pair that every history meets within the playback bound, each supply's
 entry and their sum, since OpenSTA adds them. Of the pairs that do, the one whose worst ratio to
-the bound is least is taken (0.059 fJ in the example, 0.55 of the bound from each history). Where
-no pair does, the arc is left out and listed with the spread of its histories.
-`reports/asap7_hidden_histories.txt` gives every arc of two histories at its worst slew. The
-off-grid playback (`crossrun playback`) runs a hidden point from each history of its state and holds
-each supply's table and their sum to the bound.
+the bound is least is taken: 0.833 fJ in the second example, which meets a scan route that stores
+SI's 1 twice with 20 ps edges of the kit's waveform (0.796 fJ) within 0.73 of the bound
+(`FunctionalHistory.HiddenPointServesRestoredHistory`). Where no pair does, the arc is left out and
+listed with the spread of its histories.
+`reports/asap7_hidden_histories.txt` gives every arc of more than one history at its worst slew.
+The off-grid playback (`crossrun playback`) runs a hidden point from each of these histories and
+holds each supply's table and their sum to the bound. A table that the playback at two points a
+condition finds past the bound is left out when its cell is written, and listed with its error
+(`liberty/asap7/CORNER/CELL.playback-misses`, read by `crossrun write --playback-misses`).
 
 Output arcs are still measured from the conditioning alone. At ff two of their power groups miss
 the functional history by more than the bound (`FunctionalHistory.OutputArcsAtFf`, a known miss in
 `signoff/pending`), while their delays agree within 0.12 ps.
 
-Routes other than these two move some figures as well. On SDFHx1 with CLK low, D low, SI high and
+Routes other than these move some figures as well. On SDFHx1 with CLK low, D low, SI high and
 QN low, SE falling at 40 ps and 0.72 fF costs 0.639 fJ after the conditioning and 0.599 fJ when SE
 falls and rises again before the edge (`HiddenHistory.*`, tt), 0.039 fJ apart.
 

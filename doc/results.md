@@ -424,81 +424,98 @@ item of the cell, and the gate the margins above.
 
 ## Two histories of a state
 
-SDFHx1, DFFASRHQNx1 and ICGx2 were run again from the functional history of every state that it
-reaches another way than the conditioning (see the method's stimuli). That is 108 hidden arcs a
-corner (53 of SDFHx1, 45 of DFFASRHQNx1 and 10 of ICGx2) and the constraint states of 12 functional
-batches a corner. The jobs ran up to eight side by side on the 8-core machine, from a run cache that
-held only an earlier attempt's runs. Each cell was then written at each corner with the gate at two points a table, and its
-floors were taken as `make lib` takes them.
+SDFHx1, DFFASRHQNx1 and ICGx2 run more than one history in their states (see the method's stimuli
+and Energy). Their constraint states of 12 functional batches a corner were searched from the
+functional history with a build of the code that became commit 025f7df, the jobs up to eight side
+by side on the 8-core machine from a run cache that held only an earlier attempt's runs. Their
+power jobs, every group in the reference and its four floors (225 jobs, because the writer needs
+them all), were run with the code of commit 8eb4487, which measures every hidden point from each of
+its two or four histories, the jobs seven to ten side by side on the 8-core machine from an empty run
+cache. Each cell was then written at each corner with the gate's misses kept from its writing at
+commit 3a0530a, since no constraint table has changed, and its floors were taken as `make lib`
+takes them. The written output-arc, constraint, capacitance and leakage lines are those written
+before, line for line.
 
 | corner | power, references (runs, CPU-s) | power, four floors | constraints, references (runs, from the cache, CPU-s) | constraints, three floors |
 |---|---|---|---|---|
-| tt | 3,693, 2,349 | 11,101, 12,637 | 10,449, 5,976, 8,846 | 3,054, 5,112 |
-| ss | 3,707, 2,155 | 11,149, 9,662 | 10,603, 6,934, 9,932 | 2,627, 4,549 |
-| ff | 3,673, 2,217 | 11,144, 12,312 | 9,841, 5,536, 7,773 | 3,023, 4,850 |
+| tt | 6,012, 4,252 | 18,379, 19,298 | 10,449, 5,976, 8,846 | 3,054, 5,112 |
+| ss | 6,026, 3,923 | 18,434, 16,029 | 10,603, 6,934, 9,932 | 2,627, 4,549 |
+| ff | 6,021, 4,028 | 18,423, 19,733 | 9,841, 5,536, 7,773 | 3,023, 4,850 |
 
-That is 82,400 CPU-s in all, about 23 CPU-hours (`crossrun summary` of the table and batch files).
-The power jobs ran every group of the three cells again, because the writer needs them all, and
-their output-arc, capacitance and leakage figures came out line for line as committed before. A
-functional batch's states share their trials with the group's other whens, so about half of its
-trials came from the run cache. The simulations were made with a build of the code that became
-commit 025f7df, which differs from it only in how a hidden point is split into a function and in
-the wording of a failed run's message.
+The power columns sum the table files (73,295 runs and 67,264 CPU-s in all, about 19 CPU-hours,
+70 % of it in the hidden groups) and the constraint columns the batch files. A functional batch's
+states share their trials with the group's other whens, so about half of its trials came from the
+run cache.
 
-Taken from the conditioning alone, the hidden tables would miss the functional history by more
-than the playback bound at some slew in 3 arcs at tt, 2 at ss and 10 at ff, one of them ICGx2's SE
-falling with CLK high and ENA low. Written from both, every arc has entries that both histories
-meet, so none is left out. The largest spread is SDFHx1's SE falling with CLK high, D low, SI high
-and QN low (`reports/asap7_hidden_histories.txt`, sums of both supplies):
+Every hidden arc of the three cells is measured from two histories or four: 211 arcs a corner, 108
+of four (53 of SDFHx1's 120, 45 of DFFASRHQNx1's 62 and 10 of ICGx2's 29) and 103 of two. Every arc
+has grid entries that all its histories meet, so the writing left none out; the playback then left
+one out at ff (see Against the kit and off the grid). The largest spreads
+(`reports/asap7_hidden_histories.txt` gives each arc at its worst slew; sums of both supplies):
 
-| corner | arcs of two histories | largest spread | at | conditioned | functional | worst ratio of the written entries |
+| corner | arcs of four histories, of two | largest spread | arc | at | least, greatest history | worst ratio of the written entries |
 |---|---|---|---|---|---|---|
-| tt | 108 | 0.070 fJ | 20 ps | 0.244 fJ | 0.175 fJ | 0.696 |
-| ss | 108 | 0.059 fJ | 160 ps | 0.194 fJ | 0.135 fJ | 0.589 |
-| ff | 108 | 0.083 fJ | 320 ps | 0.404 fJ | 0.321 fJ | 0.835 |
+| tt | 108, 103 | 0.072 fJ | SDFHx1 SE falling with CLK high, D low, SI high and QN low | 80 ps | 0.168 fJ (functional restored), 0.240 fJ (conditioning restored) | 0.723 |
+| ss | 108, 103 | 0.061 fJ | SDFHx1 SI falling with CLK high, D low, SE high and QN low | 5 ps | -0.011 fJ (functional restored), 0.050 fJ (conditioning restored) | 0.614 |
+| ff | 108, 103 | 0.086 fJ | SDFHx1 SE falling with CLK high, D low, SI high and QN low | 320 ps | 0.321 fJ (functional restored), 0.406 fJ (conditioning restored) | 0.858 |
+
+SDFHx1's CLK falling with D low, SE and SI high and QN low, the state that a scan shift of two 1
+bits leaves, is written at ff and 5 ps as 0.833 fJ from 0.834 fJ (conditioning), 0.868 fJ
+(functional), 0.797 fJ (conditioning restored) and 0.832 fJ (functional restored), 0.711 of the
+bound from the furthest. Over its seven slews its ratios are 0.697 to 0.723 at ff, 0.576 to 0.590 at
+tt and 0.461 to 0.481 at ss. `FunctionalHistory.ScanRestoreAtFf` plays that scan shift back with
+20 ps edges of the kit's waveform against the written tables: 0.728 of the bound at 5 ps and 0.686
+at 240 ps, for the sum of both supplies.
 
 The functional history raises few constraint entries, and none of SDFHx1 or ICGx2 by more than
 0.41 ps. On DFFASRHQNx1 it raises the low CLK pulse that stores the 0 with D low at the four
 smallest slews, by up to 1.79 ps at tt, 3.15 ps at ss (41.91 to 45.05 ps at 5 ps) and 1.15 ps at ff.
 It raises every entry of the non-sequential checks with CLK high, by up to 1.66 ps (tt), 1.86 ps
 (ss) and 1.11 ps (ff), those with CLK low by up to 0.51 ps, and a few of SETN's removal entries
-at ss and ff by up to 0.49 ps. The gate at two points a table misses none, and its worst margins
+at ss and ff by up to 0.49 ps. The gate at two points a table (run at commit c4d2ae7, on the same
+constraint tables) misses none, and its worst margins
 equal those of the first writing within 0.003 ps: 0.998, 0.558 and 1.388 ps for SDFHx1, 0.881,
 1.405 and 1.299 ps for DFFASRHQNx1 and 1.729, 0.250 and 1.452 ps for ICGx2 at tt, ss and ff. It
 tried a functional state at 6 to 27 points of each cell and corner.
 `FunctionalHistory.AsyncLowClockPulseAtSs` runs the low pulse at ss and 11.9 ps from the functional history, which passes at the written
 45.27 ps moved toward passing by 2.26 ps and fails moved toward failure.
 
-The power floors put no hidden table of the three cells past the option bound, so their
-`.sensitive` lists are those of the first writing. SDFHx1's SI falling with CLK low, D high, SE low
-and QN high again has no floor at tt, because its 5 ps point stopped under half the step. The
-floors of the functional batches put three more constraint tables past 3 % (`option:` rows): SDFHx1's
+The power floors put no hidden table of the three cells past the option bound. Two of SDFHx1's
+arcs have no floor, because a point stopped under half the step (`option:` rows): SI falling with
+CLK low, D high, SE low and QN high at tt (5 ps, from the conditioning), and D rising with CLK high,
+SE low, SI high and QN low at ff (10 ps, from the restored conditioning). The floors of the
+functional batches put three more constraint tables past 3 % (`option:` rows): SDFHx1's
 SI setup rise with D and SE high at ff (4.36 %) and DFFASRHQNx1's non-sequential checks with CLK high
 at ff, which move by 0.041 ps on 0.064 ps. Seven rows of SDFHx1 now quote their functional table,
 which moves further than the conditioned one.
 
 ## Against the kit and off the grid
 
-`crossrun kit-median` on the library of the two histories (the code of commit c4d2ae7) compares
-the written power of the six cells with the kit's own tables. The median error is 3.3 % at tt, 3.7 %
-at ss and 3.7 % at ff over 3,101 points each (`reports/kit_power_CORNER.txt`, bound 40 %). Every
+`crossrun kit-median` on the library written from every history of a state (the code of commit
+bfb067f, and 4fdaef2 at ff) compares the written power of the six cells with the kit's own tables. The median error is
+3.3 % at tt, 3.6 % at ss and 3.6 % at ff over 3,101 points at tt and ss and 3,094 at ff
+(`reports/kit_power_CORNER.txt`, bound 40 %). Every
 written power table has a kit table with the same `when`, since DFFASRHQNx1's preset and clear power groups with CLK low carry D as the kit's do.
 The report also lists the ten tables with the largest point error, each with the slew (and load) of
 that point and the kit's value and ours there. At every corner the five worst are D or SI
 `fall_power` tables of SDFHx1 with CLK high, where the kit's figure lies within 0.03 fJ of zero and
 has the other sign from ours in 13 of the 15, while ours reaches 0.16 fJ.
 
-Off-grid playback at two seeded points a condition, every hidden point from each history of its
-state and held to the bound per supply and for the sum, gives a worst ratio to the bound of 5 % or
-0.05 fJ of 0.707 at tt, 0.602 at ss and 0.975 at ff (`reports/playback_CORNER_CELL.txt`, 1,054
-points of SDFHx1, 698 of DFFASRHQNx1 and 246 of ICGx2 at each corner). The worst point at ff is
-DFFASRHQNx1's CLK falling with both controls asserted at 217 ps, where the functional history reads
-1.032 fJ against a written 0.982 fJ, between grid entries that both histories meet at 0.68 of the
-bound or less. Against the library before the two histories, one point a condition gave 1.333 for
-DFFASRHQNx1 and 1.672 for SDFHx1 at ff. The reports of SDFHx1, DFFASRHQNx1 and ICGx2 were written
-with the code of commit c4d2ae7, those of DFFHQNx1 and DFFLQNx1 by `make reports` at commit d1a2e3e
-and that of DHLx1 at commit f801e3b. The worst ratios of those three cells are 0.137 at tt, 0.039 at
-ss and 0.284 at ff.
+Off-grid playback at two seeded points a condition, every hidden point from each history that it
+is measured from and held to the bound per supply and for the sum (`make own-checks POINTS=2
+REPORTS=reports` for the three cells, with the code of commit bfb067f and, for DFFASRHQNx1 at ff,
+4fdaef2, which differs from it only in `crossrun write`), gives a worst ratio to the
+bound of 5 % or 0.05 fJ of 0.728 at tt, 0.615 at ss and 0.875 at ff (`reports/playback_CORNER_CELL.txt`,
+2,092 points of SDFHx1, 1,340 of DFFASRHQNx1 and 480 of ICGx2 at each corner, 1,316 of DFFASRHQNx1
+at ff). The worst point at each corner is SDFHx1's SE falling with CLK high, D low, SI high and QN
+low; at ff, at 24.6 ps, the functional histories read 0.225 fJ against a written 0.269 fJ. One
+table missed and is left out: DFFASRHQNx1's CLK falling with D low and both controls asserted at ff,
+where at 217 ps the functional history reads 1.032 fJ against a written 0.980 fJ (1.004 of the
+bound), between grid entries that every history meets within 0.68 (an `arc:` row, and the ff
+playback of DFFASRHQNx1 was run again without it). With the conditioning and the functional history
+alone, that point read 0.975. The reports of DFFHQNx1 and DFFLQNx1 were written by `make reports`
+at commit d1a2e3e and that of DHLx1 at commit f801e3b. The worst ratios of those three cells are
+0.137 at tt, 0.039 at ss and 0.284 at ff.
 
 ## The clock-gated register
 
@@ -511,17 +528,18 @@ netlists each failed with a counterexample from the all-zero start: ENA tied hig
 bypass and the lost inverter at step 2, and the swapped edge at step 3.
 
 With 0.2 data transitions a cycle and the enable on half of the time, `report_power` on the library
-of the two histories (above) gives, in uW at 1 GHz (`reports/asap7_register_power.txt`):
+written from every history of a state (above; `make register` with the code of commits bfb067f
+and 4fdaef2) gives, in uW at 1 GHz (`reports/asap7_register_power.txt`):
 
 | corner | group | internal, ours | internal, kit | total, ours | total, kit |
 |---|---|---|---|---|---|
-| tt | clock gate | 1.204 | 1.034 | 4.097 | 3.964 |
+| tt | clock gate | 1.203 | 1.034 | 4.096 | 3.964 |
 | tt | flops and latches | 19.27 | 19.33 | 22.08 | 22.14 |
 | tt | combinational | 1.739 | 1.742 | 2.549 | 2.618 |
-| tt | design | 22.22 | 22.10 | 28.73 | 28.72 |
-| ss | clock gate | 0.941 | 0.812 | 3.148 | 3.062 |
-| ss | design | 17.53 | 17.54 | 22.59 | 22.72 |
-| ff | clock gate | 1.606 | 1.396 | 5.417 | 5.262 |
+| tt | design | 22.21 | 22.10 | 28.72 | 28.72 |
+| ss | clock gate | 0.939 | 0.812 | 3.146 | 3.062 |
+| ss | design | 17.52 | 17.54 | 22.58 | 22.72 |
+| ff | clock gate | 1.605 | 1.396 | 5.416 | 5.262 |
 | ff | design | 29.20 | 29.11 | 37.74 | 37.78 |
 
 Per flop and latch, ours and the kit's internal power agree within 1.6 % at every corner. ICGx2's is
