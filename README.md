@@ -104,11 +104,12 @@ each prints its time, and the simulation stages print their run counts.
 | own-checks | `own-checks FRESH=yes` | off-grid power playback at one point a condition (a hidden point from each history it is measured from), the constraint gate at one point a table and the kit median, at every corner, and the clock-gated register (`register`): its mapping, proof and `report_power` |
 | signoff | `signoff` | `signoff run signoff/asap7.toml` on the merged library |
 
-The test run ends by printing `signoff/pending`. On a fresh clone of commit 8d85c7c pinned to two
-cores of the 8-core machine, with an empty HOME, run cache and compiler cache and nothing else
-running, `.ci/run` took 2,353 s (build 152, unit tests 132, fixed sample 65, floors and deltas 652,
-merge and pending check 5, own checks 891, `signoff` 453 s of which its 12 faults took 234 s) and
-ended in SIGNOFF PASS. Earlier CI runs are in [Results](doc/results.md).
+The test run ends by printing `signoff/pending`. On a fresh clone of commit b240afe pinned to two
+cores of the 8-core machine, with an empty HOME, run cache and compiler cache, `.ci/run` took 2,523
+s (build 154, unit tests 125, fixed sample 47, floors and deltas 597, merge and pending check 4, own
+checks 1,172, `signoff` 421 s of which its 13 faults took 218 s) and ended in SIGNOFF PASS. That is
+42 minutes, past the 40-minute aim for this machine; other jobs ran on the other six cores
+throughout. Earlier CI runs are in [Results](doc/results.md).
 
 ## Sign-off
 

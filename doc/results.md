@@ -559,6 +559,19 @@ propagated.
 
 ## CI
 
+`.ci/run` on a fresh clone of commit b240afe (SDFHx1, DFFASRHQNx1 and ICGx2 from every history of
+their states), pinned to cores 0 and 1 of the 8-core machine with an empty HOME, run cache and
+compiler cache, took 2,523 s, 42.1 minutes: build 154 s, unit tests 125 s (557 tests), fixed
+sample 47 s, floors and deltas 597 s, merge and pending check 4 s, own checks 1,172 s and
+`signoff` 421 s, of which its 13 faults took 218 s. It ended in SIGNOFF PASS. The other six cores
+ran the playback reports of the three cells for its first 10 minutes and a second rehearsal on two
+of them from its 19th minute, so the machine was not quiet. The playback of the three cells now runs
+each hidden point from two or four histories: 453 to 461 runs for SDFHx1, 313 to 323 for
+DFFASRHQNx1 and 121 to 127 for ICGx2 a corner at one point a condition, against 172 to 239 and 65 to
+71 before, and its worst ratio is 0.875 (SDFHx1, ff). That puts the own checks 281 s above the run
+of 8d85c7c and the whole run past the 40-minute aim; the sample's constraint sub-grid now shares
+one make with the power floors, and floors and deltas took 597 s against 652 s.
+
 `.ci/run` on a fresh clone of commit 8d85c7c (SDFHx1, DFFASRHQNx1 and ICGx2 from both histories),
 pinned to cores 0 and 1 of the 8-core machine with an empty HOME, run cache and compiler cache and
 nothing else running, took 2,353 s, 39.2 minutes: build 152 s, unit tests 132 s (552 tests), fixed
