@@ -109,7 +109,9 @@ cores of the 8-core machine, with an empty HOME, run cache and compiler cache, `
 s (build 154, unit tests 125, fixed sample 47, floors and deltas 597, merge and pending check 4, own
 checks 1,172, `signoff` 421 s of which its 13 faults took 218 s) and ended in SIGNOFF PASS. That is
 42 minutes, past the 40-minute aim for this machine; other jobs ran on the other six cores
-throughout. Earlier CI runs are in [Results](doc/results.md).
+throughout. On commit 4fdaef2, which leaves one table out at ff, the same run on two other cores
+at the same time took 2,568 s and ended in SIGNOFF PASS. Earlier CI runs are in
+[Results](doc/results.md).
 
 ## Sign-off
 

@@ -565,7 +565,10 @@ compiler cache, took 2,523 s, 42.1 minutes: build 154 s, unit tests 125 s (557 t
 sample 47 s, floors and deltas 597 s, merge and pending check 4 s, own checks 1,172 s and
 `signoff` 421 s, of which its 13 faults took 218 s. It ended in SIGNOFF PASS. The other six cores
 ran the playback reports of the three cells for its first 10 minutes and a second rehearsal on two
-of them from its 19th minute, so the machine was not quiet. The playback of the three cells now runs
+of them from its 19th minute, so the machine was not quiet. That second rehearsal, of commit 4fdaef2
+(DFFASRHQNx1's table left out at ff) on cores 2 and 3, took 2,568 s (build 159, unit tests 128,
+fixed sample 47, floors and deltas 603, merge and pending check 5, own checks 1,176 and `signoff`
+446 s, its faults 232 s) and ended in SIGNOFF PASS. The playback of the three cells now runs
 each hidden point from two or four histories: 453 to 461 runs for SDFHx1, 313 to 323 for
 DFFASRHQNx1 and 121 to 127 for ICGx2 a corner at one point a condition, against 172 to 239 and 65 to
 71 before, and its worst ratio is 0.875 (SDFHx1, ff). That puts the own checks 281 s above the run
