@@ -45,6 +45,25 @@ void expect_within_bound(const std::string& label, const EventResult& result, co
   }
 }
 
+const Stimulus* find_hidden(const std::vector<Stimulus>& stimuli, const std::string& pin, const std::string& when, bool rise) {
+  for (const auto& candidate : stimuli)
+    if (candidate.kind == ArcKind::hidden && candidate.pin == pin && candidate.when == when && candidate.rise == rise) return &candidate;
+  return nullptr;
+}
+
+// The written hidden tables of `pin` under `when` (VDD, VSS) at `slew` in ps; the number of supplies
+// found, and a supply not found stays 0.
+int written_hidden(const liberty::Group& written, const std::string& pin, const std::string& when, const std::string& kind,
+                   double slew, double (&table)[2]) {
+  int found = 0;
+  for (const auto* group : written.child("pin", pin)->children("internal_power")) {
+    if (group->get_or("when", "") != when || !group->child(kind)) continue;
+    table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child(kind)).lookup(slew);
+    ++found;
+  }
+  return found;
+}
+
 // A hidden event of the committed library, played back from each history that its entries are
 // measured from: each supply's table and their sum must hold every history within the playback bound.
 struct HiddenCase {
@@ -63,17 +82,11 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
   const double load = setup.header.power_loads.front() * setup.header.capacitance_unit;
 
   for (const auto& item : cases) {
-    const Stimulus* stimulus = nullptr;
-    for (const auto& candidate : stimuli)
-      if (candidate.kind == ArcKind::hidden && candidate.pin == item.pin && candidate.when == item.when && candidate.rise == item.rise)
-        stimulus = &candidate;
+    const Stimulus* stimulus = find_hidden(stimuli, item.pin, item.when, item.rise);
     ASSERT_NE(stimulus, nullptr) << item.pin << " " << item.when;
     const std::string kind = item.rise ? "rise_power" : "fall_power";
     double table[2] = {0, 0};
-    for (const auto* group : written.child("pin", item.pin)->children("internal_power")) {
-      if (group->get_or("when", "") != item.when || !group->child(kind)) continue;
-      table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child(kind)).lookup(item.slew);
-    }
+    written_hidden(written, item.pin, item.when, kind, item.slew, table);
     const auto histories = hidden_histories(cell, stimulus->state);
     for (const auto& history : histories) {
       auto spec = stimulus_event(cell, *stimulus, stimulus->state, item.slew * ps, load);
@@ -238,12 +251,6 @@ Sequence scan_restore() {
   return scan;
 }
 
-const Stimulus* find_hidden(const std::vector<Stimulus>& stimuli, const std::string& pin, const std::string& when, bool rise) {
-  for (const auto& candidate : stimuli)
-    if (candidate.kind == ArcKind::hidden && candidate.pin == pin && candidate.when == when && candidate.rise == rise) return &candidate;
-  return nullptr;
-}
-
 }  // namespace
 
 // SDFHx1's CLK falling with D low, SE and SI high and QN low, reached as a scan chain reaches it: SE
@@ -265,13 +272,8 @@ TEST(FunctionalHistory, ScanRestoreAtFf) {
   Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("restore-scan"));
   for (double slew : {5.0, 240.0}) {
     double table[2] = {0, 0};
-    int found = 0;
-    for (const auto* group : written.child("pin", "CLK")->children("internal_power")) {
-      if (group->get_or("when", "") != when || !group->child("fall_power")) continue;
-      table[group->get("related_pg_pin") == "VSS"] = liberty::read_table(*group->child("fall_power")).lookup(slew);
-      ++found;
-    }
-    ASSERT_EQ(found, 2) << "the committed ff library has no CLK fall " << when << " on both supplies";
+    ASSERT_EQ(written_hidden(written, "CLK", when, "fall_power", slew, table), 2)
+        << "the committed ff library has no CLK fall " << when << " on both supplies";
     auto spec = stimulus_event(cell, *stimulus, stimulus->state, slew * ps, 0.72e-15);
     spec.conditioning = scan;
     const auto result = bench.event(spec);
