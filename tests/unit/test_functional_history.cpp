@@ -86,7 +86,8 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
     ASSERT_NE(stimulus, nullptr) << item.pin << " " << item.when;
     const std::string kind = item.rise ? "rise_power" : "fall_power";
     double table[2] = {0, 0};
-    written_hidden(written, item.pin, item.when, kind, item.slew, table);
+    ASSERT_EQ(written_hidden(written, item.pin, item.when, kind, item.slew, table), 2)
+        << "the committed " << corner << " " << name << " has no " << kind << " of " << item.pin << " under " << item.when;
     const auto histories = hidden_histories(cell, stimulus->state);
     for (const auto& history : histories) {
       auto spec = stimulus_event(cell, *stimulus, stimulus->state, item.slew * ps, load);
@@ -148,6 +149,13 @@ TEST(FunctionalHistory, AsyncHiddenEnergiesAtFf) {
                {"D", "(CLK * !RESETN * !SETN * !QN)", true, 40},
                {"SETN", "(!CLK * !D * RESETN * !QN)", true, 90.6},
                {"CLK", "(!D * !RESETN * !SETN * !QN)", false, 272.9}});
+}
+
+// CLK falling with D low and both controls asserted, at ff, at the grid slews 160 and 320 ps and at
+// 216.99 ps between them, the point that the playback drew.
+TEST(FunctionalHistory, AsyncClockFallAtFf) {
+  const std::string when = "(!D * !RESETN * !SETN * !QN)";
+  play_hidden("ff", "DFFASRHQNx1", {{"CLK", when, false, 160}, {"CLK", when, false, 216.99}, {"CLK", when, false, 320}});
 }
 
 // CLK falling with SI selected and SE falling with CLK high, at ff.
