@@ -35,7 +35,7 @@ build:
 # build/tables/CONFIG/CELL/GROUP.json. They write tables only. A configuration named after a corner
 # is that corner's reference, and CONFIG.reltol, CONFIG.method and CONFIG.step are its floors.
 job_words = $(subst /, ,$(1))
-build/tables/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(call job_words,$$*)).lib
+build/tables/%.json: $(CROSSRUN) $(RUN) decks/sequential.sp cells/$$(word 2,$$(call job_words,$$*)).lib cells/added_slews.tsv
 	$(SUBMIT) $(CROSSRUN) simulate --run $(RUN) --config $(word 1,$(call job_words,$*)) \
 	  --cell $(word 2,$(call job_words,$*)) --group $(word 3,$(call job_words,$*)) --out $@ --run-dir build/run/$*
 

@@ -323,7 +323,13 @@ int playback(const Arguments& arguments) {
   const std::clock_t started = std::clock();
   long runs = 0;
   auto results = playback_cell(setup, library_cell(library, setup.cell.name), run_dir, points, seed, &runs);
-  std::string report = "# " + arguments.line + "\n" + playback_report(results);
+  std::string report = "# " + arguments.line + "\n";
+  for (const auto& [arc, slews] : setup.added_slews) {
+    report += "# the slews of " + arc + " add";
+    for (double slew : slews) report += " " + liberty::format_numbers({slew});
+    report += " ps to the kit's passive grid (cells/added_slews.tsv)\n";
+  }
+  report += playback_report(results);
   write_file(arguments.get("report"), report);
   std::cout << report;
   // the count goes to stderr, which make shows while the report goes to a file
@@ -425,6 +431,7 @@ int plan(const Arguments& arguments) {
   auto header = liberty::read_kit_header(liberty::kit_header_path(env.flow_home, config.kit, config.corner));
   const auto skeleton = liberty::parse_file(env.source_dir + "/cells/" + cell + ".lib");
   const auto sequential = read_cell(skeleton_cell(skeleton));
+  const auto added = read_added_slews(env.source_dir + "/cells/added_slews.tsv", config.corner, kit_cell_name(config.kit, cell));
   std::vector<double> slews, loads;
   if (arguments.options.count("slews")) slews = liberty::parse_numbers(arguments.get("slews"));
   if (arguments.options.count("loads")) loads = liberty::parse_numbers(arguments.get("loads"));
@@ -446,7 +453,11 @@ int plan(const Arguments& arguments) {
       if (stimulus.group != group) continue;
       if (stimulus.kind == ArcKind::output)
         entries += count(header.delay_slews) * load_count * std::max<std::size_t>(1, stimulus.power.size());
-      else if (stimulus.kind == ArcKind::hidden) entries += count(header.passive_slews);
+      else if (stimulus.kind == ArcKind::hidden) {
+        auto extra = added.find(stimulus.arc);
+        entries += slews.empty() && extra != added.end() ? with_added_slews(header.passive_slews, extra->second).size()
+                                                         : count(header.passive_slews);
+      }
       else entries += 1;
     }
   }

@@ -2,9 +2,14 @@
 
 #include "liberty/liberty.hpp"
 
-#include <cstdlib>
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
 namespace crossrun::characterise {
@@ -114,7 +119,67 @@ Setup make_setup(const Environment& env, const Config& config, const std::string
   if (outputs.size() != 1) throw std::runtime_error(setup.skeleton_path + " must have exactly one output pin");
   setup.fingers = netlist::output_stage(setup.cell, "xdut", outputs.front());
   setup.cell = netlist::with_source_probes(setup.cell, setup.fingers, "xdut");
+  setup.added_slews = read_added_slews(env.source_dir + "/cells/added_slews.tsv", config.corner, setup.cell.name);
   return setup;
+}
+
+std::map<std::string, std::vector<double>> read_added_slews(const std::string& path, const std::string& corner,
+                                                            const std::string& kit_cell) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot read " + path);
+  std::map<std::string, std::vector<double>> added;
+  std::map<std::pair<std::string, std::string>, int> named;
+  int number = 0;
+  for (std::string line; std::getline(file, line);) {
+    ++number;
+    const std::string where = path + ":" + std::to_string(number);
+    if (line.empty() || line[0] == '#') continue;
+    std::vector<std::string> fields;
+    std::stringstream stream(line);
+    for (std::string field; std::getline(stream, field, '\t');) fields.push_back(field);
+    if (fields.size() != 4) throw std::runtime_error(where + ": expected a corner, an arc, slews and a reason, tab-separated");
+    const std::string& line_corner = fields[0];
+    const std::string& arc = fields[1];
+    if (line_corner != "tt" && line_corner != "ss" && line_corner != "ff") throw std::runtime_error(where + ": unknown corner " + line_corner);
+    if (arc.find('/') == std::string::npos) throw std::runtime_error(where + ": " + arc + " is no arc name");
+    if (fields[3].find_first_not_of(" ") == std::string::npos) throw std::runtime_error(where + ": no reason");
+    std::vector<double> slews;
+    const std::string& list = fields[2];
+    for (std::size_t begin = 0, comma = 0; comma != std::string::npos && !list.empty(); begin = comma + 1) {
+      comma = list.find(',', begin);
+      const std::string item = list.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+      char* end = nullptr;
+      const double slew = std::strtod(item.c_str(), &end);
+      if (item.empty() || end == item.c_str() || *end != '\0' || !std::isfinite(slew) || !(slew > 0))
+        throw std::runtime_error(where + ": slew '" + item + "' is not a positive number of ps");
+      slews.push_back(slew);
+    }
+    if (slews.empty()) throw std::runtime_error(where + ": no slew");
+    if (named[{line_corner, arc}]++) throw std::runtime_error(where + ": " + arc + " is named twice at " + line_corner);
+    if (line_corner == corner && arc.compare(0, kit_cell.size() + 1, kit_cell + "/") == 0) added[arc] = slews;
+  }
+  return added;
+}
+
+std::vector<double> with_added_slews(const std::vector<double>& grid, const std::vector<double>& added) {
+  if (added.empty()) return grid;
+  if (grid.size() < 2) throw std::runtime_error("slews are added between the points of a grid, and this grid has fewer than two");
+  std::vector<double> slews = grid;
+  for (double slew : added) {
+    if (!(slew > grid.front() && slew < grid.back())) {
+      char message[120];
+      std::snprintf(message, sizeof message, "added slew %g ps lies outside the grid's %g to %g ps", slew, grid.front(), grid.back());
+      throw std::runtime_error(message);
+    }
+    if (std::find(slews.begin(), slews.end(), slew) != slews.end()) {
+      char message[100];
+      std::snprintf(message, sizeof message, "added slew %g ps is on the grid already", slew);
+      throw std::runtime_error(message);
+    }
+    slews.push_back(slew);
+  }
+  std::sort(slews.begin(), slews.end());
+  return slews;
 }
 
 }  // namespace crossrun::characterise

@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <memory>
 #include <optional>
 #include <string>
@@ -51,6 +52,7 @@ struct Setup {
   std::vector<netlist::OutputFinger> fingers;
   std::string skeleton_path;
   std::vector<double> output_loads;      // the kit's grid scaled to the cell's drive; empty: the kit's
+  std::map<std::string, std::vector<double>> added_slews;   // by hidden arc, in ps: cells/added_slews.tsv at this corner
   std::shared_ptr<cache::Store> cache;   // none: every run goes to ngspice
 
   double temperature() const { return config.temperature.value_or(header.temperature); }
@@ -58,6 +60,18 @@ struct Setup {
 };
 
 Setup make_setup(const Environment& env, const Config& config, const std::string& cell);
+
+// The slews that the file adds to the kit's passive grid at `corner` for the hidden arcs of
+// `kit_cell`, by arc, in ps. Each line is a corner, an arc, its slews separated by commas and a
+// reason, tab-separated; # starts a comment. Throws on a missing file, a line of other fields, a
+// corner the kit lacks, a slew that is not a positive number, an empty reason, or an arc named
+// twice at a corner.
+std::map<std::string, std::vector<double>> read_added_slews(const std::string& path, const std::string& corner,
+                                                            const std::string& kit_cell);
+
+// The grid with the added slews in order. Throws on a slew on the grid, outside its first and last
+// points, or added twice.
+std::vector<double> with_added_slews(const std::vector<double>& grid, const std::vector<double>& added);
 std::vector<double> drive_loads(const liberty::Header& header, const std::string& max_capacitance);
 
 // one line that tells two configurations apart by what they simulate

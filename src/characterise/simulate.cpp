@@ -501,8 +501,13 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   }
 
   std::vector<Stimulus> stimuli;
-  for (const auto& stimulus : derive_stimuli(cell))
+  const auto all_stimuli = derive_stimuli(cell);
+  for (const auto& stimulus : all_stimuli)
     if (stimulus.group == group) stimuli.push_back(stimulus);
+  for (const auto& [arc, slews] : setup.added_slews)
+    if (std::none_of(all_stimuli.begin(), all_stimuli.end(),
+                     [&](const Stimulus& stimulus) { return stimulus.kind == ArcKind::hidden && stimulus.arc == arc; }))
+      throw std::runtime_error("cells/added_slews.tsv adds slews to " + arc + ", which is no hidden arc of the cell");
 
   TableSet tables = job_tables(setup, cell, group);
 
@@ -517,12 +522,17 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
   const auto loads = pick(setup.loads(), sweep.loads);
   const auto delay_slews = pick(header.delay_slews, sweep.slews);
   const auto passive_slews = pick(header.passive_slews, sweep.slews);
+  // a hidden arc's slews: the passive grid with the slews added to it where the whole axis is run
+  auto hidden_slews = [&](const Stimulus& stimulus) {
+    auto added = setup.added_slews.find(stimulus.arc);
+    return added == setup.added_slews.end() || !sweep.slews.empty() ? passive_slews : with_added_slews(passive_slews, added->second);
+  };
 
   // points of the job: a grid an output arc, the passive slews a hidden one, one hold a state
   std::size_t points = 0;
   for (const auto& stimulus : stimuli) {
     if (stimulus.kind == ArcKind::output) points += delay_slews.size() * loads.size() * std::max<std::size_t>(1, stimulus.power.size());
-    else if (stimulus.kind == ArcKind::hidden) points += passive_slews.size();
+    else if (stimulus.kind == ArcKind::hidden) points += hidden_slews(stimulus).size();
     else points += 1;
   }
   JobProgress job(bench, cell, setup, group, points);
@@ -534,7 +544,7 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
       output_arc(context, stimulus, delay_slews, loads);
     } else if (stimulus.kind == ArcKind::hidden) {
       // hidden events hold the output, so every cell keeps the kit's first load on it
-      hidden_arc(context, stimulus, passive_slews, sweep.loads.empty() ? header.delay_loads.front() : loads.front());
+      hidden_arc(context, stimulus, hidden_slews(stimulus), sweep.loads.empty() ? header.delay_loads.front() : loads.front());
     } else {
       progress.begin(stimulus.arc);
       auto result = bench.hold(state_sequence(cell, stimulus.state), leakage_hold * setup.config.hold_scale);
