@@ -197,12 +197,16 @@ void output_arc(Context& context, const Stimulus& stimulus, const std::vector<do
 // One input edge with the output holding, swept over the passive slews from one stored state and
 // written so that every history of the state meets it; where no entry can, the arc is left out with
 // its spread.
-void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<double>& slews, double load) {
+// The pin's capacitance is read at `capacitance_slew`, the middle of the passive grid, which
+// `slews` holds whatever slews were added to it.
+void hidden_arc(Context& context, const Stimulus& stimulus, const std::vector<double>& slews, double capacitance_slew,
+                double load) {
   const std::string& arc = stimulus.arc;
   const std::string edge_name = stimulus.rise ? "rise" : "fall";
   std::vector<double> energy_vdd, energy_vss;
   double capacitance = 0;
-  const std::size_t middle = slews.size() / 2;
+  const std::size_t middle = std::find(slews.begin(), slews.end(), capacitance_slew) - slews.begin();
+  if (middle == slews.size()) throw std::logic_error(arc + ": the slews of a hidden arc lack the passive grid's middle");
   const double in_units = 1e-15 / context.cap_unit;   // the blend is in fJ
   for (std::size_t i = 0; i < slews.size(); ++i) {
     context.progress.begin(arc + " " + format_point(slews[i], load));
@@ -544,7 +548,8 @@ TableSet simulate_cell(const Setup& setup, const std::string& group, const std::
       output_arc(context, stimulus, delay_slews, loads);
     } else if (stimulus.kind == ArcKind::hidden) {
       // hidden events hold the output, so every cell keeps the kit's first load on it
-      hidden_arc(context, stimulus, hidden_slews(stimulus), sweep.loads.empty() ? header.delay_loads.front() : loads.front());
+      hidden_arc(context, stimulus, hidden_slews(stimulus), passive_slews[passive_slews.size() / 2],
+                 sweep.loads.empty() ? header.delay_loads.front() : loads.front());
     } else {
       progress.begin(stimulus.arc);
       auto result = bench.hold(state_sequence(cell, stimulus.state), leakage_hold * setup.config.hold_scale);

@@ -111,3 +111,28 @@ TEST(AddedSlews, JobRefusesAnArcThatIsNoHiddenEvent) {
   setup.added_slews = {{flop + "/CLK->QN/rise", {220}}};
   EXPECT_THROW(simulate_cell(setup, "leakage", cases::run_folder("added-slews-job"), {}), std::runtime_error);
 }
+
+// The committed ff table carries the added slew in its own index_1, and the lookup between the added
+// point and its neighbours, on it and in the last interval reads the straight line between their
+// entries.
+TEST(AddedSlews, WrittenTableInterpolatesOnItsOwnAxis) {
+  const auto library = liberty::parse_file(source_folder() + "/liberty/asap7/ff/DFFASRHQNx1.lib");
+  const liberty::Group* cell = nullptr;
+  for (const auto* group : library.children("cell")) cell = group;
+  ASSERT_NE(cell, nullptr);
+  int found = 0;
+  for (const auto* group : cell->child("pin", "CLK")->children("internal_power")) {
+    if (group->get_or("when", "") != "(!D * !RESETN * !SETN * !QN)" || !group->child("fall_power")) continue;
+    const auto table = liberty::read_table(*group->child("fall_power"));
+    ASSERT_EQ(table.index_1, std::vector<double>({5, 10, 20, 40, 80, 160, 220, 320}));
+    const auto& v = table.values;
+    EXPECT_NEAR(table.lookup(216.99), v[5] + (216.99 - 160) / 60 * (v[6] - v[5]), 1e-12);
+    EXPECT_NEAR(table.lookup(300), v[6] + (300.0 - 220) / 100 * (v[7] - v[6]), 1e-12);
+    EXPECT_NEAR(table.lookup(220), v[6], 1e-12);
+    ++found;
+  }
+  EXPECT_EQ(found, 2);
+  // the pin's capacitance is still read at the passive grid's middle, 40 ps, as before the slew was
+  // added: CLK's largest fall capacitance stays the 0.499717 fF of that writing
+  EXPECT_NEAR(std::stod(cell->child("pin", "CLK")->get("fall_capacitance")), 0.499717, 1e-6);
+}

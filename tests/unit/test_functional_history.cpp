@@ -151,11 +151,13 @@ TEST(FunctionalHistory, AsyncHiddenEnergiesAtFf) {
                {"CLK", "(!D * !RESETN * !SETN * !QN)", false, 272.9}});
 }
 
-// CLK falling with D low and both controls asserted, at ff, at the grid slews 160 and 320 ps and at
-// 216.99 ps between them, the point that the playback drew.
+// CLK falling with D low and both controls asserted, at ff, at the kit's grid slews 160 and 320 ps,
+// at 216.99 ps between them, the point that the playback drew, and at 200 ps, where the histories
+// lie furthest from the written table's line.
 TEST(FunctionalHistory, AsyncClockFallAtFf) {
   const std::string when = "(!D * !RESETN * !SETN * !QN)";
-  play_hidden("ff", "DFFASRHQNx1", {{"CLK", when, false, 160}, {"CLK", when, false, 216.99}, {"CLK", when, false, 320}});
+  play_hidden("ff", "DFFASRHQNx1",
+              {{"CLK", when, false, 160}, {"CLK", when, false, 200}, {"CLK", when, false, 216.99}, {"CLK", when, false, 320}});
 }
 
 // CLK falling with SI selected and SE falling with CLK high, at ff.
