@@ -346,3 +346,9 @@ such rows also stand in ``signoff/pending``.
      - high
      - Each history runs again with the value stored twice; hidden entries serve all.
      - ``RestoredSequence.*``, ``FunctionalHistory.ScanRestoreAtFf``, playback
+   * - I3
+     - Under the 4 ps step every history of one hidden table bows between 160 and 320 ps at ff, so
+       its two entries miss 217 ps.
+     - medium
+     - That table gains 220 ps (``cells/added_slews.tsv``).
+     - ``AddedSlews.*``, ``FunctionalHistory.AsyncClockFallAtFf``, playback

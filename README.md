@@ -243,8 +243,8 @@ same sources. libngspice, OpenSTA, Yosys and `signoff` come with the machine.
 | `tools/crossrun.cpp` | the command line |
 | `decks/` | the SPICE deck templates of the cell bench and of the device sweeps |
 | `runs/` | run files: `asap7_tt.toml` for the library and the report, `asap7_first.toml` for the first run, `asap7_ci.toml` for CI's sub-grid |
-| `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables |
-| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`), the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`) and the power tables that the playback at two points found past its bound (`.playback-misses`, read when the cell is written), committed |
+| `cells/` | Liberty skeletons: pins, function, `ff`, `latch` or `statetable`, arcs, no tables; `added_slews.tsv`, the slews that a hidden power table gains between the kit's at one corner, with the reason |
+| `liberty/asap7/CORNER/` | the written Liberty, the arcs left out (`.excluded`), the option-sensitive arcs (`.sensitive`, `.constraint.sensitive`) and, where the playback at two points found a power table past its bound, `.playback-misses`, read when the cell is written (none at present), committed |
 | `constraints/asap7/CONFIG/CELL/` | the constraint batches, one a group and one a group's states of a second (functional) history, with every entry's bracket, runs and CPU time; `constraints/gate/` the tables that missed the gate when their cell was written, `constraints/signoff/` those that `signoff` showed wrong |
 | `rtl/`, `verilog/` | the clock-gated register `reg8_cg.v`, and the Verilog models of the six cells |
 | `synth/` | Yosys scripts of the register's mapping (`map.tcl`) and proof (`proof.tcl`), and the mapped tt netlist |

@@ -357,9 +357,16 @@ SI's 1 twice with 20 ps edges of the kit's waveform (0.796 fJ) within 0.73 of th
 listed with the spread of its histories.
 `reports/asap7_hidden_histories.txt` gives every arc of more than one history at its worst slew.
 The off-grid playback (`crossrun playback`) runs a hidden point from each of these histories and
-holds each supply's table and their sum to the bound. A table that the playback at two points a
+holds each supply's table and their sum to the bound. Between two slews a table is read on the
+straight line between its entries. Where the histories bend away from that line by more than the
+bound leaves room, the table gains slews between the kit's: `cells/added_slews.tsv` names the corner,
+the arc, the slews and the reason, every configuration of that corner runs them, the floors too, and
+the written table carries them in its own `index_1`, which OpenSTA reads in place of its template's.
+The cell's playback report lists them. One table has one: DFFASRHQNx1's CLK falling with D low and
+both controls asserted gains 220 ps at ff (see the results, Against the kit and off the grid). A table that the playback at two points a
 condition finds past the bound is left out when its cell is written, and listed with its error
-(`liberty/asap7/CORNER/CELL.playback-misses`, read by `crossrun write --playback-misses`).
+(`liberty/asap7/CORNER/CELL.playback-misses`, read by `crossrun write --playback-misses`); no table
+is left out so at present.
 
 Output arcs are still measured from the conditioning alone. At ff two of their power groups miss
 the functional history by more than the bound (`FunctionalHistory.OutputArcsAtFf`, a known miss in
