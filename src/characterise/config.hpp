@@ -72,6 +72,7 @@ std::map<std::string, std::vector<double>> read_added_slews(const std::string& p
 // The grid with the added slews in order. Throws on a slew on the grid, outside its first and last
 // points, or added twice.
 std::vector<double> with_added_slews(const std::vector<double>& grid, const std::vector<double>& added);
+
 std::vector<double> drive_loads(const liberty::Header& header, const std::string& max_capacitance);
 
 // one line that tells two configurations apart by what they simulate
