@@ -116,10 +116,8 @@ TEST(AddedSlews, JobRefusesAnArcThatIsNoHiddenEvent) {
 // point and its neighbours, on it and in the last interval reads the straight line between their
 // entries.
 TEST(AddedSlews, WrittenTableInterpolatesOnItsOwnAxis) {
-  const auto library = liberty::parse_file(source_folder() + "/liberty/asap7/ff/DFFASRHQNx1.lib");
-  const liberty::Group* cell = nullptr;
-  for (const auto* group : library.children("cell")) cell = group;
-  ASSERT_NE(cell, nullptr);
+  const auto written = cases::committed_cell("ff", "DFFASRHQNx1");
+  const liberty::Group* cell = &written;
   int found = 0;
   for (const auto* group : cell->child("pin", "CLK")->children("internal_power")) {
     if (group->get_or("when", "") != "(!D * !RESETN * !SETN * !QN)" || !group->child("fall_power")) continue;

@@ -25,12 +25,6 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-liberty::Group committed_cell(const std::string& corner, const std::string& cell) {
-  const auto library = liberty::parse_file(source_folder() + "/liberty/asap7/" + corner + "/" + cell + ".lib");
-  for (const auto* group : library.children("cell")) return *group;
-  throw std::runtime_error("no cell in the committed " + corner + " " + cell);
-}
-
 // One run's energies against the written tables (VDD, VSS), each supply and their sum within the
 // playback bound of the run's own figure; `label` heads each printed row.
 void expect_within_bound(const std::string& label, const EventResult& result, const double (&table)[2]) {
@@ -76,7 +70,7 @@ void play_hidden(const std::string& corner, const std::string& name, const std::
   auto env = environment();
   const auto setup = make_setup(env, reference_config(env, "asap7", corner), name);
   const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
-  const auto written = committed_cell(corner, name);
+  const auto written = cases::committed_cell(corner, name);
   const auto stimuli = derive_stimuli(cell);
   Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("functional-" + corner + "-" + name));
   const double load = setup.header.power_loads.front() * setup.header.capacitance_unit;
@@ -121,7 +115,7 @@ TEST(FunctionalHistory, AsyncLowClockPulseAtSs) {
   ASSERT_EQ(state_histories(cell, stimulus.state).size(), 2u);
 
   const liberty::Group* table = nullptr;
-  const auto written_cell = committed_cell("ss", "DFFASRHQNx1");
+  const auto written_cell = cases::committed_cell("ss", "DFFASRHQNx1");
   for (const auto* timing : written_cell.child("pin", "CLK")->children("timing"))
     if (timing->get_or("timing_type", "") == "min_pulse_width" && timing->get_or("when", "") == "(!D * RESETN * SETN)")
       table = timing->child("fall_constraint");
@@ -215,7 +209,7 @@ TEST(FunctionalHistory, OutputArcsAtFf) {
   for (const auto& item : cases) {
     const auto setup = make_setup(env, reference_config(env, "asap7", "ff"), item.cell);
     const auto cell = read_cell(skeleton_cell(liberty::parse_file(setup.skeleton_path)));
-    const auto written = committed_cell("ff", item.cell);
+    const auto written = cases::committed_cell("ff", item.cell);
     const std::string kind = item.rise ? "rise_power" : "fall_power";
     double table[2] = {0, 0};
     int found = 0;
@@ -276,7 +270,7 @@ TEST(FunctionalHistory, ScanRestoreAtFf) {
   const auto stimuli = derive_stimuli(cell);
   const Stimulus* stimulus = find_hidden(stimuli, "CLK", when, false);
   ASSERT_NE(stimulus, nullptr);
-  const auto written = committed_cell("ff", "SDFHx1");
+  const auto written = cases::committed_cell("ff", "SDFHx1");
 
   const Sequence scan = scan_restore();
   Bench bench(setup, "test", cell.inputs, {cell.output}, cases::run_folder("restore-scan"));

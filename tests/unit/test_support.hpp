@@ -14,6 +14,7 @@
 
 #include "characterise/config.hpp"
 #include "liberty/header.hpp"
+#include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
 
 namespace crossrun::cases {
@@ -77,6 +78,14 @@ inline std::vector<std::string> case_deck(const std::string& name, const std::ma
     deck.push_back(line);
   }
   return deck;
+}
+
+// The cell of the committed Liberty of `cell` (its short name) at `corner`.
+inline liberty::Group committed_cell(const std::string& corner, const std::string& cell) {
+  const auto library =
+      liberty::parse_file(crossrun::characterise::source_folder() + "/liberty/asap7/" + corner + "/" + cell + ".lib");
+  for (const auto* group : library.children("cell")) return *group;
+  throw std::runtime_error("no cell in the committed " + corner + " " + cell);
 }
 
 }  // namespace crossrun::cases
